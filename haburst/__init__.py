@@ -1,0 +1,1 @@
+"""haburst: switchable voltage-mode serial driver cells for IHP SG13G2."""

@@ -1,0 +1,132 @@
+"""Writes Magic Tcl for a cell description, runs Magic in batch, and collects the views.
+
+Views written to build/cells/:  NAME.gds, NAME.lef, NAME.spice (LVS netlist, ext2spice lvs)
+and NAME.pex.spice (R and C, X-form for ngspice, via extresist).
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import tech as t
+from .geom import Cell
+
+CELLS = ("hb_tinv_2",)
+
+
+def cell_module(name: str):
+    if name not in CELLS:
+        raise SystemExit(f"unknown cell {name!r}; known: {', '.join(CELLS)}")
+    return importlib.import_module(f"haburst.cells.{name}")
+
+
+def _um(v: float) -> str:
+    return f"{v:.3f}um"
+
+
+def tcl(c: Cell) -> str:
+    order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly",
+             "psc", "nsc", "ndc", "pdc", "pc", "m1"]
+    unknown = {r.layer for r in c.rects} - set(order)
+    if unknown:
+        raise ValueError(f"{c.name}: layers Magic is not told about: {sorted(unknown)}")
+    L = [
+        "drc off",
+        "snap internal",
+        f"load {c.name} -silent",
+        "box values 0 0 0 0",
+    ]
+    for layer in order:
+        for r in c.rects:
+            if r.layer == layer:
+                L.append(f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}; paint {layer}")
+    for i, p in enumerate(c.pins, 1):
+        r = p.rect
+        L += [
+            f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}",
+            f"label {p.name} FreeSans 0.1um 0 0 0 c {r.layer}",
+            f"port make {i}",
+            f"port use {p.use}",
+            f"port class {p.direction}",
+        ]
+    L += [
+        f"box 0um 0um {_um(c.width)} {_um(c.height)}",
+        "property FIXED_BBOX [box values]",
+        "property LEFclass CORE",
+        "property LEFsite CoreSite",
+        "property LEFsymmetry {X Y}",
+        "select top cell",
+        f"save {c.name}",
+        "gds library haburst",
+        f"gds write {c.name}.gds",
+        f"lef write {c.name}.lef -nomaster",
+        # LVS netlist (M-form)
+        "extract do local",
+        "extract all",
+        "ext2spice lvs",
+        f"ext2spice -o {c.name}.spice",
+        # parasitic netlist: R and C (X-form, for ngspice)
+        "ext2sim labels on",
+        "ext2sim",
+        "extresist tolerance 10",
+        "extresist all",
+        "ext2spice lvs off",
+        "ext2spice cthresh 0",
+        "ext2spice rthresh 0",
+        "ext2spice subcircuit top on",
+        "ext2spice extresist on",
+        f"ext2spice -o {c.name}.pex.spice",
+        "quit -noprompt",
+    ]
+    return "\n".join(x for x in L if x) + "\n"
+
+
+def run_magic(script: Path, cwd: Path) -> str:
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(t.magicrc()), script.name]
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
+    (cwd / (script.stem + ".magic.log")).write_text(log)
+    if p.returncode != 0:
+        raise RuntimeError(f"magic failed ({p.returncode}) on {script}:\n{log[-3000:]}")
+    return log
+
+
+def build(name: str, out: Path | None = None) -> dict[str, Path]:
+    """Generate one cell from its description; return the paths of its views."""
+    t.kit()
+    out = out or t.BUILD / "cells"
+    c = cell_module(name).build()
+    work = t.BUILD / "magic" / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    script = work / f"{name}.tcl"
+    script.write_text(tcl(c))
+    run_magic(script, work)
+    out.mkdir(parents=True, exist_ok=True)
+    views = {}
+    for ext in ("gds", "lef", "spice", "pex.spice"):
+        src = work / f"{name}.{ext}"
+        if not src.is_file() or src.stat().st_size == 0:
+            raise RuntimeError(f"magic wrote no {src.name}; see {work}/{name}.magic.log")
+        dst = out / src.name
+        shutil.copyfile(src, dst)
+        views[ext] = dst
+    return views
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description="Generate haburst cells with Magic")
+    ap.add_argument("cells", nargs="*", default=list(CELLS))
+    ap.add_argument("--out", type=Path, default=None)
+    a = ap.parse_args(argv)
+    for n in a.cells:
+        v = build(n, a.out)
+        print(n, " ".join(str(p) for p in v.values()))
+
+
+if __name__ == "__main__":
+    main()

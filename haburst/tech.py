@@ -1,0 +1,100 @@
+"""One tech module: the kit's numbers (IHP SG13G2, ihp-sg13g2 0.3.0) and paths.
+
+Every rule value here is quoted from the kit's DRC rule table
+(libs.tech/klayout/tech/drc/docs/main_rules.md); lengths in micrometres.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("HB_BUILD", ROOT / "build"))
+
+
+class NoKit(SystemExit):
+    """Raised when PDK_ROOT holds no ihp-sg13g2: the only allowed skip."""
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit() -> Path:
+    k = pdk_root() / "ihp-sg13g2"
+    if not (k / "libs.tech").is_dir():
+        print("nokit")
+        raise NoKit(0)
+    return k
+
+
+def have_kit() -> bool:
+    return (pdk_root() / "ihp-sg13g2" / "libs.tech").is_dir()
+
+
+def stdcell() -> Path:
+    return kit() / "libs.ref" / "sg13g2_stdcell"
+
+
+def magicrc() -> Path:
+    return kit() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def netgen_setup() -> Path:
+    return kit() / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+
+
+def klayout_tech() -> Path:
+    return kit() / "libs.tech" / "klayout" / "tech"
+
+
+def kit_python() -> str:
+    """Python with the klayout module, for the kit's run_drc.py / run_lvs.py."""
+    return os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
+
+
+# --- rows (sg13g2_stdcell) ------------------------------------------------
+ROW_H = 3.78          # row height
+SITE_W = 0.48         # CoreSite width
+RAIL_W = 0.44         # Metal1 rails centred on y=0 (VSS) and y=ROW_H (VDD)
+M1_PITCH = 0.48       # Metal1 tracks (ORFS make_tracks: offset 0, pitch 0.48)
+TAP_ACTIV = 0.30      # tap Activ strip under each rail, centred on the rail
+TAP_CONT_X0 = 0.24    # tap contacts centred at 0.24 + k * 0.48
+
+# --- rules (main_rules.md) -------------------------------------------------
+ACT_A = 0.15   # Act.a  min Activ width
+ACT_B = 0.21   # Act.b  min Activ space
+GAT_A = 0.13   # Gat.a  min GatPoly width (= L of sg13_lv_*)
+GAT_B = 0.18   # Gat.b  min GatPoly space
+GAT_C = 0.18   # Gat.c  GatPoly end cap over Activ
+GAT_D = 0.07   # Gat.d  GatPoly space to Activ
+CNT_A = 0.16   # Cnt.a  Cont size
+CNT_B = 0.18   # Cnt.b  Cont space
+CNT_C = 0.07   # Cnt.c  Activ enclosure of Cont
+CNT_D = 0.07   # Cnt.d  GatPoly enclosure of Cont
+CNT_E = 0.14   # Cnt.e  Cont on GatPoly space to Activ
+CNT_F = 0.11   # Cnt.f  Cont on Activ space to GatPoly
+M1_A = 0.16    # M1.a   min Metal1 width
+M1_B = 0.18    # M1.b   min Metal1 space
+M1_C1 = 0.05   # M1.c1  Metal1 end-cap enclosure of Cont
+M1_D = 0.09    # M1.d   min Metal1 area
+M1_E = 0.22    # M1.e   space to a line wider than 0.3 um over a run > 1 um
+NW_C = 0.31    # NW.c   NWell enclosure of P+Activ
+NW_D = 0.31    # NW.d   NWell space to N+Activ
+NW_E = 0.24    # NW.e   NWell enclosure of an NWell tie
+
+# contacted gate pitch: Cont + 2 * Cnt.f + L
+PITCH_C = CNT_A + 2 * CNT_F + GAT_A      # 0.51
+
+# --- corners: kit Liberty names, model sections of cornerMOSlv.lib ---------
+CORNERS = {
+    "typ": dict(lib="typ_1p20V_25C", mos="mos_tt", vdd=1.20, temp=25.0),
+    "slow": dict(lib="slow_1p08V_125C", mos="mos_ss", vdd=1.08, temp=125.0),
+    "fast": dict(lib="fast_1p32V_m40C", mos="mos_ff", vdd=1.32, temp=-40.0),
+}
+
+# Table indices taken from the kit's sg13g2_einvn_2 (ns, pF).
+SLEW_INDEX = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOAD_INDEX = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
