@@ -1,0 +1,56 @@
+# haburst hb_block on ORFS platform ihp-sg13g2.
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/flow/config.mk
+# (or `python3 -m haburst.flow run`). All output goes under build/flow/.
+HB_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+HB_ROOT     := $(abspath $(HB_FLOW_DIR)/..)
+HB_BUILD    ?= $(HB_ROOT)/build
+HB_CELL_DIR ?= $(HB_BUILD)/cells
+HB_LIB_DIR  ?= $(HB_ROOT)/lib
+
+export DESIGN_NAME     = hb_block
+export DESIGN_NICKNAME = hb_block
+export PLATFORM        = ihp-sg13g2
+
+# Results stay out of $(FLOW_HOME).
+export WORK_HOME ?= $(HB_BUILD)/flow
+
+# HB_STANDIN=1: development only, before build/cells/hb_tinv_2.* exist. The
+# netlist is block.v with hb_tinv_2 swapped for the kit's sg13g2_einvn_2
+# (written by haburst.flow into build/flow/standin/). Sign-off uses HB_STANDIN=0.
+HB_STANDIN ?= 0
+ifeq ($(HB_STANDIN),1)
+export VERILOG_FILES = $(WORK_HOME)/standin/block.v
+else
+export VERILOG_FILES = $(HB_FLOW_DIR)/block.v
+export ADDITIONAL_LEFS      += $(HB_CELL_DIR)/hb_tinv_2.lef
+export ADDITIONAL_GDS       += $(HB_CELL_DIR)/hb_tinv_2.gds
+# This platform ignores ADDITIONAL_LIBS: corners are passed one by one.
+export ADDITIONAL_TYP_LIBS  += $(HB_LIB_DIR)/hb_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(HB_LIB_DIR)/hb_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(HB_LIB_DIR)/hb_fast_1p32V_m40C.lib
+endif
+export SDC_FILE = $(HB_FLOW_DIR)/constraint.sdc
+
+# haburst cells are placed by hand only: Yosys/ABC and the resizer must not
+# pick or swap them (the cell also has its own cell_footprint in its Liberty).
+export DONT_USE_CELLS += hb_*
+
+# Keep the hand instances through eliminate_dead_logic (after global_connect).
+export PRE_FLOORPLAN_TCL = $(HB_FLOW_DIR)/pre_floorplan.tcl
+
+# Default PDN needs >= 15 rows (56.7 um) and ~54 um of core width; the
+# TopMetal ring sits in the 17.5 um margin. Core: 16 rows x 60 um.
+export DIE_AREA  = 0 0 95.52 95.04
+export CORE_AREA = 17.76 17.01 77.76 77.49
+
+# Filler only: the kit decaps break M1.b in the full deck.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export PLACE_DENSITY ?= 0.60
+export TNS_END_PERCENT = 100
+
+# Reproducible detailed routing.
+export OR_SEED = 42
+
+# Other runs share the machine: NUM_CORES (or HB_NUM_CORES) from the environment, default 2.
+export NUM_CORES := $(or $(HB_NUM_CORES),$(NUM_CORES),2)

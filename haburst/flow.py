@@ -1,0 +1,489 @@
+"""ORFS block flow and sign-off of the routed hb_block (flow/).
+
+    python3 -m haburst.flow run    # ORFS: synth .. final GDS   (build/flow/)
+    python3 -m haburst.flow drc    # kit DRC (run_drc.py, full deck, no density)
+    python3 -m haburst.flow lvs    # kit LVS (run_lvs.py, deep) + own pin check
+    python3 -m haburst.flow sta    # OpenSTA through every hb_tinv_2 pin
+    python3 -m haburst.flow all    # all four, timed; exit 1 unless all clean
+
+Verdicts never rest on an exit code: DRC counts <item> elements in every
+.lyrdb the run wrote, LVS reads the comparison lines of the log (run_lvs.py
+exits 0 on a failed compare) and checks the top-level pin lists itself.
+
+HB_STANDIN=1 (or --standin) runs the block with the kit's sg13g2_einvn_2 in
+place of hb_tinv_2: a development aid for when the cell's files are missing;
+sign-off of the real block uses the default.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from haburst import tech
+
+FLOW_DIR = tech.ROOT / "flow"
+CONFIG = FLOW_DIR / "config.mk"
+BLOCK_V = FLOW_DIR / "block.v"
+TOP = "hb_block"
+PLATFORM = "ihp-sg13g2"
+CELL = "hb_tinv_2"
+CELL_PINS = ("A", "EN", "Y")
+STANDIN = "sg13g2_einvn_2"
+STANDIN_PINS = {"A": "A", "EN": "TE_B", "Y": "Z"}
+SUMMARY = tech.ROOT / "reports" / "block_sta.txt"
+
+
+# --------------------------------------------------------------------------
+# paths
+# --------------------------------------------------------------------------
+def work_home(standin: bool) -> Path:
+    return tech.BUILD / "flow" / ("standin" if standin else "block")
+
+
+def results(standin: bool) -> Path:
+    return work_home(standin) / "results" / PLATFORM / TOP / "base"
+
+
+def signoff_dir(standin: bool) -> Path:
+    return work_home(standin) / "signoff"
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def cell_files() -> dict[str, Path]:
+    """Files of hb_tinv_2 that the real (non-standin) block needs."""
+    cells = tech.BUILD / "cells"
+    lib = tech.ROOT / "lib"
+    return {
+        "lef": cells / f"{CELL}.lef",
+        "gds": cells / f"{CELL}.gds",
+        "typ": lib / "hb_typ_1p20V_25C.lib",
+        "slow": lib / "hb_slow_1p08V_125C.lib",
+        "fast": lib / "hb_fast_1p32V_m40C.lib",
+        "cdl": tech.ROOT / "cdl" / f"{CELL}.cdl",
+    }
+
+
+def missing_cell_files() -> list[Path]:
+    return [p for p in cell_files().values() if not p.is_file()]
+
+
+def kit_cdl() -> Path:
+    return tech.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
+
+
+def kit_typ_lib() -> Path:
+    return tech.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def num_cores() -> str:
+    return os.environ.get("HB_NUM_CORES") or os.environ.get("NUM_CORES") or "2"
+
+
+def _default_standin() -> bool:
+    return os.environ.get("HB_STANDIN", "0") == "1"
+
+
+def _cell_name(standin: bool) -> str:
+    return STANDIN if standin else CELL
+
+
+def _pin(pin: str, standin: bool) -> str:
+    return STANDIN_PINS[pin] if standin else pin
+
+
+# --------------------------------------------------------------------------
+# verdict parsers (pure: tested on known-bad text)
+# --------------------------------------------------------------------------
+_ITEM = re.compile(r"<item[\s>/]")
+
+
+def lyrdb_items(text: str) -> int:
+    """Number of <item> elements (violations) in one KLayout report database."""
+    return len(_ITEM.findall(text))
+
+
+@dataclass
+class DrcVerdict:
+    files: list[Path] = field(default_factory=list)
+    items: int = 0
+    per_file: dict[str, int] = field(default_factory=dict)
+
+    @property
+    def clean(self) -> bool:
+        # No report at all is a failed run, not a clean one.
+        return bool(self.files) and self.items == 0
+
+
+def drc_verdict(run_dir: Path) -> DrcVerdict:
+    v = DrcVerdict()
+    for f in sorted(Path(run_dir).rglob("*.lyrdb")):
+        n = lyrdb_items(f.read_text(errors="replace"))
+        v.files.append(f)
+        v.per_file[f.name] = n
+        v.items += n
+    return v
+
+
+_LVS_PASS = (
+    re.compile(r"Comparison mode:\s*PASS\b"),
+    re.compile(r"Congratulations! Netlists match"),
+)
+_LVS_FAIL = re.compile(
+    r"Netlists don't match|netlists do not match|Comparison mode:\s*FAIL"
+    r"|\|\s*Status\s*\|\s*FAIL|ERROR\s*:", re.I)
+
+
+def lvs_log_matches(text: str) -> bool:
+    """True only if the kit LVS log says the netlists match and nothing fails."""
+    if _LVS_FAIL.search(text):
+        return False
+    return all(p.search(text) for p in _LVS_PASS)
+
+
+def _norm(name: str) -> str:
+    return name.replace("\\", "")
+
+
+def subckt_pins(text: str, name: str) -> list[str]:
+    """Pin list of .SUBCKT name in a SPICE/CDL text (continuation lines joined)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
+            pins = tok[2:]
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                pins += cont[1:].split()
+            return [_norm(p) for p in pins if "=" not in p]
+    raise KeyError(f".SUBCKT {name} not found")
+
+
+def verilog_ports(text: str, module: str = TOP) -> list[str]:
+    """Bit-blasted port names of a module header in ANSI style."""
+    m = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise KeyError(f"module {module} not found")
+    body = re.sub(r"//[^\n]*", "", m.group(1))
+    ports = []
+    for decl in body.split(","):
+        d = re.match(r"\s*(?:input|output|inout)\s+(?:wire\s+|reg\s+)?"
+                     r"(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*$", decl)
+        if not d:
+            raise ValueError(f"cannot read port declaration {decl!r}")
+        msb, lsb, name = d.groups()
+        if msb is None:
+            ports.append(name)
+        else:
+            lo, hi = sorted((int(msb), int(lsb)))
+            ports += [f"{name}[{i}]" for i in range(lo, hi + 1)]
+    return ports
+
+
+def pin_check(expected: list[str], schematic: list[str],
+              layout: list[str]) -> list[str]:
+    """Problems with the top-level pins; empty when all three lists agree."""
+    problems = []
+    exp, sch, lay = set(expected), set(schematic), set(layout)
+    for label, got in (("schematic CDL", sch), ("extracted layout", lay)):
+        if got - exp:
+            problems.append(f"{label} has extra pins: {sorted(got - exp)}")
+        if exp - got:
+            problems.append(f"{label} lacks pins: {sorted(exp - got)}")
+    for label, lst in (("schematic CDL", schematic), ("extracted layout", layout)):
+        dup = sorted({p for p in lst if lst.count(p) > 1})
+        if dup:
+            problems.append(f"{label} repeats pins: {dup}")
+    return problems
+
+
+# --------------------------------------------------------------------------
+# steps
+# --------------------------------------------------------------------------
+def _run(cmd: list[str], log: Path, cwd: Path | None = None,
+         env: dict | None = None) -> int:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    print("+", " ".join(str(c) for c in cmd), f"> {log}", flush=True)
+    with open(log, "w") as fh:
+        return subprocess.run([str(c) for c in cmd], stdout=fh,
+                              stderr=subprocess.STDOUT, cwd=cwd, env=env).returncode
+
+
+def _write_standin(wh: Path) -> None:
+    text = BLOCK_V.read_text()
+    text = re.sub(rf"\b{CELL}\b", STANDIN, text)
+    for pin, sub in STANDIN_PINS.items():
+        text = text.replace(f".{pin}(", f".{sub}(")
+    (wh / "standin").mkdir(parents=True, exist_ok=True)
+    (wh / "standin" / "block.v").write_text(text)
+
+
+def run_flow(standin: bool, fresh: bool = True) -> tuple[bool, float]:
+    tech.kit()
+    wh = work_home(standin)
+    if not standin and missing_cell_files():
+        raise SystemExit("missing cell files: "
+                         + ", ".join(map(str, missing_cell_files())))
+    if fresh:
+        for sub in ("results", "logs", "objects", "reports", "signoff"):
+            shutil.rmtree(wh / sub, ignore_errors=True)
+    wh.mkdir(parents=True, exist_ok=True)
+    if standin:
+        _write_standin(wh)
+    env = dict(os.environ, NUM_CORES=num_cores())
+    cmd = ["make", "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={CONFIG}",
+           f"WORK_HOME={wh}", f"HB_STANDIN={1 if standin else 0}",
+           f"NUM_CORES={num_cores()}", "finish"]
+    t0 = time.monotonic()
+    rc = _run(cmd, wh / "make.log", env=env)
+    dt = time.monotonic() - t0
+    gds = results(standin) / "6_final.gds"
+    ok = rc == 0 and gds.is_file()
+    if ok:
+        # the hand instances must have survived to the routed netlist
+        v = (results(standin) / "6_final.v").read_text()
+        n = len(re.findall(rf"^\s*{_cell_name(standin)}\s+u_tinv\d+", v, re.M))
+        want = len(re.findall(rf"^\s*{CELL}\s+u_tinv\d+", BLOCK_V.read_text(), re.M))
+        if n != want:
+            print(f"FLOW: {n} of {want} {CELL} instances in 6_final.v")
+            ok = False
+    print(f"FLOW: {'OK' if ok else 'FAILED'} rc={rc} in {dt:.1f} s (log {wh/'make.log'})")
+    return ok, dt
+
+
+def run_drc(standin: bool) -> tuple[DrcVerdict, float]:
+    k = tech.kit()
+    gds = results(standin) / "6_final.gds"
+    run_dir = signoff_dir(standin) / "drc"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    cmd = [tech.kit_python(), k / "libs.tech/klayout/tech/drc/run_drc.py",
+           f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
+           "--no_density", f"--mp={num_cores()}"]
+    t0 = time.monotonic()
+    rc = _run(cmd, signoff_dir(standin) / "drc.log")
+    dt = time.monotonic() - t0
+    v = drc_verdict(run_dir)
+    print(f"DRC: {'CLEAN' if v.clean else 'FAILED'}: {v.items} items in "
+          f"{len(v.files)} lyrdb file(s) {v.per_file} (exit {rc}, {dt:.1f} s)")
+    return v, dt
+
+
+def write_cdl(standin: bool) -> Path:
+    """Block CDL from the final odb (fillers included), kit + haburst CDL prepended."""
+    d = signoff_dir(standin) / "lvs"
+    d.mkdir(parents=True, exist_ok=True)
+    masters = [kit_cdl()] + ([] if standin else [cell_files()["cdl"]])
+    block = d / f"{TOP}_block.cdl"
+    tcl = d / "write_cdl.tcl"
+    tcl.write_text(
+        f"read_db {{{results(standin) / '6_final.odb'}}}\n"
+        f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} "
+        f"{{{block}}}\nexit\n")
+    rc = _run(["openroad", "-no_init", "-exit", tcl], d / "write_cdl.log")
+    if rc or not block.is_file():
+        raise SystemExit(f"write_cdl failed (see {d / 'write_cdl.log'})")
+    full = d / f"{TOP}.cdl"
+    full.write_text("".join(p.read_text() + "\n" for p in masters + [block]))
+    return full
+
+
+@dataclass
+class LvsVerdict:
+    compare: bool
+    pin_problems: list[str]
+
+    @property
+    def clean(self) -> bool:
+        return self.compare and not self.pin_problems
+
+
+def run_lvs(standin: bool) -> tuple[LvsVerdict, float]:
+    k = tech.kit()
+    t0 = time.monotonic()
+    cdl = write_cdl(standin)
+    run_dir = signoff_dir(standin) / "lvs" / "run"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    log = signoff_dir(standin) / "lvs.log"
+    cmd = [tech.kit_python(), k / "libs.tech/klayout/tech/lvs/run_lvs.py",
+           f"--layout={results(standin) / '6_final.gds'}", f"--netlist={cdl}",
+           f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
+    rc = _run(cmd, log)
+    dt = time.monotonic() - t0
+    text = log.read_text(errors="replace")
+    for extra in run_dir.glob("*.log"):
+        text += "\n" + extra.read_text(errors="replace")
+    compare = lvs_log_matches(text)
+    expected = verilog_ports(BLOCK_V.read_text()) + ["VDD", "VSS"]
+    try:
+        sch = subckt_pins(cdl.read_text(), TOP)
+        ext = next(run_dir.glob("*_extracted.cir"))
+        lay = subckt_pins(ext.read_text(), TOP)
+        problems = pin_check(expected, sch, lay)
+    except (KeyError, StopIteration) as e:
+        problems = [f"pin lists unreadable: {e}"]
+    v = LvsVerdict(compare, problems)
+    print(f"LVS: {'CLEAN' if v.clean else 'FAILED'}: compare "
+          f"{'match' if compare else 'MISMATCH'}, pins "
+          f"{'ok (%d)' % len(expected) if not problems else problems} "
+          f"(exit {rc}, {dt:.1f} s)")
+    return v, dt
+
+
+_STA_TCL = """\
+read_liberty {{{kit_lib}}}
+{hb_lib}
+read_verilog {{{netlist}}}
+link_design {top}
+read_sdc {{{sdc}}}
+read_spef {{{spef}}}
+set rpt [open {{{report}}} w]
+set sum [open {{{summary}}} w]
+puts $rpt "hb_block routed, typ corner, SPEF from the flow"
+puts $sum "hb_block (routed, SPEF, typ 1.20 V 25 C): paths through each {cell} pin"
+puts $sum [format "%-14s %-4s %10s %10s  %s" pin kind slack_ns arrival_ns endpoint]
+set insts {{}}
+foreach c [get_cells {{u_tinv*}}] {{ lappend insts [get_full_name $c] }}
+foreach inst [lsort -dictionary $insts] {{
+  foreach pin {{{pins}}} {{
+    set p [get_pins $inst/$pin]
+    foreach kind {{max min}} {{
+      puts $rpt "\\n===== $inst/$pin ($kind) ====="
+      set ends [find_timing_paths -through $p -path_delay $kind -group_path_count 1]
+      if {{[llength $ends] == 0}} {{
+        puts $rpt "no path"
+        puts $sum [format "%-14s %-4s %10s %10s  %s" $inst/$pin $kind - - "NO PATH"]
+        continue
+      }}
+      set e [lindex $ends 0]
+      set slack [$e slack]
+      set arr [[$e path] arrival]
+      puts $sum [format "%-14s %-4s %10.3f %10.3f  %s" $inst/$pin $kind \\
+        [sta::time_sta_ui $slack] [sta::time_sta_ui $arr] [get_full_name [[$e vertex] pin]]]
+      close $rpt
+      report_checks -through $p -path_delay $kind -fields {{slew cap input_pins}} \\
+        -digits 3 >> {{{report}}}
+      set rpt [open {{{report}}} a]
+    }}
+  }}
+}}
+puts $sum [format "worst setup slack %.3f ns, worst hold slack %.3f ns" \\
+  [sta::time_sta_ui [sta::worst_slack_cmd max]] [sta::time_sta_ui [sta::worst_slack_cmd min]]]
+close $sum
+close $rpt
+report_checks -path_delay min_max -digits 3 >> {{{report}}}
+exit
+"""
+
+
+def _parse_sta_summary(text: str) -> tuple[bool, list[str]]:
+    bad = []
+    for line in text.splitlines():
+        tok = line.split()
+        if "NO PATH" in line:
+            bad.append(line)
+        elif len(tok) >= 4 and tok[1] in ("max", "min"):
+            try:
+                if float(tok[2]) < 0:
+                    bad.append(line)
+            except ValueError:
+                bad.append(line)
+    return not bad, bad
+
+
+def run_sta(standin: bool) -> tuple[bool, float]:
+    tech.kit()
+    d = signoff_dir(standin) / "sta"
+    d.mkdir(parents=True, exist_ok=True)
+    r = results(standin)
+    report = d / "block_sta.rpt"
+    summary = d / "block_sta_summary.txt"
+    hb_lib = "" if standin else f"read_liberty {{{cell_files()['typ']}}}"
+    pins = " ".join(_pin(p, standin) for p in CELL_PINS)
+    tcl = d / "sta.tcl"
+    tcl.write_text(_STA_TCL.format(
+        kit_lib=kit_typ_lib(), hb_lib=hb_lib, netlist=r / "6_final.v", top=TOP,
+        sdc=r / "6_final.sdc", spef=r / "6_final.spef", report=report,
+        summary=summary, cell=_cell_name(standin), pins=pins))
+    report.unlink(missing_ok=True)
+    summary.unlink(missing_ok=True)
+    t0 = time.monotonic()
+    rc = _run(["sta", "-no_init", "-no_splash", "-exit", tcl], d / "sta.log")
+    dt = time.monotonic() - t0
+    if rc or not summary.is_file():
+        print(f"STA: FAILED to run (exit {rc}, see {d / 'sta.log'})")
+        return False, dt
+    text = summary.read_text()
+    log = (d / "sta.log").read_text(errors="replace")
+    warn = [l for l in log.splitlines() if re.search(r"^(Error|Warning)", l)]
+    ok, bad = _parse_sta_summary(text)
+    if not standin:
+        SUMMARY.parent.mkdir(parents=True, exist_ok=True)
+        SUMMARY.write_text(text + ("\nSTA log warnings/errors:\n" + "\n".join(warn) + "\n"
+                                   if warn else ""))
+    print(text.rstrip())
+    if warn:
+        print("STA log:", *warn, sep="\n  ")
+    print(f"STA: {'OK' if ok else 'FAILED'} ({dt:.1f} s, report {report})")
+    return ok, dt
+
+
+def run_all(standin: bool) -> bool:
+    ok_f, t_f = run_flow(standin)
+    if not ok_f:
+        return False
+    drc, t_d = run_drc(standin)
+    lvs, t_l = run_lvs(standin)
+    ok_s, t_s = run_sta(standin)
+    times = {"flow": round(t_f, 1), "drc": round(t_d, 1), "lvs": round(t_l, 1),
+             "sta": round(t_s, 1), "total": round(t_f + t_d + t_l + t_s, 1),
+             "num_cores": num_cores(), "standin": standin}
+    verdict = {"drc_items": drc.items, "drc_clean": drc.clean,
+               "lvs_compare": lvs.compare, "lvs_pins": lvs.pin_problems,
+               "sta_ok": ok_s}
+    (signoff_dir(standin) / "times.json").write_text(
+        json.dumps({"times_s": times, "verdict": verdict}, indent=1))
+    print("TIMES:", times)
+    return drc.clean and lvs.clean and ok_s
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m haburst.flow", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=["run", "drc", "lvs", "sta", "all", "status"])
+    ap.add_argument("--standin", action="store_true", default=_default_standin(),
+                    help=f"use {STANDIN} in place of {CELL} (development only)")
+    ap.add_argument("--keep", action="store_true",
+                    help="run: keep earlier results (incremental make)")
+    a = ap.parse_args(argv)
+    try:
+        if a.step == "status":
+            miss = missing_cell_files()
+            print("missing:", *miss, sep="\n  ") if miss else print("all cell files present")
+            return 0 if not miss else 1
+        if a.step == "run":
+            return 0 if run_flow(a.standin, fresh=not a.keep)[0] else 1
+        if a.step == "drc":
+            return 0 if run_drc(a.standin)[0].clean else 1
+        if a.step == "lvs":
+            return 0 if run_lvs(a.standin)[0].clean else 1
+        if a.step == "sta":
+            return 0 if run_sta(a.standin)[0] else 1
+        return 0 if run_all(a.standin) else 1
+    except tech.NoKit:
+        return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

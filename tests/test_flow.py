@@ -1,0 +1,108 @@
+"""Sign-off verdict parsers on known-bad inputs, and the whole routed block (slow)."""
+from __future__ import annotations
+
+import pytest
+
+from haburst import flow, tech
+
+LYRDB_ONE_ITEM = """<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <top-cell>hb_block</top-cell>
+ <categories>
+  <category><name>M1.b</name><description>M1.b : Min. Metal1 space = 0.18 um</description>
+   <categories></categories></category>
+ </categories>
+ <cells><cell><name>hb_block</name><variant /><references></references></cell></cells>
+ <items>
+  <item>
+   <tags />
+   <category>'M1.b'</category>
+   <cell>hb_block</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <values><value>edge-pair: (1,1;1,2)|(1.1,2;1.1,1)</value></values>
+  </item>
+ </items>
+</report-database>
+"""
+
+LYRDB_CLEAN = LYRDB_ONE_ITEM.split("<items>")[0] + "<items>\n </items>\n</report-database>\n"
+
+LVS_LOG_MISMATCH = """\
+2026-12-16 15:15:08 +0000: Memory Usage (383656K) : Starting SG13G2 LVS Comparison in strict port mode.
+2026-12-16 15:15:11 +0000: Memory Usage (413104K) : ERROR : Netlists don't match
+16-Dec-2026 15:15:11 | INFO    | | Status           | FAIL                                                         |
+16-Dec-2026 15:15:11 | INFO    | | Outcome          | Comparison mode: FAIL (netlists do not match).               |
+"""
+
+LVS_LOG_MATCH = """\
+2026-12-16 15:15:03 +0000: Memory Usage (413944K) : INFO : Congratulations! Netlists match.
+16-Dec-2026 15:15:04 | INFO    | | Status           | PASS                                                         |
+16-Dec-2026 15:15:04 | INFO    | | Outcome          | Comparison mode: PASS (netlists match).                      |
+"""
+
+
+def test_lyrdb_with_one_item_fails(tmp_path):
+    assert flow.lyrdb_items(LYRDB_ONE_ITEM) == 1
+    (tmp_path / "a_full.lyrdb").write_text(LYRDB_CLEAN)
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "b.lyrdb").write_text(LYRDB_ONE_ITEM)
+    v = flow.drc_verdict(tmp_path)
+    assert v.items == 1 and len(v.files) == 2
+    assert not v.clean
+
+
+def test_lyrdb_clean_and_missing(tmp_path):
+    assert flow.lyrdb_items(LYRDB_CLEAN) == 0
+    assert not flow.drc_verdict(tmp_path).clean      # no report: not clean
+    (tmp_path / "x.lyrdb").write_text(LYRDB_CLEAN)
+    assert flow.drc_verdict(tmp_path).clean
+
+
+def test_lvs_log_mismatch_fails():
+    assert not flow.lvs_log_matches(LVS_LOG_MISMATCH)
+    # a pass line next to a failure line is still a failure
+    assert not flow.lvs_log_matches(LVS_LOG_MATCH + LVS_LOG_MISMATCH)
+    assert not flow.lvs_log_matches("")                # nothing said: not a pass
+    assert flow.lvs_log_matches(LVS_LOG_MATCH)
+
+
+def test_pin_check_catches_extra_unconnected_pin():
+    ports = flow.verilog_ports(flow.BLOCK_V.read_text())
+    assert "clk" in ports and "q[5]" in ports and len(ports) == 20
+    expected = ports + ["VDD", "VSS"]
+    cdl = (".SUBCKT hb_block " + " ".join(expected[:10]) + "\n+ "
+           + " ".join(expected[10:]) + " spare\nX1 a b c\n.ENDS\n")
+    sch = flow.subckt_pins(cdl, "hb_block")
+    assert "spare" in sch
+    problems = flow.pin_check(expected, sch, list(expected))
+    assert problems and "spare" in problems[0]
+    assert flow.pin_check(expected, list(expected), list(reversed(expected))) == []
+    assert flow.pin_check(expected, list(expected), expected[:-1])   # layout lacks VSS
+
+
+def test_sta_summary_parser():
+    ok, _ = flow._parse_sta_summary("u_tinv0/A      max       4.626      0.435  u_fy0/D\n")
+    assert ok
+    ok, bad = flow._parse_sta_summary("u_tinv0/A      min      -0.010      0.435  u_fy0/D\n"
+                                      "u_tinv1/EN     max          -          -  NO PATH\n")
+    assert not ok and len(bad) == 2
+
+
+@pytest.mark.flow
+def test_block_flow_signoff_clean():
+    """ORFS flow + kit DRC + kit LVS + STA on the real hb_tinv_2 block."""
+    if not tech.have_kit():
+        print("nokit")
+        pytest.skip("nokit")
+    missing = flow.missing_cell_files()
+    assert not missing, f"hb_tinv_2 files missing: {missing}"
+    ok, _ = flow.run_flow(standin=False)
+    assert ok, "ORFS flow failed"
+    drc, _ = flow.run_drc(standin=False)
+    assert drc.files and drc.items == 0, drc.per_file
+    lvs, _ = flow.run_lvs(standin=False)
+    assert lvs.compare, "kit LVS: netlists do not match"
+    assert not lvs.pin_problems, lvs.pin_problems
+    sta_ok, _ = flow.run_sta(standin=False)
+    assert sta_ok, "STA through hb_tinv_2 failed (see build/flow/block/signoff/sta)"
