@@ -1,0 +1,163 @@
+"""Reading Liberty: read-checks (liberty-parser, OpenSTA) and small look-up helpers.
+
+liberty-parser (import ``liberty``) only reads here; Liberty text is written by
+haburst.charlib itself (the parser's writer rounds).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import tempfile
+from bisect import bisect_right
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from haburst import tech
+
+CELL = "hb_tinv_2"
+KIT_CELL = "sg13g2_einvn_2"
+
+
+class LibertyCheckError(AssertionError):
+    pass
+
+
+def load(path: Path | str):
+    return parse_liberty(Path(path).read_text())
+
+
+def _need(cond, what, path):
+    if not cond:
+        raise LibertyCheckError(f"{path}: {what}")
+
+
+def _timing(pin, related: str, ttype: str):
+    for t in pin.get_groups("timing"):
+        if str(t["related_pin"]).strip('"') == related and \
+                str(t["timing_type"]).strip('"') == ttype:
+            return t
+    return None
+
+
+def check(path: Path | str, cell: str = CELL) -> None:
+    """Parse with liberty-parser and assert the groups hb_tinv_2 needs exist."""
+    lib = load(path)
+    for attr in ("time_unit", "capacitive_load_unit", "leakage_power_unit",
+                 "slew_derate_from_library", "slew_lower_threshold_pct_rise",
+                 "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
+                 "output_threshold_pct_fall", "nom_voltage", "nom_temperature"):
+        _need(lib.get_attribute(attr) is not None or attr == "capacitive_load_unit",
+              f"no {attr}", path)
+    _need(lib.get_groups("lu_table_template"), "no lu_table_template", path)
+    c = lib.get_group("cell", cell)
+    _need(c is not None, f"no cell {cell}", path)
+    for attr in ("area", "cell_footprint", "cell_leakage_power"):
+        _need(c[attr] is not None, f"no {attr}", path)
+    whens = {str(g["when"]).strip('"') for g in c.get_groups("leakage_power")}
+    _need(whens == {"!A&!EN", "!A&EN", "A&!EN", "A&EN"}, f"leakage states {whens}", path)
+    for p in ("A", "EN"):
+        pin = c.get_group("pin", p)
+        _need(pin is not None, f"no pin {p}", path)
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            _need(pin[attr] is not None, f"pin {p} no {attr}", path)
+        _need(pin.get_groups("internal_power"), f"pin {p} no internal_power", path)
+    y = c.get_group("pin", "Y")
+    _need(y is not None, "no pin Y", path)
+    _need(str(y["function"]).strip('"') == "!A", "Y function", path)
+    _need(str(y["three_state"]).strip('"') == "!EN", "Y three_state", path)
+    _need(y["max_capacitance"] is not None, "Y max_capacitance", path)
+    need = {("A", "combinational"): ("cell_rise", "cell_fall", "rise_transition",
+                                     "fall_transition"),
+            ("EN", "three_state_enable"): ("cell_rise", "cell_fall", "rise_transition",
+                                           "fall_transition"),
+            ("EN", "three_state_disable"): ("cell_rise", "cell_fall")}
+    for (rel, ttype), tables in need.items():
+        t = _timing(y, rel, ttype)
+        _need(t is not None, f"no {rel}->Y {ttype}", path)
+        for tb in tables:
+            g = t.get_groups(tb)
+            _need(g, f"{rel}->Y {ttype} no {tb}", path)
+            _need(len(g[0].get_array("values")) == len(tech.SLEW_INDEX),
+                  f"{rel}->Y {tb} rows", path)
+    ip = [g for g in y.get_groups("internal_power") if str(g["related_pin"]).strip('"') == "A"]
+    _need(ip and ip[0].get_groups("rise_power") and ip[0].get_groups("fall_power"),
+          "no A->Y internal_power", path)
+
+
+def check_sta(path: Path | str) -> str:
+    """read_liberty in OpenSTA; raise if it prints an error or warning."""
+    sta = shutil.which("sta")
+    _need(sta is not None, "sta not on PATH", path)
+    with tempfile.TemporaryDirectory() as d:
+        tcl = Path(d) / "read.tcl"
+        tcl.write_text(f"read_liberty {{{Path(path).resolve()}}}\nexit\n")
+        p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl)],
+                           capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    bad = [ln for ln in out.splitlines() if re.search(r"error|warning", ln, re.I)]
+    _need(p.returncode == 0 and not bad, f"OpenSTA: rc {p.returncode}: {out}", path)
+    return out
+
+
+# --------------------------------------------------------------------------
+# look-ups
+# --------------------------------------------------------------------------
+def floats(s) -> list[float]:
+    return [float(x) for x in re.split(r"[,\s]+", str(s).strip('" ')) if x]
+
+
+def table(group) -> tuple[list[float], list[float], list[list[float]]]:
+    i1 = floats(group["index_1"][0]) if group["index_1"] else []
+    i2 = floats(group["index_2"][0]) if group["index_2"] else []
+    vals = [list(map(float, r)) for r in group.get_array("values")]
+    return i1, i2, vals
+
+
+def _interp1(xs, x):
+    k = min(max(bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    return k, (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def lookup(group, slew: float, load: float) -> float:
+    """Bilinear interpolation of a 2-D table (as STA does inside the grid)."""
+    i1, i2, v = table(group)
+    a, fa = _interp1(i1, slew)
+    b, fb = _interp1(i2, load)
+    return ((1 - fa) * (1 - fb) * v[a][b] + fa * (1 - fb) * v[a + 1][b]
+            + (1 - fa) * fb * v[a][b + 1] + fa * fb * v[a + 1][b + 1])
+
+
+def cell_of(lib, cell: str):
+    return lib.get_group("cell", cell)
+
+
+def arc(cell_group, out_pin: str, related: str, ttype: str):
+    return _timing(cell_group.get_group("pin", out_pin), related, ttype)
+
+
+def kit_lib(corner: str) -> Path:
+    return tech.stdcell() / "lib" / f"sg13g2_stdcell_{tech.CORNERS[corner]['lib']}.lib"
+
+
+def kit_cell(corner: str, cell: str = KIT_CELL):
+    """Parse only the one cell of the (large) kit Liberty, wrapped in a library."""
+    text = kit_lib(corner).read_text()
+    m = re.search(r"\n\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)
+    if not m:
+        raise KeyError(cell)
+    depth, i = 0, m.end() - 1
+    while True:
+        ch = text[i]
+        depth += ch == "{"
+        depth -= ch == "}"
+        i += 1
+        if depth == 0:
+            break
+    lib = parse_liberty("library (kit) {\n" + text[m.start():i] + "\n}\n")
+    return lib.get_group("cell", cell)
+
+
+def attr(group, name: str) -> float:
+    return float(str(group[name]).strip('"'))
