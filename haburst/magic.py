@@ -30,7 +30,7 @@ def _um(v: float) -> str:
 def tcl(c: Cell) -> str:
     order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly",
              "psc", "nsc", "ndc", "pdc", "pc", "m1"]
-    unknown = {r.layer for r in c.rects} - set(order)
+    unknown = {r.layer for r in c.rects if not r.layer.startswith("gds:")} - set(order)
     if unknown:
         raise ValueError(f"{c.name}: layers Magic is not told about: {sorted(unknown)}")
     L = [
@@ -63,12 +63,15 @@ def tcl(c: Cell) -> str:
         "gds library haburst",
         f"gds write {c.name}.gds",
         f"lef write {c.name}.lef -nomaster",
-        # LVS netlist (M-form)
+        # LVS netlist (M-form: the lvs variant of the extract style)
+        "extract style ngspice(lvs)",
         "extract do local",
         "extract all",
         "ext2spice lvs",
         f"ext2spice -o {c.name}.spice",
-        # parasitic netlist: R and C (X-form, for ngspice)
+        # parasitic netlist: R and C (X-form, sg13_lv_* as subcircuits, for ngspice)
+        "extract style ngspice()",
+        "extract all",
         "ext2sim labels on",
         "ext2sim",
         "extresist tolerance 10",
@@ -94,6 +97,25 @@ def run_magic(script: Path, cwd: Path) -> str:
     return log
 
 
+def add_gds_layers(c: Cell, gds: Path) -> None:
+    """Merge the description's GDS-only shapes (layer "gds:L/D") into Magic's GDS."""
+    extra = [r for r in c.rects if r.layer.startswith("gds:")]
+    if not extra:
+        return
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(c.name)
+    for r in extra:
+        l, d = (int(v) for v in r.layer[4:].split("/"))
+        li = ly.layer(l, d)
+        reg = db.Region(top.shapes(li))
+        reg.insert(db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg.merged())
+    ly.write(str(gds))
+
+
 def build(name: str, out: Path | None = None) -> dict[str, Path]:
     """Generate one cell from its description; return the paths of its views."""
     t.kit()
@@ -106,6 +128,7 @@ def build(name: str, out: Path | None = None) -> dict[str, Path]:
     script = work / f"{name}.tcl"
     script.write_text(tcl(c))
     run_magic(script, work)
+    add_gds_layers(c, work / f"{name}.gds")
     out.mkdir(parents=True, exist_ok=True)
     views = {}
     for ext in ("gds", "lef", "spice", "pex.spice"):

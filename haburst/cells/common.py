@@ -12,7 +12,11 @@ def sites_for(span: float) -> float:
     return round(math.ceil(round(span / t.SITE_W, 6)) * t.SITE_W, 3)
 
 
-def row_frame(c: Cell, nwell_bottom: float) -> None:
+NW_BOT = 1.75     # N-well lower edge, as in the kit's cells
+PSD_BAND = (1.76, 3.60)  # P+ implant band over the P half, full width (+0.07), as the kit's
+
+
+def row_frame(c: Cell) -> None:
     """Metal1 rails with VDD/VSS pins, substrate and well ties under them, N-well.
 
     The ties are Activ strips 0.30 high centred on the rails and as wide as the cell,
@@ -23,8 +27,10 @@ def row_frame(c: Cell, nwell_bottom: float) -> None:
     hr = t.RAIL_W / 2
     ha = t.TAP_ACTIV / 2
     # N-well: encloses the N tie by NW.e on every side of a lone cell.
-    c.add("nwell", -t.NW_E, 1.75, w + t.NW_E, h + ha + t.NW_E)
-    c.add("nwell", 0.0, nwell_bottom, w, 1.75 + 0.01)
+    c.add("nwell", -t.NW_E, NW_BOT, w + t.NW_E, h + ha + t.NW_E)
+    # pSD over the P half as one band, so that it merges with the neighbours' band
+    # (Magic derives pSD per device; the band is added to its GDS, layer pSD 14/0).
+    c.add("gds:14/0", -0.07, PSD_BAND[0], w + 0.07, PSD_BAND[1])
     # ties
     c.add("psd", 0.0, -ha, w, ha)
     c.add("nsd", 0.0, h - ha, w, h + ha)

@@ -9,16 +9,16 @@ Floor plan, left to right (x columns at the contacted pitch 0.51):
   x0  n1/p1  | col1 EN/ENB |  x1 Y  | col2 EN/ENB |  x2 n1/p1 | col3 A | x3 VSS/VDD | col4 A | x4 n1/p1
 The stack nodes n1 (x0, x2, x4) and p1 are joined by Metal1 straps that pass under the Y
 contact and over the rail contact (two contact rows per diffusion).  The EN gates of the
-N stack are joined by a poly bar in the middle band that runs left to the inverter gate;
-the ENB gates of the P stack are joined by a poly strap above the P diffusion that runs
-left to a poly contact over xb.  The A gates run through both diffusions and are joined in
+N stack are joined by a poly bar over the N diffusion that runs left to the inverter gate;
+the ENB gates of the P stack by a poly bar under the P diffusion that runs left to a poly
+contact beside xb.  The A gates run through both diffusions and are joined in
 the middle band, where the A pin sits.
 """
 from __future__ import annotations
 
 from .. import tech as t
 from ..geom import Cell
-from .common import row_frame, sites_for
+from .common import NW_BOT, row_frame, sites_for
 
 NAME = "hb_tinv_2"
 PINS = ("A", "EN", "Y", "VDD", "VSS")
@@ -32,9 +32,8 @@ WN, WP = 0.74, 1.12          # per finger; ng = 2
 # vertical plan (um)
 N_BOT = 0.48                 # N diffusion bottom: pSD.j (0.30) from the tie pSD, M1.e from the rail
 N_TOP = N_BOT + WN           # 1.18
-P_BOT = N_TOP + t.NW_C + t.NW_D   # 1.80: N-well edge between them
-P_TOP = P_BOT + WP           # 2.92
-NW_BOT = P_BOT - t.NW_C      # 1.49
+P_BOT = NW_BOT + t.NW_C      # 2.06: NW.c inside the N-well edge
+P_TOP = P_BOT + WP           # 3.18
 
 
 def build() -> Cell:
@@ -49,7 +48,7 @@ def build() -> Cell:
     right = xs[4] + hc + t.CNT_C
     width = sites_for(right + 0.15)
     c = Cell(NAME, width, t.ROW_H)
-    row_frame(c, NW_BOT)
+    row_frame(c)
 
     ext = hc + t.CNT_C                            # diffusion beyond a contact centre
     # contact rows inside each diffusion
@@ -78,23 +77,25 @@ def build() -> Cell:
     for x in cols[:2]:
         c.add("poly", x - hg, endn, x + hg, bar_hi)
     c.add("poly", xI - hg, bar_lo, cols[1] + hg, bar_hi)
-    # ENB gates col1, col2 on the P side, from their end cap up to the ENB strap
-    strap_lo = P_TOP + t.GAT_D
-    strap_hi = strap_lo + t.GAT_A
-    for x in cols[:2]:
-        c.add("poly", x - hg, P_BOT - t.GAT_C, x + hg, strap_hi)
+    # ENB gates col1, col2 on the P side, from a bar under the P diffusion to their end cap
     pad = t.CNT_A + 2 * t.CNT_D                   # 0.30 poly contact pad
-    enb_cy = strap_lo + pad / 2 - 0.04
-    c.add("poly", xb - pad / 2, strap_lo, cols[1] + hg, strap_hi)
-    c.box("poly", xb, enb_cy, pad, pad)
-    c.box("pc", xb, enb_cy, t.CNT_A, t.CNT_A)
+    enb_hi = P_BOT - t.GAT_D
+    enb_lo = enb_hi - t.GAT_A
+    for x in cols[:2]:
+        c.add("poly", x - hg, enb_lo, x + hg, endp)
+    enb_x = xI + hg + t.GAT_B + pad / 2           # ENB contact: Gat.b right of the inverter gate
+    enb_cy = P_BOT - t.CNT_E - hc
+    c.add("poly", enb_x - pad / 2, enb_lo, cols[1] + hg, enb_hi)
+    c.box("poly", enb_x, enb_cy, pad, pad)
+    c.box("pc", enb_x, enb_cy, t.CNT_A, t.CNT_A)
     # middle-band contacts: A (between col3 and col4) and EN (left of the inverter gate)
     mid = (N_TOP + P_BOT) / 2
     c.add("poly", cols[2] - hg, mid - pad / 2, cols[3] + hg, mid + pad / 2)
     c.box("pc", xs[3], mid, t.CNT_A, t.CNT_A)
     en_x = xI - 0.20
-    c.add("poly", en_x - pad / 2, mid - pad / 2, xI + hg, mid + pad / 2)
-    c.box("pc", en_x, mid, t.CNT_A, t.CNT_A)
+    en_cy = bar_lo + pad / 2 - t.CNT_D
+    c.add("poly", en_x - pad / 2, en_cy - pad / 2, xI + hg, en_cy + pad / 2)
+    c.box("pc", en_x, en_cy, t.CNT_A, t.CNT_A)
 
     # --- diffusion contacts -----------------------------------------------------
     def cont(kind: str, x: float, y: float) -> None:
@@ -116,7 +117,8 @@ def build() -> Cell:
     # inverter: sources to the rails, drains (ENB) up to the ENB poly contact
     c.add("m1", xa - hc, 0.0, xa + hc, ni_y + hc + e)
     c.add("m1", xa - hc, pi_y - hc - e, xa + hc, t.ROW_H)
-    c.add("m1", xb - hc, ni_y - hc - e, xb + hc, enb_cy + hc + e)
+    c.add("m1", xb - hc, ni_y - hc - e, xb + hc, pi_y + hc + e)
+    c.add("m1", xb - hc, enb_cy - hw, enb_x + hw, enb_cy + hw)
     # output stack rail contacts
     c.add("m1", xs[3] - hc, 0.0, xs[3] + hc, n_lo + hc + e)
     c.add("m1", xs[3] - hc, p_hi - hc - e, xs[3] + hc, t.ROW_H)
@@ -131,7 +133,7 @@ def build() -> Cell:
     # pins
     y = c.add("m1", xs[1] - hw, n_hi - hw, xs[1] + hw, p_lo + hw)
     a = c.add("m1", xs[3] - 0.40, mid - 0.15, xs[3] + 0.40, mid + 0.15)
-    en = c.add("m1", 0.14, ni_y + hc + e + t.M1_B + 0.05, en_x + hw, pi_y - hc - e - t.M1_B)
+    en = c.add("m1", 0.14, ni_y + hc + e + t.M1_B, en_x + hw, pi_y - hc - e - t.M1_B)
     c.pin("A", a, "input")
     c.pin("EN", en, "input")
     c.pin("Y", y, "output")

@@ -1,0 +1,135 @@
+"""Sign-off LVS against the hand-written CDL, two ways; verdicts read from the reports.
+
+    python3 -m haburst.lvs GDS CDL [--top CELL] [--spice MAGIC_LVS_NETLIST]
+
+1. The kit's KLayout deck: run_lvs.py --run_mode=deep.  It can exit 0 on a failed
+   compare and passes a CDL with an extra, unconnected pin, so the verdict is the
+   log's "Comparison mode: PASS" line, and the pin lists of the layout (its labels) and
+   of the CDL .SUBCKT line are compared here as sets.
+2. Magic's LVS netlist against the CDL with netgen and the kit's setup file: the
+   verdict is netgen's "Circuits match uniquely." / "Netlists match uniquely.".
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import tech as t
+
+
+@dataclass
+class Verdict:
+    ok: bool
+    why: str
+    log: Path | None = None
+
+    def __bool__(self) -> bool:
+        return self.ok
+
+
+def cdl_pins(cdl: Path, top: str) -> list[str]:
+    text = Path(cdl).read_text()
+    # join continuation lines
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"{cdl}: no .SUBCKT {top}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def gds_pins(gds: Path, top: str) -> list[str]:
+    """Pin names of a cell: the texts on the pin-label purpose (25) of any layer."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    names = set()
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype != 25:
+            continue
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                names.add(s.text_string)
+    return sorted(names)
+
+
+def klayout_verdict(log_text: str) -> tuple[bool, str]:
+    m = re.search(r"Comparison mode:\s*(\w+)[^\n|]*", log_text)
+    if not m:
+        return False, "no 'Comparison mode' line in the LVS log"
+    return m.group(1) == "PASS", m.group(0).strip()
+
+
+def netgen_verdict(report: str) -> tuple[bool, str]:
+    final = re.findall(r"^Final result:\s*(.*)$", report, re.M)
+    if not final:
+        return False, "no 'Final result' in the netgen report"
+    ok = final[-1].strip().startswith("Circuits match uniquely")
+    return ok, "netgen: " + final[-1].strip()
+
+
+def run_klayout(gds: Path, cdl: Path, top: str, run_dir: Path) -> Verdict:
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [t.kit_python(), str(t.klayout_tech() / "lvs" / "run_lvs.py"),
+           f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--run_mode=deep"]
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = run_dir / "run_lvs.stdout.log"
+    log.write_text(p.stdout + p.stderr)
+    ok, why = klayout_verdict(p.stdout + p.stderr)
+    if ok:
+        lp, sp = set(gds_pins(gds, top)), set(cdl_pins(cdl, top))
+        if lp != sp:
+            return Verdict(False, f"pin lists differ: layout {sorted(lp)} vs CDL {sorted(sp)}", log)
+    return Verdict(ok, "klayout: " + why, log)
+
+
+def run_netgen(spice: Path, cdl: Path, top: str, run_dir: Path) -> Verdict:
+    spice, cdl = Path(spice).resolve(), Path(cdl).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / "netgen.out"
+    out.unlink(missing_ok=True)
+    cmd = ["netgen", "-batch", "lvs", f"{spice} {top}", f"{cdl} {top}",
+           str(t.netgen_setup()), str(out)]
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (run_dir / "netgen.stdout.log").write_text(p.stdout + p.stderr)
+    if not out.is_file():
+        return Verdict(False, "netgen wrote no report", run_dir / "netgen.stdout.log")
+    ok, why = netgen_verdict(out.read_text())
+    return Verdict(ok, why, out)
+
+
+def run(gds: Path, cdl: Path, top: str | None = None, spice: Path | None = None,
+        run_dir: Path | None = None) -> list[Verdict]:
+    top = top or Path(gds).stem
+    run_dir = Path(run_dir or t.BUILD / "lvs" / top)
+    out = [run_klayout(gds, cdl, top, run_dir / "klayout")]
+    if spice:
+        out.append(run_netgen(spice, cdl, top, run_dir / "netgen"))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds", type=Path)
+    ap.add_argument("cdl", type=Path)
+    ap.add_argument("--top")
+    ap.add_argument("--spice", type=Path, help="Magic LVS netlist for netgen")
+    ap.add_argument("--run-dir", type=Path)
+    a = ap.parse_args(argv)
+    vs = run(a.gds, a.cdl, a.top, a.spice, a.run_dir)
+    for v in vs:
+        print(("PASS " if v else "FAIL ") + v.why)
+    return 0 if all(vs) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
