@@ -46,7 +46,7 @@ def command(gds: Path, top: str, run_dir: Path, mp: int) -> list[str]:
 def run(gds: Path, top: str | None = None, run_dir: Path | None = None, mp: int | None = None):
     gds = Path(gds).resolve()
     top = top or gds.stem
-    run_dir = Path(run_dir or t.BUILD / "drc" / top).resolve()
+    run_dir = Path(run_dir or t.BUILD / "drc" / gds.stem).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)

@@ -36,15 +36,28 @@ P_BOT = NW_BOT + t.NW_C      # 2.06: NW.c inside the N-well edge
 P_TOP = P_BOT + WP           # 3.18
 
 
+# horizontal plan (um): contact columns at the contacted pitch
+p = t.PITCH_C
+xa = 0.40
+xI = xa + p / 2
+xb = xa + p
+x0 = xb + 2 * t.CNT_C + t.CNT_A + t.ACT_B     # next diffusion at Act.b
+xs = [x0 + k * p for k in range(5)]           # x0..x4
+cols = [x0 + p / 2 + k * p for k in range(4)]  # col1..col4
+N_LO = N_BOT + t.CNT_C + t.CNT_A / 2          # lower contact row of the N diffusion
+
+# what the damaged copies (haburst.damage) touch
+DAMAGE = dict(
+    m1_space_pin="Y",                 # Y widened towards the n1/p1 strap
+    only_contact_pin="A",             # the A poly contact is A's only contact
+    swap=("A", "EN"),
+    inner_cut_at=((xs[0] + xs[1]) / 2, N_LO),   # the n1 strap between x0 and x1
+    lef_pin="A",
+)
+
+
 def build() -> Cell:
-    p = t.PITCH_C
     hc, hg = t.CNT_A / 2, t.GAT_A / 2
-    xa = 0.40
-    xI = xa + p / 2
-    xb = xa + p
-    x0 = xb + 2 * t.CNT_C + t.CNT_A + t.ACT_B     # next diffusion at Act.b
-    xs = [x0 + k * p for k in range(5)]           # x0..x4
-    cols = [x0 + p / 2 + k * p for k in range(4)]  # col1..col4
     right = xs[4] + hc + t.CNT_C
     width = sites_for(right + 0.15)
     c = Cell(NAME, width, t.ROW_H)
@@ -132,7 +145,7 @@ def build() -> Cell:
     c.add("m1", xs[2] - hw, p_lo - hw, xs[4] + hw, p_lo + hw)
     # pins
     y = c.add("m1", xs[1] - hw, n_hi - hw, xs[1] + hw, p_lo + hw)
-    a = c.add("m1", xs[3] - 0.40, mid - 0.15, xs[3] + 0.40, mid + 0.15)
+    a = c.add("m1", xs[3] - 0.40, n_hi + hw + t.M1_B, xs[3] + 0.40, p_lo - hw - t.M1_B)
     en = c.add("m1", 0.14, ni_y + hc + e + t.M1_B, en_x + hw, pi_y - hc - e - t.M1_B)
     c.pin("A", a, "input")
     c.pin("EN", en, "input")

@@ -1,0 +1,166 @@
+"""Damaged copies of a cell's views, each made to be caught by one sign-off step.
+
+    python3 -m haburst.damage CELL [--out DIR]
+
+Writes into build/damaged/CELL/ (from build/cells/CELL.* and cdl/CELL.cdl):
+  m1_space.gds       a Metal1 shape widened to 0.10 um from its neighbour (< M1.b 0.18)  -> DRC
+  no_contact.gds     the only Cont of the input pin's net removed                        -> LVS
+  labels_swapped.gds the labels (and pins) of the two inputs exchanged                    -> LVS
+  cdl_swapped.cdl    the two inputs exchanged in the CDL body                              -> LVS
+  inner_cut.gds      the Metal1 strap of an inner node cut                                 -> LVS
+  pin_moved.lef      a LEF pin rectangle moved off its Metal1 shape                        -> LEF check
+The Liberty copy (a delay halved) is made by haburst.libcheck.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech as t
+from .magic import cell_module
+
+M1, M1_PIN, M1_LBL, CONT = (8, 0), (8, 2), (8, 25), (6, 0)
+
+
+def _load(gds: Path):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.top_cell()
+
+
+def _um(ly, v):
+    return int(round(v / ly.dbu))
+
+
+def m1_space(gds: Path, out: Path, pin: str, gap: float = 0.10) -> Path:
+    """Widen the pin's Metal1 rectangle to the right until `gap` from the next Metal1."""
+    ly, top = _load(gds)
+    m1 = db.Region(top.shapes(ly.layer(*M1))).merged()
+    desc = cell_module(top.name).build()
+    r = next(p.rect for p in desc.pins if p.name == pin)
+    box = db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu)
+    own = m1.interacting(db.Region(box))
+    others = m1 - own
+    probe = db.Region(db.Box(box.right, box.bottom, box.right + _um(ly, 2.0), box.top))
+    hits = others & probe
+    if hits.is_empty():
+        raise RuntimeError(f"no Metal1 right of pin {pin}")
+    right = min(b.bbox().left for b in hits.each())
+    top.shapes(ly.layer(*M1)).insert(db.Box(box.right, box.bottom, right - _um(ly, gap), box.top))
+    ly.write(str(out))
+    return out
+
+
+def no_contact(gds: Path, out: Path, pin: str) -> Path:
+    """Remove every Cont under the pin's Metal1 shape (the pin net's only contact)."""
+    ly, top = _load(gds)
+    desc = cell_module(top.name).build()
+    r = next(p.rect for p in desc.pins if p.name == pin)
+    box = db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu)
+    li = ly.layer(*CONT)
+    gone = [s for s in top.shapes(li).each() if box.contains(s.bbox().center())]
+    if not gone:
+        raise RuntimeError(f"no Cont under pin {pin}")
+    for s in gone:
+        top.shapes(li).erase(s)
+    ly.write(str(out))
+    return out
+
+
+def labels_swapped(gds: Path, out: Path, a: str, b: str) -> Path:
+    ly, top = _load(gds)
+    n = 0
+    for spec in (M1_LBL, M1_PIN):
+        for s in top.shapes(ly.layer(*spec)).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                n += 1
+    if n < 2:
+        raise RuntimeError(f"labels {a}, {b} not found")
+    ly.write(str(out))
+    return out
+
+
+def cdl_swapped(cdl: Path, out: Path, top: str, a: str, b: str) -> Path:
+    """Exchange two nets in the device lines of the CDL (the pin list is kept)."""
+    text = Path(cdl).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.upper().startswith("M"):
+            words = line.split()
+            words = [b if w == a else a if w == b else w for w in words]
+            line = " ".join(words)
+        lines.append(line)
+    new = "\n".join(lines) + "\n"
+    if new == text:
+        raise RuntimeError("nothing swapped")
+    Path(out).write_text(new)
+    return out
+
+
+def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20) -> Path:
+    """Cut Metal1 with a vertical slot of width w centred on (x, y), through the shape there."""
+    ly, top = _load(gds)
+    li = ly.layer(*M1)
+    m1 = db.Region(top.shapes(li)).merged()
+    pt = db.DPoint(x, y).to_itype(ly.dbu)
+    hit = [p for p in m1.each() if p.inside(pt)]
+    if not hit:
+        raise RuntimeError(f"no Metal1 at ({x}, {y})")
+    bb = hit[0].bbox()
+    slot = db.Region(db.Box(pt.x - _um(ly, w / 2), bb.bottom, pt.x + _um(ly, w / 2), bb.top))
+    keep = m1 - (slot & db.Region(hit[0]))
+    top.shapes(li).clear()
+    top.shapes(li).insert(keep)
+    ly.write(str(out))
+    return out
+
+
+def pin_moved(lef: Path, out: Path, pin: str, dy: float = 1.0) -> Path:
+    text = Path(lef).read_text()
+    m = re.search(rf"(PIN {pin}\b.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
+    if not m:
+        raise RuntimeError(f"no RECT for pin {pin}")
+    x1, y1, x2, y2 = (float(v) for v in m.groups()[1:])
+    new = f"{m.group(1)}{x1:.3f} {y1 + dy:.3f} {x2:.3f} {y2 + dy:.3f}"
+    Path(out).write_text(text[:m.start()] + new + text[m.end():])
+    return out
+
+
+# What each cell's damaged copies touch: read from its description module.
+def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
+    mod = cell_module(name)
+    plan = mod.DAMAGE
+    src = t.BUILD / "cells"
+    out = Path(out or t.BUILD / "damaged" / name)
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    gds, lef = src / f"{name}.gds", src / f"{name}.lef"
+    cdl = t.ROOT / "cdl" / f"{name}.cdl"
+    a, b = plan["swap"]
+    return {
+        "m1_space": m1_space(gds, out / "m1_space.gds", plan["m1_space_pin"]),
+        "no_contact": no_contact(gds, out / "no_contact.gds", plan["only_contact_pin"]),
+        "labels_swapped": labels_swapped(gds, out / "labels_swapped.gds", a, b),
+        "cdl_swapped": cdl_swapped(cdl, out / "cdl_swapped.cdl", name, a, b),
+        "inner_cut": inner_cut(gds, out / "inner_cut.gds", *plan["inner_cut_at"]),
+        "pin_moved": pin_moved(lef, out / "pin_moved.lef", plan["lef_pin"]),
+    }
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    for k, p in make_all(a.cell, a.out).items():
+        print(k, p)
+
+
+if __name__ == "__main__":
+    main()
