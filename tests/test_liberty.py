@@ -1,0 +1,100 @@
+"""The committed Liberty of hb_tinv_2: read-checks, consistency tooling, reports.
+
+Reads lib/*.lib as committed; never re-characterizes (CI does that in its own step
+with `python3 -m haburst.charlib` and `python3 -m haburst.libcheck`).
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from haburst import gaps, libcheck, libread, report, tech
+from haburst.charlib import lib_name
+
+CORNERS = list(tech.CORNERS)
+
+
+@pytest.fixture(autouse=True)
+def kit_guard():
+    if not tech.have_kit():
+        print("nokit")
+        pytest.skip("nokit")
+
+
+def lib(corner):
+    return tech.ROOT / "lib" / f"{lib_name(corner)}.lib"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_parser_reads(corner):
+    libread.check(lib(corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads(corner):
+    libread.check_sta(lib(corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_follows_kit(corner):
+    ours = libread.load(lib(corner))
+    kit_head = libread.kit_lib(corner).read_text()[:6000]
+    for a in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library"):
+        kv = float(re.search(rf"\b{a}\s*:\s*([\d.]+)", kit_head).group(1))
+        assert float(ours.get_attribute(a)) == kv, a
+    c = tech.CORNERS[corner]
+    assert str(ours.args[0]) == f"hb_{c['lib']}"
+    assert float(ours.get_attribute("nom_voltage")) == c["vdd"]
+    assert float(ours.get_attribute("nom_temperature")) == c["temp"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tables_use_tech_indices(corner):
+    cell = libread.cell_of(libread.load(lib(corner)), "hb_tinv_2")
+    t = libread.arc(cell, "Y", "A", "combinational").get_groups("cell_fall")[0]
+    i1, i2, v = libread.table(t)
+    assert tuple(i1) == tech.SLEW_INDEX and tuple(i2) == tech.LOAD_INDEX
+    assert len(v) == 7 and all(len(r) == 7 for r in v)
+    # delay grows with load in every row
+    assert all(r[k] < r[k + 1] for r in v for k in range(6))
+
+
+def test_libcheck_consistent_with_itself():
+    assert all(not d for d in libcheck.compare_dirs(tech.ROOT / "lib", tech.ROOT / "lib").values())
+
+
+def test_libcheck_catches_halved_delay(tmp_path):
+    src = lib("typ")
+    text = src.read_text()
+    # halve the mid value (row 3, column 4) of the A->Y cell_fall table
+    start = text.index("cell_fall (", text.index('related_pin : "A"'))
+    rows_at = text.index("values (", start)
+    lines = text[rows_at:].split("\n")
+    row = lines[3]
+    vals = re.findall(r"[-\d.e+]+", row)
+    vals[3] = f"{float(vals[3]) / 2:.6g}"
+    new_row = row[:row.index('"')] + '"' + ", ".join(vals) + row[row.rindex('"'):]
+    lines[3] = new_row
+    bad = tmp_path / src.name
+    bad.write_text(text[:rows_at] + "\n".join(lines))
+    diffs = libcheck.compare(src, bad)
+    assert len(diffs) == 1 and "cell_fall" in diffs[0] and "related_pin=A" in diffs[0]
+    assert libcheck.main([str(tech.ROOT / "lib" / src.name), str(bad)]) == 1
+
+
+def test_recheck_one_arc():
+    sim, tab, ok = libcheck.recheck_arc(lib("typ"))
+    assert ok, (sim, tab)
+
+
+def test_gaps_reproducible():
+    assert (tech.ROOT / "GAPS.md").read_text() == gaps.render(tech.ROOT / "lib")
+
+
+def test_report_reproducible():
+    assert (tech.ROOT / "reports" / "hb_tinv_2.md").read_text() == report.render(tech.ROOT / "lib")

@@ -1,0 +1,70 @@
+# Characterization of hb_tinv_2
+
+`haburst/charlib.py` is the project's own characterizer (charlib has no tri-state
+or leakage support). It runs ngspice 45 in batch and writes the Liberty text itself
+(liberty-parser's writer rounds; the parser is used only to read back).
+
+## Commands
+
+```sh
+# all three corners (typ, slow, fast) into lib/, 2 workers
+python3 -m haburst.charlib --netlist build/cells/hb_tinv_2.pex.spice --corner all --out lib --jobs 2
+# without --netlist: build/cells/hb_tinv_2.pex.spice if it exists, else the schematic
+# X-form netlist made from cdl/hb_tinv_2.cdl in build/charlib/hb_tinv_2.sch.spice
+# --width W (um) sets the area; else SIZE of build/cells/hb_tinv_2.lef; else 3.84
+
+python3 -m haburst.libcheck lib build/relib          # committed vs regenerated: 1 % / 0.5 ps
+python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--netlist PATH]
+python3 -m haburst.verilog                           # verilog/hb_cells.v
+python3 -m haburst.report                            # reports/hb_tinv_2.md
+python3 -m haburst.gaps [--print]                    # GAPS.md
+```
+
+Every written Liberty is read back by liberty-parser (`haburst.libread.check`) and by
+OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`).
+
+## How it runs
+
+* Corners from `haburst.tech.CORNERS`: `.lib cornerMOSlv.lib mos_tt|mos_ss|mos_ff`,
+  `.temp`, VDD. Table indices `tech.SLEW_INDEX` x `tech.LOAD_INDEX` (7x7).
+* Each ngspice run has its own folder `build/charlib/<corner>/<job>/` with the kit's
+  `.spiceinit` copied beside `deck.sp` and `PDK=ihp-sg13g2` in its environment;
+  `set num_threads=1`. A deck loads the models once and loops a whole table with
+  `alter` (source PWL and load capacitor), so a 7x7 table is one ngspice start.
+* 8 jobs per corner (6 tables, input pins, leakage) on a process pool
+  (`--jobs`, default `os.cpu_count()`). The transient print step is tstop/2000 and
+  the stop time is 1.2 x ramp + 1.5 ns + 40 ns/pF x load, fixed counts (no timeouts);
+  a table point fails loudly if a measurement is missing or Y has not settled.
+* The netlist's `.subckt hb_tinv_2` line gives the port order.
+
+## Conventions
+
+| quantity | convention |
+| --- | --- |
+| delay | input 50 % to output 50 % of VDD (`input/output_threshold_pct_* : 50`) |
+| slew (index and transition tables) | 20 %-80 % of VDD, not scaled: `slew_lower/upper_threshold_pct_* : 20/80`, `slew_derate_from_library : 1`, as the kit's sg13g2_stdcell Liberty |
+| input stimulus | linear rail-to-rail ramp lasting slew/0.6, so its measured 20-80 % time equals the index value |
+| load index | external capacitance on Y. Y's own capacitance is in the netlist and so in the tables; pin Y has no `capacitance` attribute (STA would add it twice). The kit's einvn index instead includes Z's pin capacitance: the report reads the kit table at load + C(Z). |
+| `three_state_enable` | EN rises (positive_unate); A held (0: Y Hi-Z->1, `cell_rise`; 1: Y Hi-Z->0, `cell_fall`); Y starts at the opposite rail (`.ic`); delay EN 50 % -> Y 50 %, transitions 20-80 % |
+| `three_state_disable` | EN falls (negative_unate); weak 10 kOhm pull to the opposite rail; `cell_rise` = Y 0->Z (A=1, pull-up), `cell_fall` = Y 1->Z (A=0, pull-down); delay from EN 50 % to Y moving 10 % of VDD away from its settled level (the level with the pull attached). The tables therefore grow with load (10 kOhm x C). `rise/fall_transition` repeat the delay values, as the kit's einvn cells do, since OpenSTA wants them and a released output has no slew of its own. |
+| input capacitance | charge drawn from the input source over a full transition (ramp + settling), divided by VDD; slew 0.174 ns, load 0.0648 pF. A: with EN=1 (Y switching, Miller charge included) and EN=0; EN: with A=0 and A=1. `rise/fall_capacitance` = mean of the two states, `*_range` = (min, max), `capacitance` = mean of rise and fall. |
+| energy unit | pJ (1 V x 1 pF x 1 V, from the library units) |
+| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the event (from t=0 to settled); `rise_power` = E(VDD) - C_load x VDD^2 (the load's share, which STA counts as switching power), `fall_power` = E(VDD). Leakage over the window (< 1e-20 J) is not subtracted. Negative values are real: the input's gate charge flows into VDD. |
+| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew |
+| pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
+| leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16` |
+| leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own) |
+| leakage, Hi-Z states | (A,EN) = (0,0), (1,0): mean of Y held at VSS and Y held at VDD by an ideal source (a bus keeps the released output at either level) |
+| `cell_leakage_power` | mean of the four states |
+| area | width x 3.78 um (row height) |
+
+Mid table point used by `haburst.verilog`, `haburst.report`, `haburst.gaps` and the
+arc re-check: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
+
+## Consistency
+
+`haburst.libcheck.compare` flattens both files (liberty-parser) and requires every
+numeric figure within 1 % (times: 1 % or 0.5 ps, the larger); strings equal, header
+comments ignored. `recheck_arc` re-simulates A->Y fall (typ, slew 0.174 ns, load
+0.0648 pF) on the netlist named in the Liberty header (or `--netlist`) and requires
+5 % or 2 ps of the table value.
