@@ -1,0 +1,77 @@
+# haburst: build every cell from source and sign it off (make), then the tests (make test).
+# Views are built under build/; the committed LEF, Liberty and Verilog are refreshed by
+# `make views` and compared with fresh ones in `make test`.
+PYTHON   ?= python3
+CELLS    ?= hb_tinv_2
+B        := build
+# cores: HB_MP for KLayout DRC parts, HB_JOBS for the characterizer pool
+NPROC    := $(shell nproc)
+export HB_MP   ?= $(NPROC)
+export HB_JOBS ?= $(NPROC)
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all setup cells drc abut lvs xor lefcheck sim damaged lib verilog flow report gaps views test clean
+
+all: setup cells drc abut lvs xor lefcheck sim lib flow report
+	@$(PYTHON) -m haburst.gaps --print
+
+setup: $(B)/.setup
+$(B)/.setup: pyproject.toml
+	$(PYTHON) -m pip install -q "liberty-parser==0.0.29" pytest
+	mkdir -p $(B) && touch $@
+
+cells: setup
+	$(PYTHON) -m haburst.magic $(CELLS)
+
+drc: cells
+	@for c in $(CELLS); do $(PYTHON) -m haburst.drc $(B)/cells/$$c.gds --mp $(HB_MP) || exit 1; done
+
+abut: cells
+	$(PYTHON) -m haburst.abut $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
+	$(PYTHON) -m haburst.drc $(B)/abut/hb_abut.gds --mp $(HB_MP)
+
+lvs: cells
+	@for c in $(CELLS); do $(PYTHON) -m haburst.lvs $(B)/cells/$$c.gds cdl/$$c.cdl --spice $(B)/cells/$$c.spice || exit 1; done
+
+xor: cells
+	$(PYTHON) -m haburst.xor $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
+
+lefcheck: cells
+	@for c in $(CELLS); do $(PYTHON) -m haburst.lefcheck $(B)/cells/$$c.lef $(B)/cells/$$c.gds --committed lef/$$c.lef || exit 1; done
+
+sim: cells
+	@for c in $(CELLS); do $(PYTHON) -m haburst.sim $$c || exit 1; done
+
+damaged: cells
+	@for c in $(CELLS); do $(PYTHON) -m haburst.damage $$c || exit 1; done
+
+# Liberty from the extracted netlists, into build/lib (compared with lib/ by the tests)
+lib: cells
+	$(PYTHON) -m haburst.charlib --netlist $(B)/cells/hb_tinv_2.pex.spice --corner all --out $(B)/lib --jobs $(HB_JOBS)
+
+verilog: setup
+	$(PYTHON) -m haburst.verilog --out $(B)/verilog/hb_cells.v
+
+flow: cells
+	$(PYTHON) -m haburst.flow all
+
+report: setup
+	$(PYTHON) -m haburst.report
+
+gaps: setup
+	$(PYTHON) -m haburst.gaps
+
+# refresh the committed views from a fresh build
+views: cells lib
+	cp $(foreach c,$(CELLS),$(B)/cells/$(c).lef) lef/
+	cp $(B)/lib/*.lib lib/
+	$(PYTHON) -m haburst.verilog
+	$(PYTHON) -m haburst.report
+	$(PYTHON) -m haburst.gaps
+
+test: cells lib verilog damaged
+	$(PYTHON) -m pytest -q -rs tests
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,171 @@
+"""Cell sign-off: each check passes on the built cell and fails on its damaged copy.
+
+Reads build/cells/ and build/damaged/ (made by `make cells damaged`, which `make test`
+runs first).
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from haburst import abut, damage, drc, lefcheck, lvs, sim, tech, xor
+from haburst.magic import CELLS
+
+B = tech.BUILD
+
+
+@pytest.fixture(autouse=True)
+def kit_guard():
+    if not tech.have_kit():
+        print("nokit")
+        pytest.skip("nokit")
+
+
+def views(cell):
+    return {e: B / "cells" / f"{cell}.{e}" for e in ("gds", "lef", "spice", "pex.spice")}
+
+
+def damaged(cell, what):
+    return B / "damaged" / cell / what
+
+
+def cdl(cell):
+    return tech.ROOT / "cdl" / f"{cell}.cdl"
+
+
+# ---- DRC ---------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_cell_clean(cell):
+    total, per, cmd = drc.run(views(cell)["gds"])
+    assert total == 0, f"{per} from {cmd}"
+
+
+def test_drc_abutment_clean(tmp_path):
+    g = abut.build([views(c)["gds"] for c in CELLS], B / "abut" / "hb_abut.gds")
+    total, per, cmd = drc.run(g)
+    assert total == 0, f"{per} from {cmd}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_catches_m1_space(cell):
+    total, per, _ = drc.run(damaged(cell, "m1_space.gds"), top=cell)
+    assert per.get("M1.b", 0) > 0, per
+
+
+def test_drc_count_reads_items(tmp_path):
+    (tmp_path / "x.lyrdb").write_text(
+        "<report-database><items><item><category>'M1.b'</category><values><value>box</value>"
+        "</values></item></items></report-database>")
+    assert drc.count_items(tmp_path) == (1, {"M1.b": 1})
+    (tmp_path / "x.lyrdb").write_text("<report-database><items>")
+    with pytest.raises(RuntimeError):
+        drc.count_items(tmp_path)
+    with pytest.raises(RuntimeError):
+        drc.count_items(tmp_path / "nothing")
+
+
+# ---- LVS ---------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_clean_both_ways(cell, tmp_path):
+    v = views(cell)
+    vs = lvs.run(v["gds"], cdl(cell), cell, v["spice"], tmp_path)
+    assert len(vs) == 2 and all(vs), [x.why for x in vs]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("what", ["no_contact.gds", "labels_swapped.gds", "inner_cut.gds"])
+def test_lvs_catches_damaged_layout(cell, what, tmp_path):
+    v = lvs.run_klayout(damaged(cell, what), cdl(cell), cell, tmp_path / "k")
+    assert not v, v.why
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_swapped_cdl(cell, tmp_path):
+    v = views(cell)
+    vs = lvs.run(v["gds"], damaged(cell, "cdl_swapped.cdl"), cell, v["spice"], tmp_path)
+    assert not any(vs), [x.why for x in vs]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_extra_pin(cell, tmp_path):
+    """The kit deck passes a CDL with an extra unconnected pin; our pin check must not."""
+    text = cdl(cell).read_text().replace(f".SUBCKT {cell} ", f".SUBCKT {cell} SPARE ", 1)
+    bad = tmp_path / "extra_pin.cdl"
+    bad.write_text(text)
+    v = lvs.run_klayout(views(cell)["gds"], bad, cell, tmp_path / "k")
+    assert not v, v.why
+
+
+def test_lvs_verdict_parsers():
+    assert lvs.klayout_verdict("| Outcome | Comparison mode: PASS (netlists match). |")[0]
+    assert not lvs.klayout_verdict("| Outcome | Comparison mode: FAIL (netlists do not match). |")[0]
+    assert not lvs.klayout_verdict("finished with exit code 0")[0]
+    assert lvs.netgen_verdict("Final result: Circuits match uniquely.\n")[0]
+    assert not lvs.netgen_verdict("Final result: Netlists do not match.\n")[0]
+    assert not lvs.netgen_verdict("")[0]
+
+
+# ---- LEF ---------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_pins_on_shapes_and_committed(cell):
+    v = views(cell)
+    assert lefcheck.check(v["lef"], v["gds"]) == []
+    assert (tech.ROOT / "lef" / f"{cell}.lef").read_text() == v["lef"].read_text(), \
+        "committed LEF differs from the regenerated one: run `make views`"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_catches_moved_pin(cell):
+    errs = lefcheck.check(damaged(cell, "pin_moved.lef"), views(cell)["gds"])
+    assert any("off the GDS Metal1" in e for e in errs), errs
+
+
+# ---- not a kit cell ---------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_not_a_kit_cell(cell):
+    assert xor.equal_kit_cells(views(cell)["gds"]) == []
+
+
+def test_xor_finds_a_moved_kit_cell(tmp_path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(tech.stdcell() / "gds" / "sg13g2_stdcell.gds"))
+    out = db.Layout()
+    out.dbu = ly.dbu
+    c = out.create_cell("renamed")
+    c.copy_tree(ly.cell("sg13g2_einvn_2"))
+    c.transform(db.Trans(2, False, 5000, 7000))
+    out.write(str(tmp_path / "renamed.gds"))
+    assert any(e.startswith("sg13g2_einvn_2") for e in xor.equal_kit_cells(tmp_path / "renamed.gds"))
+
+
+# ---- extraction and simulation ---------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_netlist_has_parasitics(cell):
+    text = views(cell)["pex.spice"].read_text()
+    assert any(l.startswith("R") for l in text.splitlines()), "no resistors"
+    assert any(l.startswith("C") for l in text.splitlines()), "no capacitors"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_sim_function_after_extraction(cell, corner):
+    assert sim.run(cell, views(cell)["pex.spice"], corner) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sim_catches_swapped_inputs(cell, tmp_path):
+    """A and EN exchanged inside the extracted netlist (its .subckt line kept)."""
+    def swap(tok):
+        for x, y in (("A", "EN"), ("EN", "A")):
+            if tok == x or tok.startswith(x + "."):
+                return y + tok[len(x):]
+        return tok
+    lines = views(cell)["pex.spice"].read_text().splitlines()
+    out = [l if l.lower().startswith((".subckt", "*")) else " ".join(swap(w) for w in l.split())
+           for l in lines]
+    bad = tmp_path / "swapped.spice"
+    bad.write_text("\n".join(out) + "\n")
+    assert sim.run(cell, bad, "typ") != []
