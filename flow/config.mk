@@ -21,7 +21,7 @@ HB_STANDIN ?= 0
 ifeq ($(HB_STANDIN),1)
 export VERILOG_FILES = $(WORK_HOME)/standin/block.v
 else
-export VERILOG_FILES = $(HB_FLOW_DIR)/block.v
+export VERILOG_FILES = $(or $(HB_BLOCK_V),$(HB_FLOW_DIR)/block.v)
 export ADDITIONAL_LEFS      += $(HB_CELL_DIR)/hb_tinv_2.lef
 export ADDITIONAL_GDS       += $(HB_CELL_DIR)/hb_tinv_2.gds
 # This platform ignores ADDITIONAL_LIBS: corners are passed one by one.

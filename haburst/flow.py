@@ -17,6 +17,8 @@ sign-off of the real block uses the default.
 from __future__ import annotations
 
 import argparse
+import contextlib
+import fcntl
 import json
 import os
 import re
@@ -45,7 +47,28 @@ SUMMARY = tech.ROOT / "reports" / "block_sta.txt"
 # paths
 # --------------------------------------------------------------------------
 def work_home(standin: bool) -> Path:
+    """ORFS WORK_HOME; HB_FLOW_WORK overrides it (e.g. for a second, parallel run)."""
+    if os.environ.get("HB_FLOW_WORK"):
+        return Path(os.environ["HB_FLOW_WORK"]) / ("standin" if standin else "block")
     return tech.BUILD / "flow" / ("standin" if standin else "block")
+
+
+@contextlib.contextmanager
+def locked(standin: bool):
+    """One run at a time per WORK_HOME: a second one waits instead of
+    deleting the results the first one is about to sign off."""
+    wh = work_home(standin)
+    wh.mkdir(parents=True, exist_ok=True)
+    with open(wh / ".lock", "w") as fh:
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(f"waiting for another haburst.flow run in {wh}", flush=True)
+            fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def results(standin: bool) -> Path:
@@ -63,7 +86,7 @@ def flow_home() -> Path:
 def cell_files() -> dict[str, Path]:
     """Files of hb_tinv_2 that the real (non-standin) block needs."""
     cells = tech.BUILD / "cells"
-    lib = tech.ROOT / "lib"
+    lib = lib_dir()
     return {
         "lef": cells / f"{CELL}.lef",
         "gds": cells / f"{CELL}.gds",
@@ -72,6 +95,13 @@ def cell_files() -> dict[str, Path]:
         "fast": lib / "hb_fast_1p32V_m40C.lib",
         "cdl": tech.ROOT / "cdl" / f"{CELL}.cdl",
     }
+
+
+def lib_dir() -> Path:
+    """haburst Liberty directory; HB_LIB_DIR overrides it (development only,
+    passed on to config.mk too). The committed STA summary is written only
+    for the default lib/."""
+    return Path(os.environ.get("HB_LIB_DIR", tech.ROOT / "lib"))
 
 
 def missing_cell_files() -> list[Path]:
@@ -244,6 +274,7 @@ def run_flow(standin: bool, fresh: bool = True) -> tuple[bool, float]:
     env = dict(os.environ, NUM_CORES=num_cores())
     cmd = ["make", "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={wh}", f"HB_STANDIN={1 if standin else 0}",
+           f"HB_LIB_DIR={lib_dir()}",
            f"NUM_CORES={num_cores()}", "finish"]
     t0 = time.monotonic()
     rc = _run(cmd, wh / "make.log", env=env)
@@ -352,6 +383,7 @@ set rpt [open {{{report}}} w]
 set sum [open {{{summary}}} w]
 puts $rpt "hb_block routed, typ corner, SPEF from the flow"
 puts $sum "hb_block (routed, SPEF, typ 1.20 V 25 C): paths through each {cell} pin"
+puts $sum "liberty: {libnames}; SDC: 6_final.sdc (propagated clocks)"
 puts $sum [format "%-14s %-4s %10s %10s  %s" pin kind slack_ns arrival_ns endpoint]
 set insts {{}}
 foreach c [get_cells {{u_tinv*}}] {{ lappend insts [get_full_name $c] }}
@@ -393,7 +425,7 @@ def _parse_sta_summary(text: str) -> tuple[bool, list[str]]:
         tok = line.split()
         if "NO PATH" in line:
             bad.append(line)
-        elif len(tok) >= 4 and tok[1] in ("max", "min"):
+        elif len(tok) >= 4 and tok[1] in ("max", "min") and "/" in tok[0]:
             try:
                 if float(tok[2]) < 0:
                     bad.append(line)
@@ -415,7 +447,8 @@ def run_sta(standin: bool) -> tuple[bool, float]:
     tcl.write_text(_STA_TCL.format(
         kit_lib=kit_typ_lib(), hb_lib=hb_lib, netlist=r / "6_final.v", top=TOP,
         sdc=r / "6_final.sdc", spef=r / "6_final.spef", report=report,
-        summary=summary, cell=_cell_name(standin), pins=pins))
+        summary=summary, cell=_cell_name(standin), pins=pins,
+        libnames=", ".join([kit_typ_lib().name] + ([] if standin else [cell_files()["typ"].name]))))
     report.unlink(missing_ok=True)
     summary.unlink(missing_ok=True)
     t0 = time.monotonic()
@@ -428,7 +461,7 @@ def run_sta(standin: bool) -> tuple[bool, float]:
     log = (d / "sta.log").read_text(errors="replace")
     warn = [l for l in log.splitlines() if re.search(r"^(Error|Warning)", l)]
     ok, bad = _parse_sta_summary(text)
-    if not standin:
+    if not standin and lib_dir().resolve() == (tech.ROOT / "lib").resolve():
         SUMMARY.parent.mkdir(parents=True, exist_ok=True)
         SUMMARY.write_text(text + ("\nSTA log warnings/errors:\n" + "\n".join(warn) + "\n"
                                    if warn else ""))
@@ -472,15 +505,16 @@ def main(argv: list[str] | None = None) -> int:
             miss = missing_cell_files()
             print("missing:", *miss, sep="\n  ") if miss else print("all cell files present")
             return 0 if not miss else 1
-        if a.step == "run":
-            return 0 if run_flow(a.standin, fresh=not a.keep)[0] else 1
-        if a.step == "drc":
-            return 0 if run_drc(a.standin)[0].clean else 1
-        if a.step == "lvs":
-            return 0 if run_lvs(a.standin)[0].clean else 1
-        if a.step == "sta":
-            return 0 if run_sta(a.standin)[0] else 1
-        return 0 if run_all(a.standin) else 1
+        with locked(a.standin):
+            if a.step == "run":
+                return 0 if run_flow(a.standin, fresh=not a.keep)[0] else 1
+            if a.step == "drc":
+                return 0 if run_drc(a.standin)[0].clean else 1
+            if a.step == "lvs":
+                return 0 if run_lvs(a.standin)[0].clean else 1
+            if a.step == "sta":
+                return 0 if run_sta(a.standin)[0] else 1
+            return 0 if run_all(a.standin) else 1
     except tech.NoKit:
         return 0
 

@@ -97,6 +97,11 @@ def test_block_flow_signoff_clean():
         pytest.skip("nokit")
     missing = flow.missing_cell_files()
     assert not missing, f"hb_tinv_2 files missing: {missing}"
+    with flow.locked(standin=False):
+        _signoff()
+
+
+def _signoff():
     ok, _ = flow.run_flow(standin=False)
     assert ok, "ORFS flow failed"
     drc, _ = flow.run_drc(standin=False)
