@@ -1,5 +1,5 @@
 /* hb_fast_1p32V_m40C: haburst cells, characterized by haburst.charlib (ngspice, models
-   cornerMOSlv.lib mos_ff) from hb_tinv_2.sch.spice.
+   cornerMOSlv.lib mos_ff) from hb_tinv_2.pex.spice.
    Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).
    Load index = external load on Y (Y's own capacitance is in the tables).
    three_state_disable: 10 kOhm pull to the opposite rail,
@@ -60,21 +60,21 @@ library (hb_fast_1p32V_m40C) {
   cell (hb_tinv_2) {
     area : 14.5152;
     cell_footprint : "hb_tinv_2";
-    cell_leakage_power : 344.486;
+    cell_leakage_power : 343.757;
     leakage_power () {
-      value : 185.647;
+      value : 187.945;
       when : "!A&!EN";
     }
     leakage_power () {
-      value : 322.277;
+      value : 326.439;
       when : "!A&EN";
     }
     leakage_power () {
-      value : 280.992;
+      value : 278.01;
       when : "A&!EN";
     }
     leakage_power () {
-      value : 589.028;
+      value : 582.636;
       when : "A&EN";
     }
     pin (Y) {
@@ -90,52 +90,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0317789, 0.0743709, 0.102754, 0.149416, 0.227316, 0.356962, 0.572984", \
-            "0.045097, 0.094071, 0.122744, 0.169645, 0.247739, 0.377544, 0.593626", \
-            "0.0520776, 0.111921, 0.143319, 0.190613, 0.268857, 0.39877, 0.61493", \
-            "0.0610867, 0.137885, 0.176316, 0.231086, 0.311764, 0.441821, 0.65804", \
-            "0.0740465, 0.173963, 0.223087, 0.291547, 0.388817, 0.52875, 0.745188", \
-            "0.0898274, 0.222199, 0.286629, 0.375268, 0.498664, 0.671128, 0.916269", \
-            "0.104854, 0.282329, 0.368525, 0.486277, 0.648128, 0.8698, 1.17653" \
+            "0.0368805, 0.0807321, 0.109838, 0.157624, 0.237345, 0.369941, 0.590843", \
+            "0.0519559, 0.100521, 0.129912, 0.177952, 0.257887, 0.390699, 0.611739", \
+            "0.0600727, 0.118699, 0.150292, 0.198617, 0.278722, 0.411662, 0.632799", \
+            "0.0702707, 0.145295, 0.183792, 0.23906, 0.321143, 0.454262, 0.675491", \
+            "0.084487, 0.182192, 0.231293, 0.300128, 0.398419, 0.540439, 0.761854", \
+            "0.103115, 0.231865, 0.296039, 0.384889, 0.509179, 0.683554, 0.932283", \
+            "0.12212, 0.294515, 0.380135, 0.497804, 0.660315, 0.883737, 1.19388" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0176193, 0.075542, 0.115484, 0.181436, 0.291745, 0.475506, 0.781692", \
-            "0.0250767, 0.0785202, 0.116447, 0.18146, 0.291745, 0.4755, 0.781693", \
-            "0.0341711, 0.0891102, 0.123918, 0.184919, 0.291984, 0.475507, 0.781691", \
-            "0.0514006, 0.112962, 0.148134, 0.203589, 0.302461, 0.477604, 0.781692", \
-            "0.0781495, 0.153676, 0.193661, 0.253583, 0.346324, 0.505492, 0.790932", \
-            "0.1195, 0.21892, 0.268239, 0.338802, 0.443596, 0.602352, 0.85985", \
-            "0.187262, 0.322249, 0.387123, 0.476518, 0.603099, 0.78663, 1.06049" \
+            "0.0213396, 0.0807415, 0.121723, 0.189391, 0.302567, 0.491076, 0.805157", \
+            "0.0280919, 0.0830466, 0.122333, 0.189412, 0.302567, 0.49107, 0.805155", \
+            "0.037132, 0.0928546, 0.12915, 0.192315, 0.302663, 0.491074, 0.805157", \
+            "0.0551406, 0.11674, 0.152716, 0.210027, 0.312306, 0.492782, 0.805154", \
+            "0.0844686, 0.1583, 0.19869, 0.259722, 0.354841, 0.519364, 0.813467", \
+            "0.128589, 0.225332, 0.274654, 0.345865, 0.452393, 0.614713, 0.880245", \
+            "0.200061, 0.331073, 0.395676, 0.485421, 0.613322, 0.799807, 1.07944" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022766, 0.0567356, 0.0788667, 0.11508, 0.175412, 0.275706, 0.442797", \
-            "0.0410209, 0.0817152, 0.104026, 0.140396, 0.200854, 0.301268, 0.468364", \
-            "0.0512344, 0.102344, 0.127931, 0.165238, 0.225791, 0.326269, 0.493413", \
-            "0.065165, 0.133079, 0.165642, 0.210912, 0.275916, 0.376576, 0.54378", \
-            "0.0851406, 0.176506, 0.220123, 0.279353, 0.36112, 0.475678, 0.64495", \
-            "0.113423, 0.236758, 0.296079, 0.37625, 0.485027, 0.63243, 0.83568", \
-            "0.152474, 0.319538, 0.400561, 0.510226, 0.658568, 0.856938, 1.12312" \
+            "0.0269549, 0.0619323, 0.0847761, 0.122119, 0.184285, 0.287555, 0.459528", \
+            "0.04679, 0.0869083, 0.109922, 0.147439, 0.209749, 0.313187, 0.485271", \
+            "0.0582262, 0.1081, 0.133892, 0.172029, 0.234444, 0.337958, 0.510098", \
+            "0.0735367, 0.139725, 0.172295, 0.21799, 0.284113, 0.387806, 0.560024", \
+            "0.0950291, 0.18432, 0.227858, 0.287372, 0.370035, 0.486547, 0.660342", \
+            "0.126086, 0.246205, 0.30531, 0.385686, 0.495281, 0.644446, 0.851071", \
+            "0.169103, 0.331635, 0.412157, 0.521819, 0.670881, 0.870994, 1.14046" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0137765, 0.0560289, 0.0854708, 0.134279, 0.216121, 0.352595, 0.580088", \
-            "0.0233693, 0.059844, 0.0870315, 0.134365, 0.21612, 0.352592, 0.580089", \
-            "0.033192, 0.0714771, 0.0957659, 0.139215, 0.217056, 0.352593, 0.580091", \
-            "0.0505513, 0.0954094, 0.12093, 0.160564, 0.23027, 0.356798, 0.580091", \
-            "0.0780863, 0.137148, 0.167069, 0.211147, 0.278864, 0.390373, 0.594845", \
-            "0.120913, 0.205053, 0.244204, 0.298287, 0.376341, 0.49277, 0.675265", \
-            "0.191203, 0.313303, 0.368418, 0.441432, 0.540563, 0.679091, 0.88107" \
+            "0.016837, 0.0604416, 0.0908719, 0.141315, 0.225889, 0.366926, 0.60202", \
+            "0.0253751, 0.063502, 0.0920029, 0.141311, 0.225882, 0.366926, 0.602021", \
+            "0.0353478, 0.0744584, 0.0999636, 0.145509, 0.226539, 0.366926, 0.602019", \
+            "0.0536675, 0.0984056, 0.124631, 0.165754, 0.238763, 0.370488, 0.602024", \
+            "0.0837214, 0.140959, 0.171198, 0.216266, 0.286095, 0.402467, 0.615378", \
+            "0.129693, 0.210733, 0.249744, 0.304331, 0.383948, 0.503691, 0.693141", \
+            "0.204117, 0.321566, 0.376266, 0.449442, 0.549676, 0.690892, 0.898235" \
           );
         }
       }
@@ -147,52 +147,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0352652, 0.07785, 0.106071, 0.152612, 0.230429, 0.36003, 0.575974", \
-            "0.0611204, 0.104604, 0.132716, 0.179183, 0.256956, 0.386545, 0.602506", \
-            "0.0755844, 0.121863, 0.149478, 0.195776, 0.273426, 0.402938, 0.618847", \
-            "0.093061, 0.145073, 0.172904, 0.218916, 0.295764, 0.425057, 0.640817", \
-            "0.111308, 0.174258, 0.202322, 0.248069, 0.325158, 0.453883, 0.668767", \
-            "0.124473, 0.206015, 0.236837, 0.282861, 0.359675, 0.488356, 0.703388", \
-            "0.119545, 0.229367, 0.267752, 0.318388, 0.396036, 0.525535, 0.741329" \
+            "0.0417207, 0.0857626, 0.114688, 0.162336, 0.241957, 0.374524, 0.595372", \
+            "0.0697051, 0.114474, 0.143332, 0.190932, 0.270531, 0.403111, 0.624009", \
+            "0.0868797, 0.134058, 0.162587, 0.210046, 0.289542, 0.422054, 0.64291", \
+            "0.108018, 0.161008, 0.189686, 0.236798, 0.315599, 0.447912, 0.668633", \
+            "0.131208, 0.195017, 0.224113, 0.271121, 0.35012, 0.481739, 0.701711", \
+            "0.150864, 0.233083, 0.265211, 0.312705, 0.391362, 0.523042, 0.743084", \
+            "0.154263, 0.264424, 0.304392, 0.356995, 0.436685, 0.568933, 0.789436" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0399567, 0.0757206, 0.115507, 0.181434, 0.291744, 0.4755, 0.781685", \
-            "0.0292201, 0.075621, 0.115601, 0.181437, 0.291744, 0.475499, 0.78169", \
-            "0.0312405, 0.075612, 0.114676, 0.180733, 0.291769, 0.475505, 0.781692", \
-            "0.0380794, 0.0778183, 0.114987, 0.18007, 0.290391, 0.474709, 0.781692", \
-            "0.0508129, 0.0857649, 0.119209, 0.181277, 0.290172, 0.473762, 0.780261", \
-            "0.0717783, 0.104081, 0.132405, 0.188646, 0.29356, 0.475064, 0.780141", \
-            "0.105057, 0.137438, 0.162712, 0.210638, 0.306919, 0.483549, 0.785659" \
+            "0.0478961, 0.0811386, 0.121793, 0.189395, 0.302562, 0.491076, 0.805148", \
+            "0.0346922, 0.0813616, 0.121878, 0.189401, 0.302567, 0.491075, 0.80515", \
+            "0.03555, 0.0811698, 0.121123, 0.188898, 0.302574, 0.491077, 0.805156", \
+            "0.0419306, 0.0831826, 0.121243, 0.187968, 0.301186, 0.490412, 0.805155", \
+            "0.054542, 0.0911776, 0.125429, 0.18887, 0.300576, 0.489116, 0.803657", \
+            "0.0756513, 0.109818, 0.138996, 0.196317, 0.303472, 0.489728, 0.803156", \
+            "0.109314, 0.143828, 0.169979, 0.219029, 0.316927, 0.497322, 0.807471" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0127538, 0.0427386, 0.0645512, 0.100749, 0.161074, 0.261351, 0.428276", \
-            "0.0188411, 0.0714261, 0.0937411, 0.129886, 0.190196, 0.290498, 0.457509", \
-            "0.0159192, 0.091179, 0.120664, 0.158898, 0.219153, 0.319412, 0.486403", \
-            "0.000809991, 0.114029, 0.156484, 0.209695, 0.277403, 0.377575, 0.544471", \
-            "-0.0465674, 0.130434, 0.193617, 0.272449, 0.3701, 0.492663, 0.661073", \
-            "-0.173012, 0.111001, 0.209385, 0.329837, 0.476949, 0.656932, 0.881056", \
-            "-0.482245, -0.0125553, 0.144118, 0.331105, 0.559494, 0.833973, 1.16777" \
+            "0.0147167, 0.0456731, 0.0680459, 0.105342, 0.167513, 0.270808, 0.442713", \
+            "0.0234876, 0.0745475, 0.0970799, 0.134317, 0.196478, 0.299803, 0.471798", \
+            "0.0224155, 0.0952944, 0.124419, 0.16317, 0.225281, 0.328567, 0.500544", \
+            "0.0102538, 0.119737, 0.16147, 0.214766, 0.283219, 0.386427, 0.558317", \
+            "-0.0322627, 0.137901, 0.200581, 0.27919, 0.377485, 0.501474, 0.674317", \
+            "-0.150177, 0.120024, 0.219913, 0.339051, 0.486709, 0.668247, 0.895143", \
+            "-0.444655, 4.70646e-05, 0.156047, 0.34426, 0.572614, 0.848776, 1.18584" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00775528, 0.0511221, 0.0824067, 0.133403, 0.216058, 0.352597, 0.580084", \
-            "0.0205776, 0.0608062, 0.0869409, 0.134152, 0.21603, 0.352595, 0.580085", \
-            "0.0310987, 0.0805091, 0.103069, 0.144337, 0.218427, 0.352592, 0.580091", \
-            "0.0500118, 0.115827, 0.14236, 0.180469, 0.241902, 0.359707, 0.580084", \
-            "0.0845741, 0.175533, 0.209837, 0.257843, 0.320343, 0.41351, 0.601999", \
-            "0.146942, 0.276164, 0.323636, 0.385024, 0.47063, 0.573443, 0.725097", \
-            "0.256203, 0.446914, 0.517101, 0.601889, 0.713972, 0.861814, 1.04213" \
+            "0.00868415, 0.0548303, 0.0868847, 0.139757, 0.225709, 0.366924, 0.602017", \
+            "0.0223554, 0.0635062, 0.0905328, 0.140062, 0.225649, 0.366921, 0.60202", \
+            "0.0334121, 0.0830046, 0.105759, 0.149269, 0.227609, 0.366913, 0.602023", \
+            "0.053105, 0.118798, 0.14504, 0.183852, 0.250017, 0.37324, 0.60201", \
+            "0.0886384, 0.17962, 0.213812, 0.260875, 0.32689, 0.425458, 0.622236", \
+            "0.152728, 0.281876, 0.329297, 0.390181, 0.476374, 0.584504, 0.74257", \
+            "0.26574, 0.453214, 0.525302, 0.610103, 0.720905, 0.873552, 1.05948" \
           );
         }
       }
@@ -204,52 +204,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00711323, 0.0308408, 0.0467937, 0.0762546, 0.126026, 0.208645, 0.346156", \
-            "-0.0100853, 0.019982, 0.0362354, 0.06185, 0.10915, 0.191329, 0.328483", \
-            "-0.0273185, 0.00740093, 0.0254256, 0.0519913, 0.0950186, 0.176176, 0.312363", \
-            "-0.0626857, -0.0217126, -0.000171743, 0.0306091, 0.0757462, 0.148515, 0.283317", \
-            "-0.134498, -0.0863164, -0.0602446, -0.0227809, 0.0312751, 0.109126, 0.232433", \
-            "-0.278921, -0.22335, -0.192052, -0.146541, -0.0803515, 0.0146957, 0.15068", \
-            "-0.568564, -0.506183, -0.469397, -0.414944, -0.334638, -0.218269, -0.0509282" \
+            "0.00966482, 0.0338685, 0.0494474, 0.0781611, 0.128096, 0.211133, 0.349301", \
+            "-0.00812273, 0.0222012, 0.0389846, 0.0653842, 0.111505, 0.194086, 0.331968", \
+            "-0.0253815, 0.00941131, 0.0277266, 0.0549293, 0.0986575, 0.179057, 0.316066", \
+            "-0.0609257, -0.0198733, 0.00189201, 0.0330902, 0.0790602, 0.152051, 0.287287", \
+            "-0.133302, -0.0849065, -0.0585628, -0.0206722, 0.034054, 0.11309, 0.236309", \
+            "-0.279091, -0.223066, -0.191395, -0.145318, -0.0783124, 0.0178886, 0.155699", \
+            "-0.57169, -0.508572, -0.471279, -0.41605, -0.33461, -0.21666, -0.0472194" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00711323, 0.0308408, 0.0467937, 0.0762546, 0.126026, 0.208645, 0.346156", \
-            "-0.0100853, 0.019982, 0.0362354, 0.06185, 0.10915, 0.191329, 0.328483", \
-            "-0.0273185, 0.00740093, 0.0254256, 0.0519913, 0.0950186, 0.176176, 0.312363", \
-            "-0.0626857, -0.0217126, -0.000171743, 0.0306091, 0.0757462, 0.148515, 0.283317", \
-            "-0.134498, -0.0863164, -0.0602446, -0.0227809, 0.0312751, 0.109126, 0.232433", \
-            "-0.278921, -0.22335, -0.192052, -0.146541, -0.0803515, 0.0146957, 0.15068", \
-            "-0.568564, -0.506183, -0.469397, -0.414944, -0.334638, -0.218269, -0.0509282" \
+            "0.00966482, 0.0338685, 0.0494474, 0.0781611, 0.128096, 0.211133, 0.349301", \
+            "-0.00812273, 0.0222012, 0.0389846, 0.0653842, 0.111505, 0.194086, 0.331968", \
+            "-0.0253815, 0.00941131, 0.0277266, 0.0549293, 0.0986575, 0.179057, 0.316066", \
+            "-0.0609257, -0.0198733, 0.00189201, 0.0330902, 0.0790602, 0.152051, 0.287287", \
+            "-0.133302, -0.0849065, -0.0585628, -0.0206722, 0.034054, 0.11309, 0.236309", \
+            "-0.279091, -0.223066, -0.191395, -0.145318, -0.0783124, 0.0178886, 0.155699", \
+            "-0.57169, -0.508572, -0.471279, -0.41605, -0.33461, -0.21666, -0.0472194" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0430131, 0.0748484, 0.0931842, 0.123377, 0.174322, 0.259713, 0.402434", \
-            "0.0708268, 0.101628, 0.120273, 0.15052, 0.201348, 0.286578, 0.429122", \
-            "0.0894997, 0.1196, 0.138096, 0.168224, 0.218884, 0.303915, 0.446328", \
-            "0.115107, 0.145787, 0.164307, 0.194277, 0.243786, 0.327964, 0.470007", \
-            "0.150074, 0.182854, 0.200649, 0.23026, 0.279725, 0.362677, 0.502803", \
-            "0.198246, 0.234277, 0.25302, 0.281322, 0.329715, 0.411516, 0.550398", \
-            "0.265735, 0.305734, 0.326799, 0.35693, 0.403079, 0.482383, 0.618297" \
+            "0.048871, 0.0803602, 0.0988028, 0.128997, 0.179962, 0.265569, 0.408811", \
+            "0.0775216, 0.108646, 0.127477, 0.157778, 0.208612, 0.294004, 0.437019", \
+            "0.0983314, 0.128464, 0.147156, 0.17769, 0.228395, 0.313589, 0.456471", \
+            "0.126755, 0.157955, 0.17647, 0.20671, 0.256276, 0.340746, 0.48322", \
+            "0.165259, 0.198924, 0.217069, 0.246727, 0.296627, 0.379682, 0.51994", \
+            "0.217959, 0.255065, 0.274455, 0.303325, 0.351859, 0.434213, 0.573349", \
+            "0.291265, 0.332491, 0.354348, 0.385488, 0.432492, 0.512082, 0.64864" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0430131, 0.0748484, 0.0931842, 0.123377, 0.174322, 0.259713, 0.402434", \
-            "0.0708268, 0.101628, 0.120273, 0.15052, 0.201348, 0.286578, 0.429122", \
-            "0.0894997, 0.1196, 0.138096, 0.168224, 0.218884, 0.303915, 0.446328", \
-            "0.115107, 0.145787, 0.164307, 0.194277, 0.243786, 0.327964, 0.470007", \
-            "0.150074, 0.182854, 0.200649, 0.23026, 0.279725, 0.362677, 0.502803", \
-            "0.198246, 0.234277, 0.25302, 0.281322, 0.329715, 0.411516, 0.550398", \
-            "0.265735, 0.305734, 0.326799, 0.35693, 0.403079, 0.482383, 0.618297" \
+            "0.048871, 0.0803602, 0.0988028, 0.128997, 0.179962, 0.265569, 0.408811", \
+            "0.0775216, 0.108646, 0.127477, 0.157778, 0.208612, 0.294004, 0.437019", \
+            "0.0983314, 0.128464, 0.147156, 0.17769, 0.228395, 0.313589, 0.456471", \
+            "0.126755, 0.157955, 0.17647, 0.20671, 0.256276, 0.340746, 0.48322", \
+            "0.165259, 0.198924, 0.217069, 0.246727, 0.296627, 0.379682, 0.51994", \
+            "0.217959, 0.255065, 0.274455, 0.303325, 0.351859, 0.434213, 0.573349", \
+            "0.291265, 0.332491, 0.354348, 0.385488, 0.432492, 0.512082, 0.64864" \
           );
         }
       }
@@ -259,26 +259,26 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0187183, 0.0190652, 0.0191297, 0.0191822, 0.0192284, 0.0192905, 0.0193129", \
-            "0.0185461, 0.0187555, 0.0188558, 0.018966, 0.01907, 0.0191585, 0.019239", \
-            "0.0190295, 0.0189002, 0.0189255, 0.0189828, 0.0190608, 0.0191426, 0.0192126", \
-            "0.0210958, 0.0200437, 0.0198033, 0.0196112, 0.0194806, 0.0194093, 0.0193842", \
-            "0.0267614, 0.0241481, 0.0232596, 0.022378, 0.0215767, 0.0209167, 0.0204178", \
-            "0.0389822, 0.0348118, 0.0329758, 0.030826, 0.0285463, 0.0263802, 0.0244913", \
-            "0.064018, 0.0583094, 0.0554939, 0.0518258, 0.0473154, 0.04231, 0.0373349" \
+            "0.0227546, 0.0231236, 0.0232002, 0.0232584, 0.0233112, 0.023397, 0.0234287", \
+            "0.0224531, 0.022739, 0.0228641, 0.0229984, 0.0231251, 0.0232333, 0.0233284", \
+            "0.0227835, 0.0227922, 0.0228578, 0.0229548, 0.023071, 0.0231871, 0.0232901", \
+            "0.0245214, 0.0237332, 0.0235661, 0.0234472, 0.0233851, 0.0233772, 0.0234023", \
+            "0.0298533, 0.0275188, 0.0267365, 0.025967, 0.0252793, 0.0247249, 0.0243197", \
+            "0.0418663, 0.0378858, 0.0361276, 0.0340837, 0.0319361, 0.0299125, 0.0281648", \
+            "0.0666199, 0.0610992, 0.0583395, 0.0547378, 0.0503171, 0.045441, 0.040627" \
           );
         }
         fall_power (hb_energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00198599, -0.00159997, -0.0015393, -0.00149831, -0.00144679, -0.00142054, -0.00140996", \
-            "-0.00225284, -0.00197599, -0.00186083, -0.00175004, -0.0016542, -0.00157876, -0.00152106", \
-            "-0.00168581, -0.00183605, -0.00179686, -0.00173323, -0.00165989, -0.00159105, -0.00153458", \
-            "0.000420172, -0.000726149, -0.000964917, -0.00114599, -0.00126572, -0.00133443, -0.00137107", \
-            "0.00596552, 0.00317667, 0.00227592, 0.00140865, 0.000647113, 3.64074e-05, -0.000423059", \
-            "0.0180525, 0.0134785, 0.011535, 0.00932655, 0.00706174, 0.00498924, 0.00323682", \
-            "0.0429661, 0.0366233, 0.0335306, 0.0295721, 0.0248369, 0.0197636, 0.0149194" \
+            "-0.0023784, -0.00200897, -0.0019529, -0.00190848, -0.00185395, -0.00185138, -0.00182217", \
+            "-0.00282221, -0.00247027, -0.00233736, -0.00221162, -0.00210393, -0.00201984, -0.00195666", \
+            "-0.00244075, -0.0024288, -0.00235278, -0.00225485, -0.00215271, -0.00206238, -0.00198995", \
+            "-0.000659765, -0.00151512, -0.00168081, -0.00179404, -0.0018539, -0.00187382, -0.00187334", \
+            "0.0045479, 0.00207724, 0.00128827, 0.00053391, -0.000122415, -0.000641212, -0.00102592", \
+            "0.0163923, 0.0120492, 0.0102028, 0.00811853, 0.00599601, 0.0040639, 0.00243809", \
+            "0.0410001, 0.0348719, 0.0318488, 0.0279777, 0.0233606, 0.0184425, 0.0137713" \
           );
         }
       }
@@ -286,38 +286,38 @@ library (hb_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00609328;
-      rise_capacitance : 0.00614928;
-      rise_capacitance_range (0.00546992, 0.00682864);
-      fall_capacitance : 0.00603729;
-      fall_capacitance_range (0.00534146, 0.00673311);
+      capacitance : 0.00766885;
+      rise_capacitance : 0.00773622;
+      rise_capacitance_range (0.00693601, 0.00853644);
+      fall_capacitance : 0.00760148;
+      fall_capacitance_range (0.00678788, 0.00841508);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00519003, -0.00529304, -0.00531829, -0.00534106, -0.00536018, -0.00537633, -0.00539031");
+          values ("-0.00562346, -0.0057847, -0.00582498, -0.00586051, -0.00589061, -0.00591582, -0.00593765");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00529609, 0.00530982, 0.00532839, 0.00534603, 0.00536379, 0.00538027, 0.00539396");
+          values ("0.00571291, 0.00579583, 0.00583122, 0.00586328, 0.00589259, 0.00591833, 0.00593991");
         }
       }
     }
     pin (EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00321784;
-      rise_capacitance : 0.00328439;
-      rise_capacitance_range (0.00235404, 0.00421475);
-      fall_capacitance : 0.00315129;
-      fall_capacitance_range (0.00262537, 0.00367721);
+      capacitance : 0.00446339;
+      rise_capacitance : 0.00454025;
+      rise_capacitance_range (0.00350098, 0.00557951);
+      fall_capacitance : 0.00438654;
+      fall_capacitance_range (0.00385197, 0.00492111);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0017836, 0.00178246, 0.00201798, 0.00254079, 0.00360443, 0.00586054, 0.0106876");
+          values ("0.0015511, 0.00150439, 0.00172788, 0.00223732, 0.00328702, 0.00547096, 0.0102065");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00348728, 0.00350084, 0.00364015, 0.00404943, 0.00506184, 0.00727932, 0.0119235");
+          values ("0.00519136, 0.00515838, 0.00525917, 0.00561255, 0.00655242, 0.00871094, 0.0132652");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* hb_slow_1p08V_125C: haburst cells, characterized by haburst.charlib (ngspice, models
-   cornerMOSlv.lib mos_ss) from hb_tinv_2.sch.spice.
+   cornerMOSlv.lib mos_ss) from hb_tinv_2.pex.spice.
    Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).
    Load index = external load on Y (Y's own capacitance is in the tables).
    three_state_disable: 10 kOhm pull to the opposite rail,
@@ -60,21 +60,21 @@ library (hb_slow_1p08V_125C) {
   cell (hb_tinv_2) {
     area : 14.5152;
     cell_footprint : "hb_tinv_2";
-    cell_leakage_power : 674.371;
+    cell_leakage_power : 674.693;
     leakage_power () {
-      value : 553.44;
+      value : 553.882;
       when : "!A&!EN";
     }
     leakage_power () {
-      value : 360.251;
+      value : 360.849;
       when : "!A&EN";
     }
     leakage_power () {
-      value : 414.485;
+      value : 414.663;
       when : "A&!EN";
     }
     leakage_power () {
-      value : 1369.31;
+      value : 1369.38;
       when : "A&EN";
     }
     pin (Y) {
@@ -90,52 +90,52 @@ library (hb_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0686195, 0.173647, 0.244572, 0.3614, 0.556627, 0.881651, 1.4231", \
-            "0.094376, 0.200667, 0.2719, 0.388987, 0.584424, 0.909669, 1.45138", \
-            "0.115013, 0.226141, 0.297605, 0.414904, 0.61051, 0.935877, 1.47767", \
-            "0.144827, 0.277775, 0.350004, 0.467708, 0.663648, 0.989276, 1.53126", \
-            "0.181414, 0.362083, 0.449343, 0.573545, 0.770284, 1.09645, 1.63881", \
-            "0.21998, 0.479758, 0.597745, 0.757332, 0.980431, 1.3103, 1.85357", \
-            "0.266515, 0.63247, 0.799657, 1.02033, 1.31534, 1.71604, 2.28223" \
+            "0.0794657, 0.186158, 0.257974, 0.376148, 0.5735, 0.901975, 1.44903", \
+            "0.106564, 0.214499, 0.286645, 0.4051, 0.602685, 0.931382, 1.47875", \
+            "0.129335, 0.239938, 0.312297, 0.430958, 0.628718, 0.957547, 1.505", \
+            "0.16272, 0.291425, 0.364371, 0.483445, 0.681553, 1.01065, 1.55831", \
+            "0.205699, 0.378118, 0.464515, 0.588834, 0.787746, 1.11741, 1.66547", \
+            "0.251689, 0.499599, 0.615739, 0.774335, 0.997615, 1.33046, 1.87948", \
+            "0.303492, 0.65655, 0.82143, 1.04041, 1.33478, 1.73644, 2.30663" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0391814, 0.180222, 0.277507, 0.438108, 0.706744, 1.15421, 1.89974", \
-            "0.0401458, 0.180229, 0.277508, 0.438109, 0.706746, 1.15421, 1.89974", \
-            "0.0481093, 0.180823, 0.277534, 0.438109, 0.706746, 1.15421, 1.89974", \
-            "0.0650604, 0.193809, 0.283311, 0.438572, 0.706745, 1.15421, 1.89974", \
-            "0.1007, 0.241684, 0.321265, 0.460976, 0.712584, 1.15421, 1.89974", \
-            "0.16627, 0.338065, 0.425291, 0.556462, 0.776296, 1.18012, 1.90088", \
-            "0.2675, 0.501632, 0.610121, 0.762136, 0.987319, 1.34067, 1.98575" \
+            "0.0469124, 0.18964, 0.288079, 0.450568, 0.722309, 1.17489, 1.92888", \
+            "0.0469136, 0.189641, 0.28808, 0.450569, 0.722308, 1.17489, 1.92888", \
+            "0.0536933, 0.189864, 0.288102, 0.450568, 0.722309, 1.17489, 1.92888", \
+            "0.0705153, 0.200933, 0.292639, 0.450755, 0.72231, 1.17489, 1.92888", \
+            "0.106157, 0.246601, 0.328025, 0.471152, 0.727208, 1.17489, 1.92888", \
+            "0.174182, 0.342645, 0.430652, 0.563645, 0.788195, 1.19889, 1.92968", \
+            "0.284815, 0.509294, 0.617005, 0.769492, 0.996861, 1.35579, 2.01144" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0460155, 0.126641, 0.180016, 0.267638, 0.4138, 0.656964, 1.06183", \
-            "0.0773569, 0.158701, 0.212292, 0.300086, 0.446389, 0.689673, 1.09473", \
-            "0.10143, 0.188841, 0.242574, 0.330504, 0.476917, 0.720283, 1.1254", \
-            "0.136921, 0.247558, 0.303067, 0.391269, 0.537897, 0.781427, 1.18666", \
-            "0.184202, 0.341236, 0.413001, 0.512025, 0.65986, 0.903764, 1.30925", \
-            "0.244709, 0.476145, 0.578258, 0.71242, 0.893778, 1.14772, 1.55395", \
-            "0.328207, 0.661193, 0.811418, 1.00613, 1.25926, 1.59106, 2.04133" \
+            "0.0545666, 0.136404, 0.190664, 0.27965, 0.427993, 0.674678, 1.08534", \
+            "0.0864312, 0.168943, 0.223433, 0.312606, 0.461094, 0.707908, 1.11875", \
+            "0.112681, 0.199076, 0.253711, 0.343025, 0.49163, 0.738531, 1.14943", \
+            "0.15192, 0.258276, 0.313994, 0.403573, 0.552402, 0.799476, 1.2105", \
+            "0.205097, 0.354435, 0.425301, 0.524162, 0.673882, 0.921345, 1.33264", \
+            "0.272302, 0.49333, 0.59367, 0.726796, 0.90821, 1.16437, 1.57644", \
+            "0.362389, 0.683237, 0.831179, 1.02417, 1.27652, 1.60904, 2.06234" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0298562, 0.128987, 0.198432, 0.313477, 0.506242, 0.827553, 1.36301", \
-            "0.0325798, 0.128938, 0.198425, 0.313477, 0.506243, 0.827552, 1.36301", \
-            "0.0425132, 0.130702, 0.198412, 0.313474, 0.506242, 0.827553, 1.36301", \
-            "0.0624947, 0.147456, 0.207762, 0.315611, 0.506243, 0.827554, 1.36301", \
-            "0.0997332, 0.19922, 0.253617, 0.345531, 0.517833, 0.827936, 1.36301", \
-            "0.162709, 0.296277, 0.359342, 0.451422, 0.596954, 0.868754, 1.36995", \
-            "0.258037, 0.458353, 0.543632, 0.657235, 0.818177, 1.06011, 1.48552" \
+            "0.0355011, 0.136357, 0.206893, 0.323726, 0.51948, 0.845762, 1.38948", \
+            "0.0368147, 0.136315, 0.206885, 0.323727, 0.519482, 0.845759, 1.38948", \
+            "0.0458924, 0.137328, 0.206848, 0.323723, 0.519481, 0.845762, 1.38948", \
+            "0.0656536, 0.152112, 0.214598, 0.325223, 0.519482, 0.845762, 1.38948", \
+            "0.103738, 0.202368, 0.257798, 0.352952, 0.529654, 0.845938, 1.38948", \
+            "0.17049, 0.299633, 0.363116, 0.45661, 0.605753, 0.884331, 1.39547", \
+            "0.275014, 0.464857, 0.549129, 0.662907, 0.825634, 1.07153, 1.5073" \
           );
         }
       }
@@ -147,52 +147,52 @@ library (hb_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0797273, 0.184193, 0.254899, 0.37158, 0.566709, 0.891702, 1.43312", \
-            "0.115736, 0.220544, 0.291267, 0.407968, 0.603128, 0.928189, 1.46978", \
-            "0.149693, 0.254667, 0.32532, 0.441968, 0.637095, 0.962135, 1.50372", \
-            "0.201556, 0.309457, 0.379716, 0.496099, 0.691052, 1.01598, 1.55751", \
-            "0.272101, 0.389858, 0.459548, 0.574909, 0.769204, 1.09373, 1.635", \
-            "0.360679, 0.500809, 0.569671, 0.684348, 0.877746, 1.20065, 1.7411", \
-            "0.461944, 0.644652, 0.716232, 0.828857, 1.02022, 1.34234, 1.8812" \
+            "0.0962402, 0.202643, 0.274182, 0.392162, 0.589387, 0.917796, 1.46483", \
+            "0.132269, 0.239088, 0.310656, 0.428655, 0.625916, 0.954395, 1.50162", \
+            "0.167887, 0.274788, 0.346322, 0.464303, 0.661546, 0.990007, 1.53721", \
+            "0.226403, 0.33563, 0.406881, 0.524657, 0.721765, 1.05015, 1.59732", \
+            "0.307856, 0.426583, 0.497238, 0.614145, 0.810689, 1.13871, 1.68566", \
+            "0.41261, 0.553522, 0.623835, 0.740127, 0.935758, 1.26229, 1.80848", \
+            "0.536291, 0.719829, 0.793741, 0.908531, 1.10233, 1.42815, 1.97264" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0933665, 0.180346, 0.277515, 0.43811, 0.706745, 1.15421, 1.89974", \
-            "0.0840524, 0.180349, 0.277514, 0.43811, 0.706746, 1.15421, 1.89974", \
-            "0.0578219, 0.180412, 0.27752, 0.438109, 0.706745, 1.15421, 1.89974", \
-            "0.0622975, 0.179842, 0.277027, 0.43812, 0.706747, 1.15421, 1.89974", \
-            "0.0787955, 0.182234, 0.27639, 0.43616, 0.705497, 1.15421, 1.89974", \
-            "0.11028, 0.19627, 0.282092, 0.437205, 0.704443, 1.15168, 1.89844", \
-            "0.161922, 0.235728, 0.306483, 0.447995, 0.708016, 1.1525, 1.89689" \
+            "0.113602, 0.190014, 0.28812, 0.450569, 0.722309, 1.17489, 1.92888", \
+            "0.105218, 0.190016, 0.288121, 0.45057, 0.722309, 1.17489, 1.92888", \
+            "0.0710265, 0.190072, 0.288127, 0.450568, 0.722309, 1.17489, 1.92888", \
+            "0.0719953, 0.190005, 0.288284, 0.450576, 0.72231, 1.17489, 1.92888", \
+            "0.0870437, 0.192043, 0.287071, 0.448713, 0.721447, 1.17489, 1.92888", \
+            "0.118209, 0.2061, 0.292635, 0.449164, 0.719571, 1.17223, 1.92787", \
+            "0.170736, 0.246542, 0.318151, 0.46035, 0.722433, 1.1722, 1.92546" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0224298, 0.0956937, 0.148852, 0.236548, 0.382779, 0.625971, 1.03086", \
-            "0.0454444, 0.127816, 0.18086, 0.268532, 0.414767, 0.658003, 1.06302", \
-            "0.0564543, 0.160038, 0.21284, 0.300415, 0.446598, 0.689806, 1.09481", \
-            "0.0659341, 0.218655, 0.277587, 0.364729, 0.510693, 0.753767, 1.1587", \
-            "0.0624508, 0.298981, 0.385047, 0.492762, 0.639792, 0.882341, 1.28695", \
-            "0.0166919, 0.393501, 0.524824, 0.685538, 0.885175, 1.14075, 1.54413", \
-            "-0.14312, 0.468886, 0.676818, 0.926259, 1.22886, 1.59909, 2.06176" \
+            "0.0258513, 0.100913, 0.154903, 0.243943, 0.39237, 0.639098, 1.04977", \
+            "0.0515564, 0.13283, 0.186816, 0.275824, 0.424259, 0.671035, 1.08184", \
+            "0.065094, 0.164823, 0.218711, 0.307617, 0.456006, 0.702757, 1.11355", \
+            "0.0787524, 0.224484, 0.283263, 0.371743, 0.519928, 0.766554, 1.17728", \
+            "0.0820486, 0.307069, 0.392761, 0.499992, 0.648678, 0.894802, 1.30522", \
+            "0.047181, 0.404612, 0.535938, 0.695404, 0.895051, 1.15254, 1.56177", \
+            "-0.0944224, 0.483721, 0.693804, 0.940228, 1.24224, 1.61327, 2.07826" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0131913, 0.119878, 0.193016, 0.312357, 0.506203, 0.827552, 1.36302", \
-            "0.027308, 0.119718, 0.192248, 0.312047, 0.50619, 0.827552, 1.36301", \
-            "0.0407982, 0.127745, 0.193692, 0.31165, 0.506173, 0.827553, 1.36301", \
-            "0.065096, 0.161112, 0.214625, 0.319338, 0.506069, 0.827553, 1.36301", \
-            "0.108346, 0.239186, 0.28961, 0.372682, 0.530746, 0.829069, 1.36301", \
-            "0.186079, 0.374249, 0.439599, 0.531405, 0.657041, 0.896354, 1.37484", \
-            "0.331243, 0.606842, 0.698227, 0.81739, 0.979792, 1.17999, 1.54773" \
+            "0.0166079, 0.125903, 0.199491, 0.321222, 0.519313, 0.84576, 1.38948", \
+            "0.0297001, 0.125543, 0.198907, 0.320721, 0.51927, 0.845758, 1.38948", \
+            "0.0436834, 0.132605, 0.199801, 0.320113, 0.519208, 0.845759, 1.38948", \
+            "0.0689615, 0.164437, 0.219339, 0.326204, 0.51902, 0.845758, 1.38948", \
+            "0.113956, 0.242747, 0.292978, 0.376581, 0.542147, 0.846951, 1.38948", \
+            "0.194284, 0.379063, 0.444147, 0.532782, 0.665463, 0.912327, 1.40029", \
+            "0.341889, 0.614123, 0.704809, 0.820353, 0.985041, 1.19303, 1.57001" \
           );
         }
       }
@@ -204,52 +204,52 @@ library (hb_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0056571, 0.0343094, 0.0515408, 0.080853, 0.133691, 0.224815, 0.3768", \
-            "-0.0341167, 0.00556335, 0.0261706, 0.058354, 0.107632, 0.195541, 0.347264", \
-            "-0.0746867, -0.0264868, -0.00323333, 0.0306491, 0.0838306, 0.168275, 0.318464", \
-            "-0.1576, -0.097969, -0.0688138, -0.028542, 0.0294107, 0.118008, 0.262076", \
-            "-0.325293, -0.25327, -0.215808, -0.164087, -0.0924103, 0.00824314, 0.157833", \
-            "-0.661755, -0.57804, -0.531391, -0.465046, -0.372055, -0.244269, -0.067184", \
-            "-1.33578, -1.24188, -1.18648, -1.10492, -0.986577, -0.820489, -0.592017" \
+            "0.00891166, 0.0374586, 0.0551201, 0.0846819, 0.136441, 0.227374, 0.380128", \
+            "-0.0312917, 0.00798401, 0.028929, 0.0618711, 0.111894, 0.198478, 0.350699", \
+            "-0.0716293, -0.0240578, -0.000740295, 0.0334715, 0.0875521, 0.172702, 0.32198", \
+            "-0.154415, -0.0953124, -0.0661762, -0.0258038, 0.0325095, 0.122156, 0.266875", \
+            "-0.322239, -0.25043, -0.21292, -0.161093, -0.0891845, 0.0119546, 0.162806", \
+            "-0.6593, -0.575452, -0.528582, -0.461925, -0.368527, -0.240194, -0.062296", \
+            "-1.33486, -1.24049, -1.18467, -1.10249, -0.98331, -0.816207, -0.586536" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0056571, 0.0343094, 0.0515408, 0.080853, 0.133691, 0.224815, 0.3768", \
-            "-0.0341167, 0.00556335, 0.0261706, 0.058354, 0.107632, 0.195541, 0.347264", \
-            "-0.0746867, -0.0264868, -0.00323333, 0.0306491, 0.0838306, 0.168275, 0.318464", \
-            "-0.1576, -0.097969, -0.0688138, -0.028542, 0.0294107, 0.118008, 0.262076", \
-            "-0.325293, -0.25327, -0.215808, -0.164087, -0.0924103, 0.00824314, 0.157833", \
-            "-0.661755, -0.57804, -0.531391, -0.465046, -0.372055, -0.244269, -0.067184", \
-            "-1.33578, -1.24188, -1.18648, -1.10492, -0.986577, -0.820489, -0.592017" \
+            "0.00891166, 0.0374586, 0.0551201, 0.0846819, 0.136441, 0.227374, 0.380128", \
+            "-0.0312917, 0.00798401, 0.028929, 0.0618711, 0.111894, 0.198478, 0.350699", \
+            "-0.0716293, -0.0240578, -0.000740295, 0.0334715, 0.0875521, 0.172702, 0.32198", \
+            "-0.154415, -0.0953124, -0.0661762, -0.0258038, 0.0325095, 0.122156, 0.266875", \
+            "-0.322239, -0.25043, -0.21292, -0.161093, -0.0891845, 0.0119546, 0.162806", \
+            "-0.6593, -0.575452, -0.528582, -0.461925, -0.368527, -0.240194, -0.062296", \
+            "-1.33486, -1.24049, -1.18467, -1.10249, -0.98331, -0.816207, -0.586536" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0578644, 0.0961716, 0.119092, 0.156159, 0.217318, 0.319467, 0.49024", \
-            "0.0913892, 0.130588, 0.153618, 0.190668, 0.251744, 0.353854, 0.524701", \
-            "0.116962, 0.159384, 0.18246, 0.219559, 0.280455, 0.382307, 0.552964", \
-            "0.153869, 0.202198, 0.225644, 0.262365, 0.323372, 0.424627, 0.594792", \
-            "0.200363, 0.257015, 0.284098, 0.322092, 0.38256, 0.482657, 0.651228", \
-            "0.254715, 0.320017, 0.352568, 0.396745, 0.459197, 0.558738, 0.725552", \
-            "0.313971, 0.387542, 0.426206, 0.479118, 0.551413, 0.653421, 0.818124" \
+            "0.0656242, 0.104163, 0.12705, 0.164638, 0.226374, 0.328876, 0.500289", \
+            "0.0994949, 0.139474, 0.162461, 0.199976, 0.261585, 0.364018, 0.535475", \
+            "0.12685, 0.170286, 0.193355, 0.230802, 0.292279, 0.394462, 0.56572", \
+            "0.168264, 0.217683, 0.24165, 0.278545, 0.340369, 0.442017, 0.612724", \
+            "0.221265, 0.279521, 0.307622, 0.346669, 0.407399, 0.508131, 0.677416", \
+            "0.284218, 0.351634, 0.385595, 0.431663, 0.496027, 0.596044, 0.763765", \
+            "0.354167, 0.430203, 0.470569, 0.525992, 0.601586, 0.706742, 0.872121" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0578644, 0.0961716, 0.119092, 0.156159, 0.217318, 0.319467, 0.49024", \
-            "0.0913892, 0.130588, 0.153618, 0.190668, 0.251744, 0.353854, 0.524701", \
-            "0.116962, 0.159384, 0.18246, 0.219559, 0.280455, 0.382307, 0.552964", \
-            "0.153869, 0.202198, 0.225644, 0.262365, 0.323372, 0.424627, 0.594792", \
-            "0.200363, 0.257015, 0.284098, 0.322092, 0.38256, 0.482657, 0.651228", \
-            "0.254715, 0.320017, 0.352568, 0.396745, 0.459197, 0.558738, 0.725552", \
-            "0.313971, 0.387542, 0.426206, 0.479118, 0.551413, 0.653421, 0.818124" \
+            "0.0656242, 0.104163, 0.12705, 0.164638, 0.226374, 0.328876, 0.500289", \
+            "0.0994949, 0.139474, 0.162461, 0.199976, 0.261585, 0.364018, 0.535475", \
+            "0.12685, 0.170286, 0.193355, 0.230802, 0.292279, 0.394462, 0.56572", \
+            "0.168264, 0.217683, 0.24165, 0.278545, 0.340369, 0.442017, 0.612724", \
+            "0.221265, 0.279521, 0.307622, 0.346669, 0.407399, 0.508131, 0.677416", \
+            "0.284218, 0.351634, 0.385595, 0.431663, 0.496027, 0.596044, 0.763765", \
+            "0.354167, 0.430203, 0.470569, 0.525992, 0.601586, 0.706742, 0.872121" \
           );
         }
       }
@@ -259,26 +259,26 @@ library (hb_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0113506, 0.0114904, 0.0115156, 0.0115441, 0.011569, 0.0116046, 0.0116143", \
-            "0.0111249, 0.0113449, 0.0114053, 0.0114634, 0.0115171, 0.0115657, 0.0116089", \
-            "0.0110736, 0.0112703, 0.0113414, 0.0114138, 0.0114815, 0.011542, 0.011596", \
-            "0.0110593, 0.0112054, 0.011271, 0.0113472, 0.0114275, 0.0115031, 0.01157", \
-            "0.0112223, 0.0112314, 0.0112658, 0.0113176, 0.0113864, 0.0114631, 0.0115398", \
-            "0.0121256, 0.0116889, 0.0116071, 0.0115509, 0.0115279, 0.0115376, 0.0115733", \
-            "0.0150158, 0.01362, 0.0132, 0.012802, 0.0124567, 0.0121878, 0.012002" \
+            "0.0140091, 0.0141542, 0.0141871, 0.0142222, 0.0142517, 0.0143024, 0.014297", \
+            "0.0137355, 0.0139848, 0.0140561, 0.0141253, 0.0141912, 0.0142528, 0.01431", \
+            "0.0136676, 0.0138991, 0.013982, 0.014067, 0.0141491, 0.0142236, 0.0142927", \
+            "0.0136325, 0.0138133, 0.013894, 0.0139877, 0.0140854, 0.0141772, 0.0142614", \
+            "0.0137361, 0.0138053, 0.0138585, 0.0139311, 0.0140227, 0.0141221, 0.0142182", \
+            "0.0144669, 0.0141726, 0.0141258, 0.0141052, 0.0141167, 0.0141599, 0.0142268", \
+            "0.0171176, 0.0159219, 0.0155649, 0.0152302, 0.014945, 0.0147323, 0.0145962" \
           );
         }
         fall_power (hb_energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000453481, -0.000328444, -0.000305056, -0.00028566, -0.000259626, -0.000229517, -0.000191197", \
-            "-0.000777466, -0.000511186, -0.000452751, -0.000402689, -0.00035907, -0.000320637, -0.00028415", \
-            "-0.000865013, -0.000606984, -0.000530613, -0.00046187, -0.000402432, -0.000351338, -0.000306714", \
-            "-0.000875569, -0.000695003, -0.000617623, -0.000536297, -0.000459811, -0.000393064, -0.000336096", \
-            "-0.000617436, -0.000640032, -0.00060743, -0.000554915, -0.000489498, -0.000421921, -0.000359151", \
-            "0.000452009, -4.71551e-05, -0.000156638, -0.000239223, -0.000286119, -0.000298337, -0.000285751", \
-            "0.00342496, 0.00207601, 0.00163523, 0.00119869, 0.000803454, 0.000483095, 0.000249404" \
+            "-0.00071267, -0.000599902, -0.00057984, -0.00055922, -0.000529957, -0.000516495, -0.000466855", \
+            "-0.00107899, -0.000809512, -0.000748782, -0.000696423, -0.00065152, -0.000611825, -0.000574699", \
+            "-0.00119107, -0.000918266, -0.000837524, -0.000764257, -0.000701165, -0.000647354, -0.000600883", \
+            "-0.00124264, -0.00103096, -0.000944248, -0.000853991, -0.000769913, -0.000697232, -0.000635991", \
+            "-0.00107063, -0.00102614, -0.000975916, -0.000906007, -0.000824493, -0.000743813, -0.000671144", \
+            "-0.000174337, -0.000534884, -0.000609203, -0.000658111, -0.000673974, -0.000659335, -0.000625237", \
+            "0.00260163, 0.00142285, 0.00103837, 0.000658831, 0.00031775, 4.58447e-05, -0.000146771" \
           );
         }
       }
@@ -286,38 +286,38 @@ library (hb_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00532538;
-      rise_capacitance : 0.00538163;
-      rise_capacitance_range (0.00475736, 0.00600591);
-      fall_capacitance : 0.00526913;
-      fall_capacitance_range (0.00463198, 0.00590629);
+      capacitance : 0.00689279;
+      rise_capacitance : 0.00696276;
+      rise_capacitance_range (0.00622013, 0.00770539);
+      fall_capacitance : 0.00682281;
+      fall_capacitance_range (0.00606906, 0.00757656);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00298852, -0.00307258, -0.0030927, -0.00311028, -0.00312506, -0.00313764, -0.00314855");
+          values ("-0.00326502, -0.00338981, -0.00342146, -0.00344947, -0.00347353, -0.00349422, -0.00351207");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00309723, 0.00310255, 0.0031131, 0.00312435, 0.00313654, 0.00314872, 0.00316007");
+          values ("0.0033692, 0.00341526, 0.00343874, 0.00346175, 0.00348355, 0.00350388, 0.00352232");
         }
       }
     }
     pin (EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002911;
-      rise_capacitance : 0.00298953;
-      rise_capacitance_range (0.00220219, 0.00377686);
-      fall_capacitance : 0.00283247;
-      fall_capacitance_range (0.00245577, 0.00320918);
+      capacitance : 0.00416095;
+      rise_capacitance : 0.00425688;
+      rise_capacitance_range (0.00335801, 0.00515574);
+      fall_capacitance : 0.00406502;
+      fall_capacitance_range (0.00367754, 0.0044525);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00114497, 0.00105674, 0.00103815, 0.00107895, 0.00119344, 0.00142697, 0.001892");
+          values ("0.000987537, 0.000903101, 0.000874481, 0.000902106, 0.00101597, 0.00124525, 0.00170693");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0022985, 0.00218666, 0.00216766, 0.00215186, 0.00218078, 0.0023294, 0.00273767");
+          values ("0.00343313, 0.00330726, 0.00328319, 0.00325856, 0.00326392, 0.00338325, 0.00375201");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* hb_typ_1p20V_25C: haburst cells, characterized by haburst.charlib (ngspice, models
-   cornerMOSlv.lib mos_tt) from hb_tinv_2.sch.spice.
+   cornerMOSlv.lib mos_tt) from hb_tinv_2.pex.spice.
    Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).
    Load index = external load on Y (Y's own capacitance is in the tables).
    three_state_disable: 10 kOhm pull to the opposite rail,
@@ -60,21 +60,21 @@ library (hb_typ_1p20V_25C) {
   cell (hb_tinv_2) {
     area : 14.5152;
     cell_footprint : "hb_tinv_2";
-    cell_leakage_power : 139.882;
+    cell_leakage_power : 140.171;
     leakage_power () {
-      value : 112.222;
+      value : 113.151;
       when : "!A&!EN";
     }
     leakage_power () {
-      value : 140.175;
+      value : 141.675;
       when : "!A&EN";
     }
     leakage_power () {
-      value : 94.2597;
+      value : 93.956;
       when : "A&!EN";
     }
     leakage_power () {
-      value : 212.871;
+      value : 211.903;
       when : "A&EN";
     }
     pin (Y) {
@@ -90,52 +90,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046351, 0.113424, 0.158522, 0.232754, 0.356766, 0.563198, 0.907094", \
-            "0.0673049, 0.137025, 0.182399, 0.256878, 0.38109, 0.58771, 0.931782", \
-            "0.0809076, 0.16045, 0.206085, 0.280769, 0.405157, 0.611913, 0.95608", \
-            "0.0983356, 0.200875, 0.252755, 0.329016, 0.453759, 0.660771, 1.00513", \
-            "0.118052, 0.258416, 0.325182, 0.417959, 0.551166, 0.758831, 1.10354", \
-            "0.143588, 0.335056, 0.425438, 0.547712, 0.716006, 0.951578, 1.30039", \
-            "0.175746, 0.435105, 0.55828, 0.724411, 0.949369, 1.25323, 1.67169" \
+            "0.0536882, 0.12216, 0.168045, 0.243493, 0.369452, 0.579057, 0.928195", \
+            "0.0765353, 0.146477, 0.19265, 0.268363, 0.394549, 0.604373, 0.953716", \
+            "0.0917868, 0.169711, 0.216119, 0.292038, 0.418406, 0.628375, 0.977822", \
+            "0.11217, 0.211134, 0.262891, 0.339948, 0.466683, 0.67693, 1.02659", \
+            "0.135301, 0.27042, 0.336595, 0.42937, 0.5635, 0.774414, 1.12446", \
+            "0.163318, 0.349059, 0.438648, 0.5606, 0.729358, 0.966676, 1.32026", \
+            "0.200714, 0.451692, 0.573748, 0.73935, 0.964549, 1.26979, 1.6915" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0258368, 0.116791, 0.179493, 0.282998, 0.456142, 0.744571, 1.22516", \
-            "0.0306576, 0.116961, 0.179503, 0.282999, 0.456144, 0.74457, 1.22516", \
-            "0.0390045, 0.122456, 0.181473, 0.283033, 0.456141, 0.744575, 1.22516", \
-            "0.0565573, 0.144573, 0.197556, 0.291275, 0.457339, 0.744571, 1.22516", \
-            "0.0893168, 0.191926, 0.247403, 0.332587, 0.482425, 0.751886, 1.22516", \
-            "0.140229, 0.272395, 0.338138, 0.43359, 0.578597, 0.817514, 1.25306", \
-            "0.215726, 0.397636, 0.483712, 0.602572, 0.772231, 1.02218, 1.41211" \
+            "0.0311129, 0.123631, 0.187418, 0.292713, 0.468818, 0.762148, 1.25086", \
+            "0.0344398, 0.123714, 0.187427, 0.292713, 0.46882, 0.762145, 1.25087", \
+            "0.0430135, 0.128146, 0.188812, 0.29274, 0.46882, 0.76215, 1.25086", \
+            "0.0605379, 0.14881, 0.2036, 0.299917, 0.46966, 0.76215, 1.25086", \
+            "0.0944852, 0.196119, 0.252398, 0.339455, 0.493274, 0.768618, 1.25087", \
+            "0.150229, 0.278136, 0.343916, 0.440272, 0.587537, 0.832098, 1.277", \
+            "0.231212, 0.406826, 0.492181, 0.611047, 0.781957, 1.03523, 1.43281" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0307031, 0.0797917, 0.111985, 0.164761, 0.252754, 0.399047, 0.642596", \
-            "0.0564635, 0.108856, 0.141242, 0.194185, 0.282308, 0.428766, 0.672559", \
-            "0.0731854, 0.136503, 0.16944, 0.222523, 0.31076, 0.457306, 0.701161", \
-            "0.0958592, 0.18162, 0.222161, 0.279231, 0.36778, 0.514508, 0.758487", \
-            "0.125068, 0.247339, 0.302726, 0.376972, 0.479712, 0.628997, 0.873302", \
-            "0.165206, 0.337567, 0.416684, 0.520722, 0.658655, 0.843901, 1.10227", \
-            "0.221461, 0.460463, 0.572534, 0.721036, 0.916695, 1.1713, 1.50695" \
+            "0.0362902, 0.0864734, 0.119461, 0.173482, 0.263478, 0.41309, 0.662058", \
+            "0.0634952, 0.115802, 0.148992, 0.203193, 0.293338, 0.443089, 0.692305", \
+            "0.0820266, 0.143572, 0.177032, 0.231373, 0.321639, 0.471484, 0.720765", \
+            "0.107593, 0.189893, 0.230262, 0.287738, 0.378303, 0.528341, 0.77776", \
+            "0.14013, 0.257634, 0.312408, 0.386574, 0.490082, 0.642143, 0.891902", \
+            "0.183427, 0.350376, 0.428661, 0.532288, 0.670541, 0.857334, 1.11958", \
+            "0.245106, 0.476375, 0.587354, 0.735283, 0.931072, 1.18688, 1.52551" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018754, 0.0788389, 0.120894, 0.190601, 0.307445, 0.502253, 0.826943", \
-            "0.0256684, 0.0796438, 0.120869, 0.190596, 0.307446, 0.502248, 0.826942", \
-            "0.0355641, 0.0872034, 0.124821, 0.191256, 0.307443, 0.502253, 0.826939", \
-            "0.0542033, 0.111929, 0.145318, 0.203897, 0.311446, 0.502254, 0.826944", \
-            "0.0863425, 0.159799, 0.197177, 0.253217, 0.345549, 0.517519, 0.828256", \
-            "0.136109, 0.240742, 0.288499, 0.354648, 0.451559, 0.601481, 0.87461", \
-            "0.21147, 0.36777, 0.436053, 0.525472, 0.646149, 0.815707, 1.06942" \
+            "0.022571, 0.0841781, 0.127271, 0.198677, 0.318376, 0.51794, 0.85055", \
+            "0.0281205, 0.0845679, 0.127239, 0.198675, 0.318374, 0.517935, 0.850551", \
+            "0.0378501, 0.0911147, 0.130356, 0.199041, 0.318377, 0.51794, 0.850551", \
+            "0.0568665, 0.114835, 0.14936, 0.210477, 0.321676, 0.517941, 0.850544", \
+            "0.09076, 0.162765, 0.200752, 0.258186, 0.35399, 0.53177, 0.851484", \
+            "0.14518, 0.24527, 0.292921, 0.359793, 0.458683, 0.61304, 0.895419", \
+            "0.226314, 0.375667, 0.443087, 0.532381, 0.654138, 0.826691, 1.08646" \
           );
         }
       }
@@ -147,52 +147,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0511061, 0.117678, 0.162586, 0.236683, 0.360594, 0.566968, 0.910794", \
-            "0.0842075, 0.151048, 0.195922, 0.270001, 0.393915, 0.600326, 0.944261", \
-            "0.108535, 0.176643, 0.221345, 0.295305, 0.419144, 0.625516, 0.969441", \
-            "0.141387, 0.21439, 0.258599, 0.332002, 0.455572, 0.661773, 1.00559", \
-            "0.182054, 0.265577, 0.309541, 0.382721, 0.505483, 0.710926, 1.05441", \
-            "0.227099, 0.331148, 0.375457, 0.447592, 0.56987, 0.774985, 1.11702", \
-            "0.267673, 0.405279, 0.455577, 0.528002, 0.648762, 0.852686, 1.1946" \
+            "0.0610684, 0.129214, 0.174879, 0.250166, 0.376013, 0.58556, 0.934611", \
+            "0.0951352, 0.163515, 0.209172, 0.284455, 0.410316, 0.619905, 0.969072", \
+            "0.122669, 0.192068, 0.237595, 0.312793, 0.438596, 0.648159, 0.997341", \
+            "0.160951, 0.23492, 0.279887, 0.354739, 0.480312, 0.689728, 1.03881", \
+            "0.209424, 0.293904, 0.3389, 0.413413, 0.538007, 0.746918, 1.0957", \
+            "0.265096, 0.370102, 0.415852, 0.489497, 0.613896, 0.822315, 1.16966", \
+            "0.319661, 0.458128, 0.510422, 0.584991, 0.707891, 0.915072, 1.26239" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0589261, 0.116894, 0.179497, 0.282999, 0.456144, 0.744573, 1.22516", \
-            "0.042047, 0.116938, 0.179503, 0.282999, 0.456143, 0.744573, 1.22515", \
-            "0.0402207, 0.116485, 0.179402, 0.283002, 0.456144, 0.744575, 1.22516", \
-            "0.046968, 0.116754, 0.178168, 0.281674, 0.455696, 0.744574, 1.22516", \
-            "0.0616183, 0.122015, 0.179622, 0.281151, 0.454063, 0.742962, 1.22494", \
-            "0.0865065, 0.138613, 0.188752, 0.284473, 0.454661, 0.742342, 1.22282", \
-            "0.125949, 0.175247, 0.216079, 0.299609, 0.461078, 0.745118, 1.22349" \
+            "0.0712065, 0.123903, 0.187451, 0.292714, 0.468817, 0.762148, 1.25086", \
+            "0.0551876, 0.12394, 0.187453, 0.292715, 0.46882, 0.76215, 1.25086", \
+            "0.047115, 0.12392, 0.187533, 0.292717, 0.468817, 0.762148, 1.25086", \
+            "0.0526972, 0.124088, 0.186248, 0.291581, 0.468779, 0.762149, 1.25087", \
+            "0.0669079, 0.129014, 0.18745, 0.290787, 0.46659, 0.760598, 1.25087", \
+            "0.091929, 0.145991, 0.196914, 0.293759, 0.466619, 0.759495, 1.2483", \
+            "0.131966, 0.183442, 0.225272, 0.309634, 0.472789, 0.761354, 1.24833" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0165226, 0.0599743, 0.0918926, 0.144692, 0.232707, 0.379049, 0.622668", \
-            "0.0312364, 0.0914407, 0.123184, 0.175937, 0.263942, 0.410317, 0.654042", \
-            "0.0355029, 0.120501, 0.154469, 0.20708, 0.295012, 0.441343, 0.685051", \
-            "0.0335138, 0.161217, 0.209203, 0.26987, 0.357599, 0.50376, 0.747362", \
-            "0.0107456, 0.209831, 0.281431, 0.369872, 0.480773, 0.629305, 0.872517", \
-            "-0.0678367, 0.250464, 0.360738, 0.495439, 0.660179, 0.863858, 1.12365", \
-            "-0.285536, 0.232588, 0.410035, 0.621112, 0.875388, 1.18234, 1.55886" \
+            "0.0186614, 0.0636747, 0.0962709, 0.150289, 0.24033, 0.389966, 0.639005", \
+            "0.0364359, 0.0949459, 0.127442, 0.181406, 0.271442, 0.421115, 0.670266", \
+            "0.0428679, 0.124602, 0.158597, 0.212422, 0.30239, 0.452024, 0.701161", \
+            "0.044384, 0.166853, 0.214348, 0.275042, 0.364735, 0.514209, 0.763246", \
+            "0.0271936, 0.217748, 0.28854, 0.376704, 0.488133, 0.639281, 0.887944", \
+            "-0.0423232, 0.260696, 0.37105, 0.504792, 0.66988, 0.874892, 1.13814", \
+            "-0.24407, 0.246355, 0.426164, 0.634287, 0.888488, 1.19679, 1.57618" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00876749, 0.0725104, 0.117005, 0.189653, 0.307397, 0.502249, 0.826942", \
-            "0.0227989, 0.0765662, 0.117364, 0.189334, 0.307383, 0.50225, 0.826934", \
-            "0.034442, 0.0922123, 0.126946, 0.192301, 0.307341, 0.50225, 0.826943", \
-            "0.0551848, 0.130997, 0.162121, 0.216284, 0.316337, 0.502252, 0.826935", \
-            "0.0923235, 0.198384, 0.237576, 0.293494, 0.372625, 0.527866, 0.828854", \
-            "0.160133, 0.312938, 0.366183, 0.438445, 0.532486, 0.654955, 0.89831", \
-            "0.285379, 0.508855, 0.585124, 0.68106, 0.813285, 0.968571, 1.18172" \
+            "0.010445, 0.0769416, 0.122105, 0.196795, 0.318219, 0.517938, 0.850541", \
+            "0.0247125, 0.0802735, 0.122138, 0.19631, 0.318161, 0.517935, 0.850549", \
+            "0.036903, 0.0950459, 0.130755, 0.198475, 0.318088, 0.517937, 0.850549", \
+            "0.0586057, 0.133773, 0.164628, 0.220766, 0.326223, 0.517897, 0.850543", \
+            "0.0972073, 0.201925, 0.240795, 0.295946, 0.380841, 0.542086, 0.852016", \
+            "0.166833, 0.318094, 0.37095, 0.440663, 0.539082, 0.666994, 0.919034", \
+            "0.294468, 0.516416, 0.59236, 0.687533, 0.818213, 0.981216, 1.19883" \
           );
         }
       }
@@ -204,52 +204,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00611601, 0.0320355, 0.0476366, 0.0758614, 0.126534, 0.211353, 0.352582", \
-            "-0.0223167, 0.0116216, 0.029819, 0.0581583, 0.103647, 0.187456, 0.328372", \
-            "-0.0507222, -0.0112168, 0.0090188, 0.0387866, 0.0856872, 0.165109, 0.305299", \
-            "-0.108648, -0.0618579, -0.0374599, -0.00280601, 0.0478549, 0.125953, 0.260972", \
-            "-0.225807, -0.170856, -0.141134, -0.098621, -0.0376938, 0.0498288, 0.181375", \
-            "-0.460962, -0.397706, -0.362028, -0.310182, -0.235028, -0.127836, 0.0251247", \
-            "-0.932134, -0.861308, -0.819427, -0.757398, -0.665955, -0.533727, -0.344787" \
+            "0.00897748, 0.0351292, 0.0510421, 0.0785932, 0.128624, 0.213816, 0.355743", \
+            "-0.020062, 0.013888, 0.0324911, 0.0616444, 0.107059, 0.190127, 0.331765", \
+            "-0.048441, -0.00903434, 0.011363, 0.0415707, 0.0894939, 0.16826, 0.308841", \
+            "-0.106465, -0.0596901, -0.0351422, -0.000238507, 0.050951, 0.130318, 0.264825", \
+            "-0.224045, -0.168948, -0.138983, -0.0961143, -0.0347082, 0.0535545, 0.186714", \
+            "-0.460319, -0.396677, -0.360642, -0.308255, -0.232326, -0.124172, 0.0299853", \
+            "-0.933994, -0.862485, -0.82011, -0.757325, -0.664764, -0.531006, -0.340157" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00611601, 0.0320355, 0.0476366, 0.0758614, 0.126534, 0.211353, 0.352582", \
-            "-0.0223167, 0.0116216, 0.029819, 0.0581583, 0.103647, 0.187456, 0.328372", \
-            "-0.0507222, -0.0112168, 0.0090188, 0.0387866, 0.0856872, 0.165109, 0.305299", \
-            "-0.108648, -0.0618579, -0.0374599, -0.00280601, 0.0478549, 0.125953, 0.260972", \
-            "-0.225807, -0.170856, -0.141134, -0.098621, -0.0376938, 0.0498288, 0.181375", \
-            "-0.460962, -0.397706, -0.362028, -0.310182, -0.235028, -0.127836, 0.0251247", \
-            "-0.932134, -0.861308, -0.819427, -0.757398, -0.665955, -0.533727, -0.344787" \
+            "0.00897748, 0.0351292, 0.0510421, 0.0785932, 0.128624, 0.213816, 0.355743", \
+            "-0.020062, 0.013888, 0.0324911, 0.0616444, 0.107059, 0.190127, 0.331765", \
+            "-0.048441, -0.00903434, 0.011363, 0.0415707, 0.0894939, 0.16826, 0.308841", \
+            "-0.106465, -0.0596901, -0.0351422, -0.000238507, 0.050951, 0.130318, 0.264825", \
+            "-0.224045, -0.168948, -0.138983, -0.0961143, -0.0347082, 0.0535545, 0.186714", \
+            "-0.460319, -0.396677, -0.360642, -0.308255, -0.232326, -0.124172, 0.0299853", \
+            "-0.933994, -0.862485, -0.82011, -0.757325, -0.664764, -0.531006, -0.340157" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0501524, 0.0837646, 0.103771, 0.136224, 0.190699, 0.282046, 0.43475", \
-            "0.0814681, 0.115296, 0.135511, 0.167932, 0.222235, 0.313425, 0.46605", \
-            "0.104716, 0.138836, 0.159324, 0.191892, 0.245961, 0.336886, 0.489343", \
-            "0.136558, 0.173876, 0.193711, 0.226252, 0.279465, 0.369867, 0.521862", \
-            "0.177771, 0.219891, 0.240946, 0.272752, 0.326461, 0.415264, 0.565315", \
-            "0.230278, 0.277636, 0.301586, 0.335322, 0.387392, 0.476025, 0.624593", \
-            "0.297124, 0.349885, 0.377528, 0.416018, 0.470834, 0.556319, 0.703169" \
+            "0.0570591, 0.0901737, 0.110391, 0.143154, 0.19777, 0.289339, 0.442597", \
+            "0.0894403, 0.122776, 0.143194, 0.175935, 0.230364, 0.321753, 0.474933", \
+            "0.11428, 0.148771, 0.169445, 0.202349, 0.2566, 0.34769, 0.500635", \
+            "0.149917, 0.187995, 0.208011, 0.2406, 0.294417, 0.384991, 0.537422", \
+            "0.196192, 0.239511, 0.26125, 0.293475, 0.347357, 0.436536, 0.586946", \
+            "0.255012, 0.303911, 0.328857, 0.363834, 0.416569, 0.505557, 0.654583", \
+            "0.329778, 0.384312, 0.413138, 0.453286, 0.510088, 0.59643, 0.743902" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0501524, 0.0837646, 0.103771, 0.136224, 0.190699, 0.282046, 0.43475", \
-            "0.0814681, 0.115296, 0.135511, 0.167932, 0.222235, 0.313425, 0.46605", \
-            "0.104716, 0.138836, 0.159324, 0.191892, 0.245961, 0.336886, 0.489343", \
-            "0.136558, 0.173876, 0.193711, 0.226252, 0.279465, 0.369867, 0.521862", \
-            "0.177771, 0.219891, 0.240946, 0.272752, 0.326461, 0.415264, 0.565315", \
-            "0.230278, 0.277636, 0.301586, 0.335322, 0.387392, 0.476025, 0.624593", \
-            "0.297124, 0.349885, 0.377528, 0.416018, 0.470834, 0.556319, 0.703169" \
+            "0.0570591, 0.0901737, 0.110391, 0.143154, 0.19777, 0.289339, 0.442597", \
+            "0.0894403, 0.122776, 0.143194, 0.175935, 0.230364, 0.321753, 0.474933", \
+            "0.11428, 0.148771, 0.169445, 0.202349, 0.2566, 0.34769, 0.500635", \
+            "0.149917, 0.187995, 0.208011, 0.2406, 0.294417, 0.384991, 0.537422", \
+            "0.196192, 0.239511, 0.26125, 0.293475, 0.347357, 0.436536, 0.586946", \
+            "0.255012, 0.303911, 0.328857, 0.363834, 0.416569, 0.505557, 0.654583", \
+            "0.329778, 0.384312, 0.413138, 0.453286, 0.510088, 0.59643, 0.743902" \
           );
         }
       }
@@ -259,26 +259,26 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014691, 0.0149261, 0.0149662, 0.0150044, 0.0150372, 0.015096, 0.0150972", \
-            "0.0144317, 0.0146886, 0.0147773, 0.014864, 0.0149424, 0.0150084, 0.0150624", \
-            "0.014407, 0.0146004, 0.0146851, 0.0147814, 0.0148776, 0.0149628, 0.0150336", \
-            "0.014597, 0.0146168, 0.0146635, 0.0147324, 0.01482, 0.0149112, 0.0149964", \
-            "0.0157076, 0.0151734, 0.0150742, 0.0150078, 0.014982, 0.0149952, 0.0150348", \
-            "0.0192394, 0.0175418, 0.0170258, 0.0165378, 0.0161136, 0.0157836, 0.0155544", \
-            "0.0272551, 0.0242594, 0.0230287, 0.021653, 0.0202572, 0.0189756, 0.0178908" \
+            "0.0180082, 0.0182568, 0.018304, 0.0183456, 0.0183744, 0.0184428, 0.0184464", \
+            "0.0176803, 0.0179796, 0.0180824, 0.0181842, 0.0182772, 0.0183588, 0.0184332", \
+            "0.0176274, 0.0178667, 0.0179699, 0.0180856, 0.0182004, 0.0183036, 0.0183936", \
+            "0.0177364, 0.0178342, 0.0179045, 0.0180007, 0.0181152, 0.0182328, 0.0183408", \
+            "0.0186236, 0.018267, 0.0182131, 0.0181926, 0.0182112, 0.0182664, 0.0183444", \
+            "0.0218539, 0.0204019, 0.0199655, 0.0195574, 0.0192108, 0.0189516, 0.018786", \
+            "0.029716, 0.0268914, 0.0257291, 0.0244399, 0.0231432, 0.0219636, 0.020976" \
           );
         }
         fall_power (hb_energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00111857, -0.000894856, -0.000861334, -0.000837527, -0.000807576, -0.000772543, -0.000751286", \
-            "-0.001521, -0.0011811, -0.00109027, -0.00101212, -0.000948066, -0.000897906, -0.000858145", \
-            "-0.00154962, -0.00129769, -0.00119812, -0.00110114, -0.00101583, -0.000946079, -0.00089206", \
-            "-0.00127405, -0.00127057, -0.00121747, -0.00114401, -0.00106268, -0.000986509, -0.00092301", \
-            "-3.6208e-05, -0.000641135, -0.000756286, -0.000833842, -0.00086977, -0.000872218, -0.000856313", \
-            "0.00350273, 0.00176902, 0.00123719, 0.000730778, 0.000290688, -5.39921e-05, -0.000301739", \
-            "0.0114464, 0.00839214, 0.00714661, 0.0057626, 0.00436249, 0.00308369, 0.00200614" \
+            "-0.00143548, -0.00122989, -0.00120018, -0.00117477, -0.00114139, -0.00112834, -0.0010929", \
+            "-0.0019125, -0.00155543, -0.0014594, -0.00137668, -0.00130938, -0.00125666, -0.00121492", \
+            "-0.00199314, -0.00170069, -0.00159054, -0.00148328, -0.00138953, -0.00131382, -0.00125548", \
+            "-0.00182858, -0.00173672, -0.00166111, -0.00156606, -0.00146592, -0.00137478, -0.00130038", \
+            "-0.00081493, -0.00123538, -0.00130544, -0.00134035, -0.00133738, -0.00130724, -0.00126607", \
+            "0.00245616, 0.000961438, 0.000505123, 7.28994e-05, -0.000297962, -0.000581856, -0.00077943", \
+            "0.0102354, 0.00735932, 0.0061856, 0.00488862, 0.00358331, 0.0023966, 0.00140256" \
           );
         }
       }
@@ -286,38 +286,38 @@ library (hb_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00568208;
-      rise_capacitance : 0.0057418;
-      rise_capacitance_range (0.00508713, 0.00639646);
-      fall_capacitance : 0.00562237;
-      fall_capacitance_range (0.00495472, 0.00629003);
+      capacitance : 0.00725303;
+      rise_capacitance : 0.00732549;
+      rise_capacitance_range (0.00655225, 0.00809873);
+      fall_capacitance : 0.00718058;
+      fall_capacitance_range (0.00639708, 0.00796407);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00397084, -0.0040657, -0.0040882, -0.00410825, -0.00412507, -0.00413939, -0.00415183");
+          values ("-0.00431219, -0.00446022, -0.00449644, -0.00452827, -0.00455542, -0.0045784, -0.00459815");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00406128, 0.0040824, 0.00409859, 0.004114, 0.00412948, 0.00414388, 0.00415607");
+          values ("0.0043911, 0.00447236, 0.0045036, 0.00453228, 0.00455831, 0.00458124, 0.00460103");
         }
       }
     }
     pin (EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00301669;
-      rise_capacitance : 0.00304775;
-      rise_capacitance_range (0.00228519, 0.0038103);
-      fall_capacitance : 0.00298563;
-      fall_capacitance_range (0.00253902, 0.00343224);
+      capacitance : 0.00425425;
+      rise_capacitance : 0.00428896;
+      rise_capacitance_range (0.00343817, 0.00513976);
+      fall_capacitance : 0.00421954;
+      fall_capacitance_range (0.00376333, 0.00467576);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00141646, 0.00130812, 0.00134913, 0.00149933, 0.00181095, 0.00243851, 0.00373166");
+          values ("0.00122558, 0.0011062, 0.00112662, 0.00127411, 0.00157806, 0.00219631, 0.00346127");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00286208, 0.00276485, 0.00276172, 0.00280997, 0.0030197, 0.00358282, 0.00487669");
+          values ("0.00426991, 0.00414644, 0.00413468, 0.00415284, 0.00432419, 0.00483603, 0.00607049");
         }
       }
     }

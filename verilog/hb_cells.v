@@ -13,9 +13,9 @@ module hb_tinv_2 (Y, A, EN);
 
   specify
     // A -> Y (negative unate): (rise, fall)
-    (A => Y) = (0.281, 0.223);
+    (A => Y) = (0.292, 0.231);
     // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = (0.295, 0.207, 0.039, 0.295, 0.192, 0.207);
+    (EN => Y) = (0.313, 0.212, 0.042, 0.313, 0.202, 0.212);
   endspecify
 endmodule
 `endcelldefine
