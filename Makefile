@@ -11,10 +11,21 @@ export HB_JOBS ?= $(NPROC)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup cells drc abut lvs xor lefcheck sim damaged lib verilog flow report gaps views test clean
+KIT := $(shell test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech && echo yes)
 
-all: setup cells drc abut lvs xor lefcheck sim lib flow report
-	@$(PYTHON) -m haburst.gaps --print
+.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib verilog flow report gaps views test test-kit clean
+
+# Without the kit there is nothing to build or check: say `nokit` and stop.
+ifeq ($(KIT),yes)
+all: build
+test: test-kit
+else
+all test:
+	@echo nokit
+endif
+
+build: setup cells drc abut lvs xor lefcheck sim lib flow
+	@cat GAPS.md
 
 setup: $(B)/.setup
 $(B)/.setup: pyproject.toml
@@ -70,7 +81,7 @@ views: cells lib
 	$(PYTHON) -m haburst.report
 	$(PYTHON) -m haburst.gaps
 
-test: cells lib verilog damaged
+test-kit: setup cells lib verilog damaged
 	$(PYTHON) -m pytest -q -rs tests
 
 clean:

@@ -1,0 +1,34 @@
+"""The committed views agree with views regenerated from source in this run.
+
+`make test` first rebuilds build/cells (Magic) and build/lib (the characterizer on the
+extracted netlists), so these compare fresh results with what is committed.
+"""
+from __future__ import annotations
+
+import pytest
+
+from haburst import libcheck, tech
+from haburst.charlib import lib_name
+
+
+@pytest.fixture(autouse=True)
+def kit_guard():
+    if not tech.have_kit():
+        print("nokit")
+        pytest.skip("nokit")
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_committed_liberty_matches_regenerated(corner):
+    name = f"{lib_name(corner)}.lib"
+    fresh = tech.BUILD / "lib" / name
+    assert fresh.is_file(), f"{fresh} missing: run `make lib`"
+    diffs = libcheck.compare(tech.ROOT / "lib" / name, fresh)
+    assert diffs == [], "\n".join(diffs[:20])
+
+
+def test_arc_on_extracted_netlist():
+    """A->Y fall re-simulated on the extracted R/C netlist lies within 5 % or 2 ps."""
+    net = tech.BUILD / "cells" / "hb_tinv_2.pex.spice"
+    sim, tab, ok = libcheck.recheck_arc(tech.ROOT / "lib" / f"{lib_name('typ')}.lib", net)
+    assert ok, (sim, tab)
