@@ -5,22 +5,12 @@ runs first).
 """
 from __future__ import annotations
 
-import shutil
-from pathlib import Path
-
 import pytest
 
-from haburst import abut, damage, drc, lefcheck, lvs, sim, tech, xor
+from haburst import abut, drc, lefcheck, lvs, sim, tech, xor
 from haburst.magic import CELLS
 
 B = tech.BUILD
-
-
-@pytest.fixture(autouse=True)
-def kit_guard():
-    if not tech.have_kit():
-        print("nokit")
-        pytest.skip("nokit")
 
 
 def views(cell):

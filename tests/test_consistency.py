@@ -11,13 +11,6 @@ from haburst import libcheck, tech
 from haburst.charlib import lib_name
 
 
-@pytest.fixture(autouse=True)
-def kit_guard():
-    if not tech.have_kit():
-        print("nokit")
-        pytest.skip("nokit")
-
-
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_committed_liberty_matches_regenerated(corner):
     name = f"{lib_name(corner)}.lib"

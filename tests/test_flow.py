@@ -92,9 +92,6 @@ def test_sta_summary_parser():
 @pytest.mark.flow
 def test_block_flow_signoff_clean():
     """ORFS flow + kit DRC + kit LVS + STA on the real hb_tinv_2 block."""
-    if not tech.have_kit():
-        print("nokit")
-        pytest.skip("nokit")
     missing = flow.missing_cell_files()
     assert not missing, f"hb_tinv_2 files missing: {missing}"
     with flow.locked(standin=False):

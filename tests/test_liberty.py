@@ -15,13 +15,6 @@ from haburst.charlib import lib_name
 CORNERS = list(tech.CORNERS)
 
 
-@pytest.fixture(autouse=True)
-def kit_guard():
-    if not tech.have_kit():
-        print("nokit")
-        pytest.skip("nokit")
-
-
 def lib(corner):
     return tech.ROOT / "lib" / f"{lib_name(corner)}.lib"
 

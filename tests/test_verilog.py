@@ -13,13 +13,6 @@ MODEL = tech.ROOT / "verilog" / "hb_cells.v"
 TRUTH = tech.ROOT / "tests" / "cases" / "hb_tinv_2_truth.txt"
 
 
-@pytest.fixture(autouse=True)
-def kit_guard():
-    if not tech.have_kit():
-        print("nokit")
-        pytest.skip("nokit")
-
-
 def truth_rows():
     rows = []
     for line in TRUTH.read_text().splitlines():
