@@ -94,7 +94,7 @@ def check_sta(path: Path | str) -> str:
         tcl = Path(d) / "read.tcl"
         tcl.write_text(f"read_liberty {{{Path(path).resolve()}}}\nexit\n")
         p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True)
     out = p.stdout + p.stderr
     bad = [ln for ln in out.splitlines() if re.search(r"error|warning", ln, re.I)]
     _need(p.returncode == 0 and not bad, f"OpenSTA: rc {p.returncode}: {out}", path)

@@ -107,6 +107,14 @@ def test_lef_pins_on_shapes_and_committed(cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_lef_compare_catches_a_stale_committed_copy(cell, tmp_path):
+    v = views(cell)
+    stale = tmp_path / "stale.lef"
+    stale.write_text(v["lef"].read_text().replace("SIZE", "SIZE ", 1))
+    assert lefcheck.main([str(v["lef"]), str(v["gds"]), "--committed", str(stale)]) == 1
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_lef_catches_moved_pin(cell):
     errs = lefcheck.check(damaged(cell, "pin_moved.lef"), views(cell)["gds"])
     assert any("off the GDS Metal1" in e for e in errs), errs

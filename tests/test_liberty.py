@@ -91,3 +91,29 @@ def test_gaps_reproducible():
 
 def test_report_reproducible():
     assert (tech.ROOT / "reports" / "hb_tinv_2.md").read_text() == report.render(tech.ROOT / "lib")
+
+
+def test_read_checks_catch_a_broken_liberty(tmp_path):
+    text = lib("typ").read_text()
+    no3 = tmp_path / "no_three_state.lib"
+    no3.write_text(text.replace('three_state : "!EN";', ""))
+    with pytest.raises(Exception):
+        libread.check(no3)
+    cut = tmp_path / "truncated.lib"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(Exception):
+        libread.check_sta(cut)
+
+
+def test_recheck_catches_a_halved_arc(tmp_path):
+    """The A->Y fall table halved: the re-simulated arc no longer agrees with it."""
+    text = lib("typ").read_text()
+    start = text.index("cell_fall (", text.index('related_pin : "A"'))
+    end = text.index("}", start)
+    block = text[start:end]
+    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.6g}",
+                    block[block.index("values"):])
+    bad = tmp_path / lib("typ").name
+    bad.write_text(text[:start] + block[:block.index("values")] + halved + text[end:])
+    _, _, ok = libcheck.recheck_arc(bad, tech.BUILD / "cells" / "hb_tinv_2.pex.spice")
+    assert not ok
