@@ -110,7 +110,8 @@ def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
            "* The kit Liberty gives only the rise forms of its enable/disable arcs; "
            "its disable convention is not stated (its table is flat in load), ours uses "
            "a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.",
-           "* Ratio = ours / kit.", ""]
+           "* Ratio = ours / kit.",
+           "* What limits the enabled-state leakage, and the orderings tried: docs/leakage.md.", ""]
     for corner in tech.CORNERS:
         f = figures(corner, lib_dir)
         c = tech.CORNERS[corner]

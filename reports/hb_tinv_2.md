@@ -6,6 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 * sg13g2_einvn_2's TE_B is active low: 'enabled' = our EN=1 / its TE_B=0; 'Hi-Z' = our EN=0 / its TE_B=1. The kit lists leakage only for the two enabled states; our Hi-Z leakage is the mean of Y held at VSS and at VDD.
 * The kit Liberty gives only the rise forms of its enable/disable arcs; its disable convention is not stated (its table is flat in load), ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
 * Ratio = ours / kit.
+* What limits the enabled-state leakage, and the orderings tried: docs/leakage.md.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
 
