@@ -14,13 +14,7 @@ export PLATFORM        = ihp-sg13g2
 # Results stay out of $(FLOW_HOME).
 export WORK_HOME ?= $(HB_BUILD)/flow
 
-# HB_STANDIN=1: development only, before build/cells/hb_tinv_2.* exist. The
-# netlist is block.v with hb_tinv_2 swapped for the kit's sg13g2_einvn_2
-# (written by haburst.flow into build/flow/standin/). Sign-off uses HB_STANDIN=0.
-HB_STANDIN ?= 0
-ifeq ($(HB_STANDIN),1)
-export VERILOG_FILES = $(WORK_HOME)/standin/block.v
-else
+# hb_tinv_2's LEF/GDS come from build/cells (the Makefile builds them first).
 export VERILOG_FILES = $(or $(HB_BLOCK_V),$(HB_FLOW_DIR)/block.v)
 export ADDITIONAL_LEFS      += $(HB_CELL_DIR)/hb_tinv_2.lef
 export ADDITIONAL_GDS       += $(HB_CELL_DIR)/hb_tinv_2.gds
@@ -28,7 +22,6 @@ export ADDITIONAL_GDS       += $(HB_CELL_DIR)/hb_tinv_2.gds
 export ADDITIONAL_TYP_LIBS  += $(HB_LIB_DIR)/hb_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(HB_LIB_DIR)/hb_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(HB_LIB_DIR)/hb_fast_1p32V_m40C.lib
-endif
 export SDC_FILE = $(HB_FLOW_DIR)/constraint.sdc
 
 # haburst cells are placed by hand only: Yosys/ABC and the resizer must not

@@ -10,9 +10,8 @@ Verdicts never rest on an exit code: DRC counts <item> elements in every
 .lyrdb the run wrote, LVS reads the comparison lines of the log (run_lvs.py
 exits 0 on a failed compare) and checks the top-level pin lists itself.
 
-HB_STANDIN=1 (or --standin) runs the block with the kit's sg13g2_einvn_2 in
-place of hb_tinv_2: a development aid for when the cell's files are missing;
-sign-off of the real block uses the default.
+`run` needs hb_tinv_2's files (build/cells, lib/, cdl/; `status` lists any
+that are missing) and stops with their names if one is absent.
 """
 from __future__ import annotations
 
@@ -38,26 +37,24 @@ TOP = "hb_block"
 PLATFORM = "ihp-sg13g2"
 CELL = "hb_tinv_2"
 CELL_PINS = ("A", "EN", "Y")
-STANDIN = "sg13g2_einvn_2"
-STANDIN_PINS = {"A": "A", "EN": "TE_B", "Y": "Z"}
 SUMMARY = tech.ROOT / "reports" / "block_sta.txt"
 
 
 # --------------------------------------------------------------------------
 # paths
 # --------------------------------------------------------------------------
-def work_home(standin: bool) -> Path:
+def work_home() -> Path:
     """ORFS WORK_HOME; HB_FLOW_WORK overrides it (e.g. for a second, parallel run)."""
     if os.environ.get("HB_FLOW_WORK"):
-        return Path(os.environ["HB_FLOW_WORK"]) / ("standin" if standin else "block")
-    return tech.BUILD / "flow" / ("standin" if standin else "block")
+        return Path(os.environ["HB_FLOW_WORK"]) / "block"
+    return tech.BUILD / "flow" / "block"
 
 
 @contextlib.contextmanager
-def locked(standin: bool):
+def locked():
     """One run at a time per WORK_HOME: a second one waits instead of
     deleting the results the first one is about to sign off."""
-    wh = work_home(standin)
+    wh = work_home()
     wh.mkdir(parents=True, exist_ok=True)
     with open(wh / ".lock", "w") as fh:
         try:
@@ -71,12 +68,12 @@ def locked(standin: bool):
             fcntl.flock(fh, fcntl.LOCK_UN)
 
 
-def results(standin: bool) -> Path:
-    return work_home(standin) / "results" / PLATFORM / TOP / "base"
+def results() -> Path:
+    return work_home() / "results" / PLATFORM / TOP / "base"
 
 
-def signoff_dir(standin: bool) -> Path:
-    return work_home(standin) / "signoff"
+def signoff_dir() -> Path:
+    return work_home() / "signoff"
 
 
 def flow_home() -> Path:
@@ -84,7 +81,7 @@ def flow_home() -> Path:
 
 
 def cell_files() -> dict[str, Path]:
-    """Files of hb_tinv_2 that the real (non-standin) block needs."""
+    """Files of hb_tinv_2 that the block needs."""
     cells = tech.BUILD / "cells"
     lib = lib_dir()
     return {
@@ -118,18 +115,6 @@ def kit_typ_lib() -> Path:
 
 def num_cores() -> str:
     return os.environ.get("HB_NUM_CORES") or os.environ.get("NUM_CORES") or "2"
-
-
-def _default_standin() -> bool:
-    return os.environ.get("HB_STANDIN", "0") == "1"
-
-
-def _cell_name(standin: bool) -> str:
-    return STANDIN if standin else CELL
-
-
-def _pin(pin: str, standin: bool) -> str:
-    return STANDIN_PINS[pin] if standin else pin
 
 
 # --------------------------------------------------------------------------
@@ -250,41 +235,32 @@ def _run(cmd: list[str], log: Path, cwd: Path | None = None,
                               stderr=subprocess.STDOUT, cwd=cwd, env=env).returncode
 
 
-def _write_standin(wh: Path) -> None:
-    text = BLOCK_V.read_text()
-    text = re.sub(rf"\b{CELL}\b", STANDIN, text)
-    for pin, sub in STANDIN_PINS.items():
-        text = text.replace(f".{pin}(", f".{sub}(")
-    (wh / "standin").mkdir(parents=True, exist_ok=True)
-    (wh / "standin" / "block.v").write_text(text)
-
-
-def run_flow(standin: bool, fresh: bool = True) -> tuple[bool, float]:
+def run_flow(fresh: bool = True) -> tuple[bool, float]:
     tech.kit()
-    wh = work_home(standin)
-    if not standin and missing_cell_files():
-        raise SystemExit("missing cell files: "
-                         + ", ".join(map(str, missing_cell_files())))
+    wh = work_home()
+    missing = missing_cell_files()
+    if missing:
+        raise SystemExit(f"missing {CELL} files (build them with `make` or "
+                         "`python3 -m haburst.magic`): "
+                         + ", ".join(map(str, missing)))
     if fresh:
         for sub in ("results", "logs", "objects", "reports", "signoff"):
             shutil.rmtree(wh / sub, ignore_errors=True)
     wh.mkdir(parents=True, exist_ok=True)
-    if standin:
-        _write_standin(wh)
     env = dict(os.environ, NUM_CORES=num_cores())
     cmd = ["make", "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={CONFIG}",
-           f"WORK_HOME={wh}", f"HB_STANDIN={1 if standin else 0}",
+           f"WORK_HOME={wh}",
            f"HB_LIB_DIR={lib_dir()}",
            f"NUM_CORES={num_cores()}", "finish"]
     t0 = time.monotonic()
     rc = _run(cmd, wh / "make.log", env=env)
     dt = time.monotonic() - t0
-    gds = results(standin) / "6_final.gds"
+    gds = results() / "6_final.gds"
     ok = rc == 0 and gds.is_file()
     if ok:
         # the hand instances must have survived to the routed netlist
-        v = (results(standin) / "6_final.v").read_text()
-        n = len(re.findall(rf"^\s*{_cell_name(standin)}\s+u_tinv\d+", v, re.M))
+        v = (results() / "6_final.v").read_text()
+        n = len(re.findall(rf"^\s*{CELL}\s+u_tinv\d+", v, re.M))
         want = len(re.findall(rf"^\s*{CELL}\s+u_tinv\d+", BLOCK_V.read_text(), re.M))
         if n != want:
             print(f"FLOW: {n} of {want} {CELL} instances in 6_final.v")
@@ -293,17 +269,17 @@ def run_flow(standin: bool, fresh: bool = True) -> tuple[bool, float]:
     return ok, dt
 
 
-def run_drc(standin: bool) -> tuple[DrcVerdict, float]:
+def run_drc() -> tuple[DrcVerdict, float]:
     k = tech.kit()
-    gds = results(standin) / "6_final.gds"
-    run_dir = signoff_dir(standin) / "drc"
+    gds = results() / "6_final.gds"
+    run_dir = signoff_dir() / "drc"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     cmd = [tech.kit_python(), k / "libs.tech/klayout/tech/drc/run_drc.py",
            f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
            "--no_density", f"--mp={num_cores()}"]
     t0 = time.monotonic()
-    rc = _run(cmd, signoff_dir(standin) / "drc.log")
+    rc = _run(cmd, signoff_dir() / "drc.log")
     dt = time.monotonic() - t0
     v = drc_verdict(run_dir)
     print(f"DRC: {'CLEAN' if v.clean else 'FAILED'}: {v.items} items in "
@@ -311,15 +287,15 @@ def run_drc(standin: bool) -> tuple[DrcVerdict, float]:
     return v, dt
 
 
-def write_cdl(standin: bool) -> Path:
+def write_cdl() -> Path:
     """Block CDL from the final odb (fillers included), kit + haburst CDL prepended."""
-    d = signoff_dir(standin) / "lvs"
+    d = signoff_dir() / "lvs"
     d.mkdir(parents=True, exist_ok=True)
-    masters = [kit_cdl()] + ([] if standin else [cell_files()["cdl"]])
+    masters = [kit_cdl(), cell_files()["cdl"]]
     block = d / f"{TOP}_block.cdl"
     tcl = d / "write_cdl.tcl"
     tcl.write_text(
-        f"read_db {{{results(standin) / '6_final.odb'}}}\n"
+        f"read_db {{{results() / '6_final.odb'}}}\n"
         f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} "
         f"{{{block}}}\nexit\n")
     rc = _run(["openroad", "-no_init", "-exit", tcl], d / "write_cdl.log")
@@ -340,15 +316,15 @@ class LvsVerdict:
         return self.compare and not self.pin_problems
 
 
-def run_lvs(standin: bool) -> tuple[LvsVerdict, float]:
+def run_lvs() -> tuple[LvsVerdict, float]:
     k = tech.kit()
     t0 = time.monotonic()
-    cdl = write_cdl(standin)
-    run_dir = signoff_dir(standin) / "lvs" / "run"
+    cdl = write_cdl()
+    run_dir = signoff_dir() / "lvs" / "run"
     shutil.rmtree(run_dir, ignore_errors=True)
-    log = signoff_dir(standin) / "lvs.log"
+    log = signoff_dir() / "lvs.log"
     cmd = [tech.kit_python(), k / "libs.tech/klayout/tech/lvs/run_lvs.py",
-           f"--layout={results(standin) / '6_final.gds'}", f"--netlist={cdl}",
+           f"--layout={results() / '6_final.gds'}", f"--netlist={cdl}",
            f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
     rc = _run(cmd, log)
     dt = time.monotonic() - t0
@@ -434,21 +410,21 @@ def _parse_sta_summary(text: str) -> tuple[bool, list[str]]:
     return not bad, bad
 
 
-def run_sta(standin: bool) -> tuple[bool, float]:
+def run_sta() -> tuple[bool, float]:
     tech.kit()
-    d = signoff_dir(standin) / "sta"
+    d = signoff_dir() / "sta"
     d.mkdir(parents=True, exist_ok=True)
-    r = results(standin)
+    r = results()
     report = d / "block_sta.rpt"
     summary = d / "block_sta_summary.txt"
-    hb_lib = "" if standin else f"read_liberty {{{cell_files()['typ']}}}"
-    pins = " ".join(_pin(p, standin) for p in CELL_PINS)
+    hb_lib = f"read_liberty {{{cell_files()['typ']}}}"
+    pins = " ".join(CELL_PINS)
     tcl = d / "sta.tcl"
     tcl.write_text(_STA_TCL.format(
         kit_lib=kit_typ_lib(), hb_lib=hb_lib, netlist=r / "6_final.v", top=TOP,
         sdc=r / "6_final.sdc", spef=r / "6_final.spef", report=report,
-        summary=summary, cell=_cell_name(standin), pins=pins,
-        libnames=", ".join([kit_typ_lib().name] + ([] if standin else [cell_files()["typ"].name]))))
+        summary=summary, cell=CELL, pins=pins,
+        libnames=", ".join([kit_typ_lib().name, cell_files()["typ"].name])))
     report.unlink(missing_ok=True)
     summary.unlink(missing_ok=True)
     t0 = time.monotonic()
@@ -461,7 +437,7 @@ def run_sta(standin: bool) -> tuple[bool, float]:
     log = (d / "sta.log").read_text(errors="replace")
     warn = [l for l in log.splitlines() if re.search(r"^(Error|Warning)", l)]
     ok, bad = _parse_sta_summary(text)
-    if not standin and lib_dir().resolve() == (tech.ROOT / "lib").resolve():
+    if lib_dir().resolve() == (tech.ROOT / "lib").resolve():
         SUMMARY.parent.mkdir(parents=True, exist_ok=True)
         SUMMARY.write_text(text + ("\nSTA log warnings/errors:\n" + "\n".join(warn) + "\n"
                                    if warn else ""))
@@ -472,20 +448,20 @@ def run_sta(standin: bool) -> tuple[bool, float]:
     return ok, dt
 
 
-def run_all(standin: bool) -> bool:
-    ok_f, t_f = run_flow(standin)
+def run_all() -> bool:
+    ok_f, t_f = run_flow()
     if not ok_f:
         return False
-    drc, t_d = run_drc(standin)
-    lvs, t_l = run_lvs(standin)
-    ok_s, t_s = run_sta(standin)
+    drc, t_d = run_drc()
+    lvs, t_l = run_lvs()
+    ok_s, t_s = run_sta()
     times = {"flow": round(t_f, 1), "drc": round(t_d, 1), "lvs": round(t_l, 1),
              "sta": round(t_s, 1), "total": round(t_f + t_d + t_l + t_s, 1),
-             "num_cores": num_cores(), "standin": standin}
+             "num_cores": num_cores()}
     verdict = {"drc_items": drc.items, "drc_clean": drc.clean,
                "lvs_compare": lvs.compare, "lvs_pins": lvs.pin_problems,
                "sta_ok": ok_s}
-    (signoff_dir(standin) / "times.json").write_text(
+    (signoff_dir() / "times.json").write_text(
         json.dumps({"times_s": times, "verdict": verdict}, indent=1))
     print("TIMES:", times)
     return drc.clean and lvs.clean and ok_s
@@ -495,8 +471,6 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=["run", "drc", "lvs", "sta", "all", "status"])
-    ap.add_argument("--standin", action="store_true", default=_default_standin(),
-                    help=f"use {STANDIN} in place of {CELL} (development only)")
     ap.add_argument("--keep", action="store_true",
                     help="run: keep earlier results (incremental make)")
     a = ap.parse_args(argv)
@@ -505,16 +479,16 @@ def main(argv: list[str] | None = None) -> int:
             miss = missing_cell_files()
             print("missing:", *miss, sep="\n  ") if miss else print("all cell files present")
             return 0 if not miss else 1
-        with locked(a.standin):
+        with locked():
             if a.step == "run":
-                return 0 if run_flow(a.standin, fresh=not a.keep)[0] else 1
+                return 0 if run_flow(fresh=not a.keep)[0] else 1
             if a.step == "drc":
-                return 0 if run_drc(a.standin)[0].clean else 1
+                return 0 if run_drc()[0].clean else 1
             if a.step == "lvs":
-                return 0 if run_lvs(a.standin)[0].clean else 1
+                return 0 if run_lvs()[0].clean else 1
             if a.step == "sta":
-                return 0 if run_sta(a.standin)[0] else 1
-            return 0 if run_all(a.standin) else 1
+                return 0 if run_sta()[0] else 1
+            return 0 if run_all() else 1
     except tech.NoKit:
         return 0
 

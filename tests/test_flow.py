@@ -94,17 +94,17 @@ def test_block_flow_signoff_clean():
     """ORFS flow + kit DRC + kit LVS + STA on the real hb_tinv_2 block."""
     missing = flow.missing_cell_files()
     assert not missing, f"hb_tinv_2 files missing: {missing}"
-    with flow.locked(standin=False):
+    with flow.locked():
         _signoff()
 
 
 def _signoff():
-    ok, _ = flow.run_flow(standin=False)
+    ok, _ = flow.run_flow()
     assert ok, "ORFS flow failed"
-    drc, _ = flow.run_drc(standin=False)
+    drc, _ = flow.run_drc()
     assert drc.files and drc.items == 0, drc.per_file
-    lvs, _ = flow.run_lvs(standin=False)
+    lvs, _ = flow.run_lvs()
     assert lvs.compare, "kit LVS: netlists do not match"
     assert not lvs.pin_problems, lvs.pin_problems
-    sta_ok, _ = flow.run_sta(standin=False)
+    sta_ok, _ = flow.run_sta()
     assert sta_ok, "STA through hb_tinv_2 failed (see build/flow/block/signoff/sta)"
