@@ -58,6 +58,13 @@ OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`
 | `cell_leakage_power` | mean of the four states |
 | area | width x 3.78 um (row height) |
 
+The input capacitance method was measured once on the kit's own cell. sg13g2_einvn_2's
+schematic netlist (libs.ref/sg13g2_stdcell/spice), with its TE_B driven as an ideal
+inverse of EN, gives C(A) = 5.24 fF at typ with this characterizer. The kit Liberty lists
+4.17 fF, so this method reads about 1.26x the kit's convention. hb_tinv_2 gives 5.74 fF
+from its schematic and 7.25 fF from its extracted netlist. Of the difference, about 0.95 fF
+is A's own wiring: the poly bar and the pin pad.
+
 Mid table point used by `haburst.verilog`, `haburst.report`, `haburst.gaps` and the
 arc re-check: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
 
