@@ -502,27 +502,21 @@ def write_liberty(corner: str, res_corner: dict, path: Path, width: float,
     ind = "        "
     t = res_corner
     L += ["    pin (Y) {", '      direction : "output";', '      function : "!A";',
-          '      three_state : "!EN";', f"      max_capacitance : {_f(tech.LOAD_INDEX[-1])};",
-          "      timing () {", '        related_pin : "A";',
-          "        timing_sense : negative_unate;", "        timing_type : combinational;"]
-    L += _table("cell_rise", TEMPLATE_DELAY, t["ay_rise"]["d"], ind)
-    L += _table("rise_transition", TEMPLATE_DELAY, t["ay_rise"]["t"], ind)
-    L += _table("cell_fall", TEMPLATE_DELAY, t["ay_fall"]["d"], ind)
-    L += _table("fall_transition", TEMPLATE_DELAY, t["ay_fall"]["t"], ind)
-    L += ["      }", "      timing () {", '        related_pin : "EN";',
-          "        timing_sense : positive_unate;", "        timing_type : three_state_enable;"]
-    L += _table("cell_rise", TEMPLATE_DELAY, t["en_rise"]["d"], ind)
-    L += _table("rise_transition", TEMPLATE_DELAY, t["en_rise"]["t"], ind)
-    L += _table("cell_fall", TEMPLATE_DELAY, t["en_fall"]["d"], ind)
-    L += _table("fall_transition", TEMPLATE_DELAY, t["en_fall"]["t"], ind)
-    L += ["      }", "      timing () {", '        related_pin : "EN";',
-          "        timing_sense : negative_unate;", "        timing_type : three_state_disable;"]
-    # A released output has no slew of its own; OpenSTA wants transition tables, so
-    # (as the kit's sg13g2_einvn cells do) they repeat the disable delays.
-    L += _table("cell_rise", TEMPLATE_DELAY, t["dis_rise"]["d"], ind)
-    L += _table("rise_transition", TEMPLATE_DELAY, t["dis_rise"]["d"], ind)
-    L += _table("cell_fall", TEMPLATE_DELAY, t["dis_fall"]["d"], ind)
-    L += _table("fall_transition", TEMPLATE_DELAY, t["dis_fall"]["d"], ind)
+          '      three_state : "!EN";', f"      max_capacitance : {_f(tech.LOAD_INDEX[-1])};"]
+    # (related pin, sense, type, result key, transitions = delays): a released output
+    # has no slew of its own; OpenSTA wants transition tables, so (as the kit's
+    # sg13g2_einvn cells do) the disable arc repeats its delays there.
+    arcs = (("A", "negative_unate", "combinational", "ay", False),
+            ("EN", "positive_unate", "three_state_enable", "en", False),
+            ("EN", "negative_unate", "three_state_disable", "dis", True))
+    for k, (rel, sense, ttype, key, repeat) in enumerate(arcs):
+        L += (["      }"] if k else []) + [
+            "      timing () {", f'        related_pin : "{rel}";',
+            f"        timing_sense : {sense};", f"        timing_type : {ttype};"]
+        for edge in ("rise", "fall"):
+            r = t[f"{key}_{edge}"]
+            L += _table(f"cell_{edge}", TEMPLATE_DELAY, r["d"], ind)
+            L += _table(f"{edge}_transition", TEMPLATE_DELAY, r["d"] if repeat else r["t"], ind)
     L += ["      }", "      internal_power () {", '        related_pin : "A";']
     L += _table("rise_power", TEMPLATE_POWER, t["ay_rise"]["e"], ind)
     L += _table("fall_power", TEMPLATE_POWER, t["ay_fall"]["e"], ind)
