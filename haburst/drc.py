@@ -20,7 +20,7 @@ from . import tech as t
 
 def count_items(run_dir: Path) -> tuple[int, dict[str, int]]:
     """Violations over all lyrdb files in run_dir: (total, per rule)."""
-    dbs = sorted(run_dir.glob("*.lyrdb"))
+    dbs = sorted(Path(run_dir).rglob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"no .lyrdb in {run_dir}: the DRC did not run")
     per: dict[str, int] = {}

@@ -25,10 +25,10 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from haburst import tech
+from haburst import drc, lvs, tech
 
 FLOW_DIR = tech.ROOT / "flow"
 CONFIG = FLOW_DIR / "config.mk"
@@ -120,71 +120,6 @@ def num_cores() -> str:
 # --------------------------------------------------------------------------
 # verdict parsers (pure: tested on known-bad text)
 # --------------------------------------------------------------------------
-_ITEM = re.compile(r"<item[\s>/]")
-
-
-def lyrdb_items(text: str) -> int:
-    """Number of <item> elements (violations) in one KLayout report database."""
-    return len(_ITEM.findall(text))
-
-
-@dataclass
-class DrcVerdict:
-    files: list[Path] = field(default_factory=list)
-    items: int = 0
-    per_file: dict[str, int] = field(default_factory=dict)
-
-    @property
-    def clean(self) -> bool:
-        # No report at all is a failed run, not a clean one.
-        return bool(self.files) and self.items == 0
-
-
-def drc_verdict(run_dir: Path) -> DrcVerdict:
-    v = DrcVerdict()
-    for f in sorted(Path(run_dir).rglob("*.lyrdb")):
-        n = lyrdb_items(f.read_text(errors="replace"))
-        v.files.append(f)
-        v.per_file[f.name] = n
-        v.items += n
-    return v
-
-
-_LVS_PASS = (
-    re.compile(r"Comparison mode:\s*PASS\b"),
-    re.compile(r"Congratulations! Netlists match"),
-)
-_LVS_FAIL = re.compile(
-    r"Netlists don't match|netlists do not match|Comparison mode:\s*FAIL"
-    r"|\|\s*Status\s*\|\s*FAIL|ERROR\s*:", re.I)
-
-
-def lvs_log_matches(text: str) -> bool:
-    """True only if the kit LVS log says the netlists match and nothing fails."""
-    if _LVS_FAIL.search(text):
-        return False
-    return all(p.search(text) for p in _LVS_PASS)
-
-
-def _norm(name: str) -> str:
-    return name.replace("\\", "")
-
-
-def subckt_pins(text: str, name: str) -> list[str]:
-    """Pin list of .SUBCKT name in a SPICE/CDL text (continuation lines joined)."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
-            pins = tok[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                pins += cont[1:].split()
-            return [_norm(p) for p in pins if "=" not in p]
-    raise KeyError(f".SUBCKT {name} not found")
-
-
 def verilog_ports(text: str, module: str = TOP) -> list[str]:
     """Bit-blasted port names of a module header in ANSI style."""
     m = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
@@ -269,22 +204,18 @@ def run_flow(fresh: bool = True) -> tuple[bool, float]:
     return ok, dt
 
 
-def run_drc() -> tuple[DrcVerdict, float]:
-    k = tech.kit()
-    gds = results() / "6_final.gds"
-    run_dir = signoff_dir() / "drc"
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    cmd = [tech.kit_python(), k / "libs.tech/klayout/tech/drc/run_drc.py",
-           f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
-           "--no_density", f"--mp={num_cores()}"]
+def run_drc() -> tuple[bool, float]:
+    """The kit DRC on the merged GDS; verdict = <item> count over its lyrdb files."""
     t0 = time.monotonic()
-    rc = _run(cmd, signoff_dir() / "drc.log")
+    try:
+        total, per, cmd = drc.run(results() / "6_final.gds", TOP, signoff_dir() / "drc",
+                                  int(num_cores()))
+    except RuntimeError as e:          # no or truncated report: a failed run
+        total, per, cmd = -1, {}, str(e)
     dt = time.monotonic() - t0
-    v = drc_verdict(run_dir)
-    print(f"DRC: {'CLEAN' if v.clean else 'FAILED'}: {v.items} items in "
-          f"{len(v.files)} lyrdb file(s) {v.per_file} (exit {rc}, {dt:.1f} s)")
-    return v, dt
+    clean = total == 0
+    print(f"DRC: {'CLEAN' if clean else 'FAILED'}: {total} violations {per} ({cmd}, {dt:.1f} s)")
+    return clean, dt
 
 
 def write_cdl() -> Path:
@@ -331,12 +262,12 @@ def run_lvs() -> tuple[LvsVerdict, float]:
     text = log.read_text(errors="replace")
     for extra in run_dir.glob("*.log"):
         text += "\n" + extra.read_text(errors="replace")
-    compare = lvs_log_matches(text)
+    compare, _ = lvs.klayout_verdict(text)
     expected = verilog_ports(BLOCK_V.read_text()) + ["VDD", "VSS"]
     try:
-        sch = subckt_pins(cdl.read_text(), TOP)
+        sch = lvs.subckt_pins(cdl.read_text(), TOP)
         ext = next(run_dir.glob("*_extracted.cir"))
-        lay = subckt_pins(ext.read_text(), TOP)
+        lay = lvs.subckt_pins(ext.read_text(), TOP)
         problems = pin_check(expected, sch, lay)
     except (KeyError, StopIteration) as e:
         problems = [f"pin lists unreadable: {e}"]
@@ -452,19 +383,18 @@ def run_all() -> bool:
     ok_f, t_f = run_flow()
     if not ok_f:
         return False
-    drc, t_d = run_drc()
-    lvs, t_l = run_lvs()
+    drc_ok, t_d = run_drc()
+    lvs_v, t_l = run_lvs()
     ok_s, t_s = run_sta()
     times = {"flow": round(t_f, 1), "drc": round(t_d, 1), "lvs": round(t_l, 1),
              "sta": round(t_s, 1), "total": round(t_f + t_d + t_l + t_s, 1),
              "num_cores": num_cores()}
-    verdict = {"drc_items": drc.items, "drc_clean": drc.clean,
-               "lvs_compare": lvs.compare, "lvs_pins": lvs.pin_problems,
-               "sta_ok": ok_s}
+    verdict = {"drc_clean": drc_ok, "lvs_compare": lvs_v.compare,
+               "lvs_pins": lvs_v.pin_problems, "sta_ok": ok_s}
     (signoff_dir() / "times.json").write_text(
         json.dumps({"times_s": times, "verdict": verdict}, indent=1))
     print("TIMES:", times)
-    return drc.clean and lvs.clean and ok_s
+    return drc_ok and lvs_v.clean and ok_s
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -483,7 +413,7 @@ def main(argv: list[str] | None = None) -> int:
             if a.step == "run":
                 return 0 if run_flow(fresh=not a.keep)[0] else 1
             if a.step == "drc":
-                return 0 if run_drc()[0].clean else 1
+                return 0 if run_drc()[0] else 1
             if a.step == "lvs":
                 return 0 if run_lvs()[0].clean else 1
             if a.step == "sta":

@@ -32,14 +32,23 @@ class Verdict:
         return self.ok
 
 
+def subckt_pins(text: str, name: str) -> list[str]:
+    """Pin list of .SUBCKT name in a SPICE/CDL text (continuation lines joined)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
+            pins = tok[2:]
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                pins += cont[1:].split()
+            return [p.replace("\\", "") for p in pins if "=" not in p]
+    raise KeyError(f".SUBCKT {name} not found")
+
+
 def cdl_pins(cdl: Path, top: str) -> list[str]:
-    text = Path(cdl).read_text()
-    # join continuation lines
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*)$", text, re.I | re.M)
-    if not m:
-        raise ValueError(f"{cdl}: no .SUBCKT {top}")
-    return [p for p in m.group(1).split() if "=" not in p]
+    return subckt_pins(Path(cdl).read_text(), top)
 
 
 def gds_pins(gds: Path, top: str) -> list[str]:
@@ -58,11 +67,19 @@ def gds_pins(gds: Path, top: str) -> list[str]:
     return sorted(names)
 
 
+_KL_PASS = (re.compile(r"Comparison mode:\s*PASS\b"), re.compile(r"Congratulations! Netlists match"))
+_KL_FAIL = re.compile(r"Netlists don't match|netlists do not match|Comparison mode:\s*FAIL"
+                      r"|\|\s*Status\s*\|\s*FAIL|ERROR\s*:", re.I)
+
+
 def klayout_verdict(log_text: str) -> tuple[bool, str]:
-    m = re.search(r"Comparison mode:\s*(\w+)[^\n|]*", log_text)
-    if not m:
-        return False, "no 'Comparison mode' line in the LVS log"
-    return m.group(1) == "PASS", m.group(0).strip()
+    """A pass needs the log's PASS outcome and its match line, and no failure line."""
+    bad = _KL_FAIL.search(log_text)
+    if bad:
+        return False, bad.group(0).strip()
+    if not all(p.search(log_text) for p in _KL_PASS):
+        return False, "no 'Comparison mode: PASS' with 'Netlists match' in the LVS log"
+    return True, "Comparison mode: PASS (netlists match)"
 
 
 def netgen_verdict(report: str) -> tuple[bool, str]:

@@ -44,18 +44,6 @@ def test_drc_catches_m1_space(cell):
     assert per.get("M1.b", 0) > 0, per
 
 
-def test_drc_count_reads_items(tmp_path):
-    (tmp_path / "x.lyrdb").write_text(
-        "<report-database><items><item><category>'M1.b'</category><values><value>box</value>"
-        "</values></item></items></report-database>")
-    assert drc.count_items(tmp_path) == (1, {"M1.b": 1})
-    (tmp_path / "x.lyrdb").write_text("<report-database><items>")
-    with pytest.raises(RuntimeError):
-        drc.count_items(tmp_path)
-    with pytest.raises(RuntimeError):
-        drc.count_items(tmp_path / "nothing")
-
-
 # ---- LVS ---------------------------------------------------------------------
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_clean_both_ways(cell, tmp_path):
@@ -89,8 +77,12 @@ def test_lvs_catches_extra_pin(cell, tmp_path):
 
 
 def test_lvs_verdict_parsers():
-    assert lvs.klayout_verdict("| Outcome | Comparison mode: PASS (netlists match). |")[0]
+    ok = ("INFO : Congratulations! Netlists match.\n"
+          "| Outcome | Comparison mode: PASS (netlists match). |\n")
+    assert lvs.klayout_verdict(ok)[0]
+    assert not lvs.klayout_verdict("| Outcome | Comparison mode: PASS (netlists match). |")[0]
     assert not lvs.klayout_verdict("| Outcome | Comparison mode: FAIL (netlists do not match). |")[0]
+    assert not lvs.klayout_verdict(ok + "ERROR : Netlists don't match\n")[0]
     assert not lvs.klayout_verdict("finished with exit code 0")[0]
     assert lvs.netgen_verdict("Final result: Circuits match uniquely.\n")[0]
     assert not lvs.netgen_verdict("Final result: Netlists do not match.\n")[0]

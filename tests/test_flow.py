@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import pytest
 
-from haburst import flow, tech
+from haburst import drc, flow, lvs
 
 LYRDB_ONE_ITEM = """<?xml version='1.0' encoding='utf-8'?>
 <report-database>
@@ -43,28 +43,29 @@ LVS_LOG_MATCH = """\
 
 
 def test_lyrdb_with_one_item_fails(tmp_path):
-    assert flow.lyrdb_items(LYRDB_ONE_ITEM) == 1
     (tmp_path / "a_full.lyrdb").write_text(LYRDB_CLEAN)
     (tmp_path / "sub").mkdir()
     (tmp_path / "sub" / "b.lyrdb").write_text(LYRDB_ONE_ITEM)
-    v = flow.drc_verdict(tmp_path)
-    assert v.items == 1 and len(v.files) == 2
-    assert not v.clean
+    total, per = drc.count_items(tmp_path)
+    assert total == 1 and per == {"M1.b": 1}
 
 
 def test_lyrdb_clean_and_missing(tmp_path):
-    assert flow.lyrdb_items(LYRDB_CLEAN) == 0
-    assert not flow.drc_verdict(tmp_path).clean      # no report: not clean
+    with pytest.raises(RuntimeError):               # no report: not clean
+        drc.count_items(tmp_path)
     (tmp_path / "x.lyrdb").write_text(LYRDB_CLEAN)
-    assert flow.drc_verdict(tmp_path).clean
+    assert drc.count_items(tmp_path) == (0, {})
+    (tmp_path / "x.lyrdb").write_text(LYRDB_ONE_ITEM[:200])   # truncated: not clean
+    with pytest.raises(RuntimeError):
+        drc.count_items(tmp_path)
 
 
 def test_lvs_log_mismatch_fails():
-    assert not flow.lvs_log_matches(LVS_LOG_MISMATCH)
+    assert not lvs.klayout_verdict(LVS_LOG_MISMATCH)[0]
     # a pass line next to a failure line is still a failure
-    assert not flow.lvs_log_matches(LVS_LOG_MATCH + LVS_LOG_MISMATCH)
-    assert not flow.lvs_log_matches("")                # nothing said: not a pass
-    assert flow.lvs_log_matches(LVS_LOG_MATCH)
+    assert not lvs.klayout_verdict(LVS_LOG_MATCH + LVS_LOG_MISMATCH)[0]
+    assert not lvs.klayout_verdict("")[0]                # nothing said: not a pass
+    assert lvs.klayout_verdict(LVS_LOG_MATCH)[0]
 
 
 def test_pin_check_catches_extra_unconnected_pin():
@@ -73,7 +74,7 @@ def test_pin_check_catches_extra_unconnected_pin():
     expected = ports + ["VDD", "VSS"]
     cdl = (".SUBCKT hb_block " + " ".join(expected[:10]) + "\n+ "
            + " ".join(expected[10:]) + " spare\nX1 a b c\n.ENDS\n")
-    sch = flow.subckt_pins(cdl, "hb_block")
+    sch = lvs.subckt_pins(cdl, "hb_block")
     assert "spare" in sch
     problems = flow.pin_check(expected, sch, list(expected))
     assert problems and "spare" in problems[0]
