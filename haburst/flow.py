@@ -204,8 +204,9 @@ def run_flow(fresh: bool = True) -> tuple[bool, float]:
     return ok, dt
 
 
-def run_drc() -> tuple[bool, float]:
-    """The kit DRC on the merged GDS; verdict = <item> count over its lyrdb files."""
+def run_drc() -> tuple[int, dict[str, int], float]:
+    """The kit DRC on the merged GDS: (violations, per rule, seconds); the count is of
+    <item>s over its lyrdb files, -1 when no complete report was written."""
     t0 = time.monotonic()
     try:
         total, per, cmd = drc.run(results() / "6_final.gds", TOP, signoff_dir() / "drc",
@@ -215,7 +216,7 @@ def run_drc() -> tuple[bool, float]:
     dt = time.monotonic() - t0
     clean = total == 0
     print(f"DRC: {'CLEAN' if clean else 'FAILED'}: {total} violations {per} ({cmd}, {dt:.1f} s)")
-    return clean, dt
+    return total, per, dt
 
 
 def write_cdl() -> Path:
@@ -383,7 +384,8 @@ def run_all() -> bool:
     ok_f, t_f = run_flow()
     if not ok_f:
         return False
-    drc_ok, t_d = run_drc()
+    drc_n, _, t_d = run_drc()
+    drc_ok = drc_n == 0
     lvs_v, t_l = run_lvs()
     ok_s, t_s = run_sta()
     times = {"flow": round(t_f, 1), "drc": round(t_d, 1), "lvs": round(t_l, 1),
@@ -413,7 +415,7 @@ def main(argv: list[str] | None = None) -> int:
             if a.step == "run":
                 return 0 if run_flow(fresh=not a.keep)[0] else 1
             if a.step == "drc":
-                return 0 if run_drc()[0] else 1
+                return 0 if run_drc()[0] == 0 else 1
             if a.step == "lvs":
                 return 0 if run_lvs()[0].clean else 1
             if a.step == "sta":

@@ -102,8 +102,8 @@ def test_block_flow_signoff_clean():
 def _signoff():
     ok, _ = flow.run_flow()
     assert ok, "ORFS flow failed"
-    drc, _ = flow.run_drc()
-    assert drc.files and drc.items == 0, drc.per_file
+    total, per, _ = flow.run_drc()
+    assert total == 0, per
     lvs, _ = flow.run_lvs()
     assert lvs.compare, "kit LVS: netlists do not match"
     assert not lvs.pin_problems, lvs.pin_problems
