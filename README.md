@@ -21,7 +21,8 @@ the registry and `charlib` has no tri-state or leakage support: the characterize
 project's own (`haburst/charlib.py`, ngspice in batch, read-checked with liberty-parser and
 OpenSTA).
 
-Measured: `taskset -c 0,1 bash .ci/run` on a clean clone took **see below** (2 cores).
+Measured on 2026-12-16 on a clean clone (`git clone . /tmp/x && cd /tmp/x && taskset -c 0,1 bash .ci/run`):
+7 min 48 s on 2 cores, 54 tests passed. `make` on a clean clone on 2 cores took 7 min 45 s.
 
 ## Cells
 
@@ -59,11 +60,14 @@ Every check has a damaged copy it must catch (`haburst.damage`: Metal1 space bel
 the only contact of a net removed, A/EN swapped in the labels and in the CDL, an inner node
 cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty delay halved), run by `make test`.
 
-Example, the DRC count of the cell alone (0):
+DRC counts, each from the command shown (kit `run_drc.py --no_density`, full rule set):
 
-```sh
-python3 -m haburst.drc build/cells/hb_tinv_2.gds --mp 2
-```
+| layout | violations | command |
+| --- | ---: | --- |
+| hb_tinv_2 alone | 0 | `python3 -m haburst.drc build/cells/hb_tinv_2.gds --mp 2` |
+| abutment array with every kit row cell | 0 | `python3 -m haburst.abut build/cells/hb_tinv_2.gds && python3 -m haburst.drc build/abut/hb_abut.gds --mp 2` |
+| routed hb_block (merged GDS) | 0 | `python3 -m haburst.flow all` (its `DRC:` line) |
+| damaged copy, Metal1 space 0.10 um | 6 (M1.b) | `python3 -m haburst.damage hb_tinv_2 && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` |
 
 Conventions of the Liberty (slew, capacitance, energy): `docs/characterization.md`.
 Committed views are refreshed from a fresh build with `make views`.
