@@ -85,7 +85,7 @@ def labels_swapped(gds: Path, out: Path, a: str, b: str) -> Path:
     return out
 
 
-def cdl_swapped(cdl: Path, out: Path, top: str, a: str, b: str) -> Path:
+def cdl_swapped(cdl: Path, out: Path, a: str, b: str) -> Path:
     """Exchange two nets in the device lines of the CDL (the pin list is kept)."""
     text = Path(cdl).read_text()
     lines = []
@@ -147,7 +147,7 @@ def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
         "m1_space": m1_space(gds, out / "m1_space.gds", plan["m1_space_pin"]),
         "no_contact": no_contact(gds, out / "no_contact.gds", plan["only_contact_pin"]),
         "labels_swapped": labels_swapped(gds, out / "labels_swapped.gds", a, b),
-        "cdl_swapped": cdl_swapped(cdl, out / "cdl_swapped.cdl", name, a, b),
+        "cdl_swapped": cdl_swapped(cdl, out / "cdl_swapped.cdl", a, b),
         "inner_cut": inner_cut(gds, out / "inner_cut.gds", *plan["inner_cut_at"]),
         "pin_moved": pin_moved(lef, out / "pin_moved.lef", plan["lef_pin"]),
     }

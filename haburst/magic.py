@@ -37,7 +37,6 @@ def tcl(c: Cell) -> str:
         "drc off",
         "snap internal",
         f"load {c.name} -silent",
-        "box values 0 0 0 0",
     ]
     for layer in order:
         for r in c.rects:

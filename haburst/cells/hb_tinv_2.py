@@ -126,7 +126,6 @@ def build() -> Cell:
     # --- Metal1 -----------------------------------------------------------------
     e = t.M1_C1
     hw = hc + e                                   # half of a 0.26 pad
-    hr = t.RAIL_W / 2
     # inverter: sources to the rails, drains (ENB) up to the ENB poly contact
     c.add("m1", xa - hc, 0.0, xa + hc, ni_y + hc + e)
     c.add("m1", xa - hc, pi_y - hc - e, xa + hc, t.ROW_H)
@@ -150,5 +149,4 @@ def build() -> Cell:
     c.pin("A", a, "input")
     c.pin("EN", en, "input")
     c.pin("Y", y, "output")
-    del hr
     return c
