@@ -13,7 +13,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT := $(shell test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech && echo yes)
 
-.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib verilog flow report gaps views test test-kit clean
+.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib bench verilog flow report gaps views test test-kit clean
 
 # Without the kit there is nothing to build or check: say `nokit` and stop.
 ifeq ($(KIT),yes)
@@ -24,7 +24,7 @@ all test:
 	@echo nokit
 endif
 
-build: setup cells drc abut lvs xor lefcheck sim lib flow
+build: setup cells drc abut lvs xor lefcheck sim lib bench flow
 	@cat GAPS.md
 
 setup: $(B)/.setup
@@ -60,6 +60,10 @@ damaged: cells
 # Liberty from the extracted netlists, into build/lib (compared with lib/ by the tests)
 lib: cells
 	$(PYTHON) -m haburst.charlib --netlist $(B)/cells/hb_tinv_2.pex.spice --corner all --out $(B)/lib --jobs $(HB_JOBS)
+
+# the leakage bench on the kit's einvn_2 CDL against the kit's own Liberty (within 10 %)
+bench: setup
+	$(PYTHON) -m haburst.libcheck --bench
 
 verilog: setup
 	$(PYTHON) -m haburst.verilog --out $(B)/verilog/hb_cells.v

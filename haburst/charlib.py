@@ -85,18 +85,18 @@ def default_netlist() -> Path:
     return pex if pex.exists() else schematic_netlist()
 
 
-def subckt_ports(netlist: Path) -> list[str]:
-    """Port names (lower case) of .subckt hb_tinv_2, continuation lines joined."""
+def subckt_ports(netlist: Path, cell: str = CELL, rename: dict | None = None) -> list[str]:
+    """Port names (lower case, renamed onto PORTS) of .subckt cell, continuation lines joined."""
     text = netlist.read_text()
     text = re.sub(r"\n\s*\+", " ", text)
     for line in text.splitlines():
         f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == CELL:
-            ports = [p.lower() for p in f[2:] if "=" not in p]
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == cell.lower():
+            ports = [(rename or {}).get(p.lower(), p.lower()) for p in f[2:] if "=" not in p]
             if sorted(ports) != sorted(PORTS):
                 raise SystemExit(f"{netlist}: ports {ports}, expected {PORTS}")
             return ports
-    raise SystemExit(f"{netlist}: no .subckt {CELL}")
+    raise SystemExit(f"{netlist}: no .subckt {cell}")
 
 
 def cell_width(width: float | None = None) -> float:
@@ -127,16 +127,17 @@ def _tstop(r: float, cl_pf: float, extra: float = 0.0) -> float:
     return T0 + 1.2 * r + 1.5e-9 + 40e-9 * cl_pf + extra
 
 
-def _header(job: str, corner: str, netlist: Path, ports: list[str]) -> list[str]:
+def _header(job: str, corner: str, netlist: Path, ports: list[str],
+            cell: str = CELL) -> list[str]:
     c = tech.CORNERS[corner]
     return [
-        f"* haburst charlib {CELL} {corner} {job}",
+        f"* haburst charlib {cell} {corner} {job}",
         f".lib cornerMOSlv.lib {c['mos']}",
         f".include \"{netlist.resolve()}\"",
         f".temp {c['temp']}",
         f"VDD vdd 0 {c['vdd']}",
         "VSS vss 0 0",
-        f"XDUT {' '.join(ports)} {CELL}",
+        f"XDUT {' '.join(ports)} {cell}",
     ]
 
 
@@ -221,21 +222,76 @@ def deck_table(kind: str, corner: str, netlist: Path, ports: list[str],
     return "\n".join(net + _control(body)) + "\n"
 
 
-def deck_leak(corner: str, netlist: Path, ports: list[str]) -> str:
+def deck_leak(corner: str, netlist: Path, ports: list[str], cell: str = CELL,
+              en_low: bool = False) -> str:
+    """DC leakage in every state; en is 'enabled' (with en_low the pin is active low)."""
     vdd = tech.CORNERS[corner]["vdd"]
-    net = _header("leak", corner, netlist, ports)
+    net = _header("leak", corner, netlist, ports, cell)
     net += ["VA a 0 0", "VEN en 0 0", "VY y 0 0"]
     body = []
     for a in (0, 1):
         for en in (0, 1):
             ys = [1 - a] if en else [0, 1]
+            v_en = (1 - en if en_low else en) * vdd
             for y in ys:
-                body += [f"alter va dc = {a * vdd}", f"alter ven dc = {en * vdd}",
+                body += [f"alter va dc = {a * vdd}", f"alter ven dc = {v_en}",
                          f"alter vy dc = {y * vdd}"]
                 lines = ["op", f"let p = -({vdd}*i(vdd) + {a * vdd}*i(va) + "
-                         f"{en * vdd}*i(ven) + {y * vdd}*i(vy))"]
+                         f"{v_en}*i(ven) + {y * vdd}*i(vy))"]
                 body += _meas_block(f"{a} {en} {y}", lines, ["p"])
     return "\n".join(net + _control(body, "gmin=1e-15 abstol=1e-16 reltol=1e-6")) + "\n"
+
+
+def leakage(corner: str, netlist: Path, ports: list[str], cell: str = CELL,
+            en_low: bool = False, job: str = "leak") -> dict:
+    """{(a, enabled, y): pW} from one ngspice run in build/charlib/<corner>/<job>/."""
+    out = {}
+    deck = deck_leak(corner, netlist, ports, cell, en_low)
+    for keys, v in map(_vals, ngspice(deck, run_dir(corner, job))):
+        out[tuple(int(k) for k in keys)] = v["p"] * 1e12
+    return out
+
+
+def by_state(leak: dict) -> dict:
+    """{(a, enabled): pW}: Hi-Z states are the mean of Y held at VSS and at VDD."""
+    out = {}
+    for (a, en, _y), p in leak.items():
+        out.setdefault((a, en), []).append(p)
+    return {k: sum(v) / len(v) for k, v in sorted(out.items())}
+
+
+# The kit's sg13g2_einvn_2 on the same leakage bench: its CDL ports mapped onto our nodes
+# (Z -> y, TE_B -> en, active low).  It gives the kit's Hi-Z leakage, which its Liberty
+# omits, and checks the bench against the enabled states its Liberty does list.
+KIT_CELL = "sg13g2_einvn_2"
+KIT_NODES = {"z": "y", "te_b": "en"}
+
+
+def kit_netlist(cell: str = KIT_CELL, out: Path | None = None) -> Path:
+    """X-form copy of the kit CDL's .SUBCKT cell (leading M of each device -> X)."""
+    cdl = tech.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
+    lines, inside = [], False
+    for line in cdl.read_text().splitlines():
+        f = line.split()
+        if f[:2] == [".SUBCKT", cell]:
+            inside = True
+        if inside:
+            lines.append("X" + line[1:] if line[:1] in ("M", "m") else line)
+            if f[:1] == [".ENDS"]:
+                break
+    if not lines:
+        raise SystemExit(f"{cdl}: no .SUBCKT {cell}")
+    out = out or tech.BUILD / "charlib" / f"{cell}.sch.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def kit_leakage(corner: str, netlist: Path | None = None) -> dict:
+    """{(a, enabled, y): pW} of the kit's einvn_2 (or a netlist of it) on deck_leak."""
+    netlist = netlist or kit_netlist()
+    ports = subckt_ports(netlist, KIT_CELL, KIT_NODES)
+    return leakage(corner, netlist, ports, KIT_CELL, en_low=True, job="kit_leak")
 
 
 def deck_pins(corner: str, netlist: Path, ports: list[str]) -> str:
@@ -321,10 +377,7 @@ def _job(args) -> tuple[str, str, object]:
     d = run_dir(corner, job)
     vdd = tech.CORNERS[corner]["vdd"]
     if job == "leak":
-        out = {}
-        for keys, v in map(_vals, ngspice(deck_leak(corner, netlist, ports), d)):
-            out[tuple(int(k) for k in keys)] = v["p"] * 1e12      # pW
-        return corner, job, out
+        return corner, job, leakage(corner, netlist, ports)
     if job == "pins":
         out = {}
         for keys, v in map(_vals, ngspice(deck_pins(corner, netlist, ports), d)):
@@ -407,11 +460,7 @@ def summarize(res_corner: dict) -> dict:
         cap[pin] = dict(rise=sum(r) / 2, fall=sum(f) / 2, rise_range=(min(r), max(r)),
                         fall_range=(min(f), max(f)))
         cap[pin]["cap"] = (cap[pin]["rise"] + cap[pin]["fall"]) / 2
-    lk = {}
-    for a in (0, 1):
-        for en in (0, 1):
-            vs = [p for (a_, en_, y), p in leak.items() if a_ == a and en_ == en]
-            lk[(a, en)] = sum(vs) / len(vs)
+    lk = by_state(leak)
     hiz = {k: v for k, v in leak.items() if k[1] == 0}
     n = len(tech.SLEW_INDEX)
     pin_pwr = {

@@ -9,6 +9,10 @@ larger; strings must be equal (comments excepted).
 
 recheck_arc(): re-simulates A->Y fall at slew 0.174 ns / load 0.0648 pF, typ, on a
 netlist and checks it is within 5 % or 2 ps (the larger) of the table value.
+
+bench_check(): the leakage bench (charlib.deck_leak) on the kit's sg13g2_einvn_2 CDL must
+give the two enabled-state leakages of the kit's own Liberty within 10 % at a corner; the
+same bench gives the kit's Hi-Z leakage, which its Liberty omits (reports/hb_tinv_2.md).
 """
 from __future__ import annotations
 
@@ -24,6 +28,8 @@ TIME_ABS = 0.0005        # ns = 0.5 ps
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECHECK_REL = 0.05
 RECHECK_ABS = 0.002      # ns = 2 ps
+BENCH_REL = 0.10
+KIT_ENABLED = {(0, 1): "!A&!TE_B&Z", (1, 1): "A&!TE_B&!Z"}   # (a, enabled): kit when
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -123,13 +129,37 @@ def recheck_arc(lib_path: Path | str, netlist: Path | str | None = None,
     return sim, tab, ok
 
 
+def bench_check(corner: str, netlist: Path | str | None = None, sim: dict | None = None,
+                rel: float = BENCH_REL) -> list[tuple[str, float, float, bool]]:
+    """(when, bench pW, kit Liberty pW, ok) for the kit's two enabled states.
+
+    sim: the bench's by-state result if already run (charlib.by_state of kit_leakage)."""
+    from haburst import charlib
+    if sim is None:
+        sim = charlib.by_state(charlib.kit_leakage(corner, Path(netlist) if netlist else None))
+    kit = libread.kit_cell(corner)
+    out = []
+    for state, when in KIT_ENABLED.items():
+        lib = libread.leakage(kit, when)
+        out.append((when, sim[state], lib, abs(sim[state] - lib) <= rel * lib))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.libcheck")
     ap.add_argument("paths", nargs="*", type=Path)
     ap.add_argument("--recheck", type=Path, help="typ Liberty to re-simulate one arc of")
     ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--bench", action="store_true",
+                    help="leakage bench on the kit's einvn_2 CDL vs its Liberty, every corner")
     a = ap.parse_args(argv)
     bad = 0
+    if a.bench:
+        for corner in tech.CORNERS:
+            for when, sim, lib, ok in bench_check(corner):
+                print(f"{corner} leakage {libread.KIT_CELL} {when}: bench {sim:.4g} pW, "
+                      f"Liberty {lib:.4g} pW: {'ok' if ok else 'OUT OF TOLERANCE'}")
+                bad += not ok
     if a.recheck:
         sim, tab, ok = recheck_arc(a.recheck, a.netlist)
         print(f"A->Y fall typ slew 0.174 load 0.0648: simulated {sim:.5f} ns, "

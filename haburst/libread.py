@@ -159,5 +159,13 @@ def kit_cell(corner: str, cell: str = KIT_CELL):
     return lib.get_group("cell", cell)
 
 
+def leakage(cell_group, when: str):
+    """value of the cell's leakage_power group with this when, or None."""
+    for g in cell_group.get_groups("leakage_power"):
+        if str(g["when"]).strip('"') == when:
+            return float(g["value"])
+    return None
+
+
 def attr(group, name: str) -> float:
     return float(str(group[name]).strip('"'))

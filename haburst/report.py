@@ -9,7 +9,9 @@ capacitance, so the kit table is read at 0.0648 pF + C(Z) (rise_capacitance for 
 tables, fall_capacitance for fall tables), bilinear as STA does.
 
 sg13g2_einvn_2 has TE_B, active low: state "enabled" is our EN=1 and its TE_B=0,
-"Hi-Z" is our EN=0 and its TE_B=1.  Its leakage lists only the two enabled states.
+"Hi-Z" is our EN=0 and its TE_B=1.  Its leakage lists only the two enabled states; its
+Hi-Z leakage comes from the project's leakage bench on the kit's CDL, which is checked
+against the two states the kit does list (haburst.libcheck.bench_check).
 """
 from __future__ import annotations
 
@@ -17,7 +19,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from haburst import libread, tech
+from haburst import charlib, libcheck, libread, tech
 from haburst.charlib import CELL, MID_LOAD, MID_SLEW, lib_name
 
 KIT = libread.KIT_CELL
@@ -34,13 +36,6 @@ def _kit_delay(kcell, related, ttype, table, load):
     zpin = kcell.get_group("pin", "Z")
     off = libread.attr(zpin, "rise_capacitance" if "rise" in table else "fall_capacitance")
     return libread.lookup(t.get_groups(table)[0], MID_SLEW, load + off)
-
-
-def _leak(cell, when: str):
-    for g in cell.get_groups("leakage_power"):
-        if str(g["when"]).strip('"') == when:
-            return float(g["value"])
-    return None
 
 
 def figures(corner: str, lib_dir: Path | str = tech.ROOT / "lib") -> dict:
@@ -74,7 +69,7 @@ def figures(corner: str, lib_dir: Path | str = tech.ROOT / "lib") -> dict:
               ("A=0, Hi-Z", "!A&!EN", None),
               ("A=1, Hi-Z", "A&!EN", None)]
     for label, ow, kw in states:
-        f[f"leakage {label}"] = (_leak(ours, ow), _leak(kit, kw) if kw else None)
+        f[f"leakage {label}"] = (libread.leakage(ours, ow), libread.leakage(kit, kw) if kw else None)
     f["cell_leakage_power"] = (libread.attr(ours, "cell_leakage_power"),
                                libread.attr(kit, "cell_leakage_power"))
     return f
@@ -110,10 +105,22 @@ def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
            "* The kit Liberty gives only the rise forms of its enable/disable arcs; "
            "its disable convention is not stated (its table is flat in load), ours uses "
            "a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.",
+           "* The kit's Hi-Z leakage (rows marked 'kit: bench') is simulated: the project's "
+           "leakage bench (docs/characterization.md) on the kit's sg13g2_einvn_2 CDL, which "
+           "carries no diffusion areas. The line under each table checks that bench "
+           "against the two states the kit's Liberty lists (within 10 %).",
+           "* The kit's cell_leakage_power is the mean of its two enabled states; ours is "
+           "the mean of all four.",
            "* Ratio = ours / kit.",
            "* What limits the enabled-state leakage, and the orderings tried: docs/leakage.md.", ""]
     for corner in tech.CORNERS:
         f = figures(corner, lib_dir)
+        kit_hiz = charlib.by_state(charlib.kit_leakage(corner))
+        bench = libcheck.bench_check(corner, sim=kit_hiz)
+        for a in (0, 1):
+            o, _ = f.pop(f"leakage A={a}, Hi-Z")
+            f[f"leakage A={a}, Hi-Z (kit: bench)"] = (o, kit_hiz[(a, 0)])
+        f["cell_leakage_power"] = f.pop("cell_leakage_power")
         c = tech.CORNERS[corner]
         out += [f"## {corner}: {c['lib']} ({c['mos']}, {c['vdd']} V, {c['temp']:g} C)", "",
                 f"| figure | unit | {CELL} | {KIT} | ratio |", "| --- | --- | ---: | ---: | ---: |"]
@@ -121,7 +128,9 @@ def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
             unit, sc = _unit_scale(k)
             ratio = f"{o / kv:.3f}" if (o is not None and kv) else "—"
             out.append(f"| {k} | {unit} | {_fmt(o, sc)} | {_fmt(kv, sc)} | {ratio} |")
-        out.append("")
+        out += ["", f"Leakage bench on the kit's CDL against its Liberty, enabled states: " +
+                "; ".join(f"`{w}` {b:.4g} pW vs {lib:.4g} pW ({b / lib:.3f}, "
+                          f"{'within' if ok else 'OUTSIDE'} 10 %)" for w, b, lib, ok in bench), ""]
     return "\n".join(out)
 
 

@@ -1,7 +1,8 @@
 """The committed Liberty of hb_tinv_2: read-checks, consistency tooling, reports.
 
 Reads lib/*.lib as committed; never re-characterizes (CI does that in its own step
-with `python3 -m haburst.charlib` and `python3 -m haburst.libcheck`).
+with `python3 -m haburst.charlib` and `python3 -m haburst.libcheck`).  The leakage bench
+runs on the kit's einvn_2 CDL only, to check it against the kit's Liberty.
 """
 from __future__ import annotations
 
@@ -117,3 +118,22 @@ def test_recheck_catches_a_halved_arc(tmp_path):
     bad.write_text(text[:start] + block[:block.index("values")] + halved + text[end:])
     _, _, ok = libcheck.recheck_arc(bad, tech.BUILD / "cells" / "hb_tinv_2.pex.spice")
     assert not ok
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_bench_reproduces_kit_liberty(corner):
+    """The leakage bench on the kit's einvn_2 CDL gives its Liberty's enabled states."""
+    res = libcheck.bench_check(corner)
+    assert len(res) == 2 and all(ok for *_, ok in res), res
+
+
+def test_leakage_bench_check_catches_a_wrong_netlist(tmp_path):
+    """The kit's CDL with its output stacks doubled in width no longer matches its Liberty."""
+    from haburst import charlib
+    text = charlib.kit_netlist().read_text()
+    wide = text.replace("w=1.48u", "w=2.96u").replace("w=2.24u", "w=4.48u")
+    assert wide != text
+    bad = tmp_path / "einvn_2_wide.spice"
+    bad.write_text(wide)
+    res = libcheck.bench_check("typ", bad)
+    assert not all(ok for *_, ok in res), res

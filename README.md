@@ -30,7 +30,10 @@ Measured on 2026-12-16 on a clean clone (`git clone . /tmp/x && cd /tmp/x && tas
 | --- | --- | --- |
 | hb_tinv_2 | tri-state inverting pre-driver, drive 2: Y = !A when EN = 1, Hi-Z when EN = 0 | GDS, LEF, CDL, Liberty (typ/slow/fast), Verilog |
 
-Datasheet-style comparison with the kit's `sg13g2_einvn_2`: `reports/hb_tinv_2.md`.
+Datasheet-style comparison with the kit's `sg13g2_einvn_2`: `reports/hb_tinv_2.md`. The idle
+(Hi-Z) leakage, which the kit's Liberty omits, is set beside the kit cell's from the same
+leakage bench run on its CDL: 0.96x / 0.91x (A=0 / A=1) at typ, 0.60x / 0.66x at slow,
+1.09x / 1.29x at fast.
 Figures not yet met: `GAPS.md` (printed by `.ci/run`; no release while it holds a row).
 
 ## How a cell is made
@@ -53,12 +56,14 @@ Figures not yet met: `GAPS.md` (printed by `.ci/run`; no release while it holds 
 | not a kit cell | `haburst.xor` | XOR of Activ, GatPoly, Metal1 against every kit cell, four orientations |
 | function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways |
 | Liberty | `haburst.charlib`, `haburst.libcheck` | regenerated vs committed within 1 % or 0.5 ps; one arc re-simulated on the extracted netlist within 5 % or 2 ps |
+| leakage bench | `haburst.libcheck --bench` | the bench on the kit's `sg13g2_einvn_2` CDL gives its Liberty's enabled-state leakage within 10 %; it supplies the kit's Hi-Z leakage to the report |
 | Verilog | `haburst.verilog` | specify delays read from the Liberty; Icarus against the truth table |
 | block | `haburst.flow` | ORFS (ihp-sg13g2, OR_SEED fixed) routes `flow/block.v`; kit DRC and LVS on the merged GDS; OpenSTA with SPEF through every hb instance |
 
 Every check has a damaged copy it must catch (`haburst.damage`: Metal1 space below M1.b,
 the only contact of a net removed, A/EN swapped in the labels and in the CDL, an inner node
-cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty delay halved), run by `make test`.
+cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty delay halved, the kit netlist with
+its output stacks widened for the leakage bench), run by `make test`.
 
 DRC counts, each from the command shown (kit `run_drc.py --no_density`, full rule set):
 

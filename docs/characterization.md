@@ -15,6 +15,7 @@ python3 -m haburst.charlib --netlist build/cells/hb_tinv_2.pex.spice --corner al
 
 python3 -m haburst.libcheck lib build/relib          # committed vs regenerated: 1 % / 0.5 ps
 python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--netlist PATH]
+python3 -m haburst.libcheck --bench                  # leakage bench on the kit's einvn_2 CDL vs its Liberty
 python3 -m haburst.verilog                           # verilog/hb_cells.v
 python3 -m haburst.report                            # reports/hb_tinv_2.md
 python3 -m haburst.gaps [--print]                    # GAPS.md
@@ -56,6 +57,7 @@ OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`
 | leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own) |
 | leakage, Hi-Z states | (A,EN) = (0,0), (1,0): mean of Y held at VSS and Y held at VDD by an ideal source (a bus keeps the released output at either level) |
 | `cell_leakage_power` | mean of the four states |
+| leakage bench check | the same deck on the kit's `sg13g2_einvn_2` CDL (Z -> Y, TE_B = !EN) gives the two enabled-state leakages of the kit's Liberty within 10 % at every corner (measured 0.955 to 0.993 of it); the report takes the kit's Hi-Z leakage, which its Liberty omits, from this bench |
 | area | width x 3.78 um (row height) |
 
 The input capacitance method was measured once on the kit's own cell. sg13g2_einvn_2's

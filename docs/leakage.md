@@ -46,3 +46,33 @@ diffusion junction to the N-well is reverse biased. The kit's order keeps that n
 The next step is the internal stack nodes, which dominate at 125 C. A layout that leaves n1
 and p1 uncontacted, shared between the A and enable gates, would have about a third of
 today's diffusion there. This does not bring the 25 C figures within the 1/3 target.
+
+## The idle state beside the kit's
+
+The kit's Liberty lists no Hi-Z leakage for sg13g2_einvn_2. The project's leakage bench,
+run on the kit's CDL, reproduces the two enabled states its Liberty does list within
+0.955x to 0.993x (`python3 -m haburst.libcheck --bench`), and gives its Hi-Z figures. The
+ratios of hb_tinv_2 (extracted) to the kit cell (schematic, no diffusion areas), from
+`reports/hb_tinv_2.md`:
+
+| corner | Hi-Z A=0 | Hi-Z A=1 |
+| --- | ---: | ---: |
+| typ | 0.959 | 0.911 |
+| slow | 0.596 | 0.660 |
+| fast | 1.088 | 1.286 |
+
+One variant was tried on a schematic only: A and EN gated by a
+NAND/NOR pre-driver (input inverter, EN inverter, NAND and NOR at 0.15 to 0.44 um) in front
+of an unstacked 0.74/1.12 um output, so that in the idle state both output devices are off.
+Its leakage, pW (enabled A=0 / A=1; Hi-Z A=0 / A=1), against the 1/3 target:
+
+| corner | enabled | Hi-Z | target, enabled |
+| --- | --- | --- | --- |
+| typ | 114.7 / 130.1 | 66.1 / 81.8 | 67.2 / 93.1 |
+| slow | 497.1 / 662.8 | 476.7 / 634.4 | 118.3 / 346.7 |
+| fast | 212.5 / 261.6 | 57.1 / 73.9 | 193.8 / 246.4 |
+
+It misses the enabled-state target at every corner too, and its third stage costs delay:
+A->Y rise / fall 367 / 300 ps at typ, slew 0.174 ns, load 0.0648 pF (1.28x / 1.25x the
+kit's; the drawn hb_tinv_2's schematic gives 281 / 223 ps on the same bench). hb_tinv_2
+keeps its stacked form.

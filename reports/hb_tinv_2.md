@@ -5,6 +5,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 * Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.0648 pF. The kit's load index includes Z's own capacitance, so its table is read at 0.0648 pF + C(Z).
 * sg13g2_einvn_2's TE_B is active low: 'enabled' = our EN=1 / its TE_B=0; 'Hi-Z' = our EN=0 / its TE_B=1. The kit lists leakage only for the two enabled states; our Hi-Z leakage is the mean of Y held at VSS and at VDD.
 * The kit Liberty gives only the rise forms of its enable/disable arcs; its disable convention is not stated (its table is flat in load), ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
+* The kit's Hi-Z leakage (rows marked 'kit: bench') is simulated: the project's leakage bench (docs/characterization.md) on the kit's sg13g2_einvn_2 CDL, which carries no diffusion areas. The line under each table checks that bench against the two states the kit's Liberty lists (within 10 %).
+* The kit's cell_leakage_power is the mean of its two enabled states; ours is the mean of all four.
 * Ratio = ours / kit.
 * What limits the enabled-state leakage, and the orderings tried: docs/leakage.md.
 
@@ -27,9 +29,11 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(EN) fall | fF | 4.22 | 4.157 | 1.015 |
 | leakage A=0, enabled (Y=1) | pW | 141.7 | 201.6 | 0.703 |
 | leakage A=1, enabled (Y=0) | pW | 211.9 | 279.3 | 0.759 |
-| leakage A=0, Hi-Z | pW | 113.2 | — | — |
-| leakage A=1, Hi-Z | pW | 93.96 | — | — |
+| leakage A=0, Hi-Z (kit: bench) | pW | 113.2 | 118 | 0.959 |
+| leakage A=1, Hi-Z (kit: bench) | pW | 93.96 | 103.2 | 0.911 |
 | cell_leakage_power | pW | 140.2 | 240.4 | 0.583 |
+
+Leakage bench on the kit's CDL against its Liberty, enabled states: `!A&!TE_B&Z` 192.4 pW vs 201.6 pW (0.955, within 10 %); `A&!TE_B&!Z` 271.4 pW vs 279.3 pW (0.972, within 10 %)
 
 ## slow: slow_1p08V_125C (mos_ss, 1.08 V, 125 C)
 
@@ -50,9 +54,11 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(EN) fall | fF | 4.065 | 3.812 | 1.066 |
 | leakage A=0, enabled (Y=1) | pW | 360.8 | 355 | 1.016 |
 | leakage A=1, enabled (Y=0) | pW | 1369 | 1040 | 1.317 |
-| leakage A=0, Hi-Z | pW | 553.9 | — | — |
-| leakage A=1, Hi-Z | pW | 414.7 | — | — |
+| leakage A=0, Hi-Z (kit: bench) | pW | 553.9 | 929.4 | 0.596 |
+| leakage A=1, Hi-Z (kit: bench) | pW | 414.7 | 628.6 | 0.660 |
 | cell_leakage_power | pW | 674.7 | 697.5 | 0.967 |
+
+Leakage bench on the kit's CDL against its Liberty, enabled states: `!A&!TE_B&Z` 347.8 pW vs 355 pW (0.980, within 10 %); `A&!TE_B&!Z` 1033 pW vs 1040 pW (0.993, within 10 %)
 
 ## fast: fast_1p32V_m40C (mos_ff, 1.32 V, -40 C)
 
@@ -73,6 +79,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(EN) fall | fF | 4.387 | 4.619 | 0.950 |
 | leakage A=0, enabled (Y=1) | pW | 326.4 | 581.5 | 0.561 |
 | leakage A=1, enabled (Y=0) | pW | 582.6 | 739.2 | 0.788 |
-| leakage A=0, Hi-Z | pW | 187.9 | — | — |
-| leakage A=1, Hi-Z | pW | 278 | — | — |
+| leakage A=0, Hi-Z (kit: bench) | pW | 187.9 | 172.7 | 1.088 |
+| leakage A=1, Hi-Z (kit: bench) | pW | 278 | 216.1 | 1.286 |
 | cell_leakage_power | pW | 343.8 | 660.4 | 0.521 |
+
+Leakage bench on the kit's CDL against its Liberty, enabled states: `!A&!TE_B&Z` 570.8 pW vs 581.5 pW (0.981, within 10 %); `A&!TE_B&!Z` 733.7 pW vs 739.2 pW (0.993, within 10 %)
