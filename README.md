@@ -22,7 +22,8 @@ project's own (`haburst/charlib.py`, ngspice in batch, read-checked with liberty
 OpenSTA).
 
 Measured on 2026-12-16 on a clean clone (`git clone . /tmp/x && cd /tmp/x && taskset -c 0,1 bash .ci/run`):
-7 min 48 s on 2 cores, 54 tests passed. `make` on a clean clone on 2 cores took 7 min 45 s.
+9 min 33 s on 2 cores, 58 tests passed. `make` on another clean clone, at the same time on two
+other cores (`taskset -c 2,3 make`), took 8 min 16 s.
 
 ## Cells
 
