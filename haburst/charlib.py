@@ -39,6 +39,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from haburst import tech
+from haburst.libread import KIT_CELL
 
 CELL = "hb_tinv_2"
 PORTS = ("a", "en", "y", "vdd", "vss")
@@ -64,20 +65,20 @@ def lib_name(corner: str) -> str:
 # --------------------------------------------------------------------------
 # netlists
 # --------------------------------------------------------------------------
-def schematic_netlist(out: Path | None = None) -> Path:
-    """X-form copy of cdl/hb_tinv_2.cdl (leading M of each device -> X)."""
-    cdl = tech.ROOT / "cdl" / f"{CELL}.cdl"
-    out = out or tech.BUILD / "charlib" / f"{CELL}.sch.spice"
+def _write_xform(lines: list[str], out: Path) -> Path:
+    """Write CDL lines as an X-form netlist (leading M of each device -> X)."""
+    text = "\n".join("X" + ln[1:] if ln[:1] in ("M", "m") else ln for ln in lines) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for line in cdl.read_text().splitlines():
-        if line[:1] in ("M", "m"):
-            line = "X" + line[1:]
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
     if not out.exists() or out.read_text() != text:
         out.write_text(text)
     return out
+
+
+def schematic_netlist(out: Path | None = None) -> Path:
+    """X-form copy of cdl/hb_tinv_2.cdl."""
+    cdl = tech.ROOT / "cdl" / f"{CELL}.cdl"
+    return _write_xform(cdl.read_text().splitlines(),
+                        out or tech.BUILD / "charlib" / f"{CELL}.sch.spice")
 
 
 def default_netlist() -> Path:
@@ -263,28 +264,23 @@ def by_state(leak: dict) -> dict:
 # The kit's sg13g2_einvn_2 on the same leakage bench: its CDL ports mapped onto our nodes
 # (Z -> y, TE_B -> en, active low).  It gives the kit's Hi-Z leakage, which its Liberty
 # omits, and checks the bench against the enabled states its Liberty does list.
-KIT_CELL = "sg13g2_einvn_2"
 KIT_NODES = {"z": "y", "te_b": "en"}
 
 
 def kit_netlist(cell: str = KIT_CELL, out: Path | None = None) -> Path:
-    """X-form copy of the kit CDL's .SUBCKT cell (leading M of each device -> X)."""
+    """X-form copy of the kit CDL's .SUBCKT cell."""
     cdl = tech.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
     lines, inside = [], False
     for line in cdl.read_text().splitlines():
         f = line.split()
-        if f[:2] == [".SUBCKT", cell]:
-            inside = True
+        inside = inside or f[:2] == [".SUBCKT", cell]
         if inside:
-            lines.append("X" + line[1:] if line[:1] in ("M", "m") else line)
+            lines.append(line)
             if f[:1] == [".ENDS"]:
                 break
     if not lines:
         raise SystemExit(f"{cdl}: no .SUBCKT {cell}")
-    out = out or tech.BUILD / "charlib" / f"{cell}.sch.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+    return _write_xform(lines, out or tech.BUILD / "charlib" / f"{cell}.sch.spice")
 
 
 def kit_leakage(corner: str, netlist: Path | None = None) -> dict:
@@ -374,10 +370,10 @@ def _vals(fields: list[str]) -> tuple[list[str], dict[str, float]]:
 def _job(args) -> tuple[str, str, object]:
     corner, job, netlist, ports = args
     netlist = Path(netlist)
-    d = run_dir(corner, job)
-    vdd = tech.CORNERS[corner]["vdd"]
     if job == "leak":
         return corner, job, leakage(corner, netlist, ports)
+    d = run_dir(corner, job)
+    vdd = tech.CORNERS[corner]["vdd"]
     if job == "pins":
         out = {}
         for keys, v in map(_vals, ngspice(deck_pins(corner, netlist, ports), d)):
