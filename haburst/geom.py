@@ -35,10 +35,9 @@ class Rect:
 
 @dataclass(frozen=True)
 class Pin:
+    """A pin's label shape; its direction and use come from the cell's CellSpec."""
     name: str
     rect: Rect
-    direction: str      # input, output, inout
-    use: str = "signal"  # signal, power, ground
 
 
 @dataclass
@@ -57,5 +56,5 @@ class Cell:
     def box(self, layer: str, cx: float, cy: float, w: float, h: float) -> Rect:
         return self.add(layer, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
 
-    def pin(self, name: str, rect: Rect, direction: str, use: str = "signal") -> None:
-        self.pins.append(Pin(name, rect, direction, use))
+    def pin(self, name: str, rect: Rect) -> None:
+        self.pins.append(Pin(name, rect))

@@ -6,28 +6,29 @@ and NAME.pex.spice (R and C, X-form for ngspice, via extresist).
 from __future__ import annotations
 
 import argparse
-import importlib
 import shutil
 import subprocess
 from pathlib import Path
 
+from . import cells
 from . import tech as t
 from .geom import Cell
-
-CELLS = ("hb_tinv_2",)
-
-
-def cell_module(name: str):
-    if name not in CELLS:
-        raise SystemExit(f"unknown cell {name!r}; known: {', '.join(CELLS)}")
-    return importlib.import_module(f"haburst.cells.{name}")
+from .spec import CellSpec
 
 
 def _um(v: float) -> str:
     return f"{v:.3f}um"
 
 
-def tcl(c: Cell) -> str:
+def check_pins(c: Cell, spec: CellSpec) -> None:
+    """The layout labels exactly the pins its description declares."""
+    drawn, declared = [p.name for p in c.pins], [p.name for p in spec.pins]
+    if sorted(drawn) != sorted(declared) or len(set(drawn)) != len(drawn):
+        raise ValueError(f"{c.name}: layout pins {drawn}, description declares {declared}")
+
+
+def tcl(c: Cell, spec: CellSpec) -> str:
+    check_pins(c, spec)
     order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly",
              "psc", "nsc", "ndc", "pdc", "pc", "m1"]
     unknown = {r.layer for r in c.rects if not r.layer.startswith("gds:")} - set(order)
@@ -43,13 +44,13 @@ def tcl(c: Cell) -> str:
             if r.layer == layer:
                 L.append(f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}; paint {layer}")
     for i, p in enumerate(c.pins, 1):
-        r = p.rect
+        r, ps = p.rect, spec.pin(p.name)
         L += [
             f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}",
             f"label {p.name} FreeSans 0.1um 0 0 0 c {r.layer}",
             f"port make {i}",
-            f"port use {p.use}",
-            f"port class {p.direction}",
+            f"port use {ps.use}",
+            f"port class {ps.direction}",
         ]
     L += [
         f"box 0um 0um {_um(c.width)} {_um(c.height)}",
@@ -119,13 +120,14 @@ def build(name: str, out: Path | None = None) -> dict[str, Path]:
     """Generate one cell from its description; return the paths of its views."""
     t.kit()
     out = out or t.BUILD / "cells"
-    c = cell_module(name).build()
+    mod = cells.module(name)
+    c = mod.build()
     work = t.BUILD / "magic" / name
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     script = work / f"{name}.tcl"
-    script.write_text(tcl(c))
+    script.write_text(tcl(c, mod.SPEC))
     run_magic(script, work)
     add_gds_layers(c, work / f"{name}.gds")
     out.mkdir(parents=True, exist_ok=True)
@@ -142,10 +144,10 @@ def build(name: str, out: Path | None = None) -> dict[str, Path]:
 
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description="Generate haburst cells with Magic")
-    ap.add_argument("cells", nargs="*", default=list(CELLS))
+    ap.add_argument("cells", nargs="*", help="default: every cell of the list")
     ap.add_argument("--out", type=Path, default=None)
     a = ap.parse_args(argv)
-    for n in a.cells:
+    for n in cells.select(a.cells):
         v = build(n, a.out)
         print(n, " ".join(str(p) for p in v.values()))
 

@@ -42,5 +42,5 @@ def row_frame(c: Cell) -> None:
     # rails
     vss = c.add("m1", 0.0, -hr, w, hr)
     vdd = c.add("m1", 0.0, h - hr, w, h + hr)
-    c.pin("VSS", vss, "inout", "ground")
-    c.pin("VDD", vdd, "inout", "power")
+    c.pin("VSS", vss)
+    c.pin("VDD", vdd)
