@@ -1,9 +1,14 @@
-"""Abutment array: every haburst cell beside itself and beside every kit row cell.
+"""Abutment array: every haburst cell beside every other, beside itself and beside every
+kit row cell, R0 and mirrored, in rows flipped so that they share their rails.
 
-Each kit cell K gets two rows: K | H | H(MY) | K(MY) | H, then the same row flipped in
-X on top of it, so the two rows share their VDD rail and the next pair shares VSS.
-Placement is on the 0.48 um site grid.  The array is written as one GDS (haburst and
-kit cells as references) for the kit's DRC.
+    python3 -m haburst.abut [GDS ...]     (default: every cell of the list)
+
+Each kit cell K gets a row  K | H | H(MY) | K(MY) | H  for every haburst cell H; each
+haburst cell H gets a row  H | G | H(MY) | G(MY) | H | G(MY) | H(MY) | G  for every
+haburst cell G (so each pair meets in all four mirror combinations, both ways round).
+Every row is repeated flipped in X on top of itself, so the two share their VDD rail
+and the next pair shares VSS.  Placement is on the 0.48 um site grid.  The array is
+written as one GDS (haburst and kit cells as references) for the kit's DRC.
 """
 from __future__ import annotations
 
@@ -51,14 +56,23 @@ def build(hb_gds: list[Path], out: Path, kit_cells: list[str] | None = None) -> 
         top.insert(db.CellInstArray(cell.cell_index(), tr))
         return w
 
-    row = 0
+    rows = []
     for k in kit:
+        seq = []
+        for H in hb:
+            seq += [(k, False), (H, False), (H, True), (k, True), (H, False)]
+        rows.append(seq)
+    for H in hb:
+        seq = []
+        for G in hb:
+            seq += [(H, False), (G, False), (H, True), (G, True),
+                    (H, False), (G, True), (H, True), (G, False)]
+        rows.append(seq)
+    row = 0
+    for seq in rows:
         for flip in (False, True):
             y = (row + 1) * h if flip else row * h
             x = 0.0
-            seq = []
-            for H in hb:
-                seq += [(k, False), (H, False), (H, True), (k, True), (H, False)]
             for cell, my in seq:
                 x += place(cell, x, y, mirror_y=my, flip_x=flip)
             row += 1
@@ -69,10 +83,11 @@ def build(hb_gds: list[Path], out: Path, kit_cells: list[str] | None = None) -> 
 
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds", nargs="+", type=Path)
+    ap.add_argument("gds", nargs="*", type=Path)
     ap.add_argument("--out", type=Path, default=t.BUILD / "abut" / "hb_abut.gds")
     a = ap.parse_args(argv)
-    print(build(a.gds, a.out))
+    from .cells import CELLS
+    print(build(a.gds or [t.BUILD / "cells" / f"{c}.gds" for c in CELLS], a.out))
 
 
 if __name__ == "__main__":

@@ -1,29 +1,33 @@
-"""haburst's own cell characterizer for hb_tinv_2 (ngspice in batch mode).
+"""haburst's own cell characterizer (ngspice in batch mode), for every cell of the list.
 
-    python3 -m haburst.charlib --netlist PATH --corner typ|slow|fast|all --out lib/ [--jobs N]
+    python3 -m haburst.charlib [CELL ...] [--corner typ|slow|fast|all] [--out build/lib] [--jobs N]
 
-The netlist is an X-form SPICE netlist (devices as ``X... sg13_lv_nmos`` subcircuit
-calls, as from extraction) with ``.subckt hb_tinv_2`` and the ports A EN Y VDD VSS in
-any order.  Without ``--netlist`` the extracted netlist build/cells/hb_tinv_2.pex.spice
-is used if it exists, else a schematic X-form netlist is made in build/charlib/ from
-cdl/hb_tinv_2.cdl.
+Each cell is characterized from its extracted netlist build/cells/NAME.pex.spice (an
+X-form netlist: devices as ``X... sg13_lv_nmos`` subcircuit calls) and its area from
+build/cells/NAME.lef; ``--schematic`` uses an X-form copy of cdl/NAME.cdl instead.  All
+cells go into one Liberty file per corner.
+
+The arcs follow from each output's function and three_state (haburst.spec.CellSpec.arcs):
+a combinational arc for each input of the function (unateness from the function, side
+inputs that sensitise it), and an enable and a disable arc for each input of three_state.
+The leakage states are every input state, a released output held at 0 and at 1.
 
 Conventions (see docs/characterization.md):
   * delays 50 % input -> 50 % output; slews 20-80 %, slew_derate_from_library 1
     (as the kit's sg13g2_stdcell Liberty); the input ramp is linear rail to rail and
     lasts slew/0.6, so its measured 20-80 % time equals the index value;
-  * load index = external capacitance on Y (the cell's own Y capacitance is inside
-    the netlist), so pin Y carries no capacitance attribute;
-  * three_state_disable: weak 10 kOhm pull to the opposite rail, delay from EN 50 %
-    to Y moving 10 % of VDD away from its settled level;
+  * load index = external capacitance on the output (the cell's own output capacitance
+    is inside the netlist), so output pins carry no capacitance attribute;
+  * three_state_disable: weak 10 kOhm pull to the opposite rail, delay from the enable
+    pin's 50 % to the output moving 10 % of VDD away from its settled level;
   * energies in pJ (1V x 1pF x 1V): internal = E(VDD) - C_load*VDD^2 for a rising
     output, = E(VDD) for a falling output;
-  * leakage in pW = power delivered by all sources in DC; Hi-Z states: mean of Y held
-    at VSS and Y held at VDD by an ideal source.
+  * leakage in pW = power delivered by all sources in DC, every output held by an
+    ideal source at its level (a released output at 0 and at 1: two states).
 
-Every ngspice run sits in its own folder under build/charlib/, with a copy of the kit's
-.spiceinit beside the deck.  Each deck loads the models once and loops a whole table
-with ``alter`` (no reset), so a run costs one model load.
+Every ngspice run sits in its own folder under build/charlib/CELL/CORNER/JOB, with a
+copy of the kit's .spiceinit beside the deck.  Each deck loads the models once and loops
+a whole table with ``alter`` (no reset), so a run costs one model load.
 """
 from __future__ import annotations
 
@@ -38,28 +42,30 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from haburst import tech
-from haburst.libread import KIT_CELL
+from haburst import cells, tech
+from haburst.spec import Arc, CellSpec, KitPeer
 
-CELL = "hb_tinv_2"
-PORTS = ("a", "en", "y", "vdd", "vss")
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (fraction of VDD)
 SLEW_SPAN = SLEW_HI - SLEW_LO        # linear ramp: full-swing time = slew / 0.6
 R_PULL = 10e3                        # three_state_disable pull resistor, ohm
-DIS_FRAC = 0.10                      # disable: Y moves 10 % of VDD from its level
+DIS_FRAC = 0.10                      # disable: the output moves 10 % of VDD from its level
 T0 = 0.05e-9                         # start of the input ramp
 NPTS = 2000                          # transient print step = tstop / NPTS
 MID_SLEW = 0.174                     # mid table point (ns) for caps, checks, reports
 MID_LOAD = 0.0648                    # mid table point (pF)
-DEFAULT_WIDTH = 3.84
 
 TEMPLATE_DELAY = "hb_delay_7x7"
 TEMPLATE_POWER = "hb_energy_7x7"
 TEMPLATE_PIN = "hb_energy_7x1"
+EDGES = ("rise", "fall")             # of the output: cell_rise / cell_fall tables
 
 
 def lib_name(corner: str) -> str:
     return "hb_" + tech.CORNERS[corner]["lib"]
+
+
+def lib_path(out: Path, corner: str) -> Path:
+    return Path(out) / f"{lib_name(corner)}.lib"
 
 
 # --------------------------------------------------------------------------
@@ -74,41 +80,70 @@ def _write_xform(lines: list[str], out: Path) -> Path:
     return out
 
 
-def schematic_netlist(out: Path | None = None) -> Path:
-    """X-form copy of cdl/hb_tinv_2.cdl."""
-    cdl = tech.ROOT / "cdl" / f"{CELL}.cdl"
+def schematic_netlist(cell: str, out: Path | None = None) -> Path:
+    """X-form copy of cdl/CELL.cdl."""
+    cdl = tech.ROOT / "cdl" / f"{cell}.cdl"
     return _write_xform(cdl.read_text().splitlines(),
-                        out or tech.BUILD / "charlib" / f"{CELL}.sch.spice")
+                        out or tech.BUILD / "charlib" / f"{cell}.sch.spice")
 
 
-def default_netlist() -> Path:
-    pex = tech.BUILD / "cells" / f"{CELL}.pex.spice"
-    return pex if pex.exists() else schematic_netlist()
+def extracted_netlist(cell: str) -> Path:
+    return tech.BUILD / "cells" / f"{cell}.pex.spice"
 
 
-def subckt_ports(netlist: Path, cell: str = CELL, rename: dict | None = None) -> list[str]:
-    """Port names (lower case, renamed onto PORTS) of .subckt cell, continuation lines joined."""
-    text = netlist.read_text()
-    text = re.sub(r"\n\s*\+", " ", text)
+def kit_netlist(cell: str, out: Path | None = None) -> Path:
+    """X-form copy of the kit CDL's .SUBCKT cell."""
+    cdl = tech.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
+    lines, inside = [], False
+    for line in cdl.read_text().splitlines():
+        f = line.split()
+        inside = inside or f[:2] == [".SUBCKT", cell]
+        if inside:
+            lines.append(line)
+            if f[:1] == [".ENDS"]:
+                break
+    if not lines:
+        raise SystemExit(f"{cdl}: no .SUBCKT {cell}")
+    return _write_xform(lines, out or tech.BUILD / "charlib" / f"{cell}.sch.spice")
+
+
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    """Port names of .subckt in a netlist, continuation lines joined, case kept."""
+    text = re.sub(r"\n\s*\+", " ", Path(netlist).read_text())
     for line in text.splitlines():
         f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == cell.lower():
-            ports = [(rename or {}).get(p.lower(), p.lower()) for p in f[2:] if "=" not in p]
-            if sorted(ports) != sorted(PORTS):
-                raise SystemExit(f"{netlist}: ports {ports}, expected {PORTS}")
-            return ports
-    raise SystemExit(f"{netlist}: no .subckt {cell}")
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == subckt.lower():
+            return [p for p in f[2:] if "=" not in p]
+    raise SystemExit(f"{netlist}: no .subckt {subckt}")
 
 
-def cell_width(width: float | None = None) -> float:
-    if width:
-        return width
-    lef = tech.BUILD / "cells" / f"{CELL}.lef"
-    if lef.exists():
-        m = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text())
-        if m:
-            return float(m.group(1))
-    return DEFAULT_WIDTH
+class Dut:
+    """A netlist's subcircuit seen through our pin names: nodes are our pins in lower
+    case; an inverted kit pin (KitPeer '!TE_B') is driven with the opposite level."""
+
+    def __init__(self, spec: CellSpec, netlist: Path, subckt: str | None = None,
+                 peer: KitPeer | None = None):
+        self.spec, self.netlist = spec, Path(netlist)
+        self.subckt = subckt or spec.name
+        to_ours = {p: (p, False) for p in spec.port_order}
+        if peer:
+            to_ours = {}
+            for ours in spec.port_order:
+                if ours in peer.pins:
+                    k, inv = peer.kit_pin(ours)
+                    to_ours[k] = (ours, inv)
+                else:
+                    to_ours[ours] = (ours, False)
+        ports = subckt_ports(self.netlist, self.subckt)
+        low = {k.lower(): v for k, v in to_ours.items()}
+        if sorted(p.lower() for p in ports) != sorted(low):
+            raise SystemExit(f"{self.netlist}: ports {ports}, expected {sorted(to_ours)}")
+        self.nodes = [low[p.lower()][0].lower() for p in ports]
+        self.inverted = {low[p.lower()][0] for p in ports if low[p.lower()][1]}
+
+    def level(self, pin: str, v: float, vdd: float) -> float:
+        """Voltage at the netlist port for our pin at logic voltage v."""
+        return vdd - v if pin in self.inverted else v
 
 
 # --------------------------------------------------------------------------
@@ -128,17 +163,25 @@ def _tstop(r: float, cl_pf: float, extra: float = 0.0) -> float:
     return T0 + 1.2 * r + 1.5e-9 + 40e-9 * cl_pf + extra
 
 
-def _header(job: str, corner: str, netlist: Path, ports: list[str],
-            cell: str = CELL) -> list[str]:
+def _supplies(spec: CellSpec) -> tuple[str, str]:
+    pw = [p.name for p in spec.pins if p.use == "power"]
+    gd = [p.name for p in spec.pins if p.use == "ground"]
+    if len(pw) != 1 or len(gd) != 1:
+        raise SystemExit(f"{spec.name}: one power and one ground pin expected")
+    return pw[0].lower(), gd[0].lower()
+
+
+def _header(dut: Dut, job: str, corner: str) -> list[str]:
     c = tech.CORNERS[corner]
+    pw, gd = _supplies(dut.spec)
     return [
-        f"* haburst charlib {cell} {corner} {job}",
+        f"* haburst charlib {dut.subckt} {corner} {job}",
         f".lib cornerMOSlv.lib {c['mos']}",
-        f".include \"{netlist.resolve()}\"",
+        f".include \"{dut.netlist.resolve()}\"",
         f".temp {c['temp']}",
-        f"VDD vdd 0 {c['vdd']}",
-        "VSS vss 0 0",
-        f"XDUT {' '.join(ports)} {cell}",
+        f"V{pw} {pw} 0 {c['vdd']}",
+        f"V{gd} {gd} 0 0",
+        f"XDUT {' '.join(dut.nodes)} {dut.subckt}",
     ]
 
 
@@ -157,183 +200,164 @@ def _meas_block(tag: str, lines: list[str], names: list[str]) -> list[str]:
     return out
 
 
-def deck_table(kind: str, corner: str, netlist: Path, ports: list[str],
-               slews=None, loads=None) -> str:
-    """7x7 table deck for one arc family.
+def _sources(dut: Dut, vdd: float, dc: dict[str, int], moving: str | None) -> list[str]:
+    """A source per input: DC levels, the moving one as a PWL altered per point."""
+    out = []
+    for p in dut.spec.inputs:
+        n = p.lower()
+        if p == moving:
+            out.append(f"V{n} {n} 0 pwl(0 0 1 0)")
+        else:
+            out.append(f"V{n} {n} 0 {dut.level(p, dc[p] * vdd, vdd):.6g}")
+    return out
 
-    kind: ay_fall (A rise -> Y fall), ay_rise (A fall -> Y rise),
-          en_rise / en_fall (EN rise, Y from Hi-Z to 1 / 0),
-          dis_rise / dis_fall (EN fall, Y from 0 / 1 to Hi-Z, weak pull).
-    """
+
+def table_stimulus(spec: CellSpec, arc: Arc, edge: str) -> tuple[dict[str, int], int]:
+    """(other inputs, start level of the moving pin) for one table of an arc.
+
+    combinational: the output moves `edge`; the pin moves with (positive) or against
+    (negative unate) it.  three_state_enable: the output leaves Hi-Z for 1 (rise) or 0
+    (fall).  three_state_disable: the output leaves 0 (rise) or 1 (fall) for Hi-Z."""
+    out_rise = edge == "rise"
+    if arc.kind == "combinational":
+        up = arc.rise_up == out_rise
+        return dict(arc.side), 0 if up else 1
+    enable = arc.kind == "three_state_enable"
+    level = int(out_rise) if enable else int(not out_rise)   # the driven level
+    start = 0 if arc.rise_up else 1
+    # the function's inputs that make the output drive `level` while enabled
+    fixed = dict(arc.side)
+    fixed[arc.pin] = 1 - start if enable else start
+    env = spec.level_inputs(arc.out, fixed, level)
+    return {k: v for k, v in env.items() if k != arc.pin}, start
+
+
+def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=None) -> str:
+    """7x7 table deck for one arc and one output edge."""
     slews = slews or tech.SLEW_INDEX
     loads = loads or tech.LOAD_INDEX
     vdd = tech.CORNERS[corner]["vdd"]
     h = vdd / 2
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
-    net = _header(kind, corner, netlist, ports)
-    y_out = None  # output direction for energy
-    if kind in ("ay_fall", "ay_rise"):
-        a_up = kind == "ay_fall"
-        net += [f"VEN en 0 {vdd}", "VA a 0 pwl(0 0 1 0)"]
-        src, edge = "va", ("rise" if a_up else "fall")
-        y_out = "fall" if a_up else "rise"
-        v0, v1 = (0.0, vdd) if a_up else (vdd, 0.0)
-    elif kind in ("en_rise", "en_fall"):
-        a = 0.0 if kind == "en_rise" else vdd
-        net += [f"VA a 0 {a}", "VEN en 0 pwl(0 0 1 0)",
-                f".ic v(y)={0.0 if kind == 'en_rise' else vdd}"]
-        src, edge = "ven", "rise"
-        y_out = "rise" if kind == "en_rise" else "fall"
-        v0, v1 = 0.0, vdd
-    elif kind in ("dis_rise", "dis_fall"):
-        # dis_rise: Y 0 -> Z (A = 1), pull-up; dis_fall: Y 1 -> Z (A = 0), pull-down
-        a = vdd if kind == "dis_rise" else 0.0
-        rail = "vdd" if kind == "dis_rise" else "vss"
-        net += [f"VA a 0 {a}", "VEN en 0 pwl(0 1 1 1)", f"RPULL y {rail} {R_PULL:g}"]
-        src, edge = "ven", "fall"
-        v0, v1 = vdd, 0.0
-    else:
-        raise ValueError(kind)
-    net.append("CL y 0 1f")
+    pw, gd = _supplies(dut.spec)
+    side, start = table_stimulus(dut.spec, arc, edge)
+    pin, y = arc.pin.lower(), arc.out.lower()
+    net = _header(dut, f"{arc.tag} {edge}", corner) + _sources(dut, vdd, side, arc.pin)
+    dis = arc.kind == "three_state_disable"
+    if arc.kind == "three_state_enable":
+        net.append(f".ic v({y})={0.0 if edge == 'rise' else vdd}")
+    if dis:
+        net.append(f"RPULL {y} {pw if edge == 'rise' else gd} {R_PULL:g}")
+    for o in dut.spec.outputs:
+        net.append(f"CL_{o.name.lower()} {o.name.lower()} 0 1f")
+    v0, v1 = (0.0, vdd) if start == 0 else (vdd, 0.0)
+    v0, v1 = dut.level(arc.pin, v0, vdd), dut.level(arc.pin, v1, vdd)
+    pin_edge = "rise" if v1 > v0 else "fall"
     body = []
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             pts, r = _ramp(v0, v1, T0, s)
-            extra = 0.5 * R_PULL * c * 1e-12 if kind.startswith("dis") else 0.0
+            extra = 0.5 * R_PULL * c * 1e-12 if dis else 0.0
             tstop = _tstop(r, c, extra)
-            body += [f"alter @{src}[pwl] = [ {_pwl(pts)} ]",
-                     f"alter cl {c * 1e-12:.6g}",
+            body += [f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]",
+                     f"alter cl_{y} {c * 1e-12:.6g}",
                      f"tran {tstop / NPTS:.6g} {tstop:.6g}"]
-            trig = f"trig v({'a' if src == 'va' else 'en'}) val={h:.6g} {edge}=1"
-            if kind.startswith("dis"):
-                sign = "+" if kind == "dis_rise" else "-"
-                ydir = "rise" if kind == "dis_rise" else "fall"
-                lines = [f"meas tran v0 find v(y) at={T0:.6g}",
+            trig = f"trig v({pin}) val={h:.6g} {pin_edge}=1"
+            if dis:
+                sign = "+" if edge == "rise" else "-"
+                lines = [f"meas tran v0 find v({y}) at={T0:.6g}",
                          f"let th = v0 {sign} {DIS_FRAC * vdd:.6g}",
-                         f"meas tran d {trig} targ v(y) val=$&th {ydir}=1"]
+                         f"meas tran d {trig} targ v({y}) val=$&th {edge}=1"]
                 body += _meas_block(f"{i} {j}", lines, ["v0", "d"])
             else:
-                a_, b_ = (lo, hi) if y_out == "rise" else (hi, lo)
-                lines = [f"meas tran d {trig} targ v(y) val={h:.6g} {y_out}=1",
-                         f"meas tran t trig v(y) val={a_:.6g} {y_out}=1 "
-                         f"targ v(y) val={b_:.6g} {y_out}=1",
-                         f"meas tran q integ i(vdd) from=0 to={tstop:.6g}",
-                         f"meas tran yend find v(y) at={0.999 * tstop:.6g}"]
+                a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
+                lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}=1",
+                         f"meas tran t trig v({y}) val={a_:.6g} {edge}=1 "
+                         f"targ v({y}) val={b_:.6g} {edge}=1",
+                         f"meas tran q integ i(v{pw}) from=0 to={tstop:.6g}",
+                         f"meas tran yend find v({y}) at={0.999 * tstop:.6g}"]
                 body += _meas_block(f"{i} {j}", lines, ["d", "t", "q", "yend"])
     return "\n".join(net + _control(body)) + "\n"
 
 
-def deck_leak(corner: str, netlist: Path, ports: list[str], cell: str = CELL,
-              en_low: bool = False) -> str:
-    """DC leakage in every state; en is 'enabled' (with en_low the pin is active low)."""
+def deck_leak(dut: Dut, corner: str) -> str:
+    """DC leakage in every leakage state of the cell; outputs held at their level."""
     vdd = tech.CORNERS[corner]["vdd"]
-    net = _header("leak", corner, netlist, ports, cell)
-    net += ["VA a 0 0", "VEN en 0 0", "VY y 0 0"]
+    pw, _ = _supplies(dut.spec)
+    spec = dut.spec
+    states = spec.leakage_states()
+    net = _header(dut, "leak", corner) + _sources(dut, vdd, states[0][0], None)
+    net += [f"V{o.name.lower()} {o.name.lower()} 0 0" for o in spec.outputs]
     body = []
-    for a in (0, 1):
-        for en in (0, 1):
-            ys = [1 - a] if en else [0, 1]
-            v_en = (1 - en if en_low else en) * vdd
-            for y in ys:
-                body += [f"alter va dc = {a * vdd}", f"alter ven dc = {v_en}",
-                         f"alter vy dc = {y * vdd}"]
-                lines = ["op", f"let p = -({vdd}*i(vdd) + {a * vdd}*i(va) + "
-                         f"{v_en}*i(ven) + {y * vdd}*i(vy))"]
-                body += _meas_block(f"{a} {en} {y}", lines, ["p"])
+    for k, (env, levels) in enumerate(states):
+        volts = {p: dut.level(p, env[p] * vdd, vdd) for p in spec.inputs}
+        volts.update({o: levels[o] * vdd for o in levels})
+        body += [f"alter v{p.lower()} dc = {v:.6g}" for p, v in volts.items()]
+        lines = ["op", f"let p = -({vdd}*i(v{pw}) + "
+                 + " + ".join(f"{v:.6g}*i(v{p.lower()})" for p, v in volts.items()) + ")"]
+        body += _meas_block(str(k), lines, ["p"])
     return "\n".join(net + _control(body, "gmin=1e-15 abstol=1e-16 reltol=1e-6")) + "\n"
 
 
-def leakage(corner: str, netlist: Path, ports: list[str], cell: str = CELL,
-            en_low: bool = False, job: str = "leak") -> dict:
-    """{(a, enabled, y): pW} from one ngspice run in build/charlib/<corner>/<job>/."""
-    out = {}
-    deck = deck_leak(corner, netlist, ports, cell, en_low)
-    for keys, v in map(_vals, ngspice(deck, run_dir(corner, job))):
-        out[tuple(int(k) for k in keys)] = v["p"] * 1e12
+def pin_plan(spec: CellSpec) -> list[tuple[str, str, dict[str, int], int]]:
+    """(kind, pin, other inputs, start level) of each pin-deck measurement.
+
+    cap: every state of the other inputs (mean and range are reported).
+    pwr: the states in which the pin toggles without the output moving between 0 and 1
+    (a Hi-Z level counts as held); the pin starts where the output is driven."""
+    out = []
+    for p in spec.inputs:
+        others = [env for env in spec.states() if env[p] == 0]
+        for env in others:
+            side = {k: v for k, v in env.items() if k != p}
+            out.append(("cap", p, side, 0))
+        for env in others:
+            side = {k: v for k, v in env.items() if k != p}
+            vals = [[spec.value(o, {**side, p: b}) for o in spec.outputs] for b in (0, 1)]
+            if any({a, b} == {"0", "1"} for a, b in zip(*vals)):
+                continue
+            start = 1 if all(v == "z" for v in vals[0]) and not all(v == "z" for v in vals[1]) else 0
+            out.append(("pwr", p, side, start))
     return out
 
 
-def by_state(leak: dict) -> dict:
-    """{(a, enabled): pW}: Hi-Z states are the mean of Y held at VSS and at VDD."""
-    out = {}
-    for (a, en, _y), p in leak.items():
-        out.setdefault((a, en), []).append(p)
-    return {k: sum(v) / len(v) for k, v in sorted(out.items())}
-
-
-# The kit's sg13g2_einvn_2 on the same leakage bench: its CDL ports mapped onto our nodes
-# (Z -> y, TE_B -> en, active low).  It gives the kit's Hi-Z leakage, which its Liberty
-# omits, and checks the bench against the enabled states its Liberty does list.
-KIT_NODES = {"z": "y", "te_b": "en"}
-
-
-def kit_netlist(cell: str = KIT_CELL, out: Path | None = None) -> Path:
-    """X-form copy of the kit CDL's .SUBCKT cell."""
-    cdl = tech.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
-    lines, inside = [], False
-    for line in cdl.read_text().splitlines():
-        f = line.split()
-        inside = inside or f[:2] == [".SUBCKT", cell]
-        if inside:
-            lines.append(line)
-            if f[:1] == [".ENDS"]:
-                break
-    if not lines:
-        raise SystemExit(f"{cdl}: no .SUBCKT {cell}")
-    return _write_xform(lines, out or tech.BUILD / "charlib" / f"{cell}.sch.spice")
-
-
-def kit_leakage(corner: str, netlist: Path | None = None) -> dict:
-    """{(a, enabled, y): pW} of the kit's einvn_2 (or a netlist of it) on deck_leak."""
-    netlist = netlist or kit_netlist()
-    ports = subckt_ports(netlist, KIT_CELL, KIT_NODES)
-    return leakage(corner, netlist, ports, KIT_CELL, en_low=True, job="kit_leak")
-
-
-def deck_pins(corner: str, netlist: Path, ports: list[str]) -> str:
+def deck_pins(dut: Dut, corner: str) -> str:
     """Input capacitances (mid slew/load) and input-pin (passive) energies."""
     vdd = tech.CORNERS[corner]["vdd"]
-    net = _header("pins", corner, netlist, ports)
-    net += ["VA a 0 pwl(0 0 1 0)", "VEN en 0 pwl(0 0 1 0)", "CL y 0 1f"]
+    pw, _ = _supplies(dut.spec)
+    spec = dut.spec
+    net = _header(dut, "pins", corner)
+    net += [f"V{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in spec.inputs]
+    net += [f"CL_{o.name.lower()} {o.name.lower()} 0 1f" for o in spec.outputs]
     body = []
-
-    def updown(src, other, other_v, s, cl, tag, up_first=True):
-        pts1, r = _ramp(0.0, vdd, T0, s) if up_first else _ramp(vdd, 0.0, T0, s)
-        t1 = _tstop(r, cl)
-        v_a, v_b = (0.0, vdd) if up_first else (vdd, 0.0)
-        pts = pts1 + [(t1, v_b), (t1 + r, v_a)]
-        t2 = t1 + _tstop(r, cl) - T0
-        nonlocal body
-        body += [f"alter @{src}[pwl] = [ {_pwl(pts)} ]",
-                 f"alter @{other}[pwl] = [ 0 {other_v:.6g} 1 {other_v:.6g} ]",
-                 f"alter cl {cl * 1e-12:.6g}",
-                 f"tran {t2 / NPTS:.6g} {t2:.6g}"]
-        lines = [f"meas tran q1 integ i({src}) from=0 to={t1:.6g}",
-                 f"meas tran q2 integ i({src}) from={t1:.6g} to={t2:.6g}",
-                 f"meas tran e1 integ i(vdd) from=0 to={t1:.6g}",
-                 f"meas tran e2 integ i(vdd) from={t1:.6g} to={t2:.6g}"]
-        body += _meas_block(tag, lines, ["q1", "q2", "e1", "e2"])
-
-    # capacitance: A with EN = 1 / 0; EN with A = 0 / 1; mid slew, mid load
-    for en in (1, 0):
-        updown("va", "ven", en * vdd, MID_SLEW, MID_LOAD, f"capA {en}")
-    for a in (0, 1):
-        updown("ven", "va", a * vdd, MID_SLEW, MID_LOAD, f"capEN {a}")
-    # pin energies: A toggling while Hi-Z (EN = 0); EN toggling 1 -> 0 -> 1 with Y
-    # keeping its level (no output transition), A = 0 and 1; smallest load
-    for i, s in enumerate(tech.SLEW_INDEX):
-        updown("va", "ven", 0.0, s, tech.LOAD_INDEX[0], f"pwrA {i}")
-        for a in (0, 1):
-            updown("ven", "va", a * vdd, s, tech.LOAD_INDEX[0], f"pwrEN {i} {a}",
-                   up_first=False)
+    for k, (kind, p, side, start) in enumerate(pin_plan(spec)):
+        points = [(MID_SLEW, MID_LOAD, f"{k} 0")] if kind == "cap" else \
+            [(s, tech.LOAD_INDEX[0], f"{k} {i}") for i, s in enumerate(tech.SLEW_INDEX)]
+        for s, cl, tag in points:
+            a, b = (0.0, vdd) if start == 0 else (vdd, 0.0)
+            pts1, r = _ramp(dut.level(p, a, vdd), dut.level(p, b, vdd), T0, s)
+            t1 = _tstop(r, cl)
+            pts = pts1 + [(t1, dut.level(p, b, vdd)), (t1 + r, dut.level(p, a, vdd))]
+            t2 = t1 + _tstop(r, cl) - T0
+            for q, v in side.items():
+                lv = dut.level(q, v * vdd, vdd)
+                body.append(f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]")
+            body += [f"alter @v{p.lower()}[pwl] = [ {_pwl(pts)} ]",
+                     *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs],
+                     f"tran {t2 / NPTS:.6g} {t2:.6g}"]
+            lines = [f"meas tran q1 integ i(v{p.lower()}) from=0 to={t1:.6g}",
+                     f"meas tran q2 integ i(v{p.lower()}) from={t1:.6g} to={t2:.6g}",
+                     f"meas tran e1 integ i(v{pw}) from=0 to={t1:.6g}",
+                     f"meas tran e2 integ i(v{pw}) from={t1:.6g} to={t2:.6g}"]
+            body += _meas_block(tag, lines, ["q1", "q2", "e1", "e2"])
     return "\n".join(net + _control(body)) + "\n"
 
 
 # --------------------------------------------------------------------------
 # running
 # --------------------------------------------------------------------------
-def run_dir(corner: str, job: str) -> Path:
-    d = tech.BUILD / "charlib" / corner / job
+def run_dir(cell: str, corner: str, job: str) -> Path:
+    d = tech.BUILD / "charlib" / cell / corner / job
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(tech.kit() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
     return d
@@ -345,7 +369,7 @@ def ngspice(deck: str, folder: Path) -> list[list[str]]:
     env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK="ihp-sg13g2",
                OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "ngspice.out").write_text(p.stdout + p.stderr)
     res = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("RES ")]
     if p.returncode != 0 or not res:
@@ -367,56 +391,90 @@ def _vals(fields: list[str]) -> tuple[list[str], dict[str, float]]:
     return keys, vals
 
 
-def _job(args) -> tuple[str, str, object]:
-    corner, job, netlist, ports = args
-    netlist = Path(netlist)
-    if job == "leak":
-        return corner, job, leakage(corner, netlist, ports)
-    d = run_dir(corner, job)
+def leakage(dut: Dut, corner: str, job: str = "leak") -> dict[str, float]:
+    """{when (our pin names): pW} from one ngspice run."""
+    states = dut.spec.leakage_states()
+    out = {}
+    for keys, v in map(_vals, ngspice(deck_leak(dut, corner), run_dir(dut.subckt, corner, job))):
+        out[CellSpec.when(*states[int(keys[0])])] = v["p"] * 1e12
+    return out
+
+
+def kit_leakage(cell: str, corner: str, netlist: Path | None = None) -> dict[str, float]:
+    """The cell's leakage states measured on its kit peer's CDL (or a given netlist of it)."""
+    spec = cells.spec(cell)
+    netlist = netlist or kit_netlist(spec.peer.cell)
+    return leakage(Dut(spec, netlist, spec.peer.cell, spec.peer), corner, job="kit_leak")
+
+
+def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
     vdd = tech.CORNERS[corner]["vdd"]
-    if job == "pins":
-        out = {}
-        for keys, v in map(_vals, ngspice(deck_pins(corner, netlist, ports), d)):
-            out[tuple(keys)] = dict(
-                c1=abs(v["q1"]) / vdd * 1e12, c2=abs(v["q2"]) / vdd * 1e12,   # pF
-                e1=-v["e1"] * vdd * 1e12, e2=-v["e2"] * vdd * 1e12)          # pJ
-        return corner, job, out
     n, m = len(tech.SLEW_INDEX), len(tech.LOAD_INDEX)
     tab = {k: [[math.nan] * m for _ in range(n)] for k in ("d", "t", "e")}
-    for keys, v in map(_vals, ngspice(deck_table(job, corner, netlist, ports), d)):
+    d = run_dir(dut.subckt, corner, f"{arc.tag}_{edge}")
+    for keys, v in map(_vals, ngspice(deck_table(dut, arc, edge, corner), d)):
         i, j = int(keys[0]), int(keys[1])
         tab["d"][i][j] = v["d"] * 1e9
         if "t" in v:
-            settled = v["yend"] > 0.98 * vdd if job.endswith("rise") else v["yend"] < 0.02 * vdd
+            settled = v["yend"] > 0.98 * vdd if edge == "rise" else v["yend"] < 0.02 * vdd
             if not settled:
-                raise RuntimeError(f"{corner} {job} {i},{j}: Y not settled ({v['yend']:.3g} V)")
+                raise RuntimeError(f"{dut.subckt} {corner} {arc.tag} {edge} {i},{j}: "
+                                   f"output not settled ({v['yend']:.3g} V)")
             tab["t"][i][j] = v["t"] * 1e9
             e = -v["q"] * vdd * 1e12                                     # pJ
-            if job in ("ay_rise", "en_rise"):
+            if edge == "rise":
                 e -= tech.LOAD_INDEX[j] * vdd * vdd                       # pF*V^2=pJ
             tab["e"][i][j] = e
-    return corner, job, tab
+    return tab
 
 
-TABLE_JOBS = ("ay_fall", "ay_rise", "en_rise", "en_fall", "dis_rise", "dis_fall")
-ALL_JOBS = TABLE_JOBS + ("pins", "leak")
+def _pins_job(dut: Dut, corner: str) -> dict:
+    vdd = tech.CORNERS[corner]["vdd"]
+    out = {}
+    d = run_dir(dut.subckt, corner, "pins")
+    for keys, v in map(_vals, ngspice(deck_pins(dut, corner), d)):
+        out[(int(keys[0]), int(keys[1]))] = dict(
+            c1=abs(v["q1"]) / vdd * 1e12, c2=abs(v["q2"]) / vdd * 1e12,   # pF
+            e1=-v["e1"] * vdd * 1e12, e2=-v["e2"] * vdd * 1e12)          # pJ
+    return out
 
 
-def characterize(netlist: Path, corners: list[str], jobs: int) -> dict:
-    ports = subckt_ports(netlist)
-    tasks = [(c, j, str(netlist), ports) for j in ALL_JOBS for c in corners]
-    res: dict = {c: {} for c in corners}
+def jobs_of(spec: CellSpec) -> list[str]:
+    return [f"{a.tag}_{e}" for a in spec.arcs() for e in EDGES] + ["pins", "leak"]
+
+
+def _job(args) -> tuple[str, str, str, object]:
+    cell, corner, job, netlist = args
+    spec = cells.spec(cell)
+    dut = Dut(spec, Path(netlist))
+    if job == "leak":
+        return cell, corner, job, leakage(dut, corner)
+    if job == "pins":
+        return cell, corner, job, _pins_job(dut, corner)
+    for a in spec.arcs():
+        for e in EDGES:
+            if job == f"{a.tag}_{e}":
+                return cell, corner, job, _table_job(dut, a, e, corner)
+    raise ValueError(job)
+
+
+def characterize(netlists: dict[str, Path], corners: list[str], jobs: int) -> dict:
+    """{cell: {corner: {job: result}}}; jobs of all cells and corners on one pool."""
+    tasks = [(c, k, j, str(n)) for c, n in netlists.items()
+             for j in jobs_of(cells.spec(c)) for k in corners]
+    res: dict = {c: {k: {} for k in corners} for c in netlists}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for corner, job, out in ex.map(_job, tasks):
-            res[corner][job] = out
+        for cell, corner, job, out in ex.map(_job, tasks):
+            res[cell][corner][job] = out
     return res
 
 
-def simulate_point(netlist: Path, kind: str, corner: str, slew: float, load: float):
-    """One table point (delay ns, transition ns) of a table kind, for re-checks."""
-    ports = subckt_ports(netlist)
-    d = run_dir(corner, f"check_{kind}")
-    (fields,) = ngspice(deck_table(kind, corner, netlist, ports, [slew], [load]), d)
+def simulate_point(cell: str, netlist: Path, arc: Arc, edge: str, corner: str,
+                   slew: float, load: float) -> tuple[float, float]:
+    """One table point (delay ns, transition ns) of an arc, for re-checks."""
+    dut = Dut(cells.spec(cell), netlist)
+    d = run_dir(cell, corner, f"check_{arc.tag}_{edge}")
+    (fields,) = ngspice(deck_table(dut, arc, edge, corner, [slew], [load]), d)
     _, v = _vals(fields)
     return v["d"] * 1e9, v.get("t", math.nan) * 1e9
 
@@ -446,42 +504,104 @@ def _table(name: str, template: str, values, ind: str, one_d=False) -> list[str]
     return out
 
 
-def summarize(res_corner: dict) -> dict:
-    """Scalar figures of one corner from the raw results."""
-    pins, leak = res_corner["pins"], res_corner["leak"]
-    cap = {}
-    for pin, states in (("A", ("1", "0")), ("EN", ("0", "1"))):
-        r = [pins[(f"cap{pin}", s)]["c1"] for s in states]
-        f = [pins[(f"cap{pin}", s)]["c2"] for s in states]
-        cap[pin] = dict(rise=sum(r) / 2, fall=sum(f) / 2, rise_range=(min(r), max(r)),
-                        fall_range=(min(f), max(f)))
-        cap[pin]["cap"] = (cap[pin]["rise"] + cap[pin]["fall"]) / 2
-    lk = by_state(leak)
-    hiz = {k: v for k, v in leak.items() if k[1] == 0}
+def pin_figures(spec: CellSpec, pins: dict) -> dict:
+    """{pin: cap (pF: rise, fall, ranges, cap) and pin power (rise, fall per slew, pJ)}."""
+    out = {}
+    plan = pin_plan(spec)
     n = len(tech.SLEW_INDEX)
-    pin_pwr = {
-        "A": ([pins[("pwrA", str(i))]["e1"] for i in range(n)],
-              [pins[("pwrA", str(i))]["e2"] for i in range(n)]),
-        # EN sequence is fall first (e1) then rise (e2); mean over A = 0, 1
-        "EN": ([sum(pins[("pwrEN", str(i), a)]["e2"] for a in "01") / 2 for i in range(n)],
-               [sum(pins[("pwrEN", str(i), a)]["e1"] for a in "01") / 2 for i in range(n)]),
-    }
-    return dict(cap=cap, leak=lk, leak_hiz_raw=hiz, pin_power=pin_pwr)
+    for p in spec.inputs:
+        caps = [k for k, (kind, q, _, _) in enumerate(plan) if kind == "cap" and q == p]
+        r = [pins[(k, 0)]["c1"] for k in caps]
+        f = [pins[(k, 0)]["c2"] for k in caps]
+        d = dict(rise=sum(r) / len(r), fall=sum(f) / len(f),
+                 rise_range=(min(r), max(r)), fall_range=(min(f), max(f)))
+        d["cap"] = (d["rise"] + d["fall"]) / 2
+        pw = [(k, plan[k][3]) for k, (kind, q, _, _) in enumerate(plan) if kind == "pwr" and q == p]
+        if pw:
+            # e1 is the first edge: a rise when the pin starts low
+            rise = [sum(pins[(k, i)]["e1" if st == 0 else "e2"] for k, st in pw) / len(pw)
+                    for i in range(n)]
+            fall = [sum(pins[(k, i)]["e2" if st == 0 else "e1"] for k, st in pw) / len(pw)
+                    for i in range(n)]
+            d["power"] = (rise, fall)
+        out[p] = d
+    return out
 
 
-def write_liberty(corner: str, res_corner: dict, path: Path, width: float,
-                  source: str) -> None:
+def by_input_state(spec: CellSpec, leak: dict[str, float]) -> dict[str, float]:
+    """{input-state when: pW}, a released output's two levels averaged."""
+    out: dict[str, list[float]] = {}
+    for env, levels in spec.leakage_states():
+        out.setdefault(CellSpec.when(env), []).append(leak[CellSpec.when(env, levels)])
+    return {k: sum(v) / len(v) for k, v in out.items()}
+
+
+def cell_lines(spec: CellSpec, res: dict, width: float) -> list[str]:
+    """The Liberty cell group of one cell at one corner."""
+    leak = res["leak"]
+    states = by_input_state(spec, leak)
+    L = [f"  cell ({spec.name}) {{",
+         f"    area : {_f(width * tech.ROW_H)};",
+         f'    cell_footprint : "{spec.name}";',
+         f"    cell_leakage_power : {_f(sum(states.values()) / len(states))};"]
+    for env, levels in spec.leakage_states():
+        w = CellSpec.when(env, levels)
+        L += ["    leakage_power () {", f"      value : {_f(leak[w])};",
+              f'      when : "{w}";', "    }"]
+    ind = "        "
+    arcs = spec.arcs()
+    for o in spec.outputs:
+        L += [f"    pin ({o.name}) {{", '      direction : "output";',
+              f'      function : "{o.function}";']
+        if o.three_state:
+            L.append(f'      three_state : "{o.three_state}";')
+        L.append(f"      max_capacitance : {_f(tech.LOAD_INDEX[-1])};")
+        for a in (a for a in arcs if a.out == o.name):
+            L += ["      timing () {", f'        related_pin : "{a.pin}";',
+                  f"        timing_sense : {a.sense};", f"        timing_type : {a.kind};"]
+            for edge in EDGES:
+                r = res[f"{a.tag}_{edge}"]
+                # a released output has no slew of its own; OpenSTA wants transition
+                # tables, so (as the kit's einvn cells do) a disable arc repeats its delays
+                trans = r["d"] if a.kind == "three_state_disable" else r["t"]
+                L += _table(f"cell_{edge}", TEMPLATE_DELAY, r["d"], ind)
+                L += _table(f"{edge}_transition", TEMPLATE_DELAY, trans, ind)
+            L.append("      }")
+        for a in (a for a in arcs if a.out == o.name and a.kind == "combinational"):
+            L += ["      internal_power () {", f'        related_pin : "{a.pin}";']
+            for edge in EDGES:
+                L += _table(f"{edge}_power", TEMPLATE_POWER, res[f"{a.tag}_{edge}"]["e"], ind)
+            L.append("      }")
+        L.append("    }")
+    for p, d in pin_figures(spec, res["pins"]).items():
+        L += [f"    pin ({p}) {{", '      direction : "input";',
+              f"      max_transition : {_f(tech.SLEW_INDEX[-1])};",
+              f"      capacitance : {_f(d['cap'])};",
+              f"      rise_capacitance : {_f(d['rise'])};",
+              f"      rise_capacitance_range ({_f(d['rise_range'][0])}, {_f(d['rise_range'][1])});",
+              f"      fall_capacitance : {_f(d['fall'])};",
+              f"      fall_capacitance_range ({_f(d['fall_range'][0])}, {_f(d['fall_range'][1])});"]
+        if "power" in d:
+            L.append("      internal_power () {")
+            L += _table("rise_power", TEMPLATE_PIN, d["power"][0], ind, one_d=True)
+            L += _table("fall_power", TEMPLATE_PIN, d["power"][1], ind, one_d=True)
+            L.append("      }")
+        L.append("    }")
+    return L + ["  }"]
+
+
+def header_lines(corner: str, sources: str) -> list[str]:
     c = tech.CORNERS[corner]
     name = lib_name(corner)
-    s = summarize(res_corner)
-    L = [
+    return [
         f"/* {name}: haburst cells, characterized by haburst.charlib (ngspice, models",
-        f"   cornerMOSlv.lib {c['mos']}) from {source}.",
+        f"   cornerMOSlv.lib {c['mos']}) from {sources}.",
         "   Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).",
-        "   Load index = external load on Y (Y's own capacitance is in the tables).",
+        "   Load index = external load on the output (its own capacitance is in the tables).",
         f"   three_state_disable: {R_PULL / 1e3:g} kOhm pull to the opposite rail,",
-        f"   delay EN 50% -> Y {DIS_FRAC * 100:g}% of VDD away from its level.",
-        "   Hi-Z leakage: mean of Y held at VSS and at VDD. See docs/characterization.md. */",
+        f"   delay from the enable pin's 50% to the output {DIS_FRAC * 100:g}% of VDD away",
+        "   from its level.  Leakage: every input state, a released output held at 0 and",
+        "   at 1 (its level is part of the state). See docs/characterization.md. */",
         f"library ({name}) {{",
         '  comment : "haburst, own characterization";',
         "  delay_model : table_lookup;",
@@ -535,84 +655,62 @@ def write_liberty(corner: str, res_corner: dict, path: Path, width: float,
         f"    index_1 ({_idx(tech.SLEW_INDEX)});",
         "  }",
     ]
-    lk = s["leak"]
-    L += [f"  cell ({CELL}) {{",
-          f"    area : {_f(width * tech.ROW_H)};",
-          f'    cell_footprint : "{CELL}";',
-          f"    cell_leakage_power : {_f(sum(lk.values()) / 4)};"]
-    for (a, en), p in sorted(lk.items()):
-        when = ("A" if a else "!A") + "&" + ("EN" if en else "!EN")
-        L += ["    leakage_power () {", f"      value : {_f(p)};",
-              f'      when : "{when}";', "    }"]
-    ind = "        "
-    t = res_corner
-    L += ["    pin (Y) {", '      direction : "output";', '      function : "!A";',
-          '      three_state : "!EN";', f"      max_capacitance : {_f(tech.LOAD_INDEX[-1])};"]
-    # (related pin, sense, type, result key, transitions = delays): a released output
-    # has no slew of its own; OpenSTA wants transition tables, so (as the kit's
-    # sg13g2_einvn cells do) the disable arc repeats its delays there.
-    arcs = (("A", "negative_unate", "combinational", "ay", False),
-            ("EN", "positive_unate", "three_state_enable", "en", False),
-            ("EN", "negative_unate", "three_state_disable", "dis", True))
-    for k, (rel, sense, ttype, key, repeat) in enumerate(arcs):
-        L += (["      }"] if k else []) + [
-            "      timing () {", f'        related_pin : "{rel}";',
-            f"        timing_sense : {sense};", f"        timing_type : {ttype};"]
-        for edge in ("rise", "fall"):
-            r = t[f"{key}_{edge}"]
-            L += _table(f"cell_{edge}", TEMPLATE_DELAY, r["d"], ind)
-            L += _table(f"{edge}_transition", TEMPLATE_DELAY, r["d"] if repeat else r["t"], ind)
-    L += ["      }", "      internal_power () {", '        related_pin : "A";']
-    L += _table("rise_power", TEMPLATE_POWER, t["ay_rise"]["e"], ind)
-    L += _table("fall_power", TEMPLATE_POWER, t["ay_fall"]["e"], ind)
-    L += ["      }", "    }"]
-    for pin in ("A", "EN"):
-        cp = s["cap"][pin]
-        rp, fp = s["pin_power"][pin]
-        L += [f"    pin ({pin}) {{", '      direction : "input";',
-              f"      max_transition : {_f(tech.SLEW_INDEX[-1])};",
-              f"      capacitance : {_f(cp['cap'])};",
-              f"      rise_capacitance : {_f(cp['rise'])};",
-              f"      rise_capacitance_range ({_f(cp['rise_range'][0])}, {_f(cp['rise_range'][1])});",
-              f"      fall_capacitance : {_f(cp['fall'])};",
-              f"      fall_capacitance_range ({_f(cp['fall_range'][0])}, {_f(cp['fall_range'][1])});",
-              "      internal_power () {"]
-        L += _table("rise_power", TEMPLATE_PIN, rp, ind, one_d=True)
-        L += _table("fall_power", TEMPLATE_PIN, fp, ind, one_d=True)
-        L += ["      }", "    }"]
-    L += ["  }", "}"]
+
+
+def write_liberty(corner: str, res: dict, widths: dict[str, float], path: Path,
+                  sources: str) -> None:
+    """res: {cell: {job: result}} at this corner."""
+    L = header_lines(corner, sources)
+    for cell in res:
+        L += cell_lines(cells.spec(cell), res[cell], widths[cell])
+    L.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
 
 
-def lib_path(out: Path, corner: str) -> Path:
-    return Path(out) / f"{lib_name(corner)}.lib"
+def cell_width(cell: str) -> float:
+    lef = tech.BUILD / "cells" / f"{cell}.lef"
+    m = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text()) if lef.exists() else None
+    if not m:
+        raise SystemExit(f"{cell}: no SIZE in {lef}; build the cell first (make cells)")
+    return float(m.group(1))
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.charlib", description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("cells", nargs="*", help="default: every cell of the list")
     ap.add_argument("--corner", choices=list(tech.CORNERS) + ["all"], default="all")
-    ap.add_argument("--out", type=Path, default=tech.ROOT / "lib")
+    ap.add_argument("--out", type=Path, default=tech.BUILD / "lib")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
-    ap.add_argument("--width", type=float, default=None, help="cell width, um")
+    ap.add_argument("--schematic", action="store_true",
+                    help="characterize the X-form copies of cdl/NAME.cdl, not the extracted netlists")
     ap.add_argument("--no-check", action="store_true", help="skip the read-check")
     a = ap.parse_args(argv)
     tech.kit()
-    netlist = a.netlist or default_netlist()
+    names = cells.select(a.cells)
+    if a.schematic:
+        nets = {c: schematic_netlist(c) for c in names}
+    else:
+        nets = {c: extracted_netlist(c) for c in names}
+        missing = [str(p) for p in nets.values() if not p.is_file()]
+        if missing:
+            raise SystemExit("no extracted netlist (make cells): " + ", ".join(missing))
+    widths = {c: cell_width(c) for c in names}
     corners = list(tech.CORNERS) if a.corner == "all" else [a.corner]
-    width = cell_width(a.width)
     t0 = time.monotonic()
-    res = characterize(netlist, corners, a.jobs)
+    res = characterize(nets, corners, a.jobs)
+    sources = ", ".join(p.name for p in nets.values())
     for c in corners:
         p = lib_path(a.out, c)
-        write_liberty(c, res[c], p, width, netlist.name)
+        if p.resolve().parent == (tech.ROOT / "lib").resolve() and set(names) != set(cells.CELLS):
+            raise SystemExit(f"{p}: the committed Liberty holds every cell; characterize them all")
+        write_liberty(c, {n: res[n][c] for n in names}, widths, p, sources)
         if not a.no_check:
             from haburst import libread
             libread.check(p)
             libread.check_sta(p)
         print(f"wrote {p}")
-    print(f"characterized {', '.join(corners)} from {netlist} in "
+    print(f"characterized {', '.join(names)} at {', '.join(corners)} in "
           f"{time.monotonic() - t0:.1f} s with --jobs {a.jobs}")
     return 0
 

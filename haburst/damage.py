@@ -1,6 +1,6 @@
 """Damaged copies of a cell's views, each made to be caught by one sign-off step.
 
-    python3 -m haburst.damage CELL [--out DIR]
+    python3 -m haburst.damage [CELL ...] [--out DIR]     (default: every cell of the list)
 
 Writes into build/damaged/CELL/ (from build/cells/CELL.* and cdl/CELL.cdl):
   m1_space.gds       a Metal1 shape widened to 0.10 um from its neighbour (< M1.b 0.18)  -> DRC
@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech as t
-from .magic import cell_module
+from . import cells
 
 M1, M1_PIN, M1_LBL, CONT = (8, 0), (8, 2), (8, 25), (6, 0)
 
@@ -40,7 +40,7 @@ def m1_space(gds: Path, out: Path, pin: str, gap: float = 0.10) -> Path:
     """Widen the pin's Metal1 rectangle to the right until `gap` from the next Metal1."""
     ly, top = _load(gds)
     m1 = db.Region(top.shapes(ly.layer(*M1))).merged()
-    desc = cell_module(top.name).build()
+    desc = cells.module(top.name).build()
     r = next(p.rect for p in desc.pins if p.name == pin)
     box = db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu)
     own = m1.interacting(db.Region(box))
@@ -58,7 +58,7 @@ def m1_space(gds: Path, out: Path, pin: str, gap: float = 0.10) -> Path:
 def no_contact(gds: Path, out: Path, pin: str) -> Path:
     """Remove every Cont under the pin's Metal1 shape (the pin net's only contact)."""
     ly, top = _load(gds)
-    desc = cell_module(top.name).build()
+    desc = cells.module(top.name).build()
     r = next(p.rect for p in desc.pins if p.name == pin)
     box = db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu)
     li = ly.layer(*CONT)
@@ -131,10 +131,9 @@ def pin_moved(lef: Path, out: Path, pin: str, dy: float = 1.0) -> Path:
     return out
 
 
-# What each cell's damaged copies touch: read from its description module.
+# What each cell's damaged copies touch: read from its description (CellSpec.damage).
 def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
-    mod = cell_module(name)
-    plan = mod.DAMAGE
+    plan = cells.spec(name).damage
     src = t.BUILD / "cells"
     out = Path(out or t.BUILD / "damaged" / name)
     if out.exists():
@@ -155,11 +154,15 @@ def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
 
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cell")
-    ap.add_argument("--out", type=Path)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--out", type=Path, help="with one cell: write here")
     a = ap.parse_args(argv)
-    for k, p in make_all(a.cell, a.out).items():
-        print(k, p)
+    names = cells.select(a.cells)
+    if a.out and len(names) != 1:
+        ap.error("--out takes one cell")
+    for n in names:
+        for k, p in make_all(n, a.out).items():
+            print(n, k, p)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Sign-off DRC: the kit's run_drc.py, full rule set, no density; verdict from the lyrdb.
 
-    python3 -m haburst.drc GDS [--top CELL] [--run-dir DIR] [--mp N]
+    python3 -m haburst.drc [GDS ...] [--top CELL] [--run-dir DIR] [--mp N]
+
+Without GDS: every cell of the list, build/cells/NAME.gds.
 
 The count is the number of <item> elements over every .lyrdb the run wrote; the exit
 code of run_drc.py is never taken as the verdict.  Exit 0 only for a count of 0.
@@ -60,16 +62,25 @@ def run(gds: Path, top: str | None = None, run_dir: Path | None = None, mp: int 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds", type=Path)
+    ap.add_argument("gds", type=Path, nargs="*")
     ap.add_argument("--top")
     ap.add_argument("--run-dir", type=Path)
     ap.add_argument("--mp", type=int)
     a = ap.parse_args(argv)
-    total, per, cmd = run(a.gds, a.top, a.run_dir, a.mp)
-    print(f"DRC {a.gds.name}: {total} violations  ({cmd})")
-    for rule, n in sorted(per.items()):
-        print(f"  {rule}: {n}")
-    return 0 if total == 0 else 1
+    from .cells import CELLS
+    paths = a.gds or [t.BUILD / "cells" / f"{c}.gds" for c in CELLS]
+    if len(paths) > 1 and (a.top or a.run_dir):
+        ap.error("--top and --run-dir take one GDS")
+    bad = 0
+    for g in paths:
+        if not g.is_file():
+            raise SystemExit(f"no such GDS: {g}")
+        total, per, cmd = run(g, a.top, a.run_dir, a.mp)
+        print(f"DRC {g.name}: {total} violations  ({cmd})")
+        for rule, n in sorted(per.items()):
+            print(f"  {rule}: {n}")
+        bad += total != 0
+    return 0 if not bad else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 """LEF checks: every pin shape lies on the GDS Metal1 of its own labelled net; row rules.
 
-    python3 -m haburst.lefcheck LEF GDS [--committed LEF]
+    python3 -m haburst.lefcheck [LEF GDS [--committed LEF]]
+
+Without arguments: every cell of the list, build/cells/NAME.{lef,gds} against the
+committed lef/NAME.lef.
 
 - SIZE is a whole number of CoreSites by the row height, SITE CoreSite, CLASS CORE.
 - VDD/VSS are USE POWER/GROUND and hold the 0.44 um Metal1 rails centred on y = 3.78 / 0.
@@ -138,18 +141,30 @@ def check(lef: Path, gds: Path) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("lef", type=Path)
-    ap.add_argument("gds", type=Path)
+    ap.add_argument("lef", type=Path, nargs="?")
+    ap.add_argument("gds", type=Path, nargs="?")
     ap.add_argument("--committed", type=Path)
     a = ap.parse_args(argv)
-    errs = check(a.lef, a.gds)
-    if a.committed and a.committed.read_text() != a.lef.read_text():
-        errs.append(f"{a.committed} differs from the generated {a.lef}")
-    for e in errs:
-        print("FAIL", e)
-    if not errs:
-        print(f"LEF {a.lef.name}: pins on their shapes, rows and tracks OK")
-    return 1 if errs else 0
+    if (a.lef is None) != (a.gds is None):
+        ap.error("give LEF and GDS, or neither")
+    from .cells import CELLS
+    jobs = [(a.lef, a.gds, a.committed)] if a.lef else [
+        (t.BUILD / "cells" / f"{c}.lef", t.BUILD / "cells" / f"{c}.gds", t.ROOT / "lef" / f"{c}.lef")
+        for c in CELLS]
+    bad = 0
+    for lef, gds, committed in jobs:
+        for p in (lef, gds):
+            if not p.is_file():
+                raise SystemExit(f"no such file: {p}")
+        errs = check(lef, gds)
+        if committed and (not committed.is_file() or committed.read_text() != lef.read_text()):
+            errs.append(f"{committed} differs from the generated {lef} (run `make views`)")
+        for e in errs:
+            print("FAIL", e)
+        if not errs:
+            print(f"LEF {lef.name}: pins on their shapes, rows and tracks OK")
+        bad += bool(errs)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -1,18 +1,20 @@
 """Consistency checks of Liberty files.
 
     python3 -m haburst.libcheck COMMITTED REGENERATED        # two .lib files or two folders
-    python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--netlist PATH]
+    python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--cell NAME --netlist PATH]
+    python3 -m haburst.libcheck --bench          # every cell's kit peer, every corner
 
 compare(): every numeric figure of the two files must agree within 1 %, times
 (cell_rise/cell_fall/*_transition tables, ns) within 1 % or 0.5 ps, whichever is
 larger; strings must be equal (comments excepted).
 
-recheck_arc(): re-simulates A->Y fall at slew 0.174 ns / load 0.0648 pF, typ, on a
-netlist and checks it is within 5 % or 2 ps (the larger) of the table value.
+recheck_arc(): re-simulates a cell's first combinational arc (output falling) at slew
+0.174 ns / load 0.0648 pF on a netlist and checks it is within 5 % or 2 ps (the larger)
+of the table value.
 
-bench_check(): the leakage bench (charlib.deck_leak) on the kit's sg13g2_einvn_2 CDL must
-give the two enabled-state leakages of the kit's own Liberty within 10 % at a corner; the
-same bench gives the kit's Hi-Z leakage, which its Liberty omits (reports/hb_tinv_2.md).
+bench_check(): the leakage bench (charlib.deck_leak) on each cell's kit peer's CDL must
+give every leakage state the kit's own Liberty lists within 10 % at a corner; the same
+bench gives the kit's states its Liberty omits (Hi-Z), for reports/NAME.md and GAPS.md.
 """
 from __future__ import annotations
 
@@ -22,6 +24,7 @@ import sys
 from pathlib import Path
 
 from haburst import libread, tech
+from haburst.charlib import MID_LOAD, MID_SLEW
 
 REL = 0.01
 TIME_ABS = 0.0005        # ns = 0.5 ps
@@ -29,7 +32,6 @@ TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECHECK_REL = 0.05
 RECHECK_ABS = 0.002      # ns = 2 ps
 BENCH_REL = 0.10
-KIT_ENABLED = {(0, 1): "!A&!TE_B&Z", (1, 1): "A&!TE_B&!Z"}   # (a, enabled): kit when
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -103,68 +105,87 @@ def compare_dirs(a: Path, b: Path) -> dict[str, list[str]]:
     return out
 
 
-def source_netlist(lib_path: Path | str) -> Path:
-    """The netlist a Liberty was made from (named in its header comment)."""
+def recheck_arc(lib_path: Path | str, cell: str, netlist: Path | str | None = None,
+                slew: float = MID_SLEW, load: float = MID_LOAD) -> tuple[float, float, bool]:
+    """Re-simulate the cell's first combinational arc, output falling, at the corner of
+    the Liberty, at one point; (simulated ns, table ns, ok)."""
     from haburst import charlib
-    m = re.search(r"\) from (\S+)\.\s*\n", Path(lib_path).read_text()[:2000])
-    name = m.group(1) if m else ""
-    if name == f"{charlib.CELL}.sch.spice":
-        return charlib.schematic_netlist()
-    p = tech.BUILD / "cells" / name
-    if not name or not p.exists():
-        raise FileNotFoundError(f"{lib_path}: source netlist {name or '?'} not in {p.parent}")
-    return p
-
-
-def recheck_arc(lib_path: Path | str, netlist: Path | str | None = None,
-                slew: float = 0.174, load: float = 0.0648) -> tuple[float, float, bool]:
-    """Re-simulate A->Y fall (typ) at one point; (simulated ns, table ns, ok)."""
-    from haburst import charlib
-    netlist = Path(netlist) if netlist else source_netlist(lib_path)
-    sim, _ = charlib.simulate_point(netlist, "ay_fall", "typ", slew, load)
-    cell = libread.cell_of(libread.load(lib_path), charlib.CELL)
-    tab = libread.lookup(libread.arc(cell, "Y", "A", "combinational")
+    from haburst.cells import spec as cell_spec
+    netlist = Path(netlist) if netlist else charlib.extracted_netlist(cell)
+    lib = libread.load(lib_path)
+    corner = corner_of(lib)
+    arc = next(a for a in cell_spec(cell).arcs() if a.kind == "combinational")
+    sim, _ = charlib.simulate_point(cell, netlist, arc, "fall", corner, slew, load)
+    tab = libread.lookup(libread.arc(libread.cell_of(lib, cell), arc.out, arc.pin, arc.kind)
                          .get_groups("cell_fall")[0], slew, load)
     ok = abs(sim - tab) <= max(RECHECK_REL * abs(tab), RECHECK_ABS)
     return sim, tab, ok
 
 
-def bench_check(corner: str, netlist: Path | str | None = None, sim: dict | None = None,
-                rel: float = BENCH_REL) -> list[tuple[str, float, float, bool]]:
-    """(when, bench pW, kit Liberty pW, ok) for the kit's two enabled states.
+def corner_of(lib) -> str:
+    name = str(lib.args[0]).strip('"')
+    for c in tech.CORNERS:
+        if name == f"hb_{tech.CORNERS[c]['lib']}":
+            return c
+    raise ValueError(f"library {name} is of no corner in tech.CORNERS")
 
-    sim: the bench's by-state result if already run (charlib.by_state of kit_leakage)."""
+
+def bench_check(cell: str, corner: str, netlist: Path | str | None = None,
+                sim: dict | None = None, rel: float = BENCH_REL):
+    """[(kit when, bench pW, kit Liberty pW, ok)] for every leakage state of the cell that
+    the kit peer's Liberty lists (the einvn cells list their enabled states only).
+
+    sim: the bench's result on the kit netlist if already run (charlib.kit_leakage)."""
     from haburst import charlib
+    from haburst.cells import spec as cell_spec
+    from haburst.spec import CellSpec
+    spec = cell_spec(cell)
     if sim is None:
-        sim = charlib.by_state(charlib.kit_leakage(corner, Path(netlist) if netlist else None))
-    kit = libread.kit_cell(corner)
+        sim = charlib.kit_leakage(cell, corner, Path(netlist) if netlist else None)
+    kit = libread.kit_cell(corner, spec.peer.cell)
     out = []
-    for state, when in KIT_ENABLED.items():
-        lib = libread.leakage(kit, when)
-        out.append((when, sim[state], lib, abs(sim[state] - lib) <= rel * lib))
+    for env, levels in spec.leakage_states():
+        p = sim[CellSpec.when(env, levels)]
+        # the kit names a state with its output level (einvn_2) or, where the output is
+        # driven, by its inputs alone (einvn_4, einvn_8)
+        driven = all(spec.value(spec.pin(o), env) != "z" for o in levels)
+        for w in [CellSpec.when(env, levels)] + ([CellSpec.when(env)] if driven else []):
+            lib = libread.leakage(kit, spec.peer.kit_when(w))
+            if lib is not None:
+                out.append((spec.peer.kit_when(w), p, lib, abs(p - lib) <= rel * lib))
+                break
+    if not out:
+        raise LookupError(f"{spec.peer.cell}: its Liberty lists none of {sorted(sim)}")
     return out
 
 
 def main(argv=None) -> int:
+    from haburst import cells
     ap = argparse.ArgumentParser(prog="python3 -m haburst.libcheck")
     ap.add_argument("paths", nargs="*", type=Path)
-    ap.add_argument("--recheck", type=Path, help="typ Liberty to re-simulate one arc of")
-    ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--recheck", type=Path, help="Liberty to re-simulate one arc of, per cell")
+    ap.add_argument("--cell", action="append", help="with --recheck/--bench: only these cells")
+    ap.add_argument("--netlist", type=Path, default=None, help="with --recheck and one --cell")
     ap.add_argument("--bench", action="store_true",
-                    help="leakage bench on the kit's einvn_2 CDL vs its Liberty, every corner")
+                    help="leakage bench on each kit peer's CDL vs its Liberty, every corner")
     a = ap.parse_args(argv)
+    names = cells.select(a.cell)
+    if a.netlist and len(names) != 1:
+        ap.error("--netlist takes one --cell")
     bad = 0
     if a.bench:
-        for corner in tech.CORNERS:
-            for when, sim, lib, ok in bench_check(corner):
-                print(f"{corner} leakage {libread.KIT_CELL} {when}: bench {sim:.4g} pW, "
-                      f"Liberty {lib:.4g} pW: {'ok' if ok else 'OUT OF TOLERANCE'}")
-                bad += not ok
+        for cell in names:
+            for corner in tech.CORNERS:
+                for when, sim, lib, ok in bench_check(cell, corner):
+                    print(f"{corner} leakage {cells.spec(cell).peer.cell} {when}: bench {sim:.4g} pW, "
+                          f"Liberty {lib:.4g} pW: {'ok' if ok else 'OUT OF TOLERANCE'}")
+                    bad += not ok
     if a.recheck:
-        sim, tab, ok = recheck_arc(a.recheck, a.netlist)
-        print(f"A->Y fall typ slew 0.174 load 0.0648: simulated {sim:.5f} ns, "
-              f"table {tab:.5f} ns: {'ok' if ok else 'OUT OF TOLERANCE'}")
-        bad += not ok
+        for cell in names:
+            sim, tab, ok = recheck_arc(a.recheck, cell, a.netlist)
+            print(f"{cell} first combinational arc, output fall, slew {MID_SLEW} load {MID_LOAD}: "
+                  f"simulated {sim:.5f} ns, table {tab:.5f} ns: {'ok' if ok else 'OUT OF TOLERANCE'}")
+            bad += not ok
     if a.paths:
         if len(a.paths) != 2:
             ap.error("give two Liberty files or two folders")

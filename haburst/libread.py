@@ -16,10 +16,6 @@ from liberty.parser import parse_liberty
 
 from haburst import tech
 
-CELL = "hb_tinv_2"
-KIT_CELL = "sg13g2_einvn_2"
-
-
 class LibertyCheckError(AssertionError):
     pass
 
@@ -41,49 +37,59 @@ def _timing(pin, related: str, ttype: str):
     return None
 
 
-def check(path: Path | str, cell: str = CELL) -> None:
-    """Parse with liberty-parser and assert the groups hb_tinv_2 needs exist."""
+def check(path: Path | str, names=None) -> None:
+    """Parse with liberty-parser; every cell of the list (or `names`) must be there with
+    what its description implies: pins, function, three_state, one timing group per arc
+    with its tables and sense, internal power, and one leakage group per leakage state."""
+    from haburst import cells
+    from haburst.spec import CellSpec
     lib = load(path)
-    for attr in ("time_unit", "capacitive_load_unit", "leakage_power_unit",
+    for attr in ("time_unit", "leakage_power_unit",
                  "slew_derate_from_library", "slew_lower_threshold_pct_rise",
                  "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
                  "output_threshold_pct_fall", "nom_voltage", "nom_temperature"):
-        _need(lib.get_attribute(attr) is not None or attr == "capacitive_load_unit",
-              f"no {attr}", path)
+        _need(lib.get_attribute(attr) is not None, f"no {attr}", path)
     _need(lib.get_groups("lu_table_template"), "no lu_table_template", path)
-    c = lib.get_group("cell", cell)
-    _need(c is not None, f"no cell {cell}", path)
-    for attr in ("area", "cell_footprint", "cell_leakage_power"):
-        _need(c[attr] is not None, f"no {attr}", path)
-    whens = {str(g["when"]).strip('"') for g in c.get_groups("leakage_power")}
-    _need(whens == {"!A&!EN", "!A&EN", "A&!EN", "A&EN"}, f"leakage states {whens}", path)
-    for p in ("A", "EN"):
-        pin = c.get_group("pin", p)
-        _need(pin is not None, f"no pin {p}", path)
-        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            _need(pin[attr] is not None, f"pin {p} no {attr}", path)
-        _need(pin.get_groups("internal_power"), f"pin {p} no internal_power", path)
-    y = c.get_group("pin", "Y")
-    _need(y is not None, "no pin Y", path)
-    _need(str(y["function"]).strip('"') == "!A", "Y function", path)
-    _need(str(y["three_state"]).strip('"') == "!EN", "Y three_state", path)
-    _need(y["max_capacitance"] is not None, "Y max_capacitance", path)
-    need = {("A", "combinational"): ("cell_rise", "cell_fall", "rise_transition",
-                                     "fall_transition"),
-            ("EN", "three_state_enable"): ("cell_rise", "cell_fall", "rise_transition",
-                                           "fall_transition"),
-            ("EN", "three_state_disable"): ("cell_rise", "cell_fall")}
-    for (rel, ttype), tables in need.items():
-        t = _timing(y, rel, ttype)
-        _need(t is not None, f"no {rel}->Y {ttype}", path)
-        for tb in tables:
-            g = t.get_groups(tb)
-            _need(g, f"{rel}->Y {ttype} no {tb}", path)
-            _need(len(g[0].get_array("values")) == len(tech.SLEW_INDEX),
-                  f"{rel}->Y {tb} rows", path)
-    ip = [g for g in y.get_groups("internal_power") if str(g["related_pin"]).strip('"') == "A"]
-    _need(ip and ip[0].get_groups("rise_power") and ip[0].get_groups("fall_power"),
-          "no A->Y internal_power", path)
+    listed = {str(g.args[0]).strip('"') for g in lib.get_groups("cell")}
+    want = set(cells.select(names))
+    _need(want <= listed, f"cells {sorted(want - listed)} missing", path)
+    for name in sorted(want):
+        spec = cells.spec(name)
+        c = lib.get_group("cell", name)
+        for attr in ("area", "cell_footprint", "cell_leakage_power"):
+            _need(c[attr] is not None, f"{name}: no {attr}", path)
+        whens = [str(g["when"]).strip('"') for g in c.get_groups("leakage_power")]
+        need_w = [CellSpec.when(*st) for st in spec.leakage_states()]
+        _need(sorted(whens) == sorted(need_w), f"{name}: leakage states {whens}, want {need_w}", path)
+        for p in spec.inputs:
+            pin = c.get_group("pin", p)
+            _need(pin is not None, f"{name}: no pin {p}", path)
+            for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                _need(pin[attr] is not None and float(pin[attr]) > 0,
+                      f"{name}: pin {p} no positive {attr}", path)
+        for o in spec.outputs:
+            y = c.get_group("pin", o.name)
+            _need(y is not None, f"{name}: no pin {o.name}", path)
+            _need(str(y["function"]).strip('"') == o.function, f"{name}: {o.name} function", path)
+            ts = y["three_state"]
+            _need((str(ts).strip('"') if ts is not None else None) == o.three_state,
+                  f"{name}: {o.name} three_state", path)
+            _need(y["max_capacitance"] is not None, f"{name}: {o.name} max_capacitance", path)
+            for a in (a for a in spec.arcs() if a.out == o.name):
+                t = _timing(y, a.pin, a.kind)
+                _need(t is not None, f"{name}: no {a.pin}->{o.name} {a.kind}", path)
+                _need(str(t["timing_sense"]).strip('"') == a.sense,
+                      f"{name}: {a.pin}->{o.name} {a.kind} sense", path)
+                for tb in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    g = t.get_groups(tb)
+                    _need(g, f"{name}: {a.pin}->{o.name} {a.kind} no {tb}", path)
+                    _need(len(g[0].get_array("values")) == len(tech.SLEW_INDEX),
+                          f"{name}: {a.pin}->{o.name} {tb} rows", path)
+                if a.kind == "combinational":
+                    ip = [g for g in y.get_groups("internal_power")
+                          if str(g["related_pin"]).strip('"') == a.pin]
+                    _need(ip and ip[0].get_groups("rise_power") and ip[0].get_groups("fall_power"),
+                          f"{name}: no {a.pin}->{o.name} internal_power", path)
 
 
 def check_sta(path: Path | str) -> str:
@@ -141,7 +147,7 @@ def kit_lib(corner: str) -> Path:
     return tech.stdcell() / "lib" / f"sg13g2_stdcell_{tech.CORNERS[corner]['lib']}.lib"
 
 
-def kit_cell(corner: str, cell: str = KIT_CELL):
+def kit_cell(corner: str, cell: str):
     """Parse only the one cell of the (large) kit Liberty, wrapped in a library."""
     text = kit_lib(corner).read_text()
     m = re.search(r"\n\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)

@@ -1,6 +1,9 @@
 """Sign-off LVS against the hand-written CDL, two ways; verdicts read from the reports.
 
-    python3 -m haburst.lvs GDS CDL [--top CELL] [--spice MAGIC_LVS_NETLIST]
+    python3 -m haburst.lvs [CELL ...]          (default: every cell of the list)
+    python3 -m haburst.lvs --gds GDS --cdl CDL [--top CELL] [--spice MAGIC_LVS_NETLIST]
+
+A cell name stands for build/cells/NAME.gds and .spice against cdl/NAME.cdl.
 
 1. The kit's KLayout deck: run_lvs.py --run_mode=deep.  It can exit 0 on a failed
    compare and passes a CDL with an extra, unconnected pin, so the verdict is the
@@ -136,16 +139,31 @@ def run(gds: Path, cdl: Path, top: str | None = None, spice: Path | None = None,
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds", type=Path)
-    ap.add_argument("cdl", type=Path)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--gds", type=Path)
+    ap.add_argument("--cdl", type=Path)
     ap.add_argument("--top")
     ap.add_argument("--spice", type=Path, help="Magic LVS netlist for netgen")
     ap.add_argument("--run-dir", type=Path)
     a = ap.parse_args(argv)
-    vs = run(a.gds, a.cdl, a.top, a.spice, a.run_dir)
-    for v in vs:
-        print(("PASS " if v else "FAIL ") + v.why)
-    return 0 if all(vs) else 1
+    from .cells import select
+    if a.gds or a.cdl:
+        if not (a.gds and a.cdl) or a.cells:
+            ap.error("--gds and --cdl go together, without cell names")
+        jobs = [(a.gds, a.cdl, a.top, a.spice, a.run_dir)]
+    else:
+        jobs = [(t.BUILD / "cells" / f"{c}.gds", t.ROOT / "cdl" / f"{c}.cdl", c,
+                 t.BUILD / "cells" / f"{c}.spice", None) for c in select(a.cells)]
+    bad = 0
+    for gds, cdl, top, spice, run_dir in jobs:
+        for p in (gds, cdl, spice):
+            if p is not None and not Path(p).is_file():
+                raise SystemExit(f"no such file: {p}")
+        vs = run(gds, cdl, top, spice, run_dir)
+        for v in vs:
+            print(f"LVS {top or Path(gds).stem}: " + ("PASS " if v else "FAIL ") + v.why)
+        bad += not all(vs)
+    return 0 if not bad else 1
 
 
 if __name__ == "__main__":

@@ -1,37 +1,56 @@
 """Post-extraction function check: ngspice on the R/C netlist against the truth table.
 
-    python3 -m haburst.sim CELL [--corner typ slow]
+    python3 -m haburst.sim [CELL ...] [--corner typ slow]   (default: every cell of the list)
 
 For every row of tests/cases/CELL_truth.txt with 0/1 inputs, the extracted cell is solved
-with its output pulled weakly (1 MOhm) to VDD, and again to VSS.  A driven row must give
+with each output pulled weakly (1 MOhm) to VDD, and again to VSS.  A driven row must give
 its value both ways (within 10 % of the rail); a `z` row must follow the pull both ways,
-which shows the high-impedance state.  One ngspice run per corner, one thread.
+which shows the high-impedance state.  One ngspice run per cell and corner, one thread.
+The truth table's columns are pin names; which are inputs and which outputs comes from
+the cell's description.
 """
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from . import cells
 from . import tech as t
 
 PULL = "1meg"
 
 
-def truth(cell: str) -> tuple[list[str], str, list[tuple[dict[str, int], str]]]:
-    rows = [l.split() for l in (t.ROOT / "tests" / "cases" / f"{cell}_truth.txt").read_text().splitlines()
-            if l.strip() and not l.startswith("#")]
+def truth_path(cell: str) -> Path:
+    return t.ROOT / "tests" / "cases" / f"{cell}_truth.txt"
+
+
+def truth(cell: str) -> tuple[list[str], list[str], list[tuple[dict[str, str], dict[str, str]]]]:
+    """(inputs, outputs, rows of ({input: value}, {output: value})), values 0 1 x z."""
+    spec = cells.spec(cell)
+    path = truth_path(cell)
+    if not path.is_file():
+        raise SystemExit(f"{cell}: no truth table {path}")
+    rows = [l.split("#")[0].split() for l in path.read_text().splitlines()]
+    rows = [r for r in rows if r]
     head, body = rows[0], rows[1:]
-    ins, out = head[:-1], head[-1]
+    ins = [n for n in head if n in spec.inputs]
+    outs = [n for n in head if n in [o.name for o in spec.outputs]]
+    if sorted(ins + outs) != sorted(head) or sorted(ins) != sorted(spec.inputs) \
+            or sorted(outs) != sorted(o.name for o in spec.outputs):
+        raise SystemExit(f"{path}: columns {head}, the description has inputs {spec.inputs} "
+                         f"and outputs {[o.name for o in spec.outputs]}")
     cases = []
     for r in body:
-        if any(v not in "01" for v in r[:-1]):
-            continue
-        cases.append(({n: int(v) for n, v in zip(ins, r[:-1])}, r[-1]))
-    return ins, out, cases
+        if len(r) != len(head) or any(v not in "01xz" for v in r):
+            raise SystemExit(f"{path}: bad row {r}")
+        row = dict(zip(head, r))
+        cases.append(({n: row[n] for n in ins}, {n: row[n] for n in outs}))
+    return ins, outs, cases
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -42,62 +61,73 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 
 def spice_env(run: Path) -> dict:
-    import os
     shutil.copyfile(t.kit() / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(t.pdk_root()), PDK="ihp-sg13g2")
-    return env
+    return dict(os.environ, PDK_ROOT=str(t.pdk_root()), PDK="ihp-sg13g2")
 
 
-def deck(cell: str, netlist: Path, corner: str, ins, out, cases) -> str:
+def deck(cell: str, netlist: Path, corner: str, ins, outs, cases) -> str:
     c = t.CORNERS[corner]
     vdd = c["vdd"]
-    ports = subckt_ports(netlist, cell)
+    spec = cells.spec(cell)
     L = [f"* {cell} function at {corner}",
          f".lib cornerMOSlv.lib {c['mos']}",
          f".include {netlist}",
-         f".temp {c['temp']}",
-         f"VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+         f".temp {c['temp']}"]
+    conn = {}
+    for p in spec.pins:
+        if p.use in ("power", "ground"):
+            L.append(f"V{p.name} {p.name.lower()} 0 {vdd if p.use == 'power' else 0}")
+            conn[p.name] = p.name.lower()
     for n in ins:
         L.append(f"V{n} in_{n} 0 0")
-    L.append(f"VPULL pull 0 {vdd}")
-    L.append(f"RPULL out pull {PULL}")
-    conn = {"VDD": "vdd", "VSS": "vss", out: "out", **{n: f"in_{n}" for n in ins}}
+        conn[n] = f"in_{n}"
+    for o in outs:
+        L += [f"VPULL_{o} pull_{o} 0 {vdd}", f"RPULL_{o} out_{o} pull_{o} {PULL}"]
+        conn[o] = f"out_{o}"
+    ports = subckt_ports(netlist, cell)
     L.append(f"X1 {' '.join(conn[p] for p in ports)} {cell}")
     L += [".control", "set num_threads=1"]
     for i, (vals, _) in enumerate(cases):
         for n, v in vals.items():
-            L.append(f"alter V{n} dc={vdd * v}")
+            L.append(f"alter V{n} dc={vdd * int(v)}")
         for pull in (1, 0):
-            L.append(f"alter VPULL dc={vdd * pull}")
+            for o in outs:
+                L.append(f"alter VPULL_{o} dc={vdd * pull}")
             L.append("op")
-            L.append(f"echo RESULT {i} {pull} $&v(out)")
+            L.append(f"echo RESULT {i} {pull} " + " ".join(f"$&v(out_{o})" for o in outs))
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
 def run(cell: str, netlist: Path, corner: str) -> list[str]:
     """Mismatches, [] is the pass."""
-    ins, out, cases = truth(cell)
+    ins, outs, rows = truth(cell)
+    cases = [r for r in rows if all(v in "01" for v in r[0].values())]
     run_dir = t.BUILD / "sim" / f"{cell}_{corner}"
     run_dir.mkdir(parents=True, exist_ok=True)
     env = spice_env(run_dir)
-    (run_dir / "func.sp").write_text(deck(cell, Path(netlist).resolve(), corner, ins, out, cases))
+    (run_dir / "func.sp").write_text(deck(cell, Path(netlist).resolve(), corner, ins, outs, cases))
     p = subprocess.run(["ngspice", "-b", "func.sp"], cwd=run_dir, env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (run_dir / "func.out").write_text(p.stdout + p.stderr)
-    got = {(int(i), int(pl)): float(v) for i, pl, v in
-           re.findall(r"^RESULT (\d+) (\d) ([-\d.eE+]+)", p.stdout, re.M)}
+    got = {(int(m[0]), int(m[1])): [float(v) for v in m[2].split()] for m in
+           re.findall(r"^RESULT (\d+) (\d) ((?:\s*[-\d.eE+]+)+)\s*$", p.stdout, re.M)}
     vdd = t.CORNERS[corner]["vdd"]
     errs = []
     for i, (vals, want) in enumerate(cases):
         for pull in (1, 0):
             v = got.get((i, pull))
-            if v is None:
+            if v is None or len(v) != len(outs):
                 errs.append(f"{corner} {vals}: no result (see {run_dir}/func.out)")
                 continue
-            exp = pull if want == "z" else int(want)
-            if abs(v - exp * vdd) > 0.1 * vdd:
-                errs.append(f"{corner} {vals} pull {'VDD' if pull else 'VSS'}: Y = {v:.3f} V, want {want}")
+            for o, vo in zip(outs, v):
+                w = want[o]
+                if w == "x":
+                    continue
+                exp = pull if w == "z" else int(w)
+                if abs(vo - exp * vdd) > 0.1 * vdd:
+                    errs.append(f"{corner} {vals} pull {'VDD' if pull else 'VSS'}: "
+                                f"{o} = {vo:.3f} V, want {w}")
     if not got:
         errs.append(f"{corner}: ngspice gave no results (see {run_dir}/func.out)")
     return errs
@@ -105,16 +135,23 @@ def run(cell: str, netlist: Path, corner: str) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cell")
-    ap.add_argument("--netlist", type=Path)
-    ap.add_argument("--corner", nargs="+", default=["typ", "slow"])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--netlist", type=Path, help="with one cell: this netlist instead of build/cells/")
+    ap.add_argument("--corner", nargs="+", default=["typ", "slow"], choices=list(t.CORNERS))
     a = ap.parse_args(argv)
-    net = a.netlist or t.BUILD / "cells" / f"{a.cell}.pex.spice"
+    names = cells.select(a.cells)
+    if a.netlist and len(names) != 1:
+        ap.error("--netlist takes one cell")
     errs = []
-    for c in a.corner:
-        e = run(a.cell, net, c)
-        errs += e
-        print(f"SIM {a.cell} {c}: " + ("every row as the truth table, Hi-Z follows the pull both ways" if not e else f"{len(e)} mismatches"))
+    for cell in names:
+        net = a.netlist or t.BUILD / "cells" / f"{cell}.pex.spice"
+        if not net.is_file():
+            raise SystemExit(f"no such netlist: {net}")
+        for c in a.corner:
+            e = run(cell, net, c)
+            errs += e
+            print(f"SIM {cell} {c}: " + ("every row as the truth table, Hi-Z follows the pull both ways"
+                                          if not e else f"{len(e)} mismatches"))
     for e in errs:
         print("FAIL", e)
     return 1 if errs else 0

@@ -1,6 +1,6 @@
 """Not a kit cell: XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell.
 
-    python3 -m haburst.xor GDS [GDS ...]
+    python3 -m haburst.xor [GDS ...]        (default: every cell of the list)
 
 Each haburst cell is moved so that its prBoundary starts at (0, 0) and compared in the
 four orientations (R0, MX, MY, R180, each re-normalised to the origin) with every kit
@@ -64,10 +64,11 @@ def equal_kit_cells(gds: Path, top: str | None = None) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds", nargs="+", type=Path)
+    ap.add_argument("gds", nargs="*", type=Path)
     a = ap.parse_args(argv)
+    from .cells import CELLS
     bad = 0
-    for g in a.gds:
+    for g in a.gds or [t.BUILD / "cells" / f"{c}.gds" for c in CELLS]:
         eq = equal_kit_cells(g)
         print(f"XOR {g.stem}: " + ("equal to " + ", ".join(eq) if eq else "differs from every kit cell"))
         bad += bool(eq)
