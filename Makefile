@@ -1,8 +1,9 @@
 # haburst: build every cell from source and sign it off (make), then the tests (make test).
 # Views are built under build/; the committed LEF, Liberty and Verilog are refreshed by
 # `make views` and compared with fresh ones in `make test`.
+# Every step takes its cells from the one cell list (haburst/cells/hb_*.py): no cell
+# is named here.
 PYTHON   ?= python3
-CELLS    ?= hb_tinv_2
 B        := build
 # cores: HB_MP for KLayout DRC parts, HB_JOBS for the characterizer pool
 NPROC    := $(shell nproc)
@@ -25,7 +26,7 @@ all test:
 endif
 
 build: setup cells drc abut lvs xor lefcheck sim lib bench flow
-	@cat GAPS.md
+	@cat reports/GAPS.md
 
 setup: $(B)/.setup
 $(B)/.setup: pyproject.toml
@@ -33,35 +34,35 @@ $(B)/.setup: pyproject.toml
 	mkdir -p $(B) && touch $@
 
 cells: setup
-	$(PYTHON) -m haburst.magic $(CELLS)
+	$(PYTHON) -m haburst.magic
 
 drc: cells
-	@for c in $(CELLS); do $(PYTHON) -m haburst.drc $(B)/cells/$$c.gds --mp $(HB_MP) || exit 1; done
+	$(PYTHON) -m haburst.drc --mp $(HB_MP)
 
 abut: cells
-	$(PYTHON) -m haburst.abut $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
+	$(PYTHON) -m haburst.abut
 	$(PYTHON) -m haburst.drc $(B)/abut/hb_abut.gds --mp $(HB_MP)
 
 lvs: cells
-	@for c in $(CELLS); do $(PYTHON) -m haburst.lvs $(B)/cells/$$c.gds cdl/$$c.cdl --spice $(B)/cells/$$c.spice || exit 1; done
+	$(PYTHON) -m haburst.lvs
 
 xor: cells
-	$(PYTHON) -m haburst.xor $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
+	$(PYTHON) -m haburst.xor
 
 lefcheck: cells
-	@for c in $(CELLS); do $(PYTHON) -m haburst.lefcheck $(B)/cells/$$c.lef $(B)/cells/$$c.gds --committed lef/$$c.lef || exit 1; done
+	$(PYTHON) -m haburst.lefcheck
 
 sim: cells
-	@for c in $(CELLS); do $(PYTHON) -m haburst.sim $$c || exit 1; done
+	$(PYTHON) -m haburst.sim
 
 damaged: cells
-	@for c in $(CELLS); do $(PYTHON) -m haburst.damage $$c || exit 1; done
+	$(PYTHON) -m haburst.damage
 
-# Liberty from the extracted netlists, into build/lib (compared with lib/ by the tests)
+# Liberty of every cell from its extracted netlist, into build/lib (compared with lib/ by the tests)
 lib: cells
-	$(PYTHON) -m haburst.charlib --netlist $(B)/cells/hb_tinv_2.pex.spice --corner all --out $(B)/lib --jobs $(HB_JOBS)
+	$(PYTHON) -m haburst.charlib --corner all --out $(B)/lib --jobs $(HB_JOBS)
 
-# the leakage bench on the kit's einvn_2 CDL against the kit's own Liberty (within 10 %)
+# the leakage bench on each kit peer's CDL against the kit's own Liberty (within 10 %)
 bench: setup
 	$(PYTHON) -m haburst.libcheck --bench
 
@@ -79,8 +80,8 @@ gaps: setup
 
 # refresh the committed views from a fresh build
 views: cells lib
-	cp $(foreach c,$(CELLS),$(B)/cells/$(c).lef) lef/
-	cp $(B)/lib/*.lib lib/
+	$(PYTHON) -m haburst.lefcheck --write
+	cp $(B)/lib/hb_*.lib lib/
 	$(PYTHON) -m haburst.verilog
 	$(PYTHON) -m haburst.report
 	$(PYTHON) -m haburst.gaps

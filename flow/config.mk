@@ -14,11 +14,16 @@ export PLATFORM        = ihp-sg13g2
 # Results stay out of $(FLOW_HOME).
 export WORK_HOME ?= $(HB_BUILD)/flow
 
-# hb_tinv_2's LEF/GDS come from build/cells (the Makefile builds them first).
-export VERILOG_FILES = $(or $(HB_BLOCK_V),$(HB_FLOW_DIR)/block.v)
-export ADDITIONAL_LEFS      += $(HB_CELL_DIR)/hb_tinv_2.lef
-export ADDITIONAL_GDS       += $(HB_CELL_DIR)/hb_tinv_2.gds
-# This platform ignores ADDITIONAL_LIBS: corners are passed one by one.
+# The block's Verilog is written from the cell list (python3 -m haburst.flow block);
+# the cells' LEF/GDS come from build/cells (the Makefile builds them first).
+# haburst.flow passes the cell list as HB_LEFS / HB_GDS; by hand, every built cell.
+HB_LEFS ?= $(wildcard $(HB_CELL_DIR)/hb_*.lef)
+HB_GDS  ?= $(wildcard $(HB_CELL_DIR)/hb_*.gds)
+export VERILOG_FILES = $(or $(HB_BLOCK_V),$(HB_BUILD)/flow/block.v)
+export ADDITIONAL_LEFS      += $(HB_LEFS)
+export ADDITIONAL_GDS       += $(HB_GDS)
+# One Liberty per corner holds every haburst cell. This platform ignores
+# ADDITIONAL_LIBS: corners are passed one by one.
 export ADDITIONAL_TYP_LIBS  += $(HB_LIB_DIR)/hb_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(HB_LIB_DIR)/hb_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(HB_LIB_DIR)/hb_fast_1p32V_m40C.lib

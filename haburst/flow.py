@@ -3,14 +3,19 @@
     python3 -m haburst.flow run    # ORFS: synth .. final GDS   (build/flow/)
     python3 -m haburst.flow drc    # kit DRC (run_drc.py, full deck, no density)
     python3 -m haburst.flow lvs    # kit LVS (run_lvs.py, deep) + own pin check
-    python3 -m haburst.flow sta    # OpenSTA through every hb_tinv_2 pin
+    python3 -m haburst.flow sta    # OpenSTA through every pin of every haburst instance
     python3 -m haburst.flow all    # all four, timed; exit 1 unless all clean
+    python3 -m haburst.flow block  # write the block's Verilog only
+
+The block (build/flow/block.v, written from the cell list by block_verilog()) holds
+INSTANCES of every haburst cell, each input driven by a kit flop and each output
+captured by one.
 
 Verdicts never rest on an exit code: DRC counts <item> elements in every
 .lyrdb the run wrote, LVS reads the comparison lines of the log (run_lvs.py
 exits 0 on a failed compare) and checks the top-level pin lists itself.
 
-`run` needs hb_tinv_2's files (build/cells, lib/, cdl/; `status` lists any
+`run` needs every cell's files (build/cells, lib/, cdl/; `status` lists any
 that are missing) and stops with their names if one is absent.
 """
 from __future__ import annotations
@@ -28,16 +33,63 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from haburst import drc, lvs, tech
+from haburst import cells, drc, lvs, tech
 
 FLOW_DIR = tech.ROOT / "flow"
 CONFIG = FLOW_DIR / "config.mk"
-BLOCK_V = FLOW_DIR / "block.v"
 TOP = "hb_block"
 PLATFORM = "ihp-sg13g2"
-CELL = "hb_tinv_2"
-CELL_PINS = ("A", "EN", "Y")
+INSTANCES = 2                 # of each haburst cell
+FLOP = "sg13g2_dfrbp_1"
 SUMMARY = tech.ROOT / "reports" / "block_sta.txt"
+
+
+def block_v() -> Path:
+    return Path(os.environ.get("HB_BLOCK_V") or tech.BUILD / "flow" / "block.v")
+
+
+def block_verilog() -> str:
+    """hb_block: INSTANCES of every cell of the list between kit flops."""
+    ins, outs, body = [], [], []
+    for cell in cells.CELLS:
+        spec = cells.spec(cell)
+        for k in range(INSTANCES):
+            inst = f"u_{cell}_{k}"
+            conn = []
+            for p in spec.signal_pins:
+                net = f"{inst}_{p}"
+                if p in spec.inputs:
+                    i = len(ins)
+                    ins.append(net)
+                    body.append(f"  {FLOP} u_fi{i} (.CLK(clk), .D(din[{i}]), .RESET_B(rst_n), "
+                                f".Q({net}), .Q_N(qn_i{i}));")
+                else:
+                    i = len(outs)
+                    outs.append(net)
+                    body.append(f"  {FLOP} u_fo{i} (.CLK(clk), .D({net}), .RESET_B(rst_n), "
+                                f".Q(q[{i}]), .Q_N(qn_o{i}));")
+                conn.append(f".{p}({net})")
+            body.append(f"  {cell} {inst} ({', '.join(conn)});")
+    head = ["// hb_block: written by haburst.flow from the cell list; do not edit.",
+            f"// {INSTANCES} instances of every haburst cell; each input is driven by a kit flop",
+            "// and each output captured by one, so STA sees a path through every pin.",
+            "module hb_block (",
+            "  input  wire clk,", "  input  wire rst_n,",
+            f"  input  wire [{len(ins) - 1}:0] din,",
+            f"  output wire [{len(outs) - 1}:0] q", ");",
+            "  wire " + ", ".join(ins + outs) + ";",
+            "  wire " + ", ".join([f"qn_i{i}" for i in range(len(ins))] +
+                                  [f"qn_o{i}" for i in range(len(outs))]) + ";"]
+    return "\n".join(head + body + ["endmodule"]) + "\n"
+
+
+def write_block() -> Path:
+    p = block_v()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    text = block_verilog()
+    if not p.exists() or p.read_text() != text:
+        p.write_text(text)
+    return p
 
 
 # --------------------------------------------------------------------------
@@ -80,17 +132,15 @@ def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
-def cell_files() -> dict[str, Path]:
-    """Files of hb_tinv_2 that the block needs."""
-    cells = tech.BUILD / "cells"
-    lib = lib_dir()
+def cell_files() -> dict[str, list[Path]]:
+    """Files of every cell of the list that the block needs."""
+    from haburst.charlib import lib_path
+    b = tech.BUILD / "cells"
     return {
-        "lef": cells / f"{CELL}.lef",
-        "gds": cells / f"{CELL}.gds",
-        "typ": lib / "hb_typ_1p20V_25C.lib",
-        "slow": lib / "hb_slow_1p08V_125C.lib",
-        "fast": lib / "hb_fast_1p32V_m40C.lib",
-        "cdl": tech.ROOT / "cdl" / f"{CELL}.cdl",
+        "lef": [b / f"{c}.lef" for c in cells.CELLS],
+        "gds": [b / f"{c}.gds" for c in cells.CELLS],
+        "lib": [lib_path(lib_dir(), k) for k in tech.CORNERS],
+        "cdl": [tech.ROOT / "cdl" / f"{c}.cdl" for c in cells.CELLS],
     }
 
 
@@ -102,7 +152,7 @@ def lib_dir() -> Path:
 
 
 def missing_cell_files() -> list[Path]:
-    return [p for p in cell_files().values() if not p.is_file()]
+    return [p for ps in cell_files().values() for p in ps if not p.is_file()]
 
 
 def kit_cdl() -> Path:
@@ -175,17 +225,20 @@ def run_flow(fresh: bool = True) -> tuple[bool, float]:
     wh = work_home()
     missing = missing_cell_files()
     if missing:
-        raise SystemExit(f"missing {CELL} files (build them with `make` or "
-                         "`python3 -m haburst.magic`): "
-                         + ", ".join(map(str, missing)))
+        raise SystemExit("missing cell files (build them with `make cells` or "
+                         "`python3 -m haburst.magic`): " + ", ".join(map(str, missing)))
     if fresh:
         for sub in ("results", "logs", "objects", "reports", "signoff"):
             shutil.rmtree(wh / sub, ignore_errors=True)
     wh.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, NUM_CORES=num_cores())
+    files = cell_files()
     cmd = ["make", "-f", flow_home() / "Makefile", f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={wh}",
            f"HB_LIB_DIR={lib_dir()}",
+           f"HB_BLOCK_V={write_block()}",
+           f"HB_LEFS={' '.join(map(str, files['lef']))}",
+           f"HB_GDS={' '.join(map(str, files['gds']))}",
            f"NUM_CORES={num_cores()}", "finish"]
     t0 = time.monotonic()
     rc = _run(cmd, wh / "make.log", env=env)
@@ -193,13 +246,15 @@ def run_flow(fresh: bool = True) -> tuple[bool, float]:
     gds = results() / "6_final.gds"
     ok = rc == 0 and gds.is_file()
     if ok:
-        # the hand instances must have survived to the routed netlist
+        # every hand instance must have survived to the routed netlist
         v = (results() / "6_final.v").read_text()
-        n = len(re.findall(rf"^\s*{CELL}\s+u_tinv\d+", v, re.M))
-        want = len(re.findall(rf"^\s*{CELL}\s+u_tinv\d+", BLOCK_V.read_text(), re.M))
-        if n != want:
-            print(f"FLOW: {n} of {want} {CELL} instances in 6_final.v")
-            ok = False
+        for cell in cells.CELLS:
+            pat = rf"^\s*{cell}\s+u_{cell}_\d+\b"
+            n = len(re.findall(pat, v, re.M))
+            want = len(re.findall(pat, block_v().read_text(), re.M))
+            if n != want or not want:
+                print(f"FLOW: {n} of {want} {cell} instances in 6_final.v")
+                ok = False
     print(f"FLOW: {'OK' if ok else 'FAILED'} rc={rc} in {dt:.1f} s (log {wh/'make.log'})")
     return ok, dt
 
@@ -223,7 +278,7 @@ def write_cdl() -> Path:
     """Block CDL from the final odb (fillers included), kit + haburst CDL prepended."""
     d = signoff_dir() / "lvs"
     d.mkdir(parents=True, exist_ok=True)
-    masters = [kit_cdl(), cell_files()["cdl"]]
+    masters = [kit_cdl()] + cell_files()["cdl"]
     block = d / f"{TOP}_block.cdl"
     tcl = d / "write_cdl.tcl"
     tcl.write_text(
@@ -264,7 +319,7 @@ def run_lvs() -> tuple[LvsVerdict, float]:
     for extra in run_dir.glob("*.log"):
         text += "\n" + extra.read_text(errors="replace")
     compare, _ = lvs.klayout_verdict(text)
-    expected = verilog_ports(BLOCK_V.read_text()) + ["VDD", "VSS"]
+    expected = verilog_ports(block_v().read_text()) + ["VDD", "VSS"]
     try:
         sch = lvs.subckt_pins(cdl.read_text(), TOP)
         ext = next(run_dir.glob("*_extracted.cir"))
@@ -290,26 +345,29 @@ read_spef {{{spef}}}
 set rpt [open {{{report}}} w]
 set sum [open {{{summary}}} w]
 puts $rpt "hb_block routed, typ corner, SPEF from the flow"
-puts $sum "hb_block (routed, SPEF, typ 1.20 V 25 C): paths through each {cell} pin"
+puts $sum "hb_block (routed, SPEF, typ 1.20 V 25 C): paths through each pin of each haburst instance"
 puts $sum "liberty: {libnames}; SDC: 6_final.sdc (propagated clocks)"
-puts $sum [format "%-14s %-4s %10s %10s  %s" pin kind slack_ns arrival_ns endpoint]
+puts $sum [format "%-22s %-4s %10s %10s  %s" pin kind slack_ns arrival_ns endpoint]
+set pins_of [dict create {pins_of}]
 set insts {{}}
-foreach c [get_cells {{u_tinv*}}] {{ lappend insts [get_full_name $c] }}
+foreach c [get_cells {{u_hb_*}}] {{ lappend insts [get_full_name $c] }}
+if {{[llength $insts] != {n_insts}}} {{ puts $sum "INSTANCES [llength $insts] of {n_insts}: NO PATH" }}
 foreach inst [lsort -dictionary $insts] {{
-  foreach pin {{{pins}}} {{
+  set ref [get_property [get_cells $inst] ref_name]
+  foreach pin [dict get $pins_of $ref] {{
     set p [get_pins $inst/$pin]
     foreach kind {{max min}} {{
       puts $rpt "\\n===== $inst/$pin ($kind) ====="
       set ends [find_timing_paths -through $p -path_delay $kind -group_path_count 1]
       if {{[llength $ends] == 0}} {{
         puts $rpt "no path"
-        puts $sum [format "%-14s %-4s %10s %10s  %s" $inst/$pin $kind - - "NO PATH"]
+        puts $sum [format "%-22s %-4s %10s %10s  %s" $inst/$pin $kind - - "NO PATH"]
         continue
       }}
       set e [lindex $ends 0]
       set slack [$e slack]
       set arr [[$e path] arrival]
-      puts $sum [format "%-14s %-4s %10.3f %10.3f  %s" $inst/$pin $kind \\
+      puts $sum [format "%-22s %-4s %10.3f %10.3f  %s" $inst/$pin $kind \\
         [sta::time_sta_ui $slack] [sta::time_sta_ui $arr] [get_full_name [[$e vertex] pin]]]
       close $rpt
       report_checks -through $p -path_delay $kind -fields {{slew cap input_pins}} \\
@@ -349,14 +407,16 @@ def run_sta() -> tuple[bool, float]:
     r = results()
     report = d / "block_sta.rpt"
     summary = d / "block_sta_summary.txt"
-    hb_lib = f"read_liberty {{{cell_files()['typ']}}}"
-    pins = " ".join(CELL_PINS)
+    from haburst.charlib import lib_path
+    typ = lib_path(lib_dir(), "typ")
+    hb_lib = f"read_liberty {{{typ}}}"
+    pins_of = " ".join(f"{c} {{{' '.join(cells.spec(c).signal_pins)}}}" for c in cells.CELLS)
     tcl = d / "sta.tcl"
     tcl.write_text(_STA_TCL.format(
         kit_lib=kit_typ_lib(), hb_lib=hb_lib, netlist=r / "6_final.v", top=TOP,
         sdc=r / "6_final.sdc", spef=r / "6_final.spef", report=report,
-        summary=summary, cell=CELL, pins=pins,
-        libnames=", ".join([kit_typ_lib().name, cell_files()["typ"].name])))
+        summary=summary, pins_of=pins_of, n_insts=INSTANCES * len(cells.CELLS),
+        libnames=", ".join([kit_typ_lib().name, typ.name])))
     report.unlink(missing_ok=True)
     summary.unlink(missing_ok=True)
     t0 = time.monotonic()
@@ -402,11 +462,14 @@ def run_all() -> bool:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=["run", "drc", "lvs", "sta", "all", "status"])
+    ap.add_argument("step", choices=["run", "drc", "lvs", "sta", "all", "status", "block"])
     ap.add_argument("--keep", action="store_true",
                     help="run: keep earlier results (incremental make)")
     a = ap.parse_args(argv)
     try:
+        if a.step == "block":
+            print(f"wrote {write_block()}")
+            return 0
         if a.step == "status":
             miss = missing_cell_files()
             print("missing:", *miss, sep="\n  ") if miss else print("all cell files present")

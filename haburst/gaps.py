@@ -1,71 +1,86 @@
-"""Targets of hb_tinv_2 against the kit's sg13g2_einvn_2; write GAPS.md.
+"""Every cell's targets against its kit peer, from its description; write reports/GAPS.md.
 
-    python3 -m haburst.gaps            # writes GAPS.md from the committed lib/*.lib
+    python3 -m haburst.gaps            # writes reports/GAPS.md from the committed lib/*.lib
     python3 -m haburst.gaps --print    # prints it
 
-Targets, at each corner:
-  * leakage in each enabled state (A=0 and A=1, EN=1) <= 1/3 of sg13g2_einvn_2's;
-  * A->Y cell_rise and cell_fall at the mid point (slew 0.174 ns, load 0.0648 pF)
-    <= 1.10 x sg13g2_einvn_2's (its table read at 0.0648 pF + C(Z));
-  * area <= 1.0 x sg13g2_einvn_2's.
-GAPS.md has one row per unmet figure.  It depends only on the committed Liberty and
-the kit Liberty, so it is reproducible.
+A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGETS):
+  area             area at typ <= x the kit's;
+  delay            each combinational cell_rise / cell_fall at the mid point (slew
+                   0.174 ns, load 0.0648 pF) <= x the kit's (its table read at load + C(out));
+  input_cap        C (pin capacitance) of each input of a function <= x the kit's;
+  enabled_leakage  each driven leakage state <= x the kit's (its Liberty);
+  hiz_leakage      each released (Hi-Z) state, output held at 0 and at 1, <= x the kit's
+                   from the same leakage bench on its CDL;
+at every corner.  reports/GAPS.md has one row per unmet figure: what, target, measured.  It
+depends only on the committed Liberty, the kit Liberty and the kit's CDL.
 """
 from __future__ import annotations
 
 import argparse
 import sys
+from fractions import Fraction
 from pathlib import Path
 
-from haburst import tech
+from haburst import cells, tech
 from haburst.report import figures, our_lib
+from haburst.spec import support
 
-LEAK_MAX = 1 / 3
-DELAY_MAX = 1.10
-AREA_MAX = 1.0
+KIND = {"area": "area", "delay": "delay", "input_cap": "cap",
+        "enabled_leakage": "leak_enabled", "hiz_leakage": "leak_hiz"}
+
+
+def _ratio(x: float) -> str:
+    f = Fraction(x).limit_denominator(10)
+    return f"{f.numerator}/{f.denominator}" if f.denominator != 1 and abs(float(f) - x) < 1e-9 \
+        else f"{x:.2f}x"
 
 
 def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
-    """Every target figure: file, what, target, measured, met."""
+    """Every target figure: cell, corner, what, target, measured, met."""
     out = []
-    for corner in tech.CORNERS:
-        f = figures(corner, lib_dir)
-        lib = our_lib(Path("lib"), corner).as_posix()
-        if corner == "typ":
-            o, k = f["area"]
-            out.append(dict(file=lib, what="area (hb_tinv_2 / sg13g2_einvn_2)",
-                            target=f"<= {AREA_MAX:.2f}x ({k * AREA_MAX:.4g} um^2)",
-                            measured=f"{o / k:.3f}x ({o:.4g} um^2)", met=o <= k * AREA_MAX))
-        for st in ("A=0, enabled (Y=1)", "A=1, enabled (Y=0)"):
-            o, k = f[f"leakage {st}"]
-            out.append(dict(file=lib, what=f"{corner} leakage {st}",
-                            target=f"<= 1/3 of kit ({k * LEAK_MAX:.4g} pW)",
-                            measured=f"{o:.4g} pW ({o / k:.3f}x kit {k:.4g} pW)",
-                            met=o <= k * LEAK_MAX))
-        for edge in ("rise", "fall"):
-            o, k = f[f"A->Y {edge}"]
-            out.append(dict(file=lib, what=f"{corner} A->Y cell_{edge}, slew 0.174 ns, load 0.0648 pF",
-                            target=f"<= {DELAY_MAX:.2f}x kit ({k * DELAY_MAX * 1e3:.4g} ps)",
-                            measured=f"{o * 1e3:.4g} ps ({o / k:.3f}x kit {k * 1e3:.4g} ps)",
-                            met=o <= k * DELAY_MAX))
+    for cell in cells.CELLS:
+        spec = cells.spec(cell)
+        fn_inputs = {p for o in spec.outputs for p in support(o.function)}
+        for corner in tech.CORNERS:
+            figs = figures(cell, corner, lib_dir)
+            lib = our_lib(Path("lib"), corner).as_posix()
+            for target, limit in spec.targets.items():
+                for f in figs:
+                    if f.kind != KIND[target] or (target == "area" and corner != "typ"):
+                        continue
+                    if target == "input_cap" and f.key.split("(")[1].split(")")[0] not in fn_inputs:
+                        continue
+                    sc = 1e3 if f.unit in ("ps", "fF") else 1.0
+                    ratio = f.ours / f.kit
+                    src = ", bench" if f.kit_from_bench else ""
+                    out.append(dict(
+                        cell=cell, corner=corner, file=lib,
+                        what=f"{cell} {corner} {f.key}",
+                        target=f"<= {_ratio(limit)} of {spec.peer.cell} "
+                               f"({f.kit * limit * sc:.4g} {f.unit})",
+                        measured=f"{f.ours * sc:.4g} {f.unit} ({ratio:.3f}x kit "
+                                 f"{f.kit * sc:.4g} {f.unit}{src})",
+                        met=ratio <= limit))
     return out
 
 
 def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
-    out = ["# GAPS: hb_tinv_2 targets not met",
+    out = ["# GAPS: targets not met",
            "",
-           "Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and the kit's "
-           "`sg13g2_einvn_2`. Targets: leakage in each enabled state <= 1/3 of the kit's, "
-           "A->Y delay at slew 0.174 ns / load 0.0648 pF <= 1.10x, area <= 1.0x; at each corner. "
-           f"{len(unmet)} of {len(r)} figures unmet.",
+           "Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib`, the kit's "
+           "Liberty and, for the states the kit's Liberty omits (Hi-Z), the same leakage bench "
+           "run on the kit peer's CDL. Targets (haburst/cells/tinv.py, ratios to the kit peer, "
+           "at every corner): Hi-Z leakage in each (A, Y) state <= 1/3, enabled-state leakage "
+           "<= 1.0x, A->Y delay at slew 0.174 ns / load 0.0648 pF <= 1.10x, area <= 1.0x, "
+           f"C(A) <= 1.25x. {len(unmet)} of {len(r)} figures unmet.",
            "",
-           "| file | what | target | measured |",
-           "| --- | --- | --- | --- |"]
-    out += [f"| {x['file']} | {x['what']} | {x['target']} | {x['measured']} |" for x in unmet]
+           "| what | target | measured |",
+           "| --- | --- | --- |"]
+    out += [f"| {x['what']} | {x['target']} | {x['measured']} |" for x in unmet]
     if not unmet:
-        out.append("| — | all targets met | — | — |")
+        out.append("| — | all targets met | — |")
     return "\n".join(out) + "\n"
 
 
@@ -73,8 +88,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.gaps")
     ap.add_argument("--print", action="store_true", help="print GAPS.md instead of writing it")
     ap.add_argument("--lib-dir", type=Path, default=tech.ROOT / "lib")
-    ap.add_argument("--out", type=Path, default=tech.ROOT / "GAPS.md")
+    ap.add_argument("--out", type=Path, default=tech.ROOT / "reports" / "GAPS.md")
     a = ap.parse_args(argv)
+    tech.kit()
     text = render(a.lib_dir)
     if a.print:
         print(text, end="")

@@ -1,6 +1,7 @@
 """LEF checks: every pin shape lies on the GDS Metal1 of its own labelled net; row rules.
 
     python3 -m haburst.lefcheck [LEF GDS [--committed LEF]]
+    python3 -m haburst.lefcheck --write       # lef/NAME.lef from build/cells (make views)
 
 Without arguments: every cell of the list, build/cells/NAME.{lef,gds} against the
 committed lef/NAME.lef.
@@ -144,7 +145,18 @@ def main(argv=None) -> int:
     ap.add_argument("lef", type=Path, nargs="?")
     ap.add_argument("gds", type=Path, nargs="?")
     ap.add_argument("--committed", type=Path)
+    ap.add_argument("--write", action="store_true",
+                    help="copy every cell's generated LEF to lef/ (make views)")
     a = ap.parse_args(argv)
+    if a.write:
+        from .cells import CELLS
+        for c in CELLS:
+            src = t.BUILD / "cells" / f"{c}.lef"
+            if not src.is_file():
+                raise SystemExit(f"no such file: {src} (make cells)")
+            (t.ROOT / "lef" / src.name).write_text(src.read_text())
+            print(f"wrote lef/{src.name}")
+        return 0
     if (a.lef is None) != (a.gds is None):
         ap.error("give LEF and GDS, or neither")
     from .cells import CELLS

@@ -1,152 +1,201 @@
-"""Write reports/hb_tinv_2.md: hb_tinv_2 beside the kit's sg13g2_einvn_2.
+"""Write reports/NAME.md for every cell (beside its kit peer) and the README's cell table.
 
-    python3 -m haburst.report [--lib-dir lib] [--out reports/hb_tinv_2.md]
+    python3 -m haburst.report [CELL ...] [--lib-dir lib]
 
 Figures come from the committed Liberty (lib/) and the kit Liberty.  Delays are read at
 the mid table point: input slew 0.174 ns, external load 0.0648 pF.  Our load index is
-the external load; the kit's einvn_2 index is the external load plus Z's own
-capacitance, so the kit table is read at 0.0648 pF + C(Z) (rise_capacitance for rise
+the external load; the kit's index is the external load plus its output pin's own
+capacitance, so the kit table is read at 0.0648 pF + C(out) (rise_capacitance for rise
 tables, fall_capacitance for fall tables), bilinear as STA does.
 
-sg13g2_einvn_2 has TE_B, active low: state "enabled" is our EN=1 and its TE_B=0,
-"Hi-Z" is our EN=0 and its TE_B=1.  Its leakage lists only the two enabled states; its
-Hi-Z leakage comes from the project's leakage bench on the kit's CDL, which is checked
-against the two states the kit does list (haburst.libcheck.bench_check).
+Leakage is compared state by state.  Where the kit's Liberty does not list a state (its
+einvn cells omit every Hi-Z state), the kit figure comes from the project's leakage
+bench run on the kit's CDL, which is checked against the states the kit does list
+(haburst.libcheck.bench_check); such rows say "kit: bench".
 """
 from __future__ import annotations
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from haburst import charlib, libcheck, libread, tech
-from haburst.charlib import CELL, MID_LOAD, MID_SLEW, lib_name
+from haburst import cells, charlib, libcheck, libread, tech
+from haburst.charlib import MID_LOAD, MID_SLEW, lib_name
+from haburst.spec import CellSpec
 
-KIT = libread.KIT_CELL
+README_BEGIN = "<!-- cell table: written by python3 -m haburst.report -->"
+README_END = "<!-- end of cell table -->"
 
 
 def our_lib(lib_dir: Path, corner: str) -> Path:
     return Path(lib_dir) / f"{lib_name(corner)}.lib"
 
 
-def _kit_delay(kcell, related, ttype, table, load):
-    t = libread.arc(kcell, "Z", related, ttype)
-    if t is None or not t.get_groups(table):
-        return None
-    zpin = kcell.get_group("pin", "Z")
+@dataclass
+class Fig:
+    key: str            # e.g. "A->Y cell_rise", "leakage !A&!EN&Y"
+    kind: str           # area, delay, transition, enable, disable, cap, leak_enabled, leak_hiz, leak_cell
+    unit: str
+    ours: float | None
+    kit: float | None
+    kit_from_bench: bool = False
+
+
+def _kit_table(kcell, kout, related, kinds, table, load):
+    zpin = kcell.get_group("pin", kout)
     off = libread.attr(zpin, "rise_capacitance" if "rise" in table else "fall_capacitance")
-    return libread.lookup(t.get_groups(table)[0], MID_SLEW, load + off)
+    for k in kinds:
+        t = libread.arc(kcell, kout, related, k)
+        if t is not None and t.get_groups(table):
+            return libread.lookup(t.get_groups(table)[0], MID_SLEW, load + off)
+    return None
 
 
-def figures(corner: str, lib_dir: Path | str = tech.ROOT / "lib") -> dict:
-    """Our and the kit's figures at one corner (ns, pF, pW, um^2)."""
-    ours = libread.cell_of(libread.load(our_lib(lib_dir, corner)), CELL)
-    kit = libread.kit_cell(corner)
-    od = lambda rel, tt, tb: libread.lookup(
-        libread.arc(ours, "Y", rel, tt).get_groups(tb)[0], MID_SLEW, MID_LOAD)
-    f = {"area": (libread.attr(ours, "area"), libread.attr(kit, "area"))}
-    f["A->Y rise"] = (od("A", "combinational", "cell_rise"),
-                      _kit_delay(kit, "A", "combinational", "cell_rise", MID_LOAD))
-    f["A->Y fall"] = (od("A", "combinational", "cell_fall"),
-                      _kit_delay(kit, "A", "combinational", "cell_fall", MID_LOAD))
-    f["A->Y rise_transition"] = (od("A", "combinational", "rise_transition"),
-                                 _kit_delay(kit, "A", "combinational", "rise_transition", MID_LOAD))
-    f["A->Y fall_transition"] = (od("A", "combinational", "fall_transition"),
-                                 _kit_delay(kit, "A", "combinational", "fall_transition", MID_LOAD))
-    f["enable, Y rise"] = (od("EN", "three_state_enable", "cell_rise"),
-                           _kit_delay(kit, "TE_B", "three_state_enable_rise", "cell_rise", MID_LOAD))
-    f["enable, Y fall"] = (od("EN", "three_state_enable", "cell_fall"), None)
-    f["disable, Y 0->Z"] = (od("EN", "three_state_disable", "cell_rise"),
-                            _kit_delay(kit, "TE_B", "three_state_disable_rise", "cell_rise", MID_LOAD))
-    f["disable, Y 1->Z"] = (od("EN", "three_state_disable", "cell_fall"), None)
-    for ours_pin, kit_pin in (("A", "A"), ("EN", "TE_B")):
-        op, kp = ours.get_group("pin", ours_pin), kit.get_group("pin", kit_pin)
-        for a in ("rise_capacitance", "fall_capacitance"):
-            f[f"C({ours_pin}) {a.split('_')[0]}"] = (libread.attr(op, a), libread.attr(kp, a))
-    # leakage by state: (label, our when, kit when)
-    states = [("A=0, enabled (Y=1)", "!A&EN", "!A&!TE_B&Z"),
-              ("A=1, enabled (Y=0)", "A&EN", "A&!TE_B&!Z"),
-              ("A=0, Hi-Z", "!A&!EN", None),
-              ("A=1, Hi-Z", "A&!EN", None)]
-    for label, ow, kw in states:
-        f[f"leakage {label}"] = (libread.leakage(ours, ow), libread.leakage(kit, kw) if kw else None)
-    f["cell_leakage_power"] = (libread.attr(ours, "cell_leakage_power"),
-                               libread.attr(kit, "cell_leakage_power"))
-    return f
+def figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib",
+            kit_bench: dict | None = None) -> list[Fig]:
+    """Our and the kit peer's figures at one corner (ns, pF, pW, um^2)."""
+    spec = cells.spec(cell)
+    peer = spec.peer
+    ours = libread.cell_of(libread.load(our_lib(lib_dir, corner)), cell)
+    kit = libread.kit_cell(corner, peer.cell)
+    out = [Fig("area", "area", "um^2", libread.attr(ours, "area"), libread.attr(kit, "area"))]
+    for a in spec.arcs():
+        kpin, _ = peer.kit_pin(a.pin)
+        kout, _ = peer.kit_pin(a.out)
+        t = libread.arc(ours, a.out, a.pin, a.kind)
+        kinds = (a.kind, a.kind + "_rise", a.kind + "_fall")
+        tables = {"combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                  "three_state_enable": ("cell_rise", "cell_fall"),
+                  "three_state_disable": ("cell_rise", "cell_fall")}[a.kind]
+        for tb in tables:
+            kind = {"combinational": "delay" if tb.startswith("cell") else "transition",
+                    "three_state_enable": "enable", "three_state_disable": "disable"}[a.kind]
+            label = {"combinational": f"{a.pin}->{a.out} {tb}",
+                     "three_state_enable": f"{a.pin} enable, {a.out} " + ("Z->1" if tb == "cell_rise" else "Z->0"),
+                     "three_state_disable": f"{a.pin} disable, {a.out} " + ("0->Z" if tb == "cell_rise" else "1->Z")}[a.kind]
+            out.append(Fig(label, kind, "ps", libread.lookup(t.get_groups(tb)[0], MID_SLEW, MID_LOAD),
+                           _kit_table(kit, kout, kpin, kinds, tb, MID_LOAD)))
+    for p in spec.inputs:
+        kp, _ = peer.kit_pin(p)
+        op, kpg = ours.get_group("pin", p), kit.get_group("pin", kp)
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            out.append(Fig(f"C({p}) {attr.split('_')[0] if '_' in attr else 'mean'}", "cap" if attr == "capacitance" else "cap_edge",
+                           "fF", libread.attr(op, attr), libread.attr(kpg, attr)))
+    if kit_bench is None:
+        kit_bench = charlib.kit_leakage(cell, corner)
+    chk = libcheck.bench_check(cell, corner, sim=kit_bench)
+    for env, levels in spec.leakage_states():
+        w = CellSpec.when(env, levels)
+        hiz = any(spec.value(spec.pin(o), env) == "z" for o in levels)
+        listed = [x for x in chk if x[0] in (peer.kit_when(w), peer.kit_when(CellSpec.when(env)))]
+        kv, bench = (listed[0][2], False) if listed else (kit_bench[w], True)
+        out.append(Fig(f"leakage {w}", "leak_hiz" if hiz else "leak_enabled", "pW",
+                       libread.leakage(ours, w), kv, bench))
+    out.append(Fig("cell_leakage_power", "leak_cell", "pW", libread.attr(ours, "cell_leakage_power"),
+                   libread.attr(kit, "cell_leakage_power")))
+    return out
 
 
+def _scale(unit: str) -> float:
+    return {"ps": 1e3, "fF": 1e3}.get(unit, 1.0)
 
 
-def _unit_scale(key: str) -> tuple[str, float]:
-    if key == "area":
-        return "um^2", 1.0
-    if key.startswith("C("):
-        return "fF", 1e3
-    if "leakage" in key:
-        return "pW", 1.0
-    return "ps", 1e3
+def _fmt(x, unit):
+    return "—" if x is None else f"{x * _scale(unit):.4g}"
 
 
-def _fmt(x, scale):
-    return "—" if x is None else f"{x * scale:.4g}"
-
-
-def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
-    out = [f"# {CELL} beside the kit's {KIT}", "",
+def render(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
+    spec = cells.spec(cell)
+    kit = spec.peer.cell
+    out = [f"# {cell} beside the kit's {kit}", "",
+           f"{cell}: {spec.what}.", "",
            "Written by `python3 -m haburst.report` from the committed Liberty "
-           f"(`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `{KIT}`).",
+           f"(`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `{kit}`).",
            "",
            f"* Delays at the mid table point: input slew {MID_SLEW} ns (20-80 %), "
-           f"external load {MID_LOAD} pF. The kit's load index includes Z's own "
-           f"capacitance, so its table is read at {MID_LOAD} pF + C(Z).",
-           f"* {KIT}'s TE_B is active low: 'enabled' = our EN=1 / its TE_B=0; "
-           "'Hi-Z' = our EN=0 / its TE_B=1. The kit lists leakage only for the two "
-           "enabled states; our Hi-Z leakage is the mean of Y held at VSS and at VDD.",
-           "* The kit Liberty gives only the rise forms of its enable/disable arcs; "
-           "its disable convention is not stated (its table is flat in load), ours uses "
-           "a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.",
-           "* The kit's Hi-Z leakage (rows marked 'kit: bench') is simulated: the project's "
-           "leakage bench (docs/characterization.md) on the kit's sg13g2_einvn_2 CDL, which "
-           "carries no diffusion areas. The line under each table checks that bench "
-           "against the two states the kit's Liberty lists (within 10 %).",
-           "* The kit's cell_leakage_power is the mean of its two enabled states; ours is "
-           "the mean of all four.",
-           "* Ratio = ours / kit.",
-           "* What limits the enabled-state leakage, and the orderings tried: docs/leakage.md.", ""]
+           f"external load {MID_LOAD} pF. The kit's load index includes its output's own "
+           f"capacitance, so its table is read at {MID_LOAD} pF + C(out).",
+           "* Pins: " + ", ".join(f"our {o} = the kit's {k}" for o, k in spec.peer.pins.items())
+           + " ('!': the kit pin has the opposite sense).",
+           "* Leakage by state; a released output is held at 0 and at 1, so its level is part "
+           "of the state. Rows marked 'kit: bench' take the kit's figure from the project's "
+           f"leakage bench on the kit's {kit} CDL (its Liberty omits that state); the line "
+           "under each table checks that bench against the states the kit's Liberty lists "
+           "(within 10 %).",
+           "* The kit Liberty gives only some enable/disable arcs and states no disable "
+           "convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows "
+           "compare loosely.",
+           "* cell_leakage_power: ours is the mean over input states (a released output's "
+           "two levels averaged); the kit's is the mean of the states it lists.",
+           "* Ratio = ours / kit. Targets and the figures not met: GAPS.md.", ""]
     for corner in tech.CORNERS:
-        f = figures(corner, lib_dir)
-        kit_hiz = charlib.by_state(charlib.kit_leakage(corner))
-        bench = libcheck.bench_check(corner, sim=kit_hiz)
-        for a in (0, 1):
-            o, _ = f.pop(f"leakage A={a}, Hi-Z")
-            f[f"leakage A={a}, Hi-Z (kit: bench)"] = (o, kit_hiz[(a, 0)])
-        f["cell_leakage_power"] = f.pop("cell_leakage_power")
+        bench = charlib.kit_leakage(cell, corner)
+        figs = figures(cell, corner, lib_dir, bench)
         c = tech.CORNERS[corner]
         out += [f"## {corner}: {c['lib']} ({c['mos']}, {c['vdd']} V, {c['temp']:g} C)", "",
-                f"| figure | unit | {CELL} | {KIT} | ratio |", "| --- | --- | ---: | ---: | ---: |"]
-        for k, (o, kv) in f.items():
-            unit, sc = _unit_scale(k)
-            ratio = f"{o / kv:.3f}" if (o is not None and kv) else "—"
-            out.append(f"| {k} | {unit} | {_fmt(o, sc)} | {_fmt(kv, sc)} | {ratio} |")
-        out += ["", f"Leakage bench on the kit's CDL against its Liberty, enabled states: " +
+                f"| figure | unit | {cell} | {kit} | ratio |", "| --- | --- | ---: | ---: | ---: |"]
+        for f in figs:
+            ratio = f"{f.ours / f.kit:.3f}" if (f.ours is not None and f.kit) else "—"
+            key = f.key + (" (kit: bench)" if f.kit_from_bench else "")
+            out.append(f"| {key} | {f.unit} | {_fmt(f.ours, f.unit)} | {_fmt(f.kit, f.unit)} | {ratio} |")
+        chk = libcheck.bench_check(cell, corner, sim=bench)
+        out += ["", "Leakage bench on the kit's CDL against its Liberty: " +
                 "; ".join(f"`{w}` {b:.4g} pW vs {lib:.4g} pW ({b / lib:.3f}, "
-                          f"{'within' if ok else 'OUTSIDE'} 10 %)" for w, b, lib, ok in bench), ""]
+                          f"{'within' if ok else 'OUTSIDE'} 10 %)" for w, b, lib, ok in chk), ""]
     return "\n".join(out)
 
 
-def write(lib_dir=None, out=None) -> Path:
-    out = Path(out or tech.ROOT / "reports" / f"{CELL}.md")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(lib_dir or tech.ROOT / "lib"))
-    return out
+def table(lib_dir: Path | str = tech.ROOT / "lib", corner: str = "typ") -> str:
+    """One row per cell: area, delay, idle and enabled leakage, C(in), each beside the kit's."""
+    head = [f"Figures at {corner} ({tech.CORNERS[corner]['lib']}), ours / kit peer (ratio); "
+            f"delays at slew {MID_SLEW} ns, load {MID_LOAD} pF; idle = the worst Hi-Z state "
+            "(kit: bench), enabled = the worst enabled state; per cell and corner in reports/NAME.md.",
+            "",
+            "| cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | "
+            "enabled leakage pW | C(in) fF |",
+            "| --- | --- | --- | --- | --- | --- | --- |"]
+    rows = []
+    for cell in cells.CELLS:
+        figs = figures(cell, corner, lib_dir)
+
+        def worst(kind):
+            fs = [f for f in figs if f.kind == kind and f.kit]
+            if not fs:
+                return "—"
+            f = max(fs, key=lambda f: f.ours / f.kit)
+            return (f"{_fmt(f.ours, f.unit)} / {_fmt(f.kit, f.unit)} ({f.ours / f.kit:.2f}x)")
+        rows.append(f"| {cell} | {cells.spec(cell).peer.cell} | {worst('area')} | {worst('delay')} | "
+                    f"{worst('leak_hiz')} | {worst('leak_enabled')} | {worst('cap')} |")
+    return "\n".join(head + rows) + "\n"
+
+
+def readme_with_table(text: str, tab: str) -> str:
+    if README_BEGIN not in text or README_END not in text:
+        raise SystemExit(f"README.md has no {README_BEGIN} ... {README_END} block")
+    a, rest = text.split(README_BEGIN, 1)
+    _, b = rest.split(README_END, 1)
+    return a + README_BEGIN + "\n" + tab + README_END + b
+
+
+def report_path(cell: str) -> Path:
+    return tech.ROOT / "reports" / f"{cell}.md"
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m haburst.report")
+    ap.add_argument("cells", nargs="*")
     ap.add_argument("--lib-dir", type=Path, default=tech.ROOT / "lib")
-    ap.add_argument("--out", type=Path, default=None)
     a = ap.parse_args(argv)
-    print(f"wrote {write(a.lib_dir, a.out)}")
+    tech.kit()
+    for cell in cells.select(a.cells):
+        p = report_path(cell)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(render(cell, a.lib_dir))
+        print(f"wrote {p}")
+    readme = tech.ROOT / "README.md"
+    readme.write_text(readme_with_table(readme.read_text(), table(a.lib_dir)))
+    print(f"wrote the cell table in {readme}")
     return 0
 
 

@@ -1,7 +1,9 @@
-"""Write verilog/hb_cells.v: functional model of hb_tinv_2 with a specify block.
+"""Write verilog/hb_cells.v: a functional model with a specify block for every cell.
 
     python3 -m haburst.verilog [--lib lib/hb_typ_1p20V_25C.lib] [--out verilog/hb_cells.v]
 
+Each model follows its description: an output with a three_state is
+``assign Y = (three_state) ? 1'bz : (function);``, else ``assign Y = function;``.
 The specify delays are read from the typ Liberty at the mid table point
 slew 0.174 ns, load 0.0648 pF (a grid point: index_1[2], index_2[3]), never typed.
 """
@@ -11,54 +13,67 @@ import argparse
 import sys
 from pathlib import Path
 
-from haburst import libread, tech
+from haburst import cells, libread, tech
 from haburst.charlib import MID_LOAD, MID_SLEW, lib_name
-
-CELL = "hb_tinv_2"
+from haburst.spec import support, to_verilog
 
 
 def default_lib() -> Path:
     return tech.ROOT / "lib" / f"{lib_name('typ')}.lib"
 
 
-def delays(lib_path: Path, slew: float = MID_SLEW, load: float = MID_LOAD) -> dict:
-    cell = libread.cell_of(libread.load(lib_path), CELL)
-    get = lambda rel, tt, tb: libread.lookup(
-        libread.arc(cell, "Y", rel, tt).get_groups(tb)[0], slew, load)
-    return dict(
-        a_rise=get("A", "combinational", "cell_rise"),
-        a_fall=get("A", "combinational", "cell_fall"),
-        en_z1=get("EN", "three_state_enable", "cell_rise"),
-        en_z0=get("EN", "three_state_enable", "cell_fall"),
-        dis_0z=get("EN", "three_state_disable", "cell_rise"),
-        dis_1z=get("EN", "three_state_disable", "cell_fall"),
-    )
+def delays(lib_path: Path, cell: str, slew: float = MID_SLEW, load: float = MID_LOAD) -> dict:
+    """{(related pin, output, timing type): {cell_rise, cell_fall}} at the mid point."""
+    spec = cells.spec(cell)
+    lc = libread.cell_of(libread.load(lib_path), cell)
+    out = {}
+    for a in spec.arcs():
+        t = libread.arc(lc, a.out, a.pin, a.kind)
+        out[(a.pin, a.out, a.kind)] = {
+            tb: libread.lookup(t.get_groups(tb)[0], slew, load) for tb in ("cell_rise", "cell_fall")}
+    return out
+
+
+def module(lib_path: Path, cell: str) -> str:
+    spec = cells.spec(cell)
+    d = delays(lib_path, cell)
+    f = lambda x: f"{x:.3f}"
+    outs = [o.name for o in spec.outputs]
+    L = ["`celldefine", f"module {cell} ({', '.join(outs + spec.inputs)});"]
+    L += [f"  output {', '.join(outs)};", f"  input  {', '.join(spec.inputs)};", ""]
+    for o in spec.outputs:
+        L.append(f"  // {o.name} = {o.function}" + (f", Hi-Z when {o.three_state}" if o.three_state else ""))
+        fn = to_verilog(o.function)
+        L.append(f"  assign {o.name} = " + (f"({to_verilog(o.three_state)}) ? 1'bz : {fn};"
+                                            if o.three_state else f"{fn};"))
+    L += ["", "  specify"]
+    for o in spec.outputs:
+        tri = set(support(o.three_state)) if o.three_state else set()
+        both = tri & set(support(o.function))
+        if both:
+            raise SystemExit(f"{cell}: {sorted(both)} both in function and three_state: "
+                             "no specify form written for that")
+        for p in support(o.function):
+            k = d.get((p, o.name, "combinational"))
+            if k:
+                L.append(f"    // {p} -> {o.name}: (rise, fall)")
+                L.append(f"    ({p} => {o.name}) = ({f(k['cell_rise'])}, {f(k['cell_fall'])});")
+        for p in sorted(tri):
+            en, dis = d[(p, o.name, "three_state_enable")], d[(p, o.name, "three_state_disable")]
+            z1, z0 = f(en["cell_rise"]), f(en["cell_fall"])
+            L.append(f"    // {p} -> {o.name}: (0->1, 1->0, 0->z, z->1, 1->z, z->0)")
+            L.append(f"    ({p} => {o.name}) = ({z1}, {z0}, {f(dis['cell_rise'])}, {z1}, "
+                     f"{f(dis['cell_fall'])}, {z0});")
+    L += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
 
 
 def model(lib_path: Path) -> str:
-    d = {k: f"{v:.3f}" for k, v in delays(lib_path).items()}
-    return f"""// haburst cells: functional models.  Written by haburst.verilog; do not edit.
-// Delays (ns) from {lib_path.name}, cell {CELL}, at input slew {MID_SLEW} ns and
-// load {MID_LOAD} pF (the mid table point).
-`timescale 1ns/1ps
-
-`celldefine
-module {CELL} (Y, A, EN);
-  output Y;
-  input  A, EN;
-
-  // Y = !A when EN = 1, Hi-Z when EN = 0
-  notif1 (Y, A, EN);
-
-  specify
-    // A -> Y (negative unate): (rise, fall)
-    (A => Y) = ({d['a_rise']}, {d['a_fall']});
-    // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = ({d['en_z1']}, {d['en_z0']}, {d['dis_0z']}, {d['en_z1']}, {d['dis_1z']}, {d['en_z0']});
-  endspecify
-endmodule
-`endcelldefine
-"""
+    head = ["// haburst cells: functional models.  Written by haburst.verilog; do not edit.",
+            f"// Delays (ns) from {Path(lib_path).name} at input slew {MID_SLEW} ns and",
+            f"// load {MID_LOAD} pF (the mid table point).",
+            "`timescale 1ns/1ps", ""]
+    return "\n".join(head) + "\n".join(module(lib_path, c) for c in cells.CELLS)
 
 
 def write(lib_path: Path | None = None, out: Path | None = None) -> Path:

@@ -8,7 +8,7 @@ from __future__ import annotations
 import pytest
 
 from haburst import abut, drc, lefcheck, lvs, sim, tech, xor
-from haburst.magic import CELLS
+from haburst.cells import CELLS, spec
 
 B = tech.BUILD
 
@@ -147,9 +147,12 @@ def test_sim_function_after_extraction(cell, corner):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sim_catches_swapped_inputs(cell, tmp_path):
-    """A and EN exchanged inside the extracted netlist (its .subckt line kept)."""
+    """The two inputs the damaged copies swap, exchanged inside the extracted netlist
+    (its .subckt line kept)."""
+    a, b = spec(cell).damage["swap"]
+
     def swap(tok):
-        for x, y in (("A", "EN"), ("EN", "A")):
+        for x, y in ((a, b), (b, a)):
             if tok == x or tok.startswith(x + "."):
                 return y + tok[len(x):]
         return tok

@@ -7,8 +7,8 @@ from __future__ import annotations
 
 import pytest
 
-from haburst import libcheck, tech
-from haburst.charlib import lib_name
+from haburst import cells, libcheck, tech
+from haburst.charlib import extracted_netlist, lib_name
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
@@ -20,8 +20,11 @@ def test_committed_liberty_matches_regenerated(corner):
     assert diffs == [], "\n".join(diffs[:20])
 
 
-def test_arc_on_extracted_netlist():
-    """A->Y fall re-simulated on the extracted R/C netlist lies within 5 % or 2 ps."""
-    net = tech.BUILD / "cells" / "hb_tinv_2.pex.spice"
-    sim, tab, ok = libcheck.recheck_arc(tech.ROOT / "lib" / f"{lib_name('typ')}.lib", net)
+@pytest.mark.parametrize("cell", cells.CELLS)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_arc_on_extracted_netlist(cell, corner):
+    """The first combinational arc re-simulated on the extracted R/C netlist lies within
+    5 % or 2 ps of the committed table."""
+    sim, tab, ok = libcheck.recheck_arc(tech.ROOT / "lib" / f"{lib_name(corner)}.lib", cell,
+                                        extracted_netlist(cell))
     assert ok, (sim, tab)

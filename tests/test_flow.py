@@ -1,6 +1,8 @@
 """Sign-off verdict parsers on known-bad inputs, and the whole routed block (slow)."""
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from haburst import drc, flow, lvs
@@ -68,12 +70,26 @@ def test_lvs_log_mismatch_fails():
     assert lvs.klayout_verdict(LVS_LOG_MATCH)[0]
 
 
+def test_block_from_the_cell_list():
+    """Every cell of the list, INSTANCES times, each signal pin on its own flop."""
+    from haburst import cells
+    v = flow.block_verilog()
+    n_in = sum(len(cells.spec(c).inputs) for c in cells.CELLS) * flow.INSTANCES
+    n_out = sum(len(cells.spec(c).outputs) for c in cells.CELLS) * flow.INSTANCES
+    ports = flow.verilog_ports(v)
+    assert ports == ["clk", "rst_n"] + [f"din[{i}]" for i in range(n_in)] + \
+        [f"q[{i}]" for i in range(n_out)]
+    for c in cells.CELLS:
+        assert len(re.findall(rf"^\s*{c}\s+u_{c}_\d+ ", v, re.M)) == flow.INSTANCES
+    assert len(re.findall(r"^\s*sg13g2_dfrbp_1 ", v, re.M)) == n_in + n_out
+
+
 def test_pin_check_catches_extra_unconnected_pin():
-    ports = flow.verilog_ports(flow.BLOCK_V.read_text())
-    assert "clk" in ports and "q[5]" in ports and len(ports) == 20
+    ports = flow.verilog_ports(flow.block_verilog())
+    assert "clk" in ports and "q[0]" in ports
     expected = ports + ["VDD", "VSS"]
-    cdl = (".SUBCKT hb_block " + " ".join(expected[:10]) + "\n+ "
-           + " ".join(expected[10:]) + " spare\nX1 a b c\n.ENDS\n")
+    cdl = (".SUBCKT hb_block " + " ".join(expected[:5]) + "\n+ "
+           + " ".join(expected[5:]) + " spare\nX1 a b c\n.ENDS\n")
     sch = lvs.subckt_pins(cdl, "hb_block")
     assert "spare" in sch
     problems = flow.pin_check(expected, sch, list(expected))
@@ -83,18 +99,19 @@ def test_pin_check_catches_extra_unconnected_pin():
 
 
 def test_sta_summary_parser():
-    ok, _ = flow._parse_sta_summary("u_tinv0/A      max       4.626      0.435  u_fy0/D\n")
+    ok, _ = flow._parse_sta_summary("u_hb_x_0/A      max       4.626      0.435  u_fo0/D\n")
     assert ok
-    ok, bad = flow._parse_sta_summary("u_tinv0/A      min      -0.010      0.435  u_fy0/D\n"
-                                      "u_tinv1/EN     max          -          -  NO PATH\n")
-    assert not ok and len(bad) == 2
+    ok, bad = flow._parse_sta_summary("u_hb_x_0/A      min      -0.010      0.435  u_fo0/D\n"
+                                      "u_hb_x_1/EN     max          -          -  NO PATH\n"
+                                      "INSTANCES 3 of 4: NO PATH\n")
+    assert not ok and len(bad) == 3
 
 
 @pytest.mark.flow
 def test_block_flow_signoff_clean():
-    """ORFS flow + kit DRC + kit LVS + STA on the real hb_tinv_2 block."""
+    """ORFS flow + kit DRC + kit LVS + STA on the block of every cell."""
     missing = flow.missing_cell_files()
-    assert not missing, f"hb_tinv_2 files missing: {missing}"
+    assert not missing, f"cell files missing: {missing}"
     with flow.locked():
         _signoff()
 
@@ -108,4 +125,4 @@ def _signoff():
     assert lvs.compare, "kit LVS: netlists do not match"
     assert not lvs.pin_problems, lvs.pin_problems
     sta_ok, _ = flow.run_sta()
-    assert sta_ok, "STA through hb_tinv_2 failed (see build/flow/block/signoff/sta)"
+    assert sta_ok, "STA through the haburst instances failed (see build/flow/block/signoff/sta)"

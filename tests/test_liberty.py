@@ -1,8 +1,8 @@
-"""The committed Liberty of hb_tinv_2: read-checks, consistency tooling, reports.
+"""The committed Liberty of every cell: read-checks, consistency tooling, reports.
 
-Reads lib/*.lib as committed; never re-characterizes (CI does that in its own step
-with `python3 -m haburst.charlib` and `python3 -m haburst.libcheck`).  The leakage bench
-runs on the kit's einvn_2 CDL only, to check it against the kit's Liberty.
+Reads lib/*.lib as committed; never re-characterizes (`make test` regenerates
+build/lib first, and test_consistency compares the two).  The leakage bench runs on
+the kit peers' CDL only, to check it against the kit's Liberty.
 """
 from __future__ import annotations
 
@@ -10,10 +10,12 @@ import re
 
 import pytest
 
-from haburst import gaps, libcheck, libread, report, tech
+from haburst import cells, charlib, gaps, libcheck, libread, report, tech
 from haburst.charlib import lib_name
+from haburst.spec import CellSpec
 
 CORNERS = list(tech.CORNERS)
+CELLS = cells.CELLS
 
 
 def lib(corner):
@@ -28,6 +30,44 @@ def test_liberty_parser_reads(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads(corner):
     libread.check_sta(lib(corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_and_leakage_state(corner):
+    """One file per corner holds every cell of the list; a tri-state inverter lists six
+    leakage states (a released output held at 0 and at 1)."""
+    lc = libread.load(lib(corner))
+    assert sorted(str(g.args[0]).strip('"') for g in lc.get_groups("cell")) == sorted(CELLS)
+    for cell in CELLS:
+        s = cells.spec(cell)
+        whens = [str(g["when"]).strip('"') for g in libread.cell_of(lc, cell).get_groups("leakage_power")]
+        assert sorted(whens) == sorted(CellSpec.when(*st) for st in s.leakage_states())
+        if any(o.three_state for o in s.outputs):
+            assert len(whens) == 2 ** len(s.inputs) + 2 ** (len(s.inputs) - 1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_negative_transition_and_disable_tables(corner):
+    lc = libread.load(lib(corner))
+    for cell in CELLS:
+        for a in cells.spec(cell).arcs():
+            t = libread.arc(libread.cell_of(lc, cell), a.out, a.pin, a.kind)
+            for tb in ("rise_transition", "fall_transition") + (
+                    ("cell_rise", "cell_fall") if a.kind == "three_state_disable" else ()):
+                _, _, v = libread.table(t.get_groups(tb)[0])
+                assert min(min(r) for r in v) > 0, (cell, a.tag, tb)
+
+
+def test_read_check_catches_a_missing_state(tmp_path):
+    text = lib("typ").read_text()
+    cell = CELLS[0]
+    w = CellSpec.when(*cells.spec(cell).leakage_states()[0])
+    start = text.index(f"cell ({cell})")
+    i = text.index(f'when : "{w}";', start)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:i] + 'when : "!Q";' + text[i + len(f'when : "{w}";'):])
+    with pytest.raises(libread.LibertyCheckError):
+        libread.check(bad)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -47,10 +87,12 @@ def test_header_follows_kit(corner):
     assert float(ours.get_attribute("nom_temperature")) == c["temp"]
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_tables_use_tech_indices(corner):
-    cell = libread.cell_of(libread.load(lib(corner)), "hb_tinv_2")
-    t = libread.arc(cell, "Y", "A", "combinational").get_groups("cell_fall")[0]
+def test_tables_use_tech_indices(cell, corner):
+    lc = libread.cell_of(libread.load(lib(corner)), cell)
+    a = next(a for a in cells.spec(cell).arcs() if a.kind == "combinational")
+    t = libread.arc(lc, a.out, a.pin, a.kind).get_groups("cell_fall")[0]
     i1, i2, v = libread.table(t)
     assert tuple(i1) == tech.SLEW_INDEX and tuple(i2) == tech.LOAD_INDEX
     assert len(v) == 7 and all(len(r) == 7 for r in v)
@@ -62,42 +104,66 @@ def test_libcheck_consistent_with_itself():
     assert all(not d for d in libcheck.compare_dirs(tech.ROOT / "lib", tech.ROOT / "lib").values())
 
 
-def test_libcheck_catches_halved_delay(tmp_path):
-    src = lib("typ")
-    text = src.read_text()
-    # halve the mid value (row 3, column 4) of the A->Y cell_fall table
-    start = text.index("cell_fall (", text.index('related_pin : "A"'))
+def _scaled_value(text: str, cell: str, table: str, factor: float, row: int = 3, col: int = 3) -> str:
+    """One value of a cell's first combinational arc table times factor."""
+    a = next(a for a in cells.spec(cell).arcs() if a.kind == "combinational")
+    c0 = text.index(f"cell ({cell})")
+    start = text.index(f"{table} (", text.index(f'related_pin : "{a.pin}"', c0))
     rows_at = text.index("values (", start)
     lines = text[rows_at:].split("\n")
-    row = lines[3]
-    vals = re.findall(r"[-\d.e+]+", row)
-    vals[3] = f"{float(vals[3]) / 2:.6g}"
-    new_row = row[:row.index('"')] + '"' + ", ".join(vals) + row[row.rindex('"'):]
-    lines[3] = new_row
+    vals = re.findall(r"[-\d.e+]+", lines[row])
+    vals[col] = f"{float(vals[col]) * factor:.6g}"
+    r = lines[row]
+    lines[row] = r[:r.index('"')] + '"' + ", ".join(vals) + r[r.rindex('"'):]
+    return text[:rows_at] + "\n".join(lines)
+
+
+@pytest.mark.parametrize("factor,caught", [(1.011, True), (0.989, True), (1.009, False),
+                                           (0.991, False), (0.5, True)])
+def test_libcheck_compare_bounds(tmp_path, factor, caught):
+    """A delay at 1.011x or 0.989x fails the 1 % compare, 1.009x passes."""
+    src = lib("typ")
+    cell = CELLS[-1]
+    text = _scaled_value(src.read_text(), cell, "cell_rise", factor, row=6, col=6)
     bad = tmp_path / src.name
-    bad.write_text(text[:rows_at] + "\n".join(lines))
+    bad.write_text(text)
     diffs = libcheck.compare(src, bad)
-    assert len(diffs) == 1 and "cell_fall" in diffs[0] and "related_pin=A" in diffs[0]
-    assert libcheck.main([str(tech.ROOT / "lib" / src.name), str(bad)]) == 1
+    assert bool(diffs) == caught, diffs
+    if caught:
+        assert len(diffs) == 1 and "cell_rise" in diffs[0] and f"cell({cell})" in diffs[0]
 
 
-def test_recheck_one_arc():
-    sim, tab, ok = libcheck.recheck_arc(lib("typ"))
-    assert ok, (sim, tab)
+@pytest.mark.parametrize("cell", CELLS)
+def test_recheck_catches_a_halved_arc(cell, tmp_path):
+    """The table halved at the point re-simulated: it no longer agrees."""
+    text = lib("typ").read_text()
+    for r in (2, 3):
+        for c in (3, 4):
+            text = _scaled_value(text, cell, "cell_fall", 0.5, row=r, col=c)
+    bad = tmp_path / lib("typ").name
+    bad.write_text(text)
+    _, _, ok = libcheck.recheck_arc(bad, cell)
+    assert not ok
 
 
 def test_gaps_reproducible():
-    assert (tech.ROOT / "GAPS.md").read_text() == gaps.render(tech.ROOT / "lib")
+    assert (tech.ROOT / "reports" / "GAPS.md").read_text() == gaps.render(tech.ROOT / "lib")
 
 
-def test_report_reproducible():
-    assert (tech.ROOT / "reports" / "hb_tinv_2.md").read_text() == report.render(tech.ROOT / "lib")
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_reproducible(cell):
+    assert report.report_path(cell).read_text() == report.render(cell, tech.ROOT / "lib")
+
+
+def test_readme_cell_table_reproducible():
+    text = (tech.ROOT / "README.md").read_text()
+    assert report.readme_with_table(text, report.table(tech.ROOT / "lib")) == text
 
 
 def test_read_checks_catch_a_broken_liberty(tmp_path):
     text = lib("typ").read_text()
     no3 = tmp_path / "no_three_state.lib"
-    no3.write_text(text.replace('three_state : "!EN";', ""))
+    no3.write_text(text.replace('three_state : "!EN";', "", 1))
     with pytest.raises(Exception):
         libread.check(no3)
     cut = tmp_path / "truncated.lib"
@@ -106,34 +172,24 @@ def test_read_checks_catch_a_broken_liberty(tmp_path):
         libread.check_sta(cut)
 
 
-def test_recheck_catches_a_halved_arc(tmp_path):
-    """The A->Y fall table halved: the re-simulated arc no longer agrees with it."""
-    text = lib("typ").read_text()
-    start = text.index("cell_fall (", text.index('related_pin : "A"'))
-    end = text.index("}", start)
-    block = text[start:end]
-    halved = re.sub(r"\d+\.\d+(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.6g}",
-                    block[block.index("values"):])
-    bad = tmp_path / lib("typ").name
-    bad.write_text(text[:start] + block[:block.index("values")] + halved + text[end:])
-    _, _, ok = libcheck.recheck_arc(bad, tech.BUILD / "cells" / "hb_tinv_2.pex.spice")
-    assert not ok
-
-
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_leakage_bench_reproduces_kit_liberty(corner):
-    """The leakage bench on the kit's einvn_2 CDL gives its Liberty's enabled states."""
-    res = libcheck.bench_check(corner)
-    assert len(res) == 2 and all(ok for *_, ok in res), res
+def test_leakage_bench_reproduces_kit_liberty(cell, corner):
+    """The leakage bench on the kit peer's CDL gives every state its Liberty lists."""
+    res = libcheck.bench_check(cell, corner)
+    assert len(res) >= 2 and all(ok for *_, ok in res), res
 
 
-def test_leakage_bench_check_catches_a_wrong_netlist(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_bench_check_catches_a_wrong_netlist(cell, tmp_path):
     """The kit's CDL with its output stacks doubled in width no longer matches its Liberty."""
-    from haburst import charlib
-    text = charlib.kit_netlist().read_text()
-    wide = text.replace("w=1.48u", "w=2.96u").replace("w=2.24u", "w=4.48u")
+    text = charlib.kit_netlist(cells.spec(cell).peer.cell).read_text()
+
+    def wider(m):
+        return f"w={float(m.group(1)) * 2:.3f}u" if float(m.group(1)) > 1.0 else m.group(0)
+    wide = re.sub(r"w=([\d.]+)u", wider, text)
     assert wide != text
-    bad = tmp_path / "einvn_2_wide.spice"
+    bad = tmp_path / "wide.spice"
     bad.write_text(wide)
-    res = libcheck.bench_check("typ", bad)
+    res = libcheck.bench_check(cell, "typ", bad)
     assert not all(ok for *_, ok in res), res

@@ -1,4 +1,4 @@
-"""verilog/hb_cells.v: up to date with the typ Liberty; truth table under iverilog."""
+"""verilog/hb_cells.v: up to date with the typ Liberty; every cell's truth table under iverilog."""
 from __future__ import annotations
 
 import re
@@ -7,25 +7,20 @@ import subprocess
 
 import pytest
 
-from haburst import tech, verilog
+from haburst import cells, sim, tech, verilog
 
 MODEL = tech.ROOT / "verilog" / "hb_cells.v"
-TRUTH = tech.ROOT / "tests" / "cases" / "hb_tinv_2_truth.txt"
+CELLS = cells.CELLS
 
 
-def truth_rows():
-    rows = []
-    for line in TRUTH.read_text().splitlines():
-        f = line.split("#")[0].split()
-        if len(f) == 3 and f != ["A", "EN", "Y"]:
-            rows.append(tuple(f))
-    return rows
-
-
-def run_tb(tmp_path, body: str, model=MODEL) -> str:
+def run_tb(tmp_path, cell: str, body: str, model=MODEL) -> str:
+    s = cells.spec(cell)
+    outs = [o.name for o in s.outputs]
     tb = tmp_path / "tb.v"
-    tb.write_text("`timescale 1ns/1ps\nmodule tb;\n  reg A, EN;\n  wire Y;\n"
-                  "  hb_tinv_2 dut (.Y(Y), .A(A), .EN(EN));\n" + body + "endmodule\n")
+    tb.write_text("`timescale 1ns/1ps\nmodule tb;\n"
+                  f"  reg {', '.join(s.inputs)};\n  wire {', '.join(outs)};\n"
+                  f"  {cell} dut ({', '.join(f'.{p}({p})' for p in outs + s.inputs)});\n"
+                  + body + "endmodule\n")
     exe = tmp_path / "sim.vvp"
     subprocess.run([shutil.which("iverilog") or "iverilog", "-gspecify", "-o", str(exe),
                     str(model), str(tb)], check=True, capture_output=True, text=True)
@@ -37,39 +32,56 @@ def test_model_is_up_to_date():
     assert MODEL.read_text() == verilog.model(verilog.default_lib())
 
 
-def truth_table_failures(tmp_path, model=MODEL) -> list[str]:
-    rows = truth_rows()
+def truth_table_failures(tmp_path, cell, model=MODEL) -> list[str]:
+    _, outs, rows = sim.truth(cell)
     body = "  initial begin\n"
-    for k, (a, en, y) in enumerate(rows):
-        body += (f"    A = 1'b{a}; EN = 1'b{en}; #5;\n"
-                 f"    if (Y === 1'b{y}) $display(\"ROW {k} ok\");\n"
-                 f"    else $display(\"ROW {k} FAIL A={a} EN={en} Y=%b want {y}\", Y);\n")
+    for k, (vals, want) in enumerate(rows):
+        body += "    " + " ".join(f"{p} = 1'b{v};" for p, v in vals.items()) + " #5;\n"
+        cond = " && ".join(f"{o} === 1'b{want[o]}" for o in outs)
+        body += (f"    if ({cond}) $display(\"ROW {k} ok\");\n"
+                 f"    else $display(\"ROW {k} FAIL {vals} {want}\");\n")
     body += "    $finish;\n  end\n"
-    out = run_tb(tmp_path, body, model)
+    out = run_tb(tmp_path, cell, body, model)
     lines = [ln for ln in out.splitlines() if ln.startswith("ROW")]
     assert len(lines) == len(rows), out
     return [ln for ln in lines if not ln.endswith(" ok")]
 
 
-def test_truth_table(tmp_path):
-    assert {("0", "1", "1"), ("1", "1", "0"), ("0", "0", "z"), ("1", "0", "z")} <= set(truth_rows())
-    assert truth_table_failures(tmp_path) == []
+@pytest.mark.parametrize("cell", CELLS)
+def test_truth_table(cell, tmp_path):
+    assert truth_table_failures(tmp_path, cell) == []
 
 
-def test_truth_table_catches_a_wrong_model(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_truth_table_catches_a_wrong_model(cell, tmp_path):
+    """The cell's function inverted in the model: its truth table fails."""
+    text = MODEL.read_text()
+    start = text.index(f"module {cell} ")
+    i = text.index("assign ", start)
+    j = text.index(";", i)
+    lhs, rhs = text[i:j].split(" = ", 1)
+    bad_rhs = re.sub(r"1'bz : (.*)$", lambda m: f"1'bz : ~({m.group(1)})", rhs) if "1'bz" in rhs \
+        else f"~({rhs})"
     bad = tmp_path / "bad.v"
-    bad.write_text(MODEL.read_text().replace("notif1 (Y, A, EN)", "bufif1 (Y, A, EN)"))
-    assert bad.read_text() != MODEL.read_text()
-    assert truth_table_failures(tmp_path, bad) != []
+    bad.write_text(text[:i] + lhs + " = " + bad_rhs + text[j:])
+    assert bad.read_text() != text
+    assert truth_table_failures(tmp_path, cell, bad) != []
 
 
-def test_specify_delays_from_liberty(tmp_path):
-    d = verilog.delays(verilog.default_lib())
-    body = ("  real t0;\n  initial begin\n    EN = 1; A = 0; #5;\n"
-            "    t0 = $realtime; A = 1; @(Y); $display(\"FALL %0.4f\", $realtime - t0);\n"
-            "    #5; t0 = $realtime; A = 0; @(Y); $display(\"RISE %0.4f\", $realtime - t0);\n"
+@pytest.mark.parametrize("cell", CELLS)
+def test_specify_delays_from_liberty(cell, tmp_path):
+    """The first combinational arc's rise and fall, as iverilog applies them."""
+    s = cells.spec(cell)
+    a = next(a for a in s.arcs() if a.kind == "combinational")
+    d = verilog.delays(verilog.default_lib(), cell)[(a.pin, a.out, a.kind)]
+    side = " ".join(f"{p} = 1'b{v};" for p, v in a.side.items())
+    lo, hi = (0, 1) if a.sense == "positive_unate" else (1, 0)   # pin level for out 0 / 1
+    body = (f"  real t0;\n  initial begin\n    {side} {a.pin} = 1'b{lo}; #5;\n"
+            f"    t0 = $realtime; {a.pin} = 1'b{hi}; @({a.out}); $display(\"RISE %0.4f\", $realtime - t0);\n"
+            f"    #5; t0 = $realtime; {a.pin} = 1'b{lo}; @({a.out}); $display(\"FALL %0.4f\", $realtime - t0);\n"
             "    $finish;\n  end\n")
-    out = run_tb(tmp_path, body)
+    out = run_tb(tmp_path, cell, body)
     got = {k: float(v) for k, v in re.findall(r"(FALL|RISE) ([\d.]+)", out)}
-    assert got["FALL"] == pytest.approx(d["a_fall"], abs=0.0011)
-    assert got["RISE"] == pytest.approx(d["a_rise"], abs=0.0011)
+    assert got["FALL"] == pytest.approx(d["cell_fall"], abs=0.0011)
+    assert got["RISE"] == pytest.approx(d["cell_rise"], abs=0.0011)
+    assert abs(d["cell_rise"] - d["cell_fall"]) > 0.002, "rise and fall must be told apart"

@@ -1,25 +1,33 @@
 """The tri-state inverting pre-driver family (hb_tinv_N): one layout function.
 
-Schematic (cdl/hb_tinv_N.cdl): an EN inverter makes ENB; the output stack has the A
-devices at the rails and the enable devices at the output, each of 2k fingers
-(N 0.74 um, P 1.12 um per finger) for drive 2k.
+Schematic (cdl/hb_tinv_N.cdl), ordered for low idle leakage: an EN inverter makes ENB;
+the output stack has the enable devices at the rails and the A devices at the output,
+each of 2k fingers (N 0.74 um, P 1.12 um per finger) for drive 2k, and the P enable
+devices at L = 0.15 um.  Released (EN = 0), both devices of the stack on Y's far side
+are off, or the on A device's channel sits at Y's level so its gate does not tunnel,
+and the longer P enable device cuts the subthreshold current of the one off P device
+that sees the whole supply (the schematic study behind this: docs/leakage.md).
 
-Floor plan, left to right (columns at the contacted pitch 0.51 um):
+Floor plan, left to right (columns at the contacted pitch: 0.51 um, 0.53 um where a
+gate is 0.15 um long):
   xa  EN-inverter source (VSS below, VDD above)    colI  EN-inverter gate
   xb  ENB (inverter drains)
   then 4k+1 diffusion columns x0 .. x4k with a gate between each two:
-  EN region  x0 n1/p1 | EN | Y | EN | n1/p1 | EN | Y | EN | ... x2k n1/p1
-  A region   x2k n1/p1 | A | VSS/VDD | A | n1/p1 | A | ... x4k n1/p1
-The stack node n1 is strapped on the lower contact row of the N diffusion in the EN
-region (under the Y contacts) and on the upper row in the A region (over the rail
+  EN region  x0 n1/p1 | EN | VSS/VDD | EN | n1/p1 | EN | VSS/VDD | ... x2k n1/p1
+  A region   x2k n1/p1 | A | Y | A | n1/p1 | A | Y | A | ... x4k n1/p1
+The stack node n1 is strapped on the upper contact row of the N diffusion in the EN
+region (over the rail contacts) and on the lower row in the A region (under the Y
 contacts), joined at x2k; p1 likewise mirrored on the P side.  The EN gates of the N
 stack hang from a poly bar over the N diffusion that runs left to the inverter gate;
 the ENB gates from a bar under the P diffusion that runs left to a poly contact beside
 xb.  The A gates run through both diffusions and are joined by a poly bar in the middle
-band, where the A pin sits.  The Y columns are joined by a Metal1 bar in the middle band.
+band, contacted on an n1/p1 column of the A region, where the A pin sits between two
+Y columns.  The Y columns
+are joined along the inner contact rows.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .. import tech as t
@@ -54,10 +62,16 @@ class Plan:
     units: int                 # k: 2k fingers per stack device
     wn_inv: float = 0.30       # EN inverter
     wp_inv: float = 0.30
+    lp_en: float = 0.15        # L of the P enable devices (ENB gates)
 
     @property
     def p(self) -> float:
         return t.PITCH_C
+
+    @property
+    def p_en(self) -> float:
+        """Column pitch across the enable gates: Cnt.f on both sides of the longer gate."""
+        return t.CNT_A + 2 * t.CNT_F + max(t.GAT_A, self.lp_en)
 
     @property
     def xa(self) -> float:
@@ -73,16 +87,33 @@ class Plan:
 
     @property
     def xs(self) -> list[float]:
-        x0 = self.xb + 2 * t.CNT_C + t.CNT_A + t.ACT_B      # next diffusion at Act.b
-        return [x0 + j * self.p for j in range(4 * self.units + 1)]
+        x = self.xb + 2 * t.CNT_C + t.CNT_A + t.ACT_B       # next diffusion at Act.b
+        out = [x]
+        for j in range(4 * self.units):
+            x += self.p_en if j < 2 * self.units else self.p
+            out.append(x)
+        return out
 
     @property
     def cols(self) -> list[float]:
-        return [x + self.p / 2 for x in self.xs[:-1]]
+        xs = self.xs
+        return [(a + b) / 2 for a, b in zip(xs, xs[1:])]
 
     @property
-    def n_lo(self) -> float:
-        return N_BOT + t.CNT_C + t.CNT_A / 2
+    def a_pin(self) -> tuple[float, float]:
+        """(centre, half width) of the A pin: on the first n1/p1 column of the A region,
+        right of a Y column, whose span (M1.b from the Y columns on either side) holds a
+        Metal1 track (0.48 um grid)."""
+        hw = t.CNT_A / 2 + t.M1_C1
+        half = t.PITCH_C - hw - t.M1_B
+        for x in self.xs[2 * self.units + 2::2]:
+            if math.floor((x + half) / t.M1_PITCH) * t.M1_PITCH >= x - half:
+                return x, half
+        raise ValueError(f"no A pin column on a track for {self}")
+
+    @property
+    def n_hi(self) -> float:
+        return N_TOP - t.CNT_C - t.CNT_A / 2
 
 
 def damage(plan: Plan) -> dict:
@@ -92,7 +123,7 @@ def damage(plan: Plan) -> dict:
         m1_space_pin="Y",                 # Y widened towards its right neighbour
         only_contact_pin="A",             # the A poly contact is A's only contact
         swap=("A", "EN"),
-        inner_cut_at=((xs[0] + xs[1]) / 2, plan.n_lo),   # the n1 strap between x0 and x1
+        inner_cut_at=((xs[0] + xs[1]) / 2, plan.n_hi),   # the n1 strap between x0 and x1
         lef_pin="A",
     )
 
@@ -100,7 +131,7 @@ def damage(plan: Plan) -> dict:
 def layout(name: str, plan: Plan) -> Cell:
     k = plan.units
     xa, xI, xb, xs, cols = plan.xa, plan.xI, plan.xb, plan.xs, plan.cols
-    hc, hg = t.CNT_A / 2, t.GAT_A / 2
+    hc, hg, hgp = t.CNT_A / 2, t.GAT_A / 2, plan.lp_en / 2
     right = xs[-1] + hc + t.CNT_C
     c = Cell(name, sites_for(right + 0.15), t.ROW_H)
     row_frame(c)
@@ -133,21 +164,22 @@ def layout(name: str, plan: Plan) -> Cell:
     for x in en_cols:
         c.add("poly", x - hg, endn, x + hg, bar_hi)
     c.add("poly", xI - hg, bar_lo, en_cols[-1] + hg, bar_hi)
-    # ENB gates on the P side, from a bar under the P diffusion to their end cap
+    # ENB gates (L = lp_en) on the P side, from a bar under the P diffusion to their end cap
     pad = t.CNT_A + 2 * t.CNT_D                   # 0.30 poly contact pad
     enb_hi = P_BOT - t.GAT_D
     enb_lo = enb_hi - t.GAT_A
     for x in en_cols:
-        c.add("poly", x - hg, enb_lo, x + hg, endp)
+        c.add("poly", x - hgp, enb_lo, x + hgp, endp)
     enb_x = xI + hg + t.GAT_B + pad / 2           # ENB contact: Gat.b right of the inverter gate
     enb_cy = P_BOT - t.CNT_E - hc
-    c.add("poly", enb_x - pad / 2, enb_lo, en_cols[-1] + hg, enb_hi)
+    c.add("poly", enb_x - pad / 2, enb_lo, en_cols[-1] + hgp, enb_hi)
     c.box("poly", enb_x, enb_cy, pad, pad)
     c.box("pc", enb_x, enb_cy, t.CNT_A, t.CNT_A)
-    # middle-band contacts: A (on the first rail column) and EN (left of the inverter gate)
+    # middle-band contacts: A (on the n1/p1 column after the first Y) and EN (left of
+    # the inverter gate)
     mid = (N_TOP + P_BOT) / 2
-    xa_pin = xs[j_mid + 1]
-    c.add("poly", a_cols[0] - hg, mid - pad / 2, a_cols[-1] + hg, mid + pad / 2)
+    xa_pin, a_hw = plan.a_pin
+    c.add("poly", a_cols[0] - hg, mid - pad / 2, max(a_cols[-1] + hg, xa_pin + pad / 2), mid + pad / 2)
     c.box("pc", xa_pin, mid, t.CNT_A, t.CNT_A)
     en_x = xI - 0.20
     en_cy = bar_lo + pad / 2 - t.CNT_D
@@ -162,14 +194,14 @@ def layout(name: str, plan: Plan) -> Cell:
     cont("ndc", xb, ni_y)
     cont("pdc", xa, pi_y)
     cont("pdc", xb, pi_y)
-    # EN region: n1/p1 on the outer rows, Y on the inner rows; A region: the reverse,
-    # n1/p1 on the inner rows, the rails on the outer rows; both at the middle column
+    # EN region: the rails on the outer rows, n1/p1 on the inner rows; A region: the
+    # reverse, n1/p1 on the outer rows, Y on the inner rows; both at the middle column
     for j, x in enumerate(xs):
         if j == j_mid:
             rows_n, rows_p = (n_lo, n_hi), (p_lo, p_hi)
-        elif (j < j_mid) == (j % 2 == 0):          # n1/p1 in EN region, rail in A region
+        elif (j < j_mid) == (j % 2 == 1):          # rail in EN region, n1/p1 in A region
             rows_n, rows_p = (n_lo,), (p_hi,)
-        else:                                      # Y in EN region, n1/p1 in A region
+        else:                                      # n1/p1 in EN region, Y in A region
             rows_n, rows_p = (n_hi,), (p_lo,)
         for y in rows_n:
             cont("ndc", x, y)
@@ -183,25 +215,31 @@ def layout(name: str, plan: Plan) -> Cell:
     c.add("m1", xa - hc, 0.0, xa + hc, ni_y + hc + e)
     c.add("m1", xa - hc, pi_y - hc - e, xa + hc, t.ROW_H)
     c.add("m1", xb - hc, ni_y - hc - e, xb + hc, pi_y + hc + e)
-    c.add("m1", xb - hc, enb_cy - hw, enb_x + hw, enb_cy + hw)
-    # output stack rail contacts (odd columns of the A region)
-    for x in xs[j_mid + 1::2]:
+    # ENB to its poly contact: a line 0.16 high (M1.c: no side enclosure needed), its end
+    # cap M1.c1, so that its corner keeps M1.b from the p1 strap's
+    c.add("m1", xb - hc, enb_cy - hc, enb_x + hw, enb_cy + hc)
+    # output stack rail contacts (odd columns of the EN region)
+    for x in xs[1:j_mid:2]:
         c.add("m1", x - hc, 0.0, x + hc, n_lo + hc + e)
         c.add("m1", x - hc, p_hi - hc - e, x + hc, t.ROW_H)
     xm = xs[j_mid]
-    # n1 strap: low over the EN region (under Y), high over the A region (over VSS)
-    c.add("m1", xs[0] - hw, n_lo - hw, xm + hw, n_lo + hw)
+    # n1 strap: high over the EN region (over VSS), low over the A region (under Y)
+    c.add("m1", xs[0] - hw, n_hi - hw, xm + hw, n_hi + hw)
     c.add("m1", xm - hw, n_lo - hw, xm + hw, n_hi + hw)
-    c.add("m1", xm - hw, n_hi - hw, xs[-1] + hw, n_hi + hw)
-    # p1 strap: high over the EN region (over Y), low over the A region (under VDD)
-    c.add("m1", xs[0] - hw, p_hi - hw, xm + hw, p_hi + hw)
+    c.add("m1", xm - hw, n_lo - hw, xs[-1] + hw, n_lo + hw)
+    # p1 strap: low over the EN region (under VDD), high over the A region (over Y)
+    c.add("m1", xs[0] - hw, p_lo - hw, xm + hw, p_lo + hw)
     c.add("m1", xm - hw, p_lo - hw, xm + hw, p_hi + hw)
-    c.add("m1", xm - hw, p_lo - hw, xs[-1] + hw, p_lo + hw)
-    # Y: a column per Y contact pair, joined by a bar in the middle band
-    ys = [c.add("m1", x - hw, n_hi - hw, x + hw, p_lo + hw) for x in xs[1:j_mid:2]]
+    c.add("m1", xm - hw, p_hi - hw, xs[-1] + hw, p_hi + hw)
+    # Y: a column per Y contact pair (odd columns of the A region), joined along the
+    # inner contact rows
+    y_x = xs[j_mid + 1::2]
+    ys = [c.add("m1", x - hw, n_hi - hw, x + hw, p_lo + hw) for x in y_x]
     if k > 1:
-        c.add("m1", xs[1], mid - t.M1_A / 2 - 0.02, xs[j_mid - 1], mid + t.M1_A / 2 + 0.02)
-    a = c.add("m1", xa_pin - 0.40, n_hi + hw + t.M1_B, xa_pin + 0.40, p_lo - hw - t.M1_B)
+        c.add("m1", y_x[0], n_hi - hw, y_x[-1], n_hi + hw)
+        c.add("m1", y_x[0], p_lo - hw, y_x[-1], p_lo + hw)
+    # A pin between two Y columns: M1.b from each
+    a = c.add("m1", xa_pin - a_hw, n_hi + hw + t.M1_B, xa_pin + a_hw, p_lo - hw - t.M1_B)
     en = c.add("m1", 0.14, ni_y + hc + e + t.M1_B, en_x + hw, pi_y - hc - e - t.M1_B)
     c.pin("A", a)
     c.pin("EN", en)

@@ -1,42 +1,67 @@
-# Characterization of hb_tinv_2
+# Characterization
 
 `haburst/charlib.py` is the project's own characterizer (charlib has no tri-state
 or leakage support). It runs ngspice 45 in batch and writes the Liberty text itself
-(liberty-parser's writer rounds; the parser is used only to read back).
+(liberty-parser's writer rounds; the parser is used only to read back). It takes its
+cells from the cell list and writes them all into one Liberty file per corner.
 
 ## Commands
 
 ```sh
-# all three corners (typ, slow, fast) into lib/, 2 workers
-python3 -m haburst.charlib --netlist build/cells/hb_tinv_2.pex.spice --corner all --out lib --jobs 2
-# without --netlist: build/cells/hb_tinv_2.pex.spice if it exists, else the schematic
-# X-form netlist made from cdl/hb_tinv_2.cdl in build/charlib/hb_tinv_2.sch.spice
-# --width W (um) sets the area; else SIZE of build/cells/hb_tinv_2.lef; else 3.84
+# every cell, all three corners (typ, slow, fast) into build/lib, 2 workers
+python3 -m haburst.charlib --jobs 2
+# some cells, one corner; --schematic: from X-form copies of cdl/NAME.cdl instead of
+# the extracted build/cells/NAME.pex.spice (area from build/cells/NAME.lef either way)
+python3 -m haburst.charlib CELL ... --corner typ --out /tmp/lib --schematic
 
-python3 -m haburst.libcheck lib build/relib          # committed vs regenerated: 1 % / 0.5 ps
-python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--netlist PATH]
-python3 -m haburst.libcheck --bench                  # leakage bench on the kit's einvn_2 CDL vs its Liberty
+python3 -m haburst.libcheck lib build/lib            # committed vs regenerated: 1 % / 0.5 ps
+python3 -m haburst.libcheck --recheck lib/hb_typ_1p20V_25C.lib [--cell NAME --netlist PATH]
+python3 -m haburst.libcheck --bench                  # leakage bench on each kit peer's CDL vs its Liberty
 python3 -m haburst.verilog                           # verilog/hb_cells.v
-python3 -m haburst.report                            # reports/hb_tinv_2.md
-python3 -m haburst.gaps [--print]                    # GAPS.md
+python3 -m haburst.report                            # reports/NAME.md and the README's cell table
+python3 -m haburst.gaps [--print]                    # reports/GAPS.md
 ```
 
-Every written Liberty is read back by liberty-parser (`haburst.libread.check`) and by
-OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`).
+Every written Liberty is read back by liberty-parser (`haburst.libread.check`: every cell
+of the list with the pins, function, three_state, arcs and leakage states its description
+implies) and by OpenSTA (`read_liberty`; any error or warning fails,
+`haburst.libread.check_sta`).
+
+## What follows from a description
+
+`haburst.spec.CellSpec` turns each output's Liberty `function` and `three_state` into:
+
+* a `combinational` arc from each input of the function, its `timing_sense` from the
+  function (an arc that is not unate is refused), characterized with the side inputs
+  of the first input state that sensitises it with the output enabled;
+* a `three_state_enable` and a `three_state_disable` arc from each input of
+  `three_state`: the sense is the direction of the pin's edge (our EN rises to
+  enable: positive_unate; falls to disable: negative_unate; the kit's TE_B the other
+  way). The function's inputs are set for the output level of each table;
+* leakage states: every input state, and for a released output both levels (it is
+  held by a bus keeper or the driver's keepers at either), so its level is part of the
+  `when` (`!A&!EN&!Y`, `!A&!EN&Y`, ...): six states for a tri-state inverter;
+* input-pin measurements: the capacitance of each input in every state of the other
+  inputs; its passive energy in the states where it toggles without the output moving
+  between 0 and 1 (a released output counts as held), starting where the output is
+  driven.
 
 ## How it runs
 
 * Corners from `haburst.tech.CORNERS`: `.lib cornerMOSlv.lib mos_tt|mos_ss|mos_ff`,
   `.temp`, VDD. Table indices `tech.SLEW_INDEX` x `tech.LOAD_INDEX` (7x7).
-* Each ngspice run has its own folder `build/charlib/<corner>/<job>/` with the kit's
-  `.spiceinit` copied beside `deck.sp` and `PDK=ihp-sg13g2` in its environment;
+* Each ngspice run has its own folder `build/charlib/<cell>/<corner>/<job>/` with the
+  kit's `.spiceinit` copied beside `deck.sp` and `PDK=ihp-sg13g2` in its environment;
   `set num_threads=1`. A deck loads the models once and loops a whole table with
   `alter` (source PWL and load capacitor), so a 7x7 table is one ngspice start.
-* 8 jobs per corner (6 tables, input pins, leakage) on a process pool
-  (`--jobs`, default `os.cpu_count()`). The transient print step is tstop/2000 and
-  the stop time is 1.2 x ramp + 1.5 ns + 40 ns/pF x load, fixed counts (no timeouts);
-  a table point fails loudly if a measurement is missing or Y has not settled.
-* The netlist's `.subckt hb_tinv_2` line gives the port order.
+* Per cell and corner: two tables per arc (6 for a tri-state inverter), input pins,
+  leakage; all cells and corners on one process pool (`--jobs`, default
+  `os.cpu_count()`). The transient print step is tstop/2000 and the stop time is
+  1.2 x ramp + 1.5 ns + 40 ns/pF x load, fixed counts (no timeouts); a table point
+  fails loudly if a measurement is missing or the output has not settled.
+* The netlist's `.subckt` line gives the port order. The same decks run on a kit
+  peer's CDL through its pin map (`KitPeer`: our EN is the kit's `!TE_B`, driven with
+  the opposite level).
 
 ## Conventions
 
@@ -45,7 +70,7 @@ OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`
 | delay | input 50 % to output 50 % of VDD (`input/output_threshold_pct_* : 50`) |
 | slew (index and transition tables) | 20 %-80 % of VDD, not scaled: `slew_lower/upper_threshold_pct_* : 20/80`, `slew_derate_from_library : 1`, as the kit's sg13g2_stdcell Liberty |
 | input stimulus | linear rail-to-rail ramp lasting slew/0.6, so its measured 20-80 % time equals the index value |
-| load index | external capacitance on Y. Y's own capacitance is in the netlist and so in the tables; pin Y has no `capacitance` attribute (STA would add it twice). The kit's einvn index instead includes Z's pin capacitance: the report reads the kit table at load + C(Z). |
+| load index | external capacitance on the output. Its own capacitance is in the netlist and so in the tables; an output pin has no `capacitance` attribute (STA would add it twice). The kit's einvn index instead includes Z's pin capacitance: the report reads the kit table at load + C(Z). |
 | `three_state_enable` | EN rises (positive_unate); A held (0: Y Hi-Z->1, `cell_rise`; 1: Y Hi-Z->0, `cell_fall`); Y starts at the opposite rail (`.ic`); delay EN 50 % -> Y 50 %, transitions 20-80 % |
 | `three_state_disable` | EN falls (negative_unate); weak 10 kOhm pull to the opposite rail; `cell_rise` = Y 0->Z (A=1, pull-up), `cell_fall` = Y 1->Z (A=0, pull-down); delay from EN 50 % to Y moving 10 % of VDD away from its settled level (the level with the pull attached). The tables therefore grow with load (10 kOhm x C). `rise/fall_transition` repeat the delay values, as the kit's einvn cells do, since OpenSTA wants them and a released output has no slew of its own. |
 | input capacitance | charge drawn from the input source over a full transition (ramp + settling), divided by VDD; slew 0.174 ns, load 0.0648 pF. A: with EN=1 (Y switching, Miller charge included) and EN=0; EN: with A=0 and A=1. `rise/fall_capacitance` = mean of the two states, `*_range` = (min, max), `capacitance` = mean of rise and fall. |
@@ -54,10 +79,10 @@ OpenSTA (`read_liberty`; any error or warning fails, `haburst.libread.check_sta`
 | pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew |
 | pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
 | leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16` |
-| leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own) |
-| leakage, Hi-Z states | (A,EN) = (0,0), (1,0): mean of Y held at VSS and Y held at VDD by an ideal source (a bus keeps the released output at either level) |
-| `cell_leakage_power` | mean of the four states |
-| leakage bench check | the same deck on the kit's `sg13g2_einvn_2` CDL (Z -> Y, TE_B = !EN) gives the two enabled-state leakages of the kit's Liberty within 10 % at every corner (measured 0.955 to 0.993 of it); the report takes the kit's Hi-Z leakage, which its Liberty omits, from this bench |
+| leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own); `when` names Y's level too, as the kit's einvn_2 does |
+| leakage, Hi-Z states | (A,EN) = (0,0), (1,0), each with Y held at VSS and at VDD by an ideal source: four states (`!A&!EN&!Y`, `!A&!EN&Y`, `A&!EN&!Y`, `A&!EN&Y`) |
+| `cell_leakage_power` | mean over the four input states, each Hi-Z state the mean of its two Y levels |
+| leakage bench check | the same deck on each kit peer's CDL (`sg13g2_einvn_2/4/8`; Z -> Y, TE_B = !EN) gives the enabled-state leakages of the kit's Liberty within 10 % at every corner; the report and GAPS take the kit's Hi-Z leakage, which its Liberty omits, from this bench |
 | area | width x 3.78 um (row height) |
 
 The input capacitance method was measured once on the kit's own cell. sg13g2_einvn_2's
@@ -68,12 +93,12 @@ from its schematic and 7.25 fF from its extracted netlist. Of the difference, ab
 is A's own wiring: the poly bar and the pin pad.
 
 Mid table point used by `haburst.verilog`, `haburst.report`, `haburst.gaps` and the
-arc re-check: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
+arc re-checks: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
 
 ## Consistency
 
 `haburst.libcheck.compare` flattens both files (liberty-parser) and requires every
 numeric figure within 1 % (times: 1 % or 0.5 ps, the larger); strings equal, header
-comments ignored. `recheck_arc` re-simulates A->Y fall (typ, slew 0.174 ns, load
-0.0648 pF) on the netlist named in the Liberty header (or `--netlist`) and requires
-5 % or 2 ps of the table value.
+comments ignored. `recheck_arc` re-simulates each cell's first combinational arc,
+output falling (slew 0.174 ns, load 0.0648 pF, at the Liberty's corner) on its extracted
+netlist (or `--netlist`) and requires 5 % or 2 ps of the table value.
