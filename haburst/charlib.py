@@ -407,6 +407,15 @@ def kit_leakage(cell: str, corner: str, netlist: Path | None = None) -> dict[str
     return leakage(Dut(spec, netlist, spec.peer.cell, spec.peer), corner, job="kit_leak")
 
 
+def kit_pins(cell: str, corner: str) -> dict:
+    """pin_figures of the cell's kit peer, its CDL run through the same pins deck: the
+    input capacitance in our convention, which reads the kit's own circuit above the
+    capacitance its Liberty lists (docs/characterization.md)."""
+    spec = cells.spec(cell)
+    dut = Dut(spec, kit_netlist(spec.peer.cell), spec.peer.cell, spec.peer)
+    return pin_figures(spec, _pins_job(dut, corner))
+
+
 def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
     vdd = tech.CORNERS[corner]["vdd"]
     n, m = len(tech.SLEW_INDEX), len(tech.LOAD_INDEX)
@@ -431,7 +440,7 @@ def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
 def _pins_job(dut: Dut, corner: str) -> dict:
     vdd = tech.CORNERS[corner]["vdd"]
     out = {}
-    d = run_dir(dut.subckt, corner, "pins")
+    d = run_dir(dut.subckt, corner, "pins" if dut.subckt == dut.spec.name else "kit_pins")
     for keys, v in map(_vals, ngspice(deck_pins(dut, corner), d)):
         out[(int(keys[0]), int(keys[1]))] = dict(
             c1=abs(v["q1"]) / vdd * 1e12, c2=abs(v["q2"]) / vdd * 1e12,   # pF

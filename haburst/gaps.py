@@ -7,7 +7,9 @@ A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGET
   area             area at typ <= x the kit's;
   delay            each combinational cell_rise / cell_fall at the mid point (slew
                    0.174 ns, load 0.0648 pF) <= x the kit's (its table read at load + C(out));
-  input_cap        C (pin capacitance) of each input of a function <= x the kit's;
+  input_cap        C (pin capacitance) of each input of a function <= x the kit's, from
+                   the same pins deck run on the kit's CDL (our convention reads the
+                   kit's own circuit about 1.28x above its Liberty's figure);
   enabled_leakage  each driven leakage state <= x the kit's (its Liberty);
   hiz_leakage      each released (Hi-Z) state, output held at 0 and at 1, <= x the kit's
                    from the same leakage bench on its CDL;
@@ -30,9 +32,11 @@ KIND = {"area": "area", "delay": "delay", "input_cap": "cap",
 
 
 def _ratio(x: float) -> str:
-    f = Fraction(x).limit_denominator(10)
-    return f"{f.numerator}/{f.denominator}" if f.denominator != 1 and abs(float(f) - x) < 1e-9 \
-        else f"{x:.2f}x"
+    """1/3 as a fraction, 1.1 as 1.10x."""
+    if abs(x * 100 - round(x * 100)) < 1e-9:
+        return f"{x:.2f}x"
+    f = Fraction(x).limit_denominator(12)
+    return f"{f.numerator}/{f.denominator}"
 
 
 def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
@@ -67,14 +71,19 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
 def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
+    groups: dict[tuple, list[str]] = {}
+    for c in cells.CELLS:
+        groups.setdefault(tuple(cells.spec(c).targets.items()), []).append(c)
+    tgt = "; ".join(", ".join(names) + ": " + ", ".join(f"{k} <= {_ratio(v)}" for k, v in t)
+                    for t, names in groups.items())
     out = ["# GAPS: targets not met",
            "",
-           "Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib`, the kit's "
-           "Liberty and, for the states the kit's Liberty omits (Hi-Z), the same leakage bench "
-           "run on the kit peer's CDL. Targets (haburst/cells/tinv.py, ratios to the kit peer, "
-           "at every corner): Hi-Z leakage in each (A, Y) state <= 1/3, enabled-state leakage "
-           "<= 1.0x, A->Y delay at slew 0.174 ns / load 0.0648 pF <= 1.10x, area <= 1.0x, "
-           f"C(A) <= 1.25x. {len(unmet)} of {len(r)} figures unmet.",
+           "Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit "
+           "peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the "
+           "input capacitance (which our convention reads differently) the kit's figure comes "
+           "from the same decks run on the kit peer's CDL. Targets (each cell's description, "
+           f"ratios to its kit peer, at every corner; area at typ): {tgt}. "
+           f"{len(unmet)} of {len(r)} figures unmet.",
            "",
            "| what | target | measured |",
            "| --- | --- | --- |"]

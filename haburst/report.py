@@ -20,6 +20,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import functools
+
 from haburst import cells, charlib, libcheck, libread, tech
 from haburst.charlib import MID_LOAD, MID_SLEW, lib_name
 from haburst.spec import CellSpec
@@ -40,6 +42,18 @@ class Fig:
     ours: float | None
     kit: float | None
     kit_from_bench: bool = False
+
+
+@functools.lru_cache(maxsize=None)
+def kit_pins(cell: str, corner: str) -> dict:
+    """The kit peer's input capacitances from our pins deck on its CDL (cached: the kit
+    does not change within a run)."""
+    return charlib.kit_pins(cell, corner)
+
+
+@functools.lru_cache(maxsize=None)
+def kit_leakage(cell: str, corner: str) -> dict:
+    return charlib.kit_leakage(cell, corner)
 
 
 def _kit_table(kcell, kout, related, kinds, table, load):
@@ -76,14 +90,18 @@ def figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib",
                      "three_state_disable": f"{a.pin} disable, {a.out} " + ("0->Z" if tb == "cell_rise" else "1->Z")}[a.kind]
             out.append(Fig(label, kind, "ps", libread.lookup(t.get_groups(tb)[0], MID_SLEW, MID_LOAD),
                            _kit_table(kit, kout, kpin, kinds, tb, MID_LOAD)))
+    kit_caps = kit_pins(cell, corner)
     for p in spec.inputs:
         kp, _ = peer.kit_pin(p)
         op, kpg = ours.get_group("pin", p), kit.get_group("pin", kp)
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            out.append(Fig(f"C({p}) {attr.split('_')[0] if '_' in attr else 'mean'}", "cap" if attr == "capacitance" else "cap_edge",
-                           "fF", libread.attr(op, attr), libread.attr(kpg, attr)))
+            edge = attr.split("_")[0] if "_" in attr else "mean"
+            out.append(Fig(f"C({p}) {edge}", "cap_lib", "fF", libread.attr(op, attr),
+                           libread.attr(kpg, attr)))
+        out.append(Fig(f"C({p}) mean", "cap", "fF", libread.attr(op, "capacitance"),
+                       kit_caps[p]["cap"], True))
     if kit_bench is None:
-        kit_bench = charlib.kit_leakage(cell, corner)
+        kit_bench = kit_leakage(cell, corner)
     chk = libcheck.bench_check(cell, corner, sim=kit_bench)
     for env, levels in spec.leakage_states():
         w = CellSpec.when(env, levels)
@@ -120,17 +138,19 @@ def render(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
            + " ('!': the kit pin has the opposite sense).",
            "* Leakage by state; a released output is held at 0 and at 1, so its level is part "
            "of the state. Rows marked 'kit: bench' take the kit's figure from the project's "
-           f"leakage bench on the kit's {kit} CDL (its Liberty omits that state); the line "
-           "under each table checks that bench against the states the kit's Liberty lists "
-           "(within 10 %).",
+           f"own decks run on the kit's {kit} CDL: leakage states its Liberty omits, and the "
+           "input capacitance in our convention (the same pins deck reads the kit's circuit "
+           "about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' "
+           "set our Liberty beside the kit's Liberty). The line under each table checks the "
+           "leakage bench against the states the kit's Liberty lists (within 10 %).",
            "* The kit Liberty gives only some enable/disable arcs and states no disable "
            "convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows "
            "compare loosely.",
            "* cell_leakage_power: ours is the mean over input states (a released output's "
            "two levels averaged); the kit's is the mean of the states it lists.",
-           "* Ratio = ours / kit. Targets and the figures not met: GAPS.md.", ""]
+           "* Ratio = ours / kit. Targets and the figures not met: reports/GAPS.md.", ""]
     for corner in tech.CORNERS:
-        bench = charlib.kit_leakage(cell, corner)
+        bench = kit_leakage(cell, corner)
         figs = figures(cell, corner, lib_dir, bench)
         c = tech.CORNERS[corner]
         out += [f"## {corner}: {c['lib']} ({c['mos']}, {c['vdd']} V, {c['temp']:g} C)", "",

@@ -1,10 +1,11 @@
 /* hb_fast_1p32V_m40C: haburst cells, characterized by haburst.charlib (ngspice, models
-   cornerMOSlv.lib mos_ff) from hb_tinv_2.pex.spice.
+   cornerMOSlv.lib mos_ff) from hb_tinv_2.pex.spice, hb_tinv_4.pex.spice.
    Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).
-   Load index = external load on Y (Y's own capacitance is in the tables).
+   Load index = external load on the output (its own capacitance is in the tables).
    three_state_disable: 10 kOhm pull to the opposite rail,
-   delay EN 50% -> Y 10% of VDD away from its level.
-   Hi-Z leakage: mean of Y held at VSS and at VDD. See docs/characterization.md. */
+   delay from the enable pin's 50% to the output 10% of VDD away
+   from its level.  Leakage: every input state, a released output held at 0 and
+   at 1 (its level is part of the state). See docs/characterization.md. */
 library (hb_fast_1p32V_m40C) {
   comment : "haburst, own characterization";
   delay_model : table_lookup;
@@ -60,22 +61,30 @@ library (hb_fast_1p32V_m40C) {
   cell (hb_tinv_2) {
     area : 14.5152;
     cell_footprint : "hb_tinv_2";
-    cell_leakage_power : 343.757;
+    cell_leakage_power : 396.192;
     leakage_power () {
-      value : 187.945;
-      when : "!A&!EN";
+      value : 39.5941;
+      when : "!A&!EN&!Y";
     }
     leakage_power () {
-      value : 326.439;
-      when : "!A&EN";
+      value : 159.633;
+      when : "!A&!EN&Y";
     }
     leakage_power () {
-      value : 278.01;
-      when : "A&!EN";
+      value : 587.834;
+      when : "!A&EN&Y";
     }
     leakage_power () {
-      value : 582.636;
-      when : "A&EN";
+      value : 275.452;
+      when : "A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 28.2797;
+      when : "A&!EN&Y";
+    }
+    leakage_power () {
+      value : 745.454;
+      when : "A&EN&!Y";
     }
     pin (Y) {
       direction : "output";
@@ -90,52 +99,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0368805, 0.0807321, 0.109838, 0.157624, 0.237345, 0.369941, 0.590843", \
-            "0.0519559, 0.100521, 0.129912, 0.177952, 0.257887, 0.390699, 0.611739", \
-            "0.0600727, 0.118699, 0.150292, 0.198617, 0.278722, 0.411662, 0.632799", \
-            "0.0702707, 0.145295, 0.183792, 0.23906, 0.321143, 0.454262, 0.675491", \
-            "0.084487, 0.182192, 0.231293, 0.300128, 0.398419, 0.540439, 0.761854", \
-            "0.103115, 0.231865, 0.296039, 0.384889, 0.509179, 0.683554, 0.932283", \
-            "0.12212, 0.294515, 0.380135, 0.497804, 0.660315, 0.883737, 1.19388" \
+            "0.0212588, 0.0699892, 0.102397, 0.155459, 0.243887, 0.390966, 0.635889", \
+            "0.0349773, 0.0943075, 0.12655, 0.179777, 0.268511, 0.415918, 0.66115", \
+            "0.0419806, 0.11773, 0.152489, 0.205224, 0.293695, 0.441015, 0.686263", \
+            "0.0515294, 0.149479, 0.195569, 0.257428, 0.345823, 0.492472, 0.737316", \
+            "0.0636075, 0.191343, 0.251958, 0.334614, 0.446537, 0.59837, 0.841738", \
+            "0.0776106, 0.246127, 0.325486, 0.434183, 0.583908, 0.785883, 1.0552", \
+            "0.0921153, 0.315499, 0.42053, 0.563625, 0.760558, 1.02979, 1.39421" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0213396, 0.0807415, 0.121723, 0.189391, 0.302567, 0.491076, 0.805157", \
-            "0.0280919, 0.0830466, 0.122333, 0.189412, 0.302567, 0.49107, 0.805155", \
-            "0.037132, 0.0928546, 0.12915, 0.192315, 0.302663, 0.491074, 0.805157", \
-            "0.0551406, 0.11674, 0.152716, 0.210027, 0.312306, 0.492782, 0.805154", \
-            "0.0844686, 0.1583, 0.19869, 0.259722, 0.354841, 0.519364, 0.813467", \
-            "0.128589, 0.225332, 0.274654, 0.345865, 0.452393, 0.614713, 0.880245", \
-            "0.200061, 0.331073, 0.395676, 0.485421, 0.613322, 0.799807, 1.07944" \
+            "0.0141616, 0.0796831, 0.124851, 0.199394, 0.324122, 0.531968, 0.878356", \
+            "0.0288728, 0.083791, 0.125357, 0.199336, 0.32412, 0.531963, 0.878361", \
+            "0.0382645, 0.0997189, 0.135728, 0.20233, 0.324068, 0.531963, 0.878354", \
+            "0.0543917, 0.131847, 0.169966, 0.227275, 0.33472, 0.532294, 0.87836", \
+            "0.0815402, 0.18014, 0.228587, 0.295711, 0.392273, 0.564352, 0.883521", \
+            "0.127887, 0.256596, 0.318145, 0.404206, 0.524518, 0.691555, 0.96766", \
+            "0.210293, 0.380694, 0.460966, 0.571149, 0.725554, 0.940507, 1.23705" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0269549, 0.0619323, 0.0847761, 0.122119, 0.184285, 0.287555, 0.459528", \
-            "0.04679, 0.0869083, 0.109922, 0.147439, 0.209749, 0.313187, 0.485271", \
-            "0.0582262, 0.1081, 0.133892, 0.172029, 0.234444, 0.337958, 0.510098", \
-            "0.0735367, 0.139725, 0.172295, 0.21799, 0.284113, 0.387806, 0.560024", \
-            "0.0950291, 0.18432, 0.227858, 0.287372, 0.370035, 0.486547, 0.660342", \
-            "0.126086, 0.246205, 0.30531, 0.385686, 0.495281, 0.644446, 0.851071", \
-            "0.169103, 0.331635, 0.412157, 0.521819, 0.670881, 0.870994, 1.14046" \
+            "0.018587, 0.0532513, 0.0759534, 0.113141, 0.175145, 0.278293, 0.450067", \
+            "0.0328014, 0.0811635, 0.103935, 0.141331, 0.203584, 0.306976, 0.478994", \
+            "0.0401937, 0.103919, 0.131984, 0.17006, 0.232208, 0.335582, 0.507625", \
+            "0.0500889, 0.135394, 0.173662, 0.223983, 0.29066, 0.39368, 0.565509", \
+            "0.0624877, 0.177797, 0.22983, 0.299135, 0.391085, 0.511226, 0.682847", \
+            "0.0768725, 0.233426, 0.304306, 0.398871, 0.525682, 0.693037, 0.911221", \
+            "0.0919345, 0.303677, 0.400563, 0.529919, 0.703401, 0.933874, 1.23829" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016837, 0.0604416, 0.0908719, 0.141315, 0.225889, 0.366926, 0.60202", \
-            "0.0253751, 0.063502, 0.0920029, 0.141311, 0.225882, 0.366926, 0.602021", \
-            "0.0353478, 0.0744584, 0.0999636, 0.145509, 0.226539, 0.366926, 0.602019", \
-            "0.0536675, 0.0984056, 0.124631, 0.165754, 0.238763, 0.370488, 0.602024", \
-            "0.0837214, 0.140959, 0.171198, 0.216266, 0.286095, 0.402467, 0.615378", \
-            "0.129693, 0.210733, 0.249744, 0.304331, 0.383948, 0.503691, 0.693141", \
-            "0.204117, 0.321566, 0.376266, 0.449442, 0.549676, 0.690892, 0.898235" \
+            "0.00939446, 0.0531348, 0.0836951, 0.13422, 0.218821, 0.359815, 0.594794", \
+            "0.022929, 0.0593588, 0.0858225, 0.134214, 0.218817, 0.359815, 0.594804", \
+            "0.032764, 0.0767323, 0.0988306, 0.140685, 0.219465, 0.359813, 0.594792", \
+            "0.0493476, 0.106994, 0.133645, 0.170732, 0.237215, 0.363869, 0.594801", \
+            "0.0770919, 0.155336, 0.190487, 0.238167, 0.303924, 0.409015, 0.61117", \
+            "0.124273, 0.233525, 0.28077, 0.344181, 0.430711, 0.548105, 0.719134", \
+            "0.207932, 0.360979, 0.427062, 0.513554, 0.629258, 0.785388, 0.996146" \
           );
         }
       }
@@ -147,52 +156,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0417207, 0.0857626, 0.114688, 0.162336, 0.241957, 0.374524, 0.595372", \
-            "0.0697051, 0.114474, 0.143332, 0.190932, 0.270531, 0.403111, 0.624009", \
-            "0.0868797, 0.134058, 0.162587, 0.210046, 0.289542, 0.422054, 0.64291", \
-            "0.108018, 0.161008, 0.189686, 0.236798, 0.315599, 0.447912, 0.668633", \
-            "0.131208, 0.195017, 0.224113, 0.271121, 0.35012, 0.481739, 0.701711", \
-            "0.150864, 0.233083, 0.265211, 0.312705, 0.391362, 0.523042, 0.743084", \
-            "0.154263, 0.264424, 0.304392, 0.356995, 0.436685, 0.568933, 0.789436" \
+            "0.0582845, 0.106268, 0.138176, 0.190859, 0.279041, 0.425975, 0.670855", \
+            "0.0883415, 0.136689, 0.168608, 0.221311, 0.309503, 0.45647, 0.701406", \
+            "0.108958, 0.159177, 0.191152, 0.243869, 0.332068, 0.479042, 0.723995", \
+            "0.136094, 0.190422, 0.222672, 0.27549, 0.363741, 0.510719, 0.755663", \
+            "0.168315, 0.230704, 0.263864, 0.316905, 0.405284, 0.552362, 0.797308", \
+            "0.200929, 0.277422, 0.313433, 0.367843, 0.456601, 0.603764, 0.848823", \
+            "0.222567, 0.321415, 0.363783, 0.423045, 0.513925, 0.662137, 0.907765" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0478961, 0.0811386, 0.121793, 0.189395, 0.302562, 0.491076, 0.805148", \
-            "0.0346922, 0.0813616, 0.121878, 0.189401, 0.302567, 0.491075, 0.80515", \
-            "0.03555, 0.0811698, 0.121123, 0.188898, 0.302574, 0.491077, 0.805156", \
-            "0.0419306, 0.0831826, 0.121243, 0.187968, 0.301186, 0.490412, 0.805155", \
-            "0.054542, 0.0911776, 0.125429, 0.18887, 0.300576, 0.489116, 0.803657", \
-            "0.0756513, 0.109818, 0.138996, 0.196317, 0.303472, 0.489728, 0.803156", \
-            "0.109314, 0.143828, 0.169979, 0.219029, 0.316927, 0.497322, 0.807471" \
+            "0.0182974, 0.0804528, 0.125108, 0.199438, 0.324123, 0.531968, 0.87836", \
+            "0.0191063, 0.0805514, 0.12514, 0.199443, 0.324124, 0.531965, 0.87836", \
+            "0.0216399, 0.0812791, 0.125432, 0.1995, 0.324125, 0.531968, 0.878362", \
+            "0.0263395, 0.0833963, 0.12653, 0.199906, 0.324252, 0.531983, 0.878361", \
+            "0.034272, 0.0885416, 0.129575, 0.201187, 0.324624, 0.532165, 0.878457", \
+            "0.046917, 0.0998367, 0.137845, 0.205827, 0.32632, 0.532642, 0.878683", \
+            "0.0665892, 0.120756, 0.156416, 0.219281, 0.334018, 0.536004, 0.880225" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0147167, 0.0456731, 0.0680459, 0.105342, 0.167513, 0.270808, 0.442713", \
-            "0.0234876, 0.0745475, 0.0970799, 0.134317, 0.196478, 0.299803, 0.471798", \
-            "0.0224155, 0.0952944, 0.124419, 0.16317, 0.225281, 0.328567, 0.500544", \
-            "0.0102538, 0.119737, 0.16147, 0.214766, 0.283219, 0.386427, 0.558317", \
-            "-0.0322627, 0.137901, 0.200581, 0.27919, 0.377485, 0.501474, 0.674317", \
-            "-0.150177, 0.120024, 0.219913, 0.339051, 0.486709, 0.668247, 0.895143", \
-            "-0.444655, 4.70646e-05, 0.156047, 0.34426, 0.572614, 0.848776, 1.18584" \
+            "0.0199556, 0.0521883, 0.0745364, 0.111486, 0.173344, 0.276383, 0.448186", \
+            "0.0352626, 0.0775798, 0.100183, 0.137199, 0.1991, 0.302219, 0.474058", \
+            "0.0398142, 0.0968616, 0.12346, 0.161786, 0.223835, 0.32704, 0.498928", \
+            "0.0370383, 0.122191, 0.157767, 0.205523, 0.272892, 0.376532, 0.548636", \
+            "0.00977364, 0.145549, 0.198418, 0.265259, 0.352966, 0.472561, 0.647516", \
+            "-0.0824298, 0.141392, 0.22532, 0.327806, 0.455078, 0.61642, 0.830547", \
+            "-0.331563, 0.0438543, 0.18162, 0.346945, 0.54645, 0.78753, 1.08608" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00868415, 0.0548303, 0.0868847, 0.139757, 0.225709, 0.366924, 0.602017", \
-            "0.0223554, 0.0635062, 0.0905328, 0.140062, 0.225649, 0.366921, 0.60202", \
-            "0.0334121, 0.0830046, 0.105759, 0.149269, 0.227609, 0.366913, 0.602023", \
-            "0.053105, 0.118798, 0.14504, 0.183852, 0.250017, 0.37324, 0.60201", \
-            "0.0886384, 0.17962, 0.213812, 0.260875, 0.32689, 0.425458, 0.622236", \
-            "0.152728, 0.281876, 0.329297, 0.390181, 0.476374, 0.584504, 0.74257", \
-            "0.26574, 0.453214, 0.525302, 0.610103, 0.720905, 0.873552, 1.05948" \
+            "0.00951211, 0.0531441, 0.083702, 0.134222, 0.218815, 0.359812, 0.594803", \
+            "0.0189954, 0.0575364, 0.0855218, 0.134384, 0.218823, 0.359816, 0.594803", \
+            "0.0287291, 0.0700047, 0.0948134, 0.139447, 0.219784, 0.359815, 0.594799", \
+            "0.0470864, 0.0962527, 0.121961, 0.162083, 0.233398, 0.363968, 0.594805", \
+            "0.0808282, 0.145681, 0.1751, 0.218153, 0.2854, 0.398684, 0.609405", \
+            "0.14217, 0.234644, 0.272487, 0.323584, 0.397462, 0.510476, 0.693533", \
+            "0.25348, 0.391829, 0.445421, 0.513662, 0.604666, 0.732395, 0.92399" \
           );
         }
       }
@@ -204,52 +213,52 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00966482, 0.0338685, 0.0494474, 0.0781611, 0.128096, 0.211133, 0.349301", \
-            "-0.00812273, 0.0222012, 0.0389846, 0.0653842, 0.111505, 0.194086, 0.331968", \
-            "-0.0253815, 0.00941131, 0.0277266, 0.0549293, 0.0986575, 0.179057, 0.316066", \
-            "-0.0609257, -0.0198733, 0.00189201, 0.0330902, 0.0790602, 0.152051, 0.287287", \
-            "-0.133302, -0.0849065, -0.0585628, -0.0206722, 0.034054, 0.11309, 0.236309", \
-            "-0.279091, -0.223066, -0.191395, -0.145318, -0.0783124, 0.0178886, 0.155699", \
-            "-0.57169, -0.508572, -0.471279, -0.41605, -0.33461, -0.21666, -0.0472194" \
+            "0.016805, 0.0438588, 0.061976, 0.0917629, 0.141454, 0.224168, 0.362006", \
+            "0.00109047, 0.0291985, 0.0473255, 0.078052, 0.127141, 0.209207, 0.346571", \
+            "-0.0114935, 0.0192201, 0.0370619, 0.0655766, 0.114538, 0.196436, 0.332775", \
+            "-0.0379884, -0.00241111, 0.0175968, 0.0474665, 0.0943001, 0.172931, 0.308137", \
+            "-0.0928033, -0.0511186, -0.0274418, 0.00729596, 0.0589635, 0.137511, 0.265427", \
+            "-0.204215, -0.156029, -0.127871, -0.0863134, -0.0250154, 0.064834, 0.198876", \
+            "-0.42877, -0.374463, -0.341559, -0.292237, -0.218672, -0.110961, 0.046033" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00966482, 0.0338685, 0.0494474, 0.0781611, 0.128096, 0.211133, 0.349301", \
-            "-0.00812273, 0.0222012, 0.0389846, 0.0653842, 0.111505, 0.194086, 0.331968", \
-            "-0.0253815, 0.00941131, 0.0277266, 0.0549293, 0.0986575, 0.179057, 0.316066", \
-            "-0.0609257, -0.0198733, 0.00189201, 0.0330902, 0.0790602, 0.152051, 0.287287", \
-            "-0.133302, -0.0849065, -0.0585628, -0.0206722, 0.034054, 0.11309, 0.236309", \
-            "-0.279091, -0.223066, -0.191395, -0.145318, -0.0783124, 0.0178886, 0.155699", \
-            "-0.57169, -0.508572, -0.471279, -0.41605, -0.33461, -0.21666, -0.0472194" \
+            "0.016805, 0.0438588, 0.061976, 0.0917629, 0.141454, 0.224168, 0.362006", \
+            "0.00109047, 0.0291985, 0.0473255, 0.078052, 0.127141, 0.209207, 0.346571", \
+            "-0.0114935, 0.0192201, 0.0370619, 0.0655766, 0.114538, 0.196436, 0.332775", \
+            "-0.0379884, -0.00241111, 0.0175968, 0.0474665, 0.0943001, 0.172931, 0.308137", \
+            "-0.0928033, -0.0511186, -0.0274418, 0.00729596, 0.0589635, 0.137511, 0.265427", \
+            "-0.204215, -0.156029, -0.127871, -0.0863134, -0.0250154, 0.064834, 0.198876", \
+            "-0.42877, -0.374463, -0.341559, -0.292237, -0.218672, -0.110961, 0.046033" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.048871, 0.0803602, 0.0988028, 0.128997, 0.179962, 0.265569, 0.408811", \
-            "0.0775216, 0.108646, 0.127477, 0.157778, 0.208612, 0.294004, 0.437019", \
-            "0.0983314, 0.128464, 0.147156, 0.17769, 0.228395, 0.313589, 0.456471", \
-            "0.126755, 0.157955, 0.17647, 0.20671, 0.256276, 0.340746, 0.48322", \
-            "0.165259, 0.198924, 0.217069, 0.246727, 0.296627, 0.379682, 0.51994", \
-            "0.217959, 0.255065, 0.274455, 0.303325, 0.351859, 0.434213, 0.573349", \
-            "0.291265, 0.332491, 0.354348, 0.385488, 0.432492, 0.512082, 0.64864" \
+            "0.0639238, 0.0965093, 0.116237, 0.147905, 0.200452, 0.287831, 0.433341", \
+            "0.0944891, 0.125847, 0.145425, 0.17697, 0.229455, 0.316857, 0.462475", \
+            "0.117232, 0.148257, 0.167838, 0.199118, 0.251275, 0.33845, 0.483957", \
+            "0.149098, 0.179933, 0.19936, 0.230648, 0.282231, 0.368825, 0.513916", \
+            "0.192586, 0.225197, 0.243789, 0.274456, 0.325567, 0.410938, 0.555058", \
+            "0.252312, 0.288215, 0.30767, 0.337082, 0.386762, 0.470621, 0.612636", \
+            "0.335724, 0.37578, 0.397535, 0.428819, 0.476486, 0.557505, 0.696142" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.048871, 0.0803602, 0.0988028, 0.128997, 0.179962, 0.265569, 0.408811", \
-            "0.0775216, 0.108646, 0.127477, 0.157778, 0.208612, 0.294004, 0.437019", \
-            "0.0983314, 0.128464, 0.147156, 0.17769, 0.228395, 0.313589, 0.456471", \
-            "0.126755, 0.157955, 0.17647, 0.20671, 0.256276, 0.340746, 0.48322", \
-            "0.165259, 0.198924, 0.217069, 0.246727, 0.296627, 0.379682, 0.51994", \
-            "0.217959, 0.255065, 0.274455, 0.303325, 0.351859, 0.434213, 0.573349", \
-            "0.291265, 0.332491, 0.354348, 0.385488, 0.432492, 0.512082, 0.64864" \
+            "0.0639238, 0.0965093, 0.116237, 0.147905, 0.200452, 0.287831, 0.433341", \
+            "0.0944891, 0.125847, 0.145425, 0.17697, 0.229455, 0.316857, 0.462475", \
+            "0.117232, 0.148257, 0.167838, 0.199118, 0.251275, 0.33845, 0.483957", \
+            "0.149098, 0.179933, 0.19936, 0.230648, 0.282231, 0.368825, 0.513916", \
+            "0.192586, 0.225197, 0.243789, 0.274456, 0.325567, 0.410938, 0.555058", \
+            "0.252312, 0.288215, 0.30767, 0.337082, 0.386762, 0.470621, 0.612636", \
+            "0.335724, 0.37578, 0.397535, 0.428819, 0.476486, 0.557505, 0.696142" \
           );
         }
       }
@@ -259,26 +268,26 @@ library (hb_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0227546, 0.0231236, 0.0232002, 0.0232584, 0.0233112, 0.023397, 0.0234287", \
-            "0.0224531, 0.022739, 0.0228641, 0.0229984, 0.0231251, 0.0232333, 0.0233284", \
-            "0.0227835, 0.0227922, 0.0228578, 0.0229548, 0.023071, 0.0231871, 0.0232901", \
-            "0.0245214, 0.0237332, 0.0235661, 0.0234472, 0.0233851, 0.0233772, 0.0234023", \
-            "0.0298533, 0.0275188, 0.0267365, 0.025967, 0.0252793, 0.0247249, 0.0243197", \
-            "0.0418663, 0.0378858, 0.0361276, 0.0340837, 0.0319361, 0.0299125, 0.0281648", \
-            "0.0666199, 0.0610992, 0.0583395, 0.0547378, 0.0503171, 0.045441, 0.040627" \
+            "0.0116338, 0.013071, 0.0133074, 0.0134726, 0.0135722, 0.0136356, 0.0136356", \
+            "0.0123475, 0.0124215, 0.0126436, 0.0129125, 0.013171, 0.0133769, 0.0135194", \
+            "0.013618, 0.012853, 0.0128305, 0.0129207, 0.0130918, 0.0132805, 0.0134442", \
+            "0.0164898, 0.014586, 0.0141405, 0.0137919, 0.0135907, 0.0135313, 0.013559", \
+            "0.022642, 0.0192006, 0.0181254, 0.0170301, 0.0160156, 0.0152011, 0.0146348", \
+            "0.0353844, 0.0299905, 0.0279749, 0.0257281, 0.0233402, 0.0210038, 0.0189301", \
+            "0.0613584, 0.0537076, 0.0504025, 0.0464178, 0.0418651, 0.0369666, 0.0320021" \
           );
         }
         fall_power (hb_energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0023784, -0.00200897, -0.0019529, -0.00190848, -0.00185395, -0.00185138, -0.00182217", \
-            "-0.00282221, -0.00247027, -0.00233736, -0.00221162, -0.00210393, -0.00201984, -0.00195666", \
-            "-0.00244075, -0.0024288, -0.00235278, -0.00225485, -0.00215271, -0.00206238, -0.00198995", \
-            "-0.000659765, -0.00151512, -0.00168081, -0.00179404, -0.0018539, -0.00187382, -0.00187334", \
-            "0.0045479, 0.00207724, 0.00128827, 0.00053391, -0.000122415, -0.000641212, -0.00102592", \
-            "0.0163923, 0.0120492, 0.0102028, 0.00811853, 0.00599601, 0.0040639, 0.00243809", \
-            "0.0410001, 0.0348719, 0.0318488, 0.0279777, 0.0233606, 0.0184425, 0.0137713" \
+            "-0.00420805, -0.00262156, -0.00239804, -0.00224512, -0.00213992, -0.00209286, -0.00206606", \
+            "-0.00380804, -0.00336823, -0.00305932, -0.00274726, -0.00247973, -0.0022792, -0.00214071", \
+            "-0.00264157, -0.0031493, -0.00303538, -0.00283065, -0.00259261, -0.00237758, -0.0022115", \
+            "0.000145811, -0.0017322, -0.00205269, -0.00223389, -0.00227332, -0.00221996, -0.00213497", \
+            "0.00623568, 0.00250933, 0.00145422, 0.000480603, -0.000324837, -0.000903277, -0.00127737", \
+            "0.0189346, 0.0129703, 0.0107602, 0.00841724, 0.00611499, 0.00403813, 0.00231896", \
+            "0.0448829, 0.0364428, 0.032747, 0.028303, 0.0233822, 0.0184322, 0.0137738" \
           );
         }
       }
@@ -286,38 +295,311 @@ library (hb_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00766885;
-      rise_capacitance : 0.00773622;
-      rise_capacitance_range (0.00693601, 0.00853644);
-      fall_capacitance : 0.00760148;
-      fall_capacitance_range (0.00678788, 0.00841508);
+      capacitance : 0.0068377;
+      rise_capacitance : 0.00680693;
+      rise_capacitance_range (0.00466765, 0.00894621);
+      fall_capacitance : 0.00686846;
+      fall_capacitance_range (0.0047951, 0.00894182);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00562346, -0.0057847, -0.00582498, -0.00586051, -0.00589061, -0.00591582, -0.00593765");
+          values ("-0.00199853, -0.00203573, -0.00205249, -0.00206855, -0.00208138, -0.00209079, -0.00209524");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00571291, 0.00579583, 0.00583122, 0.00586328, 0.00589259, 0.00591833, 0.00593991");
+          values ("0.00243459, 0.0024745, 0.00249139, 0.00250664, 0.00252088, 0.00253382, 0.00254359");
         }
       }
     }
     pin (EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00446339;
-      rise_capacitance : 0.00454025;
-      rise_capacitance_range (0.00350098, 0.00557951);
-      fall_capacitance : 0.00438654;
-      fall_capacitance_range (0.00385197, 0.00492111);
+      capacitance : 0.00502931;
+      rise_capacitance : 0.00520701;
+      rise_capacitance_range (0.00494052, 0.0054735);
+      fall_capacitance : 0.00485161;
+      fall_capacitance_range (0.00479877, 0.00490444);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0015511, 0.00150439, 0.00172788, 0.00223732, 0.00328702, 0.00547096, 0.0102065");
+          values ("0.00523512, 0.00520611, 0.00538931, 0.00583227, 0.00683493, 0.0090358, 0.013717");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00519136, 0.00515838, 0.00525917, 0.00561255, 0.00655242, 0.00871094, 0.0132652");
+          values ("0.00394256, 0.0038287, 0.00386547, 0.00413175, 0.00493066, 0.0068787, 0.0112603");
+        }
+      }
+    }
+  }
+  cell (hb_tinv_4) {
+    area : 23.5872;
+    cell_footprint : "hb_tinv_4";
+    cell_leakage_power : 761.238;
+    leakage_power () {
+      value : 61.5789;
+      when : "!A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 301.643;
+      when : "!A&!EN&Y";
+    }
+    leakage_power () {
+      value : 1130.98;
+      when : "!A&EN&Y";
+    }
+    leakage_power () {
+      value : 533.299;
+      when : "A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 38.9449;
+      when : "A&!EN&Y";
+    }
+    leakage_power () {
+      value : 1446.24;
+      when : "A&EN&!Y";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      three_state : "!EN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0202734, 0.0452127, 0.0618373, 0.0888926, 0.133736, 0.208038, 0.331514", \
+            "0.0330009, 0.0691463, 0.0866063, 0.113276, 0.158158, 0.23276, 0.356624", \
+            "0.0394825, 0.0852768, 0.108149, 0.139269, 0.18384, 0.258082, 0.381816", \
+            "0.0482854, 0.107101, 0.136884, 0.177976, 0.234077, 0.310559, 0.433526", \
+            "0.0593276, 0.136212, 0.174924, 0.228681, 0.303342, 0.404555, 0.539973", \
+            "0.0719319, 0.173586, 0.224554, 0.294997, 0.392857, 0.527401, 0.710074", \
+            "0.0846597, 0.219041, 0.286804, 0.380199, 0.509248, 0.686031, 0.927979" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0126417, 0.0455539, 0.0685358, 0.106397, 0.169535, 0.274445, 0.449092", \
+            "0.0271457, 0.0561624, 0.0742696, 0.107861, 0.16928, 0.274391, 0.449079", \
+            "0.0362398, 0.073004, 0.0917162, 0.120481, 0.174746, 0.274381, 0.449055", \
+            "0.0518744, 0.0975848, 0.121554, 0.155241, 0.203535, 0.290422, 0.45148", \
+            "0.07827, 0.136962, 0.167135, 0.209901, 0.270173, 0.354145, 0.493378", \
+            "0.123597, 0.201082, 0.24005, 0.294405, 0.371371, 0.479089, 0.628296", \
+            "0.204913, 0.307133, 0.358923, 0.430258, 0.529292, 0.666941, 0.859291" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0179163, 0.0362366, 0.0480521, 0.0671358, 0.0986895, 0.150962, 0.237851", \
+            "0.0311987, 0.0612815, 0.0755531, 0.0950377, 0.12678, 0.179336, 0.266542", \
+            "0.0380855, 0.0773906, 0.0963601, 0.121691, 0.155556, 0.207974, 0.295143", \
+            "0.0472533, 0.0996222, 0.125078, 0.159504, 0.205636, 0.266296, 0.353342", \
+            "0.0586532, 0.129366, 0.163766, 0.210412, 0.273623, 0.357581, 0.467475", \
+            "0.0717213, 0.167426, 0.214261, 0.277768, 0.363861, 0.479045, 0.631829", \
+            "0.0851844, 0.21375, 0.277511, 0.364234, 0.481941, 0.639384, 0.848904" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0086624, 0.0305903, 0.0460637, 0.0716391, 0.114451, 0.185805, 0.30471", \
+            "0.0218068, 0.042788, 0.0538104, 0.0750328, 0.114812, 0.185811, 0.304716", \
+            "0.0312945, 0.0579636, 0.0712786, 0.0898962, 0.123685, 0.187864, 0.30473", \
+            "0.0473264, 0.0826746, 0.0999641, 0.123748, 0.156887, 0.210199, 0.312818", \
+            "0.0742438, 0.122989, 0.145973, 0.177379, 0.220657, 0.279788, 0.366393", \
+            "0.120323, 0.188821, 0.220678, 0.263182, 0.32076, 0.399018, 0.505096", \
+            "0.202707, 0.297629, 0.342764, 0.402524, 0.481754, 0.586764, 0.728084" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0758535, 0.104517, 0.121645, 0.148822, 0.193484, 0.267542, 0.390838", \
+            "0.107912, 0.136685, 0.153837, 0.181034, 0.225741, 0.299856, 0.423293", \
+            "0.135002, 0.165309, 0.182672, 0.209965, 0.254701, 0.328843, 0.452261", \
+            "0.172336, 0.207461, 0.225995, 0.254115, 0.29915, 0.373376, 0.496857", \
+            "0.218697, 0.26205, 0.283135, 0.313381, 0.359673, 0.434248, 0.557836", \
+            "0.270249, 0.326506, 0.351953, 0.386733, 0.436536, 0.512682, 0.636531", \
+            "0.316747, 0.392118, 0.424646, 0.467095, 0.524768, 0.60642, 0.732408" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0211354, 0.0514204, 0.0727573, 0.108849, 0.170558, 0.274706, 0.449116", \
+            "0.0213491, 0.0515016, 0.0728104, 0.108873, 0.170568, 0.274709, 0.449119", \
+            "0.0240028, 0.0527507, 0.0735874, 0.109269, 0.17071, 0.274742, 0.449123", \
+            "0.0302833, 0.0579251, 0.0776562, 0.11189, 0.171959, 0.275108, 0.44916", \
+            "0.0406697, 0.067777, 0.0863945, 0.118493, 0.175882, 0.276754, 0.449578", \
+            "0.0569301, 0.0844183, 0.102465, 0.132489, 0.185773, 0.281946, 0.451337", \
+            "0.0818565, 0.110661, 0.129064, 0.158398, 0.20797, 0.297032, 0.458781" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0192569, 0.0356578, 0.0469707, 0.0656608, 0.0969477, 0.149026, 0.235893", \
+            "0.0336374, 0.0586155, 0.0717351, 0.0910441, 0.122416, 0.174603, 0.261514", \
+            "0.0373564, 0.072524, 0.0894292, 0.112907, 0.146709, 0.199092, 0.286108", \
+            "0.0330834, 0.0872909, 0.111682, 0.143718, 0.186898, 0.246753, 0.335086", \
+            "0.00321261, 0.0912005, 0.12935, 0.177713, 0.239437, 0.319174, 0.426295", \
+            "-0.093479, 0.0530039, 0.115189, 0.192619, 0.288555, 0.406619, 0.554659", \
+            "-0.35025, -0.103196, 0.000418381, 0.128095, 0.283913, 0.471086, 0.696355" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00869788, 0.0305992, 0.0460658, 0.0716438, 0.11446, 0.185814, 0.304723", \
+            "0.0180119, 0.0384794, 0.0513703, 0.0742946, 0.115038, 0.185817, 0.304733", \
+            "0.0274927, 0.0508046, 0.0641066, 0.0848676, 0.121572, 0.187935, 0.304716", \
+            "0.0453866, 0.0747657, 0.0897219, 0.111875, 0.146475, 0.20464, 0.311907", \
+            "0.0783513, 0.118905, 0.137709, 0.163622, 0.201376, 0.259208, 0.352828", \
+            "0.138431, 0.197693, 0.223825, 0.257896, 0.303885, 0.368778, 0.466289", \
+            "0.247674, 0.337359, 0.376, 0.424914, 0.487659, 0.569777, 0.682812" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0319358, 0.059005, 0.0767963, 0.105709, 0.153655, 0.233114, 0.365275", \
+            "0.0212775, 0.0469758, 0.0654977, 0.0949885, 0.141649, 0.220266, 0.351821", \
+            "0.0186262, 0.0432297, 0.0593106, 0.086594, 0.134421, 0.211703, 0.341502", \
+            "0.012972, 0.0399837, 0.0563714, 0.0820054, 0.124522, 0.198845, 0.326777", \
+            "-0.000446538, 0.0308764, 0.0495591, 0.0777155, 0.121038, 0.189907, 0.307608", \
+            "-0.0303495, 0.00633044, 0.0283562, 0.061365, 0.110976, 0.185456, 0.300455", \
+            "-0.0936918, -0.0512261, -0.0252501, 0.0139075, 0.0727898, 0.160001, 0.289322" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0319358, 0.059005, 0.0767963, 0.105709, 0.153655, 0.233114, 0.365275", \
+            "0.0212775, 0.0469758, 0.0654977, 0.0949885, 0.141649, 0.220266, 0.351821", \
+            "0.0186262, 0.0432297, 0.0593106, 0.086594, 0.134421, 0.211703, 0.341502", \
+            "0.012972, 0.0399837, 0.0563714, 0.0820054, 0.124522, 0.198845, 0.326777", \
+            "-0.000446538, 0.0308764, 0.0495591, 0.0777155, 0.121038, 0.189907, 0.307608", \
+            "-0.0303495, 0.00633044, 0.0283562, 0.061365, 0.110976, 0.185456, 0.300455", \
+            "-0.0936918, -0.0512261, -0.0252501, 0.0139075, 0.0727898, 0.160001, 0.289322" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.109035, 0.139018, 0.158404, 0.188909, 0.238443, 0.320089, 0.455756", \
+            "0.141399, 0.170903, 0.190071, 0.220397, 0.269833, 0.351499, 0.487317", \
+            "0.173226, 0.201499, 0.220178, 0.249986, 0.298919, 0.380178, 0.515726", \
+            "0.224403, 0.250997, 0.269165, 0.29844, 0.346357, 0.42644, 0.561046", \
+            "0.295751, 0.321535, 0.33825, 0.366497, 0.41374, 0.492082, 0.624718", \
+            "0.393519, 0.420435, 0.436767, 0.462804, 0.507866, 0.584559, 0.713952", \
+            "0.53, 0.55897, 0.576253, 0.602466, 0.644316, 0.717093, 0.842812" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.109035, 0.139018, 0.158404, 0.188909, 0.238443, 0.320089, 0.455756", \
+            "0.141399, 0.170903, 0.190071, 0.220397, 0.269833, 0.351499, 0.487317", \
+            "0.173226, 0.201499, 0.220178, 0.249986, 0.298919, 0.380178, 0.515726", \
+            "0.224403, 0.250997, 0.269165, 0.29844, 0.346357, 0.42644, 0.561046", \
+            "0.295751, 0.321535, 0.33825, 0.366497, 0.41374, 0.492082, 0.624718", \
+            "0.393519, 0.420435, 0.436767, 0.462804, 0.507866, 0.584559, 0.713952", \
+            "0.53, 0.55897, 0.576253, 0.602466, 0.644316, 0.717093, 0.842812" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (hb_energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0230104, 0.0252026, 0.0258273, 0.0263393, 0.0266983, 0.0269359, 0.0270112", \
+            "0.0246282, 0.0244149, 0.0246155, 0.0250008, 0.0255182, 0.0260476, 0.0264845", \
+            "0.0272356, 0.0259177, 0.0256488, 0.0255341, 0.0256397, 0.0259354, 0.0263063", \
+            "0.0330499, 0.0302779, 0.0293627, 0.0284513, 0.0276712, 0.027163, 0.0269557", \
+            "0.0454058, 0.0407698, 0.0389327, 0.036861, 0.0346619, 0.0325525, 0.0307745", \
+            "0.0708897, 0.0640712, 0.0609746, 0.0571943, 0.052837, 0.0481364, 0.0434003", \
+            "0.122723, 0.113491, 0.1089, 0.102881, 0.0953581, 0.0866197, 0.0770484" \
+          );
+        }
+        fall_power (hb_energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00852931, -0.00598446, -0.00535532, -0.00486012, -0.0045034, -0.00429838, -0.00417945", \
+            "-0.00752417, -0.00728198, -0.00686499, -0.0062872, -0.00564972, -0.00507573, -0.00462797", \
+            "-0.00510459, -0.00619953, -0.00626626, -0.00612035, -0.00576259, -0.00529486, -0.00484085", \
+            "0.000553695, -0.00232284, -0.00315, -0.00385783, -0.00432555, -0.00449481, -0.00443696", \
+            "0.0127908, 0.00772509, 0.0057594, 0.00366696, 0.00163878, -0.000104741, -0.00141483", \
+            "0.038193, 0.030693, 0.0272529, 0.023079, 0.0184374, 0.0137745, 0.00944682", \
+            "0.0899794, 0.0798607, 0.074766, 0.0680502, 0.0596429, 0.050058, 0.04014" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0132192;
+      rise_capacitance : 0.0131663;
+      rise_capacitance_range (0.00880538, 0.0175273);
+      fall_capacitance : 0.0132722;
+      fall_capacitance_range (0.00902356, 0.0175208);
+      internal_power () {
+        rise_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00403965, -0.00413469, -0.00417306, -0.00420915, -0.00423687, -0.00425406, -0.00425683");
+        }
+        fall_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00489049, 0.00498961, 0.00502928, 0.00506378, 0.00509384, 0.0051178, 0.00513124");
+        }
+      }
+    }
+    pin (EN) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00801548;
+      rise_capacitance : 0.00837311;
+      rise_capacitance_range (0.00784152, 0.0089047);
+      fall_capacitance : 0.00765785;
+      fall_capacitance_range (0.00755464, 0.00776106);
+      internal_power () {
+        rise_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0113309, 0.0112299, 0.0113275, 0.0117229, 0.0126444, 0.0146932, 0.0191557");
+        }
+        fall_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00490466, 0.00476623, 0.00479668, 0.0049428, 0.00555075, 0.00722614, 0.011217");
         }
       }
     }

@@ -1,10 +1,11 @@
 /* hb_typ_1p20V_25C: haburst cells, characterized by haburst.charlib (ngspice, models
-   cornerMOSlv.lib mos_tt) from hb_tinv_2.pex.spice.
+   cornerMOSlv.lib mos_tt) from hb_tinv_2.pex.spice, hb_tinv_4.pex.spice.
    Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).
-   Load index = external load on Y (Y's own capacitance is in the tables).
+   Load index = external load on the output (its own capacitance is in the tables).
    three_state_disable: 10 kOhm pull to the opposite rail,
-   delay EN 50% -> Y 10% of VDD away from its level.
-   Hi-Z leakage: mean of Y held at VSS and at VDD. See docs/characterization.md. */
+   delay from the enable pin's 50% to the output 10% of VDD away
+   from its level.  Leakage: every input state, a released output held at 0 and
+   at 1 (its level is part of the state). See docs/characterization.md. */
 library (hb_typ_1p20V_25C) {
   comment : "haburst, own characterization";
   delay_model : table_lookup;
@@ -60,22 +61,30 @@ library (hb_typ_1p20V_25C) {
   cell (hb_tinv_2) {
     area : 14.5152;
     cell_footprint : "hb_tinv_2";
-    cell_leakage_power : 140.171;
+    cell_leakage_power : 151.714;
     leakage_power () {
-      value : 113.151;
-      when : "!A&!EN";
+      value : 68.485;
+      when : "!A&!EN&!Y";
     }
     leakage_power () {
-      value : 141.675;
-      when : "!A&EN";
+      value : 62.7466;
+      when : "!A&!EN&Y";
     }
     leakage_power () {
-      value : 93.956;
-      when : "A&!EN";
+      value : 199.015;
+      when : "!A&EN&Y";
     }
     leakage_power () {
-      value : 211.903;
-      when : "A&EN";
+      value : 85.9283;
+      when : "A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 45.0111;
+      when : "A&!EN&Y";
+    }
+    leakage_power () {
+      value : 276.755;
+      when : "A&EN&!Y";
     }
     pin (Y) {
       direction : "output";
@@ -90,52 +99,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0536882, 0.12216, 0.168045, 0.243493, 0.369452, 0.579057, 0.928195", \
-            "0.0765353, 0.146477, 0.19265, 0.268363, 0.394549, 0.604373, 0.953716", \
-            "0.0917868, 0.169711, 0.216119, 0.292038, 0.418406, 0.628375, 0.977822", \
-            "0.11217, 0.211134, 0.262891, 0.339948, 0.466683, 0.67693, 1.02659", \
-            "0.135301, 0.27042, 0.336595, 0.42937, 0.5635, 0.774414, 1.12446", \
-            "0.163318, 0.349059, 0.438648, 0.5606, 0.729358, 0.966676, 1.32026", \
-            "0.200714, 0.451692, 0.573748, 0.73935, 0.964549, 1.26979, 1.6915" \
+            "0.0298376, 0.106002, 0.156326, 0.238915, 0.376737, 0.606124, 0.988199", \
+            "0.050153, 0.131138, 0.181869, 0.265052, 0.403457, 0.633329, 1.01582", \
+            "0.0606585, 0.158667, 0.208907, 0.291936, 0.430419, 0.660467, 1.04314", \
+            "0.0746796, 0.206699, 0.265021, 0.347619, 0.485627, 0.715533, 1.09826", \
+            "0.0928141, 0.270195, 0.350522, 0.456259, 0.599018, 0.827804, 1.20987", \
+            "0.114881, 0.351285, 0.46096, 0.607445, 0.801738, 1.05659, 1.43642", \
+            "0.139631, 0.454463, 0.601352, 0.800252, 1.06909, 1.42393, 1.88749" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0311129, 0.123631, 0.187418, 0.292713, 0.468818, 0.762148, 1.25086", \
-            "0.0344398, 0.123714, 0.187427, 0.292713, 0.46882, 0.762145, 1.25087", \
-            "0.0430135, 0.128146, 0.188812, 0.29274, 0.46882, 0.76215, 1.25086", \
-            "0.0605379, 0.14881, 0.2036, 0.299917, 0.46966, 0.76215, 1.25086", \
-            "0.0944852, 0.196119, 0.252398, 0.339455, 0.493274, 0.768618, 1.25087", \
-            "0.150229, 0.278136, 0.343916, 0.440272, 0.587537, 0.832098, 1.277", \
-            "0.231212, 0.406826, 0.492181, 0.611047, 0.781957, 1.03523, 1.43281" \
+            "0.0214528, 0.121891, 0.191197, 0.30566, 0.49724, 0.816501, 1.34858", \
+            "0.0367551, 0.121712, 0.191105, 0.30565, 0.497239, 0.816502, 1.34859", \
+            "0.0482569, 0.130885, 0.193144, 0.305572, 0.497237, 0.816502, 1.34859", \
+            "0.0671121, 0.165135, 0.216868, 0.31495, 0.497311, 0.816502, 1.34858", \
+            "0.0978644, 0.227762, 0.287503, 0.372019, 0.527924, 0.82111, 1.34859", \
+            "0.148939, 0.321878, 0.40225, 0.50968, 0.656959, 0.903899, 1.37307", \
+            "0.236795, 0.466401, 0.574286, 0.720421, 0.916887, 1.18051, 1.57718" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0362902, 0.0864734, 0.119461, 0.173482, 0.263478, 0.41309, 0.662058", \
-            "0.0634952, 0.115802, 0.148992, 0.203193, 0.293338, 0.443089, 0.692305", \
-            "0.0820266, 0.143572, 0.177032, 0.231373, 0.321639, 0.471484, 0.720765", \
-            "0.107593, 0.189893, 0.230262, 0.287738, 0.378303, 0.528341, 0.77776", \
-            "0.14013, 0.257634, 0.312408, 0.386574, 0.490082, 0.642143, 0.891902", \
-            "0.183427, 0.350376, 0.428661, 0.532288, 0.670541, 0.857334, 1.11958", \
-            "0.245106, 0.476375, 0.587354, 0.735283, 0.931072, 1.18688, 1.52551" \
+            "0.024117, 0.0740534, 0.106769, 0.160509, 0.250241, 0.399617, 0.648441", \
+            "0.0443617, 0.103523, 0.136619, 0.190773, 0.280866, 0.430537, 0.679636", \
+            "0.0552565, 0.133291, 0.167061, 0.221182, 0.311351, 0.461132, 0.710334", \
+            "0.0698463, 0.178281, 0.22407, 0.283338, 0.373228, 0.522923, 0.772138", \
+            "0.0884721, 0.239581, 0.304745, 0.388744, 0.497581, 0.648062, 0.896776", \
+            "0.110821, 0.320187, 0.412238, 0.532345, 0.688246, 0.887799, 1.14845", \
+            "0.135427, 0.423749, 0.55223, 0.721511, 0.944293, 1.23163, 1.59829" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022571, 0.0841781, 0.127271, 0.198677, 0.318376, 0.51794, 0.85055", \
-            "0.0281205, 0.0845679, 0.127239, 0.198675, 0.318374, 0.517935, 0.850551", \
-            "0.0378501, 0.0911147, 0.130356, 0.199041, 0.318377, 0.51794, 0.850551", \
-            "0.0568665, 0.114835, 0.14936, 0.210477, 0.321676, 0.517941, 0.850544", \
-            "0.09076, 0.162765, 0.200752, 0.258186, 0.35399, 0.53177, 0.851484", \
-            "0.14518, 0.24527, 0.292921, 0.359793, 0.458683, 0.61304, 0.895419", \
-            "0.226314, 0.375667, 0.443087, 0.532381, 0.654138, 0.826691, 1.08646" \
+            "0.0126636, 0.0748665, 0.118093, 0.189572, 0.309247, 0.508706, 0.84113", \
+            "0.0264692, 0.0765771, 0.118088, 0.189568, 0.309248, 0.508709, 0.841134", \
+            "0.038143, 0.0892536, 0.124343, 0.190319, 0.309248, 0.508708, 0.841137", \
+            "0.0572023, 0.12467, 0.154859, 0.208652, 0.314108, 0.508706, 0.841132", \
+            "0.0883428, 0.183373, 0.223622, 0.277381, 0.361399, 0.527768, 0.841768", \
+            "0.139952, 0.275182, 0.33233, 0.406334, 0.504073, 0.641267, 0.901695", \
+            "0.228409, 0.420603, 0.502059, 0.607813, 0.745403, 0.923542, 1.16119" \
           );
         }
       }
@@ -147,52 +156,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0610684, 0.129214, 0.174879, 0.250166, 0.376013, 0.58556, 0.934611", \
-            "0.0951352, 0.163515, 0.209172, 0.284455, 0.410316, 0.619905, 0.969072", \
-            "0.122669, 0.192068, 0.237595, 0.312793, 0.438596, 0.648159, 0.997341", \
-            "0.160951, 0.23492, 0.279887, 0.354739, 0.480312, 0.689728, 1.03881", \
-            "0.209424, 0.293904, 0.3389, 0.413413, 0.538007, 0.746918, 1.0957", \
-            "0.265096, 0.370102, 0.415852, 0.489497, 0.613896, 0.822315, 1.16966", \
-            "0.319661, 0.458128, 0.510422, 0.584991, 0.707891, 0.915072, 1.26239" \
+            "0.084875, 0.158737, 0.208467, 0.290638, 0.42819, 0.657408, 1.03937", \
+            "0.119641, 0.193533, 0.243276, 0.325488, 0.463063, 0.692332, 1.07444", \
+            "0.150414, 0.224931, 0.274684, 0.356875, 0.494453, 0.723753, 1.10586", \
+            "0.195602, 0.273532, 0.323379, 0.405595, 0.543192, 0.772507, 1.15462", \
+            "0.255491, 0.341397, 0.391664, 0.474019, 0.611702, 0.841058, 1.22317", \
+            "0.327839, 0.429652, 0.481867, 0.564713, 0.702487, 0.931962, 1.31419", \
+            "0.405719, 0.534327, 0.592682, 0.678592, 0.817063, 1.04671, 1.42903" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0712065, 0.123903, 0.187451, 0.292714, 0.468817, 0.762148, 1.25086", \
-            "0.0551876, 0.12394, 0.187453, 0.292715, 0.46882, 0.76215, 1.25086", \
-            "0.047115, 0.12392, 0.187533, 0.292717, 0.468817, 0.762148, 1.25086", \
-            "0.0526972, 0.124088, 0.186248, 0.291581, 0.468779, 0.762149, 1.25087", \
-            "0.0669079, 0.129014, 0.18745, 0.290787, 0.46659, 0.760598, 1.25087", \
-            "0.091929, 0.145991, 0.196914, 0.293759, 0.466619, 0.759495, 1.2483", \
-            "0.131966, 0.183442, 0.225272, 0.309634, 0.472789, 0.761354, 1.24833" \
+            "0.0264624, 0.122548, 0.191374, 0.30568, 0.497237, 0.816497, 1.34858", \
+            "0.026542, 0.122558, 0.191377, 0.30568, 0.497237, 0.816499, 1.34858", \
+            "0.0278921, 0.12269, 0.19141, 0.305687, 0.497239, 0.816502, 1.34858", \
+            "0.032491, 0.123954, 0.191886, 0.305789, 0.497244, 0.816501, 1.34858", \
+            "0.0411708, 0.127905, 0.193827, 0.306446, 0.497461, 0.816577, 1.34859", \
+            "0.0556732, 0.138245, 0.200083, 0.309045, 0.498135, 0.816853, 1.34879", \
+            "0.0783428, 0.160458, 0.217, 0.318823, 0.501693, 0.817657, 1.34917" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0186614, 0.0636747, 0.0962709, 0.150289, 0.24033, 0.389966, 0.639005", \
-            "0.0364359, 0.0949459, 0.127442, 0.181406, 0.271442, 0.421115, 0.670266", \
-            "0.0428679, 0.124602, 0.158597, 0.212422, 0.30239, 0.452024, 0.701161", \
-            "0.044384, 0.166853, 0.214348, 0.275042, 0.364735, 0.514209, 0.763246", \
-            "0.0271936, 0.217748, 0.28854, 0.376704, 0.488133, 0.639281, 0.887944", \
-            "-0.0423232, 0.260696, 0.37105, 0.504792, 0.66988, 0.874892, 1.13814", \
-            "-0.24407, 0.246355, 0.426164, 0.634287, 0.888488, 1.19679, 1.57618" \
+            "0.0259703, 0.0725778, 0.104943, 0.158452, 0.248042, 0.397333, 0.646044", \
+            "0.0503913, 0.102677, 0.135086, 0.18863, 0.278251, 0.427597, 0.676497", \
+            "0.0635906, 0.130049, 0.16341, 0.21706, 0.306744, 0.45613, 0.705053", \
+            "0.0770737, 0.172825, 0.214953, 0.273516, 0.363558, 0.513123, 0.762151", \
+            "0.0799314, 0.230307, 0.29029, 0.368164, 0.474034, 0.626642, 0.876154", \
+            "0.042921, 0.290691, 0.384064, 0.499343, 0.645669, 0.837487, 1.10231", \
+            "-0.105391, 0.313211, 0.465894, 0.649485, 0.872655, 1.14696, 1.49692" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010445, 0.0769416, 0.122105, 0.196795, 0.318219, 0.517938, 0.850541", \
-            "0.0247125, 0.0802735, 0.122138, 0.19631, 0.318161, 0.517935, 0.850549", \
-            "0.036903, 0.0950459, 0.130755, 0.198475, 0.318088, 0.517937, 0.850549", \
-            "0.0586057, 0.133773, 0.164628, 0.220766, 0.326223, 0.517897, 0.850543", \
-            "0.0972073, 0.201925, 0.240795, 0.295946, 0.380841, 0.542086, 0.852016", \
-            "0.166833, 0.318094, 0.37095, 0.440663, 0.539082, 0.666994, 0.919034", \
-            "0.294468, 0.516416, 0.59236, 0.687533, 0.818213, 0.981216, 1.19883" \
+            "0.0128752, 0.0748778, 0.118101, 0.189576, 0.309249, 0.508709, 0.841137", \
+            "0.0206465, 0.0761499, 0.118161, 0.189574, 0.30925, 0.508703, 0.841135", \
+            "0.030219, 0.0844963, 0.122646, 0.190406, 0.309252, 0.508709, 0.841132", \
+            "0.0488839, 0.110495, 0.1444, 0.203686, 0.31345, 0.508704, 0.841139", \
+            "0.0838903, 0.161965, 0.19908, 0.255197, 0.348555, 0.524138, 0.842372", \
+            "0.148456, 0.257085, 0.302191, 0.365197, 0.459977, 0.6104, 0.888944", \
+            "0.267016, 0.428021, 0.489418, 0.568965, 0.678692, 0.839641, 1.09051" \
           );
         }
       }
@@ -204,52 +213,52 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00897748, 0.0351292, 0.0510421, 0.0785932, 0.128624, 0.213816, 0.355743", \
-            "-0.020062, 0.013888, 0.0324911, 0.0616444, 0.107059, 0.190127, 0.331765", \
-            "-0.048441, -0.00903434, 0.011363, 0.0415707, 0.0894939, 0.16826, 0.308841", \
-            "-0.106465, -0.0596901, -0.0351422, -0.000238507, 0.050951, 0.130318, 0.264825", \
-            "-0.224045, -0.168948, -0.138983, -0.0961143, -0.0347082, 0.0535545, 0.186714", \
-            "-0.460319, -0.396677, -0.360642, -0.308255, -0.232326, -0.124172, 0.0299853", \
-            "-0.933994, -0.862485, -0.82011, -0.757325, -0.664764, -0.531006, -0.340157" \
+            "0.0157336, 0.0437334, 0.0622954, 0.0928464, 0.143897, 0.228884, 0.370512", \
+            "-0.0103007, 0.0205945, 0.0396574, 0.0715479, 0.122684, 0.20719, 0.348429", \
+            "-0.0334671, 0.00114305, 0.020547, 0.0508606, 0.10195, 0.187163, 0.327671", \
+            "-0.08134, -0.0407789, -0.0183996, 0.0144126, 0.0647356, 0.147363, 0.288164", \
+            "-0.179101, -0.131455, -0.104604, -0.0655498, -0.00832651, 0.0768735, 0.212442", \
+            "-0.376418, -0.321402, -0.289337, -0.242185, -0.173026, -0.0728851, 0.0737381", \
+            "-0.772794, -0.710991, -0.673506, -0.617391, -0.533891, -0.412112, -0.236217" \
           );
         }
         rise_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00897748, 0.0351292, 0.0510421, 0.0785932, 0.128624, 0.213816, 0.355743", \
-            "-0.020062, 0.013888, 0.0324911, 0.0616444, 0.107059, 0.190127, 0.331765", \
-            "-0.048441, -0.00903434, 0.011363, 0.0415707, 0.0894939, 0.16826, 0.308841", \
-            "-0.106465, -0.0596901, -0.0351422, -0.000238507, 0.050951, 0.130318, 0.264825", \
-            "-0.224045, -0.168948, -0.138983, -0.0961143, -0.0347082, 0.0535545, 0.186714", \
-            "-0.460319, -0.396677, -0.360642, -0.308255, -0.232326, -0.124172, 0.0299853", \
-            "-0.933994, -0.862485, -0.82011, -0.757325, -0.664764, -0.531006, -0.340157" \
+            "0.0157336, 0.0437334, 0.0622954, 0.0928464, 0.143897, 0.228884, 0.370512", \
+            "-0.0103007, 0.0205945, 0.0396574, 0.0715479, 0.122684, 0.20719, 0.348429", \
+            "-0.0334671, 0.00114305, 0.020547, 0.0508606, 0.10195, 0.187163, 0.327671", \
+            "-0.08134, -0.0407789, -0.0183996, 0.0144126, 0.0647356, 0.147363, 0.288164", \
+            "-0.179101, -0.131455, -0.104604, -0.0655498, -0.00832651, 0.0768735, 0.212442", \
+            "-0.376418, -0.321402, -0.289337, -0.242185, -0.173026, -0.0728851, 0.0737381", \
+            "-0.772794, -0.710991, -0.673506, -0.617391, -0.533891, -0.412112, -0.236217" \
           );
         }
         cell_fall (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0570591, 0.0901737, 0.110391, 0.143154, 0.19777, 0.289339, 0.442597", \
-            "0.0894403, 0.122776, 0.143194, 0.175935, 0.230364, 0.321753, 0.474933", \
-            "0.11428, 0.148771, 0.169445, 0.202349, 0.2566, 0.34769, 0.500635", \
-            "0.149917, 0.187995, 0.208011, 0.2406, 0.294417, 0.384991, 0.537422", \
-            "0.196192, 0.239511, 0.26125, 0.293475, 0.347357, 0.436536, 0.586946", \
-            "0.255012, 0.303911, 0.328857, 0.363834, 0.416569, 0.505557, 0.654583", \
-            "0.329778, 0.384312, 0.413138, 0.453286, 0.510088, 0.59643, 0.743902" \
+            "0.0769831, 0.113811, 0.135839, 0.170434, 0.227042, 0.32097, 0.477431", \
+            "0.11045, 0.146563, 0.16856, 0.203163, 0.2598, 0.353819, 0.510487", \
+            "0.139834, 0.175812, 0.197633, 0.232092, 0.288516, 0.382353, 0.538895", \
+            "0.18163, 0.219734, 0.24129, 0.27603, 0.332258, 0.42554, 0.581704", \
+            "0.237275, 0.280242, 0.302512, 0.336368, 0.392726, 0.485231, 0.640415", \
+            "0.309077, 0.3581, 0.383371, 0.419021, 0.473669, 0.565602, 0.718935", \
+            "0.402056, 0.457287, 0.486574, 0.527271, 0.584983, 0.673738, 0.82499" \
           );
         }
         fall_transition (hb_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0570591, 0.0901737, 0.110391, 0.143154, 0.19777, 0.289339, 0.442597", \
-            "0.0894403, 0.122776, 0.143194, 0.175935, 0.230364, 0.321753, 0.474933", \
-            "0.11428, 0.148771, 0.169445, 0.202349, 0.2566, 0.34769, 0.500635", \
-            "0.149917, 0.187995, 0.208011, 0.2406, 0.294417, 0.384991, 0.537422", \
-            "0.196192, 0.239511, 0.26125, 0.293475, 0.347357, 0.436536, 0.586946", \
-            "0.255012, 0.303911, 0.328857, 0.363834, 0.416569, 0.505557, 0.654583", \
-            "0.329778, 0.384312, 0.413138, 0.453286, 0.510088, 0.59643, 0.743902" \
+            "0.0769831, 0.113811, 0.135839, 0.170434, 0.227042, 0.32097, 0.477431", \
+            "0.11045, 0.146563, 0.16856, 0.203163, 0.2598, 0.353819, 0.510487", \
+            "0.139834, 0.175812, 0.197633, 0.232092, 0.288516, 0.382353, 0.538895", \
+            "0.18163, 0.219734, 0.24129, 0.27603, 0.332258, 0.42554, 0.581704", \
+            "0.237275, 0.280242, 0.302512, 0.336368, 0.392726, 0.485231, 0.640415", \
+            "0.309077, 0.3581, 0.383371, 0.419021, 0.473669, 0.565602, 0.718935", \
+            "0.402056, 0.457287, 0.486574, 0.527271, 0.584983, 0.673738, 0.82499" \
           );
         }
       }
@@ -259,26 +268,26 @@ library (hb_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0180082, 0.0182568, 0.018304, 0.0183456, 0.0183744, 0.0184428, 0.0184464", \
-            "0.0176803, 0.0179796, 0.0180824, 0.0181842, 0.0182772, 0.0183588, 0.0184332", \
-            "0.0176274, 0.0178667, 0.0179699, 0.0180856, 0.0182004, 0.0183036, 0.0183936", \
-            "0.0177364, 0.0178342, 0.0179045, 0.0180007, 0.0181152, 0.0182328, 0.0183408", \
-            "0.0186236, 0.018267, 0.0182131, 0.0181926, 0.0182112, 0.0182664, 0.0183444", \
-            "0.0218539, 0.0204019, 0.0199655, 0.0195574, 0.0192108, 0.0189516, 0.018786", \
-            "0.029716, 0.0268914, 0.0257291, 0.0244399, 0.0231432, 0.0219636, 0.020976" \
+            "0.0093381, 0.010493, 0.0106326, 0.0107256, 0.0107784, 0.0108168, 0.010806", \
+            "0.00923552, 0.00980364, 0.0100601, 0.0103046, 0.0105048, 0.0106488, 0.0107424", \
+            "0.00956238, 0.00966936, 0.00985044, 0.0100799, 0.0103116, 0.010506, 0.0106488", \
+            "0.0104211, 0.00991992, 0.00991416, 0.00999804, 0.0101592, 0.0103488, 0.0105228", \
+            "0.0124301, 0.0110722, 0.0107743, 0.0105434, 0.010422, 0.010422, 0.0105012", \
+            "0.0168286, 0.014197, 0.0134513, 0.0127072, 0.012024, 0.011484, 0.0111324", \
+            "0.0260735, 0.0216625, 0.0201798, 0.0185911, 0.0169488, 0.015366, 0.0139716" \
           );
         }
         fall_power (hb_energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00143548, -0.00122989, -0.00120018, -0.00117477, -0.00114139, -0.00112834, -0.0010929", \
-            "-0.0019125, -0.00155543, -0.0014594, -0.00137668, -0.00130938, -0.00125666, -0.00121492", \
-            "-0.00199314, -0.00170069, -0.00159054, -0.00148328, -0.00138953, -0.00131382, -0.00125548", \
-            "-0.00182858, -0.00173672, -0.00166111, -0.00156606, -0.00146592, -0.00137478, -0.00130038", \
-            "-0.00081493, -0.00123538, -0.00130544, -0.00134035, -0.00133738, -0.00130724, -0.00126607", \
-            "0.00245616, 0.000961438, 0.000505123, 7.28994e-05, -0.000297962, -0.000581856, -0.00077943", \
-            "0.0102354, 0.00735932, 0.0061856, 0.00488862, 0.00358331, 0.0023966, 0.00140256" \
+            "-0.00306082, -0.00186628, -0.00174439, -0.00166565, -0.00161113, -0.0015879, -0.0015756", \
+            "-0.00335425, -0.00249445, -0.00221098, -0.00197129, -0.00179018, -0.00166546, -0.00158404", \
+            "-0.0030827, -0.00270877, -0.00245215, -0.0021857, -0.00195278, -0.00177563, -0.00165254", \
+            "-0.00225682, -0.0025962, -0.00250211, -0.00232555, -0.00211016, -0.00190816, -0.00174803", \
+            "-0.000252054, -0.00157537, -0.0018061, -0.00193334, -0.00194166, -0.00186342, -0.00175357", \
+            "0.00416065, 0.00147595, 0.000732565, 3.69589e-05, -0.000543155, -0.000949834, -0.00118867", \
+            "0.0134286, 0.00898391, 0.00742357, 0.00577609, 0.00414167, 0.0026508, 0.00141388" \
           );
         }
       }
@@ -286,38 +295,311 @@ library (hb_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00725303;
-      rise_capacitance : 0.00732549;
-      rise_capacitance_range (0.00655225, 0.00809873);
-      fall_capacitance : 0.00718058;
-      fall_capacitance_range (0.00639708, 0.00796407);
+      capacitance : 0.006759;
+      rise_capacitance : 0.00670318;
+      rise_capacitance_range (0.00487169, 0.00853467);
+      fall_capacitance : 0.00681482;
+      fall_capacitance_range (0.00509922, 0.00853042);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00431219, -0.00446022, -0.00449644, -0.00452827, -0.00455542, -0.0045784, -0.00459815");
+          values ("-0.00207124, -0.00207545, -0.00205446, -0.0020309, -0.00201067, -0.00199502, -0.00198536");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0043911, 0.00447236, 0.0045036, 0.00453228, 0.00455831, 0.00458124, 0.00460103");
+          values ("0.00230719, 0.00230695, 0.00230154, 0.00229345, 0.0022849, 0.0022756, 0.00226393");
         }
       }
     }
     pin (EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00425425;
-      rise_capacitance : 0.00428896;
-      rise_capacitance_range (0.00343817, 0.00513976);
-      fall_capacitance : 0.00421954;
-      fall_capacitance_range (0.00376333, 0.00467576);
+      capacitance : 0.00475084;
+      rise_capacitance : 0.00489603;
+      rise_capacitance_range (0.00470635, 0.00508572);
+      fall_capacitance : 0.00460565;
+      fall_capacitance_range (0.00455199, 0.0046593);
       internal_power () {
         rise_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00122558, 0.0011062, 0.00112662, 0.00127411, 0.00157806, 0.00219631, 0.00346127");
+          values ("0.00405008, 0.00395656, 0.00397812, 0.00409606, 0.00436085, 0.00494501, 0.00622681");
         }
         fall_power (hb_energy_7x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00426991, 0.00414644, 0.00413468, 0.00415284, 0.00432419, 0.00483603, 0.00607049");
+          values ("0.0031936, 0.00306843, 0.00303026, 0.00301546, 0.00313546, 0.00355773, 0.00464159");
+        }
+      }
+    }
+  }
+  cell (hb_tinv_4) {
+    area : 23.5872;
+    cell_footprint : "hb_tinv_4";
+    cell_leakage_power : 285.681;
+    leakage_power () {
+      value : 125.203;
+      when : "!A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 113.739;
+      when : "!A&!EN&Y";
+    }
+    leakage_power () {
+      value : 374.307;
+      when : "!A&EN&Y";
+    }
+    leakage_power () {
+      value : 160.086;
+      when : "A&!EN&!Y";
+    }
+    leakage_power () {
+      value : 78.2512;
+      when : "A&!EN&Y";
+    }
+    leakage_power () {
+      value : 529.777;
+      when : "A&EN&!Y";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      three_state : "!EN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0280251, 0.0673358, 0.0930926, 0.135034, 0.204653, 0.320165, 0.51228", \
+            "0.0473712, 0.0930195, 0.118462, 0.160616, 0.230785, 0.346925, 0.539634", \
+            "0.0569883, 0.117751, 0.146471, 0.18793, 0.257793, 0.373943, 0.566814", \
+            "0.069868, 0.151037, 0.190156, 0.242443, 0.313854, 0.429359, 0.62199", \
+            "0.0864722, 0.194177, 0.24746, 0.319512, 0.415972, 0.543311, 0.734656", \
+            "0.106475, 0.249419, 0.320619, 0.418336, 0.551501, 0.728231, 0.960054", \
+            "0.128538, 0.318535, 0.413501, 0.544073, 0.723752, 0.966798, 1.28968" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0188905, 0.0695331, 0.104692, 0.162595, 0.25919, 0.41984, 0.687371", \
+            "0.0344516, 0.0734384, 0.105151, 0.162288, 0.259085, 0.419815, 0.68737", \
+            "0.045477, 0.0903273, 0.116661, 0.166542, 0.258763, 0.419757, 0.687363", \
+            "0.0635429, 0.123117, 0.152672, 0.194547, 0.273543, 0.421592, 0.687317", \
+            "0.0932336, 0.172029, 0.211084, 0.264216, 0.337686, 0.462286, 0.698894", \
+            "0.142846, 0.247006, 0.299339, 0.371138, 0.468621, 0.600602, 0.800011", \
+            "0.228892, 0.367095, 0.436484, 0.532249, 0.664477, 0.842445, 1.08003" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0229955, 0.0494741, 0.0663503, 0.0937308, 0.139162, 0.214573, 0.340035", \
+            "0.0421982, 0.078555, 0.0956793, 0.123401, 0.169266, 0.245099, 0.370951", \
+            "0.0523094, 0.101572, 0.124158, 0.153882, 0.199656, 0.275544, 0.401513", \
+            "0.065801, 0.133752, 0.165402, 0.206926, 0.261372, 0.337475, 0.463306", \
+            "0.0829065, 0.176739, 0.22121, 0.280175, 0.357585, 0.457429, 0.588667", \
+            "0.103192, 0.232445, 0.294343, 0.377212, 0.487435, 0.630611, 0.814181", \
+            "0.125131, 0.302025, 0.387745, 0.503082, 0.657711, 0.861212, 1.12517" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0113732, 0.0428122, 0.0646338, 0.1007, 0.161073, 0.261696, 0.429393", \
+            "0.0251455, 0.0493591, 0.0674132, 0.100937, 0.161078, 0.261695, 0.42939", \
+            "0.0363183, 0.0670142, 0.0819865, 0.109614, 0.163251, 0.261703, 0.429378", \
+            "0.0546118, 0.0969947, 0.116622, 0.143475, 0.186123, 0.270708, 0.429612", \
+            "0.0846344, 0.144626, 0.172197, 0.208561, 0.25732, 0.326561, 0.458794", \
+            "0.134692, 0.21994, 0.259124, 0.310889, 0.379006, 0.467971, 0.587464", \
+            "0.221166, 0.341699, 0.397607, 0.471285, 0.568497, 0.694821, 0.858011" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.111874, 0.154965, 0.181112, 0.223002, 0.292312, 0.407534, 0.599428", \
+            "0.147022, 0.190119, 0.216272, 0.25817, 0.327515, 0.442798, 0.634846", \
+            "0.181416, 0.224688, 0.250873, 0.292808, 0.36217, 0.477485, 0.669558", \
+            "0.239693, 0.286325, 0.312954, 0.355059, 0.424459, 0.539737, 0.731917", \
+            "0.320224, 0.375834, 0.404833, 0.448455, 0.518428, 0.633861, 0.825946", \
+            "0.422199, 0.493559, 0.52731, 0.575295, 0.647673, 0.763756, 0.956058", \
+            "0.540311, 0.635949, 0.678208, 0.734922, 0.814725, 0.934247, 1.12715" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0300111, 0.0763612, 0.109256, 0.164966, 0.260024, 0.419993, 0.687378", \
+            "0.0300206, 0.0763677, 0.10926, 0.164968, 0.260026, 0.419993, 0.687379", \
+            "0.0304026, 0.0765017, 0.109339, 0.16501, 0.26004, 0.419996, 0.68738", \
+            "0.0355812, 0.0792344, 0.111054, 0.165829, 0.260302, 0.420038, 0.687381", \
+            "0.0467962, 0.0888096, 0.118648, 0.170706, 0.262551, 0.42067, 0.687457", \
+            "0.0655352, 0.107425, 0.135331, 0.183456, 0.270095, 0.423723, 0.68819", \
+            "0.0946141, 0.138439, 0.166005, 0.211012, 0.290281, 0.43467, 0.691871" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0249046, 0.0484921, 0.0648199, 0.0917981, 0.136969, 0.212214, 0.337511", \
+            "0.0484771, 0.0781301, 0.0947215, 0.121758, 0.166972, 0.242286, 0.36778", \
+            "0.0607778, 0.10077, 0.120956, 0.14987, 0.19522, 0.270612, 0.396154", \
+            "0.072607, 0.132758, 0.16058, 0.19811, 0.250425, 0.327051, 0.452816", \
+            "0.0725166, 0.169564, 0.212041, 0.266569, 0.33775, 0.432796, 0.565524", \
+            "0.0303317, 0.192666, 0.261503, 0.347472, 0.454882, 0.589424, 0.763266", \
+            "-0.127014, 0.149799, 0.264842, 0.406377, 0.579251, 0.787943, 1.04241" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0116141, 0.0428315, 0.0646427, 0.100706, 0.161082, 0.261703, 0.429394", \
+            "0.0194016, 0.0467669, 0.0665643, 0.101059, 0.161074, 0.261707, 0.429394", \
+            "0.0287017, 0.05849, 0.0760751, 0.106968, 0.162963, 0.261709, 0.429393", \
+            "0.0468661, 0.0829488, 0.102027, 0.130998, 0.179267, 0.268884, 0.429957", \
+            "0.0809881, 0.129402, 0.152192, 0.184473, 0.233109, 0.310195, 0.45227", \
+            "0.144083, 0.21398, 0.244465, 0.28472, 0.340645, 0.422721, 0.550494", \
+            "0.26022, 0.365871, 0.410087, 0.465975, 0.538512, 0.636165, 0.776325" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0314307, 0.0584566, 0.0762986, 0.105411, 0.153804, 0.234195, 0.367945", \
+            "0.0106819, 0.0375836, 0.056552, 0.0877791, 0.135159, 0.214828, 0.348102", \
+            "-0.0015995, 0.0247898, 0.0416904, 0.0698928, 0.11887, 0.198782, 0.330703", \
+            "-0.0267837, 0.00245969, 0.0200498, 0.0473035, 0.0917781, 0.168306, 0.300299", \
+            "-0.0793997, -0.0455109, -0.0253373, 0.00498578, 0.0513309, 0.124101, 0.246147", \
+            "-0.187658, -0.148168, -0.124401, -0.0887896, -0.035317, 0.0446269, 0.166972", \
+            "-0.407567, -0.362256, -0.334381, -0.292245, -0.228806, -0.134788, 0.0042758" \
+          );
+        }
+        rise_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0314307, 0.0584566, 0.0762986, 0.105411, 0.153804, 0.234195, 0.367945", \
+            "0.0106819, 0.0375836, 0.056552, 0.0877791, 0.135159, 0.214828, 0.348102", \
+            "-0.0015995, 0.0247898, 0.0416904, 0.0698928, 0.11887, 0.198782, 0.330703", \
+            "-0.0267837, 0.00245969, 0.0200498, 0.0473035, 0.0917781, 0.168306, 0.300299", \
+            "-0.0793997, -0.0455109, -0.0253373, 0.00498578, 0.0513309, 0.124101, 0.246147", \
+            "-0.187658, -0.148168, -0.124401, -0.0887896, -0.035317, 0.0446269, 0.166972", \
+            "-0.407567, -0.362256, -0.334381, -0.292245, -0.228806, -0.134788, 0.0042758" \
+          );
+        }
+        cell_fall (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.133265, 0.16442, 0.184669, 0.217027, 0.268896, 0.35326, 0.493184", \
+            "0.167838, 0.198785, 0.218944, 0.251257, 0.30315, 0.387628, 0.527784", \
+            "0.202592, 0.232811, 0.252599, 0.284555, 0.336152, 0.420395, 0.560395", \
+            "0.267685, 0.296745, 0.31553, 0.34645, 0.397101, 0.480375, 0.619542", \
+            "0.363023, 0.393254, 0.411366, 0.440478, 0.49011, 0.572115, 0.709223", \
+            "0.492265, 0.525372, 0.54467, 0.573653, 0.619944, 0.699739, 0.834223", \
+            "0.663665, 0.700144, 0.721599, 0.753262, 0.800617, 0.875343, 1.0055" \
+          );
+        }
+        fall_transition (hb_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.133265, 0.16442, 0.184669, 0.217027, 0.268896, 0.35326, 0.493184", \
+            "0.167838, 0.198785, 0.218944, 0.251257, 0.30315, 0.387628, 0.527784", \
+            "0.202592, 0.232811, 0.252599, 0.284555, 0.336152, 0.420395, 0.560395", \
+            "0.267685, 0.296745, 0.31553, 0.34645, 0.397101, 0.480375, 0.619542", \
+            "0.363023, 0.393254, 0.411366, 0.440478, 0.49011, 0.572115, 0.709223", \
+            "0.492265, 0.525372, 0.54467, 0.573653, 0.619944, 0.699739, 0.834223", \
+            "0.663665, 0.700144, 0.721599, 0.753262, 0.800617, 0.875343, 1.0055" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (hb_energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0184207, 0.0203466, 0.0207583, 0.0210684, 0.0212712, 0.0214104, 0.0214284", \
+            "0.0183649, 0.0189473, 0.0193451, 0.0198376, 0.0203424, 0.0207732, 0.0210888", \
+            "0.0190609, 0.01899, 0.0191532, 0.0194614, 0.0198948, 0.0203652, 0.020778", \
+            "0.0208356, 0.0199518, 0.0197832, 0.019719, 0.0198216, 0.0200952, 0.0204624", \
+            "0.0249284, 0.0228919, 0.0222667, 0.0216532, 0.0211308, 0.0208032, 0.0207204", \
+            "0.0338044, 0.0301183, 0.0287849, 0.0273312, 0.0258252, 0.0243984, 0.0232032", \
+            "0.0523582, 0.0465743, 0.0441413, 0.0413124, 0.0381876, 0.0349212, 0.031692" \
+          );
+        }
+        fall_power (hb_energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00625015, -0.00416332, -0.00378047, -0.00350568, -0.00331648, -0.00321127, -0.00315553", \
+            "-0.00669508, -0.00567836, -0.00514471, -0.00457417, -0.0040572, -0.00365398, -0.00336936", \
+            "-0.00609574, -0.00585824, -0.00552409, -0.0050504, -0.0045129, -0.00401712, -0.0036246", \
+            "-0.00437758, -0.00512056, -0.00516446, -0.00504577, -0.00474503, -0.0043303, -0.00391015", \
+            "-0.000293183, -0.00232831, -0.00291116, -0.00342005, -0.00375847, -0.00385782, -0.00375169", \
+            "0.00860479, 0.00488496, 0.00350224, 0.00203016, 0.000584604, -0.00067463, -0.00161426", \
+            "0.027196, 0.0214768, 0.0189716, 0.0160031, 0.0127358, 0.00943109, 0.00632702" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0130745;
+      rise_capacitance : 0.0129861;
+      rise_capacitance_range (0.00926767, 0.0167046);
+      fall_capacitance : 0.0131629;
+      fall_capacitance_range (0.00962758, 0.0166983);
+      internal_power () {
+        rise_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00434287, -0.00436133, -0.00434567, -0.00432866, -0.0043184, -0.00431858, -0.00433466");
+        }
+        fall_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00457668, 0.00457594, 0.00457381, 0.00456773, 0.00455981, 0.00454835, 0.00453019");
+        }
+      }
+    }
+    pin (EN) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00752825;
+      rise_capacitance : 0.00782138;
+      rise_capacitance_range (0.00744271, 0.00820006);
+      fall_capacitance : 0.00723511;
+      fall_capacitance_range (0.00713083, 0.0073394);
+      internal_power () {
+        rise_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00872274, 0.00861748, 0.00860305, 0.00866779, 0.00892663, 0.00947768, 0.0106781");
+        }
+        fall_power (hb_energy_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00397861, 0.00384743, 0.00381248, 0.00379192, 0.00382193, 0.00411931, 0.00502232");
         }
       }
     }

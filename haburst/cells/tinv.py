@@ -20,9 +20,9 @@ region (over the rail contacts) and on the lower row in the A region (under the 
 contacts), joined at x2k; p1 likewise mirrored on the P side.  The EN gates of the N
 stack hang from a poly bar over the N diffusion that runs left to the inverter gate;
 the ENB gates from a bar under the P diffusion that runs left to a poly contact beside
-xb.  The A gates run through both diffusions and are joined by a poly bar in the middle
-band, contacted on an n1/p1 column of the A region, where the A pin sits between two
-Y columns.  The Y columns
+xb.  The A gates run through both diffusions and are joined by a poly bar above the P
+diffusion, clear of Metal1; they are contacted in the middle band on an n1/p1 column of
+the A region, where the A pin sits between two Y columns.  The Y columns
 are joined along the inner contact rows.
 """
 from __future__ import annotations
@@ -179,7 +179,13 @@ def layout(name: str, plan: Plan) -> Cell:
     # the inverter gate)
     mid = (N_TOP + P_BOT) / 2
     xa_pin, a_hw = plan.a_pin
-    c.add("poly", a_cols[0] - hg, mid - pad / 2, max(a_cols[-1] + hg, xa_pin + pad / 2), mid + pad / 2)
+    # the A gates are joined by a bar above the P diffusion, where no Metal1 runs over it
+    # (a bar in the middle band would pass under the Y columns: Miller charge on A);
+    # the contact pad joins only the gates either side of the pin column
+    c.add("poly", a_cols[0] - hg, P_TOP + t.GAT_D, a_cols[-1] + hg, P_TOP + t.GAT_D + t.GAT_A)
+    left = max(x for x in a_cols if x < xa_pin)
+    right = min((x for x in a_cols if x > xa_pin), default=xa_pin + pad / 2 - hg)
+    c.add("poly", left - hg, mid - pad / 2, right + hg, mid + pad / 2)
     c.box("pc", xa_pin, mid, t.CNT_A, t.CNT_A)
     en_x = xI - 0.20
     en_cy = bar_lo + pad / 2 - t.CNT_D

@@ -27,15 +27,14 @@ other cores (`taskset -c 2,3 make`), took 8 min 16 s.
 
 ## Cells
 
-| cell | what | views |
-| --- | --- | --- |
-| hb_tinv_2 | tri-state inverting pre-driver, drive 2: Y = !A when EN = 1, Hi-Z when EN = 0 | GDS, LEF, CDL, Liberty (typ/slow/fast), Verilog |
+<!-- cell table: written by python3 -m haburst.report -->
+Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns, load 0.0648 pF; idle = the worst Hi-Z state (kit: bench), enabled = the worst enabled state; per cell and corner in reports/NAME.md.
 
-Datasheet-style comparison with the kit's `sg13g2_einvn_2`: `reports/hb_tinv_2.md`. The idle
-(Hi-Z) leakage, which the kit's Liberty omits, is set beside the kit cell's from the same
-leakage bench run on its CDL: 0.96x / 0.91x (A=0 / A=1) at typ, 0.60x / 0.66x at slow,
-1.09x / 1.29x at fast.
-Figures not yet met: `GAPS.md` (printed by `.ci/run`; no release while it holds a row).
+| cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
+| --- | --- | --- | --- | --- | --- | --- |
+| hb_tinv_2 | sg13g2_einvn_2 | 14.52 / 16.33 (0.89x) | 291.9 / 286.8 (1.02x) | 85.93 / 125.8 (0.68x) | 276.8 / 279.3 (0.99x) | 6.759 / 4.082 (1.66x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 187.9 / 176.8 (1.06x) | 113.7 / 181.8 (0.63x) | 529.8 / 555 (0.95x) | 13.07 / 7.962 (1.64x) |
+<!-- end of cell table -->
 
 ## How a cell is made
 
