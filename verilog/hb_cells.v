@@ -31,7 +31,24 @@ module hb_tinv_4 (Y, A, EN);
     // A -> Y: (rise, fall)
     (A => Y) = (0.188, 0.154);
     // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = (0.293, 0.150, 0.070, 0.293, 0.285, 0.150);
+    (EN => Y) = (0.293, 0.150, 0.070, 0.293, 0.284, 0.150);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module hb_tinv_8 (Y, A, EN);
+  output Y;
+  input  A, EN;
+
+  // Y = !A, Hi-Z when !EN
+  assign Y = (~EN) ? 1'bz : ~A;
+
+  specify
+    // A -> Y: (rise, fall)
+    (A => Y) = (0.136, 0.116);
+    // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
+    (EN => Y) = (0.306, 0.113, 0.106, 0.306, 0.399, 0.113);
   endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,8 @@
 Row cells for IHP SG13G2 (ihp-sg13g2 0.3.0) that port the switchable voltage-mode serial
 driver for burst-mode AER event links (shared/reference: the paper and the lecture notes).
 The cells abut `sg13g2_stdcell`: 3.78 um rows, 0.48 um CoreSite, VDD/VSS rails and pins on
-Metal1, substrate and well ties under the rails. The design goal is standby leakage.
+Metal1, substrate and well ties under the rails. The design goal is standby leakage: the
+link idles far longer than it talks.
 
 ## Two commands on a fresh machine
 
@@ -21,9 +22,7 @@ the registry and `charlib` has no tri-state or leakage support: the characterize
 project's own (`haburst/charlib.py`, ngspice in batch, read-checked with liberty-parser and
 OpenSTA).
 
-Measured on 2026-12-16 on a clean clone (`git clone . /tmp/x && cd /tmp/x && taskset -c 0,1 bash .ci/run`):
-9 min 33 s on 2 cores, 58 tests passed. `make` on another clean clone, at the same time on two
-other cores (`taskset -c 2,3 make`), took 8 min 16 s.
+TIMES_PLACEHOLDER
 
 ## Cells
 
@@ -32,47 +31,75 @@ Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns
 
 | cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
 | --- | --- | --- | --- | --- | --- | --- |
-| hb_tinv_2 | sg13g2_einvn_2 | 14.52 / 16.33 (0.89x) | 291.9 / 286.8 (1.02x) | 85.93 / 125.8 (0.68x) | 276.8 / 279.3 (0.99x) | 6.759 / 4.082 (1.66x) |
-| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 187.9 / 176.8 (1.06x) | 113.7 / 181.8 (0.63x) | 529.8 / 555 (0.95x) | 13.07 / 7.962 (1.64x) |
+| hb_tinv_2 | sg13g2_einvn_2 | 14.52 / 16.33 (0.89x) | 291.9 / 286.8 (1.02x) | 85.93 / 125.8 (0.68x) | 276.8 / 279.3 (0.99x) | 6.765 / 5.241 (1.29x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 187.7 / 176.8 (1.06x) | 113.7 / 181.8 (0.63x) | 529.8 / 555 (0.95x) | 13.05 / 9.814 (1.33x) |
+| hb_tinv_8 | sg13g2_einvn_8 | 38.1 / 39.92 (0.95x) | 135.8 / 111.9 (1.21x) | 309.3 / 400 (0.77x) | 1037 / 1066 (0.97x) | 26.02 / 18.82 (1.38x) |
 <!-- end of cell table -->
+
+Each cell has a datasheet-style comparison with its kit peer at every corner in
+`reports/NAME.md`. Figures not yet met: `reports/GAPS.md` (printed by `.ci/run`; no release
+while it holds a row). Why the pre-drivers are ordered as they are, and what stops the
+1/3 idle-leakage target: `docs/leakage.md`.
+
+## One cell list
+
+`haburst/cells/hb_*.py` is the cell list: each module is the one description of a cell
+and every step takes its cells from there (`haburst.cells.CELLS`); no step, Makefile or
+flow file names a cell. A description declares
+
+- `SPEC` (`haburst.spec.CellSpec`): its pins (direction, use; the Liberty `function` and
+  `three_state` of each output), its kit peer and pin map (`sg13g2_einvn_N`, our EN = its
+  `!TE_B`), its targets against that peer, and what its damaged copies touch;
+- `build()`: its layout, here from the family function `haburst/cells/tinv.py` (plain
+  functions over the one tech module `haburst/tech.py`; rails, ties and wells in
+  `haburst/cells/common.py`).
+
+From the function and three_state follow the Liberty arcs (unateness from the function),
+the leakage states (a released output held at 0 and at 1), the Verilog model, the block's
+instances and the STA pins. Adding a cell touches three files: its description, its
+hand-written `cdl/NAME.cdl` and its truth table `tests/cases/NAME_truth.txt`, as the commit
+that added hb_tinv_8 shows (`git show --stat` of "hb_tinv_8: its description, CDL and truth
+table"); `make views` then refreshes the committed views.
+
+```sh
+git grep -n hb_tinv -- . ':!haburst/cells' ':!cdl' ':!tests/cases' ':!lef' ':!lib' \
+    ':!verilog' ':!reports' ':!docs' ':!README.md'      # finds nothing
+```
 
 ## How a cell is made
 
-- `haburst/tech.py`: the one tech module (the kit's rule numbers, rows, corners, paths).
-- `haburst/cells/NAME.py`: the one description of a cell (device plan and geometry);
-  `haburst/cells/common.py`: rails, ties, N-well and pSD band shared by all cells.
 - `haburst/magic.py`: writes Magic Tcl from the description, runs
   `magic -dnull -noconsole` and writes `build/cells/NAME.{gds,lef,spice,pex.spice}`
   (`spice`: `ext2spice lvs`, M-form; `pex.spice`: extresist R and C, X-form).
-- `cdl/NAME.cdl`: hand-written CDL (kit convention: M devices, `sg13_lv_nmos/pmos`).
+- `cdl/NAME.cdl`: hand-written CDL (kit convention: M devices, `sg13_lv_nmos/pmos`), never
+  derived from layout.
 
-## Sign-off steps (each a small module; the Makefile strings them together)
+## Sign-off steps (each a small module over the cell list; the Makefile strings them together)
 
 | step | module | verdict read from |
 | --- | --- | --- |
-| DRC, cell alone and abutment array | `haburst.drc`, `haburst.abut` | `<item>` count over every `.lyrdb` of the kit's `run_drc.py --no_density` (full rule set) |
+| DRC, each cell alone and the abutment array | `haburst.drc`, `haburst.abut` | `<item>` count over every `.lyrdb` of the kit's `run_drc.py --no_density` (full rule set) |
 | LVS | `haburst.lvs` | kit `run_lvs.py --run_mode=deep`: the log's `Comparison mode` line, plus a pin-list check; netgen with the kit setup: `Final result` |
 | LEF | `haburst.lefcheck` | pin shapes on their labelled GDS Metal1, rails, sites, track crossings; committed = regenerated |
 | not a kit cell | `haburst.xor` | XOR of Activ, GatPoly, Metal1 against every kit cell, four orientations |
 | function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways |
-| Liberty | `haburst.charlib`, `haburst.libcheck` | regenerated vs committed within 1 % or 0.5 ps; one arc re-simulated on the extracted netlist within 5 % or 2 ps |
-| leakage bench | `haburst.libcheck --bench` | the bench on the kit's `sg13g2_einvn_2` CDL gives its Liberty's enabled-state leakage within 10 %; it supplies the kit's Hi-Z leakage to the report |
-| Verilog | `haburst.verilog` | specify delays read from the Liberty; Icarus against the truth table |
-| block | `haburst.flow` | ORFS (ihp-sg13g2, OR_SEED fixed) routes `flow/block.v`; kit DRC and LVS on the merged GDS; OpenSTA with SPEF through every hb instance |
+| Liberty | `haburst.charlib`, `haburst.libcheck` | every cell in one file per corner; regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
+| independent check | `haburst.xcheck` | every Liberty entry type against a bench that shares no deck code with the characterizer (`docs/xcheck.md`) |
+| leakage bench | `haburst.libcheck --bench` | the bench on each kit peer's CDL gives its Liberty's leakage states within 10 %; it supplies the kit's Hi-Z leakage to the reports and GAPS |
+| Verilog | `haburst.verilog` | a model per cell from its function, specify delays read from the Liberty; Icarus against the truth table |
+| block | `haburst.flow` | ORFS (ihp-sg13g2, OR_SEED fixed) routes a block written from the cell list (2 instances of every cell between kit flops); kit DRC and LVS on the merged GDS; OpenSTA with SPEF through every pin of every haburst instance (`reports/block_sta.txt`) |
 
-Every check has a damaged copy it must catch (`haburst.damage`: Metal1 space below M1.b,
-the only contact of a net removed, A/EN swapped in the labels and in the CDL, an inner node
-cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty delay halved, the kit netlist with
-its output stacks widened for the leakage bench), run by `make test`.
+The abutment array places every haburst cell beside every kit row cell and beside every
+haburst cell (itself included), R0 and mirrored, in rows flipped so that they share rails.
 
-DRC counts, each from the command shown (kit `run_drc.py --no_density`, full rule set):
+Every check has damaged copies it must catch, for every cell (`haburst.damage`: Metal1
+space below M1.b, the only contact of a net removed, A/EN swapped in the labels and in the
+CDL, an inner node cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty figure at
+1.011x and 0.989x the committed one, the table at the re-simulated point halved, a leakage
+state missing, the kit netlist with its output stacks widened for the leakage bench),
+run by `make test`.
 
-| layout | violations | command |
-| --- | ---: | --- |
-| hb_tinv_2 alone | 0 | `python3 -m haburst.drc build/cells/hb_tinv_2.gds --mp 2` |
-| abutment array with every kit row cell | 0 | `python3 -m haburst.abut build/cells/hb_tinv_2.gds && python3 -m haburst.drc build/abut/hb_abut.gds --mp 2` |
-| routed hb_block (merged GDS) | 0 | `python3 -m haburst.flow all` (its `DRC:` line) |
-| damaged copy, Metal1 space 0.10 um | 6 (M1.b) | `python3 -m haburst.damage hb_tinv_2 && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` |
+DRC_PLACEHOLDER
 
-Conventions of the Liberty (slew, capacitance, energy): `docs/characterization.md`.
+Conventions of the Liberty (slew, capacitance, energy, leakage states): `docs/characterization.md`.
 Committed views are refreshed from a fresh build with `make views`.

@@ -1,4 +1,4 @@
-# hb_tinv_2: what sets its leakage
+# The tri-state pre-drivers: what sets their leakage
 
 The GAPS target asks for enabled-state leakage at or below 1/3 of sg13g2_einvn_2's at no more
 than 1.10x its delay. The figures below show why the kit's thin-oxide devices cannot reach
@@ -47,13 +47,62 @@ The next step is the internal stack nodes, which dominate at 125 C. A layout tha
 and p1 uncontacted, shared between the A and enable gates, would have about a third of
 today's diffusion there. This does not bring the 25 C figures within the 1/3 target.
 
-## The idle state beside the kit's
+## The idle state is the design figure: the redesign of the family
+
+The link idles with its pre-drivers released, so the figure that matters is the Hi-Z
+leakage, now judged state by state (A at 0 or 1, the released Y held at 0 or at 1) against
+the kit peer's CDL on the same bench. The first drawn cell (C1 above) was worse than the
+kit in two of those four states (typ, schematic): Z(A=0,Y=0) 1.18x and Z(1,1) 1.22x; at
+fast 1.68x and 3.15x. With A at the rails, the on A device's channel sits at a rail while
+its gate is at the other (gate tunnelling), and in the released state the enable device
+beside Y sees the whole supply alone.
+
+A schematic study (ngspice, the same decks for every candidate and for the kit's einvn_2,
+_4 and _8 CDL, TE_B driven as the inverse of EN) compared orderings, longer enable
+devices, the EN inverter size, thick-oxide (sg13_hv) auxiliaries, and gating A off in
+the released state (transmission gates A->gN/gP with pull-down/pull-up, so both devices
+of each stack are off). Ratios to the kit peer, schematic netlists:
+
+| candidate | Hi-Z, typ, x2 (x8) | Hi-Z, slow, worst | enabled, worst | A->Y rise / fall, x2 (x8) | sites x2 / x4 / x8 |
+| --- | --- | --- | --- | --- | --- |
+| C1, the first drawn cell | 0.63-1.22 (0.76-1.69) | 0.82 | 1.33 (slow) | 1.04 / 1.04 (1.14 / 1.06) | 8 / 13 / 21 |
+| kit order (enable devices at the rails, A at Y) | 0.55-0.74 (0.68-0.85) | 0.92 | 1.13 (slow x2) | 1.00 / 1.00 | 8 / 13 / 21 |
+| kit order, P enable L = 0.15 um | 0.45-0.64 (0.53-0.78) | 0.90 | 0.99 | 1.06 / 1.00 (1.03 / 1.00) | 8 / 13 / 21 |
+| kit order, P enable L = 0.18 um | 0.31-0.61 (0.35-0.74) | 0.88 | 1.02 | 1.15 / 1.00 (1.08 / 1.00) | 8 / 13 / 21 |
+| A gated by transmission gates, stacks kept, hv inverter and pulls | 0.33-0.42 (0.49-0.64) | 1.54 | 1.32 | 1.08 / 1.21 (1.19 / 1.45) | 14 / 18 / 29 |
+| A gated, flat output (NMOS 1.0 um, PMOS 2.0 um L = 0.20) | 0.44-0.67 (0.51-0.96) | 2.10 | 1.01 | 1.08 / 1.08 (1.30 / 1.32) | 10 / 12 / 18 |
+
+What the study measured (typ, per um of width): an off thin-oxide NMOS leaks 24 pA/um
+drain to source at Vds = 1.2 V, and two off in series about a quarter of that; an on
+NMOS with its channel at 0 tunnels 29 pA/um through its gate, an on PMOS with its channel
+at VDD 15.8 pA/um; an off PMOS leaks 41-46 pA/um at L = 0.13 um and about 15 pA/um at
+0.18 um, while its on current falls from 212 to 173 (0.15 um) and 142 (0.18 um) uA/um. At
+125 C the P+ junctions of a pull-up with the kit's drive set the floor: the kit's own
+both-off P stack with Y = 0 leaks about 446 pA, against a whole-cell target of 253 pA for
+einvn_2's Z(1,0) / 3. Gating A through transmission gates costs 41 ps on gN at x2 even
+with 0.74/1.12 um gates, so 1.2x to 1.45x the delay, and 6 to 8 sites more.
+
+The family is therefore drawn in the kit's stack order with the P enable devices at
+L = 0.15 um (haburst/cells/tinv.py): the only candidate that meets the enabled-state,
+delay and area targets at every drive and corner, and is below the kit in every released
+state. The 1/3 target on the released states is not met (reports/GAPS.md); reaching it
+needs A gated off when released, at more delay and area than the targets allow, or a
+thick-oxide pull-up, which the A->Y delay rules out. The EN inverter stays 0.30/0.30 um
+(the study's 0.15 um would need dog-bone diffusions at the contacts for a few pW).
+
+After extraction the cells carry their diffusion areas and wiring, which the kit's CDL
+does not, so the extracted figures sit above the schematic ones above, most at slow
+(junctions at 125 C) and in C(A) (the extracted junctions of n1, p1 and Y hold the
+channel potential of the A devices, and A's wiring adds about 1 fF). The measured figures
+of every cell: reports/NAME.md; the unmet ones: reports/GAPS.md.
+
+## The idle state of the first drawn cell (C1) beside the kit's
 
 The kit's Liberty lists no Hi-Z leakage for sg13g2_einvn_2. The project's leakage bench,
 run on the kit's CDL, reproduces the two enabled states its Liberty does list within
 0.955x to 0.993x (`python3 -m haburst.libcheck --bench`), and gives its Hi-Z figures. The
-ratios of hb_tinv_2 (extracted) to the kit cell (schematic, no diffusion areas), from
-`reports/hb_tinv_2.md`:
+ratios of the first hb_tinv_2 (extracted) to the kit cell (schematic, no diffusion areas),
+from its report before the redesign, as the mean of the two Y levels:
 
 | corner | Hi-Z A=0 | Hi-Z A=1 |
 | --- | ---: | ---: |

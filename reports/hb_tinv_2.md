@@ -6,30 +6,32 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.0648 pF. The kit's load index includes its output's own capacitance, so its table is read at 0.0648 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
-* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's leakage bench on the kit's sg13g2_einvn_2 CDL (its Liberty omits that state); the line under each table checks that bench against the states the kit's Liberty lists (within 10 %).
+* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_2 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * The kit Liberty gives only some enable/disable arcs and states no disable convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
 * cell_leakage_power: ours is the mean over input states (a released output's two levels averaged); the kit's is the mean of the states it lists.
-* Ratio = ours / kit. Targets and the figures not met: GAPS.md.
+* Ratio = ours / kit. Targets and the figures not met: reports/GAPS.md.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
 
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 14.52 | 16.33 | 0.889 |
-| A->Y cell_rise | ps | 291.9 | 286.8 | 1.018 |
-| A->Y cell_fall | ps | 221.2 | 240.6 | 0.919 |
-| A->Y rise_transition | ps | 305.6 | 284.6 | 1.074 |
+| A->Y cell_rise | ps | 291.9 | 286.8 | 1.017 |
+| A->Y cell_fall | ps | 221.1 | 240.6 | 0.919 |
+| A->Y rise_transition | ps | 305.5 | 284.6 | 1.074 |
 | A->Y fall_transition | ps | 190.3 | 205.7 | 0.925 |
-| EN enable, Y Z->1 | ps | 356.9 | 279.6 | 1.276 |
-| EN enable, Y Z->0 | ps | 217.1 | — | — |
-| EN disable, Y 0->Z | ps | 50.86 | 100.8 | 0.505 |
+| EN enable, Y Z->1 | ps | 356.8 | 279.6 | 1.276 |
+| EN enable, Y Z->0 | ps | 217 | — | — |
+| EN disable, Y 0->Z | ps | 50.84 | 100.8 | 0.504 |
 | EN disable, Y 1->Z | ps | 232.1 | — | — |
-| C(A) mean | fF | 6.759 | 4.082 | 1.656 |
-| C(A) rise | fF | 6.703 | 4.171 | 1.607 |
-| C(A) fall | fF | 6.815 | 3.993 | 1.707 |
+| C(A) mean | fF | 6.765 | 4.082 | 1.657 |
+| C(A) rise | fF | 6.709 | 4.171 | 1.609 |
+| C(A) fall | fF | 6.821 | 3.993 | 1.708 |
+| C(A) mean (kit: bench) | fF | 6.765 | 5.241 | 1.291 |
 | C(EN) mean | fF | 4.751 | 4.86 | 0.978 |
 | C(EN) rise | fF | 4.896 | 5.563 | 0.880 |
 | C(EN) fall | fF | 4.606 | 4.157 | 1.108 |
+| C(EN) mean (kit: bench) | fF | 4.751 | 5.1 | 0.932 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 68.48 | 138.3 | 0.495 |
 | leakage !A&!EN&Y (kit: bench) | pW | 62.75 | 97.63 | 0.643 |
 | leakage !A&EN&Y | pW | 199 | 201.6 | 0.987 |
@@ -45,20 +47,22 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 192.4 pW vs 201
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 14.52 | 16.33 | 0.889 |
-| A->Y cell_rise | ps | 422.9 | 409.7 | 1.032 |
-| A->Y cell_fall | ps | 320.8 | 341.6 | 0.939 |
-| A->Y rise_transition | ps | 467.9 | 428 | 1.093 |
+| A->Y cell_rise | ps | 422.8 | 409.7 | 1.032 |
+| A->Y cell_fall | ps | 320.7 | 341.6 | 0.939 |
+| A->Y rise_transition | ps | 467.8 | 428 | 1.093 |
 | A->Y fall_transition | ps | 309.6 | 315.3 | 0.982 |
 | EN enable, Y Z->1 | ps | 524.8 | 408.6 | 1.284 |
 | EN enable, Y Z->0 | ps | 319.7 | — | — |
-| EN disable, Y 0->Z | ps | 45.58 | 138.8 | 0.328 |
+| EN disable, Y 0->Z | ps | 45.56 | 138.8 | 0.328 |
 | EN disable, Y 1->Z | ps | 276.1 | — | — |
-| C(A) mean | fF | 6.595 | 4.012 | 1.644 |
-| C(A) rise | fF | 6.539 | 4.172 | 1.567 |
-| C(A) fall | fF | 6.65 | 3.852 | 1.727 |
+| C(A) mean | fF | 6.601 | 4.012 | 1.645 |
+| C(A) rise | fF | 6.545 | 4.172 | 1.569 |
+| C(A) fall | fF | 6.656 | 3.852 | 1.728 |
+| C(A) mean (kit: bench) | fF | 6.601 | 5.036 | 1.311 |
 | C(EN) mean | fF | 4.6 | 4.525 | 1.017 |
 | C(EN) rise | fF | 4.812 | 5.238 | 0.919 |
 | C(EN) fall | fF | 4.388 | 3.812 | 1.151 |
+| C(EN) mean (kit: bench) | fF | 4.6 | 4.779 | 0.963 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 1255 | 1514 | 0.828 |
 | leakage !A&!EN&Y (kit: bench) | pW | 114.2 | 344.5 | 0.331 |
 | leakage !A&EN&Y | pW | 395.1 | 355 | 1.113 |
@@ -75,19 +79,21 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 347.8 pW vs 355
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 14.52 | 16.33 | 0.889 |
 | A->Y cell_rise | ps | 205.2 | 204.2 | 1.005 |
-| A->Y cell_fall | ps | 170.1 | 183.9 | 0.925 |
+| A->Y cell_fall | ps | 170 | 183.9 | 0.925 |
 | A->Y rise_transition | ps | 202.3 | 195.7 | 1.034 |
 | A->Y fall_transition | ps | 140.7 | 157.3 | 0.894 |
-| EN enable, Y Z->1 | ps | 243.9 | 191.3 | 1.275 |
+| EN enable, Y Z->1 | ps | 243.8 | 191.3 | 1.275 |
 | EN enable, Y Z->0 | ps | 161.8 | — | — |
-| EN disable, Y 0->Z | ps | 65.58 | 75.66 | 0.867 |
+| EN disable, Y 0->Z | ps | 65.56 | 75.66 | 0.866 |
 | EN disable, Y 1->Z | ps | 199.1 | — | — |
-| C(A) mean | fF | 6.838 | 4.272 | 1.601 |
-| C(A) rise | fF | 6.807 | 4.355 | 1.563 |
-| C(A) fall | fF | 6.868 | 4.189 | 1.640 |
+| C(A) mean | fF | 6.844 | 4.272 | 1.602 |
+| C(A) rise | fF | 6.813 | 4.355 | 1.564 |
+| C(A) fall | fF | 6.875 | 4.189 | 1.641 |
+| C(A) mean (kit: bench) | fF | 6.844 | 5.306 | 1.290 |
 | C(EN) mean | fF | 5.029 | 5.255 | 0.957 |
 | C(EN) rise | fF | 5.207 | 5.891 | 0.884 |
 | C(EN) fall | fF | 4.852 | 4.619 | 1.050 |
+| C(EN) mean (kit: bench) | fF | 5.029 | 5.498 | 0.915 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 39.59 | 127.2 | 0.311 |
 | leakage !A&!EN&Y (kit: bench) | pW | 159.6 | 218.1 | 0.732 |
 | leakage !A&EN&Y | pW | 587.8 | 581.5 | 1.011 |
