@@ -2,12 +2,16 @@
 * Hand-written (never derived from layout). Kit convention: M devices, kit model names.
 * Y = !A when EN = 1, Hi-Z when EN = 0.  Ordered for low idle leakage: the enable
 * devices at the rails, the A devices at the output (4 fingers each), the P enable
-* devices at L = 0.15 um; the EN inverter is 0.30/0.30 um.
+* devices at L = 0.15 um.  EN drives only an inverter (ENB, for the P enable devices)
+* and ENB a second one (EN2, for the N enable devices), so both release Y after EN's
+* 50 % point; both inverters are 0.30/0.30 um.
 .SUBCKT hb_tinv_4 A EN Y VDD VSS
 *.PININFO A:I EN:I Y:O VDD:B VSS:B
 MNI ENB EN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPI ENB EN VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MNE n1 EN VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MNI2 EN2 ENB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPI2 EN2 ENB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MNE n1 EN2 VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
 MNA Y A n1 VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
 MPE p1 ENB VDD VDD sg13_lv_pmos m=1 w=4.48u l=150.00n ng=4
 MPA Y A p1 VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4

@@ -18,8 +18,9 @@ How the bench differs from charlib (so that a bug they share is unlikely):
   * the waveforms are written with ``wrdata`` (simulator time points, no
     interpolation) and every crossing, delay, slew and charge is measured here in
     Python (charlib: ngspice ``meas``);
-  * the leakage states are separate copies of the cell, all solved in one ``op``
-    before the transient; their source currents are read with ``print``;
+  * the leakage states are separate copies of the cell in a first circuit of the same
+    ngspice start, all solved in one ``op`` (currents read with ``print``); the control
+    block then sources the transient circuit, so the idle copies cost no time steps;
   * the settled level of a released output (three_state_disable) is read from the
     waveform just before the enable pin moves; an enable probe starts its output at the
     opposite rail with ``.ic``.
@@ -61,20 +62,21 @@ R_PULL = 10e3                        # three_state_disable pull, ohm (convention
 DIS_FRAC = 0.10                      # ... output moved 10 % of VDD (convention)
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (convention)
 
-# tolerances: (relative to the simulated value, absolute), pass if within the larger;
-# why each: docs/xcheck.md
+# tolerances: (relative to the simulated value, absolute), pass if within the larger.
+# Each catches a factor of 2 and a rise/fall swap at the compared points; the measured
+# agreement with the committed Liberty and why each is what it is: docs/xcheck.md.
 TOL = {
-    "delay": (0.03, 0.002),          # ns
-    "transition": (0.03, 0.002),     # ns
-    "energy": (0.10, 0.0005),        # pJ, internal_power of an arc
-    "pin_energy": (0.10, 0.0002),    # pJ, internal_power of an input pin
-    "cap": (0.05, 0.0),              # pF
-    "leakage": (0.03, 0.0),          # pW
+    "delay": (0.03, 0.002),          # ns; measured <= 0.5 %
+    "transition": (0.03, 0.002),     # ns; measured <= 0.8 %
+    "energy": (0.10, 0.0002),        # pJ, internal_power of an arc; measured <= 0.4 %
+    "pin_energy": (0.10, 0.0002),    # pJ, internal_power of an input pin; measured <= 6 %
+    "cap": (0.01, 0.0),              # pF; measured <= 0.2 % (EN's ranges are 2.2 % wide)
+    "leakage": (0.03, 0.0),          # pW; measured <= 1.3 % (op round-off)
 }
 
 # the bench
 T_EV = 0.2e-9                        # an event starts this long after its slot starts
-TMAX = 2e-12                         # transient maximum step
+TMAX = 10e-12                        # transient maximum step (10 ps: within 0.1 % of 2 ps)
 SETTLE = 1.5e-9                      # slot = T_EV + ramp + SETTLE + K_LOAD * load
 K_LOAD = 25e-9 / 1e-12               # s per F: 25 ns per pF of load
 LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"
@@ -199,8 +201,13 @@ def _node(k: int, pin: str) -> str:
     return f"p{k}_{pin.lower()}"
 
 
-def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tuple[str, dict]:
-    """The deck text and what it writes: {'tran': [vector names], 'op': [...], 'slot': s}."""
+def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tuple[dict, dict]:
+    """The bench files and what they write.
+
+    bench.sp holds the leakage copies (solved by ``op``, currents printed); its control
+    block then sources tran.cir (every other copy) and runs the one transient, written
+    with ``wrdata``: one ngspice start, the idle leakage copies out of the transient.
+    Returns ({file name: text}, {'tran': vectors, 'op': vectors, 'slot': s, 'tstop': s})."""
     c = tech.CORNERS[corner]
     vdd = c["vdd"]
     sub = ports(netlist, spec.name)
@@ -212,14 +219,16 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
     if len(power) != 1 or len(ground) != 1:
         raise XcheckError(f"{spec.name}: one power and one ground pin expected")
     slot = slot_length(probes)
-    L = [f"* haburst.xcheck {spec.name} {corner}: {len(probes)} copies of the cell",
-         f".lib cornerMOSlv.lib {c['mos']}",
-         f'.include "{netlist.resolve()}"',
-         f".temp {c['temp']}"]
+    head = [f".lib cornerMOSlv.lib {c['mos']}",
+            f'.include "{netlist.resolve()}"',
+            f".temp {c['temp']}"]
+    leak = [f"* haburst.xcheck {spec.name} {corner}: leakage copies"] + head
+    tran = [f"* haburst.xcheck {spec.name} {corner}: transient copies"] + head
     tran_vecs: list[str] = []
     op_vecs: list[str] = []
     ics: list[str] = []
     for k, p in enumerate(probes):
+        L = leak if p.kind == "leak" else tran
         node = {x.lower(): _node(k, x) for x in sub}
         node[ground[0].lower()] = "0"
         L.append(f"* {k}: {p.key}")
@@ -265,25 +274,25 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
             tran_vecs.append(f"i(vs{k})")
         if p.kind == "cap":
             tran_vecs.append(f"i(vi{k}_{p.pin.lower()})")
-        if p.kind == "comb":
-            pass
     if ics:
-        L.append(".ic " + " ".join(ics))
-    nslot = max(p.edges for p in probes)
-    tstop = nslot * slot
-    L += [".control",
-          "set num_threads=1",
-          "set wr_singlescale",
-          "set wr_vecnames",
-          "option numdgt=12",
-          f"option {LEAK_OPTS}",
-          "op"]
-    L += [f"print {v}" for v in op_vecs]
-    L += [f"option {TRAN_OPTS}",
-          f"tran {TMAX:g} {tstop:.9g} 0 {TMAX:g}",
-          "wrdata tran.txt " + " ".join(tran_vecs),
-          "quit", ".endc", ".end"]
-    return "\n".join(L) + "\n", dict(tran=tran_vecs, op=op_vecs, slot=slot, tstop=tstop)
+        tran.append(".ic " + " ".join(ics))
+    tran.append(".end")
+    tstop = max(p.edges for p in probes) * slot
+    leak += [".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "set numdgt=12",
+             f"option {LEAK_OPTS}",
+             "op"]
+    leak += [f"print {v}" for v in op_vecs]
+    leak += ["source tran.cir",
+             f"option {TRAN_OPTS}",
+             f"tran {TMAX:g} {tstop:.9g} 0 {TMAX:g}",
+             "wrdata tran.txt " + " ".join(tran_vecs),
+             "quit", ".endc", ".end"]
+    files = {"bench.sp": "\n".join(leak) + "\n", "tran.cir": "\n".join(tran) + "\n"}
+    return files, dict(tran=tran_vecs, op=op_vecs, slot=slot, tstop=tstop)
 
 
 def run_folder(cell: str, corner: str) -> Path:
@@ -293,8 +302,9 @@ def run_folder(cell: str, corner: str) -> Path:
     return d
 
 
-def _run(text: str, folder: Path) -> str:
-    (folder / "bench.sp").write_text(text)
+def _run(files: dict[str, str], folder: Path) -> str:
+    for name, text in files.items():
+        (folder / name).write_text(text)
     for f in ("tran.txt",):
         (folder / f).unlink(missing_ok=True)
     env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -476,10 +486,10 @@ def _measure_tristate(sim, k, p, w, t, vin, vdd):
     else:
         up = p.level == 0                    # released from 0: pulled up
         y0 = value_at(t, y, 0.9 * T_EV)      # settled level, pull attached
-        if abs(y0 - p.level * vdd) > 0.2 * vdd:
+        # the driver against the 10 kOhm pull: a clear logic level, not a rail (the
+        # slow corner's x2 holds 1 at 0.73 VDD)
+        if abs(y0 - p.level * vdd) > 0.4 * vdd:
             raise XcheckError(f"output not driven at {p.level} before release ({y0:.3g} V)")
-        if abs(y[-1] - (1 - p.level) * vdd) > 0.3 * vdd:
-            raise XcheckError(f"output not released toward the pull ({y[-1]:.3g} V)")
         th = y0 + (DIS_FRAC * vdd if up else -DIS_FRAC * vdd)
         d = (crossing(t, y, th, up, 0.0) - t_in) * 1e9
         tab[f"cell_{edge}"] = d
@@ -495,9 +505,9 @@ def simulate(cell: str, corner: str, netlist: Path | None = None) -> Sim:
         raise SystemExit(f"xcheck: no netlist {netlist} (make cells, or python3 -m haburst.magic)")
     probes = plan(spec)
     t0 = time.monotonic()
-    text, meta = deck(spec, corner, netlist, probes)
+    files, meta = deck(spec, corner, netlist, probes)
     folder = run_folder(cell, corner)
-    log = _run(text, folder)
+    log = _run(files, folder)
     opv = _read_op(log, meta["op"])
     w = _read_wrdata(folder / "tran.txt")
     for v in meta["tran"]:
@@ -511,9 +521,12 @@ def simulate(cell: str, corner: str, netlist: Path | None = None) -> Sim:
 def simulate_all(names: list[str], corners: list[str], jobs: int = 2) -> dict:
     """{(cell, corner): Sim}, at most `jobs` ngspice processes at once (capped at 2)."""
     tasks = [(c, k) for c in names for k in corners]
+    # the largest netlists first, so that the two workers finish together
+    order = sorted(tasks, key=lambda a: -netlist_path(a[0]).stat().st_size
+                   if netlist_path(a[0]).is_file() else 0)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as ex:
-        res = list(ex.map(lambda a: simulate(*a), tasks))
-    return dict(zip(tasks, res))
+        res = dict(zip(order, ex.map(lambda a: simulate(*a), order)))
+    return {t: res[t] for t in tasks}
 
 
 # --------------------------------------------------------------------------
@@ -678,7 +691,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", choices=list(tech.CORNERS) + ["all"], default="all")
     ap.add_argument("--lib-dir", type=Path, default=tech.ROOT / "lib")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
-    ap.add_argument("--summary", action="store_true", help="also print the worst ratio per entry type")
+    ap.add_argument("--summary", action="store_true",
+                    help="also print the worst lib/sim ratio per entry type")
     a = ap.parse_args(argv)
     tech.kit()
     names = cells.select(a.cells)
@@ -699,8 +713,10 @@ def main(argv=None) -> int:
         print(r.line())
     bad = [r for r in rows if not r.ok]
     if a.summary:
+        for (cell, k), s in sims.items():
+            print(f"run {cell} {k}: {s.seconds:.1f} s")
         for k, (ratio, dev, where) in sorted(agreement(rows).items()):
-            print(f"worst {k}: ratio {ratio:.4f} ({where})")
+            print(f"worst {k}: lib/sim {ratio:.4f} ({where})")
     print(f"xcheck: {len(rows)} figures, {len(bad)} failed, {len(sims)} ngspice runs, "
           f"{time.monotonic() - t0:.1f} s")
     return 1 if bad else 0

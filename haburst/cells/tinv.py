@@ -1,7 +1,10 @@
 """The tri-state inverting pre-driver family (hb_tinv_N): one layout function.
 
-Schematic (cdl/hb_tinv_N.cdl), ordered for low idle leakage: an EN inverter makes ENB;
-the output stack has the enable devices at the rails and the A devices at the output,
+Schematic (cdl/hb_tinv_N.cdl), ordered for low idle leakage: an EN inverter makes ENB
+for the P enable devices and a second inverter makes EN2 from it for the N enable
+devices, so that both enable devices release Y after EN has passed its 50 % point (an
+N enable device on EN itself lets go of Y before that on a slow EN edge: a negative
+disable delay); the output stack has the enable devices at the rails and the A devices at the output,
 each of 2k fingers (N 0.74 um, P 1.12 um per finger) for drive 2k, and the P enable
 devices at L = 0.15 um.  Released (EN = 0), both devices of the stack on Y's far side
 are off, or the on A device's channel sits at Y's level so its gate does not tunnel,
@@ -10,17 +13,18 @@ that sees the whole supply (the schematic study behind this: docs/leakage.md).
 
 Floor plan, left to right (columns at the contacted pitch: 0.51 um, 0.53 um where a
 gate is 0.15 um long):
-  xa  EN-inverter source (VSS below, VDD above)    colI  EN-inverter gate
-  xb  ENB (inverter drains)
+  xb  ENB (first inverter's drains)   | EN gate |  xa  both inverters' sources (VSS, VDD)
+  | ENB gate |  xc  EN2 (second inverter's drains)
   then 4k+1 diffusion columns x0 .. x4k with a gate between each two:
   EN region  x0 n1/p1 | EN | VSS/VDD | EN | n1/p1 | EN | VSS/VDD | ... x2k n1/p1
   A region   x2k n1/p1 | A | Y | A | n1/p1 | A | Y | A | ... x4k n1/p1
 The stack node n1 is strapped on the upper contact row of the N diffusion in the EN
 region (over the rail contacts) and on the lower row in the A region (under the Y
-contacts), joined at x2k; p1 likewise mirrored on the P side.  The EN gates of the N
-stack hang from a poly bar over the N diffusion that runs left to the inverter gate;
-the ENB gates from a bar under the P diffusion that runs left to a poly contact beside
-xb.  The A gates run through both diffusions and are joined by a poly bar above the P
+contacts), joined at x2k; p1 likewise mirrored on the P side.  The EN2 gates of the N
+stack hang from a poly bar over the N diffusion that runs left to a poly contact beside
+xc; the ENB gates from a bar under the P diffusion that runs left into the second
+inverter's gate, which ENB reaches from xb over a Metal1 line to a poly contact.  The EN
+pin sits in the middle band on the first inverter's gate.  The A gates run through both diffusions and are joined by a poly bar above the P
 diffusion, clear of Metal1; they are contacted in the middle band on an n1/p1 column of
 the A region, where the A pin sits between two Y columns.  The Y columns
 are joined along the inner contact rows.
@@ -60,7 +64,7 @@ P_TOP = P_BOT + WP
 @dataclass(frozen=True)
 class Plan:
     units: int                 # k: 2k fingers per stack device
-    wn_inv: float = 0.30       # EN inverter
+    wn_inv: float = 0.30       # the two enable inverters
     wp_inv: float = 0.30
     lp_en: float = 0.15        # L of the P enable devices (ENB gates)
 
@@ -74,20 +78,30 @@ class Plan:
         return t.CNT_A + 2 * t.CNT_F + max(t.GAT_A, self.lp_en)
 
     @property
-    def xa(self) -> float:
-        return 0.40
+    def xb(self) -> float:
+        """ENB column: its diffusion 0.11 um from the cell edge (as close as the kit's
+        cells come, so two abutting cells keep Act.b)."""
+        return 0.11 + t.CNT_C + t.CNT_A / 2
 
     @property
     def xI(self) -> float:
+        return self.xb + self.p / 2
+
+    @property
+    def xa(self) -> float:
+        return self.xb + self.p
+
+    @property
+    def xI2(self) -> float:
         return self.xa + self.p / 2
 
     @property
-    def xb(self) -> float:
+    def xc(self) -> float:
         return self.xa + self.p
 
     @property
     def xs(self) -> list[float]:
-        x = self.xb + 2 * t.CNT_C + t.CNT_A + t.ACT_B       # next diffusion at Act.b
+        x = self.xc + 2 * t.CNT_C + t.CNT_A + t.ACT_B       # next diffusion at Act.b
         out = [x]
         for j in range(4 * self.units):
             x += self.p_en if j < 2 * self.units else self.p
@@ -130,10 +144,11 @@ def damage(plan: Plan) -> dict:
 
 def layout(name: str, plan: Plan) -> Cell:
     k = plan.units
-    xa, xI, xb, xs, cols = plan.xa, plan.xI, plan.xb, plan.xs, plan.cols
+    xb, xI, xa, xI2, xc = plan.xb, plan.xI, plan.xa, plan.xI2, plan.xc
+    xs, cols = plan.xs, plan.cols
     hc, hg, hgp = t.CNT_A / 2, t.GAT_A / 2, plan.lp_en / 2
     right = xs[-1] + hc + t.CNT_C
-    c = Cell(name, sites_for(right + 0.15), t.ROW_H)
+    c = Cell(name, sites_for(right + 0.11), t.ROW_H)
     row_frame(c)
 
     en_cols, a_cols = cols[:2 * k], cols[2 * k:]
@@ -145,35 +160,44 @@ def layout(name: str, plan: Plan) -> Cell:
     pi_y = P_BOT + plan.wp_inv / 2                 # inverter P contact row
 
     # --- diffusions (poly over them makes the transistors) ---------------
-    c.add("ndiff", xa - ext, N_BOT, xb + ext, N_BOT + plan.wn_inv)
-    c.add("pdiff", xa - ext, P_BOT, xb + ext, P_BOT + plan.wp_inv)
+    c.add("ndiff", xb - ext, N_BOT, xc + ext, N_BOT + plan.wn_inv)
+    c.add("pdiff", xb - ext, P_BOT, xc + ext, P_BOT + plan.wp_inv)
     c.add("ndiff", xs[0] - ext, N_BOT, xs[-1] + ext, N_TOP)
     c.add("pdiff", xs[0] - ext, P_BOT, xs[-1] + ext, P_TOP)
 
     # --- poly ----------------------------------------------------------------
     endn = N_BOT - t.GAT_C
     endp = P_TOP + t.GAT_C
-    # EN inverter gate, through both diffusions
-    c.add("poly", xI - hg, endn, xI + hg, P_BOT + plan.wp_inv + t.GAT_C)
+    # the inverters' gates (EN, ENB), through both diffusions
+    for x in (xI, xI2):
+        c.add("poly", x - hg, endn, x + hg, P_BOT + plan.wp_inv + t.GAT_C)
     # A gates through both diffusions
     for x in a_cols:
         c.add("poly", x - hg, endn, x + hg, endp)
     # EN gates on the N side, up to the EN bar
     bar_lo = N_TOP + t.GAT_D
     bar_hi = bar_lo + t.GAT_A
+    pad = t.CNT_A + 2 * t.CNT_D                   # 0.30 poly contact pad
     for x in en_cols:
         c.add("poly", x - hg, endn, x + hg, bar_hi)
-    c.add("poly", xI - hg, bar_lo, en_cols[-1] + hg, bar_hi)
+    # EN2 contact: Gat.b right of the second inverter's gate, its pad reaching down
+    # into the EN bar; raised so that its Metal1 keeps M1.b from the n1 strap
+    en2_x = xI2 + hg + t.GAT_B + pad / 2
+    en2_cy = bar_lo + pad / 2 - t.CNT_D + 0.10
+    c.box("poly", en2_x, en2_cy, pad, pad)
+    c.box("pc", en2_x, en2_cy, t.CNT_A, t.CNT_A)
+    c.add("poly", en2_x - pad / 2, bar_lo, en_cols[-1] + hg, bar_hi)
     # ENB gates (L = lp_en) on the P side, from a bar under the P diffusion to their end cap
-    pad = t.CNT_A + 2 * t.CNT_D                   # 0.30 poly contact pad
     enb_hi = P_BOT - t.GAT_D
     enb_lo = enb_hi - t.GAT_A
     for x in en_cols:
         c.add("poly", x - hgp, enb_lo, x + hgp, endp)
-    enb_x = xI + hg + t.GAT_B + pad / 2           # ENB contact: Gat.b right of the inverter gate
-    enb_cy = P_BOT - t.CNT_E - hc
-    c.add("poly", enb_x - pad / 2, enb_lo, en_cols[-1] + hgp, enb_hi)
-    c.box("poly", enb_x, enb_cy, pad, pad)
+    # the ENB bar runs left into the second inverter's gate; ENB reaches that gate from
+    # xb by a poly contact Gat.b right of the first inverter's gate, under the P row
+    c.add("poly", xI2 - hg, enb_lo, en_cols[-1] + hgp, enb_hi)
+    enb_x = xI + hg + t.GAT_B + pad / 2
+    enb_cy = pi_y - 2 * (hc + t.M1_C1) - t.M1_B   # its pad M1.b below the VDD strap at xa
+    c.add("poly", enb_x - pad / 2, enb_cy - pad / 2, xI2 + hg, enb_cy + pad / 2)
     c.box("pc", enb_x, enb_cy, t.CNT_A, t.CNT_A)
     # middle-band contacts: A (on the n1/p1 column after the first Y) and EN (left of
     # the inverter gate)
@@ -187,19 +211,20 @@ def layout(name: str, plan: Plan) -> Cell:
     right = min((x for x in a_cols if x > xa_pin), default=xa_pin + pad / 2 - hg)
     c.add("poly", left - hg, mid - pad / 2, right + hg, mid + pad / 2)
     c.box("pc", xa_pin, mid, t.CNT_A, t.CNT_A)
-    en_x = xI - 0.20
-    en_cy = bar_lo + pad / 2 - t.CNT_D
-    c.add("poly", en_x - pad / 2, en_cy - pad / 2, xI + hg, en_cy + pad / 2)
+    # EN: a poly contact on the first inverter's gate, its Metal1 a vertical line with
+    # M1.b from the ENB column on its left
+    en_x = xb + hc + t.M1_B + hc
+    en_cy = N_BOT + plan.wn_inv + t.CNT_E + hc + 0.10
+    c.box("poly", en_x, en_cy, pad, pad)
     c.box("pc", en_x, en_cy, t.CNT_A, t.CNT_A)
 
     # --- diffusion contacts -----------------------------------------------------
     def cont(kind: str, x: float, y: float) -> None:
         c.box(kind, x, y, t.CNT_A, t.CNT_A)
 
-    cont("ndc", xa, ni_y)
-    cont("ndc", xb, ni_y)
-    cont("pdc", xa, pi_y)
-    cont("pdc", xb, pi_y)
+    for x in (xb, xa, xc):
+        cont("ndc", x, ni_y)
+        cont("pdc", x, pi_y)
     # EN region: the rails on the outer rows, n1/p1 on the inner rows; A region: the
     # reverse, n1/p1 on the outer rows, Y on the inner rows; both at the middle column
     for j, x in enumerate(xs):
@@ -217,13 +242,17 @@ def layout(name: str, plan: Plan) -> Cell:
     # --- Metal1 -----------------------------------------------------------------
     e = t.M1_C1
     hw = hc + e                                   # half of a 0.26 pad
-    # inverter: sources to the rails, drains (ENB) up to the ENB poly contact
+    # inverters: sources to the rails, drains joined (ENB at xb, EN2 at xc)
     c.add("m1", xa - hc, 0.0, xa + hc, ni_y + hc + e)
     c.add("m1", xa - hc, pi_y - hc - e, xa + hc, t.ROW_H)
-    c.add("m1", xb - hc, ni_y - hc - e, xb + hc, pi_y + hc + e)
-    # ENB to its poly contact: a line 0.16 high (M1.c: no side enclosure needed), its end
-    # cap M1.c1, so that its corner keeps M1.b from the p1 strap's
-    c.add("m1", xb - hc, enb_cy - hc, enb_x + hw, enb_cy + hc)
+    for x in (xb, xc):
+        c.add("m1", x - hc, ni_y - hc - e, x + hc, pi_y + hc + e)
+    # ENB to its poly contact: a line 0.16 high (M1.c: no side enclosure needed) with a
+    # vertical end pad (M1.c1 above and below the contact), M1.b from the EN2 column
+    c.add("m1", xb - hc, enb_cy - hc, enb_x + hc, enb_cy + hc)
+    c.add("m1", enb_x - hc, enb_cy - hw, enb_x + hc, enb_cy + hw)
+    # EN2 to its poly contact: a 0.16 line, end cap M1.c1
+    c.add("m1", xc - hc, en2_cy - hc, en2_x + hw, en2_cy + hc)
     # output stack rail contacts (odd columns of the EN region)
     for x in xs[1:j_mid:2]:
         c.add("m1", x - hc, 0.0, x + hc, n_lo + hc + e)
@@ -246,7 +275,8 @@ def layout(name: str, plan: Plan) -> Cell:
         c.add("m1", y_x[0], p_lo - hw, y_x[-1], p_lo + hw)
     # A pin between two Y columns: M1.b from each
     a = c.add("m1", xa_pin - a_hw, n_hi + hw + t.M1_B, xa_pin + a_hw, p_lo - hw - t.M1_B)
-    en = c.add("m1", 0.14, ni_y + hc + e + t.M1_B, en_x + hw, pi_y - hc - e - t.M1_B)
+    en = c.add("m1", en_x - hc, ni_y + hc + e + t.M1_B, xc - hc - t.M1_B,
+               enb_cy - hw - t.M1_B)
     c.pin("A", a)
     c.pin("EN", en)
     c.pin("Y", ys[0])

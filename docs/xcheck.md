@@ -1,0 +1,165 @@
+# Independent cross-check of the Liberty (`haburst.xcheck`)
+
+House rule: each reported figure and each Liberty entry type is compared with an
+independent simulation, a bench that shares no deck code with the characterizer,
+tightly enough to catch a factor of 2, swapped rise/fall, a swapped sense and min for max.
+
+```sh
+python3 -m haburst.xcheck                       # every cell, every corner, lib/
+python3 -m haburst.xcheck hb_tinv_8 --corner typ --lib-dir build/lib --summary
+python3 -m pytest -q tests/test_xcheck.py       # committed lib/ passes, damaged copies fail
+```
+
+It prints one line per compared figure (`cell corner entry lib=... sim=... ratio=lib/sim
+ok|FAIL`), then a count line, and exits 1 if any figure fails. An unknown cell, a missing
+netlist (`build/cells/NAME.pex.spice`: `make cells` or `python3 -m haburst.magic`) or a
+missing Liberty gives a one-line error. `--summary` adds the worst ratio per entry type.
+
+## What the bench shares with the characterizer, and what it does not
+
+Shared: ngspice 45, the kit's models (`cornerMOSlv.lib`, `.spiceinit` copied beside
+the deck, `PDK=ihp-sg13g2`), the extracted netlist `build/cells/NAME.pex.spice`, the
+corners and table indices (`haburst.tech`), the cell's description (`CellSpec`: pins,
+function, three_state, `arcs()`, `leakage_states()`, `level_inputs()`) and the
+conventions of `docs/characterization.md`. A fault in the netlist or in the models is
+in both; the bench checks the characterizer's decks, measurements and Liberty writing.
+
+Not shared: `haburst/xcheck.py` imports nothing from `haburst.charlib`. It writes
+its own netlist and reads the Liberty with `haburst.libread` (liberty-parser). The
+measurement style differs on purpose:
+
+| | charlib | xcheck |
+| --- | --- | --- |
+| runs | one ngspice start per table (a cell, an arc, an edge), one DUT, `alter` loop over points | one ngspice start per cell and corner: one copy of the cell per measurement (a probe), each with its own VDD source, inputs, load, pull; every probe in ONE transient |
+| edges | one table edge per transient, from the DC state | a probe's pin rises, then falls one slot later (about 6.4 ns): both output edges from one pulse |
+| measuring | ngspice `meas` (`trig/targ`, `integ`, `find`) | `wrdata` of the simulator's own time points; crossings, delays, slews and charges measured in Python (linear interpolation, trapezoid) |
+| time step | print step tstop/2000 (about 1-4.5 ps) | max step 10 ps (hb_tinv_2 typ at 2 ps: every figure within 0.1 % of it) |
+| disable level | `find v(y) at=T0` | the waveform 0.18 ns into the slot, before the pin moves |
+| leakage | one `op` per state (`alter`) | every state a copy of the cell, all in one `op` (currents by `print`) in a first circuit; the control block then `source`s the transient circuit, so the idle copies cost no time steps |
+| timing_sense | written from the description | seen: does the output move with or against the pin (combinational); did the output become driven after a rising or a falling edge of the pin (enable), released (disable) |
+
+## What is compared
+
+For every cell of `haburst.cells.CELLS`, at every corner (typ, slow, fast), at two table
+points chosen off the grid's edges and off the mid point (slew 0.174 ns, load 0.0648 pF)
+that `recheck_arc` and the reports use: (slew index 1, load index 5) = (0.0966 ns,
+0.18 pF), fast input into a heavy load, and (4, 2) = (0.6408 ns, 0.039 pF), slow input
+into a light load. The Liberty value is the bilinear look-up at the point (a grid
+point, so the grid value).
+
+| Liberty entry | simulated as |
+| --- | --- |
+| `timing_sense` of every arc | seen in the waveforms (above) |
+| combinational `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | pin 50 % -> output 50 %; output 20-80 %; linear ramp lasting slew/0.6, external C on the output |
+| `three_state_enable` (same four tables) | output starts at the opposite rail (`.ic`), the enable pin moves, the function's inputs set for the level (`level_inputs`) |
+| `three_state_disable` (same four; transitions repeat the delays) | 10 kOhm to the opposite rail; enable pin 50 % -> output 10 % of VDD away from its level with the pull attached |
+| output `internal_power` `rise_power` / `fall_power` | E(VDD) over the slot, minus C_load x VDD^2 for a rising output |
+| input pin `capacitance`, `rise_/fall_capacitance`, `rise_/fall_capacitance_range` (min and max each) | charge from the pin's source over each slot / VDD, in every state of the other inputs, slew 0.174 ns, load 0.0648 pF; mean, min, max; capacitance = mean of rise and fall |
+| input pin `internal_power` `rise_power` / `fall_power` at slew index 1 and 4 | E(VDD) per edge, load 0.001 pF, in the states where the pin toggles without the output moving between 0 and 1, starting where the output is driven; mean over states |
+| every `leakage_power` (`when`) and `cell_leakage_power` | power delivered by all sources in DC (`gmin=1e-15 abstol=1e-16 reltol=1e-6`), a released output held at 0 and at 1; cell = mean over input states, a Hi-Z state the mean of its two levels |
+
+Per tri-state inverter and corner: 60 figures (3 senses; 3 arcs x 4 tables x 2 points;
+2 x 2 arc energies; 2 pins x 7 capacitance figures; 2 pins x 2 edges x 2 slews of pin
+energy; 6 leakage states and the cell's), 540 for three cells at three corners.
+
+## Tolerances
+
+A figure passes if |lib - sim| <= max(rel x |sim|, abs).
+
+| class | rel | abs | why |
+| --- | --- | --- | --- |
+| delay | 3 % | 2 ps | measured <= 0.5 %; the smallest compared delay is -11 ps (hb_tinv_8 slow, disable `cell_rise` at (4, 2), near its zero crossing), still over 5 x 2 ps, so x2, x0.5 and a sign flip fail everywhere; rise and fall differ by 30-50 % at (1, 5) |
+| transition | 3 % | 2 ps | measured <= 0.8 % (the 20-80 % crossings of a slow edge move most with the time step) |
+| arc internal power | 10 % | 0.0002 pJ | measured <= 0.4 %; the rise figure is the small difference of E(VDD) and C x VDD^2 (0.011 of 0.27 pJ at 0.18 pF), the fall figure is as small as -0.0012 pJ, so the absolute part must stay well under that to see a factor 2 there |
+| pin internal power | 10 % | 0.0002 pJ | measured <= 6 % (window, below); the figures are 0.002-0.025 pJ |
+| capacitance (each of the 7 per pin) | 1 % | - | measured <= 0.2 %; EN's fall range is only 2.2-3.2 % wide (min and max nearly equal), so 5 % would let a min/max swap pass there |
+| leakage | 3 % | - | measured <= 1.3 % (op round-off, below); a halved or doubled value is 50-100 % off |
+
+`tests/test_xcheck.py` checks the tolerances against every compared figure of the
+committed files: the Liberty value doubled, halved or negated fails, 0.5 % off passes;
+and at one compared point at least, every rise table swapped with its fall table fails
+(all arcs, all cells, all corners; also the pin energies and every range's min vs max).
+
+## Damaged copies (tests/test_xcheck.py)
+
+The bench runs once per test session (module fixture, all cells and corners); each
+damaged copy is an edited text of the committed typ Liberty compared with the same
+simulated numbers, for every cell:
+
+| damage | caught at |
+| --- | --- |
+| A->Y `cell_rise` table x 2 | its two compared points |
+| `cell_rise` and `cell_fall` values swapped (combinational, enable, disable) | those tables |
+| `timing_sense` flipped (combinational, enable, disable) | that arc's sense |
+| A's `rise_capacitance_range` (min, max) -> (max, min); EN's `fall_capacitance_range` min replaced by its max (the narrowest range) | those three figures |
+| one `leakage_power` value x 0.5; `cell_leakage_power` x 0.5 | that state; the cell figure |
+| A->Y `rise_power` x 2; A's pin `fall_power` x 2 | those tables |
+| 1 % on the A->Y delay, transition and rise_power tables, 0.3 % on A's capacitances, 1 % on `cell_leakage_power` | nothing: passes |
+
+Only the compared points are checked; a single bad value elsewhere in a table is the
+domain of `haburst.libcheck` (regenerated vs committed within 1 %).
+
+## Measured agreement
+
+Committed `lib/` of 2026-12-16 (commit 3350e02: hb_tinv_2, hb_tinv_4, hb_tinv_8), all
+three corners, 540 figures, 0 failed. Worst ratio lib/sim per entry type, over the
+cells, corners and both points:
+
+| entry type | worst lib/sim | where |
+| --- | --- | --- |
+| combinational cell_rise | 1.0005 | hb_tinv_8 fast (4, 2) |
+| combinational cell_fall | 1.0004 | hb_tinv_8 typ (4, 2) |
+| combinational rise_transition | 0.9975 | hb_tinv_8 fast (4, 2) |
+| combinational fall_transition | 0.9963 | hb_tinv_8 fast (1, 5) |
+| three_state_enable cell_rise | 0.9994 | hb_tinv_8 slow (4, 2) |
+| three_state_enable cell_fall | 1.0006 | hb_tinv_8 fast (4, 2) |
+| three_state_enable rise_transition | 0.9926 | hb_tinv_8 fast (4, 2) |
+| three_state_enable fall_transition | 0.9978 | hb_tinv_8 fast (4, 2) |
+| three_state_disable cell_rise (= rise_transition) | 0.9954 | hb_tinv_8 slow (4, 2) |
+| three_state_disable cell_fall (= fall_transition) | 1.0003 | hb_tinv_2 fast (1, 5) |
+| output internal_power rise_power | 0.9987 | hb_tinv_8 fast (1, 5) |
+| output internal_power fall_power | 1.0033 | hb_tinv_8 fast (1, 5) |
+| pin internal_power rise_power | 0.9398 | hb_tinv_2 slow, A, slew 0.0966 |
+| pin internal_power fall_power | 1.0252 | hb_tinv_8 slow, A, slew 0.0966 |
+| capacitance | 0.9993 | hb_tinv_8 slow EN |
+| rise_capacitance | 1.0007 | hb_tinv_2 typ A |
+| fall_capacitance | 0.9987 | hb_tinv_8 slow EN |
+| rise_capacitance_range min / max | 1.0017 / 0.9997 | hb_tinv_2 typ A / hb_tinv_8 fast EN |
+| fall_capacitance_range min / max | 0.9979 / 0.9993 | hb_tinv_8 slow EN / hb_tinv_2 slow EN |
+| leakage_power | 1.0130 | hb_tinv_4 fast `!A&!EN&!Y` |
+| cell_leakage_power | 0.9997 | hb_tinv_2 typ |
+| timing_sense | equal everywhere | |
+
+Run time (2 cores, ngspice one thread each, the largest netlists started first):
+`python3 -m haburst.xcheck` (3 cells x 3 corners = 9 ngspice starts, 2 at a time)
+61-88 s wall, depending on the machine's load; per start 5-8 s (hb_tinv_2), 10-16 s
+(hb_tinv_4), 23-31 s (hb_tinv_8). `python3 -m pytest -q tests/test_xcheck.py`:
+39 tests in 58-80 s (the bench once, the damaged copies reuse its numbers).
+
+### Where the two differ, and why
+
+* Pin energy of A (A toggling with EN=0, Y released): after A rises, charge keeps
+  flowing from VDD for nanoseconds (the released stack's internal node relaxes through
+  sub-threshold current; at 125 C the tail is largest). The figure therefore depends on
+  how long it is integrated. On hb_tinv_2 slow, slew 0.0966 ns, this bench's own
+  waveform gives -0.00222 pJ integrated to 1.78 ns (charlib's window: 1.2 x ramp +
+  1.5 ns + 40 ns/pF x load; the Liberty has -0.00223) and -0.00237 pJ to 6.4 ns (this
+  bench's slot). That is the 6 % at slow (up to 3.5 % at typ, < 1 % at fast); the 10 %
+  tolerance covers it. If the convention is meant as "until settled", charlib's pin
+  window is too short at slow.
+* Leakage: ngspice's `op` on the extracted netlist is reproducible only to about 1 % in
+  a state whose current is a few tens of pA: the same `!A&!EN&!Y` state of hb_tinv_4 at
+  fast gives 61.58 pW as the only circuit (charlib's figure), 61.75 pW with `option klu`,
+  60.79 pW among the other copies of this bench. The rails' milliohm resistors
+  (17 S) next to pA currents leave round-off in a source's branch current. The states
+  with the larger currents agree to < 0.1 %.
+* The disable delays at slow input slews are negative in both benches (the output
+  leaves its level by 10 % of VDD before the enable pin reaches 50 %), e.g. hb_tinv_2
+  typ `cell_rise` at (0.6408 ns, 0.039 pF) = -0.1046 ns (lib) / -0.1046 ns (sim).
+
+## Layout of the runs
+
+`build/xcheck/CELL/CORNER/`: `bench.sp` (leakage copies and the control block),
+`tran.cir` (every transient probe, one commented line each), `.spiceinit`, `bench.log`
+(ngspice's output with the printed op currents), `tran.txt` (wrdata). Nothing else
+under `build/` is touched.
