@@ -14,7 +14,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT := $(shell test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech && echo yes)
 
-.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib bench verilog flow report gaps views test test-kit clean
+.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib xcheck bench verilog flow report gaps views test test-kit clean
 
 # Without the kit there is nothing to build or check: say `nokit` and stop.
 ifeq ($(KIT),yes)
@@ -25,7 +25,7 @@ all test:
 	@echo nokit
 endif
 
-build: setup cells drc abut lvs xor lefcheck sim lib bench flow
+build: setup cells drc abut lvs xor lefcheck sim lib xcheck bench flow
 	@cat reports/GAPS.md
 
 setup: $(B)/.setup
@@ -61,6 +61,10 @@ damaged: cells
 # Liberty of every cell from its extracted netlist, into build/lib (compared with lib/ by the tests)
 lib: cells
 	$(PYTHON) -m haburst.charlib --corner all --out $(B)/lib --jobs $(HB_JOBS)
+
+# every Liberty entry type of the fresh build against a bench of its own (docs/xcheck.md)
+xcheck: lib
+	$(PYTHON) -m haburst.xcheck --lib-dir $(B)/lib --jobs $(HB_JOBS)
 
 # the leakage bench on each kit peer's CDL against the kit's own Liberty (within 10 %)
 bench: setup

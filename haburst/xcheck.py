@@ -690,7 +690,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="default: every cell of the list")
     ap.add_argument("--corner", choices=list(tech.CORNERS) + ["all"], default="all")
     ap.add_argument("--lib-dir", type=Path, default=tech.ROOT / "lib")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     ap.add_argument("--summary", action="store_true",
                     help="also print the worst lib/sim ratio per entry type")
     a = ap.parse_args(argv)

@@ -31,9 +31,9 @@ Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns
 
 | cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
 | --- | --- | --- | --- | --- | --- | --- |
-| hb_tinv_2 | sg13g2_einvn_2 | 14.52 / 16.33 (0.89x) | 291.9 / 286.8 (1.02x) | 85.93 / 125.8 (0.68x) | 276.8 / 279.3 (0.99x) | 6.765 / 5.241 (1.29x) |
-| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 187.7 / 176.8 (1.06x) | 113.7 / 181.8 (0.63x) | 529.8 / 555 (0.95x) | 13.05 / 9.814 (1.33x) |
-| hb_tinv_8 | sg13g2_einvn_8 | 38.1 / 39.92 (0.95x) | 135.8 / 111.9 (1.21x) | 309.3 / 400 (0.77x) | 1037 / 1066 (0.97x) | 26.02 / 18.82 (1.38x) |
+| hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 291.8 / 286.8 (1.02x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.753 / 5.241 (1.29x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 189.3 / 176.8 (1.07x) | 136.7 / 181.8 (0.75x) | 540.8 / 555 (0.97x) | 13.66 / 9.814 (1.39x) |
+| hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 135.9 / 111.9 (1.21x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.01 / 18.82 (1.38x) |
 <!-- end of cell table -->
 
 Each cell has a datasheet-style comparison with its kit peer at every corner in

@@ -75,8 +75,8 @@ implies) and by OpenSTA (`read_liberty`; any error or warning fails,
 | `three_state_disable` | EN falls (negative_unate); weak 10 kOhm pull to the opposite rail; `cell_rise` = Y 0->Z (A=1, pull-up), `cell_fall` = Y 1->Z (A=0, pull-down); delay from EN 50 % to Y moving 10 % of VDD away from its settled level (the level with the pull attached). The tables therefore grow with load (10 kOhm x C). `rise/fall_transition` repeat the delay values, as the kit's einvn cells do, since OpenSTA wants them and a released output has no slew of its own. |
 | input capacitance | charge drawn from the input source over a full transition (ramp + settling), divided by VDD; slew 0.174 ns, load 0.0648 pF. A: with EN=1 (Y switching, Miller charge included) and EN=0; EN: with A=0 and A=1. `rise/fall_capacitance` = mean of the two states, `*_range` = (min, max), `capacitance` = mean of rise and fall. |
 | energy unit | pJ (1 V x 1 pF x 1 V, from the library units) |
-| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the event (from t=0 to settled); `rise_power` = E(VDD) - C_load x VDD^2 (the load's share, which STA counts as switching power), `fall_power` = E(VDD). Leakage over the window (< 1e-20 J) is not subtracted. Negative values are real: the input's gate charge flows into VDD. |
-| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew |
+| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the event (from t=0 to the end of the transient, 1.2 x ramp + 1.5 ns + 40 ns/pF x load); `rise_power` = E(VDD) - C_load x VDD^2 (the load's share, which STA counts as switching power), `fall_power` = E(VDD). Leakage over the window (< 1e-20 J) is not subtracted. Negative values are real: the input's gate charge flows into VDD. |
+| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge over a window of 1.2 x ramp + 1.5 ns. At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling), so a longer window reads up to 6 % more at slow (docs/xcheck.md) |
 | pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
 | leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16` |
 | leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own); `when` names Y's level too, as the kit's einvn_2 does |

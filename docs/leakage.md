@@ -90,6 +90,19 @@ needs A gated off when released, at more delay and area than the targets allow, 
 thick-oxide pull-up, which the A->Y delay rules out. The EN inverter stays 0.30/0.30 um
 (the study's 0.15 um would need dog-bone diffusions at the contacts for a few pW).
 
+A second inverter was added after the study. With the EN pin on the N enable devices'
+gates, those devices let go of Y as EN falls through their threshold, before EN's 50 %
+point on a slow edge: the 0->Z disable delay came out negative (to -1.14 ns at slow, slew
+2.5 ns), which no Liberty may hold. EN now drives only the inverter that makes ENB (for
+the P enable devices), and ENB a second 0.30/0.30 um inverter that makes EN2 for the N
+enable devices, so both release Y after EN has passed its 50 % point (the smallest
+disable delay is now positive at every corner; schematic, slow: 0.18 ns). Its cost,
+schematic, typ: about 10 pW in each enabled state and 22 pW in each released state; at
+drive 2 the enabled states end up 3 to 4 % above the kit's (reports/GAPS.md). Narrower
+inverters would take that back, but a 0.15 um device with contacted 0.30 um ends
+(dog-bone) does not fit the 0.51 um pitch (Gat.d), and the area has no room for more
+pitch at drive 4.
+
 After extraction the cells carry their diffusion areas and wiring, which the kit's CDL
 does not, so the extracted figures sit above the schematic ones above, most at slow
 (junctions at 125 C) and in C(A) (the extracted junctions of n1, p1 and Y hold the

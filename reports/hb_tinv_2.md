@@ -15,30 +15,30 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 14.52 | 16.33 | 0.889 |
-| A->Y cell_rise | ps | 291.9 | 286.8 | 1.017 |
-| A->Y cell_fall | ps | 221.1 | 240.6 | 0.919 |
+| area | um^2 | 16.33 | 16.33 | 1.000 |
+| A->Y cell_rise | ps | 291.8 | 286.8 | 1.017 |
+| A->Y cell_fall | ps | 220.5 | 240.6 | 0.916 |
 | A->Y rise_transition | ps | 305.5 | 284.6 | 1.074 |
-| A->Y fall_transition | ps | 190.3 | 205.7 | 0.925 |
-| EN enable, Y Z->1 | ps | 356.8 | 279.6 | 1.276 |
-| EN enable, Y Z->0 | ps | 217 | — | — |
-| EN disable, Y 0->Z | ps | 50.84 | 100.8 | 0.504 |
-| EN disable, Y 1->Z | ps | 232.1 | — | — |
-| C(A) mean | fF | 6.765 | 4.082 | 1.657 |
-| C(A) rise | fF | 6.709 | 4.171 | 1.609 |
-| C(A) fall | fF | 6.821 | 3.993 | 1.708 |
-| C(A) mean (kit: bench) | fF | 6.765 | 5.241 | 1.291 |
-| C(EN) mean | fF | 4.751 | 4.86 | 0.978 |
-| C(EN) rise | fF | 4.896 | 5.563 | 0.880 |
-| C(EN) fall | fF | 4.606 | 4.157 | 1.108 |
-| C(EN) mean (kit: bench) | fF | 4.751 | 5.1 | 0.932 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 68.48 | 138.3 | 0.495 |
-| leakage !A&!EN&Y (kit: bench) | pW | 62.75 | 97.63 | 0.643 |
-| leakage !A&EN&Y | pW | 199 | 201.6 | 0.987 |
-| leakage A&!EN&!Y (kit: bench) | pW | 85.93 | 125.8 | 0.683 |
-| leakage A&!EN&Y (kit: bench) | pW | 45.01 | 80.47 | 0.559 |
-| leakage A&EN&!Y | pW | 276.8 | 279.3 | 0.991 |
-| cell_leakage_power | pW | 151.7 | 240.4 | 0.631 |
+| A->Y fall_transition | ps | 190.2 | 205.7 | 0.925 |
+| EN enable, Y Z->1 | ps | 370.6 | 279.6 | 1.325 |
+| EN enable, Y Z->0 | ps | 363.6 | — | — |
+| EN disable, Y 0->Z | ps | 299.1 | 100.8 | 2.967 |
+| EN disable, Y 1->Z | ps | 241.2 | — | — |
+| C(A) mean | fF | 6.753 | 4.082 | 1.654 |
+| C(A) rise | fF | 6.697 | 4.171 | 1.606 |
+| C(A) fall | fF | 6.809 | 3.993 | 1.705 |
+| C(A) mean (kit: bench) | fF | 6.753 | 5.241 | 1.289 |
+| C(EN) mean | fF | 1.923 | 4.86 | 0.396 |
+| C(EN) rise | fF | 1.924 | 5.563 | 0.346 |
+| C(EN) fall | fF | 1.922 | 4.157 | 0.462 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 5.1 | 0.377 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 90.43 | 138.3 | 0.654 |
+| leakage !A&!EN&Y (kit: bench) | pW | 84.69 | 97.63 | 0.867 |
+| leakage !A&EN&Y | pW | 209 | 201.6 | 1.037 |
+| leakage A&!EN&!Y (kit: bench) | pW | 107.9 | 125.8 | 0.857 |
+| leakage A&!EN&Y (kit: bench) | pW | 66.95 | 80.47 | 0.832 |
+| leakage A&EN&!Y | pW | 286.7 | 279.3 | 1.027 |
+| cell_leakage_power | pW | 167.7 | 240.4 | 0.697 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 192.4 pW vs 201.6 pW (0.955, within 10 %); `A&!TE_B&!Z` 271.4 pW vs 279.3 pW (0.972, within 10 %)
 
@@ -46,30 +46,30 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 192.4 pW vs 201
 
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 14.52 | 16.33 | 0.889 |
-| A->Y cell_rise | ps | 422.8 | 409.7 | 1.032 |
-| A->Y cell_fall | ps | 320.7 | 341.6 | 0.939 |
+| area | um^2 | 16.33 | 16.33 | 1.000 |
+| A->Y cell_rise | ps | 422.7 | 409.7 | 1.032 |
+| A->Y cell_fall | ps | 319.6 | 341.6 | 0.936 |
 | A->Y rise_transition | ps | 467.8 | 428 | 1.093 |
-| A->Y fall_transition | ps | 309.6 | 315.3 | 0.982 |
-| EN enable, Y Z->1 | ps | 524.8 | 408.6 | 1.284 |
-| EN enable, Y Z->0 | ps | 319.7 | — | — |
-| EN disable, Y 0->Z | ps | 45.56 | 138.8 | 0.328 |
-| EN disable, Y 1->Z | ps | 276.1 | — | — |
-| C(A) mean | fF | 6.601 | 4.012 | 1.645 |
-| C(A) rise | fF | 6.545 | 4.172 | 1.569 |
-| C(A) fall | fF | 6.656 | 3.852 | 1.728 |
-| C(A) mean (kit: bench) | fF | 6.601 | 5.036 | 1.311 |
-| C(EN) mean | fF | 4.6 | 4.525 | 1.017 |
-| C(EN) rise | fF | 4.812 | 5.238 | 0.919 |
-| C(EN) fall | fF | 4.388 | 3.812 | 1.151 |
-| C(EN) mean (kit: bench) | fF | 4.6 | 4.779 | 0.963 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 1255 | 1514 | 0.828 |
-| leakage !A&!EN&Y (kit: bench) | pW | 114.2 | 344.5 | 0.331 |
-| leakage !A&EN&Y | pW | 395.1 | 355 | 1.113 |
-| leakage A&!EN&!Y (kit: bench) | pW | 552.3 | 759.6 | 0.727 |
-| leakage A&!EN&Y (kit: bench) | pW | 267.2 | 497.6 | 0.537 |
-| leakage A&EN&!Y | pW | 1080 | 1040 | 1.039 |
-| cell_leakage_power | pW | 642.3 | 697.5 | 0.921 |
+| A->Y fall_transition | ps | 309.8 | 315.3 | 0.983 |
+| EN enable, Y Z->1 | ps | 544.4 | 408.6 | 1.332 |
+| EN enable, Y Z->0 | ps | 551.3 | — | — |
+| EN disable, Y 0->Z | ps | 380.6 | 138.8 | 2.742 |
+| EN disable, Y 1->Z | ps | 287.2 | — | — |
+| C(A) mean | fF | 6.589 | 4.012 | 1.642 |
+| C(A) rise | fF | 6.533 | 4.172 | 1.566 |
+| C(A) fall | fF | 6.644 | 3.852 | 1.725 |
+| C(A) mean (kit: bench) | fF | 6.589 | 5.036 | 1.308 |
+| C(EN) mean | fF | 1.858 | 4.525 | 0.411 |
+| C(EN) rise | fF | 1.859 | 5.238 | 0.355 |
+| C(EN) fall | fF | 1.857 | 3.812 | 0.487 |
+| C(EN) mean (kit: bench) | fF | 1.858 | 4.779 | 0.389 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 1362 | 1514 | 0.899 |
+| leakage !A&!EN&Y (kit: bench) | pW | 221.2 | 344.5 | 0.642 |
+| leakage !A&EN&Y | pW | 433.3 | 355 | 1.221 |
+| leakage A&!EN&!Y (kit: bench) | pW | 659.3 | 759.6 | 0.868 |
+| leakage A&!EN&Y (kit: bench) | pW | 374.2 | 497.6 | 0.752 |
+| leakage A&EN&!Y | pW | 1118 | 1040 | 1.075 |
+| cell_leakage_power | pW | 715 | 697.5 | 1.025 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 347.8 pW vs 355 pW (0.980, within 10 %); `A&!TE_B&!Z` 1033 pW vs 1040 pW (0.993, within 10 %)
 
@@ -77,29 +77,29 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 347.8 pW vs 355
 
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 14.52 | 16.33 | 0.889 |
+| area | um^2 | 16.33 | 16.33 | 1.000 |
 | A->Y cell_rise | ps | 205.2 | 204.2 | 1.005 |
-| A->Y cell_fall | ps | 170 | 183.9 | 0.925 |
+| A->Y cell_fall | ps | 169.7 | 183.9 | 0.923 |
 | A->Y rise_transition | ps | 202.3 | 195.7 | 1.034 |
-| A->Y fall_transition | ps | 140.7 | 157.3 | 0.894 |
-| EN enable, Y Z->1 | ps | 243.8 | 191.3 | 1.275 |
-| EN enable, Y Z->0 | ps | 161.8 | — | — |
-| EN disable, Y 0->Z | ps | 65.56 | 75.66 | 0.866 |
-| EN disable, Y 1->Z | ps | 199.1 | — | — |
-| C(A) mean | fF | 6.844 | 4.272 | 1.602 |
-| C(A) rise | fF | 6.813 | 4.355 | 1.564 |
-| C(A) fall | fF | 6.875 | 4.189 | 1.641 |
-| C(A) mean (kit: bench) | fF | 6.844 | 5.306 | 1.290 |
-| C(EN) mean | fF | 5.029 | 5.255 | 0.957 |
-| C(EN) rise | fF | 5.207 | 5.891 | 0.884 |
-| C(EN) fall | fF | 4.852 | 4.619 | 1.050 |
-| C(EN) mean (kit: bench) | fF | 5.029 | 5.498 | 0.915 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 39.59 | 127.2 | 0.311 |
-| leakage !A&!EN&Y (kit: bench) | pW | 159.6 | 218.1 | 0.732 |
-| leakage !A&EN&Y | pW | 587.8 | 581.5 | 1.011 |
-| leakage A&!EN&!Y (kit: bench) | pW | 275.5 | 343.6 | 0.802 |
-| leakage A&!EN&Y (kit: bench) | pW | 28.28 | 88.62 | 0.319 |
-| leakage A&EN&!Y | pW | 745.5 | 739.2 | 1.009 |
-| cell_leakage_power | pW | 396.2 | 660.4 | 0.600 |
+| A->Y fall_transition | ps | 140.6 | 157.3 | 0.894 |
+| EN enable, Y Z->1 | ps | 255.5 | 191.3 | 1.336 |
+| EN enable, Y Z->0 | ps | 257.4 | — | — |
+| EN disable, Y 0->Z | ps | 247.4 | 75.66 | 3.269 |
+| EN disable, Y 1->Z | ps | 208 | — | — |
+| C(A) mean | fF | 6.832 | 4.272 | 1.599 |
+| C(A) rise | fF | 6.801 | 4.355 | 1.561 |
+| C(A) fall | fF | 6.863 | 4.189 | 1.639 |
+| C(A) mean (kit: bench) | fF | 6.832 | 5.306 | 1.288 |
+| C(EN) mean | fF | 1.993 | 5.255 | 0.379 |
+| C(EN) rise | fF | 1.994 | 5.891 | 0.339 |
+| C(EN) fall | fF | 1.992 | 4.619 | 0.431 |
+| C(EN) mean (kit: bench) | fF | 1.993 | 5.498 | 0.363 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 82.1 | 127.2 | 0.645 |
+| leakage !A&!EN&Y (kit: bench) | pW | 202.1 | 218.1 | 0.927 |
+| leakage !A&EN&Y | pW | 603.3 | 581.5 | 1.037 |
+| leakage A&!EN&!Y (kit: bench) | pW | 318 | 343.6 | 0.925 |
+| leakage A&!EN&Y (kit: bench) | pW | 70.78 | 88.62 | 0.799 |
+| leakage A&EN&!Y | pW | 760.9 | 739.2 | 1.029 |
+| cell_leakage_power | pW | 425.2 | 660.4 | 0.644 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 570.8 pW vs 581.5 pW (0.981, within 10 %); `A&!TE_B&!Z` 733.7 pW vs 739.2 pW (0.993, within 10 %)

@@ -16,29 +16,29 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 187.7 | 176.8 | 1.062 |
-| A->Y cell_fall | ps | 153.8 | 152.6 | 1.007 |
-| A->Y rise_transition | ps | 166.4 | 161.8 | 1.029 |
-| A->Y fall_transition | ps | 109.6 | 121.2 | 0.904 |
-| EN enable, Y Z->1 | ps | 292.7 | 177 | 1.654 |
-| EN enable, Y Z->0 | ps | 149.8 | — | — |
-| EN disable, Y 0->Z | ps | 69.82 | 102.2 | 0.683 |
-| EN disable, Y 1->Z | ps | 284.5 | — | — |
-| C(A) mean | fF | 13.05 | 7.962 | 1.639 |
-| C(A) rise | fF | 12.96 | 8.135 | 1.593 |
-| C(A) fall | fF | 13.14 | 7.788 | 1.687 |
-| C(A) mean (kit: bench) | fF | 13.05 | 9.814 | 1.330 |
-| C(EN) mean | fF | 7.528 | 9.063 | 0.831 |
-| C(EN) rise | fF | 7.821 | 10.4 | 0.752 |
-| C(EN) fall | fF | 7.235 | 7.73 | 0.936 |
-| C(EN) mean (kit: bench) | fF | 7.528 | 9.453 | 0.796 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 125.2 | 263.7 | 0.475 |
-| leakage !A&!EN&Y (kit: bench) | pW | 113.7 | 181.8 | 0.626 |
-| leakage !A&EN&Y | pW | 374.3 | 399.5 | 0.937 |
-| leakage A&!EN&!Y (kit: bench) | pW | 160.1 | -823.2 | -0.194 |
-| leakage A&!EN&Y (kit: bench) | pW | 78.25 | 148 | 0.529 |
-| leakage A&EN&!Y | pW | 529.8 | 555 | 0.955 |
-| cell_leakage_power | pW | 285.7 | 477.3 | 0.599 |
+| A->Y cell_rise | ps | 189.3 | 176.8 | 1.071 |
+| A->Y cell_fall | ps | 154 | 152.6 | 1.009 |
+| A->Y rise_transition | ps | 167.5 | 161.8 | 1.036 |
+| A->Y fall_transition | ps | 109.4 | 121.2 | 0.903 |
+| EN enable, Y Z->1 | ps | 304.9 | 177 | 1.722 |
+| EN enable, Y Z->0 | ps | 384.4 | — | — |
+| EN disable, Y 0->Z | ps | 391.2 | 102.2 | 3.829 |
+| EN disable, Y 1->Z | ps | 293.5 | — | — |
+| C(A) mean | fF | 13.66 | 7.962 | 1.716 |
+| C(A) rise | fF | 13.57 | 8.135 | 1.669 |
+| C(A) fall | fF | 13.75 | 7.788 | 1.765 |
+| C(A) mean (kit: bench) | fF | 13.66 | 9.814 | 1.392 |
+| C(EN) mean | fF | 1.923 | 9.063 | 0.212 |
+| C(EN) rise | fF | 1.924 | 10.4 | 0.185 |
+| C(EN) fall | fF | 1.922 | 7.73 | 0.249 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 9.453 | 0.203 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 148.2 | 263.7 | 0.562 |
+| leakage !A&!EN&Y (kit: bench) | pW | 136.7 | 181.8 | 0.752 |
+| leakage !A&EN&Y | pW | 385.3 | 399.5 | 0.964 |
+| leakage A&!EN&!Y (kit: bench) | pW | 183 | -823.2 | -0.222 |
+| leakage A&!EN&Y (kit: bench) | pW | 101.2 | 148 | 0.684 |
+| leakage A&EN&!Y | pW | 540.8 | 555 | 0.974 |
+| cell_leakage_power | pW | 302.7 | 477.3 | 0.634 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 383.7 pW vs 399.5 pW (0.960, within 10 %); `A&!TE_B` 542.9 pW vs 555 pW (0.978, within 10 %)
 
@@ -47,29 +47,29 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 383.7 pW vs 399.5
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 259.9 | 248.1 | 1.048 |
-| A->Y cell_fall | ps | 209.1 | 213.3 | 0.980 |
-| A->Y rise_transition | ps | 247.4 | 235.6 | 1.050 |
-| A->Y fall_transition | ps | 164.8 | 177.2 | 0.930 |
-| EN enable, Y Z->1 | ps | 422.8 | 255.2 | 1.657 |
-| EN enable, Y Z->0 | ps | 208.9 | — | — |
-| EN disable, Y 0->Z | ps | 59.27 | 139 | 0.426 |
-| EN disable, Y 1->Z | ps | 330.3 | — | — |
-| C(A) mean | fF | 12.73 | 7.802 | 1.632 |
-| C(A) rise | fF | 12.65 | 8.112 | 1.559 |
-| C(A) fall | fF | 12.82 | 7.492 | 1.711 |
-| C(A) mean (kit: bench) | fF | 12.73 | 9.408 | 1.354 |
-| C(EN) mean | fF | 7.292 | 8.432 | 0.865 |
-| C(EN) rise | fF | 7.719 | 9.786 | 0.789 |
-| C(EN) fall | fF | 6.866 | 7.079 | 0.970 |
-| C(EN) mean (kit: bench) | fF | 7.292 | 8.844 | 0.825 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 2470 | 2965 | 0.833 |
-| leakage !A&!EN&Y (kit: bench) | pW | 188.7 | 625.5 | 0.302 |
-| leakage !A&EN&Y | pW | 681.7 | 717.4 | 0.950 |
-| leakage A&!EN&!Y (kit: bench) | pW | 1065 | 1456 | 0.731 |
-| leakage A&!EN&Y (kit: bench) | pW | 494.4 | 931.8 | 0.531 |
-| leakage A&EN&!Y | pW | 2052 | 2088 | 0.983 |
-| cell_leakage_power | pW | 1211 | 1402 | 0.863 |
+| A->Y cell_rise | ps | 262.4 | 248.1 | 1.058 |
+| A->Y cell_fall | ps | 208.9 | 213.3 | 0.980 |
+| A->Y rise_transition | ps | 249.3 | 235.6 | 1.058 |
+| A->Y fall_transition | ps | 164.7 | 177.2 | 0.930 |
+| EN enable, Y Z->1 | ps | 442.2 | 255.2 | 1.733 |
+| EN enable, Y Z->0 | ps | 579.5 | — | — |
+| EN disable, Y 0->Z | ps | 510.2 | 139 | 3.670 |
+| EN disable, Y 1->Z | ps | 343.2 | — | — |
+| C(A) mean | fF | 13.34 | 7.802 | 1.710 |
+| C(A) rise | fF | 13.26 | 8.112 | 1.635 |
+| C(A) fall | fF | 13.43 | 7.492 | 1.792 |
+| C(A) mean (kit: bench) | fF | 13.34 | 9.408 | 1.418 |
+| C(EN) mean | fF | 1.858 | 8.432 | 0.220 |
+| C(EN) rise | fF | 1.859 | 9.786 | 0.190 |
+| C(EN) fall | fF | 1.857 | 7.079 | 0.262 |
+| C(EN) mean (kit: bench) | fF | 1.858 | 8.844 | 0.210 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 2577 | 2965 | 0.869 |
+| leakage !A&!EN&Y (kit: bench) | pW | 296.6 | 625.5 | 0.474 |
+| leakage !A&EN&Y | pW | 720.7 | 717.4 | 1.005 |
+| leakage A&!EN&!Y (kit: bench) | pW | 1173 | 1456 | 0.805 |
+| leakage A&!EN&Y (kit: bench) | pW | 602.3 | 931.8 | 0.646 |
+| leakage A&EN&!Y | pW | 2091 | 2088 | 1.002 |
+| cell_leakage_power | pW | 1284 | 1402 | 0.916 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 705.2 pW vs 717.4 pW (0.983, within 10 %); `A&!TE_B` 2076 pW vs 2088 pW (0.995, within 10 %)
 
@@ -78,28 +78,28 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 705.2 pW vs 717.4
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 139.1 | 126.3 | 1.101 |
-| A->Y cell_fall | ps | 121.6 | 116.5 | 1.044 |
-| A->Y rise_transition | ps | 120.4 | 116.6 | 1.033 |
-| A->Y fall_transition | ps | 89.86 | 95.7 | 0.939 |
-| EN enable, Y Z->1 | ps | 209.9 | 119.7 | 1.754 |
-| EN enable, Y Z->0 | ps | 112.9 | — | — |
-| EN disable, Y 0->Z | ps | 86.52 | 79.22 | 1.092 |
-| EN disable, Y 1->Z | ps | 249.9 | — | — |
-| C(A) mean | fF | 13.2 | 8.342 | 1.582 |
-| C(A) rise | fF | 13.14 | 8.504 | 1.546 |
-| C(A) fall | fF | 13.25 | 8.18 | 1.620 |
-| C(A) mean (kit: bench) | fF | 13.2 | 9.949 | 1.327 |
-| C(EN) mean | fF | 8.015 | 9.805 | 0.817 |
-| C(EN) rise | fF | 8.373 | 11 | 0.761 |
-| C(EN) fall | fF | 7.658 | 8.608 | 0.890 |
-| C(EN) mean (kit: bench) | fF | 8.015 | 10.21 | 0.785 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 61.58 | 255.4 | 0.241 |
-| leakage !A&!EN&Y (kit: bench) | pW | 301.6 | 435.3 | 0.693 |
-| leakage !A&EN&Y | pW | 1131 | 1155 | 0.979 |
-| leakage A&!EN&!Y (kit: bench) | pW | 533.3 | 691.5 | 0.771 |
-| leakage A&!EN&Y (kit: bench) | pW | 38.94 | 178.2 | 0.219 |
-| leakage A&EN&!Y | pW | 1446 | 1470 | 0.984 |
-| cell_leakage_power | pW | 761.2 | 1313 | 0.580 |
+| A->Y cell_rise | ps | 140.2 | 126.3 | 1.110 |
+| A->Y cell_fall | ps | 122.1 | 116.5 | 1.048 |
+| A->Y rise_transition | ps | 121 | 116.6 | 1.038 |
+| A->Y fall_transition | ps | 89.89 | 95.7 | 0.939 |
+| EN enable, Y Z->1 | ps | 219 | 119.7 | 1.830 |
+| EN enable, Y Z->0 | ps | 272.7 | — | — |
+| EN disable, Y 0->Z | ps | 315.5 | 79.22 | 3.982 |
+| EN disable, Y 1->Z | ps | 257.2 | — | — |
+| C(A) mean | fF | 13.8 | 8.342 | 1.655 |
+| C(A) rise | fF | 13.75 | 8.504 | 1.617 |
+| C(A) fall | fF | 13.86 | 8.18 | 1.694 |
+| C(A) mean (kit: bench) | fF | 13.8 | 9.949 | 1.388 |
+| C(EN) mean | fF | 1.993 | 9.805 | 0.203 |
+| C(EN) rise | fF | 1.994 | 11 | 0.181 |
+| C(EN) fall | fF | 1.992 | 8.608 | 0.231 |
+| C(EN) mean (kit: bench) | fF | 1.993 | 10.21 | 0.195 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 105.3 | 255.4 | 0.412 |
+| leakage !A&!EN&Y (kit: bench) | pW | 345.4 | 435.3 | 0.793 |
+| leakage !A&EN&Y | pW | 1148 | 1155 | 0.994 |
+| leakage A&!EN&!Y (kit: bench) | pW | 577 | 691.5 | 0.834 |
+| leakage A&!EN&Y (kit: bench) | pW | 82.68 | 178.2 | 0.464 |
+| leakage A&EN&!Y | pW | 1463 | 1470 | 0.995 |
+| cell_leakage_power | pW | 791.4 | 1313 | 0.603 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 1137 pW vs 1155 pW (0.984, within 10 %); `A&!TE_B` 1468 pW vs 1470 pW (0.998, within 10 %)

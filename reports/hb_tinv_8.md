@@ -15,30 +15,30 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 38.1 | 39.92 | 0.955 |
-| A->Y cell_rise | ps | 135.8 | 111.9 | 1.214 |
-| A->Y cell_fall | ps | 116.2 | 99.04 | 1.174 |
+| area | um^2 | 39.92 | 39.92 | 1.000 |
+| A->Y cell_rise | ps | 135.9 | 111.9 | 1.214 |
+| A->Y cell_fall | ps | 115.7 | 99.04 | 1.168 |
 | A->Y rise_transition | ps | 105.1 | 100.2 | 1.050 |
-| A->Y fall_transition | ps | 76.35 | 76.67 | 0.996 |
-| EN enable, Y Z->1 | ps | 306 | 121.9 | 2.510 |
-| EN enable, Y Z->0 | ps | 113.2 | — | — |
-| EN disable, Y 0->Z | ps | 105.6 | 131.4 | 0.803 |
-| EN disable, Y 1->Z | ps | 399.4 | — | — |
-| C(A) mean | fF | 26.02 | 15.75 | 1.652 |
-| C(A) rise | fF | 25.91 | 16.1 | 1.609 |
-| C(A) fall | fF | 26.13 | 15.4 | 1.697 |
-| C(A) mean (kit: bench) | fF | 26.02 | 18.82 | 1.383 |
-| C(EN) mean | fF | 13.08 | 15.55 | 0.841 |
-| C(EN) rise | fF | 13.67 | 17.64 | 0.775 |
-| C(EN) fall | fF | 12.48 | 13.46 | 0.927 |
-| C(EN) mean (kit: bench) | fF | 13.08 | 14.92 | 0.876 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 239.5 | 448 | 0.535 |
-| leakage !A&!EN&Y (kit: bench) | pW | 216.6 | 283.5 | 0.764 |
-| leakage !A&EN&Y | pW | 725.8 | 755.5 | 0.961 |
-| leakage A&!EN&!Y (kit: bench) | pW | 309.3 | 400 | 0.773 |
-| leakage A&!EN&Y (kit: bench) | pW | 145.6 | 216.5 | 0.673 |
-| leakage A&EN&!Y | pW | 1037 | 1066 | 0.972 |
-| cell_leakage_power | pW | 554.5 | 911 | 0.609 |
+| A->Y fall_transition | ps | 75.54 | 76.67 | 0.985 |
+| EN enable, Y Z->1 | ps | 315.3 | 121.9 | 2.586 |
+| EN enable, Y Z->0 | ps | 504.4 | — | — |
+| EN disable, Y 0->Z | ps | 583.6 | 131.4 | 4.442 |
+| EN disable, Y 1->Z | ps | 409.2 | — | — |
+| C(A) mean | fF | 26.01 | 15.75 | 1.651 |
+| C(A) rise | fF | 25.9 | 16.1 | 1.609 |
+| C(A) fall | fF | 26.12 | 15.4 | 1.696 |
+| C(A) mean (kit: bench) | fF | 26.01 | 18.82 | 1.382 |
+| C(EN) mean | fF | 1.923 | 15.55 | 0.124 |
+| C(EN) rise | fF | 1.924 | 17.64 | 0.109 |
+| C(EN) fall | fF | 1.922 | 13.46 | 0.143 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 14.92 | 0.129 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 263.6 | 448 | 0.589 |
+| leakage !A&!EN&Y (kit: bench) | pW | 240.7 | 283.5 | 0.849 |
+| leakage !A&EN&Y | pW | 737.9 | 755.5 | 0.977 |
+| leakage A&!EN&!Y (kit: bench) | pW | 333.4 | 400 | 0.833 |
+| leakage A&!EN&Y (kit: bench) | pW | 169.7 | 216.5 | 0.784 |
+| leakage A&EN&!Y | pW | 1049 | 1066 | 0.983 |
+| cell_leakage_power | pW | 572.6 | 911 | 0.629 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 726.2 pW vs 755.5 pW (0.961, within 10 %); `A&!TE_B` 1046 pW vs 1066 pW (0.981, within 10 %)
 
@@ -46,30 +46,30 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 726.2 pW vs 755.5
 
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 38.1 | 39.92 | 0.955 |
+| area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 178.9 | 158 | 1.132 |
-| A->Y cell_fall | ps | 153.3 | 138.9 | 1.104 |
+| A->Y cell_fall | ps | 151.9 | 138.9 | 1.094 |
 | A->Y rise_transition | ps | 141.1 | 142.7 | 0.989 |
-| A->Y fall_transition | ps | 99.73 | 108.9 | 0.915 |
-| EN enable, Y Z->1 | ps | 448.3 | 176 | 2.547 |
-| EN enable, Y Z->0 | ps | 153.7 | — | — |
-| EN disable, Y 0->Z | ps | 93.2 | 173.3 | 0.538 |
-| EN disable, Y 1->Z | ps | 480.4 | — | — |
-| C(A) mean | fF | 25.4 | 15.43 | 1.646 |
-| C(A) rise | fF | 25.32 | 16.05 | 1.578 |
-| C(A) fall | fF | 25.49 | 14.81 | 1.721 |
-| C(A) mean (kit: bench) | fF | 25.4 | 18.02 | 1.409 |
-| C(EN) mean | fF | 12.67 | 14.51 | 0.873 |
-| C(EN) rise | fF | 13.53 | 16.63 | 0.813 |
-| C(EN) fall | fF | 11.81 | 12.39 | 0.953 |
-| C(EN) mean (kit: bench) | fF | 12.67 | 13.9 | 0.911 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 4900 | 5456 | 0.898 |
-| leakage !A&!EN&Y (kit: bench) | pW | 338.3 | 775.5 | 0.436 |
-| leakage !A&EN&Y | pW | 1256 | 1300 | 0.966 |
-| leakage A&!EN&!Y (kit: bench) | pW | 2091 | 2437 | 0.858 |
-| leakage A&!EN&Y (kit: bench) | pW | 949.7 | 1388 | 0.684 |
-| leakage A&EN&!Y | pW | 3996 | 4040 | 0.989 |
-| cell_leakage_power | pW | 2348 | 2670 | 0.879 |
+| A->Y fall_transition | ps | 97.65 | 108.9 | 0.896 |
+| EN enable, Y Z->1 | ps | 463.6 | 176 | 2.634 |
+| EN enable, Y Z->0 | ps | 773.6 | — | — |
+| EN disable, Y 0->Z | ps | 787.4 | 173.3 | 4.544 |
+| EN disable, Y 1->Z | ps | 495 | — | — |
+| C(A) mean | fF | 25.39 | 15.43 | 1.646 |
+| C(A) rise | fF | 25.31 | 16.05 | 1.577 |
+| C(A) fall | fF | 25.48 | 14.81 | 1.720 |
+| C(A) mean (kit: bench) | fF | 25.39 | 18.02 | 1.409 |
+| C(EN) mean | fF | 1.858 | 14.51 | 0.128 |
+| C(EN) rise | fF | 1.859 | 16.63 | 0.112 |
+| C(EN) fall | fF | 1.857 | 12.39 | 0.150 |
+| C(EN) mean (kit: bench) | fF | 1.858 | 13.9 | 0.134 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 5009 | 5456 | 0.918 |
+| leakage !A&!EN&Y (kit: bench) | pW | 447.2 | 775.5 | 0.577 |
+| leakage !A&EN&Y | pW | 1296 | 1300 | 0.997 |
+| leakage A&!EN&!Y (kit: bench) | pW | 2200 | 2437 | 0.903 |
+| leakage A&!EN&Y (kit: bench) | pW | 1059 | 1388 | 0.763 |
+| leakage A&EN&!Y | pW | 4036 | 4040 | 0.999 |
+| cell_leakage_power | pW | 2422 | 2670 | 0.907 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 1277 pW vs 1300 pW (0.983, within 10 %); `A&!TE_B` 4019 pW vs 4040 pW (0.995, within 10 %)
 
@@ -77,29 +77,29 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 1277 pW vs 1300 p
 
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
-| area | um^2 | 38.1 | 39.92 | 0.955 |
-| A->Y cell_rise | ps | 99.86 | 79.26 | 1.260 |
-| A->Y cell_fall | ps | 89.82 | 74.91 | 1.199 |
-| A->Y rise_transition | ps | 84.85 | 74 | 1.147 |
-| A->Y fall_transition | ps | 66.48 | 62.1 | 1.071 |
-| EN enable, Y Z->1 | ps | 221.9 | 79.68 | 2.785 |
-| EN enable, Y Z->0 | ps | 83.07 | — | — |
-| EN disable, Y 0->Z | ps | 123.2 | 105.3 | 1.170 |
-| EN disable, Y 1->Z | ps | 344.4 | — | — |
-| C(A) mean | fF | 26.3 | 16.5 | 1.594 |
-| C(A) rise | fF | 26.22 | 16.83 | 1.558 |
-| C(A) fall | fF | 26.38 | 16.18 | 1.630 |
-| C(A) mean (kit: bench) | fF | 26.3 | 19.11 | 1.376 |
-| C(EN) mean | fF | 13.98 | 16.76 | 0.834 |
-| C(EN) rise | fF | 14.7 | 18.59 | 0.791 |
-| C(EN) fall | fF | 13.26 | 14.93 | 0.888 |
-| C(EN) mean (kit: bench) | fF | 13.98 | 16.22 | 0.862 |
-| leakage !A&!EN&!Y (kit: bench) | pW | 106.6 | 356.5 | 0.299 |
-| leakage !A&!EN&Y (kit: bench) | pW | 586.8 | 714.3 | 0.821 |
-| leakage !A&EN&Y | pW | 2218 | 2231 | 0.994 |
-| leakage A&!EN&!Y (kit: bench) | pW | 1050 | 1232 | 0.852 |
-| leakage A&!EN&Y (kit: bench) | pW | 61.37 | 201.9 | 0.304 |
-| leakage A&EN&!Y | pW | 2849 | 2862 | 0.996 |
-| cell_leakage_power | pW | 1492 | 2546 | 0.586 |
+| area | um^2 | 39.92 | 39.92 | 1.000 |
+| A->Y cell_rise | ps | 99.87 | 79.26 | 1.260 |
+| A->Y cell_fall | ps | 89.56 | 74.91 | 1.196 |
+| A->Y rise_transition | ps | 84.86 | 74 | 1.147 |
+| A->Y fall_transition | ps | 66.09 | 62.1 | 1.064 |
+| EN enable, Y Z->1 | ps | 228.2 | 79.68 | 2.864 |
+| EN enable, Y Z->0 | ps | 351.2 | — | — |
+| EN disable, Y 0->Z | ps | 452.7 | 105.3 | 4.301 |
+| EN disable, Y 1->Z | ps | 351 | — | — |
+| C(A) mean | fF | 26.29 | 16.5 | 1.593 |
+| C(A) rise | fF | 26.21 | 16.83 | 1.557 |
+| C(A) fall | fF | 26.37 | 16.18 | 1.630 |
+| C(A) mean (kit: bench) | fF | 26.29 | 19.11 | 1.376 |
+| C(EN) mean | fF | 1.993 | 16.76 | 0.119 |
+| C(EN) rise | fF | 1.994 | 18.59 | 0.107 |
+| C(EN) fall | fF | 1.992 | 14.93 | 0.133 |
+| C(EN) mean (kit: bench) | fF | 1.993 | 16.22 | 0.123 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 151.7 | 356.5 | 0.426 |
+| leakage !A&!EN&Y (kit: bench) | pW | 631.9 | 714.3 | 0.885 |
+| leakage !A&EN&Y | pW | 2236 | 2231 | 1.002 |
+| leakage A&!EN&!Y (kit: bench) | pW | 1095 | 1232 | 0.889 |
+| leakage A&!EN&Y (kit: bench) | pW | 106.5 | 201.9 | 0.527 |
+| leakage A&EN&!Y | pW | 2867 | 2862 | 1.002 |
+| cell_leakage_power | pW | 1524 | 2546 | 0.599 |
 
 Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 2197 pW vs 2231 pW (0.985, within 10 %); `A&!TE_B` 2865 pW vs 2862 pW (1.001, within 10 %)
