@@ -5,10 +5,11 @@
 # is named here.
 PYTHON   ?= python3
 B        := build
-# cores: HB_MP for KLayout DRC parts, HB_JOBS for the characterizer pool
+# cores: HB_MP for KLayout DRC parts, HB_JOBS for the characterizer pool, HB_NUM_CORES for ORFS
 NPROC    := $(shell nproc)
 export HB_MP   ?= $(NPROC)
 export HB_JOBS ?= $(NPROC)
+export HB_NUM_CORES ?= $(NPROC)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -15,7 +15,6 @@ committed lef/NAME.lef.
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path

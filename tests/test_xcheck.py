@@ -12,7 +12,7 @@ import re
 import pytest
 
 from haburst import cells, tech, xcheck
-from haburst.spec import CellSpec
+from haburst.spec import CellSpec, support
 
 CELLS = list(cells.CELLS)
 CORNERS = list(tech.CORNERS)
@@ -187,10 +187,15 @@ def test_rise_fall_swaps_are_distinguishable(sims):
                                for e in pts), (name, corner, a.tag)
             for (p, i), e in s.pin_power.items():
                 assert not xcheck.within("pin_energy", e["fall_power"], e["rise_power"]), (name, p, i)
+            # a range whose min and max are equal within the tolerance (C(EN), which sees
+            # only the first enable inverter whatever A is) has no swap to catch; the
+            # function's inputs' ranges must be told apart
+            fn = {q for o in cells.spec(name).outputs for q in support(o.function)}
             for p, d in s.caps.items():
                 for edge in ("rise", "fall"):
                     lo, hi = min(d[edge]), max(d[edge])
-                    assert not xcheck.within("cap", hi, lo), (name, corner, p, edge, lo, hi)
+                    if p in fn:
+                        assert not xcheck.within("cap", hi, lo), (name, corner, p, edge, lo, hi)
 
 
 # --------------------------------------------------------------------------
@@ -241,22 +246,24 @@ def test_timing_sense_flipped_is_caught(sims, tmp_path, name, kind):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_capacitance_range_min_max_swapped_is_caught(sims, tmp_path, name):
-    """A's range (min, max) -> (max, min); EN's fall range, the narrowest (2-3 %), min
-    replaced by its max."""
+    """The widest range (min, max) -> (max, min); the narrowest range that is still
+    wider than the tolerance, min replaced by its max."""
     text = committed("typ").read_text()
-    spec = cells.spec(name)
-    p0, p1 = spec.inputs[0], spec.inputs[-1]
+    caps = sims[(name, "typ")].caps
+    spread = {(p, e): max(d[e]) / min(d[e]) - 1 for p, d in caps.items() for e in ("rise", "fall")
+              if not xcheck.within("cap", max(d[e]), min(d[e]))}
+    (p0, e0), (p1, e1) = max(spread, key=spread.get), min(spread, key=spread.get)
     s = pin(text, name, p0)
-    m = re.compile(r"(rise_capacitance_range\s*\(\s*)([^,]+),\s*([^)]+)\)").search(text, s[0], s[1])
+    m = re.compile(rf"({e0}_capacitance_range\s*\(\s*)([^,]+),\s*([^)]+)\)").search(text, s[0], s[1])
     text = text[:m.start(2)] + f"{m.group(3)}, {m.group(2)}" + text[m.end(3):]
     s = pin(text, name, p1)
-    m = re.compile(r"(fall_capacitance_range\s*\(\s*)([^,]+),\s*([^)]+)\)").search(text, s[0], s[1])
+    m = re.compile(rf"({e1}_capacitance_range\s*\(\s*)([^,]+),\s*([^)]+)\)").search(text, s[0], s[1])
     text = text[:m.start(2)] + f"{m.group(3)}, {m.group(3)}" + text[m.end(3):]
     bad = only(check_copy(tmp_path, sims, name, text),
-               f"{p0}:rise_capacitance_range:", f"{p1}:fall_capacitance_range:min")
-    assert {r.entry for r in bad} == {f"{p0}:rise_capacitance_range:min",
-                                      f"{p0}:rise_capacitance_range:max",
-                                      f"{p1}:fall_capacitance_range:min"}
+               f"{p0}:{e0}_capacitance_range:", f"{p1}:{e1}_capacitance_range:min")
+    want = {f"{p0}:{e0}_capacitance_range:min", f"{p0}:{e0}_capacitance_range:max",
+            f"{p1}:{e1}_capacitance_range:min"}
+    assert {r.entry for r in bad} == want
 
 
 @pytest.mark.parametrize("name", CELLS)
