@@ -16,6 +16,7 @@ from liberty.parser import parse_liberty
 
 from haburst import tech
 
+
 class LibertyCheckError(AssertionError):
     pass
 

@@ -38,6 +38,18 @@ def test_drc_abutment_clean(tmp_path):
     assert total == 0, f"{per} from {cmd}"
 
 
+@pytest.mark.parametrize("gap,caught", [(0.175, True), (0.18, False)])
+def test_drc_m1_space_bound(gap, caught, tmp_path):
+    """The DRC gate at its limit: Metal1 at 0.175 um from its neighbour fails M1.b,
+    at 0.18 um (the rule) the cell stays clean."""
+    from haburst import damage
+    cell = CELLS[0]
+    g = damage.m1_space(views(cell)["gds"], tmp_path / f"m1_{gap}.gds",
+                        spec(cell).damage["m1_space_pin"], gap=gap)
+    total, per, cmd = drc.run(g, top=cell, run_dir=tmp_path / "drc")
+    assert (per.get("M1.b", 0) > 0) == caught and (total == 0) != caught, f"{per} from {cmd}"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_drc_catches_m1_space(cell):
     total, per, _ = drc.run(damaged(cell, "m1_space.gds"), top=cell)

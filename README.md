@@ -99,7 +99,16 @@ CDL, an inner node cut, a LEF pin moved; `tests/test_liberty.py`: a Liberty figu
 state missing, the kit netlist with its output stacks widened for the leakage bench),
 run by `make test`.
 
-DRC_PLACEHOLDER
+DRC counts, each from the command shown (kit `run_drc.py --no_density`, full rule set;
+the count is of `<item>`s over every `.lyrdb` of the run):
+
+| layout | violations | command |
+| --- | ---: | --- |
+| hb_tinv_2, hb_tinv_4, hb_tinv_8, each alone | 0, 0, 0 | `python3 -m haburst.drc --mp 2` |
+| abutment array: every cell beside every kit row cell and every haburst cell | 0 | `python3 -m haburst.abut && python3 -m haburst.drc build/abut/hb_abut.gds --mp 2` |
+| routed hb_block (merged GDS) | 0 | `python3 -m haburst.flow all` (its `DRC:` line) |
+| damaged copy of each cell, Metal1 space 0.10 um | 1 (M1.b) each | `python3 -m haburst.damage && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` (and _4, _8) |
+| the same at 0.175 um / 0.18 um | M1.b / 0 | `tests/test_cells.py::test_drc_m1_space_bound` |
 
 Conventions of the Liberty (slew, capacitance, energy, leakage states): `docs/characterization.md`.
 Committed views are refreshed from a fresh build with `make views`.

@@ -85,12 +85,16 @@ implies) and by OpenSTA (`read_liberty`; any error or warning fails,
 | leakage bench check | the same deck on each kit peer's CDL (`sg13g2_einvn_2/4/8`; Z -> Y, TE_B = !EN) gives the enabled-state leakages of the kit's Liberty within 10 % at every corner; the report and GAPS take the kit's Hi-Z leakage, which its Liberty omits, from this bench |
 | area | width x 3.78 um (row height) |
 
-The input capacitance method was measured once on the kit's own cell. sg13g2_einvn_2's
-schematic netlist (libs.ref/sg13g2_stdcell/spice), with its TE_B driven as an ideal
-inverse of EN, gives C(A) = 5.24 fF at typ with this characterizer. The kit Liberty lists
-4.17 fF, so this method reads about 1.26x the kit's convention. hb_tinv_2 gives 5.74 fF
-from its schematic and 7.25 fF from its extracted netlist. Of the difference, about 0.95 fF
-is A's own wiring: the poly bar and the pin pad.
+The input capacitance method was measured on the kit's own cell. sg13g2_einvn_2's
+schematic netlist, with its TE_B driven as an ideal inverse of EN, gives C(A) = 5.24 fF
+at typ with this characterizer; the kit Liberty lists 4.17 fF, so this method reads the
+kit's circuit about 1.26x above the kit's convention. The reports therefore set our C
+beside both: the kit's Liberty figure, and the kit's CDL run through our pins deck
+(`charlib.kit_pins`, "kit: bench"), which is the figure the input_cap target judges.
+Our extracted netlists read higher than our schematics (hb_tinv_2: 6.75 against 5.20 fF):
+A's wiring (poly, pin pad, the Y columns beside the A gates) adds about 1 fF, and the
+extracted junctions of n1, p1 and Y hold the A devices' channel potential when the
+output is released.
 
 Mid table point used by `haburst.verilog`, `haburst.report`, `haburst.gaps` and the
 arc re-checks: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
