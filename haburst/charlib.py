@@ -52,7 +52,8 @@ DIS_FRAC = 0.10                      # disable: the output moves 10 % of VDD fro
 T0 = 0.05e-9                         # start of the input ramp
 NPTS = 2000                          # transient print step = tstop / NPTS
 MID_SLEW = 0.174                     # mid table point (ns) for caps, checks, reports
-MID_LOAD = 0.0648                    # mid table point (pF)
+MID_LOAD = 0.0648                    # the input-capacitance convention's load (pF); a
+                                     # cell's own mid load is CellSpec.mid_load
 
 TEMPLATE_DELAY = "hb_delay_7x7"
 TEMPLATE_POWER = "hb_energy_7x7"
@@ -158,9 +159,10 @@ def _ramp(v0: float, v1: float, t0: float, slew_ns: float):
     return [(0.0, v0), (t0, v0), (t0 + r, v1)], r
 
 
-def _tstop(r: float, cl_pf: float, extra: float = 0.0) -> float:
-    """Generous stop time: ramp + 1.5 ns + 40 ns/pF of load (+ extra)."""
-    return T0 + 1.2 * r + 1.5e-9 + 40e-9 * cl_pf + extra
+def _tstop(r: float, cl_pf: float, extra: float = 0.0, scale: float = 1.0) -> float:
+    """Generous stop time: ramp + 1.5 ns + 40 ns/pF of load (+ extra); scale: the
+    cell's load index over tech's (a stronger cell settles its larger loads as fast)."""
+    return T0 + 1.2 * r + 1.5e-9 + 40e-9 * cl_pf / scale + extra
 
 
 def _supplies(spec: CellSpec) -> tuple[str, str]:
@@ -235,7 +237,8 @@ def table_stimulus(spec: CellSpec, arc: Arc, edge: str) -> tuple[dict[str, int],
 def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=None) -> str:
     """7x7 table deck for one arc and one output edge."""
     slews = slews or tech.SLEW_INDEX
-    loads = loads or tech.LOAD_INDEX
+    loads = loads or dut.spec.load_index
+    scale = dut.spec.load_index[-1] / tech.LOAD_INDEX[-1]
     vdd = tech.CORNERS[corner]["vdd"]
     h = vdd / 2
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
@@ -258,7 +261,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         for j, c in enumerate(loads):
             pts, r = _ramp(v0, v1, T0, s)
             extra = 0.5 * R_PULL * c * 1e-12 if dis else 0.0
-            tstop = _tstop(r, c, extra)
+            tstop = _tstop(r, c, extra, scale)
             body += [f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]",
                      f"alter cl_{y} {c * 1e-12:.6g}",
                      f"tran {tstop / NPTS:.6g} {tstop:.6g}"]
@@ -418,7 +421,8 @@ def kit_pins(cell: str, corner: str) -> dict:
 
 def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
     vdd = tech.CORNERS[corner]["vdd"]
-    n, m = len(tech.SLEW_INDEX), len(tech.LOAD_INDEX)
+    loads = dut.spec.load_index
+    n, m = len(tech.SLEW_INDEX), len(loads)
     tab = {k: [[math.nan] * m for _ in range(n)] for k in ("d", "t", "e")}
     d = run_dir(dut.subckt, corner, f"{arc.tag}_{edge}")
     for keys, v in map(_vals, ngspice(deck_table(dut, arc, edge, corner), d)):
@@ -432,7 +436,7 @@ def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
             tab["t"][i][j] = v["t"] * 1e9
             e = -v["q"] * vdd * 1e12                                     # pJ
             if edge == "rise":
-                e -= tech.LOAD_INDEX[j] * vdd * vdd                       # pF*V^2=pJ
+                e -= loads[j] * vdd * vdd                                 # pF*V^2=pJ
             tab["e"][i][j] = e
     return tab
 
@@ -499,12 +503,12 @@ def _idx(xs) -> str:
     return '"' + ", ".join(_f(x) for x in xs) + '"'
 
 
-def _table(name: str, template: str, values, ind: str, one_d=False) -> list[str]:
+def _table(name: str, template: str, values, ind: str, one_d=False, loads=None) -> list[str]:
     out = [f"{ind}{name} ({template}) {{", f"{ind}  index_1 ({_idx(tech.SLEW_INDEX)});"]
     if one_d:
         out.append(f"{ind}  values ({_idx(values)});")
     else:
-        out.append(f"{ind}  index_2 ({_idx(tech.LOAD_INDEX)});")
+        out.append(f"{ind}  index_2 ({_idx(loads or tech.LOAD_INDEX)});")
         rows = [f"{ind}    {_idx(r)}" for r in values]
         out.append(f"{ind}  values ( \\")
         out += [r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
@@ -564,7 +568,7 @@ def cell_lines(spec: CellSpec, res: dict, width: float) -> list[str]:
               f'      function : "{o.function}";']
         if o.three_state:
             L.append(f'      three_state : "{o.three_state}";')
-        L.append(f"      max_capacitance : {_f(tech.LOAD_INDEX[-1])};")
+        L.append(f"      max_capacitance : {_f(spec.load_index[-1])};")
         for a in (a for a in arcs if a.out == o.name):
             L += ["      timing () {", f'        related_pin : "{a.pin}";',
                   f"        timing_sense : {a.sense};", f"        timing_type : {a.kind};"]
@@ -573,13 +577,14 @@ def cell_lines(spec: CellSpec, res: dict, width: float) -> list[str]:
                 # a released output has no slew of its own; OpenSTA wants transition
                 # tables, so (as the kit's einvn cells do) a disable arc repeats its delays
                 trans = r["d"] if a.kind == "three_state_disable" else r["t"]
-                L += _table(f"cell_{edge}", TEMPLATE_DELAY, r["d"], ind)
-                L += _table(f"{edge}_transition", TEMPLATE_DELAY, trans, ind)
+                L += _table(f"cell_{edge}", TEMPLATE_DELAY, r["d"], ind, loads=spec.load_index)
+                L += _table(f"{edge}_transition", TEMPLATE_DELAY, trans, ind, loads=spec.load_index)
             L.append("      }")
         for a in (a for a in arcs if a.out == o.name and a.kind == "combinational"):
             L += ["      internal_power () {", f'        related_pin : "{a.pin}";']
             for edge in EDGES:
-                L += _table(f"{edge}_power", TEMPLATE_POWER, res[f"{a.tag}_{edge}"]["e"], ind)
+                L += _table(f"{edge}_power", TEMPLATE_POWER, res[f"{a.tag}_{edge}"]["e"], ind,
+                            loads=spec.load_index)
             L.append("      }")
         L.append("    }")
     for p, d in pin_figures(spec, res["pins"]).items():

@@ -6,7 +6,8 @@
 A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGETS):
   area             area at typ <= x the kit's;
   delay            each combinational cell_rise / cell_fall at the mid point (slew
-                   0.174 ns, load 0.0648 pF) <= x the kit's (its table read at load + C(out));
+                   0.174 ns, the cell's load index_2[3], the kit peer's external mid load)
+                   <= x the kit's (its table read at load + C(out));
   input_cap        C (pin capacitance) of each input of a function <= x the kit's, from
                    the same pins deck run on the kit's CDL (our convention reads the
                    kit's own circuit about 1.28x above its Liberty's figure);

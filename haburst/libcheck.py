@@ -9,7 +9,7 @@ compare(): every numeric figure of the two files must agree within 1 %, times
 larger; strings must be equal (comments excepted).
 
 recheck_arc(): re-simulates a cell's first combinational arc (output falling) at slew
-0.174 ns / load 0.0648 pF on a netlist and checks it is within 5 % or 2 ps (the larger)
+0.174 ns and the cell's mid load on a netlist and checks it is within 5 % or 2 ps (the larger)
 of the table value.
 
 bench_check(): the leakage bench (charlib.deck_leak) on each cell's kit peer's CDL must
@@ -24,7 +24,7 @@ import sys
 from pathlib import Path
 
 from haburst import libread, tech
-from haburst.charlib import MID_LOAD, MID_SLEW
+from haburst.charlib import MID_SLEW
 
 REL = 0.01
 TIME_ABS = 0.0005        # ns = 0.5 ps
@@ -106,11 +106,12 @@ def compare_dirs(a: Path, b: Path) -> dict[str, list[str]]:
 
 
 def recheck_arc(lib_path: Path | str, cell: str, netlist: Path | str | None = None,
-                slew: float = MID_SLEW, load: float = MID_LOAD) -> tuple[float, float, bool]:
+                slew: float = MID_SLEW, load: float | None = None) -> tuple[float, float, bool]:
     """Re-simulate the cell's first combinational arc, output falling, at the corner of
-    the Liberty, at one point; (simulated ns, table ns, ok)."""
+    the Liberty, at one point (default: the mid point); (simulated ns, table ns, ok)."""
     from haburst import charlib
     from haburst.cells import spec as cell_spec
+    load = cell_spec(cell).mid_load if load is None else load
     netlist = Path(netlist) if netlist else charlib.extracted_netlist(cell)
     lib = libread.load(lib_path)
     corner = corner_of(lib)
@@ -183,7 +184,8 @@ def main(argv=None) -> int:
     if a.recheck:
         for cell in names:
             sim, tab, ok = recheck_arc(a.recheck, cell, a.netlist)
-            print(f"{cell} first combinational arc, output fall, slew {MID_SLEW} load {MID_LOAD}: "
+            print(f"{cell} first combinational arc, output fall, slew {MID_SLEW} "
+                  f"load {cells.spec(cell).mid_load}: "
                   f"simulated {sim:.5f} ns, table {tab:.5f} ns: {'ok' if ok else 'OUT OF TOLERANCE'}")
             bad += not ok
     if a.paths:

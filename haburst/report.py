@@ -3,10 +3,11 @@
     python3 -m haburst.report [CELL ...] [--lib-dir lib]
 
 Figures come from the committed Liberty (lib/) and the kit Liberty.  Delays are read at
-the mid table point: input slew 0.174 ns, external load 0.0648 pF.  Our load index is
-the external load; the kit's index is the external load plus its output pin's own
-capacitance, so the kit table is read at 0.0648 pF + C(out) (rise_capacitance for rise
-tables, fall_capacitance for fall tables), bilinear as STA does.
+the cell's mid table point: input slew 0.174 ns, its load index_2[3] (the kit peer's
+external mid load; it grows with the drive).  Our load index is the external load; the
+kit's index is the external load plus its output pin's own capacitance, so the kit table
+is read at that load + C(out) (rise_capacitance for rise tables, fall_capacitance for
+fall tables), bilinear as STA does.
 
 Leakage is compared state by state.  Where the kit's Liberty does not list a state (its
 einvn cells omit every Hi-Z state), the kit figure comes from the project's leakage
@@ -23,7 +24,7 @@ from pathlib import Path
 import functools
 
 from haburst import cells, charlib, libcheck, libread, tech
-from haburst.charlib import MID_LOAD, MID_SLEW, lib_name
+from haburst.charlib import MID_SLEW, lib_name
 from haburst.spec import CellSpec
 
 README_BEGIN = "<!-- cell table: written by python3 -m haburst.report -->"
@@ -88,8 +89,9 @@ def figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib",
             label = {"combinational": f"{a.pin}->{a.out} {tb}",
                      "three_state_enable": f"{a.pin} enable, {a.out} " + ("Z->1" if tb == "cell_rise" else "Z->0"),
                      "three_state_disable": f"{a.pin} disable, {a.out} " + ("0->Z" if tb == "cell_rise" else "1->Z")}[a.kind]
-            out.append(Fig(label, kind, "ps", libread.lookup(t.get_groups(tb)[0], MID_SLEW, MID_LOAD),
-                           _kit_table(kit, kout, kpin, kinds, tb, MID_LOAD)))
+            out.append(Fig(label, kind, "ps",
+                           libread.lookup(t.get_groups(tb)[0], MID_SLEW, spec.mid_load),
+                           _kit_table(kit, kout, kpin, kinds, tb, spec.mid_load)))
     kit_caps = kit_pins(cell, corner)
     for p in spec.inputs:
         kp, _ = peer.kit_pin(p)
@@ -132,8 +134,9 @@ def render(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
            f"(`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `{kit}`).",
            "",
            f"* Delays at the mid table point: input slew {MID_SLEW} ns (20-80 %), "
-           f"external load {MID_LOAD} pF. The kit's load index includes its output's own "
-           f"capacitance, so its table is read at {MID_LOAD} pF + C(out).",
+           f"external load {spec.mid_load} pF (index_2[3], the kit peer's external mid load). "
+           f"The kit's load index includes its output's own capacitance, so its table is "
+           f"read at {spec.mid_load} pF + C(out).",
            "* Pins: " + ", ".join(f"our {o} = the kit's {k}" for o, k in spec.peer.pins.items())
            + " ('!': the kit pin has the opposite sense).",
            "* Leakage by state; a released output is held at 0 and at 1, so its level is part "
@@ -169,7 +172,7 @@ def render(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
 def table(lib_dir: Path | str = tech.ROOT / "lib", corner: str = "typ") -> str:
     """One row per cell: area, delay, idle and enabled leakage, C(in), each beside the kit's."""
     head = [f"Figures at {corner} ({tech.CORNERS[corner]['lib']}), ours / kit peer (ratio); "
-            f"delays at slew {MID_SLEW} ns, load {MID_LOAD} pF; idle = the worst Hi-Z state "
+            f"delays at slew {MID_SLEW} ns and each cell's mid load; idle = the worst Hi-Z state "
             "(kit: bench), enabled = the worst enabled state; per cell and corner in reports/NAME.md.",
             "",
             "| cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | "

@@ -11,6 +11,8 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from haburst import tech
+
 
 # --------------------------------------------------------------------------
 # Liberty boolean expressions:  !x  x'  x&y  x*y  x y  x|y  x+y  x^y  ( )  0 1
@@ -204,6 +206,16 @@ class CellSpec:
     targets: dict[str, float] = field(default_factory=dict)
     damage: dict = field(default_factory=dict)
     what: str = ""
+    loads: tuple[float, ...] | None = None   # its tables' load index (pF), default tech's
+
+    @property
+    def load_index(self) -> tuple[float, ...]:
+        return tuple(self.loads or tech.LOAD_INDEX)
+
+    @property
+    def mid_load(self) -> float:
+        """The mid table point's load (index_2[3]), where figures are compared."""
+        return self.load_index[3]
 
     def pin(self, name: str) -> PinSpec:
         for p in self.pins:

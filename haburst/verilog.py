@@ -4,8 +4,8 @@
 
 Each model follows its description: an output with a three_state is
 ``assign Y = (three_state) ? 1'bz : (function);``, else ``assign Y = function;``.
-The specify delays are read from the typ Liberty at the mid table point
-slew 0.174 ns, load 0.0648 pF (a grid point: index_1[2], index_2[3]), never typed.
+The specify delays are read from the typ Liberty at each cell's mid table point
+(a grid point: slew index_1[2] = 0.174 ns, load index_2[3]), never typed.
 """
 from __future__ import annotations
 
@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from haburst import cells, libread, tech
-from haburst.charlib import MID_LOAD, MID_SLEW, lib_name
+from haburst.charlib import MID_SLEW, lib_name
 from haburst.spec import support, to_verilog
 
 
@@ -22,9 +22,10 @@ def default_lib() -> Path:
     return tech.ROOT / "lib" / f"{lib_name('typ')}.lib"
 
 
-def delays(lib_path: Path, cell: str, slew: float = MID_SLEW, load: float = MID_LOAD) -> dict:
+def delays(lib_path: Path, cell: str, slew: float = MID_SLEW, load: float | None = None) -> dict:
     """{(related pin, output, timing type): {cell_rise, cell_fall}} at the mid point."""
     spec = cells.spec(cell)
+    load = spec.mid_load if load is None else load
     lc = libread.cell_of(libread.load(lib_path), cell)
     out = {}
     for a in spec.arcs():
@@ -39,7 +40,8 @@ def module(lib_path: Path, cell: str) -> str:
     d = delays(lib_path, cell)
     f = lambda x: f"{x:.3f}"
     outs = [o.name for o in spec.outputs]
-    L = ["`celldefine", f"module {cell} ({', '.join(outs + spec.inputs)});"]
+    L = ["`celldefine", f"// delays at input slew {MID_SLEW} ns, load {spec.mid_load} pF",
+         f"module {cell} ({', '.join(outs + spec.inputs)});"]
     L += [f"  output {', '.join(outs)};", f"  input  {', '.join(spec.inputs)};", ""]
     for o in spec.outputs:
         L.append(f"  // {o.name} = {o.function}" + (f", Hi-Z when {o.three_state}" if o.three_state else ""))
@@ -70,8 +72,8 @@ def module(lib_path: Path, cell: str) -> str:
 
 def model(lib_path: Path) -> str:
     head = ["// haburst cells: functional models.  Written by haburst.verilog; do not edit.",
-            f"// Delays (ns) from {Path(lib_path).name} at input slew {MID_SLEW} ns and",
-            f"// load {MID_LOAD} pF (the mid table point).",
+            f"// Delays (ns) from {Path(lib_path).name} at the mid table point of each cell",
+            "// (input slew index_1[2], load index_2[3]).",
             "`timescale 1ns/1ps", ""]
     return "\n".join(head) + "\n".join(module(lib_path, c) for c in cells.CELLS)
 

@@ -78,7 +78,7 @@ TOL = {
 T_EV = 0.2e-9                        # an event starts this long after its slot starts
 TMAX = 10e-12                        # transient maximum step (10 ps: within 0.1 % of 2 ps)
 SETTLE = 1.5e-9                      # slot = T_EV + ramp + SETTLE + K_LOAD * load
-K_LOAD = 25e-9 / 1e-12               # s per F: 25 ns per pF of load
+K_LOAD = 40e-9 / 1e-12               # s per F: 40 ns per pF of load (over the load scale)
 LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"
 TRAN_OPTS = "gmin=1e-12 abstol=1e-12 reltol=1e-3"
 
@@ -122,10 +122,10 @@ def _enabled_value(spec: CellSpec, out: str, pin: str, side: dict[str, int]) -> 
 def plan(spec: CellSpec) -> list[Probe]:
     """Every probe of a cell, from its description."""
     out: list[Probe] = []
-    low = tech.LOAD_INDEX[0]
+    low = spec.load_index[0]
     for arc in spec.arcs():
         for (i, j) in TIMING_POINTS:
-            s, c = tech.SLEW_INDEX[i], tech.LOAD_INDEX[j]
+            s, c = tech.SLEW_INDEX[i], spec.load_index[j]
             base = f"{arc.kind}:{arc.pin}:{arc.out}:{i},{j}"
             if arc.kind == "combinational":
                 # the pin rises, then falls; the output's moves are observed
@@ -192,8 +192,10 @@ def ports(netlist: Path, cell: str) -> list[str]:
     raise XcheckError(f"{netlist}: no .subckt {cell}")
 
 
-def slot_length(probes: list[Probe]) -> float:
-    return max(T_EV + p.ramp + SETTLE + K_LOAD * p.load * 1e-12
+def slot_length(probes: list[Probe], scale: float = 1.0) -> float:
+    """scale: the cell's load index over tech's (a stronger cell settles its larger
+    loads as fast)."""
+    return max(T_EV + p.ramp + SETTLE + K_LOAD * p.load * 1e-12 / scale
                for p in probes if p.kind != "leak")
 
 
@@ -218,7 +220,7 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
     ground = [p.name for p in spec.pins if p.use == "ground"]
     if len(power) != 1 or len(ground) != 1:
         raise XcheckError(f"{spec.name}: one power and one ground pin expected")
-    slot = slot_length(probes)
+    slot = slot_length(probes, spec.load_index[-1] / tech.LOAD_INDEX[-1])
     head = [f".lib cornerMOSlv.lib {c['mos']}",
             f'.include "{netlist.resolve()}"',
             f".temp {c['temp']}"]
@@ -565,14 +567,14 @@ def lib_file(lib_dir: Path, corner: str) -> Path:
     return Path(lib_dir) / f"hb_{tech.CORNERS[corner]['lib']}.lib"
 
 
-def _at(group, i: int, j: int | None) -> float:
+def _at(group, i: int, j: int | None, loads=tech.LOAD_INDEX) -> float:
     """The table value at grid point (i, j) by bilinear look-up (= the grid value)."""
     if j is None:
         i1, _, v = libread.table(group)
         if len(i1) != len(tech.SLEW_INDEX) or abs(i1[i] - tech.SLEW_INDEX[i]) > 1e-9:
             raise XcheckError(f"1-D table index {i1} is not tech.SLEW_INDEX")
         return v[0][i]
-    return libread.lookup(group, tech.SLEW_INDEX[i], tech.LOAD_INDEX[j])
+    return libread.lookup(group, tech.SLEW_INDEX[i], loads[j])
 
 
 def compare(sim: Sim, lib) -> list[Row]:
@@ -604,22 +606,22 @@ def compare(sim: Sim, lib) -> list[Row]:
             sim.sense[(arc.kind, arc.pin, arc.out)])
         for (i, j) in TIMING_POINTS:
             got = sim.timing[(arc.kind, arc.pin, arc.out, i, j)]
-            where = f"@{tech.SLEW_INDEX[i]:g}ns,{tech.LOAD_INDEX[j]:g}pF"
+            where = f"@{tech.SLEW_INDEX[i]:g}ns,{spec.load_index[j]:g}pF"
             for tb in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 g = t.get_groups(tb)
                 add(f"{name}:{tb}{where}", "transition" if "transition" in tb else "delay",
-                    _at(g[0], i, j) if g else None, got[tb])
+                    _at(g[0], i, j, spec.load_index) if g else None, got[tb])
         if arc.kind == "combinational":
             y = c.get_group("pin", arc.out)
             ip = [g for g in y.get_groups("internal_power")
                   if str(g["related_pin"]).strip('"') == arc.pin]
             for (i, j) in TIMING_POINTS:
                 got = sim.energy[(arc.pin, arc.out, i, j)]
-                where = f"@{tech.SLEW_INDEX[i]:g}ns,{tech.LOAD_INDEX[j]:g}pF"
+                where = f"@{tech.SLEW_INDEX[i]:g}ns,{spec.load_index[j]:g}pF"
                 for tb in ("rise_power", "fall_power"):
                     g = ip[0].get_groups(tb) if ip else []
                     add(f"{name}:internal_power:{tb}{where}", "energy",
-                        _at(g[0], i, j) if g else None, got[tb])
+                        _at(g[0], i, j, spec.load_index) if g else None, got[tb])
     for p in spec.inputs:
         pin = c.get_group("pin", p)
         d = sim.caps[p]

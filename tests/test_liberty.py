@@ -94,7 +94,7 @@ def test_tables_use_tech_indices(cell, corner):
     a = next(a for a in cells.spec(cell).arcs() if a.kind == "combinational")
     t = libread.arc(lc, a.out, a.pin, a.kind).get_groups("cell_fall")[0]
     i1, i2, v = libread.table(t)
-    assert tuple(i1) == tech.SLEW_INDEX and tuple(i2) == tech.LOAD_INDEX
+    assert tuple(i1) == tech.SLEW_INDEX and tuple(i2) == cells.spec(cell).load_index
     assert len(v) == 7 and all(len(r) == 7 for r in v)
     # delay grows with load in every row
     assert all(r[k] < r[k + 1] for r in v for k in range(6))

@@ -1,8 +1,9 @@
 // haburst cells: functional models.  Written by haburst.verilog; do not edit.
-// Delays (ns) from hb_typ_1p20V_25C.lib at input slew 0.174 ns and
-// load 0.0648 pF (the mid table point).
+// Delays (ns) from hb_typ_1p20V_25C.lib at the mid table point of each cell
+// (input slew index_1[2], load index_2[3]).
 `timescale 1ns/1ps
 `celldefine
+// delays at input slew 0.174 ns, load 0.1296 pF
 module hb_tinv_2 (Y, A, EN);
   output Y;
   input  A, EN;
@@ -12,14 +13,15 @@ module hb_tinv_2 (Y, A, EN);
 
   specify
     // A -> Y: (rise, fall)
-    (A => Y) = (0.292, 0.220);
+    (A => Y) = (0.499, 0.356);
     // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = (0.371, 0.364, 0.299, 0.371, 0.241, 0.364);
+    (EN => Y) = (0.577, 0.498, 0.376, 0.577, 0.326, 0.498);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
+// delays at input slew 0.174 ns, load 0.2592 pF
 module hb_tinv_4 (Y, A, EN);
   output Y;
   input  A, EN;
@@ -29,14 +31,15 @@ module hb_tinv_4 (Y, A, EN);
 
   specify
     // A -> Y: (rise, fall)
-    (A => Y) = (0.189, 0.154);
+    (A => Y) = (0.503, 0.358);
     // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = (0.305, 0.384, 0.391, 0.305, 0.293, 0.384);
+    (EN => Y) = (0.617, 0.591, 0.607, 0.617, 0.522, 0.591);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
+// delays at input slew 0.174 ns, load 0.5184 pF
 module hb_tinv_8 (Y, A, EN);
   output Y;
   input  A, EN;
@@ -46,9 +49,9 @@ module hb_tinv_8 (Y, A, EN);
 
   specify
     // A -> Y: (rise, fall)
-    (A => Y) = (0.136, 0.116);
+    (A => Y) = (0.503, 0.358);
     // EN -> Y: (0->1, 1->0, 0->z, z->1, 1->z, z->0)
-    (EN => Y) = (0.315, 0.504, 0.584, 0.315, 0.409, 0.504);
+    (EN => Y) = (0.689, 0.769, 1.070, 0.689, 0.914, 0.769);
   endspecify
 endmodule
 `endcelldefine

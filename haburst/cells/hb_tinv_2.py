@@ -13,6 +13,7 @@ SPEC = CellSpec(
           PinSpec("VSS", "inout", "ground")),
     peer=tinv.peer(2),              # sg13g2_einvn_2 (TE_B = !EN, Z = Y)
     targets=tinv.TARGETS,
+    loads=tinv.loads(2),          # the kit peer's external load index
     damage=tinv.damage(PLAN),
 )
 

@@ -13,6 +13,7 @@ SPEC = CellSpec(
           PinSpec("VSS", "inout", "ground")),
     peer=tinv.peer(8),              # sg13g2_einvn_8 (TE_B = !EN, Z = Y)
     targets=tinv.TARGETS,
+    loads=tinv.loads(8),          # the kit peer's external load index
     damage=tinv.damage(PLAN),
 )
 

@@ -54,6 +54,13 @@ TARGETS = dict(
     input_cap=1.25,         # C(A)
 )
 
+def loads(drive: int) -> tuple[float, ...]:
+    """The load index of drive N: the kit peer's external loads (its index less its
+    output's own capacitance), tech.LOAD_INDEX times N beyond the first point, so the
+    mid point and max_capacitance grow with the drive as in the kit."""
+    return (t.LOAD_INDEX[0],) + tuple(round(drive * x, 6) for x in t.LOAD_INDEX[1:])
+
+
 WN, WP = 0.74, 1.12          # output stack, per finger (um)
 N_BOT = 0.48                 # N diffusion bottom: pSD.j (0.30) from the tie pSD, M1.e from the rail
 N_TOP = N_BOT + WN

@@ -27,13 +27,13 @@ TIMES_PLACEHOLDER
 ## Cells
 
 <!-- cell table: written by python3 -m haburst.report -->
-Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns, load 0.0648 pF; idle = the worst Hi-Z state (kit: bench), enabled = the worst enabled state; per cell and corner in reports/NAME.md.
+Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns and each cell's mid load; idle = the worst Hi-Z state (kit: bench), enabled = the worst enabled state; per cell and corner in reports/NAME.md.
 
 | cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
 | --- | --- | --- | --- | --- | --- | --- |
-| hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 291.8 / 286.8 (1.02x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.753 / 5.241 (1.29x) |
-| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 189.3 / 176.8 (1.07x) | 136.7 / 181.8 (0.75x) | 540.8 / 555 (0.97x) | 13.66 / 9.814 (1.39x) |
-| hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 135.9 / 111.9 (1.21x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.01 / 18.82 (1.38x) |
+| hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 499.4 / 475.3 (1.05x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.753 / 5.241 (1.29x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 502.8 / 476.1 (1.06x) | 136.7 / 181.8 (0.75x) | 540.8 / 555 (0.97x) | 13.66 / 9.814 (1.39x) |
+| hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 502.8 / 477.5 (1.05x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.01 / 18.82 (1.38x) |
 <!-- end of cell table -->
 
 Each cell has a datasheet-style comparison with its kit peer at every corner in

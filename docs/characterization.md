@@ -49,7 +49,10 @@ implies) and by OpenSTA (`read_liberty`; any error or warning fails,
 ## How it runs
 
 * Corners from `haburst.tech.CORNERS`: `.lib cornerMOSlv.lib mos_tt|mos_ss|mos_ff`,
-  `.temp`, VDD. Table indices `tech.SLEW_INDEX` x `tech.LOAD_INDEX` (7x7).
+  `.temp`, VDD. Table indices `tech.SLEW_INDEX` x the cell's load index (7x7):
+  `CellSpec.loads`, for the pre-drivers the kit peer's external loads, `tech.LOAD_INDEX`
+  times the drive beyond the first point (0.001 to 0.6 pF for drive 2, to 2.4 pF for
+  drive 8), so the mid point and max_capacitance grow with the drive as the kit's do.
 * Each ngspice run has its own folder `build/charlib/<cell>/<corner>/<job>/` with the
   kit's `.spiceinit` copied beside `deck.sp` and `PDK=ihp-sg13g2` in its environment;
   `set num_threads=1`. A deck loads the models once and loops a whole table with
@@ -97,12 +100,14 @@ extracted junctions of n1, p1 and Y hold the A devices' channel potential when t
 output is released.
 
 Mid table point used by `haburst.verilog`, `haburst.report`, `haburst.gaps` and the
-arc re-checks: slew 0.174 ns (index_1[2]), load 0.0648 pF (index_2[3]).
+arc re-checks: slew 0.174 ns (index_1[2]), the cell's load index_2[3] (0.1296, 0.2592
+and 0.5184 pF for drives 2, 4 and 8, the kit peers' external mid loads). The input
+capacitance keeps one load for every cell, 0.0648 pF.
 
 ## Consistency
 
 `haburst.libcheck.compare` flattens both files (liberty-parser) and requires every
 numeric figure within 1 % (times: 1 % or 0.5 ps, the larger); strings equal, header
 comments ignored. `recheck_arc` re-simulates each cell's first combinational arc,
-output falling (slew 0.174 ns, load 0.0648 pF, at the Liberty's corner) on its extracted
+output falling (slew 0.174 ns, its mid load, at the Liberty's corner) on its extracted
 netlist (or `--netlist`) and requires 5 % or 2 ps of the table value.

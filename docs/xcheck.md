@@ -41,10 +41,12 @@ measurement style differs on purpose:
 ## What is compared
 
 For every cell of `haburst.cells.CELLS`, at every corner (typ, slow, fast), at two table
-points chosen off the grid's edges and off the mid point (slew 0.174 ns, load 0.0648 pF)
+points chosen off the grid's edges and off the mid point (slew index 2, load index 3)
 that `recheck_arc` and the reports use: (slew index 1, load index 5) = (0.0966 ns,
-0.18 pF), fast input into a heavy load, and (4, 2) = (0.6408 ns, 0.039 pF), slow input
-into a light load. The Liberty value is the bilinear look-up at the point (a grid
+0.36 pF for drive 2, 0.72 pF for 4, 1.44 pF for 8), fast input into a heavy load, and
+(4, 2) = (0.6408 ns, 0.078 / 0.156 / 0.312 pF), slow input into a light load; the load
+index is the cell's own (`CellSpec.load_index`), and the slot grows with the load over
+the cell's load scale. The Liberty value is the bilinear look-up at the point (a grid
 point, so the grid value).
 
 | Liberty entry | simulated as |

@@ -1,6 +1,6 @@
 # GAPS: targets not met
 
-Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 60 of 84 figures unmet.
+Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 54 of 84 figures unmet.
 
 | what | target | measured |
 | --- | --- | --- |
@@ -40,20 +40,16 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_4 fast leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (145.1 pW) | 345.4 pW (0.793x kit 435.3 pW, bench) |
 | hb_tinv_4 fast leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (230.5 pW) | 577 pW (0.834x kit 691.5 pW, bench) |
 | hb_tinv_4 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (59.39 pW) | 82.68 pW (0.464x kit 178.2 pW, bench) |
-| hb_tinv_4 fast A->Y cell_rise | <= 1.10x of sg13g2_einvn_4 (139 ps) | 140.2 ps (1.110x kit 126.3 ps) |
 | hb_tinv_4 fast C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.44 fF) | 13.8 fF (1.388x kit 9.949 fF, bench) |
 | hb_tinv_8 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (149.3 pW) | 263.6 pW (0.589x kit 448 pW, bench) |
 | hb_tinv_8 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (94.5 pW) | 240.7 pW (0.849x kit 283.5 pW, bench) |
 | hb_tinv_8 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (133.3 pW) | 333.4 pW (0.833x kit 400 pW, bench) |
 | hb_tinv_8 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (72.18 pW) | 169.7 pW (0.784x kit 216.5 pW, bench) |
-| hb_tinv_8 typ A->Y cell_rise | <= 1.10x of sg13g2_einvn_8 (123.1 ps) | 135.9 ps (1.214x kit 111.9 ps) |
-| hb_tinv_8 typ A->Y cell_fall | <= 1.10x of sg13g2_einvn_8 (108.9 ps) | 115.7 ps (1.168x kit 99.04 ps) |
 | hb_tinv_8 typ C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.53 fF) | 26.01 fF (1.382x kit 18.82 fF, bench) |
 | hb_tinv_8 slow leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (1819 pW) | 5009 pW (0.918x kit 5456 pW, bench) |
 | hb_tinv_8 slow leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (258.5 pW) | 447.2 pW (0.577x kit 775.5 pW, bench) |
 | hb_tinv_8 slow leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (812.3 pW) | 2200 pW (0.903x kit 2437 pW, bench) |
 | hb_tinv_8 slow leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (462.7 pW) | 1059 pW (0.763x kit 1388 pW, bench) |
-| hb_tinv_8 slow A->Y cell_rise | <= 1.10x of sg13g2_einvn_8 (173.8 ps) | 178.9 ps (1.132x kit 158 ps) |
 | hb_tinv_8 slow C(A) mean | <= 1.25x of sg13g2_einvn_8 (22.53 fF) | 25.39 fF (1.409x kit 18.02 fF, bench) |
 | hb_tinv_8 fast leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (118.8 pW) | 151.7 pW (0.426x kit 356.5 pW, bench) |
 | hb_tinv_8 fast leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (238.1 pW) | 631.9 pW (0.885x kit 714.3 pW, bench) |
@@ -61,6 +57,4 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_8 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (67.32 pW) | 106.5 pW (0.527x kit 201.9 pW, bench) |
 | hb_tinv_8 fast leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_8 (2231 pW) | 2236 pW (1.002x kit 2231 pW) |
 | hb_tinv_8 fast leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_8 (2862 pW) | 2867 pW (1.002x kit 2862 pW) |
-| hb_tinv_8 fast A->Y cell_rise | <= 1.10x of sg13g2_einvn_8 (87.19 ps) | 99.87 ps (1.260x kit 79.26 ps) |
-| hb_tinv_8 fast A->Y cell_fall | <= 1.10x of sg13g2_einvn_8 (82.4 ps) | 89.56 ps (1.196x kit 74.91 ps) |
 | hb_tinv_8 fast C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.88 fF) | 26.29 fF (1.376x kit 19.11 fF, bench) |

@@ -4,7 +4,7 @@ hb_tinv_2: tri-state inverting pre-driver, drive 2: Y = !A when EN = 1, Hi-Z whe
 
 Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `sg13g2_einvn_2`).
 
-* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.0648 pF. The kit's load index includes its output's own capacitance, so its table is read at 0.0648 pF + C(out).
+* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.1296 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.1296 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
 * Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_2 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * The kit Liberty gives only some enable/disable arcs and states no disable convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
@@ -16,14 +16,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 291.8 | 286.8 | 1.017 |
-| A->Y cell_fall | ps | 220.5 | 240.6 | 0.916 |
-| A->Y rise_transition | ps | 305.5 | 284.6 | 1.074 |
-| A->Y fall_transition | ps | 190.2 | 205.7 | 0.925 |
-| EN enable, Y Z->1 | ps | 370.6 | 279.6 | 1.325 |
-| EN enable, Y Z->0 | ps | 363.6 | — | — |
-| EN disable, Y 0->Z | ps | 299.1 | 100.8 | 2.967 |
-| EN disable, Y 1->Z | ps | 241.2 | — | — |
+| A->Y cell_rise | ps | 499.4 | 475.3 | 1.051 |
+| A->Y cell_fall | ps | 355.6 | 379 | 0.938 |
+| A->Y rise_transition | ps | 593 | 538 | 1.102 |
+| A->Y fall_transition | ps | 369.4 | 373 | 0.990 |
+| EN enable, Y Z->1 | ps | 577 | 467.3 | 1.235 |
+| EN enable, Y Z->0 | ps | 498.1 | — | — |
+| EN disable, Y 0->Z | ps | 375.5 | 100.8 | 3.726 |
+| EN disable, Y 1->Z | ps | 326.5 | — | — |
 | C(A) mean | fF | 6.753 | 4.082 | 1.654 |
 | C(A) rise | fF | 6.697 | 4.171 | 1.606 |
 | C(A) fall | fF | 6.809 | 3.993 | 1.705 |
@@ -47,14 +47,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 192.4 pW vs 201
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 422.7 | 409.7 | 1.032 |
-| A->Y cell_fall | ps | 319.6 | 341.6 | 0.936 |
-| A->Y rise_transition | ps | 467.8 | 428 | 1.093 |
-| A->Y fall_transition | ps | 309.8 | 315.3 | 0.983 |
-| EN enable, Y Z->1 | ps | 544.4 | 408.6 | 1.332 |
-| EN enable, Y Z->0 | ps | 551.3 | — | — |
-| EN disable, Y 0->Z | ps | 380.6 | 138.8 | 2.742 |
-| EN disable, Y 1->Z | ps | 287.2 | — | — |
+| A->Y cell_rise | ps | 745.4 | 704.4 | 1.058 |
+| A->Y cell_fall | ps | 542.3 | 563.9 | 0.962 |
+| A->Y rise_transition | ps | 908.4 | 830.7 | 1.094 |
+| A->Y fall_transition | ps | 603.6 | 603.4 | 1.000 |
+| EN enable, Y Z->1 | ps | 865.4 | 702.6 | 1.232 |
+| EN enable, Y Z->0 | ps | 773 | — | — |
+| EN disable, Y 0->Z | ps | 462.9 | 138.8 | 3.335 |
+| EN disable, Y 1->Z | ps | 384.8 | — | — |
 | C(A) mean | fF | 6.589 | 4.012 | 1.642 |
 | C(A) rise | fF | 6.533 | 4.172 | 1.566 |
 | C(A) fall | fF | 6.644 | 3.852 | 1.725 |
@@ -78,14 +78,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B&Z` 347.8 pW vs 355
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 205.2 | 204.2 | 1.005 |
-| A->Y cell_fall | ps | 169.7 | 183.9 | 0.923 |
-| A->Y rise_transition | ps | 202.3 | 195.7 | 1.034 |
-| A->Y fall_transition | ps | 140.6 | 157.3 | 0.894 |
-| EN enable, Y Z->1 | ps | 255.5 | 191.3 | 1.336 |
-| EN enable, Y Z->0 | ps | 257.4 | — | — |
-| EN disable, Y 0->Z | ps | 247.4 | 75.66 | 3.269 |
-| EN disable, Y 1->Z | ps | 208 | — | — |
+| A->Y cell_rise | ps | 337.9 | 327.1 | 1.033 |
+| A->Y cell_fall | ps | 262.9 | 284.8 | 0.923 |
+| A->Y rise_transition | ps | 386.4 | 351 | 1.101 |
+| A->Y fall_transition | ps | 261.2 | 272.5 | 0.959 |
+| EN enable, Y Z->1 | ps | 387.8 | 312.4 | 1.242 |
+| EN enable, Y Z->0 | ps | 350.2 | — | — |
+| EN disable, Y 0->Z | ps | 321.8 | 75.67 | 4.254 |
+| EN disable, Y 1->Z | ps | 286.4 | — | — |
 | C(A) mean | fF | 6.832 | 4.272 | 1.599 |
 | C(A) rise | fF | 6.801 | 4.355 | 1.561 |
 | C(A) fall | fF | 6.863 | 4.189 | 1.639 |

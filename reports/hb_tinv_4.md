@@ -4,7 +4,7 @@ hb_tinv_4: tri-state inverting pre-driver, drive 4: Y = !A when EN = 1, Hi-Z whe
 
 Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `sg13g2_einvn_4`).
 
-* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.0648 pF. The kit's load index includes its output's own capacitance, so its table is read at 0.0648 pF + C(out).
+* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.2592 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.2592 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
 * Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_4 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * The kit Liberty gives only some enable/disable arcs and states no disable convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
@@ -16,14 +16,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 189.3 | 176.8 | 1.071 |
-| A->Y cell_fall | ps | 154 | 152.6 | 1.009 |
-| A->Y rise_transition | ps | 167.5 | 161.8 | 1.036 |
-| A->Y fall_transition | ps | 109.4 | 121.2 | 0.903 |
-| EN enable, Y Z->1 | ps | 304.9 | 177 | 1.722 |
-| EN enable, Y Z->0 | ps | 384.4 | — | — |
-| EN disable, Y 0->Z | ps | 391.2 | 102.2 | 3.829 |
-| EN disable, Y 1->Z | ps | 293.5 | — | — |
+| A->Y cell_rise | ps | 502.8 | 476.1 | 1.056 |
+| A->Y cell_fall | ps | 358.3 | 378.7 | 0.946 |
+| A->Y rise_transition | ps | 597.6 | 538.7 | 1.109 |
+| A->Y fall_transition | ps | 373.5 | 372.7 | 1.002 |
+| EN enable, Y Z->1 | ps | 616.8 | 467.6 | 1.319 |
+| EN enable, Y Z->0 | ps | 591 | — | — |
+| EN disable, Y 0->Z | ps | 606.8 | 102.2 | 5.939 |
+| EN disable, Y 1->Z | ps | 522.5 | — | — |
 | C(A) mean | fF | 13.66 | 7.962 | 1.716 |
 | C(A) rise | fF | 13.57 | 8.135 | 1.669 |
 | C(A) fall | fF | 13.75 | 7.788 | 1.765 |
@@ -47,14 +47,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 383.7 pW vs 399.5
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 262.4 | 248.1 | 1.058 |
-| A->Y cell_fall | ps | 208.9 | 213.3 | 0.980 |
-| A->Y rise_transition | ps | 249.3 | 235.6 | 1.058 |
-| A->Y fall_transition | ps | 164.7 | 177.2 | 0.930 |
-| EN enable, Y Z->1 | ps | 442.2 | 255.2 | 1.733 |
-| EN enable, Y Z->0 | ps | 579.5 | — | — |
-| EN disable, Y 0->Z | ps | 510.2 | 139 | 3.670 |
-| EN disable, Y 1->Z | ps | 343.2 | — | — |
+| A->Y cell_rise | ps | 749.4 | 704.9 | 1.063 |
+| A->Y cell_fall | ps | 545.1 | 563.4 | 0.967 |
+| A->Y rise_transition | ps | 913.9 | 831.3 | 1.099 |
+| A->Y fall_transition | ps | 608.5 | 601 | 1.012 |
+| EN enable, Y Z->1 | ps | 926.7 | 702.5 | 1.319 |
+| EN enable, Y Z->0 | ps | 917.9 | — | — |
+| EN disable, Y 0->Z | ps | 732.5 | 139 | 5.270 |
+| EN disable, Y 1->Z | ps | 586.4 | — | — |
 | C(A) mean | fF | 13.34 | 7.802 | 1.710 |
 | C(A) rise | fF | 13.26 | 8.112 | 1.635 |
 | C(A) fall | fF | 13.43 | 7.492 | 1.792 |
@@ -78,14 +78,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 705.2 pW vs 717.4
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 140.2 | 126.3 | 1.110 |
-| A->Y cell_fall | ps | 122.1 | 116.5 | 1.048 |
-| A->Y rise_transition | ps | 121 | 116.6 | 1.038 |
-| A->Y fall_transition | ps | 89.89 | 95.7 | 0.939 |
-| EN enable, Y Z->1 | ps | 219 | 119.7 | 1.830 |
-| EN enable, Y Z->0 | ps | 272.7 | — | — |
-| EN disable, Y 0->Z | ps | 315.5 | 79.22 | 3.982 |
-| EN disable, Y 1->Z | ps | 257.2 | — | — |
+| A->Y cell_rise | ps | 340.7 | 327.4 | 1.041 |
+| A->Y cell_fall | ps | 265.4 | 284.7 | 0.932 |
+| A->Y rise_transition | ps | 390.4 | 351.6 | 1.110 |
+| A->Y fall_transition | ps | 264.9 | 272.2 | 0.973 |
+| EN enable, Y Z->1 | ps | 419.8 | 312.8 | 1.342 |
+| EN enable, Y Z->0 | ps | 415.5 | — | — |
+| EN disable, Y 0->Z | ps | 529.6 | 79.23 | 6.685 |
+| EN disable, Y 1->Z | ps | 477.3 | — | — |
 | C(A) mean | fF | 13.8 | 8.342 | 1.655 |
 | C(A) rise | fF | 13.75 | 8.504 | 1.617 |
 | C(A) fall | fF | 13.86 | 8.18 | 1.694 |

@@ -4,7 +4,7 @@ hb_tinv_8: tri-state inverting pre-driver, drive 8: Y = !A when EN = 1, Hi-Z whe
 
 Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the kit Liberty (`sg13g2_stdcell_*.lib`, cell `sg13g2_einvn_8`).
 
-* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.0648 pF. The kit's load index includes its output's own capacitance, so its table is read at 0.0648 pF + C(out).
+* Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.5184 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.5184 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
 * Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_8 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * The kit Liberty gives only some enable/disable arcs and states no disable convention; ours uses a 10 kOhm pull (docs/characterization.md), so those rows compare loosely.
@@ -16,14 +16,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 39.92 | 39.92 | 1.000 |
-| A->Y cell_rise | ps | 135.9 | 111.9 | 1.214 |
-| A->Y cell_fall | ps | 115.7 | 99.04 | 1.168 |
-| A->Y rise_transition | ps | 105.1 | 100.2 | 1.050 |
-| A->Y fall_transition | ps | 75.54 | 76.67 | 0.985 |
-| EN enable, Y Z->1 | ps | 315.3 | 121.9 | 2.586 |
-| EN enable, Y Z->0 | ps | 504.4 | — | — |
-| EN disable, Y 0->Z | ps | 583.6 | 131.4 | 4.442 |
-| EN disable, Y 1->Z | ps | 409.2 | — | — |
+| A->Y cell_rise | ps | 502.8 | 477.5 | 1.053 |
+| A->Y cell_fall | ps | 358.1 | 380.2 | 0.942 |
+| A->Y rise_transition | ps | 600.1 | 540.9 | 1.109 |
+| A->Y fall_transition | ps | 375.3 | 375.4 | 1.000 |
+| EN enable, Y Z->1 | ps | 689 | 470.5 | 1.464 |
+| EN enable, Y Z->0 | ps | 768.6 | — | — |
+| EN disable, Y 0->Z | ps | 1070 | 131.4 | 8.143 |
+| EN disable, Y 1->Z | ps | 913.8 | — | — |
 | C(A) mean | fF | 26.01 | 15.75 | 1.651 |
 | C(A) rise | fF | 25.9 | 16.1 | 1.609 |
 | C(A) fall | fF | 26.12 | 15.4 | 1.696 |
@@ -47,14 +47,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 726.2 pW vs 755.5
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 39.92 | 39.92 | 1.000 |
-| A->Y cell_rise | ps | 178.9 | 158 | 1.132 |
-| A->Y cell_fall | ps | 151.9 | 138.9 | 1.094 |
-| A->Y rise_transition | ps | 141.1 | 142.7 | 0.989 |
-| A->Y fall_transition | ps | 97.65 | 108.9 | 0.896 |
-| EN enable, Y Z->1 | ps | 463.6 | 176 | 2.634 |
-| EN enable, Y Z->0 | ps | 773.6 | — | — |
-| EN disable, Y 0->Z | ps | 787.4 | 173.3 | 4.544 |
-| EN disable, Y 1->Z | ps | 495 | — | — |
+| A->Y cell_rise | ps | 748.1 | 706.6 | 1.059 |
+| A->Y cell_fall | ps | 543.3 | 564.7 | 0.962 |
+| A->Y rise_transition | ps | 916.3 | 833.5 | 1.099 |
+| A->Y fall_transition | ps | 610 | 606.2 | 1.006 |
+| EN enable, Y Z->1 | ps | 1044 | 705.5 | 1.480 |
+| EN enable, Y Z->0 | ps | 1201 | — | — |
+| EN disable, Y 0->Z | ps | 1279 | 173.3 | 7.381 |
+| EN disable, Y 1->Z | ps | 1009 | — | — |
 | C(A) mean | fF | 25.39 | 15.43 | 1.646 |
 | C(A) rise | fF | 25.31 | 16.05 | 1.577 |
 | C(A) fall | fF | 25.48 | 14.81 | 1.720 |
@@ -78,14 +78,14 @@ Leakage bench on the kit's CDL against its Liberty: `!A&!TE_B` 1277 pW vs 1300 p
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 39.92 | 39.92 | 1.000 |
-| A->Y cell_rise | ps | 99.87 | 79.26 | 1.260 |
-| A->Y cell_fall | ps | 89.56 | 74.91 | 1.196 |
-| A->Y rise_transition | ps | 84.86 | 74 | 1.147 |
-| A->Y fall_transition | ps | 66.09 | 62.1 | 1.064 |
-| EN enable, Y Z->1 | ps | 228.2 | 79.68 | 2.864 |
-| EN enable, Y Z->0 | ps | 351.2 | — | — |
-| EN disable, Y 0->Z | ps | 452.7 | 105.3 | 4.301 |
-| EN disable, Y 1->Z | ps | 351 | — | — |
+| A->Y cell_rise | ps | 341.4 | 329 | 1.038 |
+| A->Y cell_fall | ps | 266.2 | 286.2 | 0.930 |
+| A->Y rise_transition | ps | 392.8 | 354 | 1.110 |
+| A->Y fall_transition | ps | 267 | 274.6 | 0.972 |
+| EN enable, Y Z->1 | ps | 471.1 | 315.5 | 1.493 |
+| EN enable, Y Z->0 | ps | 533.3 | — | — |
+| EN disable, Y 0->Z | ps | 941 | 105.3 | 8.940 |
+| EN disable, Y 1->Z | ps | 848.5 | — | — |
 | C(A) mean | fF | 26.29 | 16.5 | 1.593 |
 | C(A) rise | fF | 26.21 | 16.83 | 1.557 |
 | C(A) fall | fF | 26.37 | 16.18 | 1.630 |
