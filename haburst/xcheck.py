@@ -68,7 +68,8 @@ SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (convention)
 TOL = {
     "delay": (0.03, 0.002),          # ns; measured <= 0.5 %
     "transition": (0.03, 0.002),     # ns; measured <= 0.8 %
-    "energy": (0.10, 0.0002),        # pJ, internal_power of an arc; measured <= 0.4 %
+    "energy": (0.10, 0.00002),       # pJ, internal_power of an arc; measured <= 8.3 %
+                                     # (at the smallest figure, 0.0001 pJ: 0.0000087 pJ)
     "pin_energy": (0.10, 0.0002),    # pJ, internal_power of an input pin; measured <= 6 %
     "cap": (0.01, 0.0),              # pF; measured <= 0.2 % (EN's ranges are 2.2 % wide)
     "leakage": (0.03, 0.0),          # pW; measured <= 1.3 % (op round-off)

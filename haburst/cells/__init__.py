@@ -26,10 +26,6 @@ def spec(name: str):
     return module(name).SPEC
 
 
-def specs():
-    return [spec(n) for n in CELLS]
-
-
 def select(names=None) -> list[str]:
     """The named cells (each checked against the list), or every cell."""
     if not names:

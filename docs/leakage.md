@@ -101,7 +101,11 @@ schematic, typ: about 10 pW in each enabled state and 22 pW in each released sta
 drive 2 the enabled states end up 3 to 4 % above the kit's (reports/GAPS.md). Narrower
 inverters would take that back, but a 0.15 um device with contacted 0.30 um ends
 (dog-bone) does not fit the 0.51 um pitch (Gat.d), and the area has no room for more
-pitch at drive 4.
+pitch at drive 4. Longer devices make it worse (schematic, drive 2, the first inverter's
+PMOS and the second's NMOS, which are off when enabled): at L = 0.18 um the enabled
+states move 208 / 287 -> 207 / 286 pW at typ but 433 / 1118 -> 516 / 1201 pW at slow,
+and the released states rise by 16 pW at typ and 65 pW at fast; at 0.25 um all of it is
+worse still (the thin-oxide NMOS off current grows with L, as tabled above).
 
 After extraction the cells carry their diffusion areas and wiring, which the kit's CDL
 does not, so the extracted figures sit above the schematic ones above, most at slow

@@ -72,7 +72,7 @@ A figure passes if |lib - sim| <= max(rel x |sim|, abs).
 | --- | --- | --- | --- |
 | delay | 3 % | 2 ps | measured <= 0.5 %; the smallest compared delay is -11 ps (hb_tinv_8 slow, disable `cell_rise` at (4, 2), near its zero crossing), still over 5 x 2 ps, so x2, x0.5 and a sign flip fail everywhere; rise and fall differ by 30-50 % at (1, 5) |
 | transition | 3 % | 2 ps | measured <= 0.8 % (the 20-80 % crossings of a slow edge move most with the time step) |
-| arc internal power | 10 % | 0.0002 pJ | measured <= 0.4 %; the rise figure is the small difference of E(VDD) and C x VDD^2 (0.011 of 0.27 pJ at 0.18 pF), the fall figure is as small as -0.0012 pJ, so the absolute part must stay well under that to see a factor 2 there |
+| arc internal power | 10 % | 0.00002 pJ | measured <= 0.4 % at most points, 8.3 % (0.0000087 pJ) at the smallest figure, 0.0001 pJ (drive 4, fast, fall, slow input into a light load, where the two windows differ); the rise figure is the small difference of E(VDD) and C x VDD^2, the fall figure as small as 0.0001 pJ, so the absolute part must stay well under that to see a factor 2 there |
 | pin internal power | 10 % | 0.0002 pJ | measured <= 6 % (window, below); the figures are 0.002-0.025 pJ |
 | capacitance (each of the 7 per pin) | 1 % | - | measured <= 0.2 %; EN's fall range is only 2.2-3.2 % wide (min and max nearly equal), so 5 % would let a min/max swap pass there |
 | leakage | 3 % | - | measured <= 1.3 % (op round-off, below); a halved or doubled value is 50-100 % off |
