@@ -53,7 +53,7 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
                 for f in figs:
                     if f.kind != KIND[target] or (target == "area" and corner != "typ"):
                         continue
-                    if target == "input_cap" and f.key.split("(")[1].split(")")[0] not in fn_inputs:
+                    if target == "input_cap" and f.pin not in fn_inputs:
                         continue
                     sc = 1e3 if f.unit in ("ps", "fF") else 1.0
                     ratio = f.ours / f.kit

@@ -43,6 +43,7 @@ class Fig:
     ours: float | None
     kit: float | None
     kit_from_bench: bool = False
+    pin: str | None = None   # the input pin of a capacitance row
 
 
 @functools.lru_cache(maxsize=None)
@@ -101,7 +102,7 @@ def figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib",
             out.append(Fig(f"C({p}) {edge}", "cap_lib", "fF", libread.attr(op, attr),
                            libread.attr(kpg, attr)))
         out.append(Fig(f"C({p}) mean", "cap", "fF", libread.attr(op, "capacitance"),
-                       kit_caps[p]["cap"], True))
+                       kit_caps[p]["cap"], True, p))
     if kit_bench is None:
         kit_bench = kit_leakage(cell, corner)
     chk = libcheck.bench_check(cell, corner, sim=kit_bench)
