@@ -27,10 +27,22 @@ def check_pins(c: Cell, spec: CellSpec) -> None:
         raise ValueError(f"{c.name}: layout pins {drawn}, description declares {declared}")
 
 
+def own_point(r, others) -> tuple[float, float]:
+    """A point of rectangle r inside none of the labels made before it (the port
+    commands take every label under the box, so the box is this point)."""
+    for fy in (0.5, 0.25, 0.75, 0.1, 0.9):
+        for fx in (0.5, 0.25, 0.75, 0.1, 0.9):
+            x, y = r.x1 + fx * (r.x2 - r.x1), r.y1 + fy * (r.y2 - r.y1)
+            if not any(o.x1 <= x <= o.x2 and o.y1 <= y <= o.y2 for o in others):
+                return round(x, 3), round(y, 3)
+    raise ValueError(f"label {r} lies under other labels")
+
+
 def tcl(c: Cell, spec: CellSpec) -> str:
     check_pins(c, spec)
     order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly",
-             "psc", "nsc", "ndc", "pdc", "pc", "m1"]
+             "psc", "nsc", "ndc", "pdc", "pc", "m1", "m2", "m3", "m4", "m5",
+             "v1", "v2", "v3", "v4"]
     unknown = {r.layer for r in c.rects if not r.layer.startswith("gds:")} - set(order)
     if unknown:
         raise ValueError(f"{c.name}: layers Magic is not told about: {sorted(unknown)}")
@@ -45,9 +57,13 @@ def tcl(c: Cell, spec: CellSpec) -> str:
                 L.append(f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}; paint {layer}")
     for i, p in enumerate(c.pins, 1):
         r, ps = p.rect, spec.pin(p.name)
+        cx, cy = own_point(r, [q.rect for q in c.pins[:i - 1]])
         L += [
             f"box {_um(r.x1)} {_um(r.y1)} {_um(r.x2)} {_um(r.y2)}",
             f"label {p.name} FreeSans 0.1um 0 0 0 c {r.layer}",
+            # the port commands take the labels in the box: a point at this label's
+            # centre, so that a label it overlaps (a band over a rail) is not taken
+            f"box {_um(cx)} {_um(cy)} {_um(cx)} {_um(cy)}",
             f"port make {i}",
             f"port use {ps.use}",
             f"port class {ps.direction}",

@@ -150,6 +150,8 @@ class PinSpec:
     use: str = "signal"              # signal, power, ground
     function: str | None = None      # Liberty function (outputs)
     three_state: str | None = None   # Liberty three_state (outputs): Hi-Z when true
+    level: float | None = None       # a bias pin's level in volts (power: None = the
+                                     # corner's VDD; ground: None = 0 V)
 
     def __post_init__(self):
         if self.direction not in ("input", "output", "inout"):
@@ -199,6 +201,35 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Switch:
+    """A conducting path of a switch cell: devices in series between the terminal pins
+    a and b, the i-th gated by gates[i].  NMOS conduct with their gate at 1, PMOS at 0.
+    In the DC test b is the source side (0 V for NMOS, VDD for PMOS) and a sits |Vds|
+    away from it.  w: the drawn width of each device (um), ng its fingers.  vds: the
+    voltage an off switch holds in use (the bridge's Vs; None: the corner's VDD), at
+    which its off current is measured and its free terminal sits in a leakage state."""
+    name: str
+    a: str
+    b: str
+    gates: tuple[str, ...]
+    w: float
+    ng: int = 1
+    kind: str = "nmos"
+    vds: float | None = None
+
+    def held(self, vdd: float) -> float:
+        return vdd if self.vds is None else self.vds
+
+    def __post_init__(self):
+        if self.kind not in ("nmos", "pmos"):
+            raise ValueError(f"switch {self.name}: kind {self.kind!r}")
+
+    def on(self, env: dict[str, int]) -> bool:
+        want = 1 if self.kind == "nmos" else 0
+        return all(env[g] == want for g in self.gates)
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     pins: tuple[PinSpec, ...]
@@ -207,6 +238,71 @@ class CellSpec:
     damage: dict = field(default_factory=dict)
     what: str = ""
     loads: tuple[float, ...] | None = None   # its tables' load index (pF), default tech's
+    switches: tuple[Switch, ...] = ()        # a switch cell's conducting paths (no logic)
+    em: dict[str, float] = field(default_factory=dict)   # net -> the current (mA) its
+                                             # path in this cell carries (haburst.em)
+
+    @property
+    def is_switch(self) -> bool:
+        """A switch cell: no logic output; a DC test instead of a truth table."""
+        return bool(self.switches)
+
+    def fixed_levels(self, vdd: float) -> dict[str, float]:
+        """Every power and ground pin at its level (VDD, VSS and the bridge's biases)."""
+        out = {}
+        for p in self.pins:
+            if p.use == "power":
+                out[p.name] = vdd if p.level is None else p.level
+            elif p.use == "ground":
+                out[p.name] = 0.0 if p.level is None else p.level
+        return out
+
+    @property
+    def terminals(self) -> list[str]:
+        """The switch terminals that are neither inputs nor bias pins (OUTP, OUTN, ...)."""
+        return [p.name for p in self.pins if p.direction == "inout" and p.use == "signal"]
+
+    def terminal_levels(self, env: dict[str, int], vdd: float) -> dict[str, float]:
+        """Every non-input pin's level in an input state (the leakage convention): a free
+        terminal that an on switch joins to a bias pin takes that pin's level; one whose
+        switches are all off sits where they hold their whole voltage in use (Switch.vds:
+        OUTP at 0 V against Vs, at Vs against GR; a keeper's net at the far rail)."""
+        fixed = self.fixed_levels(vdd)
+        out = dict(fixed)
+        for t in self.terminals:
+            mine = [s for s in self.switches if t in (s.a, s.b)]
+            if not mine:
+                raise ValueError(f"{self.name}: terminal {t} on no switch")
+            far = [s.b if s.a == t else s.a for s in mine]
+            on = [f for s, f in zip(mine, far) if s.on(env)]
+            if on:
+                out[t] = fixed[on[0]]
+                continue
+            lv = set()
+            for s, f in zip(mine, far):
+                v, d = fixed[f], s.held(vdd)
+                lv.add(round(v - d if v - d > -1e-9 else v + d, 9))
+            if len(lv) != 1:
+                raise ValueError(f"{self.name}: no single off level for terminal {t}")
+            out[t] = lv.pop()
+        return out
+
+    def pin_deck_levels(self, vdd: float) -> dict[str, float]:
+        """Every non-input pin in the input-capacitance deck: VDD and VSS at their rails,
+        every other pin at the rail of the kind of switch it touches (0 V for NMOS, VDD
+        for PMOS), so no switch carries DC current whatever its gates do."""
+        out = {}
+        for p in self.pins:
+            if p.direction == "input":
+                continue
+            kinds = {s.kind for s in self.switches if p.name in (s.a, s.b)}
+            if p.use in ("power", "ground") and p.level is None:
+                out[p.name] = vdd if p.use == "power" else 0.0
+            elif len(kinds) == 1:
+                out[p.name] = vdd if kinds == {"pmos"} else 0.0
+            else:
+                raise ValueError(f"{self.name}: pin {p.name} on switches of kinds {kinds}")
+        return out
 
     @property
     def load_index(self) -> tuple[float, ...]:

@@ -16,8 +16,10 @@ NW_BOT = 1.75     # N-well lower edge, as in the kit's cells
 PSD_BAND = (1.76, 3.60)  # P+ implant band over the P half, full width (+0.07), as the kit's
 
 
-def row_frame(c: Cell) -> None:
-    """Metal1 rails with VDD/VSS pins, substrate and well ties under them, N-well.
+def row_frame(c: Cell, nw_bot: float = NW_BOT, psd_band: bool = True) -> None:
+    """Metal1 rails with VDD/VSS pins, substrate and well ties under them, N-well from
+    nw_bot up (an NMOS-only cell keeps just the strip its tie needs) and, where the
+    cell has P devices, the pSD band of the kit's cells.
 
     The ties are Activ strips 0.30 high centred on the rails and as wide as the cell,
     contacted at 0.24 + k*0.48, so they join the neighbours' ties on abutment and
@@ -27,10 +29,11 @@ def row_frame(c: Cell) -> None:
     hr = t.RAIL_W / 2
     ha = t.TAP_ACTIV / 2
     # N-well: encloses the N tie by NW.e on every side of a lone cell.
-    c.add("nwell", -t.NW_E, NW_BOT, w + t.NW_E, h + ha + t.NW_E)
+    c.add("nwell", -t.NW_E, nw_bot, w + t.NW_E, h + ha + t.NW_E)
     # pSD over the P half as one band, so that it merges with the neighbours' band
     # (Magic derives pSD per device; the band is added to its GDS, layer pSD 14/0).
-    c.add("gds:14/0", -0.07, PSD_BAND[0], w + 0.07, PSD_BAND[1])
+    if psd_band:
+        c.add("gds:14/0", -0.07, PSD_BAND[0], w + 0.07, PSD_BAND[1])
     # ties
     c.add("psd", 0.0, -ha, w, ha)
     c.add("nsd", 0.0, h - ha, w, h + ha)
