@@ -7,7 +7,8 @@ Writes into build/damaged/CELL/ (from build/cells/CELL.* and cdl/CELL.cdl):
   no_contact.gds     the only Cont of the input pin's net removed                        -> LVS
   labels_swapped.gds the labels (and pins) of the two inputs exchanged                    -> LVS
   cdl_swapped.cdl    the two inputs exchanged in the CDL body                              -> LVS
-  inner_cut.gds      the Metal1 strap of an inner node cut                                 -> LVS
+  inner_cut.gds      the Metal1 strap of an inner node cut (a switch cell: a contact
+                     column's Metal2 under its band, or a keeper's source column)           -> LVS
   pin_moved.lef      a LEF pin rectangle moved off its Metal1 shape                        -> LEF check
 The Liberty copy (a delay halved) is made by haburst.libcheck.
 """
@@ -102,18 +103,37 @@ def cdl_swapped(cdl: Path, out: Path, a: str, b: str) -> Path:
     return out
 
 
-def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20) -> Path:
-    """Cut Metal1 with a vertical slot of width w centred on (x, y), through the shape there."""
+LAYERS = {"Metal1": M1, "Via1": (19, 0)}
+
+
+def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20,
+              layer: str = "Metal1") -> Path:
+    """Cut the shape of `layer` at (x, y) across its short side with a slot w wide: a
+    vertical slot through a shape wider than tall, a horizontal one through a column.
+    Via1: remove every Via1 of the column at x (a switch cell's contact column, which
+    then reaches its strap no more)."""
     ly, top = _load(gds)
-    li = ly.layer(*M1)
-    m1 = db.Region(top.shapes(li)).merged()
+    li = ly.layer(*LAYERS[layer])
+    if layer == "Via1":
+        gone = [v for v in top.shapes(li).each() if abs(v.bbox().center().x - _um(ly, x)) < _um(ly, w / 2)]
+        if not gone:
+            raise RuntimeError(f"no Via1 at x = {x}")
+        for v in gone:
+            top.shapes(li).erase(v)
+        ly.write(str(out))
+        return out
+    reg = db.Region(top.shapes(li)).merged()
     pt = db.DPoint(x, y).to_itype(ly.dbu)
-    hit = [p for p in m1.each() if p.inside(pt)]
+    hit = [p for p in reg.each() if p.inside(pt)]
     if not hit:
-        raise RuntimeError(f"no Metal1 at ({x}, {y})")
+        raise RuntimeError(f"no {layer} at ({x}, {y})")
     bb = hit[0].bbox()
-    slot = db.Region(db.Box(pt.x - _um(ly, w / 2), bb.bottom, pt.x + _um(ly, w / 2), bb.top))
-    keep = m1 - (slot & db.Region(hit[0]))
+    h = _um(ly, w / 2)
+    if bb.height() > bb.width():
+        slot = db.Region(db.Box(bb.left, pt.y - h, bb.right, pt.y + h))
+    else:
+        slot = db.Region(db.Box(pt.x - h, bb.bottom, pt.x + h, bb.top))
+    keep = reg - (slot & db.Region(hit[0]))
     top.shapes(li).clear()
     top.shapes(li).insert(keep)
     ly.write(str(out))
@@ -147,7 +167,8 @@ def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
         "no_contact": no_contact(gds, out / "no_contact.gds", plan["only_contact_pin"]),
         "labels_swapped": labels_swapped(gds, out / "labels_swapped.gds", a, b),
         "cdl_swapped": cdl_swapped(cdl, out / "cdl_swapped.cdl", a, b),
-        "inner_cut": inner_cut(gds, out / "inner_cut.gds", *plan["inner_cut_at"]),
+        "inner_cut": inner_cut(gds, out / "inner_cut.gds", *plan["inner_cut_at"],
+                               layer=plan.get("inner_cut_layer", "Metal1")),
         "pin_moved": pin_moved(lef, out / "pin_moved.lef", plan["lef_pin"]),
     }
 

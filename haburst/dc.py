@@ -80,10 +80,10 @@ def cases(spec: CellSpec, vdd: float) -> list[tuple[str, str, float, dict[str, f
     return out
 
 
-def deck(spec: CellSpec, netlist: Path, corner: str) -> str:
+def deck(spec: CellSpec, netlist: Path, corner: str, points) -> str:
+    """One op per point (every pin's level, the pin whose current is echoed)."""
     from .charlib import subckt_ports
     c = t.CORNERS[corner]
-    vdd = c["vdd"]
     ports = subckt_ports(netlist, spec.name)
     if sorted(p.lower() for p in ports) != sorted(p.lower() for p in spec.port_order):
         raise SystemExit(f"{netlist}: ports {ports}, the description has {spec.port_order}")
@@ -92,38 +92,43 @@ def deck(spec: CellSpec, netlist: Path, corner: str) -> str:
     L += [f"V{p.lower()} n_{p.lower()} 0 0" for p in spec.port_order]
     L.append(f"XDUT {' '.join('n_' + p.lower() for p in ports)} {spec.name}")
     L += [".control", "set num_threads=1", "option gmin=1e-15 abstol=1e-16 reltol=1e-6"]
-    for k, (sw, fig, vds, lv, end) in enumerate(cases(spec, vdd)):
+    for k, (lv, end) in enumerate(points):
         L += [f"alter v{p.lower()} dc = {v:.6g}" for p, v in lv.items()]
-        L += ["op", f"echo \"DC {k} {sw} {fig} $&i(v{end.lower()})\""]
+        L += ["op", f"echo \"DC {k} $&i(v{end.lower()})\""]
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def measure(cell: str, netlist: Path, corner: str) -> dict[str, dict[str, float]]:
-    """{switch: {"r20": ohm, "r150": ohm, "ioff": A}} on one netlist at one corner."""
+def solve(cell: str, netlist: Path, corner: str, points, tag: str) -> list[float]:
+    """|I| at each point, from one ngspice run in build/dc/CELL/CORNER/TAG_NETLIST."""
     from .sim import spice_env
     spec = cells.spec(cell)
-    d = t.BUILD / "dc" / cell / corner / re.sub(r"\W", "_", Path(netlist).name)
+    safe = re.sub(r"\W", "_", Path(netlist).name)
+    d = t.BUILD / "dc" / cell / corner / f"{tag}_{safe}"
     d.mkdir(parents=True, exist_ok=True)
-    (d / "dc.sp").write_text(deck(spec, Path(netlist), corner))
+    (d / "dc.sp").write_text(deck(spec, Path(netlist), corner, points))
     p = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=d, env=spice_env(d),
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (d / "dc.out").write_text(p.stdout + p.stderr)
-    lines = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("DC ")]
-    vdd = t.CORNERS[corner]["vdd"]
-    cs = cases(spec, vdd)
+    got = {int(f[0]): abs(float(f[1])) for f in
+           (ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("DC "))}
+    if sorted(got) != list(range(len(points))):
+        raise RuntimeError(f"{cell} {corner}: ngspice gave {len(got)} of {len(points)} points "
+                           f"(see {d}/dc.out)")
+    return [got[k] for k in range(len(points))]
+
+
+def measure(cell: str, netlist: Path, corner: str) -> dict[str, dict[str, float]]:
+    """{switch: {"r20": ohm, "r150": ohm, "ioff": A}} on one netlist at one corner."""
+    spec = cells.spec(cell)
+    cs = cases(spec, t.CORNERS[corner]["vdd"])
+    got = solve(cell, netlist, corner, [(lv, end) for _, _, _, lv, end in cs], "dc")
     out: dict[str, dict[str, float]] = {}
-    for f in lines:
-        k, sw, fig, i = int(f[0]), f[1], f[2], abs(float(f[3]))
-        vds = cs[k][2]
+    for (sw, fig, vds, _, _), i in zip(cs, got):
         if fig.startswith("r"):
             out.setdefault(sw, {})[fig] = vds / i if i > 0 else float("inf")
         else:
             out.setdefault(sw, {})[fig] = i
-    want = {(s, f) for s, f, *_ in cs}
-    got = {(s, f) for s, d_ in out.items() for f in d_}
-    if want != got:
-        raise RuntimeError(f"{cell} {corner}: ngspice gave {sorted(got)}, want {sorted(want)} (see {d})")
     return out
 
 

@@ -80,6 +80,56 @@ def parse(lef: Path) -> dict[str, LefMacro]:
     return macros
 
 
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+          "Metal5": (67, 0)}
+VIAS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0)}
+STRAP_LEF = ("Metal3", "Metal4", "Metal5")
+
+
+class Nets:
+    """The cell's metal nets (Metal1..Metal5 joined through Via1..Via4), named by the
+    pin labels (datatype 25 of each metal)."""
+
+    def __init__(self, ly, cell):
+        import klayout.db as db
+        self.db, self.ly = db, ly
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+        self.layers, self.labels = {}, {}
+        for name, (l, d) in METALS.items():
+            self.layers[name] = self.l2n.make_layer(ly.layer(l, d), name)
+            self.labels[name] = self.l2n.make_text_layer(ly.layer(l, 25), name + "_lbl")
+            self.l2n.connect(self.layers[name])
+            self.l2n.connect(self.layers[name], self.labels[name])
+        order = list(METALS)
+        for (vn, (l, d)), lo, hi in zip(VIAS.items(), order, order[1:]):
+            v = self.l2n.make_layer(ly.layer(l, d), vn)
+            self.l2n.connect(v)
+            self.l2n.connect(self.layers[lo], v)
+            self.l2n.connect(v, self.layers[hi])
+        self.l2n.extract_netlist()
+        self.texts = {}
+        for name, (l, d) in METALS.items():
+            for s in cell.shapes(ly.layer(l, 25)).each():
+                if s.is_text():
+                    self.texts.setdefault(s.text_string, name)
+
+    def label_layer(self, pin: str) -> str | None:
+        return self.texts.get(pin)
+
+    def net_under(self, layer: str, x1, y1, x2, y2) -> str | None:
+        """The name of the net whose shapes on `layer` cover the rectangle; None if no
+        one shape covers it.  An unnamed net reads '?'."""
+        db = self.db
+        box = db.DBox(x1, y1, x2, y2).to_itype(self.ly.dbu)
+        net = self.l2n.probe_net(self.layers[layer], db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+        if net is None:
+            return None
+        shapes = self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
+        if not (db.Region(box) - shapes).is_empty():
+            return None
+        return net.name or "?"
+
+
 def check(lef: Path, gds: Path) -> list[str]:
     """Problems found; [] is the pass."""
     import klayout.db as db
@@ -96,38 +146,44 @@ def check(lef: Path, gds: Path) -> list[str]:
             errs.append(f"{m.name}: CLASS {m.cls} SITE {m.site}, want CORE / CoreSite")
         if abs(h - t.ROW_H) > 1e-6 or abs(w / t.SITE_W - round(w / t.SITE_W)) > 1e-6:
             errs.append(f"{m.name}: SIZE {w} BY {h} is not whole sites by {t.ROW_H}")
-        m1 = db.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
-        labels = {}
-        for s in cell.shapes(ly.layer(8, 25)).each():
-            if s.is_text():
-                labels.setdefault(s.text_string, []).append(s.text.trans.disp)
+        nets = Nets(ly, cell)
         for want, use, yc in (("VDD", "POWER", t.ROW_H), ("VSS", "GROUND", 0.0)):
             p = m.pins.get(want)
             rail = (0.0, yc - t.RAIL_W / 2, w, yc + t.RAIL_W / 2)
             if p is None or p.use != use:
                 errs.append(f"{m.name}: pin {want} missing or not USE {use}")
-            elif not any(abs(r[1] - rail[0]) + abs(r[2] - rail[1]) + abs(r[3] - rail[2]) + abs(r[4] - rail[3]) < 1e-6
+            elif not any(r[0] == "Metal1" and abs(r[1] - rail[0]) + abs(r[2] - rail[1]) + abs(r[3] - rail[2]) + abs(r[4] - rail[3]) < 1e-6
                          for r in p.rects):
                 errs.append(f"{m.name}: pin {want} has no Metal1 rail {rail}")
         for p in m.pins.values():
             if not p.rects:
                 errs.append(f"{m.name}/{p.name}: no shapes")
-            pts = labels.get(p.name, [])
-            if not pts:
+            lab = nets.label_layer(p.name)
+            if lab is None:
                 errs.append(f"{m.name}/{p.name}: no label in the GDS")
                 continue
             for layer, x1, y1, x2, y2 in p.rects:
-                if layer != "Metal1":
+                if layer not in METALS:
                     errs.append(f"{m.name}/{p.name}: shape on {layer}")
                     continue
-                box = db.DBox(x1, y1, x2, y2).to_itype(ly.dbu)
-                owner = [poly for poly in m1.each() if poly.bbox().contains(box.p1)
-                         and (db.Region(box) - db.Region(poly)).is_empty()]
-                if not owner:
-                    errs.append(f"{m.name}/{p.name}: RECT {x1} {y1} {x2} {y2} is off the GDS Metal1")
-                elif not any(owner[0].inside(pt) or db.Region(owner[0]).interacting(
-                        db.Region(db.Box(pt, pt).enlarged(1))).count() for pt in pts):
-                    errs.append(f"{m.name}/{p.name}: RECT {x1} {y1} {x2} {y2} is on Metal1 of another net")
+                on = nets.net_under(layer, x1, y1, x2, y2)
+                if on is None:
+                    errs.append(f"{m.name}/{p.name}: RECT {x1} {y1} {x2} {y2} is off the GDS {layer}")
+                elif on != p.name:
+                    errs.append(f"{m.name}/{p.name}: RECT {x1} {y1} {x2} {y2} is on {layer} "
+                                f"of another net ({on})")
+            band = t.BANDS.get(p.name)
+            if lab != "Metal1" and band is not None:
+                # a bridge strap: on its band, every strap layer, the full cell width
+                for layer in STRAP_LEF:
+                    if not any(r[0] == layer and abs(r[1]) < 1e-6 and abs(r[3] - w) < 1e-6
+                               and abs(r[2] - band[0]) < 1e-6 and abs(r[4] - band[1]) < 1e-6
+                               for r in p.rects):
+                        errs.append(f"{m.name}/{p.name}: no {layer} strap 0 {band[0]} {w} {band[1]}")
+                continue
+            if lab != "Metal1":
+                errs.append(f"{m.name}/{p.name}: labelled on {lab}, which is no strap's band")
+                continue
             if p.use not in ("POWER", "GROUND"):
                 g = t.M1_PITCH
                 hit = any(

@@ -29,6 +29,14 @@ def truth_path(cell: str) -> Path:
     return t.ROOT / "tests" / "cases" / f"{cell}_truth.txt"
 
 
+def outputs_of(spec) -> list[str]:
+    """The truth table's result columns: the outputs, or a switch cell's switches (its
+    conduction table: 1 = conducts, 0 = off)."""
+    if spec.is_switch:
+        return [sw.name for sw in spec.switches]
+    return [o.name for o in spec.outputs]
+
+
 def truth(cell: str) -> tuple[list[str], list[str], list[tuple[dict[str, str], dict[str, str]]]]:
     """(inputs, outputs, rows of ({input: value}, {output: value})), values 0 1 x z."""
     spec = cells.spec(cell)
@@ -38,12 +46,13 @@ def truth(cell: str) -> tuple[list[str], list[str], list[tuple[dict[str, str], d
     rows = [l.split("#")[0].split() for l in path.read_text().splitlines()]
     rows = [r for r in rows if r]
     head, body = rows[0], rows[1:]
+    names = outputs_of(spec)
     ins = [n for n in head if n in spec.inputs]
-    outs = [n for n in head if n in [o.name for o in spec.outputs]]
+    outs = [n for n in head if n in names]
     if sorted(ins + outs) != sorted(head) or sorted(ins) != sorted(spec.inputs) \
-            or sorted(outs) != sorted(o.name for o in spec.outputs):
+            or sorted(outs) != sorted(names):
         raise SystemExit(f"{path}: columns {head}, the description has inputs {spec.inputs} "
-                         f"and outputs {[o.name for o in spec.outputs]}")
+                         f"and {'switches' if spec.is_switch else 'outputs'} {names}")
     cases = []
     for r in body:
         if len(r) != len(head) or any(v not in "01xz" for v in r):
@@ -99,8 +108,42 @@ def deck(cell: str, netlist: Path, corner: str, ins, outs, cases) -> str:
     return "\n".join(L) + "\n"
 
 
+ON_MAX, OFF_MIN = 2.0, 1e4     # a conducting switch: R <= 2 x its R_on; an off one >= 1e4 x
+
+
+def run_switches(cell: str, netlist: Path, corner: str) -> list[str]:
+    """A switch cell's conduction table: in each row, each switch's resistance at
+    |Vds| = 20 mV (haburst.dc's set-up with the row's inputs) against its R_on."""
+    from . import dc
+    spec = cells.spec(cell)
+    ins, outs, rows = truth(cell)
+    vdd = t.CORNERS[corner]["vdd"]
+    ron = dc.measure(cell, netlist, corner)
+    errs = []
+    lv_rows = []
+    for vals, want in rows:
+        if any(v not in "01" for v in vals.values()):
+            continue
+        env = {k: int(v) for k, v in vals.items()}
+        for sw in spec.switches:
+            case = next(c for c in dc.cases(spec, vdd) if c[0] == sw.name and c[1] == "r20")
+            lv = {**case[3], **{p: vdd * env[p] for p in spec.inputs}}
+            lv_rows.append((vals, sw, want[sw.name], lv, case[4], case[2]))
+    got = dc.solve(cell, netlist, corner, [(lv, end) for *_, lv, end, _ in lv_rows], "truth")
+    for (vals, sw, w, _, _, vds), i in zip(lv_rows, got):
+        r = vds / i if i > 0 else float("inf")
+        ref = ron[sw.name]["r20"]
+        ok = r <= ON_MAX * ref if w == "1" else r >= OFF_MIN * ref
+        if not ok:
+            errs.append(f"{corner} {vals}: {sw.name} R = {r:.4g} ohm (R_on {ref:.4g}), want "
+                        + ("conducting" if w == "1" else "off"))
+    return errs
+
+
 def run(cell: str, netlist: Path, corner: str) -> list[str]:
     """Mismatches, [] is the pass."""
+    if cells.spec(cell).is_switch:
+        return run_switches(cell, netlist, corner)
     ins, outs, rows = truth(cell)
     cases = [r for r in rows if all(v in "01" for v in r[0].values())]
     run_dir = t.BUILD / "sim" / f"{cell}_{corner}"
@@ -150,8 +193,9 @@ def main(argv=None) -> int:
         for c in a.corner:
             e = run(cell, net, c)
             errs += e
-            print(f"SIM {cell} {c}: " + ("every row as the truth table, Hi-Z follows the pull both ways"
-                                          if not e else f"{len(e)} mismatches"))
+            ok = ("every switch conducts or not as its table" if cells.spec(cell).is_switch
+                  else "every row as the truth table, Hi-Z follows the pull both ways")
+            print(f"SIM {cell} {c}: " + (ok if not e else f"{len(e)} mismatches"))
     for e in errs:
         print("FAIL", e)
     return 1 if errs else 0

@@ -51,6 +51,7 @@ CNT_PITCH = t.CNT_A + t.CNT_B                       # 0.34 contacts along a colu
 VIA_PITCH = t.VIA_A + t.VIA_B                       # 0.41
 M1_COL = t.CNT_A + 2 * t.M1_C1                      # 0.26 Metal1 column (Via1 enclosed 0.035)
 M2_COL = t.VIA_A + 2 * t.VIA_ENC                    # 0.29 Metal2 column
+M1_TOP = 3.00                # Metal1 columns' top: clear of the VDD rail by more than M1.e
 
 
 def gate(tok: str) -> str | None:
@@ -105,11 +106,9 @@ def bands(c: Cell, nets=tuple(t.BANDS)) -> None:
             for k in range(nx):
                 for v in ("v3", "v4"):
                     c.box(v, x0 + k * VIA_PITCH, vy, t.VIA_A + 0.01, t.VIA_A + 0.01)
-        # the label (the extracted port node) at the middle of the cell and band, or
-        # at the band's top where the middle is a gate bus's row
+        # the label (the extracted port node) at the middle of the cell and of the
+        # band, between the band's two via rows
         y = (lo + hi) / 2
-        if any(abs(y - yb) < BUS_H / 2 + 0.05 for yb in (Y_BUS_BOT, Y_BUS_TOP)):
-            y = hi - 0.05
         c.pin(net, c.add("m3", w / 2 - 0.05, y - 0.05, w / 2 + 0.05, y + 0.05))
 
 
@@ -155,7 +154,10 @@ def strip(name: str, seq: tuple[str, ...], w: float, top: tuple[str, ...] = ()) 
     if n < 1:
         raise ValueError(f"{name}: no contact fits a {w} um finger")
     cys = [c_lo + hc + k * CNT_PITCH for k in range(n)]
-    m1_lo, m1_hi = cys[0] - hc - t.M1_C1, cys[-1] + hc + t.M1_C1
+    # the Metal1 column runs as high as the cell allows, beyond a short finger's
+    # contacts, so that Via1s along it carry the column's current (haburst.em)
+    m1_lo = cys[0] - hc - t.M1_C1
+    m1_hi = (Y_BUS_TOP - BUS_H / 2 - t.M1_B) if top_gates else M1_TOP
     for tok, cx in zip(seq, x):
         if gate(tok):
             continue
@@ -208,15 +210,15 @@ def leg_seq(fingers: int) -> tuple[str, ...]:
 
 def damage(seq: tuple[str, ...], w: float, a: str, b: str) -> dict:
     """What the damaged copies (haburst.damage) touch: the Metal1 bus of gate a widened
-    towards its neighbour, a's poly contacts removed, a and b swapped, the Metal1 column
-    of the first contact column cut across under its band, a's LEF pin moved."""
+    towards its neighbour, a's poly contacts removed, a and b swapped, the first
+    contact column's Via1s removed (it no longer reaches its strap), a's LEF pin moved."""
     x = xs(seq)
     return dict(
         m1_space_pin=a,
         only_contact_pin=a,
         swap=(a, b),
-        inner_cut_at=(x[0], t.BANDS[seq[0]][0] - 0.1),   # its Metal2 column, under its band
-        inner_cut_layer="Metal2",
+        inner_cut_at=(x[0], D_BOT),       # the first contact column's Via1s removed
+        inner_cut_layer="Via1",
         lef_pin=a,
     )
 
