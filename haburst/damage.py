@@ -10,6 +10,8 @@ Writes into build/damaged/CELL/ (from build/cells/CELL.* and cdl/CELL.cdl):
   inner_cut.gds      the Metal1 strap of an inner node cut (a switch cell: a contact
                      column's Metal2 under its band, or a keeper's source column)           -> LVS
   pin_moved.lef      a LEF pin rectangle moved off its Metal1 shape                        -> LEF check
+  gate_cut.gds       (a leg) the poly contact of one code gate finger removed, so that
+                     finger's gate floats                                  -> DC test after extraction
 The Liberty copy (a delay halved) is made by haburst.libcheck.
 """
 from __future__ import annotations
@@ -140,6 +142,19 @@ def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20,
     return out
 
 
+def gate_cut(gds: Path, out: Path, x: float, y: float) -> Path:
+    """Remove the Cont of the poly contact at (x, y): the gate finger it fed floats."""
+    ly, top = _load(gds)
+    li = ly.layer(*CONT)
+    pt = db.DPoint(x, y).to_itype(ly.dbu)
+    gone = [s for s in top.shapes(li).each() if s.bbox().contains(pt)]
+    if len(gone) != 1:
+        raise RuntimeError(f"{len(gone)} Cont at ({x}, {y}), want one")
+    top.shapes(li).erase(gone[0])
+    ly.write(str(out))
+    return out
+
+
 def pin_moved(lef: Path, out: Path, pin: str, dy: float = 1.0) -> Path:
     text = Path(lef).read_text()
     m = re.search(rf"(PIN {pin}\b.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
@@ -170,7 +185,8 @@ def make_all(name: str, out: Path | None = None) -> dict[str, Path]:
         "inner_cut": inner_cut(gds, out / "inner_cut.gds", *plan["inner_cut_at"],
                                layer=plan.get("inner_cut_layer", "Metal1")),
         "pin_moved": pin_moved(lef, out / "pin_moved.lef", plan["lef_pin"]),
-    }
+    } | ({"gate_cut": gate_cut(gds, out / "gate_cut.gds", *plan["gate_cut_at"])}
+         if "gate_cut_at" in plan else {})
 
 
 def main(argv=None) -> None:

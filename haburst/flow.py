@@ -48,10 +48,17 @@ def block_v() -> Path:
     return Path(os.environ.get("HB_BLOCK_V") or tech.BUILD / "flow" / "block.v")
 
 
+def block_cells() -> list[str]:
+    """The cells the block holds: every logic cell of the list.  The switch cells join
+    it with the switch row (an abutted row on its own straps, the next step); until then
+    GAPS names them (haburst.gaps)."""
+    return [c for c in cells.CELLS if not cells.spec(c).is_switch]
+
+
 def block_verilog() -> str:
-    """hb_block: INSTANCES of every cell of the list between kit flops."""
+    """hb_block: INSTANCES of every logic cell of the list between kit flops."""
     ins, outs, body = [], [], []
-    for cell in cells.CELLS:
+    for cell in block_cells():
         spec = cells.spec(cell)
         for k in range(INSTANCES):
             inst = f"u_{cell}_{k}"
@@ -137,10 +144,10 @@ def cell_files() -> dict[str, list[Path]]:
     from haburst.charlib import lib_path
     b = tech.BUILD / "cells"
     return {
-        "lef": [b / f"{c}.lef" for c in cells.CELLS],
-        "gds": [b / f"{c}.gds" for c in cells.CELLS],
+        "lef": [b / f"{c}.lef" for c in block_cells()],
+        "gds": [b / f"{c}.gds" for c in block_cells()],
         "lib": [lib_path(lib_dir(), k) for k in tech.CORNERS],
-        "cdl": [tech.ROOT / "cdl" / f"{c}.cdl" for c in cells.CELLS],
+        "cdl": [tech.ROOT / "cdl" / f"{c}.cdl" for c in block_cells()],
     }
 
 
@@ -248,7 +255,7 @@ def run_flow(fresh: bool = True) -> tuple[bool, float]:
     if ok:
         # every hand instance must have survived to the routed netlist
         v = (results() / "6_final.v").read_text()
-        for cell in cells.CELLS:
+        for cell in block_cells():
             pat = rf"^\s*{cell}\s+u_{cell}_\d+\b"
             n = len(re.findall(pat, v, re.M))
             want = len(re.findall(pat, block_v().read_text(), re.M))
@@ -410,12 +417,12 @@ def run_sta() -> tuple[bool, float]:
     from haburst.charlib import lib_path
     typ = lib_path(lib_dir(), "typ")
     hb_lib = f"read_liberty {{{typ}}}"
-    pins_of = " ".join(f"{c} {{{' '.join(cells.spec(c).signal_pins)}}}" for c in cells.CELLS)
+    pins_of = " ".join(f"{c} {{{' '.join(cells.spec(c).signal_pins)}}}" for c in block_cells())
     tcl = d / "sta.tcl"
     tcl.write_text(_STA_TCL.format(
         kit_lib=kit_typ_lib(), hb_lib=hb_lib, netlist=r / "6_final.v", top=TOP,
         sdc=r / "6_final.sdc", spef=r / "6_final.spef", report=report,
-        summary=summary, pins_of=pins_of, n_insts=INSTANCES * len(cells.CELLS),
+        summary=summary, pins_of=pins_of, n_insts=INSTANCES * len(block_cells()),
         libnames=", ".join([kit_typ_lib().name, typ.name])))
     report.unlink(missing_ok=True)
     summary.unlink(missing_ok=True)

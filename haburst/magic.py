@@ -85,7 +85,14 @@ def tcl(c: Cell, spec: CellSpec) -> str:
         "extract all",
         "ext2spice lvs",
         f"ext2spice -o {c.name}.spice",
-        # parasitic netlist: R and C (X-form, sg13_lv_* as subcircuits, for ngspice)
+    ] + pex_lines(c.name) + ["quit -noprompt"]
+    return "\n".join(x for x in L if x) + "\n"
+
+
+def pex_lines(name: str) -> list[str]:
+    """The parasitic netlist of the loaded cell: R and C (X-form, sg13_lv_* as
+    subcircuits, for ngspice)."""
+    return [
         "extract style ngspice()",
         "extract all",
         "ext2sim labels on",
@@ -97,10 +104,28 @@ def tcl(c: Cell, spec: CellSpec) -> str:
         "ext2spice rthresh 0",
         "ext2spice subcircuit top on",
         "ext2spice extresist on",
-        f"ext2spice -o {c.name}.pex.spice",
-        "quit -noprompt",
+        f"ext2spice -o {name}.pex.spice",
     ]
-    return "\n".join(x for x in L if x) + "\n"
+
+
+def extract_gds(gds: Path, top: str, work: Path) -> Path:
+    """The R/C netlist of a cell read back from a GDS (a damaged copy), as build() makes
+    it from the description: work/TOP.pex.spice."""
+    t.kit()
+    gds = Path(gds).resolve()
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise SystemExit(f"no such GDS: {gds}")
+    work.mkdir(parents=True, exist_ok=True)
+    for f in work.glob(f"{top}*"):
+        f.unlink()
+    script = work / f"{top}.extract.tcl"
+    script.write_text("\n".join(["drc off", "gds read " + str(gds), f"load {top}",
+                                 "select top cell"] + pex_lines(top) + ["quit -noprompt"]) + "\n")
+    run_magic(script, work)
+    out = work / f"{top}.pex.spice"
+    if not out.is_file() or out.stat().st_size == 0:
+        raise RuntimeError(f"magic wrote no {out.name}; see {work}")
+    return out
 
 
 def run_magic(script: Path, cwd: Path) -> str:

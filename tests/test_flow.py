@@ -71,15 +71,17 @@ def test_lvs_log_mismatch_fails():
 
 
 def test_block_from_the_cell_list():
-    """Every cell of the list, INSTANCES times, each signal pin on its own flop."""
+    """Every logic cell of the list, INSTANCES times, each signal pin on its own flop;
+    the switch cells wait for the switch row (GAPS names them)."""
     from haburst import cells
     v = flow.block_verilog()
-    n_in = sum(len(cells.spec(c).inputs) for c in cells.CELLS) * flow.INSTANCES
-    n_out = sum(len(cells.spec(c).outputs) for c in cells.CELLS) * flow.INSTANCES
+    assert flow.block_cells() == [c for c in cells.CELLS if not cells.spec(c).is_switch]
+    n_in = sum(len(cells.spec(c).inputs) for c in flow.block_cells()) * flow.INSTANCES
+    n_out = sum(len(cells.spec(c).outputs) for c in flow.block_cells()) * flow.INSTANCES
     ports = flow.verilog_ports(v)
     assert ports == ["clk", "rst_n"] + [f"din[{i}]" for i in range(n_in)] + \
         [f"q[{i}]" for i in range(n_out)]
-    for c in cells.CELLS:
+    for c in flow.block_cells():
         assert len(re.findall(rf"^\s*{c}\s+u_{c}_\d+ ", v, re.M)) == flow.INSTANCES
     assert len(re.findall(r"^\s*sg13g2_dfrbp_1 ", v, re.M)) == n_in + n_out
 

@@ -51,6 +51,7 @@ CNT_PITCH = t.CNT_A + t.CNT_B                       # 0.34 contacts along a colu
 VIA_PITCH = t.VIA_A + t.VIA_B                       # 0.41
 M1_COL = t.CNT_A + 2 * t.M1_C1                      # 0.26 Metal1 column (Via1 enclosed 0.035)
 M2_COL = t.VIA_A + 2 * t.VIA_ENC                    # 0.29 Metal2 column
+BUS_MIN = 0.40               # a gate bus at least this long: M1.d (0.09 um^2) at 0.26 um high
 M1_TOP = 3.00                # Metal1 columns' top: clear of the VDD rail by more than M1.e
 
 
@@ -142,7 +143,9 @@ def strip(name: str, seq: tuple[str, ...], w: float, top: tuple[str, ...] = ()) 
         pads.setdefault(g, []).append(gx)
     for g, gxs in pads.items():
         y = Y_BUS_TOP if g in top else Y_BUS_BOT
-        x1, x2 = _grid_span(min(gxs) - BUS_H / 2, max(gxs) + BUS_H / 2)
+        x1, x2 = min(gxs) - BUS_H / 2, max(gxs) + BUS_H / 2
+        grow = max(0.0, BUS_MIN - (x2 - x1)) / 2          # M1.d: area >= 0.09 um^2
+        x1, x2 = _grid_span(x1 - grow, x2 + grow)
         c.pin(g, c.add("m1", x1, y - BUS_H / 2, x2, y + BUS_H / 2))
 
     # contact columns: Cont rows on the diffusion, clear of the gate buses by M1.b
@@ -284,3 +287,55 @@ def keeper_damage() -> dict:
         inner_cut_layer="Metal1",
         lef_pin="PAUSE",
     )
+
+
+# --- the legs --------------------------------------------------------------------------
+BASE_FINGERS, BASE_W = 8, 0.815      # hb_swbase: 6.52 um a side
+I_LEG = 0.5   # mA a leg's paths are rated for: leg k carries at most 2.94 mA x W_k over
+              # the base and legs 1..k together, 0.37 mA for the graded legs (docs/switches.md)
+
+
+def leg_fingers(w: float) -> int:
+    """One finger up to the tallest that fits under the code gates' bus, else an even
+    number of equal fingers (on the 5 nm grid)."""
+    wmax = D_TOP_TOPGATE - D_BOT
+    if w <= wmax + 1e-9:
+        return 1
+    n = 2
+    while w / n > wmax + 1e-9:
+        n += 2
+    return n
+
+
+def leg_spec(name: str, w: float):
+    """A thermometer leg: per side a data NMOS (D1 at OUTP, D2 at OUTN) in series with
+    the code NMOS (gate C) to GR, each w um wide."""
+    from ..spec import CellSpec, PinSpec, Switch
+    ng = leg_fingers(w)
+    seq = leg_seq(ng)
+    fw = round(w / ng, 3)
+    x = xs(seq)
+    c_first = next(xx for tok, xx in zip(seq, x) if tok == "g:C")
+    return CellSpec(
+        name=name,
+        what=f"a thermometer leg of the bridge's lower switches: OUTP -> GR through D1 and C, "
+             f"OUTN -> GR through D2 and C, {w} um NMOS each ({ng} x {fw} um)",
+        pins=(PinSpec("D1", "input"),
+              PinSpec("D2", "input"),
+              PinSpec("C", "input"),
+              PinSpec("OUTP", "inout"),
+              PinSpec("OUTN", "inout"),
+              PinSpec("VS", "inout", "power", level=t.VS),
+              PinSpec("GR", "inout", "ground"),
+              PinSpec("VDD", "inout", "power"),
+              PinSpec("VSS", "inout", "ground")),
+        switches=(Switch("SWP", "OUTP", "GR", ("D1", "C"), w, ng, vds=t.VS),
+                  Switch("SWN", "OUTN", "GR", ("D2", "C"), w, ng, vds=t.VS)),
+        em={"OUTP": I_LEG, "OUTN": I_LEG, "GR": I_LEG},
+        damage=damage(seq, fw, "D1", "D2") | {"gate_cut_at": (c_first, Y_BUS_TOP)},
+    )
+
+
+def leg(name: str, w: float) -> Cell:
+    ng = leg_fingers(w)
+    return strip(name, leg_seq(ng), round(w / ng, 3), top=("C",))
