@@ -15,7 +15,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT := $(shell test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech && echo yes)
 
-.PHONY: all build setup cells drc abut lvs xor lefcheck sim damaged lib xcheck bench verilog flow report gaps views test test-kit clean
+.PHONY: all build setup cells drc abut lvs xor lefcheck sim dc em damaged lib xcheck bench verilog flow report gaps views test test-kit clean
 
 # Without the kit there is nothing to build or check: say `nokit` and stop.
 ifeq ($(KIT),yes)
@@ -26,7 +26,7 @@ all test:
 	@echo nokit
 endif
 
-build: setup cells drc abut lvs xor lefcheck sim lib xcheck bench flow
+build: setup cells drc abut lvs xor lefcheck sim dc em lib xcheck bench flow
 	@cat reports/GAPS.md
 
 setup: $(B)/.setup
@@ -55,6 +55,14 @@ lefcheck: cells
 
 sim: cells
 	$(PYTHON) -m haburst.sim
+
+# the switch cells' DC test after extraction (R_on, off current against the schematic)
+dc: cells
+	$(PYTHON) -m haburst.dc
+
+# the bridge's current paths against the kit's current-density rules
+em: cells
+	$(PYTHON) -m haburst.em
 
 damaged: cells
 	$(PYTHON) -m haburst.damage

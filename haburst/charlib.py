@@ -166,6 +166,7 @@ def _tstop(r: float, cl_pf: float, extra: float = 0.0, scale: float = 1.0) -> fl
 
 
 def _supplies(spec: CellSpec) -> tuple[str, str]:
+    """The rails of a cell with timing arcs: its one power and one ground pin (lower case)."""
     pw = [p.name for p in spec.pins if p.use == "power"]
     gd = [p.name for p in spec.pins if p.use == "ground"]
     if len(pw) != 1 or len(gd) != 1:
@@ -173,16 +174,39 @@ def _supplies(spec: CellSpec) -> tuple[str, str]:
     return pw[0].lower(), gd[0].lower()
 
 
-def _header(dut: Dut, job: str, corner: str) -> list[str]:
+def _rails(spec: CellSpec, vdd: float) -> dict[str, float]:
+    """Every power and ground pin at its level (spec.fixed_levels: VDD and VSS at the
+    rails, a bias pin at its own level), the power pins first."""
+    fixed = spec.fixed_levels(vdd)
+    return {p.name: fixed[p.name] for use in ("power", "ground")
+            for p in spec.pins if p.use == use}
+
+
+def _pin_deck_held(spec: CellSpec, vdd: float) -> dict[str, float]:
+    """The pins the pins deck holds by an ideal source: the rails; for a switch cell
+    every non-input pin, at spec.pin_deck_levels (no DC path whatever the gates do)."""
+    return spec.pin_deck_levels(vdd) if spec.is_switch else _rails(spec, vdd)
+
+
+def _drawing(held: dict[str, float]) -> list[tuple[str, float, str]]:
+    """(pin, level, suffix of its energy measurements) of every held source that is not
+    at 0 V: the energy drawn from the supplies is -sum(V x charge) over these (VDD alone
+    for a logic cell, whose measurements keep their plain names e1, e2)."""
+    src = [(p, v) for p, v in held.items() if v != 0]
+    return [(p, v, "" if k == 0 else f"_{k}") for k, (p, v) in enumerate(src)]
+
+
+def _header(dut: Dut, job: str, corner: str, held: dict[str, float] | None = None) -> list[str]:
+    """Models, netlist, and an ideal source on every held pin (default: the rails at
+    their levels)."""
     c = tech.CORNERS[corner]
-    pw, gd = _supplies(dut.spec)
+    held = _rails(dut.spec, c["vdd"]) if held is None else held
     return [
         f"* haburst charlib {dut.subckt} {corner} {job}",
         f".lib cornerMOSlv.lib {c['mos']}",
         f".include \"{dut.netlist.resolve()}\"",
         f".temp {c['temp']}",
-        f"V{pw} {pw} 0 {c['vdd']}",
-        f"V{gd} {gd} 0 0",
+        *[f"V{p.lower()} {p.lower()} 0 {v:.6g}" for p, v in held.items()],
         f"XDUT {' '.join(dut.nodes)} {dut.subckt}",
     ]
 
@@ -283,21 +307,35 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
     return "\n".join(net + _control(body)) + "\n"
 
 
+def _state_held(spec: CellSpec, env: dict[str, int], levels: dict[str, int],
+                vdd: float) -> dict[str, float]:
+    """The pins held per leakage state besides the rails and the inputs: a logic cell's
+    outputs at their levels; a switch cell's terminals at spec.terminal_levels."""
+    if spec.is_switch:
+        lv = spec.terminal_levels(env, vdd)
+        return {t: lv[t] for t in spec.terminals}
+    return {o: levels[o] * vdd for o in levels}
+
+
 def deck_leak(dut: Dut, corner: str) -> str:
-    """DC leakage in every leakage state of the cell; outputs held at their level."""
+    """DC leakage in every leakage state of the cell: every non-input pin held by an
+    ideal source at its level (outputs at their level; a switch cell's terminals at
+    spec.terminal_levels, its bias pins at theirs); power delivered by all sources."""
     vdd = tech.CORNERS[corner]["vdd"]
-    pw, _ = _supplies(dut.spec)
     spec = dut.spec
+    rails = _rails(spec, vdd)
     states = spec.leakage_states()
-    net = _header(dut, "leak", corner) + _sources(dut, vdd, states[0][0], None)
-    net += [f"V{o.name.lower()} {o.name.lower()} 0 0" for o in spec.outputs]
+    moving = spec.terminals if spec.is_switch else [o.name for o in spec.outputs]
+    net = _header(dut, "leak", corner, rails) + _sources(dut, vdd, states[0][0], None)
+    net += [f"V{n.lower()} {n.lower()} 0 0" for n in moving]
     body = []
     for k, (env, levels) in enumerate(states):
         volts = {p: dut.level(p, env[p] * vdd, vdd) for p in spec.inputs}
-        volts.update({o: levels[o] * vdd for o in levels})
+        volts.update(_state_held(spec, env, levels, vdd))
         body += [f"alter v{p.lower()} dc = {v:.6g}" for p, v in volts.items()]
-        lines = ["op", f"let p = -({vdd}*i(v{pw}) + "
-                 + " + ".join(f"{v:.6g}*i(v{p.lower()})" for p, v in volts.items()) + ")"]
+        terms = [f"{v}*i(v{p.lower()})" for p, v in rails.items() if v != 0]
+        terms += [f"{v:.6g}*i(v{p.lower()})" for p, v in volts.items()]
+        lines = ["op", "let p = -(" + " + ".join(terms) + ")"]
         body += _meas_block(str(k), lines, ["p"])
     return "\n".join(net + _control(body, "gmin=1e-15 abstol=1e-16 reltol=1e-6")) + "\n"
 
@@ -327,9 +365,9 @@ def pin_plan(spec: CellSpec) -> list[tuple[str, str, dict[str, int], int]]:
 def deck_pins(dut: Dut, corner: str) -> str:
     """Input capacitances (mid slew/load) and input-pin (passive) energies."""
     vdd = tech.CORNERS[corner]["vdd"]
-    pw, _ = _supplies(dut.spec)
     spec = dut.spec
-    net = _header(dut, "pins", corner)
+    held = _pin_deck_held(spec, vdd)
+    net = _header(dut, "pins", corner, held)
     net += [f"V{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in spec.inputs]
     net += [f"CL_{o.name.lower()} {o.name.lower()} 0 1f" for o in spec.outputs]
     body = []
@@ -349,10 +387,13 @@ def deck_pins(dut: Dut, corner: str) -> str:
                      *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs],
                      f"tran {t2 / NPTS:.6g} {t2:.6g}"]
             lines = [f"meas tran q1 integ i(v{p.lower()}) from=0 to={t1:.6g}",
-                     f"meas tran q2 integ i(v{p.lower()}) from={t1:.6g} to={t2:.6g}",
-                     f"meas tran e1 integ i(v{pw}) from=0 to={t1:.6g}",
-                     f"meas tran e2 integ i(v{pw}) from={t1:.6g} to={t2:.6g}"]
-            body += _meas_block(tag, lines, ["q1", "q2", "e1", "e2"])
+                     f"meas tran q2 integ i(v{p.lower()}) from={t1:.6g} to={t2:.6g}"]
+            names = ["q1", "q2"]
+            for src, _, sfx in _drawing(held):
+                lines += [f"meas tran e1{sfx} integ i(v{src.lower()}) from=0 to={t1:.6g}",
+                          f"meas tran e2{sfx} integ i(v{src.lower()}) from={t1:.6g} to={t2:.6g}"]
+                names += [f"e1{sfx}", f"e2{sfx}"]
+            body += _meas_block(tag, lines, names)
     return "\n".join(net + _control(body)) + "\n"
 
 
@@ -443,12 +484,21 @@ def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
 
 def _pins_job(dut: Dut, corner: str) -> dict:
     vdd = tech.CORNERS[corner]["vdd"]
+    src = _drawing(_pin_deck_held(dut.spec, vdd))
     out = {}
     d = run_dir(dut.subckt, corner, "pins" if dut.subckt == dut.spec.name else "kit_pins")
+
+    def drawn(v, edge):                                                  # pJ
+        e = None
+        for _, lv, sfx in src:
+            x = -v[f"{edge}{sfx}"] * lv * 1e12
+            e = x if e is None else e + x
+        return e
+
     for keys, v in map(_vals, ngspice(deck_pins(dut, corner), d)):
         out[(int(keys[0]), int(keys[1]))] = dict(
             c1=abs(v["q1"]) / vdd * 1e12, c2=abs(v["q2"]) / vdd * 1e12,   # pF
-            e1=-v["e1"] * vdd * 1e12, e2=-v["e2"] * vdd * 1e12)          # pJ
+            e1=drawn(v, "e1"), e2=drawn(v, "e2"))                          # pJ
     return out
 
 
@@ -601,12 +651,24 @@ def cell_lines(spec: CellSpec, res: dict, width: float) -> list[str]:
             L += _table("fall_power", TEMPLATE_PIN, d["power"][1], ind, one_d=True)
             L.append("      }")
         L.append("    }")
+    for t in spec.terminals:
+        # a switch terminal: a signal pin both ways, no function, no timing
+        L += [f"    pin ({t}) {{", '      direction : "inout";', "    }"]
     return L + ["  }"]
 
 
-def header_lines(corner: str, sources: str) -> list[str]:
+def header_lines(corner: str, sources: str, switches: bool = False) -> list[str]:
+    """The library header; switches: the file holds switch cells (a comment says how
+    they are characterized)."""
     c = tech.CORNERS[corner]
     name = lib_name(corner)
+    tail = ["   at 1 (its level is part of the state). See docs/characterization.md. */"]
+    if switches:
+        tail = ["   at 1 (its level is part of the state).  Switch cells (no output, no timing",
+                "   arc; terminals inout): leakage per input state with every non-input pin held",
+                "   at its level in use (bias pins at their own level); input pins with every",
+                "   non-input pin held where no switch carries DC current, energies drawn from",
+                "   every held source. See docs/characterization.md. */"]
     return [
         f"/* {name}: haburst cells, characterized by haburst.charlib (ngspice, models",
         f"   cornerMOSlv.lib {c['mos']}) from {sources}.",
@@ -615,7 +677,7 @@ def header_lines(corner: str, sources: str) -> list[str]:
         f"   three_state_disable: {R_PULL / 1e3:g} kOhm pull to the opposite rail,",
         f"   delay from the enable pin's 50% to the output {DIS_FRAC * 100:g}% of VDD away",
         "   from its level.  Leakage: every input state, a released output held at 0 and",
-        "   at 1 (its level is part of the state). See docs/characterization.md. */",
+        *tail,
         f"library ({name}) {{",
         '  comment : "haburst, own characterization";',
         "  delay_model : table_lookup;",
@@ -674,7 +736,7 @@ def header_lines(corner: str, sources: str) -> list[str]:
 def write_liberty(corner: str, res: dict, widths: dict[str, float], path: Path,
                   sources: str) -> None:
     """res: {cell: {job: result}} at this corner."""
-    L = header_lines(corner, sources)
+    L = header_lines(corner, sources, any(cells.spec(c).is_switch for c in res))
     for cell in res:
         L += cell_lines(cells.spec(cell), res[cell], widths[cell])
     L.append("}")

@@ -16,10 +16,15 @@ A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGET
                    from the same leakage bench on its CDL;
 at every corner.  reports/GAPS.md has one row per unmet figure: what, target, measured.  It
 depends only on the committed Liberty, the kit Liberty and the kit's CDL.
+
+A switch cell has no kit peer and no targets, so it adds no figure; but while any switch
+cell of the list is not instantiated in the routed block (haburst.flow.block_verilog),
+one row says so.
 """
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -40,11 +45,31 @@ def _ratio(x: float) -> str:
     return f"{f.numerator}/{f.denominator}"
 
 
+def in_block(cell: str, block: str) -> bool:
+    """An instance of the cell in the block's Verilog (`CELL INSTANCE (`)."""
+    return re.search(rf"^\s*{re.escape(cell)}\s+\w+\s*\(", block, re.M) is not None
+
+
+def block_row() -> dict | None:
+    """The one row for the switch cells missing from the routed block, or None."""
+    from haburst import flow
+    block = flow.block_verilog()
+    missing = [c for c in cells.CELLS if cells.spec(c).is_switch and not in_block(c, block)]
+    if not missing:
+        return None
+    return dict(cell="", corner="", file="", what="routed block: switch cells",
+                target="every cell of the list in hb_block",
+                measured=f"lacks {', '.join(missing)} (the switch row, next issue)", met=False)
+
+
 def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
-    """Every target figure: cell, corner, what, target, measured, met."""
+    """Every target figure: cell, corner, what, target, measured, met; and the routed
+    block's row while a switch cell is missing from it."""
     out = []
     for cell in cells.CELLS:
         spec = cells.spec(cell)
+        if not spec.targets:
+            continue
         fn_inputs = {p for o in spec.outputs for p in support(o.function)}
         for corner in tech.CORNERS:
             figs = figures(cell, corner, lib_dir)
@@ -66,14 +91,15 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
                         measured=f"{f.ours * sc:.4g} {f.unit} ({ratio:.3f}x kit "
                                  f"{f.kit * sc:.4g} {f.unit}{src})",
                         met=ratio <= limit))
-    return out
+    row = block_row()
+    return out + ([row] if row else [])
 
 
 def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
     groups: dict[tuple, list[str]] = {}
-    for c in cells.CELLS:
+    for c in (c for c in cells.CELLS if cells.spec(c).targets):
         groups.setdefault(tuple(cells.spec(c).targets.items()), []).append(c)
     tgt = "; ".join(", ".join(names) + ": " + ", ".join(f"{k} <= {_ratio(v)}" for k, v in t)
                     for t, names in groups.items())

@@ -15,6 +15,9 @@ of the table value.
 bench_check(): the leakage bench (charlib.deck_leak) on each cell's kit peer's CDL must
 give every leakage state the kit's own Liberty lists within 10 % at a corner; the same
 bench gives the kit's states its Liberty omits (Hi-Z), for reports/NAME.md and GAPS.md.
+
+--recheck takes the cells with a combinational arc and --bench the cells with a kit peer
+(a switch cell has neither; haburst.xcheck checks its Liberty entries).
 """
 from __future__ import annotations
 
@@ -175,14 +178,15 @@ def main(argv=None) -> int:
         ap.error("--netlist takes one --cell")
     bad = 0
     if a.bench:
-        for cell in names:
+        for cell in (c for c in names if cells.spec(c).peer):
             for corner in tech.CORNERS:
                 for when, sim, lib, ok in bench_check(cell, corner):
                     print(f"{corner} leakage {cells.spec(cell).peer.cell} {when}: bench {sim:.4g} pW, "
                           f"Liberty {lib:.4g} pW: {'ok' if ok else 'OUT OF TOLERANCE'}")
                     bad += not ok
     if a.recheck:
-        for cell in names:
+        for cell in (c for c in names if any(x.kind == "combinational"
+                                             for x in cells.spec(c).arcs())):
             sim, tab, ok = recheck_arc(a.recheck, cell, a.netlist)
             print(f"{cell} first combinational arc, output fall, slew {MID_SLEW} "
                   f"load {cells.spec(cell).mid_load}: "

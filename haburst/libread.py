@@ -38,10 +38,36 @@ def _timing(pin, related: str, ttype: str):
     return None
 
 
+def _direction(pin) -> str | None:
+    d = pin["direction"]
+    return None if d is None else str(d).strip('"')
+
+
+def _check_switch(c, spec, name: str, path) -> None:
+    """A switch cell: its pins are its inputs (each with a rise_power and fall_power
+    table) and its terminals (inout), nothing else; no timing group anywhere."""
+    pins = {str(g.args[0]).strip('"'): g for g in c.get_groups("pin")}
+    want = spec.inputs + spec.terminals
+    _need(sorted(pins) == sorted(want), f"{name}: pins {sorted(pins)}, want {sorted(want)}", path)
+    for p in spec.inputs:
+        _need(_direction(pins[p]) == "input", f"{name}: {p} is not an input", path)
+        ip = pins[p].get_groups("internal_power")
+        _need(ip and ip[0].get_groups("rise_power") and ip[0].get_groups("fall_power"),
+              f"{name}: pin {p} no internal_power rise_power/fall_power", path)
+    for t in spec.terminals:
+        _need(_direction(pins[t]) == "inout", f"{name}: terminal {t} is not inout", path)
+        for attr in ("function", "three_state"):
+            _need(pins[t][attr] is None, f"{name}: terminal {t} has a {attr}", path)
+    for p, g in pins.items():
+        _need(not g.get_groups("timing"), f"{name}: pin {p} has a timing group", path)
+
+
 def check(path: Path | str, names=None) -> None:
     """Parse with liberty-parser; every cell of the list (or `names`) must be there with
     what its description implies: pins, function, three_state, one timing group per arc
-    with its tables and sense, internal power, and one leakage group per leakage state."""
+    with its tables and sense, internal power, and one leakage group per leakage state;
+    a switch cell its inputs with their capacitances and pin power, its terminals inout,
+    no timing, and a leakage group per input state."""
     from haburst import cells
     from haburst.spec import CellSpec
     lib = load(path)
@@ -68,6 +94,8 @@ def check(path: Path | str, names=None) -> None:
             for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 _need(pin[attr] is not None and float(pin[attr]) > 0,
                       f"{name}: pin {p} no positive {attr}", path)
+        if spec.is_switch:
+            _check_switch(c, spec, name, path)
         for o in spec.outputs:
             y = c.get_group("pin", o.name)
             _need(y is not None, f"{name}: no pin {o.name}", path)

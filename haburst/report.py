@@ -13,6 +13,12 @@ Leakage is compared state by state.  Where the kit's Liberty does not list a sta
 einvn cells omit every Hi-Z state), the kit figure comes from the project's leakage
 bench run on the kit's CDL, which is checked against the states the kit does list
 (haburst.libcheck.bench_check); such rows say "kit: bench".
+
+A switch cell (CellSpec.switches) has no kit peer: its report gives its area, each
+switch's on-resistance (Vgs = VDD, |Vds| 20 and 150 mV) and off current at every corner
+from the DC test (haburst.dc.measure on the extracted netlist), its gate capacitances
+and its leakage by input state from the Liberty.  The README's cell table has a second
+table for the switch cells.
 """
 from __future__ import annotations
 
@@ -38,12 +44,13 @@ def our_lib(lib_dir: Path, corner: str) -> Path:
 @dataclass
 class Fig:
     key: str            # e.g. "A->Y cell_rise", "leakage !A&!EN&Y"
-    kind: str           # area, delay, transition, enable, disable, cap, leak_enabled, leak_hiz, leak_cell
+    kind: str           # area, delay, transition, enable, disable, cap, leak_enabled, leak_hiz,
+                        # leak_cell; a switch cell's: r20, r150, i_off, leak_state
     unit: str
     ours: float | None
     kit: float | None
     kit_from_bench: bool = False
-    pin: str | None = None   # the input pin of a capacitance row
+    pin: str | None = None   # the input pin of a capacitance row (a switch's name in its rows)
 
 
 @functools.lru_cache(maxsize=None)
@@ -56,6 +63,14 @@ def kit_pins(cell: str, corner: str) -> dict:
 @functools.lru_cache(maxsize=None)
 def kit_leakage(cell: str, corner: str) -> dict:
     return charlib.kit_leakage(cell, corner)
+
+
+@functools.lru_cache(maxsize=None)
+def switch_dc(cell: str, corner: str) -> dict:
+    """{switch: {"r20": ohm, "r150": ohm, "ioff": A}}: the DC test on the extracted
+    netlist (haburst.dc, imported here only: the logic cells do not need it)."""
+    from haburst import dc
+    return dc.measure(cell, charlib.extracted_netlist(cell), corner)
 
 
 def _kit_table(kcell, kout, related, kinds, table, load):
@@ -119,15 +134,73 @@ def figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib",
 
 
 def _scale(unit: str) -> float:
-    return {"ps": 1e3, "fF": 1e3}.get(unit, 1.0)
+    return {"ps": 1e3, "fF": 1e3, "nA": 1e9}.get(unit, 1.0)
 
 
 def _fmt(x, unit):
     return "—" if x is None else f"{x * _scale(unit):.4g}"
 
 
+def switch_figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "lib") -> list[Fig]:
+    """A switch cell's figures at one corner (um^2, ohm, A, pF, pW); no kit figure."""
+    spec = cells.spec(cell)
+    ours = libread.cell_of(libread.load(our_lib(lib_dir, corner)), cell)
+    out = [Fig("area", "area", "um^2", libread.attr(ours, "area"), None)]
+    vdd = tech.CORNERS[corner]["vdd"]
+    dc = switch_dc(cell, corner)
+    for s in spec.switches:
+        for k in ("r20", "r150"):
+            out.append(Fig(f"{s.name} R_on, |Vds| {k[1:]} mV", k, "ohm", dc[s.name][k], None,
+                           pin=s.name))
+        out.append(Fig(f"{s.name} off current, |Vds| {s.held(vdd):g} V", "i_off", "nA",
+                       dc[s.name]["ioff"], None, pin=s.name))
+    for p in spec.inputs:
+        op = ours.get_group("pin", p)
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            edge = attr.split("_")[0] if "_" in attr else "mean"
+            out.append(Fig(f"C({p}) {edge}", "cap" if edge == "mean" else "cap_lib", "fF",
+                           libread.attr(op, attr), None, pin=p))
+    for env, levels in spec.leakage_states():
+        w = CellSpec.when(env, levels)
+        out.append(Fig(f"leakage {w}", "leak_state", "pW", libread.leakage(ours, w), None))
+    out.append(Fig("cell_leakage_power", "leak_cell", "pW",
+                   libread.attr(ours, "cell_leakage_power"), None))
+    return out
+
+
+def render_switch(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
+    spec = cells.spec(cell)
+    sw = "; ".join(f"{s.name} {s.a} -> {s.b} ({s.kind.upper()}, "
+                   f"{' and '.join(s.gates)} {'1' if s.kind == 'nmos' else '0'}, {s.w:g} um)"
+                   for s in spec.switches)
+    out = [f"# {cell}: a switch cell", "",
+           f"{cell}: {spec.what}.", "",
+           "Written by `python3 -m haburst.report` from the committed Liberty "
+           f"(`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist "
+           f"`build/cells/{cell}.pex.spice`). A switch cell has no kit peer.",
+           "",
+           f"* Switches (conducting: the gates named at that level): {sw}.",
+           "* R_on: the switch's gates at the rail (Vgs = VDD), |Vds| = 20 mV and 150 mV; "
+           "off current: every gate off, |Vds| = the voltage the switch holds in use "
+           "(the bridge's Vs, or VDD); haburst.dc.",
+           "* Gate capacitance and leakage by input state: from the Liberty "
+           "(docs/characterization.md: leakage with every non-input pin held at its level in "
+           "use; capacitance with every non-input pin held where no switch carries DC current).",
+           "* cell_leakage_power: the mean over the input states.", ""]
+    for corner in tech.CORNERS:
+        c = tech.CORNERS[corner]
+        out += [f"## {corner}: {c['lib']} ({c['mos']}, {c['vdd']} V, {c['temp']:g} C)", "",
+                f"| figure | unit | {cell} |", "| --- | --- | ---: |"]
+        for f in switch_figures(cell, corner, lib_dir):
+            out.append(f"| {f.key} | {f.unit} | {_fmt(f.ours, f.unit)} |")
+        out.append("")
+    return "\n".join(out)
+
+
 def render(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
     spec = cells.spec(cell)
+    if spec.is_switch:
+        return render_switch(cell, lib_dir)
     kit = spec.peer.cell
     out = [f"# {cell} beside the kit's {kit}", "",
            f"{cell}: {spec.what}.", "",
@@ -180,7 +253,7 @@ def table(lib_dir: Path | str = tech.ROOT / "lib", corner: str = "typ") -> str:
             "enabled leakage pW | C(in) fF |",
             "| --- | --- | --- | --- | --- | --- | --- |"]
     rows = []
-    for cell in cells.CELLS:
+    for cell in (c for c in cells.CELLS if cells.spec(c).peer):
         figs = figures(cell, corner, lib_dir)
 
         def worst(kind):
@@ -191,7 +264,31 @@ def table(lib_dir: Path | str = tech.ROOT / "lib", corner: str = "typ") -> str:
             return (f"{_fmt(f.ours, f.unit)} / {_fmt(f.kit, f.unit)} ({f.ours / f.kit:.2f}x)")
         rows.append(f"| {cell} | {cells.spec(cell).peer.cell} | {worst('area')} | {worst('delay')} | "
                     f"{worst('leak_hiz')} | {worst('leak_enabled')} | {worst('cap')} |")
-    return "\n".join(head + rows) + "\n"
+    return "\n".join(head + rows + switch_table(lib_dir, corner)) + "\n"
+
+
+def switch_table(lib_dir: Path | str = tech.ROOT / "lib", corner: str = "typ") -> list[str]:
+    """The switch cells' rows (none: no table): area, R_on at 20 mV and off current per
+    switch, C of each input, the worst leakage state."""
+    names = [c for c in cells.CELLS if cells.spec(c).is_switch]
+    if not names:
+        return []
+    out = ["", f"Switch cells at {corner} (no kit peer): R_on at Vgs = VDD and |Vds| 20 mV, "
+           "off current at the |Vds| each switch holds in use (haburst.dc, extracted netlist); "
+           "C and leakage from the Liberty; per cell and corner in reports/NAME.md.",
+           "",
+           "| cell | area um^2 | R_on ohm (20 mV) | off current nA | C(in) fF | worst leakage pW |",
+           "| --- | --- | --- | --- | --- | --- |"]
+    for cell in names:
+        figs = switch_figures(cell, corner, lib_dir)
+
+        def each(kind):
+            return ", ".join(f"{f.pin} {_fmt(f.ours, f.unit)}" for f in figs if f.kind == kind)
+        leak = max((f for f in figs if f.kind == "leak_state"), key=lambda f: f.ours)
+        area = next(f for f in figs if f.kind == "area")
+        out.append(f"| {cell} | {_fmt(area.ours, area.unit)} | {each('r20')} | {each('i_off')} | "
+                   f"{each('cap')} | {_fmt(leak.ours, leak.unit)} (`{leak.key.split(' ', 1)[1]}`) |")
+    return out
 
 
 def readme_with_table(text: str, tab: str) -> str:

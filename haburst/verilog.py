@@ -6,6 +6,12 @@ Each model follows its description: an output with a three_state is
 ``assign Y = (three_state) ? 1'bz : (function);``, else ``assign Y = function;``.
 The specify delays are read from the typ Liberty at each cell's mid table point
 (a grid point: slew index_1[2] = 0.174 ns, load index_2[3]), never typed.
+
+A switch cell (CellSpec.switches) is a switch-level model instead: its ports are its
+pins in the CDL's order (the gates as inputs, the terminals and the bias pins inout),
+each Switch a series path of Verilog switch primitives from a to b through internal
+wires, ``tranif1`` for an NMOS device, ``tranif0`` for a PMOS one, one per gate; no
+specify block (a switch has no timing arc).
 """
 from __future__ import annotations
 
@@ -70,12 +76,37 @@ def module(lib_path: Path, cell: str) -> str:
     return "\n".join(L)
 
 
+def switch_module(cell: str) -> str:
+    """A switch cell's switch-level model: each Switch a series path a -> b of
+    tranif1 (NMOS) / tranif0 (PMOS) primitives, one per gate, joined by internal wires."""
+    spec = cells.spec(cell)
+    prim = {"nmos": "tranif1", "pmos": "tranif0"}
+    L = ["`celldefine", "// switch-level model: no delays (no timing arc)",
+         f"module {cell} ({', '.join(spec.port_order)});",
+         f"  input  {', '.join(spec.inputs)};",
+         f"  inout  {', '.join(p for p in spec.port_order if p not in spec.inputs)};"]
+    for s in spec.switches:
+        on = " & ".join(s.gates if s.kind == "nmos" else [f"!{g}" for g in s.gates])
+        L += ["", f"  // {s.name}: {s.a} -> {s.b}, {s.kind}, conducts when {on}"]
+        nodes = [s.a] + [f"{s.name}_n{k}" for k in range(1, len(s.gates))] + [s.b]
+        if len(s.gates) > 1:
+            L.append(f"  wire {', '.join(nodes[1:-1])};")
+        for k, g in enumerate(s.gates):
+            name = s.name if len(s.gates) == 1 else f"{s.name}_{k}"
+            L.append(f"  {prim[s.kind]} {name} ({nodes[k]}, {nodes[k + 1]}, {g});")
+    L += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
 def model(lib_path: Path) -> str:
     head = ["// haburst cells: functional models.  Written by haburst.verilog; do not edit.",
             f"// Delays (ns) from {Path(lib_path).name} at the mid table point of each cell",
-            "// (input slew index_1[2], load index_2[3]).",
-            "`timescale 1ns/1ps", ""]
-    return "\n".join(head) + "\n".join(module(lib_path, c) for c in cells.CELLS)
+            "// (input slew index_1[2], load index_2[3])."]
+    if any(cells.spec(c).is_switch for c in cells.CELLS):
+        head.append("// Switch cells: switch-level models (tranif1 NMOS, tranif0 PMOS), no delays.")
+    head += ["`timescale 1ns/1ps", ""]
+    return "\n".join(head) + "\n".join(
+        switch_module(c) if cells.spec(c).is_switch else module(lib_path, c) for c in cells.CELLS)
 
 
 def write(lib_path: Path | None = None, out: Path | None = None) -> Path:

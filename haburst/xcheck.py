@@ -204,6 +204,26 @@ def _node(k: int, pin: str) -> str:
     return f"p{k}_{pin.lower()}"
 
 
+def bias(spec: CellSpec, p: Probe, vdd: float) -> dict[str, float]:
+    """A switch cell's probe: the level of every non-input pin.  A leakage copy holds
+    each at its level in that input state (CellSpec.terminal_levels: the bias pins at
+    their own level, a terminal joined to a bias pin or holding its switches' working
+    voltage); a transient copy holds each where no switch carries DC current
+    (CellSpec.pin_deck_levels)."""
+    if p.kind == "leak":
+        return spec.terminal_levels(p.dc, vdd)
+    return spec.pin_deck_levels(vdd)
+
+
+def supplies(spec: CellSpec, k: int, p: Probe, vdd: float) -> list[tuple[str, float]]:
+    """(current vector, level) of every source of probe k that holds a non-input pin
+    away from 0 V: VDD's (VS<k>) for a logic cell; for a switch cell one source per pin
+    not at 0 V (VB<k>_<pin>; a pin at 0 V is the ground node itself)."""
+    if not spec.is_switch:
+        return [(f"i(vs{k})", vdd)]
+    return [(f"i(vb{k}_{q.lower()})", v) for q, v in bias(spec, p, vdd).items() if v != 0]
+
+
 def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tuple[dict, dict]:
     """The bench files and what they write.
 
@@ -219,7 +239,7 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
         raise XcheckError(f"{netlist}: ports {sub}, the description has {sorted(want)}")
     power = [p.name for p in spec.pins if p.use == "power"]
     ground = [p.name for p in spec.pins if p.use == "ground"]
-    if len(power) != 1 or len(ground) != 1:
+    if not spec.is_switch and (len(power) != 1 or len(ground) != 1):
         raise XcheckError(f"{spec.name}: one power and one ground pin expected")
     slot = slot_length(probes, spec.load_index[-1] / tech.LOAD_INDEX[-1])
     head = [f".lib cornerMOSlv.lib {c['mos']}",
@@ -233,11 +253,19 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
     for k, p in enumerate(probes):
         L = leak if p.kind == "leak" else tran
         node = {x.lower(): _node(k, x) for x in sub}
-        node[ground[0].lower()] = "0"
+        if spec.is_switch:
+            # every non-input pin held: at 0 V it is the ground node, else its own source
+            held = bias(spec, p, vdd)
+            node.update({q.lower(): "0" for q, v in held.items() if v == 0})
+        else:
+            node[ground[0].lower()] = "0"
         L.append(f"* {k}: {p.key}")
         L.append(f"X{k} {' '.join(node[x.lower()] for x in sub)} {spec.name}")
-        vp = _node(k, power[0])
-        L.append(f"VS{k} {vp} 0 {vdd}")
+        if spec.is_switch:
+            L += [f"VB{k}_{q.lower()} {_node(k, q)} 0 {v:.6g}" for q, v in held.items() if v != 0]
+        else:
+            vp = _node(k, power[0])
+            L.append(f"VS{k} {vp} 0 {vdd}")
         for q in spec.inputs:
             n = _node(k, q)
             if q == p.pin:
@@ -266,7 +294,7 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
             ics.append(f"v({_node(k, p.out)})={(1 - p.level) * vdd:.6g}")
         # what is written
         if p.kind == "leak":
-            op_vecs.append(f"i(vs{k})")
+            op_vecs += [vec for vec, _ in supplies(spec, k, p, vdd)]
             op_vecs += [f"i(vi{k}_{q.lower()})" for q in spec.inputs]
             op_vecs += [f"i(vo{k}_{o.name.lower()})" for o in spec.outputs]
             continue
@@ -274,7 +302,7 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
         if p.out:
             tran_vecs.append(f"v({_node(k, p.out)})")
         if p.kind in ("comb", "pin_power"):
-            tran_vecs.append(f"i(vs{k})")
+            tran_vecs += [vec for vec, _ in supplies(spec, k, p, vdd)]
         if p.kind == "cap":
             tran_vecs.append(f"i(vi{k}_{p.pin.lower()})")
     if ics:
@@ -396,7 +424,8 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
     pin_acc: dict = {}
     for k, p in enumerate(probes):
         if p.kind == "leak":
-            pw = vdd * opv[f"i(vs{k})"]
+            # power delivered by every source: the supplies, the inputs, the outputs held
+            pw = sum(v * opv[vec] for vec, v in supplies(spec, k, p, vdd))
             pw += sum(p.dc[q] * vdd * opv[f"i(vi{k}_{q.lower()})"] for q in spec.inputs)
             pw += sum(p.hold[o.name] * vdd * opv[f"i(vo{k}_{o.name.lower()})"] for o in spec.outputs)
             sim.leakage[p.info["when"]] = -pw * 1e12
@@ -416,8 +445,9 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
                 d["fall"].append(q2 / vdd * 1e12)
                 d["states"].append(CellSpec.when(p.info["state"]))
             elif p.kind == "pin_power":
-                i = w[f"i(vs{k})"]
-                e = [-vdd * integral(t, i, n * slot, (n + 1) * slot) * 1e12 for n in (0, 1)]
+                # energy drawn from the supplies (VDD; a switch cell: every held source)
+                e = [-sum(v * integral(t, w[vec], n * slot, (n + 1) * slot)
+                          for vec, v in supplies(spec, k, p, vdd)) * 1e12 for n in (0, 1)]
                 rise, fall = (e[0], e[1]) if p.start == 0 else (e[1], e[0])
                 acc = pin_acc.setdefault((p.pin, p.info["slew_index"]), [])
                 acc.append((rise, fall))

@@ -36,7 +36,8 @@ def test_cdl_pins_are_the_declared_pins(cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_truth_table_agrees_with_function(cell):
-    """The hand-written truth table and the declared function / three_state agree."""
+    """The hand-written truth table and the declared function / three_state agree (a
+    switch cell's conduction table and its switches' gates)."""
     s = cells.spec(cell)
     ins, outs, rows = sim.truth(cell)
     seen = set()
@@ -46,12 +47,14 @@ def test_truth_table_agrees_with_function(cell):
         env = {k: int(v) for k, v in vals.items()}
         seen.add(tuple(sorted(env.items())))
         for o in outs:
-            assert s.value(s.pin(o), env) == want[o], (vals, o, want[o])
+            got = (str(int(next(w for w in s.switches if w.name == o).on(env)))
+                   if s.is_switch else s.value(s.pin(o), env))
+            assert got == want[o], (vals, o, want[o])
     assert len(seen) == 2 ** len(ins), "every input state has a row"
 
 
 def test_truth_table_check_catches_a_wrong_function(monkeypatch):
-    cell = CELLS[0]
+    cell = next(c for c in CELLS if not cells.spec(c).is_switch)
     s = cells.spec(cell)
     o = s.outputs[0]
     bad = CellSpec(s.name, tuple(PinSpec(p.name, p.direction, p.use,
@@ -60,6 +63,40 @@ def test_truth_table_check_catches_a_wrong_function(monkeypatch):
     monkeypatch.setattr(cells.module(cell), "SPEC", bad)
     with pytest.raises(AssertionError):
         test_truth_table_agrees_with_function(cell)
+
+
+def test_conduction_table_check_catches_a_wrong_gate(monkeypatch):
+    """A switch declared on the wrong gate disagrees with the hand-written table."""
+    import dataclasses
+    cell = next(c for c in CELLS if cells.spec(c).is_switch)
+    s = cells.spec(cell)
+    sw = s.switches[0]
+    other = next(p for p in s.inputs if p not in sw.gates)
+    bad = dataclasses.replace(s, switches=(dataclasses.replace(sw, gates=(other,)),)
+                              + s.switches[1:])
+    monkeypatch.setattr(cells.module(cell), "SPEC", bad)
+    with pytest.raises(AssertionError):
+        test_truth_table_agrees_with_function(cell)
+
+
+def test_switch_levels():
+    """The leakage convention: an off switch holds its whole voltage, an on one joins
+    its terminal to the bias; the pin deck puts no DC across any switch."""
+    from haburst.spec import Switch
+    s = CellSpec("t", (PinSpec("G", "input"), PinSpec("O", "inout"),
+                       PinSpec("VS", "inout", "power", level=0.4),
+                       PinSpec("VDD", "inout", "power"), PinSpec("VSS", "inout", "ground")),
+                 switches=(Switch("S", "VS", "O", ("G",), 1.0, vds=0.4),))
+    assert s.is_switch and s.terminals == ["O"]
+    assert s.terminal_levels({"G": 1}, 1.2)["O"] == 0.4
+    assert s.terminal_levels({"G": 0}, 1.2)["O"] == 0.0
+    assert s.pin_deck_levels(1.2) == {"O": 0.0, "VS": 0.0, "VDD": 1.2, "VSS": 0.0}
+    k = CellSpec("k", (PinSpec("P", "input"), PinSpec("N", "inout"),
+                       PinSpec("VDD", "inout", "power"), PinSpec("VSS", "inout", "ground")),
+                 switches=(Switch("K", "N", "VDD", ("P",), 0.3, kind="pmos"),))
+    assert k.terminal_levels({"P": 0}, 1.2)["N"] == 1.2
+    assert k.terminal_levels({"P": 1}, 1.2)["N"] == 0.0
+    assert k.pin_deck_levels(1.2)["N"] == 1.2
 
 
 def test_unknown_cell_is_one_line_error():

@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import pytest
 
-from haburst import abut, drc, lefcheck, lvs, sim, tech, xor
+from haburst import abut, dc, drc, em, lefcheck, lvs, sim, tech, xor
 from haburst.cells import CELLS, spec
 
 B = tech.BUILD
@@ -174,3 +174,86 @@ def test_sim_catches_swapped_inputs(cell, tmp_path):
     bad = tmp_path / "swapped.spice"
     bad.write_text("\n".join(out) + "\n")
     assert sim.run(cell, bad, "typ") != []
+
+
+# ---- switch cells: DC test after extraction, EM check ------------------------------
+SWITCH = [c for c in CELLS if spec(c).is_switch]
+EM_CELLS = [c for c in CELLS if spec(c).em]
+
+
+@pytest.mark.parametrize("cell", SWITCH)
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_dc_after_extraction(cell, corner):
+    errs, figs = dc.run(cell, corner)
+    assert errs == [], errs
+    assert set(figs) == {s.name for s in spec(cell).switches}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_dc_legs_fall_with_width(corner):
+    fams = dc.families(SWITCH)
+    for fam in fams.values():
+        figs = {c: dc.measure(c, views(c)["pex.spice"], corner) for c in fam}
+        assert dc.falls_with_width(figs, fam) == []
+
+
+def test_dc_width_order_bites():
+    """Two legs of the family with the same R (or the wider one higher) fail."""
+    fams = list(dc.families(SWITCH).values())
+    if not fams:
+        pytest.fail("no leg family in the cell list")
+    a, b = sorted(fams[0], key=lambda c: spec(c).switches[0].w)[:2]
+    r = {"SWP": {"r20": 100.0, "r150": 110.0}, "SWN": {"r20": 100.0, "r150": 110.0}}
+    assert dc.falls_with_width({a: r, b: r}, [a, b])
+    lower = {k: {f: v * 0.999 for f, v in d.items()} for k, d in r.items()}
+    assert dc.falls_with_width({a: r, b: lower}, [a, b]) == []
+
+
+@pytest.mark.parametrize("ratio,fig,ok", [
+    (1.301, "r20", False), (1.299, "r20", True), (0.979, "r150", False), (0.981, "r150", True),
+    (2.01, "ioff", False), (1.99, "ioff", True), (0.49, "ioff", False), (0.51, "ioff", True)])
+def test_dc_band_limits(ratio, fig, ok):
+    """The DC test's bands, just past and just inside each edge."""
+    sch = {"S": {"r20": 10.0, "r150": 12.0, "ioff": 1e-9}}
+    ext = {"S": dict(sch["S"])}
+    ext["S"][fig] = sch["S"][fig] * ratio
+    assert (dc.compare(ext, sch, "c", "typ") == []) == ok
+
+
+@pytest.mark.parametrize("cell", [c for c in SWITCH if "gate_cut_at" in spec(c).damage])
+def test_dc_catches_cut_code_gate(cell, tmp_path):
+    """A leg whose code gate finger lost its poly contact, extracted again, fails."""
+    from haburst import magic
+    net = magic.extract_gds(damaged(cell, "gate_cut.gds"), cell, tmp_path)
+    errs, _ = dc.run(cell, "typ", net)
+    assert any(" r20:" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("cell", EM_CELLS)
+def test_em_paths_within_rules(cell):
+    assert em.check(views(cell)["gds"], cell, spec(cell).em) == []
+
+
+def _kind(e) -> str:
+    w = e.what.split()
+    return "strap" if w[0] == "strap" else w[0] if w[0].startswith("Metal") else w[1]
+
+
+@pytest.mark.parametrize("cell", EM_CELLS)
+def test_em_bites_at_each_limit(cell):
+    """Every kind of element the check judges (strap, Cont, Via1..Via4, Metal1 and
+    Metal2 columns) fails with the current just past its limit; just inside, all pass."""
+    g, cur = views(cell)["gds"], spec(cell).em
+    els = em.elements(g, cell, cur)
+    kinds = {}
+    for e in els:
+        kinds[_kind(e)] = min(kinds.get(_kind(e), 1e9), e.capacity / e.need)
+    assert {"strap", "Cont", "Via1", "Via2", "Via3", "Via4", "Metal1", "Metal2"} <= set(kinds)
+    k = min(kinds.values())
+    assert k >= 1.0
+    inside = em.check(g, cell, {n: i * k * 0.999 for n, i in cur.items()}, tech.I_STRAP * k * 0.999)
+    assert inside == [], inside
+    for kind, lim in kinds.items():
+        past = em.elements(g, cell, {n: i * lim * 1.001 for n, i in cur.items()},
+                           tech.I_STRAP * lim * 1.001)
+        assert any(not e.ok and _kind(e) == kind for e in past), kind

@@ -20,7 +20,7 @@ def test_committed_liberty_matches_regenerated(corner):
     assert diffs == [], "\n".join(diffs[:20])
 
 
-@pytest.mark.parametrize("cell", cells.CELLS)
+@pytest.mark.parametrize("cell", [c for c in cells.CELLS if cells.spec(c).arcs()])
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_arc_on_extracted_netlist(cell, corner):
     """The first combinational arc re-simulated on the extracted R/C netlist lies within

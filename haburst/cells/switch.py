@@ -13,8 +13,8 @@ drives: every input state of a switch cell is a state of use).
 Floor plan of a switch cell (y up, x along the row):
   * rails, ties, and an N-well kept to the strip above the devices that the VDD tie
     needs (no P devices): row_frame(nw_bot=NW_SW);
-  * one N diffusion strip, D_BOT up, of the fingers' width, 0.55 um from the cell
-    edges (NW.d from a neighbour's N-well, which reaches 0.24 um past its edge); along
+  * one N diffusion strip, D_BOT up, of the fingers' width, 0.61 um from the cell
+    edges (NW.d from a neighbour's N-well, which reaches up to 0.30 um past its edge); along
     it contact columns and gates, read left to right from the cell's sequence: a net
     name is a contacted column, "g:NET" a gate; two gates in a row are a series pair
     sharing an uncontacted diffusion (gate pitch PITCH_SERIES);
@@ -35,7 +35,8 @@ from .. import tech as t
 from ..geom import Cell
 from .common import row_frame, sites_for
 
-EDGE = 0.55                  # diffusion from the cell edge (NW.d + the kit's 0.24 um well overhang)
+EDGE = 0.61                  # diffusion from the cell edge: NW.d (0.31) from a kit neighbour's
+                             # N-well, which reaches 0.30 um past its edge (sg13g2_slgcp_1)
 NW_SW = 3.36                 # N-well bottom: NW.d above the tallest diffusion, NW.e below the tie
 PAD = t.CNT_A + 2 * t.CNT_D  # 0.30 poly pad around a poly contact
 BUS_H = t.CNT_A + 2 * t.M1_C1  # 0.26 Metal1 bus around a contact
