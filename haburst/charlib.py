@@ -12,6 +12,13 @@ a combinational arc for each input of the function (unateness from the function,
 inputs that sensitise it), and an enable and a disable arc for each input of three_state.
 The leakage states are every input state, a released output held at 0 and at 1.
 
+A switch cell (CellSpec.switches: no output, no arc) gets its area, its leakage per input
+state with every non-input pin held by an ideal source at CellSpec.terminal_levels (the
+bias pins at their own level, a terminal where its switches put it in use), and its
+input pins (capacitance, pin energy) from the same pins deck with every non-input pin
+held at CellSpec.pin_deck_levels instead of output loads; its terminals are written as
+inout pins without timing.
+
 Conventions (see docs/characterization.md):
   * delays 50 % input -> 50 % output; slews 20-80 %, slew_derate_from_library 1
     (as the kit's sg13g2_stdcell Liberty); the input ramp is linear rail to rail and
@@ -23,7 +30,8 @@ Conventions (see docs/characterization.md):
   * energies in pJ (1V x 1pF x 1V): internal = E(VDD) - C_load*VDD^2 for a rising
     output, = E(VDD) for a falling output;
   * leakage in pW = power delivered by all sources in DC, every output held by an
-    ideal source at its level (a released output at 0 and at 1: two states).
+    ideal source at its level (a released output at 0 and at 1: two states);
+  * pin energy = energy drawn from the held sources not at 0 V (VDD for a logic cell).
 
 Every ngspice run sits in its own folder under build/charlib/CELL/CORNER/JOB, with a
 copy of the kit's .spiceinit beside the deck.  Each deck loads the models once and loops
@@ -32,6 +40,7 @@ a whole table with ``alter`` (no reset), so a run costs one model load.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -182,10 +191,26 @@ def _rails(spec: CellSpec, vdd: float) -> dict[str, float]:
             for p in spec.pins if p.use == use}
 
 
+def pin_deck_levels(spec: CellSpec, vdd: float) -> dict[str, float]:
+    """spec.pin_deck_levels; a bias pin that no switch touches (a strap through the
+    cell: Vs in the lower switches), which it refuses, at its own level."""
+    try:
+        return spec.pin_deck_levels(vdd)
+    except ValueError:
+        touched = {x for s in spec.switches for x in (s.a, s.b)}
+        free = {p.name for p in spec.pins if p.use in ("power", "ground")
+                and p.level is not None and p.name not in touched}
+        if not free:
+            raise
+        core = dataclasses.replace(spec, pins=tuple(p for p in spec.pins if p.name not in free))
+        lv = {**core.pin_deck_levels(vdd), **{p: spec.fixed_levels(vdd)[p] for p in free}}
+        return {p.name: lv[p.name] for p in spec.pins if p.direction != "input"}
+
+
 def _pin_deck_held(spec: CellSpec, vdd: float) -> dict[str, float]:
     """The pins the pins deck holds by an ideal source: the rails; for a switch cell
-    every non-input pin, at spec.pin_deck_levels (no DC path whatever the gates do)."""
-    return spec.pin_deck_levels(vdd) if spec.is_switch else _rails(spec, vdd)
+    every non-input pin, at its pin-deck level (no DC path whatever the gates do)."""
+    return pin_deck_levels(spec, vdd) if spec.is_switch else _rails(spec, vdd)
 
 
 def _drawing(held: dict[str, float]) -> list[tuple[str, float, str]]:
@@ -783,7 +808,7 @@ def main(argv=None) -> int:
         write_liberty(c, {n: res[n][c] for n in names}, widths, p, sources)
         if not a.no_check:
             from haburst import libread
-            libread.check(p)
+            libread.check(p, names)
             libread.check_sta(p)
         print(f"wrote {p}")
     print(f"characterized {', '.join(names)} at {', '.join(corners)} in "

@@ -34,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import bisect
+import dataclasses
 import math
 import os
 import re
@@ -212,7 +213,19 @@ def bias(spec: CellSpec, p: Probe, vdd: float) -> dict[str, float]:
     (CellSpec.pin_deck_levels)."""
     if p.kind == "leak":
         return spec.terminal_levels(p.dc, vdd)
-    return spec.pin_deck_levels(vdd)
+    try:
+        return spec.pin_deck_levels(vdd)
+    except ValueError:
+        # a bias pin on no switch (a strap through the cell), which pin_deck_levels
+        # refuses: at its own level, every other pin as pin_deck_levels puts it
+        on_switch = {x for s in spec.switches for x in (s.a, s.b)}
+        strap = [q for q in spec.pins if q.level is not None and q.name not in on_switch]
+        if not strap:
+            raise
+        rest = dataclasses.replace(spec, pins=tuple(q for q in spec.pins if q not in strap))
+        out = rest.pin_deck_levels(vdd)
+        out.update({q.name: q.level for q in strap})
+        return {q.name: out[q.name] for q in spec.pins if q.direction != "input"}
 
 
 def supplies(spec: CellSpec, k: int, p: Probe, vdd: float) -> list[tuple[str, float]]:

@@ -16,6 +16,11 @@ from haburst.spec import CellSpec
 
 CORNERS = list(tech.CORNERS)
 CELLS = cells.CELLS
+# the cells with a timing arc (the arc checks), with a kit peer (the leakage bench), and
+# the switch cells (no output, no arc, no peer)
+LOGIC = [c for c in CELLS if any(a.kind == "combinational" for a in cells.spec(c).arcs())]
+PEERED = [c for c in CELLS if cells.spec(c).peer]
+SWITCH = [c for c in CELLS if cells.spec(c).is_switch]
 
 
 def lib(corner):
@@ -44,6 +49,67 @@ def test_every_cell_and_leakage_state(corner):
         assert sorted(whens) == sorted(CellSpec.when(*st) for st in s.leakage_states())
         if any(o.three_state for o in s.outputs):
             assert len(whens) == 2 ** len(s.inputs) + 2 ** (len(s.inputs) - 1)
+        if s.is_switch:                       # one state per input state, inputs only
+            assert len(set(whens)) == len(whens) == 2 ** len(s.inputs)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_switch_cells_have_no_timing_and_inout_terminals(corner):
+    """A switch cell: its inputs with capacitances and pin energy tables, its terminals
+    inout, no other pin, no timing group."""
+    lc = libread.load(lib(corner))
+    assert SWITCH
+    for cell in SWITCH:
+        s = cells.spec(cell)
+        c = libread.cell_of(lc, cell)
+        pins = {str(g.args[0]).strip('"'): g for g in c.get_groups("pin")}
+        assert sorted(pins) == sorted(s.inputs + s.terminals), cell
+        for t in s.terminals:
+            assert str(pins[t]["direction"]).strip('"') == "inout", (cell, t)
+        for p in s.inputs:
+            assert libread.attr(pins[p], "capacitance") > 0
+            ip = pins[p].get_groups("internal_power")
+            assert ip and ip[0].get_groups("rise_power") and ip[0].get_groups("fall_power")
+        assert not any(g.get_groups("timing") for g in pins.values()), cell
+
+
+def _switch_copy(text: str, cell: str, old: str, new: str, after: str = "") -> str:
+    """The committed text with the first `old` after `after` inside the cell replaced."""
+    c0 = text.index(f"cell ({cell})")
+    i = text.index(old, text.index(after, c0) if after else c0)
+    return text[:i] + new + text[i + len(old):]
+
+
+@pytest.mark.parametrize("damage", ["terminal_output", "timing_added", "state_missing",
+                                    "terminal_missing", "pin_power_missing"])
+def test_read_check_catches_a_broken_switch_cell(tmp_path, damage):
+    """libread.check on a switch cell: a terminal made an output, a timing group on a
+    terminal, a leakage state renamed, a terminal dropped, an input's energy tables gone."""
+    cell = SWITCH[0]
+    s = cells.spec(cell)
+    text = lib("typ").read_text()
+    t, p = s.terminals[0], s.inputs[0]
+    if damage == "terminal_output":
+        bad = _switch_copy(text, cell, 'direction : "inout";', 'direction : "output";')
+    elif damage == "timing_added":
+        bad = _switch_copy(text, cell, 'direction : "inout";',
+                           'direction : "inout";\n      timing () {\n        related_pin : '
+                           f'"{p}";\n        timing_type : combinational;\n      }}')
+    elif damage == "state_missing":
+        w = CellSpec.when(*s.leakage_states()[0])
+        bad = _switch_copy(text, cell, f'when : "{w}";', 'when : "!Q";')
+    elif damage == "terminal_missing":
+        block = f'    pin ({t}) {{\n      direction : "inout";\n    }}\n'
+        bad = _switch_copy(text, cell, block, "")
+    else:
+        bad = _switch_copy(text, cell, "internal_power () {", "internal_power_x () {",
+                           after=f"pin ({p})")
+    assert bad != text
+    path = tmp_path / "bad.lib"
+    path.write_text(bad)
+    libread.check(lib("typ"))
+    with pytest.raises(libread.LibertyCheckError):
+        libread.check(path)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -87,7 +153,7 @@ def test_header_follows_kit(corner):
     assert float(ours.get_attribute("nom_temperature")) == c["temp"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_tables_use_tech_indices(cell, corner):
     lc = libread.cell_of(libread.load(lib(corner)), cell)
@@ -123,7 +189,7 @@ def _scaled_value(text: str, cell: str, table: str, factor: float, row: int = 3,
 def test_libcheck_compare_bounds(tmp_path, factor, caught):
     """A delay at 1.011x or 0.989x fails the 1 % compare, 1.009x passes."""
     src = lib("typ")
-    cell = CELLS[-1]
+    cell = LOGIC[-1]
     text = _scaled_value(src.read_text(), cell, "cell_rise", factor, row=6, col=6)
     bad = tmp_path / src.name
     bad.write_text(text)
@@ -133,7 +199,7 @@ def test_libcheck_compare_bounds(tmp_path, factor, caught):
         assert len(diffs) == 1 and "cell_rise" in diffs[0] and f"cell({cell})" in diffs[0]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", LOGIC)
 def test_recheck_catches_a_halved_arc(cell, tmp_path):
     """The table halved at the point re-simulated: it no longer agrees."""
     text = lib("typ").read_text()
@@ -172,7 +238,7 @@ def test_read_checks_catch_a_broken_liberty(tmp_path):
         libread.check_sta(cut)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", PEERED)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_leakage_bench_reproduces_kit_liberty(cell, corner):
     """The leakage bench on the kit peer's CDL gives every state its Liberty lists."""
@@ -180,7 +246,7 @@ def test_leakage_bench_reproduces_kit_liberty(cell, corner):
     assert len(res) >= 2 and all(ok for *_, ok in res), res
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", PEERED)
 def test_leakage_bench_check_catches_a_wrong_netlist(cell, tmp_path):
     """The kit's CDL with its output stacks doubled in width no longer matches its Liberty."""
     text = charlib.kit_netlist(cells.spec(cell).peer.cell).read_text()

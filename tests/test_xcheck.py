@@ -16,6 +16,21 @@ from haburst.spec import CellSpec, support
 
 CELLS = list(cells.CELLS)
 CORNERS = list(tech.CORNERS)
+# the cells with a combinational arc, and the switch cells (no output, no arc: leakage by
+# state, input capacitances and input-pin energy are their Liberty entries)
+LOGIC = [c for c in CELLS if any(a.kind == "combinational" for a in cells.spec(c).arcs())]
+SWITCH = [c for c in CELLS if cells.spec(c).is_switch]
+PIN_FLOOR = xcheck.TOL["pin_energy"][1]
+
+
+def resolved(name: str, r) -> bool:
+    """Whether the tolerance resolves the figure to a factor of 2: every figure but a
+    switch cell's input-pin energy at or below twice the pin-energy floor.  An NMOS
+    gate's channel charge goes to pins held at 0 V, so its energy is only its coupling
+    to VDD (0.00005 pJ for a 6.5 um gate, 1e-8 pJ for a keeper's): the bench reads it
+    as zero within the floor (docs/xcheck.md)."""
+    return not (cells.spec(name).is_switch and r.kind == "pin_energy"
+                and abs(r.sim) <= 2 * PIN_FLOOR)
 
 
 @pytest.fixture(scope="module")
@@ -149,24 +164,35 @@ def test_committed_lib_passes(sims, name):
     for a in spec.arcs():
         for tb in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert f"{a.kind}:{tb}" in kinds
+    if any(a.kind == "combinational" for a in spec.arcs()):
+        assert "combinational:internal_power:rise_power" in kinds
     assert {"leakage_power", "cell_leakage_power", "pin:capacitance",
             "pin:rise_capacitance_range:min", "pin:fall_capacitance_range:max",
-            "combinational:internal_power:rise_power", "pin:internal_power:fall_power"} <= kinds
+            "pin:internal_power:rise_power", "pin:internal_power:fall_power"} <= kinds
+    for p in spec.inputs:            # every input pin, each of its seven capacitance figures
+        assert sum(r.entry.startswith(f"{p}:") and r.kind == "cap" for r in rows) == 7 * len(CORNERS)
     assert sum(r.entry.startswith("leakage_power[") for r in rows) == \
         len(CORNERS) * len(spec.leakage_states())
 
 
 def test_every_figure_catches_a_factor_of_2(sims):
     """Each compared figure: the Liberty value doubled, halved or negated fails; 0.5 %
-    off passes."""
+    off passes.  Not resolved (`resolved`): a switch cell's gate energy at or below twice
+    the pin-energy floor, and nothing else (every figure of a logic cell, every other
+    figure of a switch cell)."""
+    below = []
     for corner in CORNERS:
         for name in CELLS:
             for r in xcheck.compare(sims[(name, corner)], committed(corner)):
                 if r.kind == "sense":
                     continue
+                assert xcheck.within(r.kind, r.sim * 1.005, r.sim), r.line()
+                if not resolved(name, r):
+                    below.append(r)
+                    continue
                 for f in (2.0, 0.5, -1.0):
                     assert not xcheck.within(r.kind, f * r.lib, r.sim), (r.line(), f)
-                assert xcheck.within(r.kind, r.sim * 1.005, r.sim), r.line()
+    assert all(r.kind == "pin_energy" and cells.spec(r.cell).is_switch for r in below)
 
 
 def test_rise_fall_swaps_are_distinguishable(sims):
@@ -186,6 +212,8 @@ def test_rise_fall_swaps_are_distinguishable(sims):
                     assert any(not xcheck.within("energy", e["fall_power"], e["rise_power"])
                                for e in pts), (name, corner, a.tag)
             for (p, i), e in s.pin_power.items():
+                if cells.spec(name).is_switch and abs(e["rise_power"]) <= 2 * PIN_FLOOR:
+                    continue      # below the floor: read as zero (`resolved`)
                 assert not xcheck.within("pin_energy", e["fall_power"], e["rise_power"]), (name, p, i)
             # a range whose min and max are equal within the tolerance (C(EN), which sees
             # only the first enable inverter whatever A is) has no swap to catch; the
@@ -209,7 +237,7 @@ def only(rows, *needles):
     return bad
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_delay_doubled_is_caught(sims, tmp_path, name):
     text = committed("typ").read_text()
     a = comb_arc(name)
@@ -218,7 +246,7 @@ def test_delay_doubled_is_caught(sims, tmp_path, name):
     assert len(bad) == len(xcheck.TIMING_POINTS)
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 @pytest.mark.parametrize("kind", ["combinational", "three_state_enable", "three_state_disable"])
 def test_rise_fall_tables_swapped_are_caught(sims, tmp_path, name, kind):
     text = committed("typ").read_text()
@@ -229,7 +257,7 @@ def test_rise_fall_tables_swapped_are_caught(sims, tmp_path, name, kind):
          f"{a.pin}->{a.out}:{kind}:cell_rise@", f"{a.pin}->{a.out}:{kind}:cell_fall@")
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 @pytest.mark.parametrize("kind", ["combinational", "three_state_enable", "three_state_disable"])
 def test_timing_sense_flipped_is_caught(sims, tmp_path, name, kind):
     text = committed("typ").read_text()
@@ -244,7 +272,7 @@ def test_timing_sense_flipped_is_caught(sims, tmp_path, name, kind):
     assert len(bad) == 1
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_capacitance_range_min_max_swapped_is_caught(sims, tmp_path, name):
     """The widest range (min, max) -> (max, min); the narrowest range that is still
     wider than the tolerance, min replaced by its max."""
@@ -280,7 +308,7 @@ def test_leakage_halved_is_caught(sims, tmp_path, name):
     only(check_copy(tmp_path, sims, name, text), "cell_leakage_power")
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_internal_power_doubled_is_caught(sims, tmp_path, name):
     text = committed("typ").read_text()
     a = comb_arc(name)
@@ -298,7 +326,7 @@ def test_internal_power_doubled_is_caught(sims, tmp_path, name):
     only(check_copy(tmp_path, sims, name, text), f"{p}:internal_power:fall_power@")
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_small_change_within_tolerance_passes(sims, tmp_path, name):
     """1 % on the delays and energies, 1 % on a leakage, 0.3 % on the capacitances:
     well inside the tolerances, so the copy passes."""
@@ -320,6 +348,143 @@ def test_small_change_within_tolerance_passes(sims, tmp_path, name):
     ref = {r.entry: r.lib for r in xcheck.compare(sims[(name, "typ")], committed("typ"))}
     moved = [r for r in rows if not isinstance(r.lib, str) and r.lib != ref[r.entry]]
     assert len(moved) >= 4 * len(xcheck.TIMING_POINTS) + 4
+
+
+# --------------------------------------------------------------------------
+# damaged copies of the switch cells: their entries are leakage by state, the input
+# capacitances and the input-pin energies
+# --------------------------------------------------------------------------
+def reference(sims, name, corner="typ"):
+    return {r.entry: r for r in xcheck.compare(sims[(name, corner)], committed(corner))}
+
+
+def expect(ref, entries, lib_of):
+    """The entries a damage must fail: those whose damaged Liberty value (lib_of(row))
+    lies outside the tolerance of the simulated one."""
+    return {e for e in entries if not xcheck.within(ref[e].kind, lib_of(ref[e]), ref[e].sim)}
+
+
+def caught_as_expected(tmp_path, sims, name, text, want):
+    got = {r.entry for r in failed(check_copy(tmp_path, sims, name, text))}
+    assert got == want, (name, sorted(got), sorted(want))
+    return bool(got)
+
+
+@pytest.mark.parametrize("name", SWITCH)
+def test_switch_capacitance_doubled_is_caught(sims, tmp_path, name):
+    """Each input's capacitance, rise_capacitance and fall_capacitance x2: each caught
+    at that entry alone."""
+    for p in cells.spec(name).inputs:
+        for at in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            text = committed("typ").read_text()
+            text = attr(text, pin(text, name, p), at, 2.0)
+            bad = only(check_copy(tmp_path, sims, name, text), f"{p}:{at}")
+            assert {r.entry for r in bad} == {f"{p}:{at}"}
+
+
+@pytest.mark.parametrize("name", SWITCH)
+def test_switch_leakage_halved_and_doubled_is_caught(sims, tmp_path, name):
+    """Every leakage state x0.5 and x2, one at a time: caught at that state."""
+    for env, _ in cells.spec(name).leakage_states():
+        when = CellSpec.when(env)
+        for f in (0.5, 2.0):
+            text = committed("typ").read_text()
+            g = one(text, cell(text, name), r"\bleakage_power\s*\(\s*\)", (re.escape(f'"{when}"'),))
+            text = attr(text, g, "value", f)
+            bad = only(check_copy(tmp_path, sims, name, text), f"leakage_power[{when}]")
+            assert len(bad) == 1
+
+
+def test_switch_pin_power_doubled_is_caught(sims, tmp_path):
+    """Each input's fall_power table x2: caught at every compared slew where the doubled
+    figure leaves the tolerance (a gate energy above the floor), and at one switch cell's
+    input at least."""
+    seen = False
+    for name in SWITCH:
+        ref = reference(sims, name)
+        for p in cells.spec(name).inputs:
+            text = committed("typ").read_text()
+            ip = one(text, pin(text, name, p), r"\binternal_power\s*\(\s*\)")
+            text = scale(text, table(text, ip, "fall_power"), 2.0)
+            want = expect(ref, [e for e in ref if e.startswith(f"{p}:internal_power:fall_power@")],
+                          lambda r: 2 * r.lib)
+            seen |= caught_as_expected(tmp_path, sims, name, text, want)
+    assert seen, "no switch cell has a gate energy the bench resolves"
+
+
+def test_switch_rise_fall_swapped_is_caught(sims, tmp_path):
+    """An input's rise_power and fall_power tables swapped; its rise and fall
+    capacitances (values and ranges) swapped: caught wherever rise and fall differ by
+    more than the tolerance, and at one switch cell's input at least, each."""
+    seen_e = seen_c = False
+    for name in SWITCH:
+        ref = reference(sims, name)
+        for p in cells.spec(name).inputs:
+            text = committed("typ").read_text()
+            ip = one(text, pin(text, name, p), r"\binternal_power\s*\(\s*\)")
+            text = swap(text, table(text, ip, "rise_power"), table(text, ip, "fall_power"))
+            other = {"rise_power": "fall_power", "fall_power": "rise_power"}
+            entries = [e for e in ref if e.startswith(f"{p}:internal_power:")]
+            want = expect(ref, entries, lambda r: ref[r.entry.replace(
+                r.entry.split(":")[2].split("@")[0],
+                other[r.entry.split(":")[2].split("@")[0]])].lib)
+            seen_e |= caught_as_expected(tmp_path, sims, name, text, want)
+            # capacitances: rise_* <-> fall_*, the mean unchanged
+            text = committed("typ").read_text()
+            s0, s1 = pin(text, name, p)
+            block = text[s0:s1]
+            new = re.sub(r"\b(rise|fall)(_capacitance)",
+                         lambda m: ("fall" if m.group(1) == "rise" else "rise") + m.group(2), block)
+            text = text[:s0] + new + text[s1:]
+            flip = lambda e: e.replace("rise_", "@").replace("fall_", "rise_").replace("@", "fall_")
+            entries = [e for e in ref if e.startswith(f"{p}:") and ("rise_cap" in e or "fall_cap" in e)]
+            want = expect(ref, entries, lambda r: ref[flip(r.entry)].lib)
+            seen_c |= caught_as_expected(tmp_path, sims, name, text, want)
+    assert seen_e, "no switch cell has gate energies the bench tells apart"
+    assert seen_c, "no switch cell has rise and fall capacitances the bench tells apart"
+
+
+def test_switch_capacitance_range_min_for_max_is_caught(sims, tmp_path):
+    """Each range's min replaced by its max: caught wherever the range is wider than the
+    tolerance (a gate whose capacitance depends on the other inputs), and at one switch
+    cell's input at least."""
+    seen = False
+    for name in SWITCH:
+        ref = reference(sims, name)
+        for p in cells.spec(name).inputs:
+            for edge in ("rise", "fall"):
+                text = committed("typ").read_text()
+                s0, s1 = pin(text, name, p)
+                m = re.compile(rf"({edge}_capacitance_range\s*\(\s*)([^,]+),\s*([^)]+)\)").search(text, s0, s1)
+                text = text[:m.start(2)] + f"{m.group(3)}, {m.group(3)}" + text[m.end(3):]
+                e = f"{p}:{edge}_capacitance_range:min"
+                want = expect(ref, [e], lambda r: ref[f"{p}:{edge}_capacitance_range:max"].lib)
+                seen |= caught_as_expected(tmp_path, sims, name, text, want)
+    assert seen, "no switch cell has a capacitance range the bench tells from its ends"
+
+
+@pytest.mark.parametrize("name", SWITCH)
+def test_switch_small_change_within_tolerance_passes(sims, tmp_path, name):
+    """1 % on every leakage state and the cell's, 0.3 % on the capacitances, 1 % on the
+    gate energies: inside the tolerances, so the copy passes."""
+    text = committed("typ").read_text()
+    spec = cells.spec(name)
+    for env, _ in spec.leakage_states():
+        g = one(text, cell(text, name), r"\bleakage_power\s*\(\s*\)",
+                (re.escape(f'"{CellSpec.when(env)}"'),))
+        text = attr(text, g, "value", 1.01)
+    c = cell(text, name)
+    text = attr(text, (c[0], c[0] + text[c[0]:c[1]].index("pin (")), "cell_leakage_power", 1.01)
+    for p in spec.inputs:
+        for at in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            text = attr(text, pin(text, name, p), at, 1.003)
+        ip = one(text, pin(text, name, p), r"\binternal_power\s*\(\s*\)")
+        text = scale(text, table(text, ip, "rise_power"), 1.01)
+    rows = check_copy(tmp_path, sims, name, text)
+    assert not failed(rows), show(failed(rows))
+    ref = {r.entry: r.lib for r in xcheck.compare(sims[(name, "typ")], committed("typ"))}
+    moved = [r for r in rows if not isinstance(r.lib, str) and r.lib != ref[r.entry]]
+    assert len(moved) >= len(spec.leakage_states()) + 1 + len(spec.inputs) * (3 + 2)
 
 
 def test_cli_one_line_errors(tmp_path, monkeypatch):

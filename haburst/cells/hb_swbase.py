@@ -1,16 +1,16 @@
 """hb_swbase: the bridge's always-on lower base, OUTP -> GR (gate D1) and OUTN -> GR
-(gate D2), 6.52 um each (8 fingers of 0.815 um), driven by data only.  At code 0 the
-base carries the whole bridge current: 1.90 mA at ff -40 C (schematic, Vs 0.40 V,
-100 ohm), so its paths are rated 2.0 mA: 4 OUTx columns a side."""
+(gate D2), 7.2 um each (8 fingers of 0.9 um), driven by data only.  At code 0 the base
+carries the whole bridge current: 1.96 mA at ff -40 C (schematic, Vs 0.40 V, 100 ohm),
+so its paths are rated 2.1 mA: 4 OUTx columns a side (docs/switches.md)."""
 from .. import tech as t
 from ..spec import CellSpec, PinSpec, Switch
 from . import switch
 
-FINGERS, W = 8, 0.815
+FINGERS, W = 8, 0.9
 SEQ = switch.base_seq(FINGERS)
 SPEC = CellSpec(
     name="hb_swbase",
-    what="the bridge's lower base: OUTP -> GR (D1) and OUTN -> GR (D2), 6.52 um NMOS each",
+    what="the bridge's lower base: OUTP -> GR (D1) and OUTN -> GR (D2), 7.2 um NMOS each",
     pins=(PinSpec("D1", "input"),
           PinSpec("D2", "input"),
           PinSpec("OUTP", "inout"),
@@ -21,7 +21,7 @@ SPEC = CellSpec(
           PinSpec("VSS", "inout", "ground")),
     switches=(Switch("SW3", "OUTP", "GR", ("D1",), FINGERS * W, FINGERS, vds=t.VS),
               Switch("SW4", "OUTN", "GR", ("D2",), FINGERS * W, FINGERS, vds=t.VS)),
-    em={"OUTP": 2.0, "OUTN": 2.0, "GR": 2.0},
+    em={"OUTP": 2.1, "OUTN": 2.1, "GR": 2.1},
     damage=switch.damage(SEQ, W, "D1", "D2"),
 )
 

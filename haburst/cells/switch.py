@@ -46,8 +46,10 @@ D_BOT = Y_BUS_BOT + t.CNT_A / 2 + t.CNT_E          # 0.79: Cnt.e from the bottom
 D_TOP_MAX = NW_SW - t.NW_C                          # 3.05: NW.d under the N-well
 D_TOP_TOPGATE = Y_BUS_TOP - t.CNT_A / 2 - t.CNT_E   # 2.66: Cnt.e under the top poly contacts
 PITCH_COL = t.CNT_A / 2 + t.CNT_F + t.GAT_A / 2     # 0.255 contact column to gate centre
-PITCH_SERIES = PAD / 2 + t.GAT_B + t.GAT_A / 2      # 0.395 -> 0.40: a gate to its series partner,
-PITCH_SERIES = round(math.ceil(PITCH_SERIES / 0.01) * 0.01, 3)  # the partner's pad clear by Gat.b
+PITCH_SERIES = PAD / 2 + t.GAT_B + t.GAT_A / 2      # 0.395 -> 0.40: a gate to its series partner
+PITCH_SERIES = round(math.ceil(PITCH_SERIES / 0.01) * 0.01, 3)  # whose pad is on the other side
+PITCH_SERIES_SAME = PAD + t.GAT_B                   # 0.48: both pads on one side, Gat.b apart
+                                                    # (their Metal1, 0.26 wide, 0.22 apart)
 CNT_PITCH = t.CNT_A + t.CNT_B                       # 0.34 contacts along a column
 VIA_PITCH = t.VIA_A + t.VIA_B                       # 0.41
 M1_COL = t.CNT_A + 2 * t.M1_C1                      # 0.26 Metal1 column (Via1 enclosed 0.035)
@@ -60,22 +62,26 @@ def gate(tok: str) -> str | None:
     return tok[2:] if tok.startswith("g:") else None
 
 
-def xs(seq: tuple[str, ...]) -> list[float]:
-    """x of every token of a strip sequence."""
+def xs(seq: tuple[str, ...], top: tuple[str, ...] = ()) -> list[float]:
+    """x of every token of a strip sequence (two gates in a row: a series pair, their
+    pads on one side of the diffusion (`top` or not) or on the two sides)."""
     if gate(seq[0]) or gate(seq[-1]):
         raise ValueError(f"a strip starts and ends with a contact column: {seq}")
     x = EDGE + t.CNT_C + t.CNT_A / 2
     out = [x]
     for a, b in zip(seq, seq[1:]):
-        x += PITCH_SERIES if gate(a) and gate(b) else PITCH_COL
+        if gate(a) and gate(b):
+            x += PITCH_SERIES_SAME if (gate(a) in top) == (gate(b) in top) else PITCH_SERIES
+        else:
+            x += PITCH_COL
         if not gate(a) and not gate(b):
             raise ValueError(f"two contact columns in a row: {seq}")
         out.append(x)
     return out
 
 
-def width_of(seq: tuple[str, ...]) -> float:
-    return sites_for(xs(seq)[-1] + t.CNT_A / 2 + t.CNT_C + EDGE)
+def width_of(seq: tuple[str, ...], top: tuple[str, ...] = ()) -> float:
+    return sites_for(xs(seq, top)[-1] + t.CNT_A / 2 + t.CNT_C + EDGE)
 
 
 def _via_ys(lo: float, hi: float) -> list[float]:
@@ -85,13 +91,33 @@ def _via_ys(lo: float, hi: float) -> list[float]:
     return [y0 + k * VIA_PITCH for k in range(max(n, 0))]
 
 
-def _grid_span(x1: float, x2: float) -> tuple[float, float]:
-    """Widen [x1, x2] to hold a Metal1 track x (0.48 um grid) if it holds none."""
+BUS_EDGE = 0.20               # a gate bus from the cell edge (a kit neighbour's Metal1 beyond it)
+
+
+def buses(pads: dict[str, list[float]], top: tuple[str, ...], width: float) -> dict:
+    """Each gate's Metal1 bus (x1, x2): over its pads, grown to BUS_MIN (M1.d) and to
+    hold a Metal1 track x (0.48 um grid), into the room M1.b leaves from the buses
+    beside it on the same row and BUS_EDGE from the cell edges."""
     g = t.M1_PITCH
-    if math.floor(x2 / g + 1e-9) * g >= x1 - 1e-9:
-        return x1, x2
-    lo, hi = math.floor(x1 / g) * g, math.ceil(x2 / g) * g
-    return (lo, x2) if x1 - lo <= hi - x2 else (x1, hi)
+    out = {}
+    for row in (True, False):
+        names = sorted((n for n in pads if (n in top) == row), key=lambda n: min(pads[n]))
+        span = {n: [min(pads[n]) - BUS_H / 2, max(pads[n]) + BUS_H / 2] for n in names}
+        for i, n in enumerate(names):
+            lo = span[names[i - 1]][1] + t.M1_B if i else BUS_EDGE
+            hi = span[names[i + 1]][0] - t.M1_B if i + 1 < len(names) else width - BUS_EDGE
+            x1, x2 = span[n]
+            need = max(0.0, BUS_MIN - (x2 - x1))
+            left = min(need, x1 - lo)                 # grow left first, then right
+            x1, x2 = x1 - left, x2 + need - left
+            if math.floor(x2 / g + 1e-9) * g < x1 - 1e-9:   # no track x inside
+                gl, gr = math.floor(x1 / g) * g, math.ceil(x2 / g) * g
+                x1, x2 = (gl, x2) if gl >= lo - 1e-9 and x1 - gl <= gr - x2 else (x1, gr)
+            if x1 < lo - 1e-9 or x2 > hi + 1e-9:
+                raise ValueError(f"no room for the bus of {n}: {x1:.3f}..{x2:.3f} in {lo:.3f}..{hi:.3f}")
+            span[n] = [x1, x2]
+            out[n] = (x1, x2)
+    return out
 
 
 def bands(c: Cell, nets=tuple(t.BANDS)) -> None:
@@ -120,8 +146,8 @@ def strip(name: str, seq: tuple[str, ...], w: float, top: tuple[str, ...] = ()) 
     d_top = D_BOT + w
     if d_top > (D_TOP_TOPGATE if top_gates else D_TOP_MAX) + 1e-9:
         raise ValueError(f"{name}: fingers of {w} um do not fit")
-    x = xs(seq)
-    c = Cell(name, width_of(seq), t.ROW_H)
+    x = xs(seq, top)
+    c = Cell(name, width_of(seq, top), t.ROW_H)
     row_frame(c, nw_bot=NW_SW, psd_band=False)
     hc, hg = t.CNT_A / 2, t.GAT_A / 2
     ext = hc + t.CNT_C
@@ -142,11 +168,8 @@ def strip(name: str, seq: tuple[str, ...], w: float, top: tuple[str, ...] = ()) 
             c.box("poly", gx, Y_BUS_BOT, PAD, PAD)
             c.box("pc", gx, Y_BUS_BOT, t.CNT_A, t.CNT_A)
         pads.setdefault(g, []).append(gx)
-    for g, gxs in pads.items():
+    for g, (x1, x2) in buses(pads, top, c.width).items():
         y = Y_BUS_TOP if g in top else Y_BUS_BOT
-        x1, x2 = min(gxs) - BUS_H / 2, max(gxs) + BUS_H / 2
-        grow = max(0.0, BUS_MIN - (x2 - x1)) / 2          # M1.d: area >= 0.09 um^2
-        x1, x2 = _grid_span(x1 - grow, x2 + grow)
         c.pin(g, c.add("m1", x1, y - BUS_H / 2, x2, y + BUS_H / 2))
 
     # contact columns: Cont rows on the diffusion, clear of the gate buses by M1.b
@@ -212,11 +235,11 @@ def leg_seq(fingers: int) -> tuple[str, ...]:
     return side("D1", "OUTP") + side("D2", "OUTN") + ("GR",)
 
 
-def damage(seq: tuple[str, ...], w: float, a: str, b: str) -> dict:
+def damage(seq: tuple[str, ...], w: float, a: str, b: str, top: tuple[str, ...] = ()) -> dict:
     """What the damaged copies (haburst.damage) touch: the Metal1 bus of gate a widened
     towards its neighbour, a's poly contacts removed, a and b swapped, the first
     contact column's Via1s removed (it no longer reaches its strap), a's LEF pin moved."""
-    x = xs(seq)
+    x = xs(seq, top)
     return dict(
         m1_space_pin=a,
         only_contact_pin=a,
@@ -291,21 +314,26 @@ def keeper_damage() -> dict:
 
 
 # --- the legs --------------------------------------------------------------------------
-BASE_FINGERS, BASE_W = 8, 0.815      # hb_swbase: 6.52 um a side
 I_LEG = 0.5   # mA a leg's paths are rated for: leg k carries at most 2.94 mA x W_k over
               # the base and legs 1..k together, 0.37 mA for the graded legs (docs/switches.md)
 
 
 def leg_fingers(w: float) -> int:
-    """One finger up to the tallest that fits under the code gates' bus, else an even
-    number of equal fingers (on the 5 nm grid)."""
-    wmax = D_TOP_TOPGATE - D_BOT
-    if w <= wmax + 1e-9:
+    """One finger up to the tallest the cell holds (every gate contacted below), else an
+    even number of equal fingers, the code gates then contacted above (on the 5 nm grid)."""
+    if w <= D_TOP_MAX - D_BOT + 1e-9:
         return 1
     n = 2
-    while w / n > wmax + 1e-9:
+    while w / n > D_TOP_TOPGATE - D_BOT + 1e-9:
         n += 2
     return n
+
+
+def leg_top(ng: int) -> tuple[str, ...]:
+    """The code gates' pads above the diffusion when a side has several fingers (their
+    bus would cross the data buses below); one finger a side has every pad below, the
+    code bus between the data buses, under the shared GR column."""
+    return ("C",) if ng > 1 else ()
 
 
 def leg_spec(name: str, w: float):
@@ -313,9 +341,9 @@ def leg_spec(name: str, w: float):
     the code NMOS (gate C) to GR, each w um wide."""
     from ..spec import CellSpec, PinSpec, Switch
     ng = leg_fingers(w)
-    seq = leg_seq(ng)
+    seq, top = leg_seq(ng), leg_top(ng)
     fw = round(w / ng, 3)
-    x = xs(seq)
+    x = xs(seq, top)
     c_first = next(xx for tok, xx in zip(seq, x) if tok == "g:C")
     return CellSpec(
         name=name,
@@ -333,10 +361,11 @@ def leg_spec(name: str, w: float):
         switches=(Switch("SWP", "OUTP", "GR", ("D1", "C"), w, ng, vds=t.VS),
                   Switch("SWN", "OUTN", "GR", ("D2", "C"), w, ng, vds=t.VS)),
         em={"OUTP": I_LEG, "OUTN": I_LEG, "GR": I_LEG},
-        damage=damage(seq, fw, "D1", "D2") | {"gate_cut_at": (c_first, Y_BUS_TOP)},
+        damage=damage(seq, fw, "D1", "D2", top) | {
+            "gate_cut_at": (c_first, Y_BUS_TOP if "C" in top else Y_BUS_BOT)},
     )
 
 
 def leg(name: str, w: float) -> Cell:
     ng = leg_fingers(w)
-    return strip(name, leg_seq(ng), round(w / ng, 3), top=("C",))
+    return strip(name, leg_seq(ng), round(w / ng, 3), top=leg_top(ng))

@@ -46,6 +46,40 @@ implies) and by OpenSTA (`read_liberty`; any error or warning fails,
   between 0 and 1 (a released output counts as held), starting where the output is
   driven.
 
+## Switch cells
+
+A switch cell (`CellSpec.switches`, `is_switch`: the bridge's hb_sw* cells) has no
+output, no function, no kit peer and no targets. Its pins are its gate inputs, its
+signal terminals (`CellSpec.terminals`, `inout`) and its bias pins (power/ground with an
+optional `level`: Vs at 0.40 V, GR at 0 V) besides VDD and VSS. It gets into the same
+Liberty file as the logic cells with:
+
+* `area`, `cell_footprint`, `cell_leakage_power` (the mean over the input states) and one
+  `leakage_power` per input state, its `when` over the inputs only (`!G1&G2`);
+* every input pin as for a logic cell: `capacitance`, `rise/fall_capacitance` and their
+  ranges, and an `internal_power` group with 1-D `rise_power` / `fall_power` tables;
+* every terminal as `pin (OUTP) { direction : "inout"; }`: no function, no timing. The
+  bias pins, like VDD and VSS, are not Liberty pins;
+* no timing arc (`libread.check` refuses one, and checks the pins, states and tables).
+
+Decks (the same `deck_leak` and `deck_pins` as the logic cells; their decks are unchanged):
+
+| deck | switch cell |
+| --- | --- |
+| leakage | inputs at the state; every non-input pin (VDD, VSS, the bias pins and the terminals) held by an ideal source at `CellSpec.terminal_levels(state, VDD)`: a bias pin at its level, a terminal that an on switch joins to a bias pin at that pin's level, a terminal whose switches are all off where they hold their working voltage (`Switch.vds`: OUTP at 0 V against Vs, at Vs against GR). Leakage = power delivered by all sources = -sum(V x I), inputs included |
+| pins | every non-input pin held by an ideal source at `CellSpec.pin_deck_levels(VDD)` (VDD, VSS at the rails, every pin a switch touches at the rail of its kind: no switch carries DC current whatever its gates do; a bias pin that no switch touches, a strap through the cell, at its own level) instead of output load capacitors; capacitance as for a logic cell; the pin energy is the energy drawn from every held source not at 0 V (VDD alone for a logic cell) |
+
+An NMOS gate's channel charge goes to pins held at 0 V, so its pin energy is only its
+coupling to VDD: 0.00047 pJ per edge for hb_swup's 72 um gates, 0.00005 pJ for a 6.5 um
+base gate, about 1e-8 pJ (the VDD leakage over the window) for a keeper's NMOS gate;
+`rise_power` = -`fall_power` (a capacitance). A keeper's PMOS gate couples to its
+terminals held at VDD (0.0014 pJ). The terminals carry no `capacitance` attribute, so a
+tool reading the file takes the library's `default_inout_pin_cap` (0.006 pF) for them;
+their real capacitance is not characterized.
+
+Per switch cell and corner: one pins deck and one leakage deck (two ngspice starts);
+`python3 -m haburst.charlib` characterizes every cell, logic and switch, on one pool.
+
 ## How it runs
 
 * Corners from `haburst.tech.CORNERS`: `.lib cornerMOSlv.lib mos_tt|mos_ss|mos_ff`,
@@ -87,6 +121,7 @@ implies) and by OpenSTA (`read_liberty`; any error or warning fails,
 | `cell_leakage_power` | mean over the four input states, each Hi-Z state the mean of its two Y levels |
 | leakage bench check | the same deck on each kit peer's CDL (`sg13g2_einvn_2/4/8`; Z -> Y, TE_B = !EN) gives the enabled-state leakages of the kit's Liberty within 10 % at every corner; the report and GAPS take the kit's Hi-Z leakage, which its Liberty omits, from this bench |
 | area | width x 3.78 um (row height) |
+| switch cell leakage, pins | every non-input pin held by an ideal source (see "Switch cells") |
 
 The input capacitance method was measured on the kit's own cell. sg13g2_einvn_2's
 schematic netlist, with its TE_B driven as an ideal inverse of EN, gives C(A) = 5.24 fF

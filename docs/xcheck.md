@@ -64,6 +64,24 @@ Per tri-state inverter and corner: 60 figures (3 senses; 3 arcs x 4 tables x 2 p
 2 x 2 arc energies; 2 pins x 7 capacitance figures; 2 pins x 2 edges x 2 slews of pin
 energy; 6 leakage states and the cell's), 540 for three cells at three corners.
 
+### Switch cells
+
+A switch cell (`CellSpec.switches`: no output, no arc) has three Liberty entry types, each
+compared at every corner: every `leakage_power` (one per input state) and
+`cell_leakage_power`; each input's seven capacitance figures; each input's
+`internal_power` `rise_power` / `fall_power` at slew index 1 and 4. Per switch cell and
+corner: 7 + 4 figures per input, 2^n + 1 leakage figures (n inputs).
+
+Its probes hold every non-input pin, as the characterizer's decks do, but are built
+differently: a pin at 0 V is the ground node itself, every other pin (VDD, Vs, a terminal
+at Vs) has a source of its own per copy (`VB<k>_<pin>`), and the power is summed over
+those sources and the inputs (charlib: one source on every non-input pin, `alter`ed per
+state, `let p = -(...)`). The levels come from the description, as the input states do:
+a leakage copy at `CellSpec.terminal_levels` (each bias pin at its level, a terminal
+where its switches put it in use), a transient copy at `CellSpec.pin_deck_levels` (no DC
+path whatever the gates do; a bias pin that no switch touches at its own level). The
+gate energy is the energy drawn from every source not at 0 V.
+
 ## Tolerances
 
 A figure passes if |lib - sim| <= max(rel x |sim|, abs).
@@ -82,6 +100,19 @@ committed files: the Liberty value doubled, halved or negated fails, 0.5 % off p
 and at one compared point at least, every rise table swapped with its fall table fails
 (all arcs, all cells, all corners; also the pin energies and every range's min vs max).
 
+One kind of figure is below what the tolerances resolve: a switch cell's gate energy.
+An NMOS switch's channel charge goes to pins held at 0 V, so its gate energy is only the
+gate's coupling to VDD, rise = -fall: 0.00047 pJ per edge for hb_swup's 72 um gates (typ),
+0.00005-0.0001 pJ for the base's and the legs' gates, about 1e-8 pJ for a keeper's NMOS
+gate (VDD's leakage over the window; there the two benches differ by 2.6x, both far inside
+the floor). With the pin-energy floor of 0.0002 pJ, a factor 2 is resolved only above
+0.0004 pJ: hb_swup's gates and the keeper's PMOS gate (0.0014 pJ); below it the bench
+reads the figure as zero within the floor. The tests name that set (`resolved`: a switch
+cell's gate energy at or below twice the floor, nothing else) and require every other
+figure to catch a factor of 2. A smaller floor for these figures would resolve the base's
+and the legs' gate energies (capacitive: the two benches agree to 0.03 %), not a
+keeper's NMOS gate.
+
 ## Damaged copies (tests/test_xcheck.py)
 
 The bench runs once per test session (module fixture, all cells and corners); each
@@ -97,6 +128,17 @@ simulated numbers, for every cell:
 | one `leakage_power` value x 0.5; `cell_leakage_power` x 0.5 | that state; the cell figure |
 | A->Y `rise_power` x 2; A's pin `fall_power` x 2 | those tables |
 | 1 % on the A->Y delay, transition and rise_power tables, 0.3 % on A's capacitances, 1 % on `cell_leakage_power` | nothing: passes |
+
+And for every switch cell (the same typ Liberty, the same simulated numbers):
+
+| damage | caught at |
+| --- | --- |
+| each input's `capacitance`, `rise_capacitance`, `fall_capacitance` x 2, one at a time | that figure alone |
+| every `leakage_power` x 0.5 and x 2, one at a time; `cell_leakage_power` x 0.5 | that state; the cell figure |
+| each input's `fall_power` table x 2 | every compared slew where the doubled figure leaves the tolerance (hb_swup's and the keeper's PMOS gates); at one switch cell at least |
+| each input's `rise_power` and `fall_power` tables swapped; its rise and fall capacitances (values and ranges) swapped | wherever rise and fall differ by more than the tolerance (the gate energies above the floor; the legs' capacitances, 2.4 % apart); at one switch cell at least, each |
+| each range's min replaced by its max | wherever the range is wider than the tolerance (the legs' fall ranges, 4.8 % wide: their gates see the series node driven or floating); at one switch cell at least. A gate whose capacitance does not depend on the other inputs has min = max: nothing to swap |
+| 1 % on every leakage figure and every `rise_power` table, 0.3 % on the capacitances | nothing: passes |
 
 Only the compared points are checked; a single bad value elsewhere in a table is the
 domain of `haburst.libcheck` (regenerated vs committed within 1 %).
