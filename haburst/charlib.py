@@ -40,7 +40,6 @@ a whole table with ``alter`` (no reset), so a run costs one model load.
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import math
 import os
 import re
@@ -191,26 +190,10 @@ def _rails(spec: CellSpec, vdd: float) -> dict[str, float]:
             for p in spec.pins if p.use == use}
 
 
-def pin_deck_levels(spec: CellSpec, vdd: float) -> dict[str, float]:
-    """spec.pin_deck_levels; a bias pin that no switch touches (a strap through the
-    cell: Vs in the lower switches), which it refuses, at its own level."""
-    try:
-        return spec.pin_deck_levels(vdd)
-    except ValueError:
-        touched = {x for s in spec.switches for x in (s.a, s.b)}
-        free = {p.name for p in spec.pins if p.use in ("power", "ground")
-                and p.level is not None and p.name not in touched}
-        if not free:
-            raise
-        core = dataclasses.replace(spec, pins=tuple(p for p in spec.pins if p.name not in free))
-        lv = {**core.pin_deck_levels(vdd), **{p: spec.fixed_levels(vdd)[p] for p in free}}
-        return {p.name: lv[p.name] for p in spec.pins if p.direction != "input"}
-
-
 def _pin_deck_held(spec: CellSpec, vdd: float) -> dict[str, float]:
     """The pins the pins deck holds by an ideal source: the rails; for a switch cell
     every non-input pin, at its pin-deck level (no DC path whatever the gates do)."""
-    return pin_deck_levels(spec, vdd) if spec.is_switch else _rails(spec, vdd)
+    return spec.pin_deck_levels(vdd) if spec.is_switch else _rails(spec, vdd)
 
 
 def _drawing(held: dict[str, float]) -> list[tuple[str, float, str]]:
@@ -422,6 +405,47 @@ def deck_pins(dut: Dut, corner: str) -> str:
     return "\n".join(net + _control(body)) + "\n"
 
 
+def deck_terms(dut: Dut, corner: str) -> str:
+    """A switch cell's terminal capacitances: every input off (every switch open), each
+    terminal in turn ramped at the mid slew from its pin-deck level to where its
+    switches hold their working voltage, and back; C = charge / swing per edge."""
+    vdd = tech.CORNERS[corner]["vdd"]
+    spec = dut.spec
+    held = {p: v for p, v in spec.pin_deck_levels(vdd).items() if p not in spec.terminals}
+    net = _header(dut, "terms", corner, held)
+    net += [f"V{p.lower()} {p.lower()} 0 {v:.6g}" for p, v in spec.off_inputs(vdd).items()]
+    net += [f"V{t.lower()} {t.lower()} 0 pwl(0 {a:.6g} 1 {a:.6g})"
+            for t in spec.terminals for a in [spec.terminal_swing(t, vdd)[0]]]
+    body = []
+    for k, t in enumerate(spec.terminals):
+        a, b = spec.terminal_swing(t, vdd)
+        pts1, r = _ramp(a, b, T0, MID_SLEW)
+        t1 = _tstop(r, 0.0)
+        t2 = t1 + _tstop(r, 0.0) - T0
+        pts = pts1 + [(t1, b), (t1 + r, a)]
+        body += [f"alter @v{t.lower()}[pwl] = [ {_pwl(pts)} ]",
+                 f"tran {t2 / NPTS:.6g} {t2:.6g}"]
+        lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to={t1:.6g}",
+                 f"meas tran q2 integ i(v{t.lower()}) from={t1:.6g} to={t2:.6g}"]
+        body += _meas_block(str(k), lines, ["q1", "q2"])
+        body.append(f"alter @v{t.lower()}[pwl] = [ 0 {a:.6g} 1 {a:.6g} ]")
+    return "\n".join(net + _control(body)) + "\n"
+
+
+def _terms_job(dut: Dut, corner: str) -> dict:
+    """{terminal: {rise, fall, cap} pF}: rise for the edge that raises the terminal."""
+    vdd = tech.CORNERS[corner]["vdd"]
+    out = {}
+    d = run_dir(dut.subckt, corner, "terms")
+    for keys, v in map(_vals, ngspice(deck_terms(dut, corner), d)):
+        t = dut.spec.terminals[int(keys[0])]
+        a, b = dut.spec.terminal_swing(t, vdd)
+        c1, c2 = abs(v["q1"]) / abs(b - a) * 1e12, abs(v["q2"]) / abs(b - a) * 1e12
+        rise, fall = (c1, c2) if b > a else (c2, c1)
+        out[t] = dict(rise=rise, fall=fall, cap=(rise + fall) / 2)
+    return out
+
+
 # --------------------------------------------------------------------------
 # running
 # --------------------------------------------------------------------------
@@ -528,7 +552,8 @@ def _pins_job(dut: Dut, corner: str) -> dict:
 
 
 def jobs_of(spec: CellSpec) -> list[str]:
-    return [f"{a.tag}_{e}" for a in spec.arcs() for e in EDGES] + ["pins", "leak"]
+    return [f"{a.tag}_{e}" for a in spec.arcs() for e in EDGES] + ["pins", "leak"] + \
+        (["terms"] if spec.terminals else [])
 
 
 def _job(args) -> tuple[str, str, str, object]:
@@ -539,6 +564,8 @@ def _job(args) -> tuple[str, str, str, object]:
         return cell, corner, job, leakage(dut, corner)
     if job == "pins":
         return cell, corner, job, _pins_job(dut, corner)
+    if job == "terms":
+        return cell, corner, job, _terms_job(dut, corner)
     for a in spec.arcs():
         for e in EDGES:
             if job == f"{a.tag}_{e}":
@@ -677,8 +704,13 @@ def cell_lines(spec: CellSpec, res: dict, width: float) -> list[str]:
             L.append("      }")
         L.append("    }")
     for t in spec.terminals:
-        # a switch terminal: a signal pin both ways, no function, no timing
-        L += [f"    pin ({t}) {{", '      direction : "inout";', "    }"]
+        # a switch terminal: a signal pin both ways, no function, no timing; its
+        # capacitance with every switch open (deck_terms)
+        c = res["terms"][t]
+        L += [f"    pin ({t}) {{", '      direction : "inout";',
+              f"      capacitance : {_f(c['cap'])};",
+              f"      rise_capacitance : {_f(c['rise'])};",
+              f"      fall_capacitance : {_f(c['fall'])};", "    }"]
     return L + ["  }"]
 
 

@@ -47,17 +47,6 @@ def unique_end(spec: CellSpec, s: Switch) -> str:
     raise ValueError(f"{spec.name}: both ends of {s.name} are shared")
 
 
-def _off(spec: CellSpec, vdd: float) -> dict[str, float]:
-    """Every input at its off level: 0 for the gates of NMOS switches, VDD for PMOS."""
-    out = {}
-    for p in spec.inputs:
-        kinds = {s.kind for s in spec.switches if p in s.gates}
-        if len(kinds) != 1:
-            raise ValueError(f"{spec.name}: input {p} gates switches of kinds {kinds}")
-        out[p] = vdd if kinds == {"pmos"} else 0.0
-    return out
-
-
 def cases(spec: CellSpec, vdd: float) -> list[tuple[str, str, float, dict[str, float], str]]:
     """(switch, figure, |Vds|, every pin's level, the pin whose current is read)."""
     rails = {p.name: (vdd if p.use == "power" else 0.0)
@@ -68,7 +57,7 @@ def cases(spec: CellSpec, vdd: float) -> list[tuple[str, str, float, dict[str, f
         sign = -1.0 if s.kind == "pmos" else 1.0
         base = {p.name: b for p in spec.pins if p.direction != "input"}
         base.update(rails)
-        off = _off(spec, vdd)
+        off = spec.off_inputs(vdd)
         on = dict(off)
         on.update({g: (0.0 if s.kind == "pmos" else vdd) for g in s.gates})
         for vds in VDS_ON:

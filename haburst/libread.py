@@ -45,7 +45,8 @@ def _direction(pin) -> str | None:
 
 def _check_switch(c, spec, name: str, path) -> None:
     """A switch cell: its pins are its inputs (each with a rise_power and fall_power
-    table) and its terminals (inout), nothing else; no timing group anywhere."""
+    table) and its terminals (inout, with their capacitances), nothing else; no timing
+    group anywhere."""
     pins = {str(g.args[0]).strip('"'): g for g in c.get_groups("pin")}
     want = spec.inputs + spec.terminals
     _need(sorted(pins) == sorted(want), f"{name}: pins {sorted(pins)}, want {sorted(want)}", path)
@@ -58,6 +59,9 @@ def _check_switch(c, spec, name: str, path) -> None:
         _need(_direction(pins[t]) == "inout", f"{name}: terminal {t} is not inout", path)
         for attr in ("function", "three_state"):
             _need(pins[t][attr] is None, f"{name}: terminal {t} has a {attr}", path)
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            _need(pins[t][attr] is not None and float(pins[t][attr]) > 0,
+                  f"{name}: terminal {t} no positive {attr}", path)
     for p, g in pins.items():
         _need(not g.get_groups("timing"), f"{name}: pin {p} has a timing group", path)
 

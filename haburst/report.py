@@ -150,9 +150,9 @@ def switch_figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "li
     dc = switch_dc(cell, corner)
     for s in spec.switches:
         for k in ("r20", "r150"):
-            out.append(Fig(f"{s.name} R_on, |Vds| {k[1:]} mV", k, "ohm", dc[s.name][k], None,
+            out.append(Fig(f"{s.name} R_on at Vds {k[1:]} mV", k, "ohm", dc[s.name][k], None,
                            pin=s.name))
-        out.append(Fig(f"{s.name} off current, |Vds| {s.held(vdd):g} V", "i_off", "nA",
+        out.append(Fig(f"{s.name} off current at Vds {s.held(vdd):g} V", "i_off", "nA",
                        dc[s.name]["ioff"], None, pin=s.name))
     for p in spec.inputs:
         op = ours.get_group("pin", p)
@@ -170,8 +170,8 @@ def switch_figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "li
 
 def render_switch(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
     spec = cells.spec(cell)
-    sw = "; ".join(f"{s.name} {s.a} -> {s.b} ({s.kind.upper()}, "
-                   f"{' and '.join(s.gates)} {'1' if s.kind == 'nmos' else '0'}, {s.w:g} um)"
+    sw = "; ".join(f"{s.name} {s.a} -> {s.b}, {s.kind.upper()} {s.w:g} um, on when "
+                   + " and ".join(f"{g} = {1 if s.kind == 'nmos' else 0}" for g in s.gates)
                    for s in spec.switches)
     out = [f"# {cell}: a switch cell", "",
            f"{cell}: {spec.what}.", "",
@@ -179,10 +179,10 @@ def render_switch(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
            f"(`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist "
            f"`build/cells/{cell}.pex.spice`). A switch cell has no kit peer.",
            "",
-           f"* Switches (conducting: the gates named at that level): {sw}.",
-           "* R_on: the switch's gates at the rail (Vgs = VDD), |Vds| = 20 mV and 150 mV; "
-           "off current: every gate off, |Vds| = the voltage the switch holds in use "
-           "(the bridge's Vs, or VDD); haburst.dc.",
+           f"* Switches: {sw}.",
+           "* R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV "
+           "(magnitudes); off current: every gate off, Vds = the voltage the switch holds "
+           "in use (the bridge's Vs, or VDD); haburst.dc.",
            "* Gate capacitance and leakage by input state: from the Liberty "
            "(docs/characterization.md: leakage with every non-input pin held at its level in "
            "use; capacitance with every non-input pin held where no switch carries DC current).",

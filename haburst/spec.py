@@ -287,17 +287,41 @@ class CellSpec:
             out[t] = lv.pop()
         return out
 
+    def off_inputs(self, vdd: float) -> dict[str, float]:
+        """Every input at the level that turns its switches off: 0 V for NMOS gates, VDD
+        for PMOS ones."""
+        out = {}
+        for p in self.inputs:
+            kinds = {s.kind for s in self.switches if p in s.gates}
+            if len(kinds) != 1:
+                raise ValueError(f"{self.name}: input {p} gates switches of kinds {kinds}")
+            out[p] = vdd if kinds == {"pmos"} else 0.0
+        return out
+
+    def terminal_swing(self, t: str, vdd: float) -> tuple[float, float]:
+        """(from, to) of a terminal's capacitance ramp: from its pin-deck level to the
+        level at which its (off) switches hold their working voltage."""
+        v0 = self.pin_deck_levels(vdd)[t]
+        held = {s.held(vdd) for s in self.switches if t in (s.a, s.b)}
+        if len(held) != 1:
+            raise ValueError(f"{self.name}: terminal {t} on switches of voltages {held}")
+        d = held.pop()
+        return v0, (v0 - d if v0 - d > -1e-9 else v0 + d)
+
     def pin_deck_levels(self, vdd: float) -> dict[str, float]:
         """Every non-input pin in the input-capacitance deck: VDD and VSS at their rails,
         every other pin at the rail of the kind of switch it touches (0 V for NMOS, VDD
-        for PMOS), so no switch carries DC current whatever its gates do."""
+        for PMOS), so no switch carries DC current whatever its gates do; a bias pin on no
+        switch at its own level."""
         out = {}
         for p in self.pins:
             if p.direction == "input":
                 continue
             kinds = {s.kind for s in self.switches if p.name in (s.a, s.b)}
-            if p.use in ("power", "ground") and p.level is None:
-                out[p.name] = vdd if p.use == "power" else 0.0
+            if p.use in ("power", "ground") and (p.level is None or not kinds):
+                # the rails; a bias pin that no switch touches (a strap through the
+                # cell: Vs in the lower switches) at its own level
+                out[p.name] = self.fixed_levels(vdd)[p.name]
             elif len(kinds) == 1:
                 out[p.name] = vdd if kinds == {"pmos"} else 0.0
             else:

@@ -24,6 +24,10 @@ How the bench differs from charlib (so that a bug they share is unlikely):
   * the settled level of a released output (three_state_disable) is read from the
     waveform just before the enable pin moves; an enable probe starts its output at the
     opposite rail with ``.ic``.
+  * a switch cell's copies hold every non-input pin: a pin at 0 V is the ground node
+    itself, every other one has a source of its own (charlib: a source on every pin,
+    altered per state); the levels are the description's (CellSpec.terminal_levels for
+    the leakage copies, CellSpec.pin_deck_levels for the transient ones).
 
 Conventions are those of docs/characterization.md (delays 50-50, slews 20-80,
 linear ramp lasting slew/0.6, load = external C, disable: 10 kOhm pull to the opposite
@@ -34,7 +38,6 @@ from __future__ import annotations
 
 import argparse
 import bisect
-import dataclasses
 import math
 import os
 import re
@@ -71,7 +74,7 @@ TOL = {
     "transition": (0.03, 0.002),     # ns; measured <= 0.8 %
     "energy": (0.10, 0.00002),       # pJ, internal_power of an arc; measured <= 8.3 %
                                      # (at the smallest figure, 0.0001 pJ: 0.0000087 pJ)
-    "pin_energy": (0.10, 0.0002),    # pJ, internal_power of an input pin; measured <= 6 %
+    "pin_energy": (0.10, 0.00002),   # pJ, internal_power of an input pin; measured <= 6 %
     "cap": (0.01, 0.0),              # pF; measured <= 0.2 % (EN's ranges are 2.2 % wide)
     "leakage": (0.03, 0.0),          # pW; measured <= 1.3 % (op round-off)
 }
@@ -95,7 +98,7 @@ class XcheckError(RuntimeError):
 @dataclass
 class Probe:
     key: str
-    kind: str                      # comb, enable, disable, cap, pin_power, leak
+    kind: str                      # comb, enable, disable, cap, pin_power, term_cap, leak
     dc: dict[str, int]             # held inputs (logic levels)
     pin: str | None = None         # moving input
     out: str | None = None         # the output observed
@@ -166,6 +169,13 @@ def plan(spec: CellSpec) -> list[Probe]:
                 out.append(Probe(f"pin_power:{p}:{CellSpec.when(dc)}:{i}", "pin_power", dc, p,
                                  None, start, 2, tech.SLEW_INDEX[i], PIN_POWER_LOAD,
                                  info=dict(state=dc, slew_index=i)))
+    if spec.terminals:
+        # a switch cell's terminal: every switch open, the terminal ramped to where its
+        # switches hold their working voltage and back
+        off = {q: int(v > 0) for q, v in spec.off_inputs(1.0).items()}
+        for t in spec.terminals:
+            out.append(Probe(f"term_cap:{t}", "term_cap", dict(off), t, None, 0, 2,
+                             CAP_SLEW, 0.0))
     for env, levels in spec.leakage_states():
         out.append(Probe(f"leak:{CellSpec.when(env, levels)}", "leak", dict(env), hold=dict(levels),
                          load=low, info=dict(when=CellSpec.when(env, levels), env=env)))
@@ -213,19 +223,7 @@ def bias(spec: CellSpec, p: Probe, vdd: float) -> dict[str, float]:
     (CellSpec.pin_deck_levels)."""
     if p.kind == "leak":
         return spec.terminal_levels(p.dc, vdd)
-    try:
-        return spec.pin_deck_levels(vdd)
-    except ValueError:
-        # a bias pin on no switch (a strap through the cell), which pin_deck_levels
-        # refuses: at its own level, every other pin as pin_deck_levels puts it
-        on_switch = {x for s in spec.switches for x in (s.a, s.b)}
-        strap = [q for q in spec.pins if q.level is not None and q.name not in on_switch]
-        if not strap:
-            raise
-        rest = dataclasses.replace(spec, pins=tuple(q for q in spec.pins if q not in strap))
-        out = rest.pin_deck_levels(vdd)
-        out.update({q.name: q.level for q in strap})
-        return {q.name: out[q.name] for q in spec.pins if q.direction != "input"}
+    return spec.pin_deck_levels(vdd)
 
 
 def supplies(spec: CellSpec, k: int, p: Probe, vdd: float) -> list[tuple[str, float]]:
@@ -267,8 +265,10 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
         L = leak if p.kind == "leak" else tran
         node = {x.lower(): _node(k, x) for x in sub}
         if spec.is_switch:
-            # every non-input pin held: at 0 V it is the ground node, else its own source
-            held = bias(spec, p, vdd)
+            # every non-input pin held: at 0 V it is the ground node, else its own source;
+            # a terminal probe's terminal by a ramp of its own
+            held = {q: v for q, v in bias(spec, p, vdd).items()
+                    if not (p.kind == "term_cap" and q == p.pin)}
             node.update({q.lower(): "0" for q, v in held.items() if v == 0})
         else:
             node[ground[0].lower()] = "0"
@@ -276,6 +276,12 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
         L.append(f"X{k} {' '.join(node[x.lower()] for x in sub)} {spec.name}")
         if spec.is_switch:
             L += [f"VB{k}_{q.lower()} {_node(k, q)} 0 {v:.6g}" for q, v in held.items() if v != 0]
+            if p.kind == "term_cap":
+                a, b = spec.terminal_swing(p.pin, vdd)
+                pts = [(0.0, a), (T_EV, a), (T_EV + p.ramp, b), (slot + T_EV, b),
+                       (slot + T_EV + p.ramp, a)]
+                L.append(f"VT{k} {_node(k, p.pin)} 0 PWL(" +
+                         " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")")
         else:
             vp = _node(k, power[0])
             L.append(f"VS{k} {vp} 0 {vdd}")
@@ -318,6 +324,8 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe]) -> tup
             tran_vecs += [vec for vec, _ in supplies(spec, k, p, vdd)]
         if p.kind == "cap":
             tran_vecs.append(f"i(vi{k}_{p.pin.lower()})")
+        if p.kind == "term_cap":
+            tran_vecs.append(f"i(vt{k})")
     if ics:
         tran.append(".ic " + " ".join(ics))
     tran.append(".end")
@@ -423,6 +431,7 @@ class Sim:
     sense: dict = field(default_factory=dict)   # (kind, pin, out) -> sense seen
     energy: dict = field(default_factory=dict)  # (pin, out, i, j) -> {rise_power:, fall_power:}
     caps: dict = field(default_factory=dict)    # pin -> {rise: [...], fall: [...]}
+    term_caps: dict = field(default_factory=dict)  # terminal -> {rise: , fall: } (pF)
     pin_power: dict = field(default_factory=dict)  # (pin, i) -> {rise_power: , fall_power: }
     leakage: dict = field(default_factory=dict)  # when -> pW
     seconds: float = 0.0
@@ -457,6 +466,13 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
                 d["rise"].append(q1 / vdd * 1e12)
                 d["fall"].append(q2 / vdd * 1e12)
                 d["states"].append(CellSpec.when(p.info["state"]))
+            elif p.kind == "term_cap":
+                a, b = spec.terminal_swing(p.pin, vdd)
+                i = w[f"i(vt{k})"]
+                q1 = abs(integral(t, i, 0.0, slot))          # the ramp away from the start
+                q2 = abs(integral(t, i, slot, 2 * slot))      # and back
+                c1, c2 = q1 / abs(b - a) * 1e12, q2 / abs(b - a) * 1e12
+                sim.term_caps[p.pin] = dict(rise=c1, fall=c2) if b > a else dict(rise=c2, fall=c1)
             elif p.kind == "pin_power":
                 # energy drawn from the supplies (VDD; a switch cell: every held source)
                 e = [-sum(v * integral(t, w[vec], n * slot, (n + 1) * slot)
@@ -691,6 +707,14 @@ def compare(sim: Sim, lib) -> list[Row]:
                     g = ip[0].get_groups(tb) if ip else []
                     add(f"{p}:internal_power:{tb}@{tech.SLEW_INDEX[i]:g}ns", "pin_energy",
                         _at(g[0], i, None) if g else None, sim.pin_power[(p, i)][tb])
+    for tname, d in sim.term_caps.items():
+        pin = c.get_group("pin", tname)
+
+        def tattr(name):
+            return None if pin is None or pin[name] is None else float(str(pin[name]).strip('"'))
+        add(f"{tname}:capacitance", "cap", tattr("capacitance"), (d["rise"] + d["fall"]) / 2)
+        add(f"{tname}:rise_capacitance", "cap", tattr("rise_capacitance"), d["rise"])
+        add(f"{tname}:fall_capacitance", "cap", tattr("fall_capacitance"), d["fall"])
     for when, v in sim.leakage.items():
         add(f"leakage_power[{when}]", "leakage", libread.leakage(c, when), v)
     # cell_leakage_power: the mean over input states, a released output's two levels averaged

@@ -66,6 +66,7 @@ def test_switch_cells_have_no_timing_and_inout_terminals(corner):
         assert sorted(pins) == sorted(s.inputs + s.terminals), cell
         for t in s.terminals:
             assert str(pins[t]["direction"]).strip('"') == "inout", (cell, t)
+            assert libread.attr(pins[t], "capacitance") > 0, (cell, t)
         for p in s.inputs:
             assert libread.attr(pins[p], "capacitance") > 0
             ip = pins[p].get_groups("internal_power")
@@ -81,10 +82,12 @@ def _switch_copy(text: str, cell: str, old: str, new: str, after: str = "") -> s
 
 
 @pytest.mark.parametrize("damage", ["terminal_output", "timing_added", "state_missing",
-                                    "terminal_missing", "pin_power_missing"])
+                                    "terminal_missing", "pin_power_missing",
+                                    "terminal_cap_missing"])
 def test_read_check_catches_a_broken_switch_cell(tmp_path, damage):
     """libread.check on a switch cell: a terminal made an output, a timing group on a
-    terminal, a leakage state renamed, a terminal dropped, an input's energy tables gone."""
+    terminal, a leakage state renamed, a terminal dropped, an input's energy tables gone,
+    a terminal's capacitance gone."""
     cell = SWITCH[0]
     s = cells.spec(cell)
     text = lib("typ").read_text()
@@ -99,8 +102,13 @@ def test_read_check_catches_a_broken_switch_cell(tmp_path, damage):
         w = CellSpec.when(*s.leakage_states()[0])
         bad = _switch_copy(text, cell, f'when : "{w}";', 'when : "!Q";')
     elif damage == "terminal_missing":
-        block = f'    pin ({t}) {{\n      direction : "inout";\n    }}\n'
+        c0 = text.index(f"cell ({cell})")
+        i = text.index(f"    pin ({t}) {{", c0)
+        block = text[i:text.index("    }\n", i) + len("    }\n")]
         bad = _switch_copy(text, cell, block, "")
+    elif damage == "terminal_cap_missing":
+        bad = _switch_copy(text, cell, "      capacitance :", "      capacitance_x :",
+                           after=f"pin ({t})")
     else:
         bad = _switch_copy(text, cell, "internal_power () {", "internal_power_x () {",
                            after=f"pin ({p})")

@@ -171,6 +171,8 @@ def test_committed_lib_passes(sims, name):
             "pin:internal_power:rise_power", "pin:internal_power:fall_power"} <= kinds
     for p in spec.inputs:            # every input pin, each of its seven capacitance figures
         assert sum(r.entry.startswith(f"{p}:") and r.kind == "cap" for r in rows) == 7 * len(CORNERS)
+    for t in spec.terminals:         # every switch terminal, its three capacitance figures
+        assert sum(r.entry.startswith(f"{t}:") and r.kind == "cap" for r in rows) == 3 * len(CORNERS)
     assert sum(r.entry.startswith("leakage_power[") for r in rows) == \
         len(CORNERS) * len(spec.leakage_states())
 

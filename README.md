@@ -38,10 +38,24 @@ Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns
 | hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 499.4 / 475.3 (1.05x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.753 / 5.241 (1.29x) |
 | hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 502.8 / 476.1 (1.06x) | 136.7 / 181.8 (0.75x) | 540.8 / 555 (0.97x) | 13.66 / 9.814 (1.39x) |
 | hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 502.8 / 477.5 (1.05x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.01 / 18.82 (1.38x) |
+
+Switch cells at typ (no kit peer): R_on at Vgs = VDD and |Vds| 20 mV, off current at the |Vds| each switch holds in use (haburst.dc, extracted netlist); C and leakage from the Liberty; per cell and corner in reports/NAME.md.
+
+| cell | area um^2 | R_on ohm (20 mV) | off current nA | C(in) fF | worst leakage pW |
+| --- | --- | --- | --- | --- | --- |
+| hb_swbase | 38.1 | SW3 106.7, SW4 106.7 | SW3 0.07535, SW4 0.07537 | D1 15.07, D2 15.07 | 496.1 (`D1&D2`) |
+| hb_swkeep | 9.072 | K1 5817, K2 5817, K3 2497, K4 2497 | K1 0.01336, K2 0.01336, K3 0.005137, K4 0.005137 | PAUSE 1.711, PAUSE_B 1.583 | 44.66 (`PAUSE&PAUSE_B`) |
+| hb_swleg_1p0 | 14.52 | SWP 1446, SWN 1446 | SWP 0.003721, SWN 0.003723 | D1 2.117, D2 2.129, C 4.189 | 140.9 (`D1&D2&C`) |
+| hb_swleg_1p4 | 14.52 | SWP 1004, SWN 1004 | SWP 0.005627, SWN 0.00562 | D1 2.798, D2 2.81, C 5.55 | 209 (`D1&D2&C`) |
+| hb_swleg_2p0 | 14.52 | SWP 688.2, SWN 688.2 | SWP 0.008873, SWN 0.008875 | D1 3.821, D2 3.833, C 7.597 | 312.1 (`D1&D2&C`) |
+| hb_swup | 130.6 | SW1 11.09, SW2 11.06 | SW1 0.9723, SW2 0.9723 | G1 134.4, G2 134.4 | 779.6 (`!G1&!G2`) |
 <!-- end of cell table -->
 
 Each cell has a datasheet-style comparison with its kit peer at every corner in
-`reports/NAME.md`. Figures not yet met: `reports/GAPS.md` (printed by `.ci/run`; no release
+`reports/NAME.md`; a switch cell's report gives its area, on-resistance and off current
+at each corner, gate capacitances and leakage by state.  The bridge's switch cells
+(hb_swup, hb_swbase, the leg family hb_swleg_*, the keepers hb_swkeep) abut into the
+switch row on four Metal3-5 straps (Vs, OUTP, OUTN, GR): `docs/switches.md`. Figures not yet met: `reports/GAPS.md` (printed by `.ci/run`; no release
 while it holds a row). Why the pre-drivers are ordered as they are, and what stops the
 1/3 idle-leakage target: `docs/leakage.md`.
 
@@ -53,7 +67,9 @@ flow file names a cell. A description declares
 
 - `SPEC` (`haburst.spec.CellSpec`): its pins (direction, use; the Liberty `function` and
   `three_state` of each output), its kit peer and pin map (`sg13g2_einvn_N`, our EN = its
-  `!TE_B`), its targets against that peer, and what its damaged copies touch;
+  `!TE_B`), its targets against that peer, and what its damaged copies touch; a switch
+  cell instead names its switches (`Switch`: terminals, series gates, width), its bias
+  pins (Vs at 0.40 V) and the current each bridge net carries through it (`em`);
 - `build()`: its layout, here from the family function `haburst/cells/tinv.py` (plain
   functions over the one tech module `haburst/tech.py`; rails, ties and wells in
   `haburst/cells/common.py`).
@@ -61,7 +77,8 @@ flow file names a cell. A description declares
 From the function and three_state follow the Liberty arcs (unateness from the function),
 the leakage states (a released output held at 0 and at 1), the Verilog model, the block's
 instances and the STA pins. Adding a cell touches three files: its description, its
-hand-written `cdl/NAME.cdl` and its truth table `tests/cases/NAME_truth.txt`, as the commit
+hand-written `cdl/NAME.cdl` and its truth table `tests/cases/NAME_truth.txt` (a switch
+cell's: its conduction table, each switch on or off in every input state), as the commit
 that added hb_tinv_8 shows (`git show --stat` of "hb_tinv_8: its description, CDL and truth
 table"); `make views` then refreshes the committed views.
 
@@ -86,7 +103,9 @@ git grep -n hb_tinv -- . ':!haburst/cells' ':!cdl' ':!tests/cases' ':!lef' ':!li
 | LVS | `haburst.lvs` | kit `run_lvs.py --run_mode=deep`: the log's `Comparison mode` line, plus a pin-list check; netgen with the kit setup: `Final result` |
 | LEF | `haburst.lefcheck` | pin shapes on their labelled GDS Metal1, rails, sites, track crossings; committed = regenerated |
 | not a kit cell | `haburst.xor` | XOR of Activ, GatPoly, Metal1 against every kit cell, four orientations |
-| function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways |
+| function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways; a switch cell's conduction table from each switch's resistance |
+| DC test of the switch cells | `haburst.dc` | on the R/C netlist and the schematic at typ, slow, fast: R_on at Vgs = VDD, \|Vds\| 20 and 150 mV, within 0.98x..1.30x of the schematic's; off current within 0.5x..2x; in the leg family R_on falls as the width grows |
+| EM | `haburst.em` | every bridge net's contacts, vias, Metal1 and Metal2 columns against the kit's current densities at the current its description names; each strap at 3 mA |
 | Liberty | `haburst.charlib`, `haburst.libcheck` | every cell in one file per corner; regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
 | independent check | `haburst.xcheck` | every Liberty entry type against a bench that shares no deck code with the characterizer (`docs/xcheck.md`) |
 | leakage bench | `haburst.libcheck --bench` | the bench on each kit peer's CDL gives its Liberty's leakage states within 10 %; it supplies the kit's Hi-Z leakage to the reports and GAPS |
@@ -108,7 +127,7 @@ the count is of `<item>`s over every `.lyrdb` of the run):
 
 | layout | violations | command |
 | --- | ---: | --- |
-| hb_tinv_2, hb_tinv_4, hb_tinv_8, each alone | 0, 0, 0 | `python3 -m haburst.drc --mp 2` |
+| every cell alone (hb_swbase, hb_swkeep, hb_swleg_1p0, _1p4, _2p0, hb_swup, hb_tinv_2, _4, _8) | 0 each | `python3 -m haburst.drc --mp 2` |
 | abutment array: every cell beside every kit row cell and every haburst cell | 0 | `python3 -m haburst.abut && python3 -m haburst.drc build/abut/hb_abut.gds --mp 2` |
 | routed hb_block (merged GDS) | 0 | `python3 -m haburst.flow all` (its `DRC:` line) |
 | damaged copy of each cell, Metal1 space 0.10 um | 1 (M1.b) each | `python3 -m haburst.damage && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` (and _4, _8) |

@@ -58,8 +58,9 @@ Liberty file as the logic cells with:
   `leakage_power` per input state, its `when` over the inputs only (`!G1&G2`);
 * every input pin as for a logic cell: `capacitance`, `rise/fall_capacitance` and their
   ranges, and an `internal_power` group with 1-D `rise_power` / `fall_power` tables;
-* every terminal as `pin (OUTP) { direction : "inout"; }`: no function, no timing. The
-  bias pins, like VDD and VSS, are not Liberty pins;
+* every terminal as `pin (OUTP) { direction : "inout"; capacitance ...; }` with its
+  `capacitance` and `rise/fall_capacitance`: no function, no timing. The bias pins, like
+  VDD and VSS, are not Liberty pins;
 * no timing arc (`libread.check` refuses one, and checks the pins, states and tables).
 
 Decks (the same `deck_leak` and `deck_pins` as the logic cells; their decks are unchanged):
@@ -68,16 +69,18 @@ Decks (the same `deck_leak` and `deck_pins` as the logic cells; their decks are 
 | --- | --- |
 | leakage | inputs at the state; every non-input pin (VDD, VSS, the bias pins and the terminals) held by an ideal source at `CellSpec.terminal_levels(state, VDD)`: a bias pin at its level, a terminal that an on switch joins to a bias pin at that pin's level, a terminal whose switches are all off where they hold their working voltage (`Switch.vds`: OUTP at 0 V against Vs, at Vs against GR). Leakage = power delivered by all sources = -sum(V x I), inputs included |
 | pins | every non-input pin held by an ideal source at `CellSpec.pin_deck_levels(VDD)` (VDD, VSS at the rails, every pin a switch touches at the rail of its kind: no switch carries DC current whatever its gates do; a bias pin that no switch touches, a strap through the cell, at its own level) instead of output load capacitors; capacitance as for a logic cell; the pin energy is the energy drawn from every held source not at 0 V (VDD alone for a logic cell) |
+| terms (`deck_terms`) | every input off (`CellSpec.off_inputs`: every switch open), the other pins as in the pins deck; each terminal in turn ramped at the mid slew (0.174 ns) from its pin-deck level to where its switches hold their working voltage (`CellSpec.terminal_swing`: OUTP 0 -> 0.40 V, a keeper's net at VDD -> 0 V) and back; `rise/fall_capacitance` = the charge of the rising / falling ramp over the swing, `capacitance` their mean (junctions, overlap and the strap's coupling to the other bands) |
 
 An NMOS gate's channel charge goes to pins held at 0 V, so its pin energy is only its
 coupling to VDD: 0.00047 pJ per edge for hb_swup's 72 um gates, 0.00005 pJ for a 6.5 um
 base gate, about 1e-8 pJ (the VDD leakage over the window) for a keeper's NMOS gate;
 `rise_power` = -`fall_power` (a capacitance). A keeper's PMOS gate couples to its
-terminals held at VDD (0.0014 pJ). The terminals carry no `capacitance` attribute, so a
-tool reading the file takes the library's `default_inout_pin_cap` (0.006 pF) for them;
-their real capacitance is not characterized.
+terminals held at VDD (0.0014 pJ).  Terminal capacitances at typ: hb_swup OUTP 197 fF
+(72 um of drain and its band beside the others), hb_swbase 44 fF, a 1.0 um leg 11.5 fF,
+a keeper's net 0.4-0.5 fF.
 
-Per switch cell and corner: one pins deck and one leakage deck (two ngspice starts);
+Per switch cell and corner: one pins deck, one terminals deck and one leakage deck
+(three ngspice starts);
 `python3 -m haburst.charlib` characterizes every cell, logic and switch, on one pool.
 
 ## How it runs

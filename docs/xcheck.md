@@ -66,11 +66,12 @@ energy; 6 leakage states and the cell's), 540 for three cells at three corners.
 
 ### Switch cells
 
-A switch cell (`CellSpec.switches`: no output, no arc) has three Liberty entry types, each
+A switch cell (`CellSpec.switches`: no output, no arc) has four Liberty entry types, each
 compared at every corner: every `leakage_power` (one per input state) and
 `cell_leakage_power`; each input's seven capacitance figures; each input's
-`internal_power` `rise_power` / `fall_power` at slew index 1 and 4. Per switch cell and
-corner: 7 + 4 figures per input, 2^n + 1 leakage figures (n inputs).
+`internal_power` `rise_power` / `fall_power` at slew index 1 and 4; each terminal's
+`capacitance`, `rise_capacitance` and `fall_capacitance`. Per switch cell and corner:
+7 + 4 figures per input, 3 per terminal, 2^n + 1 leakage figures (n inputs).
 
 Its probes hold every non-input pin, as the characterizer's decks do, but are built
 differently: a pin at 0 V is the ground node itself, every other pin (VDD, Vs, a terminal
@@ -80,7 +81,12 @@ state, `let p = -(...)`). The levels come from the description, as the input sta
 a leakage copy at `CellSpec.terminal_levels` (each bias pin at its level, a terminal
 where its switches put it in use), a transient copy at `CellSpec.pin_deck_levels` (no DC
 path whatever the gates do; a bias pin that no switch touches at its own level). The
-gate energy is the energy drawn from every source not at 0 V.
+gate energy is the energy drawn from every source not at 0 V.  A terminal copy has every
+input at the level that opens its switches and the terminal on a PWL source of its own
+(`VT<k>`), ramped in one slot from its pin-deck level to where its switches hold their
+working voltage (`CellSpec.terminal_swing`) and back in the next; the charge of each ramp
+over the swing is that edge's capacitance (charlib: `deck_terms`, an `alter`ed source per
+terminal on one copy).
 
 ## Tolerances
 
@@ -91,7 +97,7 @@ A figure passes if |lib - sim| <= max(rel x |sim|, abs).
 | delay | 3 % | 2 ps | measured <= 0.5 %; the smallest compared delay is -11 ps (hb_tinv_8 slow, disable `cell_rise` at (4, 2), near its zero crossing), still over 5 x 2 ps, so x2, x0.5 and a sign flip fail everywhere; rise and fall differ by 30-50 % at (1, 5) |
 | transition | 3 % | 2 ps | measured <= 0.8 % (the 20-80 % crossings of a slow edge move most with the time step) |
 | arc internal power | 10 % | 0.00002 pJ | measured <= 0.4 % at most points, 8.3 % (0.0000087 pJ) at the smallest figure, 0.0001 pJ (drive 4, fast, fall, slow input into a light load, where the two windows differ); the rise figure is the small difference of E(VDD) and C x VDD^2, the fall figure as small as 0.0001 pJ, so the absolute part must stay well under that to see a factor 2 there |
-| pin internal power | 10 % | 0.0002 pJ | measured <= 6 % (window, below); the figures are 0.002-0.025 pJ |
+| pin internal power | 10 % | 0.00002 pJ | measured <= 6 % (window, below); the logic cells' figures are 0.002-0.025 pJ, the switch gates' down to 0.000005 pJ (below) |
 | capacitance (each of the 7 per pin) | 1 % | - | measured <= 0.2 %; EN's fall range is only 2.2-3.2 % wide (min and max nearly equal), so 5 % would let a min/max swap pass there |
 | leakage | 3 % | - | measured <= 1.3 % (op round-off, below); a halved or doubled value is 50-100 % off |
 
@@ -102,16 +108,17 @@ and at one compared point at least, every rise table swapped with its fall table
 
 One kind of figure is below what the tolerances resolve: a switch cell's gate energy.
 An NMOS switch's channel charge goes to pins held at 0 V, so its gate energy is only the
-gate's coupling to VDD, rise = -fall: 0.00047 pJ per edge for hb_swup's 72 um gates (typ),
-0.00005-0.0001 pJ for the base's and the legs' gates, about 1e-8 pJ for a keeper's NMOS
-gate (VDD's leakage over the window; there the two benches differ by 2.6x, both far inside
-the floor). With the pin-energy floor of 0.0002 pJ, a factor 2 is resolved only above
-0.0004 pJ: hb_swup's gates and the keeper's PMOS gate (0.0014 pJ); below it the bench
-reads the figure as zero within the floor. The tests name that set (`resolved`: a switch
-cell's gate energy at or below twice the floor, nothing else) and require every other
-figure to catch a factor of 2. A smaller floor for these figures would resolve the base's
-and the legs' gate energies (capacitive: the two benches agree to 0.03 %), not a
-keeper's NMOS gate.
+gate's coupling to VDD, rise = -fall: 0.00038 / 0.00047 / 0.00057 pJ per edge (slow / typ
+/ fast) for hb_swup's 72 um gates, 0.000005-0.00006 pJ for the base's and the legs'
+gates, 2e-9 to 6e-8 pJ for the keeper's NMOS gate PAUSE (VDD's leakage over the window:
+there the two benches differ by up to 2.6x, both far inside the floor); the keeper's
+PMOS gate PAUSE_B couples to the gate nets it holds at VDD, 0.0011-0.0018 pJ. With the
+pin-energy floor of 0.00002 pJ (the arc energies' floor; it was 0.0002 pJ before the
+switch cells, which left their base and leg gates unresolved) a factor 2 (and a half)
+is resolved above 0.00004 pJ: every switch gate but the smallest legs' at slow and the
+keeper's PAUSE; below it the bench reads the figure as zero within the floor. The tests
+name that set (`resolved`: a switch cell's gate energy at or below twice the floor,
+nothing else) and require every other figure to catch a factor of 2.
 
 ## Damaged copies (tests/test_xcheck.py)
 
@@ -136,8 +143,8 @@ And for every switch cell (the same typ Liberty, the same simulated numbers):
 | each input's `capacitance`, `rise_capacitance`, `fall_capacitance` x 2, one at a time | that figure alone |
 | every `leakage_power` x 0.5 and x 2, one at a time; `cell_leakage_power` x 0.5 | that state; the cell figure |
 | each input's `fall_power` table x 2 | every compared slew where the doubled figure leaves the tolerance (hb_swup's and the keeper's PMOS gates); at one switch cell at least |
-| each input's `rise_power` and `fall_power` tables swapped; its rise and fall capacitances (values and ranges) swapped | wherever rise and fall differ by more than the tolerance (the gate energies above the floor; the legs' capacitances, 2.4 % apart); at one switch cell at least, each |
-| each range's min replaced by its max | wherever the range is wider than the tolerance (the legs' fall ranges, 4.8 % wide: their gates see the series node driven or floating); at one switch cell at least. A gate whose capacitance does not depend on the other inputs has min = max: nothing to swap |
+| each input's `rise_power` and `fall_power` tables swapped; its rise and fall capacitances (values and ranges) swapped | wherever rise and fall differ by more than the tolerance (the gate energies above the floor; the legs' gates, whose rise and fall capacitances are 2.2-2.4 % apart; elsewhere they are 0.1 % apart); at one switch cell at least, each |
+| each range's min replaced by its max | wherever the range is wider than the tolerance (the legs' fall ranges, 4.4-4.8 % wide: a gate's fall charge depends on the other gate of its series pair); at one switch cell at least. A gate whose capacitance does not depend on the other inputs (the upper pair, the base, the keeper) has min = max: nothing to swap |
 | 1 % on every leakage figure and every `rise_power` table, 0.3 % on the capacitances | nothing: passes |
 
 Only the compared points are checked; a single bad value elsewhere in a table is the
@@ -179,6 +186,16 @@ Run time (2 cores, ngspice one thread each, the largest netlists started first):
 61-88 s wall, depending on the machine's load; per start 5-8 s (hb_tinv_2), 10-16 s
 (hb_tinv_4), 23-31 s (hb_tinv_8). `python3 -m pytest -q tests/test_xcheck.py`:
 39 tests in 58-80 s (the bench once, the damaged copies reuse its numbers).
+
+Switch cells (hb_swbase, hb_swkeep, hb_swleg_1p0/1p4/2p0, hb_swup; 621 figures at
+the three corners, 0 failed), worst lib/sim per entry type: leakage_power 1.0016
+(hb_swleg_1p4 fast `!D1&!D2&!C`, 2.8 pW), cell_leakage_power 1.0000, the capacitance
+figures 0.9985-1.0003 (hb_swkeep slow PAUSE_B's fall figures the worst), the gate
+energies 0.9997-1.0000 where resolved, the keeper's PAUSE 0.38-0.62 inside the floor
+(above).
+Per ngspice start: 47-48 s for hb_swup (two 72 um gates of 32 fingers each, the largest
+extracted netlist), 1-8 s for the others; the switch cells add about 65 core-seconds per
+corner (one start each), about 100 s to `python3 -m haburst.xcheck` on 2 workers.
 
 ### Where the two differ, and why
 

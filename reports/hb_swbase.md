@@ -1,0 +1,79 @@
+# hb_swbase: a switch cell
+
+hb_swbase: the bridge's lower base: OUTP -> GR (D1) and OUTN -> GR (D2), 7.2 um NMOS each.
+
+Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist `build/cells/hb_swbase.pex.spice`). A switch cell has no kit peer.
+
+* Switches: SW3 OUTP -> GR, NMOS 7.2 um, on when D1 = 1; SW4 OUTN -> GR, NMOS 7.2 um, on when D2 = 1.
+* R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* cell_leakage_power: the mean over the input states.
+
+## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
+
+| figure | unit | hb_swbase |
+| --- | --- | ---: |
+| area | um^2 | 38.1 |
+| SW3 R_on at Vds 20 mV | ohm | 106.7 |
+| SW3 R_on at Vds 150 mV | ohm | 124.3 |
+| SW3 off current at Vds 0.4 V | nA | 0.07535 |
+| SW4 R_on at Vds 20 mV | ohm | 106.7 |
+| SW4 R_on at Vds 150 mV | ohm | 124.2 |
+| SW4 off current at Vds 0.4 V | nA | 0.07537 |
+| C(D1) mean | fF | 15.07 |
+| C(D1) rise | fF | 15.08 |
+| C(D1) fall | fF | 15.06 |
+| C(D2) mean | fF | 15.07 |
+| C(D2) rise | fF | 15.08 |
+| C(D2) fall | fF | 15.06 |
+| leakage !D1&!D2 | pW | 60.29 |
+| leakage !D1&D2 | pW | 278.2 |
+| leakage D1&!D2 | pW | 278.2 |
+| leakage D1&D2 | pW | 496.1 |
+| cell_leakage_power | pW | 278.2 |
+
+## slow: slow_1p08V_125C (mos_ss, 1.08 V, 125 C)
+
+| figure | unit | hb_swbase |
+| --- | --- | ---: |
+| area | um^2 | 38.1 |
+| SW3 R_on at Vds 20 mV | ohm | 160.9 |
+| SW3 R_on at Vds 150 mV | ohm | 198.1 |
+| SW3 off current at Vds 0.4 V | nA | 0.6586 |
+| SW4 R_on at Vds 20 mV | ohm | 160.8 |
+| SW4 R_on at Vds 150 mV | ohm | 198 |
+| SW4 off current at Vds 0.4 V | nA | 0.6587 |
+| C(D1) mean | fF | 14.31 |
+| C(D1) rise | fF | 14.31 |
+| C(D1) fall | fF | 14.3 |
+| C(D2) mean | fF | 14.31 |
+| C(D2) rise | fF | 14.31 |
+| C(D2) fall | fF | 14.3 |
+| leakage !D1&!D2 | pW | 526.9 |
+| leakage !D1&D2 | pW | 306 |
+| leakage D1&!D2 | pW | 306 |
+| leakage D1&D2 | pW | 85.03 |
+| cell_leakage_power | pW | 306 |
+
+## fast: fast_1p32V_m40C (mos_ff, 1.32 V, -40 C)
+
+| figure | unit | hb_swbase |
+| --- | --- | ---: |
+| area | um^2 | 38.1 |
+| SW3 R_on at Vds 20 mV | ohm | 85.1 |
+| SW3 R_on at Vds 150 mV | ohm | 94.1 |
+| SW3 off current at Vds 0.4 V | nA | 0.01597 |
+| SW4 R_on at Vds 20 mV | ohm | 85.05 |
+| SW4 R_on at Vds 150 mV | ohm | 94.05 |
+| SW4 off current at Vds 0.4 V | nA | 0.01599 |
+| C(D1) mean | fF | 15.91 |
+| C(D1) rise | fF | 15.92 |
+| C(D1) fall | fF | 15.9 |
+| C(D2) mean | fF | 15.91 |
+| C(D2) rise | fF | 15.92 |
+| C(D2) fall | fF | 15.91 |
+| leakage !D1&!D2 | pW | 12.78 |
+| leakage !D1&D2 | pW | 1264 |
+| leakage D1&!D2 | pW | 1264 |
+| leakage D1&D2 | pW | 2514 |
+| cell_leakage_power | pW | 1264 |

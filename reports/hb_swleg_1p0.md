@@ -1,0 +1,100 @@
+# hb_swleg_1p0: a switch cell
+
+hb_swleg_1p0: a thermometer leg of the bridge's lower switches: OUTP -> GR through D1 and C, OUTN -> GR through D2 and C, 1.0 um NMOS each (1 x 1.0 um).
+
+Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist `build/cells/hb_swleg_1p0.pex.spice`). A switch cell has no kit peer.
+
+* Switches: SWP OUTP -> GR, NMOS 1 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 1 um, on when D2 = 1 and C = 1.
+* R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* cell_leakage_power: the mean over the input states.
+
+## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
+
+| figure | unit | hb_swleg_1p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1446 |
+| SWP R_on at Vds 150 mV | ohm | 1640 |
+| SWP off current at Vds 0.4 V | nA | 0.003721 |
+| SWN R_on at Vds 20 mV | ohm | 1446 |
+| SWN R_on at Vds 150 mV | ohm | 1640 |
+| SWN off current at Vds 0.4 V | nA | 0.003723 |
+| C(D1) mean | fF | 2.117 |
+| C(D1) rise | fF | 2.141 |
+| C(D1) fall | fF | 2.094 |
+| C(D2) mean | fF | 2.129 |
+| C(D2) rise | fF | 2.153 |
+| C(D2) fall | fF | 2.105 |
+| C(C) mean | fF | 4.189 |
+| C(C) rise | fF | 4.237 |
+| C(C) fall | fF | 4.141 |
+| leakage !D1&!D2&!C | pW | 2.978 |
+| leakage !D1&!D2&C | pW | 79.07 |
+| leakage !D1&D2&!C | pW | 7.568 |
+| leakage !D1&D2&C | pW | 110 |
+| leakage D1&!D2&!C | pW | 7.57 |
+| leakage D1&!D2&C | pW | 110 |
+| leakage D1&D2&!C | pW | 12.16 |
+| leakage D1&D2&C | pW | 140.9 |
+| cell_leakage_power | pW | 58.79 |
+
+## slow: slow_1p08V_125C (mos_ss, 1.08 V, 125 C)
+
+| figure | unit | hb_swleg_1p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 2212 |
+| SWP R_on at Vds 150 mV | ohm | 2612 |
+| SWP off current at Vds 0.4 V | nA | 0.03447 |
+| SWN R_on at Vds 20 mV | ohm | 2212 |
+| SWN R_on at Vds 150 mV | ohm | 2612 |
+| SWN off current at Vds 0.4 V | nA | 0.03445 |
+| C(D1) mean | fF | 2.014 |
+| C(D1) rise | fF | 2.036 |
+| C(D1) fall | fF | 1.992 |
+| C(D2) mean | fF | 2.025 |
+| C(D2) rise | fF | 2.047 |
+| C(D2) fall | fF | 2.003 |
+| C(C) mean | fF | 3.982 |
+| C(C) rise | fF | 4.025 |
+| C(C) fall | fF | 3.938 |
+| leakage !D1&!D2&!C | pW | 27.57 |
+| leakage !D1&!D2&C | pW | 87.76 |
+| leakage !D1&D2&!C | pW | 51.96 |
+| leakage !D1&D2&C | pW | 55.96 |
+| leakage D1&!D2&!C | pW | 51.96 |
+| leakage D1&!D2&C | pW | 55.96 |
+| leakage D1&D2&!C | pW | 76.35 |
+| leakage D1&D2&C | pW | 24.16 |
+| cell_leakage_power | pW | 53.96 |
+
+## fast: fast_1p32V_m40C (mos_ff, 1.32 V, -40 C)
+
+| figure | unit | hb_swleg_1p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1142 |
+| SWP R_on at Vds 150 mV | ohm | 1245 |
+| SWP off current at Vds 0.4 V | nA | 0.0007958 |
+| SWN R_on at Vds 20 mV | ohm | 1142 |
+| SWN R_on at Vds 150 mV | ohm | 1245 |
+| SWN off current at Vds 0.4 V | nA | 0.0007887 |
+| C(D1) mean | fF | 2.235 |
+| C(D1) rise | fF | 2.259 |
+| C(D1) fall | fF | 2.212 |
+| C(D2) mean | fF | 2.247 |
+| C(D2) rise | fF | 2.27 |
+| C(D2) fall | fF | 2.223 |
+| C(C) mean | fF | 4.425 |
+| C(C) rise | fF | 4.471 |
+| C(C) fall | fF | 4.378 |
+| leakage !D1&!D2&!C | pW | 0.6338 |
+| leakage !D1&!D2&C | pW | 360 |
+| leakage !D1&D2&!C | pW | 14.51 |
+| leakage !D1&D2&C | pW | 538.2 |
+| leakage D1&!D2&!C | pW | 14.51 |
+| leakage D1&!D2&C | pW | 538.2 |
+| leakage D1&D2&!C | pW | 28.38 |
+| leakage D1&D2&C | pW | 716.4 |
+| cell_leakage_power | pW | 276.4 |

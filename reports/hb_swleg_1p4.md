@@ -1,0 +1,100 @@
+# hb_swleg_1p4: a switch cell
+
+hb_swleg_1p4: a thermometer leg of the bridge's lower switches: OUTP -> GR through D1 and C, OUTN -> GR through D2 and C, 1.4 um NMOS each (1 x 1.4 um).
+
+Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist `build/cells/hb_swleg_1p4.pex.spice`). A switch cell has no kit peer.
+
+* Switches: SWP OUTP -> GR, NMOS 1.4 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 1.4 um, on when D2 = 1 and C = 1.
+* R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* cell_leakage_power: the mean over the input states.
+
+## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
+
+| figure | unit | hb_swleg_1p4 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1004 |
+| SWP R_on at Vds 150 mV | ohm | 1135 |
+| SWP off current at Vds 0.4 V | nA | 0.005627 |
+| SWN R_on at Vds 20 mV | ohm | 1004 |
+| SWN R_on at Vds 150 mV | ohm | 1135 |
+| SWN off current at Vds 0.4 V | nA | 0.00562 |
+| C(D1) mean | fF | 2.798 |
+| C(D1) rise | fF | 2.831 |
+| C(D1) fall | fF | 2.765 |
+| C(D2) mean | fF | 2.81 |
+| C(D2) rise | fF | 2.842 |
+| C(D2) fall | fF | 2.777 |
+| C(C) mean | fF | 5.55 |
+| C(C) rise | fF | 5.615 |
+| C(C) fall | fF | 5.484 |
+| leakage !D1&!D2&!C | pW | 4.499 |
+| leakage !D1&!D2&C | pW | 117.7 |
+| leakage !D1&D2&!C | pW | 11.53 |
+| leakage !D1&D2&C | pW | 163.4 |
+| leakage D1&!D2&!C | pW | 11.53 |
+| leakage D1&!D2&C | pW | 163.4 |
+| leakage D1&D2&!C | pW | 18.56 |
+| leakage D1&D2&C | pW | 209 |
+| cell_leakage_power | pW | 87.44 |
+
+## slow: slow_1p08V_125C (mos_ss, 1.08 V, 125 C)
+
+| figure | unit | hb_swleg_1p4 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1524 |
+| SWP R_on at Vds 150 mV | ohm | 1794 |
+| SWP off current at Vds 0.4 V | nA | 0.05305 |
+| SWN R_on at Vds 20 mV | ohm | 1524 |
+| SWN R_on at Vds 150 mV | ohm | 1794 |
+| SWN off current at Vds 0.4 V | nA | 0.05306 |
+| C(D1) mean | fF | 2.654 |
+| C(D1) rise | fF | 2.684 |
+| C(D1) fall | fF | 2.624 |
+| C(D2) mean | fF | 2.666 |
+| C(D2) rise | fF | 2.696 |
+| C(D2) fall | fF | 2.636 |
+| C(C) mean | fF | 5.262 |
+| C(C) rise | fF | 5.322 |
+| C(C) fall | fF | 5.202 |
+| leakage !D1&!D2&!C | pW | 42.44 |
+| leakage !D1&!D2&C | pW | 135.6 |
+| leakage !D1&D2&!C | pW | 80.53 |
+| leakage !D1&D2&C | pW | 85.72 |
+| leakage D1&!D2&!C | pW | 80.54 |
+| leakage D1&!D2&C | pW | 85.72 |
+| leakage D1&D2&!C | pW | 118.6 |
+| leakage D1&D2&C | pW | 35.86 |
+| cell_leakage_power | pW | 83.13 |
+
+## fast: fast_1p32V_m40C (mos_ff, 1.32 V, -40 C)
+
+| figure | unit | hb_swleg_1p4 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 798.5 |
+| SWP R_on at Vds 150 mV | ohm | 868.5 |
+| SWP off current at Vds 0.4 V | nA | 0.001167 |
+| SWN R_on at Vds 20 mV | ohm | 798.4 |
+| SWN R_on at Vds 150 mV | ohm | 868.5 |
+| SWN off current at Vds 0.4 V | nA | 0.001158 |
+| C(D1) mean | fF | 2.962 |
+| C(D1) rise | fF | 2.994 |
+| C(D1) fall | fF | 2.929 |
+| C(D2) mean | fF | 2.973 |
+| C(D2) rise | fF | 3.006 |
+| C(D2) fall | fF | 2.941 |
+| C(C) mean | fF | 5.877 |
+| C(C) rise | fF | 5.942 |
+| C(C) fall | fF | 5.812 |
+| leakage !D1&!D2&!C | pW | 0.9301 |
+| leakage !D1&!D2&C | pW | 537.3 |
+| leakage !D1&D2&!C | pW | 22.08 |
+| leakage !D1&D2&C | pW | 803.3 |
+| leakage D1&!D2&!C | pW | 22.08 |
+| leakage D1&!D2&C | pW | 803.3 |
+| leakage D1&D2&!C | pW | 43.23 |
+| leakage D1&D2&C | pW | 1069 |
+| cell_leakage_power | pW | 412.7 |

@@ -1,0 +1,100 @@
+# hb_swleg_2p0: a switch cell
+
+hb_swleg_2p0: a thermometer leg of the bridge's lower switches: OUTP -> GR through D1 and C, OUTN -> GR through D2 and C, 2.0 um NMOS each (1 x 2.0 um).
+
+Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib`) and the DC test (`haburst.dc.measure` on the extracted netlist `build/cells/hb_swleg_2p0.pex.spice`). A switch cell has no kit peer.
+
+* Switches: SWP OUTP -> GR, NMOS 2 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 2 um, on when D2 = 1 and C = 1.
+* R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* cell_leakage_power: the mean over the input states.
+
+## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
+
+| figure | unit | hb_swleg_2p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 688.2 |
+| SWP R_on at Vds 150 mV | ohm | 774.8 |
+| SWP off current at Vds 0.4 V | nA | 0.008873 |
+| SWN R_on at Vds 20 mV | ohm | 688.2 |
+| SWN R_on at Vds 150 mV | ohm | 774.8 |
+| SWN off current at Vds 0.4 V | nA | 0.008875 |
+| C(D1) mean | fF | 3.821 |
+| C(D1) rise | fF | 3.867 |
+| C(D1) fall | fF | 3.775 |
+| C(D2) mean | fF | 3.833 |
+| C(D2) rise | fF | 3.879 |
+| C(D2) fall | fF | 3.787 |
+| C(C) mean | fF | 7.597 |
+| C(C) rise | fF | 7.689 |
+| C(C) fall | fF | 7.505 |
+| leakage !D1&!D2&!C | pW | 7.099 |
+| leakage !D1&!D2&C | pW | 176.9 |
+| leakage !D1&D2&!C | pW | 18.11 |
+| leakage !D1&D2&C | pW | 244.5 |
+| leakage D1&!D2&!C | pW | 18.11 |
+| leakage D1&!D2&C | pW | 244.5 |
+| leakage D1&D2&!C | pW | 29.12 |
+| leakage D1&D2&C | pW | 312.1 |
+| cell_leakage_power | pW | 131.3 |
+
+## slow: slow_1p08V_125C (mos_ss, 1.08 V, 125 C)
+
+| figure | unit | hb_swleg_2p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1036 |
+| SWP R_on at Vds 150 mV | ohm | 1215 |
+| SWP off current at Vds 0.4 V | nA | 0.08451 |
+| SWN R_on at Vds 20 mV | ohm | 1036 |
+| SWN R_on at Vds 150 mV | ohm | 1215 |
+| SWN off current at Vds 0.4 V | nA | 0.08451 |
+| C(D1) mean | fF | 3.617 |
+| C(D1) rise | fF | 3.658 |
+| C(D1) fall | fF | 3.575 |
+| C(D2) mean | fF | 3.629 |
+| C(D2) rise | fF | 3.671 |
+| C(D2) fall | fF | 3.587 |
+| C(C) mean | fF | 7.188 |
+| C(C) rise | fF | 7.272 |
+| C(C) fall | fF | 7.105 |
+| leakage !D1&!D2&!C | pW | 67.61 |
+| leakage !D1&!D2&C | pW | 215.4 |
+| leakage !D1&D2&!C | pW | 128.8 |
+| leakage !D1&D2&C | pW | 134.5 |
+| leakage D1&!D2&!C | pW | 128.8 |
+| leakage D1&!D2&C | pW | 134.5 |
+| leakage D1&D2&!C | pW | 190 |
+| leakage D1&D2&C | pW | 53.62 |
+| cell_leakage_power | pW | 131.7 |
+
+## fast: fast_1p32V_m40C (mos_ff, 1.32 V, -40 C)
+
+| figure | unit | hb_swleg_2p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 551.9 |
+| SWP R_on at Vds 150 mV | ohm | 598.4 |
+| SWP off current at Vds 0.4 V | nA | 0.001795 |
+| SWN R_on at Vds 20 mV | ohm | 551.9 |
+| SWN R_on at Vds 150 mV | ohm | 598.4 |
+| SWN off current at Vds 0.4 V | nA | 0.001798 |
+| C(D1) mean | fF | 4.053 |
+| C(D1) rise | fF | 4.099 |
+| C(D1) fall | fF | 4.007 |
+| C(D2) mean | fF | 4.066 |
+| C(D2) rise | fF | 4.111 |
+| C(D2) fall | fF | 4.02 |
+| C(C) mean | fF | 8.061 |
+| C(C) rise | fF | 8.153 |
+| C(C) fall | fF | 7.97 |
+| leakage !D1&!D2&!C | pW | 1.437 |
+| leakage !D1&!D2&C | pW | 805.3 |
+| leakage !D1&D2&!C | pW | 33.69 |
+| leakage !D1&D2&C | pW | 1204 |
+| leakage D1&!D2&!C | pW | 33.69 |
+| leakage D1&!D2&C | pW | 1204 |
+| leakage D1&D2&!C | pW | 65.95 |
+| leakage D1&D2&C | pW | 1602 |
+| cell_leakage_power | pW | 618.7 |
