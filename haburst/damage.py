@@ -58,20 +58,25 @@ def m1_space(gds: Path, out: Path, pin: str, gap: float = 0.10) -> Path:
     return out
 
 
-def no_contact(gds: Path, out: Path, pin: str) -> Path:
-    """Remove every Cont under the pin's Metal1 shape (the pin net's only contact)."""
+def _erase(gds: Path, out: Path, layer: tuple[int, int], hit, what: str) -> Path:
+    """Write gds without the shapes of `layer` for which hit(layout, centre) holds."""
     ly, top = _load(gds)
-    desc = cells.module(top.name).build()
-    r = next(p.rect for p in desc.pins if p.name == pin)
-    box = db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu)
-    li = ly.layer(*CONT)
-    gone = [s for s in top.shapes(li).each() if box.contains(s.bbox().center())]
+    li = ly.layer(*layer)
+    gone = [s for s in top.shapes(li).each() if hit(ly, top, s.bbox().center())]
     if not gone:
-        raise RuntimeError(f"no Cont under pin {pin}")
+        raise RuntimeError(f"no {what}")
     for s in gone:
         top.shapes(li).erase(s)
     ly.write(str(out))
     return out
+
+
+def no_contact(gds: Path, out: Path, pin: str) -> Path:
+    """Remove every Cont under the pin's Metal1 shape (the pin net's only contact)."""
+    def under(ly, top, c):
+        r = next(p.rect for p in cells.module(top.name).build().pins if p.name == pin)
+        return db.DBox(r.x1, r.y1, r.x2, r.y2).to_itype(ly.dbu).contains(c)
+    return _erase(gds, out, CONT, under, f"Cont under pin {pin}")
 
 
 def labels_swapped(gds: Path, out: Path, a: str, b: str) -> Path:
@@ -114,16 +119,11 @@ def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20,
     vertical slot through a shape wider than tall, a horizontal one through a column.
     Via1: remove every Via1 of the column at x (a switch cell's contact column, which
     then reaches its strap no more)."""
+    if layer == "Via1":
+        return _erase(gds, out, LAYERS[layer],
+                      lambda ly, _, c: abs(c.x - _um(ly, x)) < _um(ly, w / 2), f"Via1 at x = {x}")
     ly, top = _load(gds)
     li = ly.layer(*LAYERS[layer])
-    if layer == "Via1":
-        gone = [v for v in top.shapes(li).each() if abs(v.bbox().center().x - _um(ly, x)) < _um(ly, w / 2)]
-        if not gone:
-            raise RuntimeError(f"no Via1 at x = {x}")
-        for v in gone:
-            top.shapes(li).erase(v)
-        ly.write(str(out))
-        return out
     reg = db.Region(top.shapes(li)).merged()
     pt = db.DPoint(x, y).to_itype(ly.dbu)
     hit = [p for p in reg.each() if p.inside(pt)]
@@ -144,15 +144,9 @@ def inner_cut(gds: Path, out: Path, x: float, y: float, w: float = 0.20,
 
 def gate_cut(gds: Path, out: Path, x: float, y: float) -> Path:
     """Remove the Cont of the poly contact at (x, y): the gate finger it fed floats."""
-    ly, top = _load(gds)
-    li = ly.layer(*CONT)
-    pt = db.DPoint(x, y).to_itype(ly.dbu)
-    gone = [s for s in top.shapes(li).each() if s.bbox().contains(pt)]
-    if len(gone) != 1:
-        raise RuntimeError(f"{len(gone)} Cont at ({x}, {y}), want one")
-    top.shapes(li).erase(gone[0])
-    ly.write(str(out))
-    return out
+    def at(ly, _, c):
+        return c.distance(db.DPoint(x, y).to_itype(ly.dbu)) < _um(ly, 0.08)
+    return _erase(gds, out, CONT, at, f"Cont at ({x}, {y})")
 
 
 def pin_moved(lef: Path, out: Path, pin: str, dy: float = 1.0) -> Path:

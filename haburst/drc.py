@@ -2,7 +2,8 @@
 
     python3 -m haburst.drc [GDS ...] [--top CELL] [--run-dir DIR] [--mp N]
 
-Without GDS: every cell of the list, build/cells/NAME.gds.
+Without GDS: every cell of the list, build/cells/NAME.gds, in one run of the deck (a
+batch: each cell placed apart in one GDS, each marker traced back to its cell).
 
 The count is the number of <item> elements over every .lyrdb the run wrote; the exit
 code of run_drc.py is never taken as the verdict.  Exit 0 only for a count of 0.
@@ -39,6 +40,78 @@ def count_items(run_dir: Path) -> tuple[int, dict[str, int]]:
     return total, per
 
 
+def markers(run_dir: Path) -> list[tuple[str, str, float, float]]:
+    """(rule, cell, x, y) of every <item>: the cell it is reported in and its first
+    coordinate pair there (um)."""
+    out = []
+    for db_ in sorted(Path(run_dir).rglob("*.lyrdb")):
+        for item in re.findall(r"<item>(.*?)</item>", db_.read_text(errors="replace"), re.S):
+            m = re.search(r"<category>'?([^<']*)'?</category>", item)
+            c = re.search(r"<cell>([^<]*)</cell>", item)
+            v = re.search(r"<value>[^(]*\(\s*([-\d.eE+]+)\s*,\s*([-\d.eE+]+)", item)
+            if not v or not c:
+                raise RuntimeError(f"{db_}: a marker without its cell or coordinates")
+            out.append((m.group(1) if m else "?", c.group(1), float(v.group(1)), float(v.group(2))))
+    return out
+
+
+GAP = 10.0        # um between the cells of a batch: far beyond any rule's reach
+
+
+def batch(items: list[tuple[str, Path, str]], out: Path) -> dict[str, tuple[float, float, float, float]]:
+    """One GDS with the top cell `top` of each (label, gds, top) copied in, each under
+    its own name, placed left to right GAP apart; returns {label: its box (um)}."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    root = ly.create_cell("hb_drc_batch")
+    boxes, x = {}, 0.0
+    for k, (label, gds, top) in enumerate(items):
+        src = kdb.Layout()
+        src.read(str(gds))
+        sc = src.cell(top)
+        if sc is None:
+            raise SystemExit(f"{gds}: no cell {top}")
+        c = ly.create_cell(f"b{k}_{top}")
+        c.copy_tree(sc)
+        b = c.dbbox()
+        root.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(x - b.left, -b.bottom)))
+        boxes[label] = (x, 0.0, x + b.width(), b.height())
+        x += b.width() + GAP
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return boxes
+
+
+def run_batch(items: list[tuple[str, Path, str]], run_dir: Path | None = None,
+              mp: int | None = None) -> tuple[dict[str, tuple[int, dict[str, int]]], str]:
+    """DRC of many cells in one run of the deck: ({label: (violations, per rule)}, the
+    command).  A marker outside every cell's box (it cannot be traced) is a failure."""
+    run_dir = Path(run_dir or t.BUILD / "drc" / "batch").resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    boxes = batch(items, run_dir / "hb_drc_batch.gds")
+    total, _, cmd = run(run_dir / "hb_drc_batch.gds", "hb_drc_batch", run_dir / "deck", mp)
+    res: dict[str, tuple[int, dict[str, int]]] = {label: (0, {}) for label in boxes}
+    names = {f"b{k}_{top}": label for k, (label, _, top) in enumerate(items)}
+    lost = 0
+    for rule, cell, x, y in markers(run_dir / "deck"):
+        # reported in a cell of the batch (its own coordinates) or in the batch's top
+        where = [names[cell]] if cell in names else [
+            lb for lb, (x1, y1, x2, y2) in boxes.items()
+            if cell == "hb_drc_batch" and x1 - 1 <= x <= x2 + 1 and y1 - 1 <= y <= y2 + 1]
+        if not where:
+            lost += 1
+            continue
+        n, per = res[where[0]]
+        per[rule] = per.get(rule, 0) + 1
+        res[where[0]] = (n + 1, per)
+    if lost or sum(n for n, _ in res.values()) != total:
+        raise RuntimeError(f"{lost} of {total} markers in {run_dir} lie outside every cell")
+    return res, cmd
+
+
 def command(gds: Path, top: str, run_dir: Path, mp: int) -> list[str]:
     return [t.kit_python(), str(t.klayout_tech() / "drc" / "run_drc.py"),
             f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
@@ -68,7 +141,18 @@ def main(argv=None) -> int:
     ap.add_argument("--mp", type=int)
     a = ap.parse_args(argv)
     from .cells import CELLS
-    paths = a.gds or [t.BUILD / "cells" / f"{c}.gds" for c in CELLS]
+    if not a.gds:
+        items = [(c, t.BUILD / "cells" / f"{c}.gds", c) for c in CELLS]
+        for _, g, _ in items:
+            if not g.is_file():
+                raise SystemExit(f"no such GDS: {g}")
+        res, cmd = run_batch(items, a.run_dir, a.mp)
+        for c, (n, per) in res.items():
+            print(f"DRC {c}: {n} violations  (one batch: {cmd})")
+            for rule, k in sorted(per.items()):
+                print(f"  {rule}: {k}")
+        return 0 if not any(n for n, _ in res.values()) else 1
+    paths = a.gds
     if len(paths) > 1 and (a.top or a.run_dir):
         ap.error("--top and --run-dir take one GDS")
     bad = 0

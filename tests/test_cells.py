@@ -26,9 +26,23 @@ def cdl(cell):
 
 
 # ---- DRC ---------------------------------------------------------------------
+# Every cell in one run of the deck, and every damaged copy in another (drc.run_batch:
+# each placed apart, each marker traced back to its cell).
+@pytest.fixture(scope="module")
+def drc_cells():
+    return drc.run_batch([(c, views(c)["gds"], c) for c in CELLS], B / "drc" / "batch_cells")
+
+
+@pytest.fixture(scope="module")
+def drc_damaged():
+    return drc.run_batch([(c, damaged(c, "m1_space.gds"), c) for c in CELLS],
+                         B / "drc" / "batch_m1_space")
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_cell_clean(cell):
-    total, per, cmd = drc.run(views(cell)["gds"])
+def test_drc_cell_clean(cell, drc_cells):
+    res, cmd = drc_cells
+    total, per = res[cell]
     assert total == 0, f"{per} from {cmd}"
 
 
@@ -51,9 +65,10 @@ def test_drc_m1_space_bound(gap, caught, tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_catches_m1_space(cell):
-    total, per, _ = drc.run(damaged(cell, "m1_space.gds"), top=cell)
-    assert per.get("M1.b", 0) > 0, per
+def test_drc_catches_m1_space(cell, drc_damaged):
+    res, _ = drc_damaged
+    total, per = res[cell]
+    assert per.get("M1.b", 0) > 0 and total == per["M1.b"], per
 
 
 # ---- LVS ---------------------------------------------------------------------

@@ -3,7 +3,7 @@
 carries the whole bridge current: 1.96 mA at ff -40 C (schematic, Vs 0.40 V, 100 ohm),
 so its paths are rated 2.1 mA: 4 OUTx columns a side (docs/switches.md)."""
 from .. import tech as t
-from ..spec import CellSpec, PinSpec, Switch
+from ..spec import CellSpec, Switch
 from . import switch
 
 FINGERS, W = 8, 0.9
@@ -11,14 +11,7 @@ SEQ = switch.base_seq(FINGERS)
 SPEC = CellSpec(
     name="hb_swbase",
     what="the bridge's lower base: OUTP -> GR (D1) and OUTN -> GR (D2), 7.2 um NMOS each",
-    pins=(PinSpec("D1", "input"),
-          PinSpec("D2", "input"),
-          PinSpec("OUTP", "inout"),
-          PinSpec("OUTN", "inout"),
-          PinSpec("VS", "inout", "power", level=t.VS),
-          PinSpec("GR", "inout", "ground"),
-          PinSpec("VDD", "inout", "power"),
-          PinSpec("VSS", "inout", "ground")),
+    pins=switch.bridge_pins("D1", "D2"),
     switches=(Switch("SW3", "OUTP", "GR", ("D1",), FINGERS * W, FINGERS, vds=t.VS),
               Switch("SW4", "OUTN", "GR", ("D2",), FINGERS * W, FINGERS, vds=t.VS)),
     em={"OUTP": 2.1, "OUTN": 2.1, "GR": 2.1},

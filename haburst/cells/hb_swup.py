@@ -1,7 +1,7 @@
 """hb_swup: the bridge's upper switch pair, SW1 (Vs -> OUTP, gate G1) and SW2 (Vs -> OUTN,
 gate G2), 72 um each (32 fingers of 2.25 um), with the Vs, OUTP, OUTN and GR straps."""
 from .. import tech as t
-from ..spec import CellSpec, PinSpec, Switch
+from ..spec import CellSpec, Switch
 from . import switch
 
 FINGERS, W = 32, 2.25
@@ -10,14 +10,7 @@ SPEC = CellSpec(
     name="hb_swup",
     what="the bridge's upper switch pair: SW1 Vs -> OUTP (G1), SW2 Vs -> OUTN (G2), "
          "72 um NMOS each",
-    pins=(PinSpec("G1", "input"),
-          PinSpec("G2", "input"),
-          PinSpec("OUTP", "inout"),
-          PinSpec("OUTN", "inout"),
-          PinSpec("VS", "inout", "power", level=t.VS),
-          PinSpec("GR", "inout", "ground"),
-          PinSpec("VDD", "inout", "power"),
-          PinSpec("VSS", "inout", "ground")),
+    pins=switch.bridge_pins("G1", "G2"),
     switches=(Switch("SW1", "VS", "OUTP", ("G1",), FINGERS * W, FINGERS, vds=t.VS),
               Switch("SW2", "VS", "OUTN", ("G2",), FINGERS * W, FINGERS, vds=t.VS)),
     em={"VS": t.I_STRAP, "OUTP": t.I_STRAP, "OUTN": t.I_STRAP},

@@ -318,6 +318,19 @@ I_LEG = 0.5   # mA a leg's paths are rated for: leg k carries at most 2.94 mA x 
               # the base and legs 1..k together, 0.37 mA for the graded legs (docs/switches.md)
 
 
+def bridge_pins(*gates: str):
+    """A bridge cell's pins: its gate inputs, the terminals OUTP and OUTN, the bias
+    pins VS (0.40 V) and GR, and the rails."""
+    from ..spec import PinSpec
+    return tuple(PinSpec(g, "input") for g in gates) + (
+        PinSpec("OUTP", "inout"),
+        PinSpec("OUTN", "inout"),
+        PinSpec("VS", "inout", "power", level=t.VS),
+        PinSpec("GR", "inout", "ground"),
+        PinSpec("VDD", "inout", "power"),
+        PinSpec("VSS", "inout", "ground"))
+
+
 def leg_fingers(w: float) -> int:
     """One finger up to the tallest the cell holds (every gate contacted below), else an
     even number of equal fingers, the code gates then contacted above (on the 5 nm grid)."""
@@ -339,7 +352,7 @@ def leg_top(ng: int) -> tuple[str, ...]:
 def leg_spec(name: str, w: float):
     """A thermometer leg: per side a data NMOS (D1 at OUTP, D2 at OUTN) in series with
     the code NMOS (gate C) to GR, each w um wide."""
-    from ..spec import CellSpec, PinSpec, Switch
+    from ..spec import CellSpec, Switch
     ng = leg_fingers(w)
     seq, top = leg_seq(ng), leg_top(ng)
     fw = round(w / ng, 3)
@@ -349,15 +362,7 @@ def leg_spec(name: str, w: float):
         name=name,
         what=f"a thermometer leg of the bridge's lower switches: OUTP -> GR through D1 and C, "
              f"OUTN -> GR through D2 and C, {w} um NMOS each ({ng} x {fw} um)",
-        pins=(PinSpec("D1", "input"),
-              PinSpec("D2", "input"),
-              PinSpec("C", "input"),
-              PinSpec("OUTP", "inout"),
-              PinSpec("OUTN", "inout"),
-              PinSpec("VS", "inout", "power", level=t.VS),
-              PinSpec("GR", "inout", "ground"),
-              PinSpec("VDD", "inout", "power"),
-              PinSpec("VSS", "inout", "ground")),
+        pins=bridge_pins("D1", "D2", "C"),
         switches=(Switch("SWP", "OUTP", "GR", ("D1", "C"), w, ng, vds=t.VS),
                   Switch("SWN", "OUTN", "GR", ("D2", "C"), w, ng, vds=t.VS)),
         em={"OUTP": I_LEG, "OUTN": I_LEG, "GR": I_LEG},

@@ -127,11 +127,25 @@ the count is of `<item>`s over every `.lyrdb` of the run):
 
 | layout | violations | command |
 | --- | ---: | --- |
-| every cell alone (hb_swbase, hb_swkeep, hb_swleg_1p0, _1p4, _2p0, hb_swup, hb_tinv_2, _4, _8) | 0 each | `python3 -m haburst.drc --mp 2` |
+| every cell (hb_swbase, hb_swkeep, hb_swleg_1p0, _1p4, _2p0, hb_swup, hb_tinv_2, _4, _8), placed apart in one run of the deck, each marker traced to its cell | 0 each | `python3 -m haburst.drc --mp 2` |
 | abutment array: every cell beside every kit row cell and every haburst cell | 0 | `python3 -m haburst.abut && python3 -m haburst.drc build/abut/hb_abut.gds --mp 2` |
 | routed hb_block (merged GDS) | 0 | `python3 -m haburst.flow all` (its `DRC:` line) |
-| damaged copy of each cell, Metal1 space 0.10 um | 1 (M1.b) each | `python3 -m haburst.damage && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` (and _4, _8) |
+| damaged copy of each cell, Metal1 space 0.10 um | 1 (M1.b) each | `python3 -m haburst.damage && python3 -m haburst.drc build/damaged/hb_tinv_2/m1_space.gds --top hb_tinv_2 --mp 2` (and every other cell: `build/damaged/CELL/m1_space.gds --top CELL`) |
 | the same at 0.175 um / 0.18 um | M1.b / 0 | `tests/test_cells.py::test_drc_m1_space_bound` |
 
 Conventions of the Liberty (slew, capacitance, energy, leakage states): `docs/characterization.md`.
 Committed views are refreshed from a fresh build with `make views`.
+
+## The switch cells: what shows them done
+
+```sh
+make cells damaged                 # the views and the damaged copies (make test does both)
+python3 -m haburst.dc              # DC test after extraction, typ/slow/fast: every band held,
+                                   # R_on falling with width along the leg family
+python3 -m haburst.em              # every bridge path within the current-density rules
+python3 -m pytest -q tests -k "sw or dc or em"   # every step of every switch cell, the EM
+                                   # check just past each limit, the leg with its code gate cut
+```
+
+The switch row that abuts these cells, its extraction and the 16-code sweep are the next
+step; until the block holds the switch cells, GAPS names them.
