@@ -7,6 +7,7 @@ Without arguments: every cell of the list, build/cells/NAME.{lef,gds} against th
 committed lef/NAME.lef.
 
 - SIZE is a whole number of CoreSites by the row height, SITE CoreSite, CLASS CORE.
+- The pins are the description's, each with its DIRECTION and USE (Vs USE POWER).
 - VDD/VSS are USE POWER/GROUND and hold the 0.44 um Metal1 rails centred on y = 3.78 / 0.
 - Each pin RECT is covered by one GDS Metal1 polygon that carries the pin's label.
 - Each signal pin holds a Metal1 track crossing (x and y on the 0.48 um grid).
@@ -130,6 +131,26 @@ class Nets:
         return net.name or "?"
 
 
+def declared(m: LefMacro) -> list[str]:
+    """The macro's pins are the description's, each with its DIRECTION and USE (Vs is
+    USE POWER, GR USE GROUND); a macro of no cell of the list is not judged here."""
+    from . import cells
+    if m.name not in cells.CELLS:
+        return []
+    spec = cells.spec(m.name)
+    errs = []
+    if sorted(m.pins) != sorted(spec.port_order):
+        errs.append(f"{m.name}: LEF pins {sorted(m.pins)}, the description has {sorted(spec.port_order)}")
+    for ps in spec.pins:
+        lp = m.pins.get(ps.name)
+        if lp is None:
+            continue
+        if (lp.direction, lp.use) != (ps.direction.upper(), ps.use.upper()):
+            errs.append(f"{m.name}/{ps.name}: DIRECTION {lp.direction} USE {lp.use}, the "
+                        f"description has {ps.direction.upper()} {ps.use.upper()}")
+    return errs
+
+
 def check(lef: Path, gds: Path) -> list[str]:
     """Problems found; [] is the pass."""
     import klayout.db as db
@@ -155,6 +176,7 @@ def check(lef: Path, gds: Path) -> list[str]:
             elif not any(r[0] == "Metal1" and abs(r[1] - rail[0]) + abs(r[2] - rail[1]) + abs(r[3] - rail[2]) + abs(r[4] - rail[3]) < 1e-6
                          for r in p.rects):
                 errs.append(f"{m.name}: pin {want} has no Metal1 rail {rail}")
+        errs += declared(m)
         for p in m.pins.values():
             if not p.rects:
                 errs.append(f"{m.name}/{p.name}: no shapes")

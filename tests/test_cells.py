@@ -134,6 +134,21 @@ def test_lef_compare_catches_a_stale_committed_copy(cell, tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_lef_catches_a_wrong_use(cell, tmp_path):
+    """Each pin's USE is the description's: a bias pin (Vs) made a signal, or a signal
+    made power, fails."""
+    import re
+    lef = views(cell)["lef"].read_text()
+    pin = [p for p in spec(cell).pins if p.name not in ("VDD", "VSS")][-1]
+    other = "SIGNAL" if pin.use != "signal" else "POWER"
+    bad = re.sub(rf"(PIN {pin.name}\b.*?USE )\w+", rf"\g<1>{other}", lef, count=1, flags=re.S)
+    assert bad != lef
+    (tmp_path / "bad.lef").write_text(bad)
+    errs = lefcheck.check(tmp_path / "bad.lef", views(cell)["gds"])
+    assert any(f"/{pin.name}: DIRECTION" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_lef_catches_moved_pin(cell):
     errs = lefcheck.check(damaged(cell, "pin_moved.lef"), views(cell)["gds"])
     assert any("off the GDS Metal1" in e for e in errs), errs
