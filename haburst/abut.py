@@ -3,12 +3,16 @@ kit row cell, R0 and mirrored, in rows flipped so that they share their rails.
 
     python3 -m haburst.abut [GDS ...]     (default: every cell of the list)
 
-Each kit cell K gets a row  K | H | H(MY) | K(MY) | H  for every haburst cell H; each
-haburst cell H gets a row  H | G | H(MY) | G(MY) | H | G(MY) | H(MY) | G  for every
-haburst cell G (so each pair meets in all four mirror combinations, both ways round).
-Every row is repeated flipped in X on top of itself, so the two share their VDD rail
-and the next pair shares VSS.  Placement is on the 0.48 um site grid.  The array is
-written as one GDS (haburst and kit cells as references) for the kit's DRC.
+Each kit cell K gets a row  K | H | K(MY) | H(MY)  for every haburst cell H, closed by K:
+each H meets K in the four ways two edges can meet (K's right edge against H's left and
+against its right, K's left edge against H's left and against its right; a pair seen in
+a mirror is the same pair).  The kit rows are stacked once each, every other one flipped
+in X, so that rows share their rails and cells meet the cells of the next row.  Each
+haburst cell H gets a row  H | G | H(MY) | G(MY)  for itself and every haburst cell G after
+it in the list, closed by H (each pair meets in its four ways, each cell meets itself),
+repeated flipped in X on top of itself, so every haburst cell also meets itself across a
+shared rail.  Placement is on the 0.48 um site grid.  The array is written as one GDS (haburst
+and kit cells as references) for the kit's DRC.
 """
 from __future__ import annotations
 
@@ -56,21 +60,21 @@ def build(hb_gds: list[Path], out: Path, kit_cells: list[str] | None = None) -> 
         top.insert(db.CellInstArray(cell.cell_index(), tr))
         return w
 
-    rows = []
+    rows = []        # (sequence, how many times: kit rows once, haburst rows twice)
     for k in kit:
         seq = []
         for H in hb:
-            seq += [(k, False), (H, False), (H, True), (k, True), (H, False)]
-        rows.append(seq)
-    for H in hb:
+            seq += [(k, False), (H, False), (k, True), (H, True)]
+        rows.append((seq + [(k, False)], 1))
+    for i, H in enumerate(hb):
         seq = []
-        for G in hb:
-            seq += [(H, False), (G, False), (H, True), (G, True),
-                    (H, False), (G, True), (H, True), (G, False)]
-        rows.append(seq)
+        for G in hb[i:]:
+            seq += [(H, False), (G, False), (H, True), (G, True)]
+        rows.append((seq + [(H, False)], 2))
     row = 0
-    for seq in rows:
-        for flip in (False, True):
+    for seq, times in rows:
+        for _ in range(times):
+            flip = row % 2 == 1          # every other row flipped: shared rails
             y = (row + 1) * h if flip else row * h
             x = 0.0
             for cell, my in seq:
