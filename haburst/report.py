@@ -160,6 +160,9 @@ def switch_figures(cell: str, corner: str, lib_dir: Path | str = tech.ROOT / "li
             edge = attr.split("_")[0] if "_" in attr else "mean"
             out.append(Fig(f"C({p}) {edge}", "cap" if edge == "mean" else "cap_lib", "fF",
                            libread.attr(op, attr), None, pin=p))
+    for t in spec.terminals:
+        out.append(Fig(f"C({t}) terminal, switches open", "cap_term", "fF",
+                       libread.attr(ours.get_group("pin", t), "capacitance"), None, pin=t))
     for env, levels in spec.leakage_states():
         w = CellSpec.when(env, levels)
         out.append(Fig(f"leakage {w}", "leak_state", "pW", libread.leakage(ours, w), None))
@@ -185,7 +188,8 @@ def render_switch(cell: str, lib_dir: Path | str = tech.ROOT / "lib") -> str:
            "in use (the bridge's Vs, or VDD); haburst.dc.",
            "* Gate capacitance and leakage by input state: from the Liberty "
            "(docs/characterization.md: leakage with every non-input pin held at its level in "
-           "use; capacitance with every non-input pin held where no switch carries DC current).",
+           "use; capacitance with every non-input pin held where no switch carries DC current; "
+           "a terminal's with every switch open, ramped to its working voltage).",
            "* cell_leakage_power: the mean over the input states.", ""]
     for corner in tech.CORNERS:
         c = tech.CORNERS[corner]

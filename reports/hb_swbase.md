@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: SW3 OUTP -> GR, NMOS 7.2 um, on when D1 = 1; SW4 OUTN -> GR, NMOS 7.2 um, on when D2 = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -26,6 +26,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) mean | fF | 15.07 |
 | C(D2) rise | fF | 15.08 |
 | C(D2) fall | fF | 15.06 |
+| C(OUTP) terminal, switches open | fF | 44.16 |
+| C(OUTN) terminal, switches open | fF | 44.1 |
 | leakage !D1&!D2 | pW | 60.29 |
 | leakage !D1&D2 | pW | 278.2 |
 | leakage D1&!D2 | pW | 278.2 |
@@ -49,6 +51,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) mean | fF | 14.31 |
 | C(D2) rise | fF | 14.31 |
 | C(D2) fall | fF | 14.3 |
+| C(OUTP) terminal, switches open | fF | 44.24 |
+| C(OUTN) terminal, switches open | fF | 44.19 |
 | leakage !D1&!D2 | pW | 526.9 |
 | leakage !D1&D2 | pW | 306 |
 | leakage D1&!D2 | pW | 306 |
@@ -72,6 +76,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) mean | fF | 15.91 |
 | C(D2) rise | fF | 15.92 |
 | C(D2) fall | fF | 15.91 |
+| C(OUTP) terminal, switches open | fF | 44.13 |
+| C(OUTN) terminal, switches open | fF | 44.08 |
 | leakage !D1&!D2 | pW | 12.78 |
 | leakage !D1&D2 | pW | 1264 |
 | leakage D1&!D2 | pW | 1264 |

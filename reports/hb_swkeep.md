@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: K1 G1 -> VDD, PMOS 0.3 um, on when PAUSE_B = 0; K2 G2 -> VDD, PMOS 0.3 um, on when PAUSE_B = 0; K3 D1 -> VSS, NMOS 0.3 um, on when PAUSE = 1; K4 D2 -> VSS, NMOS 0.3 um, on when PAUSE = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -32,6 +32,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(PAUSE_B) mean | fF | 1.583 |
 | C(PAUSE_B) rise | fF | 1.583 |
 | C(PAUSE_B) fall | fF | 1.582 |
+| C(G1) terminal, switches open | fF | 0.4007 |
+| C(G2) terminal, switches open | fF | 0.4007 |
+| C(D1) terminal, switches open | fF | 0.4849 |
+| C(D2) terminal, switches open | fF | 0.4849 |
 | leakage !PAUSE&!PAUSE_B | pW | 20.72 |
 | leakage !PAUSE&PAUSE_B | pW | 44.39 |
 | leakage PAUSE&!PAUSE_B | pW | 20.99 |
@@ -61,6 +65,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(PAUSE_B) mean | fF | 1.531 |
 | C(PAUSE_B) rise | fF | 1.532 |
 | C(PAUSE_B) fall | fF | 1.53 |
+| C(G1) terminal, switches open | fF | 0.4175 |
+| C(G2) terminal, switches open | fF | 0.4175 |
+| C(D1) terminal, switches open | fF | 0.5034 |
+| C(D2) terminal, switches open | fF | 0.5034 |
 | leakage !PAUSE&!PAUSE_B | pW | 77.09 |
 | leakage !PAUSE&PAUSE_B | pW | 287.1 |
 | leakage PAUSE&!PAUSE_B | pW | 4.765 |
@@ -90,6 +98,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(PAUSE_B) mean | fF | 1.64 |
 | C(PAUSE_B) rise | fF | 1.641 |
 | C(PAUSE_B) fall | fF | 1.639 |
+| C(G1) terminal, switches open | fF | 0.3876 |
+| C(G2) terminal, switches open | fF | 0.3876 |
+| C(D1) terminal, switches open | fF | 0.4715 |
+| C(D2) terminal, switches open | fF | 0.4715 |
 | leakage !PAUSE&!PAUSE_B | pW | 31.83 |
 | leakage !PAUSE&PAUSE_B | pW | 34.93 |
 | leakage PAUSE&!PAUSE_B | pW | 82.84 |

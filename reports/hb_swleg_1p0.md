@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: SWP OUTP -> GR, NMOS 1 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 1 um, on when D2 = 1 and C = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -29,6 +29,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 4.189 |
 | C(C) rise | fF | 4.237 |
 | C(C) fall | fF | 4.141 |
+| C(OUTP) terminal, switches open | fF | 11.5 |
+| C(OUTN) terminal, switches open | fF | 11.48 |
 | leakage !D1&!D2&!C | pW | 2.978 |
 | leakage !D1&!D2&C | pW | 79.07 |
 | leakage !D1&D2&!C | pW | 7.568 |
@@ -59,6 +61,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 3.982 |
 | C(C) rise | fF | 4.025 |
 | C(C) fall | fF | 3.938 |
+| C(OUTP) terminal, switches open | fF | 11.54 |
+| C(OUTN) terminal, switches open | fF | 11.52 |
 | leakage !D1&!D2&!C | pW | 27.57 |
 | leakage !D1&!D2&C | pW | 87.76 |
 | leakage !D1&D2&!C | pW | 51.96 |
@@ -89,6 +93,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 4.425 |
 | C(C) rise | fF | 4.471 |
 | C(C) fall | fF | 4.378 |
+| C(OUTP) terminal, switches open | fF | 11.48 |
+| C(OUTN) terminal, switches open | fF | 11.46 |
 | leakage !D1&!D2&!C | pW | 0.6338 |
 | leakage !D1&!D2&C | pW | 360 |
 | leakage !D1&D2&!C | pW | 14.51 |

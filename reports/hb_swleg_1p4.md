@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: SWP OUTP -> GR, NMOS 1.4 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 1.4 um, on when D2 = 1 and C = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -29,6 +29,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 5.55 |
 | C(C) rise | fF | 5.615 |
 | C(C) fall | fF | 5.484 |
+| C(OUTP) terminal, switches open | fF | 11.9 |
+| C(OUTN) terminal, switches open | fF | 11.88 |
 | leakage !D1&!D2&!C | pW | 4.499 |
 | leakage !D1&!D2&C | pW | 117.7 |
 | leakage !D1&D2&!C | pW | 11.53 |
@@ -59,6 +61,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 5.262 |
 | C(C) rise | fF | 5.322 |
 | C(C) fall | fF | 5.202 |
+| C(OUTP) terminal, switches open | fF | 11.95 |
+| C(OUTN) terminal, switches open | fF | 11.93 |
 | leakage !D1&!D2&!C | pW | 42.44 |
 | leakage !D1&!D2&C | pW | 135.6 |
 | leakage !D1&D2&!C | pW | 80.53 |
@@ -89,6 +93,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 5.877 |
 | C(C) rise | fF | 5.942 |
 | C(C) fall | fF | 5.812 |
+| C(OUTP) terminal, switches open | fF | 11.87 |
+| C(OUTN) terminal, switches open | fF | 11.85 |
 | leakage !D1&!D2&!C | pW | 0.9301 |
 | leakage !D1&!D2&C | pW | 537.3 |
 | leakage !D1&D2&!C | pW | 22.08 |

@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: SWP OUTP -> GR, NMOS 2 um, on when D1 = 1 and C = 1; SWN OUTN -> GR, NMOS 2 um, on when D2 = 1 and C = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -29,6 +29,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 7.597 |
 | C(C) rise | fF | 7.689 |
 | C(C) fall | fF | 7.505 |
+| C(OUTP) terminal, switches open | fF | 12.48 |
+| C(OUTN) terminal, switches open | fF | 12.47 |
 | leakage !D1&!D2&!C | pW | 7.099 |
 | leakage !D1&!D2&C | pW | 176.9 |
 | leakage !D1&D2&!C | pW | 18.11 |
@@ -59,6 +61,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 7.188 |
 | C(C) rise | fF | 7.272 |
 | C(C) fall | fF | 7.105 |
+| C(OUTP) terminal, switches open | fF | 12.56 |
+| C(OUTN) terminal, switches open | fF | 12.54 |
 | leakage !D1&!D2&!C | pW | 67.61 |
 | leakage !D1&!D2&C | pW | 215.4 |
 | leakage !D1&D2&!C | pW | 128.8 |
@@ -89,6 +93,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(C) mean | fF | 8.061 |
 | C(C) rise | fF | 8.153 |
 | C(C) fall | fF | 7.97 |
+| C(OUTP) terminal, switches open | fF | 12.44 |
+| C(OUTN) terminal, switches open | fF | 12.42 |
 | leakage !D1&!D2&!C | pW | 1.437 |
 | leakage !D1&!D2&C | pW | 805.3 |
 | leakage !D1&D2&!C | pW | 33.69 |

@@ -6,7 +6,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Switches: SW1 VS -> OUTP, NMOS 72 um, on when G1 = 1; SW2 VS -> OUTN, NMOS 72 um, on when G2 = 1.
 * R_on: the switch's gates at the rail (Vgs = VDD), Vds = 20 mV and 150 mV (magnitudes); off current: every gate off, Vds = the voltage the switch holds in use (the bridge's Vs, or VDD); haburst.dc.
-* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current).
+* Gate capacitance and leakage by input state: from the Liberty (docs/characterization.md: leakage with every non-input pin held at its level in use; capacitance with every non-input pin held where no switch carries DC current; a terminal's with every switch open, ramped to its working voltage).
 * cell_leakage_power: the mean over the input states.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
@@ -26,6 +26,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(G2) mean | fF | 134.4 |
 | C(G2) rise | fF | 134.4 |
 | C(G2) fall | fF | 134.3 |
+| C(OUTP) terminal, switches open | fF | 197.1 |
+| C(OUTN) terminal, switches open | fF | 197.1 |
 | leakage !G1&!G2 | pW | 779.6 |
 | leakage !G1&G2 | pW | 541.3 |
 | leakage G1&!G2 | pW | 541.2 |
@@ -49,6 +51,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(G2) mean | fF | 126.9 |
 | C(G2) rise | fF | 126.9 |
 | C(G2) fall | fF | 126.8 |
+| C(OUTP) terminal, switches open | fF | 197.9 |
+| C(OUTN) terminal, switches open | fF | 197.9 |
 | leakage !G1&!G2 | pW | 7060 |
 | leakage !G1&G2 | pW | 3556 |
 | leakage G1&!G2 | pW | 3556 |
@@ -72,6 +76,8 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(G2) mean | fF | 142.7 |
 | C(G2) rise | fF | 142.7 |
 | C(G2) fall | fF | 142.6 |
+| C(OUTP) terminal, switches open | fF | 196.9 |
+| C(OUTN) terminal, switches open | fF | 196.9 |
 | leakage !G1&!G2 | pW | 154.7 |
 | leakage !G1&G2 | pW | 1209 |
 | leakage G1&!G2 | pW | 1209 |
