@@ -33,7 +33,7 @@ import math
 
 from .. import tech as t
 from ..geom import Cell
-from .common import row_frame, sites_for
+from .common import NW_BOT, row_frame, sites_for
 
 EDGE = 0.61                  # diffusion from the cell edge: NW.d (0.31) from a kit neighbour's
                              # N-well, which reaches 0.30 um past its edge (sg13g2_slgcp_1)
@@ -260,7 +260,7 @@ def damage(seq: tuple[str, ...], w: float, a: str, b: str, top: tuple[str, ...] 
 K_W = 0.30
 K_COLS = (0.48, 1.20, 1.92)            # drain | source | drain
 K_N = (0.48, 0.48 + K_W)               # N strip (pSD.j from the tie, M1.e from the rail)
-K_P = (NW_BOT_STD := 1.75 + t.NW_C, 1.75 + t.NW_C + K_W)   # NW.c inside the N-well
+K_P = (NW_BOT + t.NW_C, NW_BOT + t.NW_C + K_W)     # NW.c inside the kit cells' N-well
 K_YC = {"PAUSE": 1.08, "PAUSE_B": 1.57}  # the gate contacts; their pads hold y = 0.96 / 1.44
 
 
