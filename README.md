@@ -22,11 +22,13 @@ the registry and `charlib` has no tri-state or leakage support: the characterize
 project's own (`haburst/charlib.py`, ngspice in batch, read-checked with liberty-parser and
 OpenSTA).
 
-Measured on 2026-12-16 on clean clones of the same commit with an empty HOME
-(`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
-27 min 41 s on 2 cores (`taskset -c 0,1`; the characterizer 12 min 22 s of it), 13 min
-44 s on 8 cores; 187 tests passed each time. `make` on another clean clone, on six other
-cores while the 2-core run went on (`taskset -c 2-7 make`), took 9 min 2 s.
+Measured on 2026-12-17 on a clean clone of the commit that adds the switch cells, with an
+empty HOME (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
+38 min 0 s on 2 cores, 415 tests passed (the characterizer about 23 min of it: nine
+cells at three corners; hb_swup's pins deck is its longest job, 225 s a corner); 17 min
+30 s on 8 cores, 415 passed. `make` on a clean clone of this change before its last four commits (which
+made the abutment array smaller and added a report row), on six other cores while a 2-core
+run went on (`taskset -c 2-7 make`), took 19 min 0 s.
 
 ## Cells
 

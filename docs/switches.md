@@ -9,7 +9,7 @@ both outputs sit at Vs and the termination carries no current.
 
 | cell | what | pins | width |
 | --- | --- | --- | --- |
-| hb_swup | SW1 and SW2, 72 um each (32 fingers of 2.25 um) | G1 G2 OUTP OUTN VS GR VDD VSS | 71 sites |
+| hb_swup | SW1 and SW2, 72 um each (32 fingers of 2.25 um) | G1 G2 OUTP OUTN VS GR VDD VSS | 72 sites |
 | hb_swbase | the base, 7.2 um a side (8 fingers of 0.9 um) | D1 D2 OUTP OUTN VS GR VDD VSS | 21 sites |
 | hb_swleg_1p0, _1p4, _2p0 | a leg: per side data (D1/D2) in series with code (C), 1.0 / 1.4 / 2.0 um | D1 D2 C OUTP OUTN VS GR VDD VSS | 8 sites |
 | hb_swkeep | the keepers: PMOS G1, G2 -> VDD (PAUSE_B), NMOS D1, D2 -> VSS (PAUSE), 0.30/0.13 um | PAUSE PAUSE_B G1 G2 D1 D2 VDD VSS | 5 sites |
