@@ -15,7 +15,19 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT := $(shell test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech && echo yes)
 
-.PHONY: all build setup cells drc abut lvs xor lefcheck sim dc em damaged lib xcheck bench rows rowviews sweep drift verilog flow report gaps views test test-kit clean
+# the cost ledger (haburst.cost, docs/cost.md): every step runs through `$(COST) STEP --`,
+# which appends its wall and core seconds to build/cost/ledger.jsonl under this run's id
+# and goal (one per make invocation; a make started by a recipe, or .ci/run, sets them)
+ifndef HB_RUN
+HB_RUN := $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$PPID)
+endif
+ifndef HB_GOAL
+HB_GOAL := $(or $(MAKECMDGOALS),all)
+endif
+export HB_RUN HB_GOAL
+COST = $(PYTHON) -m haburst.cost run
+
+.PHONY: all build cost setup cells drc abut lvs xor lefcheck sim dc em damaged lib xcheck bench rows rowviews sweep drift verilog flow report gaps views test test-kit clean
 
 # Without the kit there is nothing to build or check: say `nokit` and stop.
 ifeq ($(KIT),yes)
@@ -31,76 +43,76 @@ build: setup cells drc abut lvs xor lefcheck sim dc em lib xcheck bench rows swe
 
 setup: $(B)/.setup
 $(B)/.setup: pyproject.toml
-	$(PYTHON) -m pip install -q "liberty-parser==0.0.29" pytest
+	$(COST) setup -- $(PYTHON) -m pip install -q "liberty-parser==0.0.29" pytest
 	mkdir -p $(B) && touch $@
 
 cells: setup
-	$(PYTHON) -m haburst.magic
+	$(COST) cells -- $(PYTHON) -m haburst.magic
 
 drc: cells
-	$(PYTHON) -m haburst.drc --mp $(HB_MP)
+	$(COST) drc -- $(PYTHON) -m haburst.drc --mp $(HB_MP)
 
 abut: cells
-	$(PYTHON) -m haburst.abut
-	$(PYTHON) -m haburst.drc $(B)/abut/hb_abut.gds --mp $(HB_MP)
+	$(COST) abut -- $(PYTHON) -m haburst.abut
+	$(COST) abut -- $(PYTHON) -m haburst.drc $(B)/abut/hb_abut.gds --mp $(HB_MP)
 
 lvs: cells
-	$(PYTHON) -m haburst.lvs
+	$(COST) lvs -- $(PYTHON) -m haburst.lvs
 
 xor: cells
-	$(PYTHON) -m haburst.xor
+	$(COST) xor -- $(PYTHON) -m haburst.xor
 
 lefcheck: cells
-	$(PYTHON) -m haburst.lefcheck
+	$(COST) lefcheck -- $(PYTHON) -m haburst.lefcheck
 
 sim: cells
-	$(PYTHON) -m haburst.sim
+	$(COST) sim -- $(PYTHON) -m haburst.sim
 
 # the switch cells' DC test after extraction (R_on, off current against the schematic)
 dc: cells
-	$(PYTHON) -m haburst.dc
+	$(COST) dc -- $(PYTHON) -m haburst.dc
 
 # the bridge's current paths against the kit's current-density rules
 em: cells
-	$(PYTHON) -m haburst.em
+	$(COST) em -- $(PYTHON) -m haburst.em
 
 damaged: cells
-	$(PYTHON) -m haburst.damage
+	$(COST) damaged -- $(PYTHON) -m haburst.damage
 
 # Liberty of every cell from its extracted netlist, into build/lib (compared with lib/ by the tests)
 lib: cells
-	$(PYTHON) -m haburst.charlib --corner all --out $(B)/lib --jobs $(HB_JOBS)
+	$(COST) lib -- $(PYTHON) -m haburst.charlib --corner all --out $(B)/lib --jobs $(HB_JOBS)
 
 # every Liberty entry type of the fresh build against a bench of its own (docs/xcheck.md)
 xcheck: lib
-	$(PYTHON) -m haburst.xcheck --lib-dir $(B)/lib --jobs $(HB_JOBS)
+	$(COST) xcheck -- $(PYTHON) -m haburst.xcheck --lib-dir $(B)/lib --jobs $(HB_JOBS)
 
 # the leakage bench on each kit peer's CDL against the kit's own Liberty (within 10 %)
 bench: setup
-	$(PYTHON) -m haburst.libcheck --bench
+	$(COST) bench -- $(PYTHON) -m haburst.libcheck --bench
 
 # the rows (haburst/cells/rows/hb_*.py): built by abutment with their channel, extracted
 # (Magic, R and C), signed off (kit DRC, both LVS, pin lists)
 rows: rowviews
-	$(PYTHON) -m haburst.row --signoff --mp $(HB_MP)
+	$(COST) rows -- $(PYTHON) -m haburst.row --signoff --mp $(HB_MP)
 
 rowviews: cells
-	$(PYTHON) -m haburst.row
+	$(COST) rowviews -- $(PYTHON) -m haburst.row
 
 # the bridge bench on the extracted row: 16 codes at five corners (DC and 500 Mb/s
 # Manchester), the pause, the temperature drift; writes reports/switch_row.json and .md
 sweep: rowviews
-	$(PYTHON) -m haburst.bridge --extracted --write --jobs $(HB_JOBS)
+	$(COST) sweep -- $(PYTHON) -m haburst.bridge --extracted --write --jobs $(HB_JOBS)
 
 # the temperature drift alone (-40..125 C at the code calibrated at 25 C)
 drift: rowviews
 	$(PYTHON) -m haburst.bridge --extracted --what drift --jobs 1
 
 verilog: setup
-	$(PYTHON) -m haburst.verilog --out $(B)/verilog/hb_cells.v
+	$(COST) verilog -- $(PYTHON) -m haburst.verilog --out $(B)/verilog/hb_cells.v
 
 flow: cells rowviews
-	$(PYTHON) -m haburst.flow all
+	$(COST) flow -- $(PYTHON) -m haburst.flow all
 
 report: setup
 	$(PYTHON) -m haburst.report
@@ -117,8 +129,15 @@ views: cells lib rowviews
 	$(PYTHON) -m haburst.bridge --extracted --write --jobs $(HB_JOBS)
 	$(PYTHON) -m haburst.gaps
 
+# the tests, then the cost report of this run (reports/ci_cost.md and .json), written
+# whatever the tests' verdict; the exit status is the tests', or the report's if they passed
 test-kit: setup cells lib verilog damaged rowviews
-	$(PYTHON) -m pytest -q -rs tests
+	rc=0; $(COST) pytest -- $(PYTHON) -m pytest -q -rs tests || rc=$$?; \
+	$(PYTHON) -m haburst.cost report --run $(HB_RUN) || [ $$rc -ne 0 ] || rc=1; exit $$rc
+
+# the cost report of the run that ended last (docs/cost.md)
+cost:
+	$(PYTHON) -m haburst.cost report
 
 clean:
 	rm -rf $(B)

@@ -62,7 +62,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from haburst import cells, tech
+from haburst import cells, cost, tech
 from haburst.spec import Arc, CellSpec, KitPeer
 
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (fraction of VDD)
@@ -76,7 +76,29 @@ DIS_HALF = 0.5                       # delay: enable pin 50 % -> that current at
 DIS_HI, DIS_LO = 0.8, 0.2            # transition: that current from 80 % to 20 %
 DIS_END = 0.02                       # ... and under 2 % of it at the end of the transient
 T0 = 0.05e-9                         # start of the input ramp
-NPTS = 2000                          # transient print step = tstop / NPTS
+# The transient's time step and window (docs/characterization.md, "Time step and window").
+# The step is ngspice's own, controlled by the local truncation error of every charge
+# with a charge tolerance far below the cells' charges (the default chgtol, 1e-14 C, is
+# larger than a gate's charge, so the default control lets the edges go by in a few
+# steps), capped at window / TMAX_DIV.  The window starts at a formula (_tstop) and
+# doubles, up to SETTLE_TRIES runs, until every output the cell drives is within
+# SETTLE_V of its rail; a point that has not settled then fails.
+TRAN_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-4"
+DIS_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-5"   # a disable table: the current into the
+                                     # held pin falls in 20-400 ps while no charge of the
+                                     # circuit moves much (7 transients a table)
+TMAX_DIV = 100                       # maximum step = window / TMAX_DIV
+PRINT_DIV = 2000                     # ngspice's tstep (sets its first step) = window / 2000
+REF_DIV = 8000                       # the accuracy reference (--reference): the step forced
+                                     # to window / 8000, 4x finer than the forced step of
+                                     # the characterizer before (window / 2000)
+LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"   # the leakage decks: operating points
+LEAK_REF_OPTS = "gmin=1e-18 abstol=1e-18 reltol=1e-8"   # ... their reference
+KLU_MIN = 1000                       # element lines from which a netlist is solved with KLU
+RAMP_SEGMENTS = 10                   # breakpoints along every input ramp
+SETTLE_V = 1e-4                      # settled: every driven output within 0.1 mV of its rail
+SETTLE_TRIES = 4                     # the window doubles at most SETTLE_TRIES - 1 times
+REFERENCE = False                    # the fine reference instead of the controlled step
 MID_SLEW = 0.174                     # mid table point (ns) for caps, checks, reports
 MID_LOAD = 0.0648                    # the input-capacitance convention's load (pF); a
                                      # cell's own mid load is CellSpec.mid_load
@@ -168,6 +190,14 @@ class Dut:
         self.nodes = [low[p.lower()][0].lower() for p in ports]
         self.inverted = {low[p.lower()][0] for p in ports if low[p.lower()][1]}
 
+    def opts(self, opts: str) -> str:
+        """The transient options for this netlist: with KLU as the linear solver when it
+        has KLU_MIN element lines or more (an extracted strip of wide switches: the same
+        figures, a third less time; the default sparse solver below)."""
+        lines = [ln for ln in self.netlist.read_text().splitlines()
+                 if ln[:1].upper() in ("R", "C", "X", "M")]
+        return opts + " klu" if len(lines) >= KLU_MIN else opts
+
     def level(self, pin: str, v: float, vdd: float) -> float:
         """Voltage at the netlist port for our pin at logic voltage v."""
         return vdd - v if pin in self.inverted else v
@@ -181,8 +211,24 @@ def _pwl(points) -> str:
 
 
 def _ramp(v0: float, v1: float, t0: float, slew_ns: float):
+    """The linear rail-to-rail ramp from t0, lasting r = slew / 0.6, as PWL points: its
+    RAMP_SEGMENTS equal pieces are breakpoints, so that ngspice steps through the ramp
+    at least that finely (the short-circuit current a slow input ramp drives has no
+    charge of its own for the step control to see, and its energy is integrated over
+    the simulator's points)."""
     r = slew_ns * 1e-9 / SLEW_SPAN
-    return [(0.0, v0), (t0, v0), (t0 + r, v1)], r
+    n = RAMP_SEGMENTS
+    return [(0.0, v0)] + [(t0 + r * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)], r
+
+
+def _ramp_at(var: str, v0: float, v1: float, r: float) -> tuple[list[str], str]:
+    """The same ramp from the time in the vector `var` (a second edge whose time the
+    window sets): (let lines, PWL text with $& references)."""
+    n = RAMP_SEGMENTS
+    lets = [f"let {var}_{k} = {var} + {r * k / n:.6g}" for k in range(1, n + 1)]
+    pts = [f"$&{var} {v0:.6g}"] + [f"$&{var}_{k} {v0 + (v1 - v0) * k / n:.6g}"
+                                   for k in range(1, n + 1)]
+    return lets, " ".join(pts)
 
 
 def _tstop(r: float, cl_pf: float, extra: float = 0.0, scale: float = 1.0) -> float:
@@ -237,18 +283,67 @@ def _header(dut: Dut, job: str, corner: str, held: dict[str, float] | None = Non
     ]
 
 
-def _control(body: list[str], opts: str = "") -> list[str]:
+def _control(body: list[str], opts: str = TRAN_OPTS, save: list[str] | None = None) -> list[str]:
+    """The control block; save: the only vectors the analyses keep (those the
+    measurements read: a large netlist's every node at every point costs time)."""
     out = [".control", "set num_threads=1"]
     if opts:
         out.append(f"option {opts}")
+    if save:
+        out.append("save " + " ".join(dict.fromkeys(save)))
     return out + body + ["quit", ".endc", ".end"]
 
 
-def _meas_block(tag: str, lines: list[str], names: list[str]) -> list[str]:
-    """Reset each result to a sentinel so a failed meas is seen, then echo."""
-    out = [f"let {n} = -1e30" for n in names]
+def _meas_block(tag: str, lines: list[str], names: list[str],
+                keep: tuple[str, ...] | list[str] = ()) -> list[str]:
+    """Reset each result to a sentinel so a failed meas is seen, then echo; `keep`:
+    names already measured (the settling checks), not reset."""
+    out = [f"let {n} = -1e30" for n in names if n not in keep]
     out += lines
     out.append("echo \"RES " + tag + " " + " ".join(f"{n}=$&{n}" for n in names) + "\"")
+    return out
+
+
+def _tran(end: str) -> list[str]:
+    """A transient from 0 to the vector `end` (s): ngspice's controlled step, capped at
+    end / TMAX_DIV; with REFERENCE, the step forced to end / REF_DIV."""
+    if REFERENCE:
+        return [f"let tstep_ = {end} / {REF_DIV}", f"tran $&tstep_ $&{end}"]
+    return [f"let tstep_ = {end} / {PRINT_DIV}", f"let tmax_ = {end} / {TMAX_DIV}",
+            f"tran $&tstep_ $&{end} 0 $&tmax_"]
+
+
+def _static_ops(pin: str, levels: list[tuple[float, str]], srcs: list[str]) -> list[str]:
+    """Operating points with `pin`'s source at each level: the current of each held
+    source in src (lower-case pin names) into the string variable SRC_TAG (read back
+    with $SRC_TAG), the static current of that state."""
+    out = []
+    for v, tag in levels:
+        out += [f"alter @v{pin}[pwl] = [ 0 {v:.6g} 1 {v:.6g} ]", "op"]
+        for src in srcs:
+            out += [f"let s_ = i(v{src})", f'set {src}_{tag} = "$&s_"']
+    return out
+
+
+def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
+             end: str = "tw") -> list[str]:
+    """One transient whose window, the vector tw, starts at `window` (s) and doubles,
+    up to SETTLE_TRIES runs, until every check holds.  stim: lines run before each run
+    (they may use $&tw and derive vectors from it); end: the vector the run stops at;
+    checks: (measurement line, condition) after each run, the conditions ngspice
+    expressions (lt, gt, and), "" for a measurement a later condition uses.  Leaves the
+    vectors tw and settled (1 when every check held) for the measurements."""
+    conds = [c for _, c in checks if c]
+    names = [m.split()[2] if m.startswith("meas ") else m.split()[1] for m, _ in checks]
+    # the loop's vectors in the const plot, which every later plot sees (a vector made
+    # while an op's plot is current is not seen from the transient's plot)
+    out = ["setplot const"] + [f"let {n} = -1e30" for n in names]
+    out += [f"let tw = {window:.6g}", "let try_ = 0", "let settled = 0",
+            f"dowhile try_ lt {SETTLE_TRIES}"]
+    out += ["  " + ln for ln in stim + _tran(end) + [m for m, _ in checks]]
+    out += ["  let settled = " + (" and ".join(f"({c})" for c in conds) if conds else "1"),
+            "  if settled", "    break", "  end", "  let try_ = try_ + 1",
+            f"  if try_ lt {SETTLE_TRIES}", "    let tw = tw * 2", "  end", "end"]
     return out
 
 
@@ -320,6 +415,11 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
     enable = arc.kind == "three_state_enable"
     if enable:
         net.append(f".ic v({y})={0.0 if edge == 'rise' else vdd}")
+    elif arc.kind == "combinational":
+        # the output's level before the edge as the operating points' first guess (their
+        # solution is the cell's own; without the hint each took ~140 Newton iterations,
+        # a sixth of a table's)
+        net.append(f".nodeset v({y})={0.0 if edge == 'rise' else vdd}")
     iy = f"vout_{y}"                   # the output pin's series 0 V source (disable)
     if dis:
         # the cell's output pin on a node of its own, joined to the held node by iy
@@ -333,13 +433,25 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
             net += [f"rhold_{y} {y} {y}_hold 1e12", f"vhold_{y} {y}_hold 0 0"]
             loads = loads[:1]
     for o in dut.spec.outputs:
-        if not (dis and not pull and o.name.lower() == y):
-            net.append(f"CL_{o.name.lower()} {o.name.lower()} 0 1f")
+        n = o.name.lower()
+        if dis and not pull and n == y:
+            continue
+        if n == y and not dis:
+            # the load behind a 0 V meter: the charge it takes (the load's share of the
+            # energy drawn from VDD)
+            net += [f"vl_{n} {n} {n}_load 0", f"CL_{n} {n}_load 0 1f"]
+        else:
+            net.append(f"CL_{n} {n} 0 1f")
     v0, v1 = (0.0, vdd) if start == 0 else (vdd, 0.0)
     v0, v1 = dut.level(arc.pin, v0, vdd), dut.level(arc.pin, v1, vdd)
     pin_edge = "rise" if v1 > v0 else "fall"
     nth = "LAST" if enable else "1"     # which output crossing counts
+    rail = vdd if edge == "rise" else 0.0
     body = []
+    if arc.kind == "combinational":
+        # VDD's static current (the leakage) before and after the edge, from operating
+        # points at the pin's two levels (a transient's current at one time point rings)
+        body += _static_ops(pin, [(v0, "sa"), (v1, "sb")], [pw])
     if dis and not pull:
         # V0: where the cell holds its output against the pull; then held there
         body += [f"alter @v{pin}[pwl] = [ 0 {v0:.6g} 1 {v0:.6g} ]", "op", f"let vy0 = v({y})",
@@ -348,33 +460,50 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         for j, c in enumerate(loads):
             pts, r = _ramp(v0, v1, T0, s)
             tstop = _tstop(r, 0.0) if dis else _tstop(r, c, 0.0, scale)
-            body.append(f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]")
+            stim = [f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]"]
             if not dis or pull:
-                body.append(f"alter cl_{y} {c * 1e-12:.6g}")
-            body.append(f"tran {tstop / NPTS:.6g} {tstop:.6g}")
+                stim.append(f"alter cl_{y} {c * 1e-12:.6g}")
             trig = f"trig v({pin}) val={h:.6g} {pin_edge}=1"
             if dis:
                 cur = f"i({iy})"
-                lines = [f"meas tran i0 find {cur} at={T0:.6g}",
-                         f"let ih = i0 * {DIS_HALF:g}",
+                # settled: the cell's current into its held pin under DIS_END of its
+                # value before the edge (no check with the pull: disable_vs_pull)
+                checks = [(f"meas tran i0 find {cur} at={T0:.6g}", ""),
+                          ("let twe = tw * 0.9999", ""),
+                          (f"meas tran iend find {cur} at=$&twe",
+                           "" if pull else f"abs(iend) lt {DIS_END:g} * abs(i0)")]
+                body += _settled(tstop, stim, checks)
+                lines = [f"let ih = i0 * {DIS_HALF:g}",
                          f"let ia = i0 * {DIS_HI:g}",
                          f"let ib = i0 * {DIS_LO:g}",
                          f"meas tran d {trig} targ {cur} val=$&ih fall=1",
-                         f"meas tran t trig {cur} val=$&ia fall=1 targ {cur} val=$&ib fall=1",
-                         f"meas tran iend find {cur} at={0.999 * tstop:.6g}"]
+                         f"meas tran t trig {cur} val=$&ia fall=1 targ {cur} val=$&ib fall=1"]
                 if not pull:
                     lines.append("let vh = $vhold")
                 body += _meas_block(f"{i} {j}", lines,
-                                    ["i0", "d", "t", "iend"] + ([] if pull else ["vh"]))
+                                    ["i0", "d", "t", "iend", "settled", "tw"] +
+                                    ([] if pull else ["vh"]), keep=["i0", "iend", "settled", "tw"])
             else:
+                # settled: the output within SETTLE_V of the rail it goes to
+                checks = [("let twe = tw * 0.9999", ""),
+                          (f"meas tran yend find v({y}) at=$&twe",
+                           f"abs(yend - {rail:.6g}) lt {SETTLE_V:g}")]
+                body += _settled(tstop, stim, checks)
                 a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
                 lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}={nth}",
                          f"meas tran t trig v({y}) val={a_:.6g} {edge}={nth} "
                          f"targ v({y}) val={b_:.6g} {edge}={nth}",
-                         f"meas tran q integ i(v{pw}) from=0 to={tstop:.6g}",
-                         f"meas tran yend find v({y}) at={0.999 * tstop:.6g}"]
-                body += _meas_block(f"{i} {j}", lines, ["d", "t", "q", "yend"])
-    return "\n".join(net + _control(body)) + "\n"
+                         # the charge from VDD and the charge into the load
+                         f"meas tran q integ i(v{pw}) from=0 to=$&tw",
+                         f"meas tran ql integ i(vl_{y}) from=0 to=$&tw"]
+                names = ["d", "t", "q", "ql", "yend", "settled", "tw"]
+                if arc.kind == "combinational":
+                    lines += [f"let ia = ${pw}_sa", f"let ib = ${pw}_sb"]
+                    names += ["ia", "ib"]
+                body += _meas_block(f"{i} {j}", lines, names, keep=["yend", "settled", "tw"])
+    save = [f"v({pin})", f"v({y})", f"i({iy})"] if dis else \
+        [f"v({pin})", f"v({y})", f"i(v{pw})", f"i(vl_{y})"]
+    return "\n".join(net + _control(body, dut.opts(DIS_OPTS if dis else TRAN_OPTS), save)) + "\n"
 
 
 def _state_held(spec: CellSpec, env: dict[str, int], levels: dict[str, int],
@@ -407,7 +536,7 @@ def deck_leak(dut: Dut, corner: str) -> str:
         terms += [f"{v:.6g}*i(v{p.lower()})" for p, v in volts.items()]
         lines = ["op", "let p = -(" + " + ".join(terms) + ")"]
         body += _meas_block(str(k), lines, ["p"])
-    return "\n".join(net + _control(body, "gmin=1e-15 abstol=1e-16 reltol=1e-6")) + "\n"
+    return "\n".join(net + _control(body, LEAK_REF_OPTS if REFERENCE else LEAK_OPTS)) + "\n"
 
 
 def pin_plan(spec: CellSpec) -> list[tuple[str, str, dict[str, int], int]]:
@@ -444,27 +573,52 @@ def deck_pins(dut: Dut, corner: str) -> str:
     for k, (kind, p, side, start) in enumerate(pin_plan(spec)):
         points = [(MID_SLEW, MID_LOAD, f"{k} 0")] if kind == "cap" else \
             [(s, tech.LOAD_INDEX[0], f"{k} {i}") for i, s in enumerate(tech.SLEW_INDEX)]
+        a, b = (0.0, vdd) if start == 0 else (vdd, 0.0)
+        a, b = dut.level(p, a, vdd), dut.level(p, b, vdd)
+        if kind == "pwr":
+            # the held sources' static currents with the pin at its two levels
+            body += [f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]"
+                     for q, v in side.items() for lv in [dut.level(q, v * vdd, vdd)]]
+            body += _static_ops(p.lower(), [(a, "sa"), (b, "sb")],
+                                [src.lower() for src, _, _ in _drawing(held)])
         for s, cl, tag in points:
-            a, b = (0.0, vdd) if start == 0 else (vdd, 0.0)
-            pts1, r = _ramp(dut.level(p, a, vdd), dut.level(p, b, vdd), T0, s)
-            t1 = _tstop(r, cl)
-            pts = pts1 + [(t1, dut.level(p, b, vdd)), (t1 + r, dut.level(p, a, vdd))]
-            t2 = t1 + _tstop(r, cl) - T0
-            for q, v in side.items():
-                lv = dut.level(q, v * vdd, vdd)
-                body.append(f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]")
-            body += [f"alter @v{p.lower()}[pwl] = [ {_pwl(pts)} ]",
-                     *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs],
-                     f"tran {t2 / NPTS:.6g} {t2:.6g}"]
-            lines = [f"meas tran q1 integ i(v{p.lower()}) from=0 to={t1:.6g}",
-                     f"meas tran q2 integ i(v{p.lower()}) from={t1:.6g} to={t2:.6g}"]
+            pts1, r = _ramp(a, b, T0, s)
+            # two edges: the first at T0, the second at tw, the window's end at
+            # tw2 = 2 tw - T0; settled: every output the cell drives after each edge
+            # within SETTLE_V of its rail
+            stim = [f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]"
+                    for q, v in side.items() for lv in [dut.level(q, v * vdd, vdd)]]
+            back, pts2 = _ramp_at("tw", b, a, r)
+            stim += back + [f"let tw2 = 2 * tw - {T0:.6g}",
+                            f"alter @v{p.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]",
+                            *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs]]
+            checks = [("let twe = tw * 0.9999", ""), ("let tw2e = tw2 * 0.9999", "")]
+            for n, (lvl, at) in enumerate(((1 - start, "twe"), (start, "tw2e"))):
+                for o in spec.outputs:
+                    val = spec.value(o, {**side, p: lvl})
+                    if val in ("0", "1"):
+                        name = f"y{n}_{o.name.lower()}"
+                        checks.append((f"meas tran {name} find v({o.name.lower()}) at=$&{at}",
+                                       f"abs({name} - {int(val) * vdd:.6g}) lt {SETTLE_V:g}"))
+            body += _settled(_tstop(r, cl), stim, checks, end="tw2")
+            lines = ["meas tran q1 integ i(v" + p.lower() + ") from=0 to=$&tw",
+                     "meas tran q2 integ i(v" + p.lower() + ") from=$&tw to=$&tw2"]
             names = ["q1", "q2"]
-            for src, _, sfx in _drawing(held):
-                lines += [f"meas tran e1{sfx} integ i(v{src.lower()}) from=0 to={t1:.6g}",
-                          f"meas tran e2{sfx} integ i(v{src.lower()}) from={t1:.6g} to={t2:.6g}"]
-                names += [f"e1{sfx}", f"e2{sfx}"]
-            body += _meas_block(tag, lines, names)
-    return "\n".join(net + _control(body)) + "\n"
+            for src, _, sfx in _drawing(held) if kind == "pwr" else []:
+                # the charge from each held source per edge, and its static current in
+                # the state before the first edge (sa, again after the second) and
+                # between them (sb): the leakage
+                i = f"i(v{src.lower()})"
+                lines += [f"meas tran e1{sfx} integ {i} from=0 to=$&tw",
+                          f"meas tran e2{sfx} integ {i} from=$&tw to=$&tw2",
+                          f"let sa{sfx} = ${src.lower()}_sa", f"let sb{sfx} = ${src.lower()}_sb"]
+                names += [f"{m}{sfx}" for m in ("e1", "e2", "sa", "sb")]
+            body += _meas_block(tag, lines, names + ["settled", "tw", "tw2"],
+                                keep=["settled", "tw", "tw2"])
+    save = [f"i(v{p.lower()})" for p in spec.inputs] + \
+        [f"v({o.name.lower()})" for o in spec.outputs] + \
+        [f"i(v{src.lower()})" for src, _, _ in _drawing(held)]
+    return "\n".join(net + _control(body, dut.opts(TRAN_OPTS), save)) + "\n"
 
 
 def deck_terms(dut: Dut, corner: str) -> str:
@@ -482,16 +636,18 @@ def deck_terms(dut: Dut, corner: str) -> str:
     for k, t in enumerate(spec.terminals):
         a, b = spec.terminal_swing(t, vdd)
         pts1, r = _ramp(a, b, T0, MID_SLEW)
-        t1 = _tstop(r, 0.0)
-        t2 = t1 + _tstop(r, 0.0) - T0
-        pts = pts1 + [(t1, b), (t1 + r, a)]
-        body += [f"alter @v{t.lower()}[pwl] = [ {_pwl(pts)} ]",
-                 f"tran {t2 / NPTS:.6g} {t2:.6g}"]
-        lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to={t1:.6g}",
-                 f"meas tran q2 integ i(v{t.lower()}) from={t1:.6g} to={t2:.6g}"]
+        # two edges, the second at tw; the terminal is held by its source, every
+        # switch open: nothing to settle but the charges, one window
+        back, pts2 = _ramp_at("tw", b, a, r)
+        stim = back + [f"let tw2 = 2 * tw - {T0:.6g}",
+                       f"alter @v{t.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]"]
+        body += _settled(_tstop(r, 0.0), stim, [], end="tw2")
+        lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to=$&tw",
+                 f"meas tran q2 integ i(v{t.lower()}) from=$&tw to=$&tw2"]
         body += _meas_block(str(k), lines, ["q1", "q2"])
         body.append(f"alter @v{t.lower()}[pwl] = [ 0 {a:.6g} 1 {a:.6g} ]")
-    return "\n".join(net + _control(body)) + "\n"
+    return "\n".join(net + _control(body, dut.opts(TRAN_OPTS),
+                                     [f"i(v{t.lower()})" for t in spec.terminals])) + "\n"
 
 
 def _terms_job(dut: Dut, corner: str) -> dict:
@@ -603,20 +759,38 @@ def kit_tables(cell: str, corner: str, kind: str = "three_state_disable") -> dic
             for e in EDGES}
 
 
-def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
+def internal_energy(v: dict[str, float], vdd: float, edge: str) -> float:
+    """pJ: the energy drawn from VDD over the window (charge q, negative when drawn)
+    less the static part (VDD's current ia before the edge until T0, ib at the end of
+    the window after it: the leakage, which cell_leakage_power holds) and, for a rising
+    output, less the energy that went into the load (its charge ql x VDD: C_load x VDD^2
+    once the output has settled)."""
+    q = v["q"] - v["ia"] * T0 - v["ib"] * (v["tw"] - T0)
+    e = -q * vdd
+    if edge == "rise":
+        e -= v["ql"] * vdd
+    return e * 1e12
+
+
+def _table_job(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=None,
+               job: str | None = None) -> dict:
+    """{"d", "t", "e": [[value per load] per slew]} (ns, ns, pJ) of one table; slews,
+    loads: a sub-grid of the indices (the step-error spot check), default all."""
     vdd = tech.CORNERS[corner]["vdd"]
-    loads = dut.spec.load_index
-    n, m = len(tech.SLEW_INDEX), len(loads)
+    slews = list(slews or tech.SLEW_INDEX)
+    loads = list(loads or dut.spec.load_index)
+    n, m = len(slews), len(loads)
     tab = {k: [[math.nan] * m for _ in range(n)] for k in ("d", "t", "e")}
-    d = run_dir(dut.subckt, corner, f"{arc.tag}_{edge}")
-    for keys, v in map(_vals, ngspice(deck_table(dut, arc, edge, corner), d)):
+    d = run_dir(dut.subckt, corner, job or f"{arc.tag}_{edge}")
+    for keys, v in map(_vals, ngspice(deck_table(dut, arc, edge, corner, slews, loads), d)):
         i, j = int(keys[0]), int(keys[1])
         if arc.kind == "three_state_disable":
             # the cell drove its level against the pull (a clear logic level, not a
             # rail), carried a current into the held output, and has let go; the load
             # is not in the circuit: the slew's one point at every load
             driven = v["vh"] < 0.4 * vdd if edge == "rise" else v["vh"] > 0.6 * vdd
-            if not driven or not v["i0"] > 0 or not abs(v["iend"]) < DIS_END * v["i0"]:
+            if not driven or not v["i0"] > 0 or v["settled"] != 1 or \
+                    not abs(v["iend"]) < DIS_END * v["i0"]:
                 raise RuntimeError(f"{dut.subckt} {corner} {arc.tag} {edge} {i}: output held "
                                    f"at {v['vh']:.3g} V, current {v['i0']:.3g} A before, "
                                    f"{v['iend']:.3g} A at the end")
@@ -624,15 +798,13 @@ def _table_job(dut: Dut, arc: Arc, edge: str, corner: str) -> dict:
             tab["t"][i] = [v["t"] * 1e9] * m
             continue
         tab["d"][i][j] = v["d"] * 1e9
-        settled = v["yend"] > 0.98 * vdd if edge == "rise" else v["yend"] < 0.02 * vdd
-        if not settled:
-            raise RuntimeError(f"{dut.subckt} {corner} {arc.tag} {edge} {i},{j}: "
-                               f"output not settled ({v['yend']:.3g} V)")
+        if v["settled"] != 1:
+            raise RuntimeError(f"{dut.subckt} {corner} {arc.tag} {edge} {i},{j}: output not "
+                               f"within {SETTLE_V * 1e3:g} mV of its rail after a window of "
+                               f"{v['tw'] * 1e9:.4g} ns ({v['yend']:.6g} V)")
         tab["t"][i][j] = v["t"] * 1e9
-        e = -v["q"] * vdd * 1e12                                     # pJ
-        if edge == "rise":
-            e -= loads[j] * vdd * vdd                                 # pF*V^2=pJ
-        tab["e"][i][j] = e
+        if arc.kind == "combinational":
+            tab["e"][i][j] = internal_energy(v, vdd, edge)
     return tab
 
 
@@ -643,16 +815,28 @@ def _pins_job(dut: Dut, corner: str) -> dict:
     d = run_dir(dut.subckt, corner, "pins" if dut.subckt == dut.spec.name else "kit_pins")
 
     def drawn(v, edge):                                                  # pJ
+        """The energy drawn from the held sources over one edge's half of the window,
+        less each source's static current over it (the DC current of the start state
+        until the first edge, of the other state after it; of the start state again
+        over the second half): the leakage."""
         e = None
         for _, lv, sfx in src:
-            x = -v[f"{edge}{sfx}"] * lv * 1e12
+            if edge == "e1":
+                q = v[f"e1{sfx}"] - v[f"sa{sfx}"] * T0 - v[f"sb{sfx}"] * (v["tw"] - T0)
+            else:
+                q = v[f"e2{sfx}"] - v[f"sa{sfx}"] * (v["tw2"] - v["tw"])
+            x = -q * lv * 1e12
             e = x if e is None else e + x
         return e
 
     for keys, v in map(_vals, ngspice(deck_pins(dut, corner), d)):
+        if v["settled"] != 1:
+            raise RuntimeError(f"{dut.subckt} {corner} pins {keys}: an output not within "
+                               f"{SETTLE_V * 1e3:g} mV of its rail after a window of "
+                               f"{v['tw'] * 1e9:.4g} ns per edge")
         out[(int(keys[0]), int(keys[1]))] = dict(
             c1=abs(v["q1"]) / vdd * 1e12, c2=abs(v["q2"]) / vdd * 1e12,   # pF
-            e1=drawn(v, "e1"), e2=drawn(v, "e2"))                          # pJ
+            **({} if "sa" not in v else dict(e1=drawn(v, "e1"), e2=drawn(v, "e2"))))  # pJ
     return out
 
 
@@ -662,7 +846,14 @@ def jobs_of(spec: CellSpec) -> list[str]:
 
 
 def _job(args) -> tuple[str, str, str, object]:
+    """One job of one cell at one corner (a pool worker runs one at a time), its
+    core-seconds in the cost ledger (haburst.cost)."""
     cell, corner, job, netlist = args
+    with cost.job("charlib", cell, corner, job):
+        return _run_job(cell, corner, job, netlist)
+
+
+def _run_job(cell: str, corner: str, job: str, netlist: str) -> tuple[str, str, str, object]:
     spec = cells.spec(cell)
     dut = Dut(spec, Path(netlist))
     if job == "leak":
@@ -687,6 +878,19 @@ def characterize(netlists: dict[str, Path], corners: list[str], jobs: int) -> di
         for cell, corner, job, out in ex.map(_job, tasks):
             res[cell][corner][job] = out
     return res
+
+
+def table_points(cell: str, netlist: Path, arc: Arc, edge: str, corner: str, slews,
+                 loads, reference: bool = False) -> dict:
+    """A sub-grid of one table (_table_job's dict), at the characterizer's controlled
+    step or (reference) at the reference's forced step, in a run folder of its own."""
+    global REFERENCE
+    was, REFERENCE = REFERENCE, reference
+    try:
+        return _table_job(Dut(cells.spec(cell), netlist), arc, edge, corner, slews, loads,
+                          job=f"points_{'ref_' if reference else ''}{arc.tag}_{edge}")
+    finally:
+        REFERENCE = was
 
 
 def simulate_point(cell: str, netlist: Path, arc: Arc, edge: str, corner: str,
@@ -842,7 +1046,11 @@ def header_lines(corner: str, sources: str, switches: bool = False) -> list[str]
         "   current the cell carries into it; delay from the enable pin's 50% to I at",
         f"   {DIS_HALF * 100:g}% of its value before the edge, transition = I from "
         f"{DIS_HI * 100:g}% to {DIS_LO * 100:g}%; neither",
-        "   depends on the load.  Leakage: every input state, a released output held at 0 and",
+        "   depends on the load.  Every transient runs until each driven output is within",
+        f"   {SETTLE_V * 1e3:g} mV of its rail; energies: drawn from the supplies over it, less the",
+        "   leakage (DC currents of the states before and after the edge) and, for a rising",
+        "   output, less the load's charge x VDD.  Leakage: every input state, a released",
+        "   output held at 0 and",
         *tail,
         f"library ({name}) {{",
         '  comment : "haburst, own characterization";',
@@ -927,7 +1135,12 @@ def main(argv=None) -> int:
     ap.add_argument("--schematic", action="store_true",
                     help="characterize the X-form copies of cdl/NAME.cdl, not the extracted netlists")
     ap.add_argument("--no-check", action="store_true", help="skip the read-check")
+    ap.add_argument("--reference", action="store_true",
+                    help="the accuracy reference: every transient at a forced step of "
+                         "window / REF_DIV (docs/characterization.md)")
     a = ap.parse_args(argv)
+    global REFERENCE
+    REFERENCE = a.reference
     tech.kit()
     names = cells.select(a.cells)
     if a.schematic:

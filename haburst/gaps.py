@@ -14,12 +14,18 @@ A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGET
   enabled_leakage  each driven leakage state <= x the kit's (its Liberty);
   hiz_leakage      each released (Hi-Z) state, output held at 0 and at 1, <= x the kit's
                    from the same leakage bench on its CDL;
-at every corner.  reports/GAPS.md has one row per unmet figure: what, target, measured.  It
-depends only on the committed Liberty, the kit Liberty and the kit's CDL.
+at every corner.  reports/GAPS.md has one row per unmet figure: what, target, measured.  The
+cells' figures depend only on the committed Liberty, the kit Liberty and the kit's CDL.
 
 A switch cell has no kit peer and no targets, so it adds no figure; but while any switch
 cell of the list is not instantiated in the routed block (haburst.flow.block_verilog),
-one row says so.
+one row says so.  The CI cost ledger adds one figure (cost_rows): reports/ci_cost.json's
+projection to the mission's library against its limit (at most 60 min); a missing or
+unreadable file is a row too (not run is not met).
+
+A second table lists every part the mission names (haburst/mission.py: cells, rows, the
+block, views, corners, damage kinds) that is not built, each judged by its rule
+(mission_rows; docs/gaps.md).
 """
 from __future__ import annotations
 
@@ -96,7 +102,106 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
                                  f"{f.kit * sc:.4g} {f.unit}{src})",
                         met=ratio <= limit))
     row = block_row()
-    return out + ([row] if row else []) + bridge_rows()
+    return out + ([row] if row else []) + bridge_rows() + cost_rows()
+
+
+COST_JSON = tech.ROOT / "reports" / "ci_cost.json"
+COST_LIMIT_MIN = 60.0           # the mission's hour of CI on 2 cores
+
+
+def cost_rows(path: Path | str | None = None) -> list[dict]:
+    """The cost ledger's figure: {"projection_min", "limit_min", "dominant": [steps]} from
+    the cost step.  Unmet when the projection exceeds the limit (naming the dominant
+    steps), or when the file is missing or unreadable (a check that did not run)."""
+    import json
+    path = Path(path or COST_JSON)
+    limit = COST_LIMIT_MIN
+    row = dict(cell="", corner="", file=f"reports/{path.name}",
+               what="CI cost: projection to the mission's library on 2 cores", met=False)
+    try:
+        d = json.loads(path.read_text())
+        proj = float(d["projection_min"])
+        limit = min(float(d["limit_min"]), COST_LIMIT_MIN)
+        dom = d.get("dominant", [])
+        if not isinstance(dom, list):
+            raise TypeError("dominant is not a list")
+    except FileNotFoundError:
+        return [row | dict(target=f"<= {limit:g} min (reports/{path.name}, the cost step)",
+                           measured="not run: no cost projection")]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        return [row | dict(target=f"<= {limit:g} min (reports/{path.name})",
+                           measured=f"unreadable ({type(e).__name__}: {e})")]
+    names = [str(x.get("step") or x.get("name") or x) if isinstance(x, dict) else str(x)
+             for x in dom]
+    return [row | dict(target=f"<= {limit:g} min", met=proj <= limit,
+                       measured=f"{proj:.1f} min; dominant: "
+                                f"{', '.join(names) or 'not named'}")]
+
+
+def mission_rows(world=None, parts=None) -> list[dict]:
+    """One row per part the mission names (haburst.mission.PARTS): met when its rule
+    finds it built; `measured` says what is missing."""
+    from haburst import mission
+    parts = mission.PARTS if parts is None else parts
+    w = world if world is not None else mission.World.here()
+    return [dict(cell="", corner="", file="haburst/mission.py", what=p.what,
+                 target=p.rule.shows(), measured=why or "built", met=not why)
+            for p, why in mission.judge(parts, w)]
+
+
+def _cell(text: str) -> str:
+    return str(text).replace("|", "\\|")
+
+
+MISSION_HEAD = "## Parts the mission names, not built"
+
+
+def mission_section(world=None, parts=None) -> list[str]:
+    m = mission_rows(world, parts)
+    todo = [x for x in m if not x["met"]]
+    out = ["", MISSION_HEAD, "",
+           "From the one list `haburst/mission.py`: each cell, row, block, view, corner and "
+           "damage kind the mission names, judged built by its rule (the target column; "
+           f"docs/gaps.md). {len(todo)} of {len(m)} parts not built.",
+           "",
+           "| what | target | measured |",
+           "| --- | --- | --- |"]
+    out += [f"| {_cell(x['what'])} | {_cell(x['target'])} | {_cell(x['measured'])} |"
+            for x in todo]
+    if not todo:
+        out.append("| — | every part built | — |")
+    return out
+
+
+def listed_parts(text: str) -> list[str] | None:
+    """The first column of every row of GAPS.md's mission table (None: no such table)."""
+    if MISSION_HEAD not in text:
+        return None
+    out = []
+    for line in text.split(MISSION_HEAD, 1)[1].splitlines():
+        if line.startswith("#"):
+            break
+        if line.startswith("| ") and not line.startswith(("| what |", "| --- |", "| — |")):
+            out.append(re.split(r"(?<!\\) \| ", line[2:], maxsplit=1)[0].replace("\\|", "|"))
+    return out
+
+
+def mission_mismatch(text: str, world=None, parts=None) -> list[str]:
+    """What GAPS.md's mission table gets wrong against the list judged now: a part
+    neither built nor listed, a part listed but built, a row no mission entry holds."""
+    rows = {r["what"]: r for r in mission_rows(world, parts)}
+    listed = listed_parts(text)
+    if listed is None:
+        return ["GAPS.md has no table of the mission's parts"]
+    out = [f"{w}: listed twice" for w in sorted({w for w in listed if listed.count(w) > 1})]
+    for w in listed:
+        if w not in rows:
+            out.append(f"{w}: listed, but no mission entry")
+        elif rows[w]["met"]:
+            out.append(f"{w}: listed, but built")
+    out += [f"{w}: neither built nor listed" for w, r in rows.items()
+            if not r["met"] and w not in listed]
+    return out
 
 
 def bridge_rows() -> list[dict]:
@@ -112,7 +217,7 @@ def bridge_rows() -> list[dict]:
                  **r) for r in bridge.gap_rows(res)]
 
 
-def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
+def render(lib_dir: Path | str = tech.ROOT / "lib", world=None, parts=None) -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
     groups: dict[tuple, list[str]] = {}
@@ -134,6 +239,7 @@ def render(lib_dir: Path | str = tech.ROOT / "lib") -> str:
     out += [f"| {x['what']} | {x['target']} | {x['measured']} |" for x in unmet]
     if not unmet:
         out.append("| — | all targets met | — |")
+    out += mission_section(world, parts)
     return "\n".join(out) + "\n"
 
 

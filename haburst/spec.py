@@ -241,6 +241,8 @@ class CellSpec:
     switches: tuple[Switch, ...] = ()        # a switch cell's conducting paths (no logic)
     em: dict[str, float] = field(default_factory=dict)   # net -> the current (mA) its
                                              # path in this cell carries (haburst.em)
+    role: str = ""                           # the part of the mission it is (a role of
+                                             # haburst.mission, e.g. "keeper"); "" none
 
     @property
     def is_switch(self) -> bool:

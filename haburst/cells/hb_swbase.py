@@ -10,6 +10,7 @@ FINGERS, W = 8, 0.9
 SEQ = switch.base_seq(FINGERS)
 SPEC = CellSpec(
     name="hb_swbase",
+    role="base switch",
     what="the bridge's lower base: OUTP -> GR (D1) and OUTN -> GR (D2), 7.2 um NMOS each",
     pins=switch.bridge_pins("D1", "D2"),
     switches=(Switch("SW3", "OUTP", "GR", ("D1",), FINGERS * W, FINGERS, vds=t.VS),

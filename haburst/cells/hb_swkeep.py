@@ -7,6 +7,7 @@ from . import switch
 
 SPEC = CellSpec(
     name="hb_swkeep",
+    role="keeper",
     what="the bridge's keepers: G1, G2 held at VDD when PAUSE_B = 0, D1, D2 held at VSS "
          "when PAUSE = 1 (0.30/0.13 um each)",
     pins=(PinSpec("PAUSE", "input"),

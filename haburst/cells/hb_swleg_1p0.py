@@ -1,9 +1,11 @@
 """hb_swleg_1p0: a thermometer leg of the bridge, 1.0 um devices (one of the leg family
 1.0 / 1.4 / 2.0 um; a leg of the row is one to two of them on one code bit)."""
+import dataclasses
+
 from . import switch
 
 W = 1.0
-SPEC = switch.leg_spec("hb_swleg_1p0", W)
+SPEC = dataclasses.replace(switch.leg_spec("hb_swleg_1p0", W), role="thermometer leg")
 
 
 def build():

@@ -8,6 +8,7 @@ FINGERS, W = 44, 2.25
 SEQ = switch.upper_seq(FINGERS)
 SPEC = CellSpec(
     name="hb_swup",
+    role="SW1/SW2 pair",
     what="the bridge's upper switch pair: SW1 Vs -> OUTP (G1), SW2 Vs -> OUTN (G2), "
          "99 um NMOS each",
     pins=switch.bridge_pins("G1", "G2"),

@@ -5,6 +5,7 @@ from . import tinv
 PLAN = tinv.Plan(units=1, wn_inv=0.30, wp_inv=0.30)
 SPEC = CellSpec(
     name="hb_tinv_2",
+    role="pre-driver x2",
     what="tri-state inverting pre-driver, drive 2: Y = !A when EN = 1, Hi-Z when EN = 0",
     pins=(PinSpec("A", "input"),
           PinSpec("EN", "input"),

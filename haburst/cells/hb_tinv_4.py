@@ -5,6 +5,7 @@ from . import tinv
 PLAN = tinv.Plan(units=2, wn_inv=0.30, wp_inv=0.30)
 SPEC = CellSpec(
     name="hb_tinv_4",
+    role="pre-driver x4",
     what="tri-state inverting pre-driver, drive 4: Y = !A when EN = 1, Hi-Z when EN = 0",
     pins=(PinSpec("A", "input"),
           PinSpec("EN", "input"),

@@ -5,6 +5,7 @@ from . import tinv
 PLAN = tinv.Plan(units=4, wn_inv=0.30, wp_inv=0.30)
 SPEC = CellSpec(
     name="hb_tinv_8",
+    role="pre-driver x8",
     what="tri-state inverting pre-driver, drive 8: Y = !A when EN = 1, Hi-Z when EN = 0",
     pins=(PinSpec("A", "input"),
           PinSpec("EN", "input"),

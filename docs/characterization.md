@@ -96,17 +96,63 @@ Per switch cell and corner: one pins deck, one terminals deck and one leakage de
   `alter` (source PWL and load capacitor), so a 7x7 table is one ngspice start.
 * Per cell and corner: two tables per arc (6 for a tri-state inverter), input pins,
   leakage; all cells and corners on one process pool (`--jobs`, default
-  `os.cpu_count()`). The transient print step is tstop/2000 and the stop time is
-  1.2 x ramp + 1.5 ns + 40 ns/pF x load, fixed counts (no timeouts); a table point
-  fails loudly if a measurement is missing or the output has not settled. A disable
-  table first finds V0 (`op` with the pull, the holding source behind 1 Tohm), then
-  `alter`s the holding source to V0 and its resistor to 1 mOhm and holds the output
-  there (no load in the circuit): one point per slew (7 transients, not 49), stop time
-  1.2 x ramp + 1.5 ns, and a point fails if the output current has not fallen under 2 %
+  `os.cpu_count()`). Every transient's step and window are as in "Time step and
+  window" below; a table point fails loudly if a measurement is missing or its output
+  has not settled. A disable table first finds V0 (`op` with the pull, the holding
+  source behind 1 Tohm), then `alter`s the holding source to V0 and its resistor to
+  1 mOhm and holds the output there (no load in the circuit): one point per slew (7
+  transients, not 49), and a point fails if the output current has not fallen under 2 %
   of its first value.
+* Each job's core-seconds go to the cost ledger (`haburst.cost`, `docs/cost.md`).
 * The netlist's `.subckt` line gives the port order. The same decks run on a kit
   peer's CDL through its pin map (`KitPeer`: our EN is the kit's `!TE_B`, driven with
   the opposite level).
+
+## Time step and window
+
+Until issue 16 every transient ran at a step forced to window / 2000 (`tran
+tstop/2000 tstop`) over a window of 1.2 x ramp + 1.5 ns + 40 ns/pF x load / (the cell's
+load index over tech's); that cost 103 core-seconds per cell and corner on this
+machine (`make lib` on a clean clone of 6aaea3b, 2 cores: 2787 core-s for 9 cells x 3
+corners) and left Y up to 2 mV short of its rail at slow, so that the energy it still
+had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
+
+* **Step.** ngspice chooses it by its local truncation error on every charge, with
+  `option chgtol=1e-18 trtol=1 reltol=1e-4` (`TRAN_OPTS`; the default chgtol, 1e-14 C,
+  is above a gate's whole charge here, so the default control lets an edge go by in a
+  few steps), capped at window / 100 (`TMAX_DIV`). A disable table, whose pin current
+  falls in 20 to 400 ps while little charge moves, runs at `reltol=1e-5` (`DIS_OPTS`;
+  7 transients a table). Every input ramp is written as 10 equal PWL pieces
+  (`RAMP_SEGMENTS`): their corners are breakpoints, so the step resolves the ramp, and
+  with it the short-circuit current a slow input drives, which has no charge of its own
+  for the step control to see. A netlist of 1000 element lines or more (`KLU_MIN`: the
+  extracted switch strips) is solved with KLU (the same figures to the last printed
+  digit on hb_swup, a third less time), and each deck `save`s only the vectors its
+  measurements read.
+* **Window.** It starts at the formula above and doubles, up to 4 runs
+  (`SETTLE_TRIES`), until every output the cell drives is within 0.1 mV of its rail at
+  the window's end (`SETTLE_V`; a disable table: until the pin current is under 2 % of
+  its first value); a point that has not settled then fails, naming the window. The
+  pins deck applies the same to each of its two edges (the second edge starts at the
+  first half's end).
+* **Energy.** The charge drawn from VDD over the window less its static part, and for a
+  rising output less the charge that went into the load (read by a 0 V source in series
+  with the load): the static part is VDD's DC current in the state before the edge
+  until the edge starts, and its DC current in the state after it for the rest of the
+  window, both from operating points of those input states (`_static_ops`; a
+  transient's current at one time point rings when the step is large, and at the
+  window's end the output may still be taking its last charge). So the figure does not
+  depend on the window: on hb_tinv_8 at slow, A falling at 2.51 ns into 1.08 pF, the
+  forced-step reference gives -0.00296933 / -0.00296932 / -0.00296919 pJ for the
+  window x1 / x2 / x4. The input-pin energies subtract the same way per edge, from
+  every held source not at 0 V.
+* **Reference.** `python3 -m haburst.charlib --reference` runs the same decks at a step
+  forced to window / 8000 (`REF_DIV`: 4x finer than the forced step before), and
+  `python3 -m haburst.steperr` compares every numeric entry of the two Liberty files:
+  within 0.5 % of the reference, or 0.5 ps for a time, or 2e-5 pJ for an energy,
+  whichever is larger (the issue's limit). The error table is below
+  ("Step error"); `tests/test_steperr.py` re-simulates a fixed set of table points at
+  the reference step in every CI run.
 
 ## Conventions
 
@@ -120,8 +166,8 @@ Per switch cell and corner: one pins deck, one terminals deck and one leakage de
 | `three_state_disable` | EN falls (negative_unate); `cell_rise` = Y 0->Z (A=1), `cell_fall` = Y 1->Z (A=0). An operating point with a weak 10 kOhm pull from Y to the opposite rail gives V0, where the cell holds Y (121.6 mV for hb_tinv_2 at typ, A=1; 1.143 V for hb_tinv_8, A=0); Y is then held at V0 by an ideal source (the load is not in the circuit), and a 0 V source in series with the cell's pin reads I, the current the cell carries into it (it sinks it for 0->Z, sources it for 1->Z); I0 = I before EN moves. Delay = EN 50 % -> I falls through 50 % of I0; `rise/fall_transition` = I from 80 % to 20 % of I0 (first crossings); I must end under 2 % of I0. Both are load-independent by construction (one transient per slew, the value written at every load; the kit's einvn tables are flat in load too) and positive for our cells, whose enable devices let go after EN's 50 % (EN -> ENB -> EN2). See "The disable convention" below. |
 | input capacitance | charge drawn from the input source over a full transition (ramp + settling), divided by VDD; slew 0.174 ns, load 0.0648 pF. A: with EN=1 (Y switching, Miller charge included) and EN=0; EN: with A=0 and A=1. `rise/fall_capacitance` = mean of the two states, `*_range` = (min, max), `capacitance` = mean of rise and fall. |
 | energy unit | pJ (1 V x 1 pF x 1 V, from the library units) |
-| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the event (from t=0 to the end of the transient, 1.2 x ramp + 1.5 ns + 40 ns/pF x load); `rise_power` = E(VDD) - C_load x VDD^2 (the load's share, which STA counts as switching power), `fall_power` = E(VDD). Leakage over the window (< 1e-20 J) is not subtracted. Negative values are real: the input's gate charge flows into VDD. |
-| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge over a window of 1.2 x ramp + 1.5 ns. At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling), so a longer window reads up to 6 % more at slow (docs/xcheck.md) |
+| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the window (until Y has settled within 0.1 mV of its rail), less the leakage (VDD's DC current in the state before the edge until it starts, in the state after it for the rest of the window: operating points); `rise_power` = E(VDD) - VDD x Q_load (the load's share, C_load x VDD^2 once settled, which STA counts as switching power; Q_load read by a 0 V source in series with the load), `fall_power` = E(VDD). Negative values are real: the input's gate charge flows into VDD. |
+| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge over its half of the window (from 1.2 x ramp + 1.5 ns, doubled until every driven output has settled), less the leakage (the DC currents of the states before and after the edge, as for the arcs). At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling): with the leakage subtracted by operating points, that current is counted as the edge's while the window lasts |
 | pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
 | leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16` |
 | leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own); `when` names Y's level too, as the kit's einvn_2 does |

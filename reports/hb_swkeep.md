@@ -28,10 +28,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 off current at Vds 1.2 V | nA | 0.005137 |
 | C(PAUSE) mean | fF | 1.711 |
 | C(PAUSE) rise | fF | 1.712 |
-| C(PAUSE) fall | fF | 1.71 |
-| C(PAUSE_B) mean | fF | 1.583 |
-| C(PAUSE_B) rise | fF | 1.583 |
-| C(PAUSE_B) fall | fF | 1.582 |
+| C(PAUSE) fall | fF | 1.709 |
+| C(PAUSE_B) mean | fF | 1.584 |
+| C(PAUSE_B) rise | fF | 1.584 |
+| C(PAUSE_B) fall | fF | 1.583 |
 | C(G1) terminal, switches open | fF | 0.4007 |
 | C(G2) terminal, switches open | fF | 0.4007 |
 | C(D1) terminal, switches open | fF | 0.4849 |
@@ -59,14 +59,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 4001 |
 | K4 R_on at Vds 150 mV | ohm | 5038 |
 | K4 off current at Vds 1.08 V | nA | 0.03452 |
-| C(PAUSE) mean | fF | 1.644 |
+| C(PAUSE) mean | fF | 1.643 |
 | C(PAUSE) rise | fF | 1.645 |
-| C(PAUSE) fall | fF | 1.643 |
-| C(PAUSE_B) mean | fF | 1.531 |
+| C(PAUSE) fall | fF | 1.641 |
+| C(PAUSE_B) mean | fF | 1.532 |
 | C(PAUSE_B) rise | fF | 1.532 |
-| C(PAUSE_B) fall | fF | 1.53 |
-| C(G1) terminal, switches open | fF | 0.4175 |
-| C(G2) terminal, switches open | fF | 0.4175 |
+| C(PAUSE_B) fall | fF | 1.532 |
+| C(G1) terminal, switches open | fF | 0.4176 |
+| C(G2) terminal, switches open | fF | 0.4176 |
 | C(D1) terminal, switches open | fF | 0.5034 |
 | C(D2) terminal, switches open | fF | 0.5034 |
 | leakage !PAUSE&!PAUSE_B | pW | 77.09 |
@@ -92,14 +92,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 1892 |
 | K4 R_on at Vds 150 mV | ohm | 2142 |
 | K4 off current at Vds 1.32 V | nA | 0.002289 |
-| C(PAUSE) mean | fF | 1.785 |
+| C(PAUSE) mean | fF | 1.782 |
 | C(PAUSE) rise | fF | 1.786 |
-| C(PAUSE) fall | fF | 1.784 |
-| C(PAUSE_B) mean | fF | 1.64 |
+| C(PAUSE) fall | fF | 1.779 |
+| C(PAUSE_B) mean | fF | 1.641 |
 | C(PAUSE_B) rise | fF | 1.641 |
-| C(PAUSE_B) fall | fF | 1.639 |
-| C(G1) terminal, switches open | fF | 0.3876 |
-| C(G2) terminal, switches open | fF | 0.3876 |
+| C(PAUSE_B) fall | fF | 1.641 |
+| C(G1) terminal, switches open | fF | 0.3877 |
+| C(G2) terminal, switches open | fF | 0.3877 |
 | C(D1) terminal, switches open | fF | 0.4715 |
 | C(D2) terminal, switches open | fF | 0.4715 |
 | leakage !PAUSE&!PAUSE_B | pW | 31.83 |

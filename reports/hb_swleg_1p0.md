@@ -20,15 +20,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1446 |
 | SWN R_on at Vds 150 mV | ohm | 1639 |
 | SWN off current at Vds 0.4 V | nA | 0.003719 |
-| C(D1) mean | fF | 2.363 |
-| C(D1) rise | fF | 2.388 |
-| C(D1) fall | fF | 2.339 |
-| C(D2) mean | fF | 2.375 |
+| C(D1) mean | fF | 2.365 |
+| C(D1) rise | fF | 2.387 |
+| C(D1) fall | fF | 2.342 |
+| C(D2) mean | fF | 2.377 |
 | C(D2) rise | fF | 2.399 |
-| C(D2) fall | fF | 2.351 |
-| C(C) mean | fF | 4.556 |
+| C(D2) fall | fF | 2.354 |
+| C(C) mean | fF | 4.558 |
 | C(C) rise | fF | 4.604 |
-| C(C) fall | fF | 4.508 |
+| C(C) fall | fF | 4.513 |
 | C(OUTP) terminal, switches open | fF | 11.55 |
 | C(OUTN) terminal, switches open | fF | 11.51 |
 | leakage !D1&!D2&!C | pW | 2.975 |
@@ -52,15 +52,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 2212 |
 | SWN R_on at Vds 150 mV | ohm | 2612 |
 | SWN off current at Vds 0.4 V | nA | 0.03447 |
-| C(D1) mean | fF | 2.26 |
+| C(D1) mean | fF | 2.261 |
 | C(D1) rise | fF | 2.282 |
-| C(D1) fall | fF | 2.238 |
-| C(D2) mean | fF | 2.272 |
+| C(D1) fall | fF | 2.24 |
+| C(D2) mean | fF | 2.273 |
 | C(D2) rise | fF | 2.294 |
-| C(D2) fall | fF | 2.25 |
-| C(C) mean | fF | 4.349 |
-| C(C) rise | fF | 4.393 |
-| C(C) fall | fF | 4.305 |
+| C(D2) fall | fF | 2.252 |
+| C(C) mean | fF | 4.351 |
+| C(C) rise | fF | 4.392 |
+| C(C) fall | fF | 4.309 |
 | C(OUTP) terminal, switches open | fF | 11.59 |
 | C(OUTN) terminal, switches open | fF | 11.55 |
 | leakage !D1&!D2&!C | pW | 27.57 |
@@ -84,15 +84,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1142 |
 | SWN R_on at Vds 150 mV | ohm | 1245 |
 | SWN off current at Vds 0.4 V | nA | 0.0007946 |
-| C(D1) mean | fF | 2.481 |
+| C(D1) mean | fF | 2.482 |
 | C(D1) rise | fF | 2.505 |
-| C(D1) fall | fF | 2.458 |
-| C(D2) mean | fF | 2.493 |
+| C(D1) fall | fF | 2.46 |
+| C(D2) mean | fF | 2.494 |
 | C(D2) rise | fF | 2.517 |
-| C(D2) fall | fF | 2.47 |
-| C(C) mean | fF | 4.792 |
-| C(C) rise | fF | 4.839 |
-| C(C) fall | fF | 4.745 |
+| C(D2) fall | fF | 2.472 |
+| C(C) mean | fF | 4.794 |
+| C(C) rise | fF | 4.838 |
+| C(C) fall | fF | 4.749 |
 | C(OUTP) terminal, switches open | fF | 11.53 |
 | C(OUTN) terminal, switches open | fF | 11.49 |
 | leakage !D1&!D2&!C | pW | 0.6357 |

@@ -20,15 +20,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1004 |
 | SWN R_on at Vds 150 mV | ohm | 1135 |
 | SWN off current at Vds 0.4 V | nA | 0.005625 |
-| C(D1) mean | fF | 3.044 |
+| C(D1) mean | fF | 3.045 |
 | C(D1) rise | fF | 3.077 |
-| C(D1) fall | fF | 3.011 |
-| C(D2) mean | fF | 3.056 |
+| C(D1) fall | fF | 3.014 |
+| C(D2) mean | fF | 3.057 |
 | C(D2) rise | fF | 3.089 |
-| C(D2) fall | fF | 3.023 |
-| C(C) mean | fF | 5.917 |
-| C(C) rise | fF | 5.983 |
-| C(C) fall | fF | 5.851 |
+| C(D2) fall | fF | 3.026 |
+| C(C) mean | fF | 5.919 |
+| C(C) rise | fF | 5.982 |
+| C(C) fall | fF | 5.856 |
 | C(OUTP) terminal, switches open | fF | 11.95 |
 | C(OUTN) terminal, switches open | fF | 11.91 |
 | leakage !D1&!D2&!C | pW | 4.501 |
@@ -52,15 +52,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1524 |
 | SWN R_on at Vds 150 mV | ohm | 1794 |
 | SWN off current at Vds 0.4 V | nA | 0.05305 |
-| C(D1) mean | fF | 2.9 |
+| C(D1) mean | fF | 2.901 |
 | C(D1) rise | fF | 2.93 |
-| C(D1) fall | fF | 2.87 |
-| C(D2) mean | fF | 2.912 |
+| C(D1) fall | fF | 2.873 |
+| C(D2) mean | fF | 2.913 |
 | C(D2) rise | fF | 2.942 |
-| C(D2) fall | fF | 2.882 |
-| C(C) mean | fF | 5.629 |
+| C(D2) fall | fF | 2.885 |
+| C(C) mean | fF | 5.631 |
 | C(C) rise | fF | 5.689 |
-| C(C) fall | fF | 5.569 |
+| C(C) fall | fF | 5.574 |
 | C(OUTP) terminal, switches open | fF | 12 |
 | C(OUTN) terminal, switches open | fF | 11.96 |
 | leakage !D1&!D2&!C | pW | 42.44 |
@@ -84,15 +84,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 798.4 |
 | SWN R_on at Vds 150 mV | ohm | 868.4 |
 | SWN off current at Vds 0.4 V | nA | 0.001163 |
-| C(D1) mean | fF | 3.208 |
+| C(D1) mean | fF | 3.209 |
 | C(D1) rise | fF | 3.24 |
-| C(D1) fall | fF | 3.175 |
-| C(D2) mean | fF | 3.22 |
+| C(D1) fall | fF | 3.178 |
+| C(D2) mean | fF | 3.221 |
 | C(D2) rise | fF | 3.252 |
-| C(D2) fall | fF | 3.187 |
-| C(C) mean | fF | 6.244 |
-| C(C) rise | fF | 6.309 |
-| C(C) fall | fF | 6.179 |
+| C(D2) fall | fF | 3.19 |
+| C(C) mean | fF | 6.246 |
+| C(C) rise | fF | 6.308 |
+| C(C) fall | fF | 6.184 |
 | C(OUTP) terminal, switches open | fF | 11.91 |
 | C(OUTN) terminal, switches open | fF | 11.88 |
 | leakage !D1&!D2&!C | pW | 0.9312 |

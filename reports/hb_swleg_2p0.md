@@ -20,15 +20,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 688.1 |
 | SWN R_on at Vds 150 mV | ohm | 774.8 |
 | SWN off current at Vds 0.4 V | nA | 0.008868 |
-| C(D1) mean | fF | 4.067 |
-| C(D1) rise | fF | 4.114 |
-| C(D1) fall | fF | 4.021 |
-| C(D2) mean | fF | 4.079 |
-| C(D2) rise | fF | 4.126 |
-| C(D2) fall | fF | 4.033 |
-| C(C) mean | fF | 7.965 |
+| C(D1) mean | fF | 4.069 |
+| C(D1) rise | fF | 4.113 |
+| C(D1) fall | fF | 4.025 |
+| C(D2) mean | fF | 4.081 |
+| C(D2) rise | fF | 4.125 |
+| C(D2) fall | fF | 4.037 |
+| C(C) mean | fF | 7.968 |
 | C(C) rise | fF | 8.057 |
-| C(C) fall | fF | 7.873 |
+| C(C) fall | fF | 7.879 |
 | C(OUTP) terminal, switches open | fF | 12.53 |
 | C(OUTN) terminal, switches open | fF | 12.5 |
 | leakage !D1&!D2&!C | pW | 7.094 |
@@ -52,15 +52,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1036 |
 | SWN R_on at Vds 150 mV | ohm | 1215 |
 | SWN off current at Vds 0.4 V | nA | 0.0845 |
-| C(D1) mean | fF | 3.863 |
+| C(D1) mean | fF | 3.865 |
 | C(D1) rise | fF | 3.905 |
-| C(D1) fall | fF | 3.821 |
-| C(D2) mean | fF | 3.875 |
+| C(D1) fall | fF | 3.825 |
+| C(D2) mean | fF | 3.877 |
 | C(D2) rise | fF | 3.917 |
-| C(D2) fall | fF | 3.833 |
-| C(C) mean | fF | 7.557 |
+| C(D2) fall | fF | 3.837 |
+| C(C) mean | fF | 7.56 |
 | C(C) rise | fF | 7.64 |
-| C(C) fall | fF | 7.473 |
+| C(C) fall | fF | 7.48 |
 | C(OUTP) terminal, switches open | fF | 12.61 |
 | C(OUTN) terminal, switches open | fF | 12.58 |
 | leakage !D1&!D2&!C | pW | 67.6 |
@@ -84,15 +84,15 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 551.8 |
 | SWN R_on at Vds 150 mV | ohm | 598.3 |
 | SWN off current at Vds 0.4 V | nA | 0.001783 |
-| C(D1) mean | fF | 4.3 |
-| C(D1) rise | fF | 4.346 |
-| C(D1) fall | fF | 4.254 |
-| C(D2) mean | fF | 4.312 |
-| C(D2) rise | fF | 4.358 |
-| C(D2) fall | fF | 4.266 |
-| C(C) mean | fF | 8.43 |
-| C(C) rise | fF | 8.521 |
-| C(C) fall | fF | 8.338 |
+| C(D1) mean | fF | 4.301 |
+| C(D1) rise | fF | 4.345 |
+| C(D1) fall | fF | 4.257 |
+| C(D2) mean | fF | 4.313 |
+| C(D2) rise | fF | 4.357 |
+| C(D2) fall | fF | 4.269 |
+| C(C) mean | fF | 8.432 |
+| C(C) rise | fF | 8.52 |
+| C(C) fall | fF | 8.344 |
 | C(OUTP) terminal, switches open | fF | 12.49 |
 | C(OUTN) terminal, switches open | fF | 12.46 |
 | leakage !D1&!D2&!C | pW | 1.43 |

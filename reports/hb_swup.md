@@ -20,12 +20,12 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW2 R_on at Vds 20 mV | ohm | 8.158 |
 | SW2 R_on at Vds 150 mV | ohm | 9.188 |
 | SW2 off current at Vds 0.4 V | nA | 1.337 |
-| C(G1) mean | fF | 186 |
+| C(G1) mean | fF | 186.1 |
 | C(G1) rise | fF | 186.1 |
-| C(G1) fall | fF | 186 |
-| C(G2) mean | fF | 186 |
+| C(G1) fall | fF | 186.1 |
+| C(G2) mean | fF | 186.1 |
 | C(G2) rise | fF | 186.1 |
-| C(G2) fall | fF | 186 |
+| C(G2) fall | fF | 186.1 |
 | C(OUTP) terminal, switches open | fF | 268.6 |
 | C(OUTN) terminal, switches open | fF | 268.5 |
 | leakage !G1&!G2 | pW | 1072 |
@@ -45,12 +45,12 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW2 R_on at Vds 20 mV | ohm | 11.63 |
 | SW2 R_on at Vds 150 mV | ohm | 13.88 |
 | SW2 off current at Vds 0.4 V | nA | 12.11 |
-| C(G1) mean | fF | 175.7 |
+| C(G1) mean | fF | 175.8 |
 | C(G1) rise | fF | 175.8 |
-| C(G1) fall | fF | 175.7 |
-| C(G2) mean | fF | 175.7 |
+| C(G1) fall | fF | 175.8 |
+| C(G2) mean | fF | 175.8 |
 | C(G2) rise | fF | 175.8 |
-| C(G2) fall | fF | 175.7 |
+| C(G2) fall | fF | 175.8 |
 | C(OUTP) terminal, switches open | fF | 269.7 |
 | C(OUTN) terminal, switches open | fF | 269.6 |
 | leakage !G1&!G2 | pW | 9707 |
@@ -72,10 +72,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW2 off current at Vds 0.4 V | nA | 0.2594 |
 | C(G1) mean | fF | 197.5 |
 | C(G1) rise | fF | 197.5 |
-| C(G1) fall | fF | 197.4 |
+| C(G1) fall | fF | 197.5 |
 | C(G2) mean | fF | 197.5 |
 | C(G2) rise | fF | 197.5 |
-| C(G2) fall | fF | 197.4 |
+| C(G2) fall | fF | 197.5 |
 | C(OUTP) terminal, switches open | fF | 268.3 |
 | C(OUTN) terminal, switches open | fF | 268.2 |
 | leakage !G1&!G2 | pW | 212.7 |

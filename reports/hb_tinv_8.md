@@ -16,22 +16,22 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 39.92 | 39.92 | 1.000 |
-| A->Y cell_rise | ps | 502.8 | 477.5 | 1.053 |
+| A->Y cell_rise | ps | 502.9 | 477.5 | 1.053 |
 | A->Y cell_fall | ps | 358.1 | 380.2 | 0.942 |
-| A->Y rise_transition | ps | 600.1 | 540.9 | 1.109 |
-| A->Y fall_transition | ps | 375.3 | 375.4 | 1.000 |
+| A->Y rise_transition | ps | 600.7 | 540.9 | 1.110 |
+| A->Y fall_transition | ps | 375.4 | 375.4 | 1.000 |
 | EN enable, Y Z->1 | ps | 689 | 470.5 | 1.464 |
-| EN enable, Y Z->0 | ps | 768.6 | — | — |
-| EN disable, Y 0->Z | ps | 468.5 | 131.4 | 3.565 |
+| EN enable, Y Z->0 | ps | 768.9 | — | — |
+| EN disable, Y 0->Z | ps | 468.4 | 131.4 | 3.565 |
 | EN disable, Y 1->Z | ps | 285.1 | — | — |
-| C(A) mean | fF | 26.01 | 15.75 | 1.651 |
+| C(A) mean | fF | 26.02 | 15.75 | 1.652 |
 | C(A) rise | fF | 25.9 | 16.1 | 1.609 |
-| C(A) fall | fF | 26.12 | 15.4 | 1.696 |
-| C(A) mean (kit: bench) | fF | 26.01 | 18.82 | 1.382 |
-| C(EN) mean | fF | 1.923 | 15.55 | 0.124 |
+| C(A) fall | fF | 26.13 | 15.4 | 1.697 |
+| C(A) mean (kit: bench) | fF | 26.02 | 18.83 | 1.382 |
+| C(EN) mean | fF | 1.924 | 15.55 | 0.124 |
 | C(EN) rise | fF | 1.924 | 17.64 | 0.109 |
-| C(EN) fall | fF | 1.922 | 13.46 | 0.143 |
-| C(EN) mean (kit: bench) | fF | 1.923 | 14.92 | 0.129 |
+| C(EN) fall | fF | 1.924 | 13.46 | 0.143 |
+| C(EN) mean (kit: bench) | fF | 1.924 | 14.93 | 0.129 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 263.6 | 448 | 0.589 |
 | leakage !A&!EN&Y (kit: bench) | pW | 240.7 | 283.5 | 0.849 |
 | leakage !A&EN&Y | pW | 737.9 | 755.5 | 0.977 |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 468.5 | 398.7 .. 1276 | 109 | 53.1 .. 277.6 | 131.4 | 64.41 .. 396.6 | 0.830 |
-| EN disable cell_fall, Y 1->Z | 285.1 | 215.2 .. 949.1 | 1.992 | -328.6 .. 18.48 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 94.21 | 94.21 .. 121.7 | 42.55 | 19.11 .. 206.6 | 131.4 | 64.41 .. 396.6 | 0.324 |
-| EN disable fall_transition, Y 1->Z | 129.3 | 129.3 .. 416.3 | 88.83 | 4.29 .. 1303 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.11 .. 277.3 | 131.4 | 64.41 .. 396.6 | 0.830 |
+| EN disable cell_fall, Y 1->Z | 285.1 | 215.2 .. 949.1 | 1.998 | -328.6 .. 18.43 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 94.21 | 94.21 .. 121.9 | 42.58 | 19.07 .. 206.8 | 131.4 | 64.41 .. 396.6 | 0.324 |
+| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 417.4 | 88.86 | 4.202 .. 1303 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -60,20 +60,20 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 748.1 | 706.6 | 1.059 |
 | A->Y cell_fall | ps | 543.3 | 564.7 | 0.962 |
-| A->Y rise_transition | ps | 916.3 | 833.5 | 1.099 |
-| A->Y fall_transition | ps | 610 | 606.2 | 1.006 |
+| A->Y rise_transition | ps | 916.7 | 833.5 | 1.100 |
+| A->Y fall_transition | ps | 610.5 | 606.2 | 1.007 |
 | EN enable, Y Z->1 | ps | 1044 | 705.5 | 1.480 |
-| EN enable, Y Z->0 | ps | 1201 | — | — |
-| EN disable, Y 0->Z | ps | 668.3 | 173.3 | 3.856 |
-| EN disable, Y 1->Z | ps | 362.4 | — | — |
-| C(A) mean | fF | 25.39 | 15.43 | 1.646 |
+| EN enable, Y Z->0 | ps | 1202 | — | — |
+| EN disable, Y 0->Z | ps | 668.1 | 173.3 | 3.855 |
+| EN disable, Y 1->Z | ps | 362.3 | — | — |
+| C(A) mean | fF | 25.4 | 15.43 | 1.646 |
 | C(A) rise | fF | 25.31 | 16.05 | 1.577 |
-| C(A) fall | fF | 25.48 | 14.81 | 1.720 |
-| C(A) mean (kit: bench) | fF | 25.39 | 18.02 | 1.409 |
-| C(EN) mean | fF | 1.858 | 14.51 | 0.128 |
+| C(A) fall | fF | 25.49 | 14.81 | 1.721 |
+| C(A) mean (kit: bench) | fF | 25.4 | 18.03 | 1.409 |
+| C(EN) mean | fF | 1.859 | 14.51 | 0.128 |
 | C(EN) rise | fF | 1.859 | 16.63 | 0.112 |
-| C(EN) fall | fF | 1.857 | 12.39 | 0.150 |
-| C(EN) mean (kit: bench) | fF | 1.858 | 13.9 | 0.134 |
+| C(EN) fall | fF | 1.859 | 12.39 | 0.150 |
+| C(EN) mean (kit: bench) | fF | 1.859 | 13.91 | 0.134 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 5009 | 5456 | 0.918 |
 | leakage !A&!EN&Y (kit: bench) | pW | 447.2 | 775.5 | 0.577 |
 | leakage !A&EN&Y | pW | 1296 | 1300 | 0.997 |
@@ -88,10 +88,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 668.3 | 594.9 .. 1676 | 126.2 | 61.51 .. 362.4 | 173.3 | 94.63 .. 559.4 | 0.728 |
-| EN disable cell_fall, Y 1->Z | 362.4 | 289 .. 1207 | -8.362 | -485.2 .. 20.03 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 116.1 | 116.1 .. 142.4 | 57.08 | 37.79 .. 261.4 | 173.3 | 94.63 .. 559.4 | 0.329 |
-| EN disable fall_transition, Y 1->Z | 200.6 | 200.6 .. 517.3 | 92.63 | 6.486 .. 1289 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 668.1 | 594.8 .. 1676 | 126.1 | 61.51 .. 362.3 | 173.3 | 94.63 .. 559.4 | 0.728 |
+| EN disable cell_fall, Y 1->Z | 362.3 | 289 .. 1207 | -8.362 | -485.2 .. 19.97 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 116.4 | 116.2 .. 142.8 | 57.14 | 37.76 .. 261.8 | 173.3 | 94.63 .. 559.4 | 0.330 |
+| EN disable fall_transition, Y 1->Z | 200.7 | 200.6 .. 517.8 | 92.62 | 6.46 .. 1289 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -103,19 +103,19 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | A->Y cell_rise | ps | 341.4 | 329 | 1.038 |
 | A->Y cell_fall | ps | 266.2 | 286.2 | 0.930 |
 | A->Y rise_transition | ps | 392.8 | 354 | 1.110 |
-| A->Y fall_transition | ps | 267 | 274.6 | 0.972 |
-| EN enable, Y Z->1 | ps | 471.1 | 315.5 | 1.493 |
-| EN enable, Y Z->0 | ps | 533.3 | — | — |
+| A->Y fall_transition | ps | 267.2 | 274.6 | 0.973 |
+| EN enable, Y Z->1 | ps | 471.2 | 315.5 | 1.493 |
+| EN enable, Y Z->0 | ps | 533.4 | — | — |
 | EN disable, Y 0->Z | ps | 343.9 | 105.3 | 3.267 |
 | EN disable, Y 1->Z | ps | 231 | — | — |
 | C(A) mean | fF | 26.29 | 16.5 | 1.593 |
 | C(A) rise | fF | 26.21 | 16.83 | 1.557 |
-| C(A) fall | fF | 26.37 | 16.18 | 1.630 |
+| C(A) fall | fF | 26.38 | 16.18 | 1.630 |
 | C(A) mean (kit: bench) | fF | 26.29 | 19.11 | 1.376 |
-| C(EN) mean | fF | 1.993 | 16.76 | 0.119 |
+| C(EN) mean | fF | 1.994 | 16.76 | 0.119 |
 | C(EN) rise | fF | 1.994 | 18.59 | 0.107 |
-| C(EN) fall | fF | 1.992 | 14.93 | 0.133 |
-| C(EN) mean (kit: bench) | fF | 1.993 | 16.22 | 0.123 |
+| C(EN) fall | fF | 1.994 | 14.93 | 0.134 |
+| C(EN) mean (kit: bench) | fF | 1.994 | 16.23 | 0.123 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 151.7 | 356.5 | 0.426 |
 | leakage !A&!EN&Y (kit: bench) | pW | 631.9 | 714.3 | 0.885 |
 | leakage !A&EN&Y | pW | 2236 | 2231 | 1.002 |
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 343.9 | 278.7 .. 932.5 | 95.22 | 43.5 .. 222.9 | 105.3 | 49.89 .. 306.4 | 0.905 |
-| EN disable cell_fall, Y 1->Z | 231 | 165.8 .. 725.2 | 14.79 | -159.2 .. 20.9 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 60.97 | 60.95 .. 103.9 | 29.46 | 10.9 .. 167.1 | 105.3 | 49.89 .. 306.4 | 0.280 |
-| EN disable fall_transition, Y 1->Z | 88.33 | 88.33 .. 328.1 | 90.52 | 2.553 .. 1366 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 343.9 | 278.8 .. 932.4 | 95.23 | 43.51 .. 222.6 | 105.3 | 49.89 .. 306.4 | 0.905 |
+| EN disable cell_fall, Y 1->Z | 231 | 165.8 .. 725.2 | 14.8 | -159.2 .. 20.93 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 60.99 | 60.99 .. 104 | 29.46 | 10.87 .. 167.4 | 105.3 | 49.89 .. 306.4 | 0.280 |
+| EN disable fall_transition, Y 1->Z | 88.38 | 88.33 .. 328.2 | 90.48 | 2.748 .. 1366 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.

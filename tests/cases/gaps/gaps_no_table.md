@@ -1,0 +1,5 @@
+# GAPS: targets not met
+
+| what | target | measured |
+| --- | --- | --- |
+| — | all targets met | — |
