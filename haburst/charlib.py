@@ -52,6 +52,7 @@ a whole table with ``alter`` (no reset), so a run costs one model load.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -87,7 +88,13 @@ TRAN_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-4"
 DIS_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-5"   # a disable table: the current into the
                                      # held pin falls in 20-400 ps while no charge of the
                                      # circuit moves much (7 transients a table)
-TMAX_DIV = 100                       # maximum step = window / TMAX_DIV
+TMAX_DIV = 100                       # maximum step = window / TMAX_DIV, and at most
+TMAX_ABS = 40e-12                    # 40 ps: while a slow input ramps into a heavy load
+                                     # the supply current is a short-circuit current that
+                                     # no charge shows to the step control (the x8
+                                     # pre-driver at typ, 2.5 ns into 1.44 pF: fall_power
+                                     # 0.83 % from the reference at window / 100, 0.32 %
+                                     # with this cap; docs/characterization.md)
 PRINT_DIV = 2000                     # ngspice's tstep (sets its first step) = window / 2000
 REF_DIV = 8000                       # the accuracy reference (--reference): the step forced
                                      # to window / 8000, 4x finer than the forced step of
@@ -306,10 +313,11 @@ def _meas_block(tag: str, lines: list[str], names: list[str],
 
 def _tran(end: str) -> list[str]:
     """A transient from 0 to the vector `end` (s): ngspice's controlled step, capped at
-    end / TMAX_DIV; with REFERENCE, the step forced to end / REF_DIV."""
+    end / TMAX_DIV and at TMAX_ABS; with REFERENCE, the step forced to end / REF_DIV."""
     if REFERENCE:
         return [f"let tstep_ = {end} / {REF_DIV}", f"tran $&tstep_ $&{end}"]
-    return [f"let tstep_ = {end} / {PRINT_DIV}", f"let tmax_ = {end} / {TMAX_DIV}",
+    return [f"let tstep_ = {end} / {PRINT_DIV}",
+            f"let tmax_ = min({end} / {TMAX_DIV}, {TMAX_ABS:g})",
             f"tran $&tstep_ $&{end} 0 $&tmax_"]
 
 
@@ -674,17 +682,40 @@ def run_dir(cell: str, corner: str, job: str) -> Path:
     return d
 
 
+def run_key(deck: str, folder: Path) -> str:
+    """What a run's result depends on: the deck, every file it includes (the netlist),
+    the .spiceinit beside it and the kit it names."""
+    h = hashlib.sha256(deck.encode())
+    for inc in re.findall(r'^\.include\s+"([^"]+)"', deck, re.M):
+        h.update(inc.encode() + Path(inc).read_bytes())
+    h.update((folder / ".spiceinit").read_bytes() + str(tech.pdk_root()).encode())
+    return h.hexdigest()
+
+
 def ngspice(deck: str, folder: Path) -> list[list[str]]:
-    """Run a deck in batch in its own folder; return the RES lines' fields."""
+    """Run a deck in batch in its own folder; return the RES lines' fields.  A deck
+    whose input (run_key) has been run before in this build is not run again: its
+    output is taken from build/charlib/runs/KEY.out (work done once: the reports, GAPS
+    and the tests ask for the same kit benches several times)."""
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK="ihp-sg13g2",
-               OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "ngspice.out").write_text(p.stdout + p.stderr)
-    res = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("RES ")]
-    if p.returncode != 0 or not res:
-        raise RuntimeError(f"ngspice failed in {folder} (rc {p.returncode})")
+    done = tech.BUILD / "charlib" / "runs" / f"{run_key(deck, folder)}.out"
+    if done.is_file():
+        out, rc = done.read_text(), 0
+    else:
+        env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK="ihp-sg13g2",
+                   OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        out, rc = p.stdout + "\n" + p.stderr, p.returncode
+    (folder / "ngspice.out").write_text(out)
+    res = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("RES ")]
+    if rc != 0 or not res:
+        raise RuntimeError(f"ngspice failed in {folder} (rc {rc})")
+    if not done.is_file():
+        done.parent.mkdir(parents=True, exist_ok=True)
+        tmp = done.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(out)
+        tmp.replace(done)
     return res
 
 
@@ -891,16 +922,6 @@ def table_points(cell: str, netlist: Path, arc: Arc, edge: str, corner: str, sle
                           job=f"points_{'ref_' if reference else ''}{arc.tag}_{edge}")
     finally:
         REFERENCE = was
-
-
-def simulate_point(cell: str, netlist: Path, arc: Arc, edge: str, corner: str,
-                   slew: float, load: float) -> tuple[float, float]:
-    """One table point (delay ns, transition ns) of an arc, for re-checks."""
-    dut = Dut(cells.spec(cell), netlist)
-    d = run_dir(cell, corner, f"check_{arc.tag}_{edge}")
-    (fields,) = ngspice(deck_table(dut, arc, edge, corner, [slew], [load]), d)
-    _, v = _vals(fields)
-    return v["d"] * 1e9, v.get("t", math.nan) * 1e9
 
 
 # --------------------------------------------------------------------------

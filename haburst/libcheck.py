@@ -109,9 +109,11 @@ def compare_dirs(a: Path, b: Path) -> dict[str, list[str]]:
 
 
 def recheck_arc(lib_path: Path | str, cell: str, netlist: Path | str | None = None,
-                slew: float = MID_SLEW, load: float | None = None) -> tuple[float, float, bool]:
+                slew: float = MID_SLEW, load: float | None = None,
+                reference: bool = False) -> tuple[float, float, bool]:
     """Re-simulate the cell's first combinational arc, output falling, at the corner of
-    the Liberty, at one point (default: the mid point); (simulated ns, table ns, ok)."""
+    the Liberty, at one point (default: the mid point), at the characterizer's step or
+    (reference) at its reference's forced step; (simulated ns, table ns, ok)."""
     from haburst import charlib
     from haburst.cells import spec as cell_spec
     load = cell_spec(cell).mid_load if load is None else load
@@ -119,7 +121,8 @@ def recheck_arc(lib_path: Path | str, cell: str, netlist: Path | str | None = No
     lib = libread.load(lib_path)
     corner = corner_of(lib)
     arc = next(a for a in cell_spec(cell).arcs() if a.kind == "combinational")
-    sim, _ = charlib.simulate_point(cell, netlist, arc, "fall", corner, slew, load)
+    sim = charlib.table_points(cell, netlist, arc, "fall", corner, [slew], [load],
+                               reference)["d"][0][0]
     tab = libread.lookup(libread.arc(libread.cell_of(lib, cell), arc.out, arc.pin, arc.kind)
                          .get_groups("cell_fall")[0], slew, load)
     ok = abs(sim - tab) <= max(RECHECK_REL * abs(tab), RECHECK_ABS)

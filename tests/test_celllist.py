@@ -109,8 +109,10 @@ def test_no_step_names_a_cell():
     """Cell names live only in the descriptions, CDL, cases and generated views."""
     files = subprocess.run(["git", "ls-files"], cwd=tech.ROOT, capture_output=True,
                            text=True, check=True).stdout.split()
-    allowed = ("haburst/cells/", "cdl/", "tests/cases/", "lef/", "lib/", "verilog/",
-               "reports/", "docs/", "README.md")
+    # tests/fixtures/: files from elsewhere (the test IDs pytest collected at an earlier
+    # commit, parametrized by cell), not steps
+    allowed = ("haburst/cells/", "cdl/", "tests/cases/", "tests/fixtures/", "lef/", "lib/",
+               "verilog/", "reports/", "docs/", "README.md")
     names = re.compile("|".join(re.escape(c) for c in CELLS))
     bad = []
     for f in files:

@@ -33,9 +33,19 @@ def drc_cells():
     return drc.run_batch([(c, views(c)["gds"], c) for c in CELLS], B / "drc" / "batch_cells")
 
 
+BOUND = ((0.175, True), (0.18, False))     # Metal1 space just past M1.b (0.18 um), and at it
+
+
 @pytest.fixture(scope="module")
-def drc_damaged():
-    return drc.run_batch([(c, damaged(c, "m1_space.gds"), c) for c in CELLS],
+def drc_damaged(tmp_path_factory):
+    """Every cell's damaged copy (Metal1 space 0.10 um) and the first cell's copies at
+    the rule's edge (BOUND) in one run of the deck."""
+    from haburst import damage
+    cell, d = CELLS[0], tmp_path_factory.mktemp("m1_bound")
+    bound = [(f"bound_{gap}", damage.m1_space(views(cell)["gds"], d / f"m1_{gap}.gds",
+                                              spec(cell).damage["m1_space_pin"], gap=gap), cell)
+             for gap, _ in BOUND]
+    return drc.run_batch([(c, damaged(c, "m1_space.gds"), c) for c in CELLS] + bound,
                          B / "drc" / "batch_m1_space")
 
 
@@ -52,15 +62,12 @@ def test_drc_abutment_clean(tmp_path):
     assert total == 0, f"{per} from {cmd}"
 
 
-@pytest.mark.parametrize("gap,caught", [(0.175, True), (0.18, False)])
-def test_drc_m1_space_bound(gap, caught, tmp_path):
+@pytest.mark.parametrize("gap,caught", BOUND)
+def test_drc_m1_space_bound(gap, caught, drc_damaged):
     """The DRC gate at its limit: Metal1 at 0.175 um from its neighbour fails M1.b,
-    at 0.18 um (the rule) the cell stays clean."""
-    from haburst import damage
-    cell = CELLS[0]
-    g = damage.m1_space(views(cell)["gds"], tmp_path / f"m1_{gap}.gds",
-                        spec(cell).damage["m1_space_pin"], gap=gap)
-    total, per, cmd = drc.run(g, top=cell, run_dir=tmp_path / "drc")
+    at 0.18 um (the rule) the cell stays clean (in the damaged copies' run of the deck)."""
+    res, cmd = drc_damaged
+    total, per = res[f"bound_{gap}"]
     assert (per.get("M1.b", 0) > 0) == caught and (total == 0) != caught, f"{per} from {cmd}"
 
 

@@ -23,8 +23,9 @@ def test_committed_liberty_matches_regenerated(corner):
 @pytest.mark.parametrize("cell", [c for c in cells.CELLS if cells.spec(c).arcs()])
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_arc_on_extracted_netlist(cell, corner):
-    """The first combinational arc re-simulated on the extracted R/C netlist lies within
-    5 % or 2 ps of the committed table."""
+    """The first combinational arc re-simulated on the extracted R/C netlist, at the
+    characterizer's reference step (not the step the build used: no repeat of its
+    work), lies within 5 % or 2 ps of the committed table."""
     sim, tab, ok = libcheck.recheck_arc(tech.ROOT / "lib" / f"{lib_name(corner)}.lib", cell,
-                                        extracted_netlist(cell))
+                                        extracted_netlist(cell), reference=True)
     assert ok, (sim, tab)

@@ -120,7 +120,11 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 * **Step.** ngspice chooses it by its local truncation error on every charge, with
   `option chgtol=1e-18 trtol=1 reltol=1e-4` (`TRAN_OPTS`; the default chgtol, 1e-14 C,
   is above a gate's whole charge here, so the default control lets an edge go by in a
-  few steps), capped at window / 100 (`TMAX_DIV`). A disable table, whose pin current
+  few steps), capped at window / 100 (`TMAX_DIV`) and at 40 ps (`TMAX_ABS`: while a
+  slow input ramps into a heavy load the supply current is a short-circuit current that
+  no charge shows to the step control; on hb_tinv_8 at typ, A rising in 2.5 ns into
+  1.44 pF, `fall_power` was 0.83 % above the reference with the window / 100 cap alone,
+  0.32 % with 40 ps). A disable table, whose pin current
   falls in 20 to 400 ps while little charge moves, runs at `reltol=1e-5` (`DIS_OPTS`;
   7 transients a table). Every input ramp is written as 10 equal PWL pieces
   (`RAMP_SEGMENTS`): their corners are breakpoints, so the step resolves the ramp, and

@@ -48,9 +48,9 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D1) mean | fF | 14.43 |
 | C(D1) rise | fF | 14.43 |
 | C(D1) fall | fF | 14.43 |
-| C(D2) mean | fF | 14.44 |
+| C(D2) mean | fF | 14.43 |
 | C(D2) rise | fF | 14.43 |
-| C(D2) fall | fF | 14.44 |
+| C(D2) fall | fF | 14.43 |
 | C(OUTP) terminal, switches open | fF | 44.25 |
 | C(OUTN) terminal, switches open | fF | 44.24 |
 | leakage !D1&!D2 | pW | 526.9 |

@@ -16,18 +16,18 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 499.6 | 475.3 | 1.051 |
+| A->Y cell_rise | ps | 499.5 | 475.3 | 1.051 |
 | A->Y cell_fall | ps | 355.6 | 379 | 0.938 |
-| A->Y rise_transition | ps | 593.5 | 538 | 1.103 |
-| A->Y fall_transition | ps | 369.6 | 373 | 0.991 |
-| EN enable, Y Z->1 | ps | 577.2 | 467.3 | 1.235 |
+| A->Y rise_transition | ps | 593.3 | 538 | 1.103 |
+| A->Y fall_transition | ps | 369.7 | 373 | 0.991 |
+| EN enable, Y Z->1 | ps | 577.1 | 467.3 | 1.235 |
 | EN enable, Y Z->0 | ps | 498.2 | — | — |
 | EN disable, Y 0->Z | ps | 211.1 | 100.8 | 2.094 |
 | EN disable, Y 1->Z | ps | 145.1 | — | — |
 | C(A) mean | fF | 6.755 | 4.082 | 1.655 |
 | C(A) rise | fF | 6.697 | 4.171 | 1.606 |
 | C(A) fall | fF | 6.813 | 3.993 | 1.706 |
-| C(A) mean (kit: bench) | fF | 6.755 | 5.242 | 1.289 |
+| C(A) mean (kit: bench) | fF | 6.755 | 5.243 | 1.289 |
 | C(EN) mean | fF | 1.924 | 4.86 | 0.396 |
 | C(EN) rise | fF | 1.924 | 5.563 | 0.346 |
 | C(EN) fall | fF | 1.924 | 4.157 | 0.463 |
@@ -58,10 +58,10 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 745.4 | 704.4 | 1.058 |
-| A->Y cell_fall | ps | 542.4 | 563.9 | 0.962 |
+| A->Y cell_rise | ps | 745.5 | 704.4 | 1.058 |
+| A->Y cell_fall | ps | 542.3 | 563.9 | 0.962 |
 | A->Y rise_transition | ps | 908.8 | 830.7 | 1.094 |
-| A->Y fall_transition | ps | 603.9 | 603.4 | 1.001 |
+| A->Y fall_transition | ps | 604 | 603.4 | 1.001 |
 | EN enable, Y Z->1 | ps | 865.5 | 702.6 | 1.232 |
 | EN enable, Y Z->0 | ps | 773.1 | — | — |
 | EN disable, Y 0->Z | ps | 285.4 | 138.8 | 2.056 |
@@ -88,9 +88,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956 | 90.7 | 37.91 .. 262.5 | 138.8 | 74.64 .. 416.7 | 0.654 |
+| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956.1 | 90.7 | 37.91 .. 262.6 | 138.8 | 74.64 .. 416.7 | 0.654 |
 | EN disable cell_fall, Y 1->Z | 175.9 | 103.4 .. 641.8 | -35.95 | -702.4 .. 13.92 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 39.71 | 39.64 .. 82.06 | 36.85 | 20.55 .. 214.8 | 138.8 | 74.64 .. 416.7 | 0.265 |
+| EN disable rise_transition, Y 0->Z | 39.71 | 39.64 .. 82.04 | 36.85 | 20.55 .. 214.5 | 138.8 | 74.64 .. 416.7 | 0.265 |
 | EN disable fall_transition, Y 1->Z | 70.23 | 67.52 .. 360.4 | 85.83 | 18.58 .. 1179 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
@@ -102,7 +102,7 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 16.33 | 16.33 | 1.000 |
 | A->Y cell_rise | ps | 337.9 | 327.1 | 1.033 |
 | A->Y cell_fall | ps | 262.9 | 284.8 | 0.923 |
-| A->Y rise_transition | ps | 386.8 | 351 | 1.102 |
+| A->Y rise_transition | ps | 387 | 351 | 1.102 |
 | A->Y fall_transition | ps | 261.6 | 272.5 | 0.960 |
 | EN enable, Y Z->1 | ps | 388.1 | 312.4 | 1.242 |
 | EN enable, Y Z->0 | ps | 350.4 | — | — |

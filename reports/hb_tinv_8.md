@@ -18,7 +18,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 502.9 | 477.5 | 1.053 |
 | A->Y cell_fall | ps | 358.1 | 380.2 | 0.942 |
-| A->Y rise_transition | ps | 600.7 | 540.9 | 1.110 |
+| A->Y rise_transition | ps | 600.4 | 540.9 | 1.110 |
 | A->Y fall_transition | ps | 375.4 | 375.4 | 1.000 |
 | EN enable, Y Z->1 | ps | 689 | 470.5 | 1.464 |
 | EN enable, Y Z->0 | ps | 768.9 | — | — |
@@ -49,7 +49,7 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 | EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.11 .. 277.3 | 131.4 | 64.41 .. 396.6 | 0.830 |
 | EN disable cell_fall, Y 1->Z | 285.1 | 215.2 .. 949.1 | 1.998 | -328.6 .. 18.43 | — | — | — |
 | EN disable rise_transition, Y 0->Z | 94.21 | 94.21 .. 121.9 | 42.58 | 19.07 .. 206.8 | 131.4 | 64.41 .. 396.6 | 0.324 |
-| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 417.4 | 88.86 | 4.202 .. 1303 | — | — | — |
+| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 416.6 | 88.86 | 4.202 .. 1303 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -60,8 +60,8 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 748.1 | 706.6 | 1.059 |
 | A->Y cell_fall | ps | 543.3 | 564.7 | 0.962 |
-| A->Y rise_transition | ps | 916.7 | 833.5 | 1.100 |
-| A->Y fall_transition | ps | 610.5 | 606.2 | 1.007 |
+| A->Y rise_transition | ps | 916.8 | 833.5 | 1.100 |
+| A->Y fall_transition | ps | 610.4 | 606.2 | 1.007 |
 | EN enable, Y Z->1 | ps | 1044 | 705.5 | 1.480 |
 | EN enable, Y Z->0 | ps | 1202 | — | — |
 | EN disable, Y 0->Z | ps | 668.1 | 173.3 | 3.855 |
@@ -69,7 +69,7 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | C(A) mean | fF | 25.4 | 15.43 | 1.646 |
 | C(A) rise | fF | 25.31 | 16.05 | 1.577 |
 | C(A) fall | fF | 25.49 | 14.81 | 1.721 |
-| C(A) mean (kit: bench) | fF | 25.4 | 18.03 | 1.409 |
+| C(A) mean (kit: bench) | fF | 25.4 | 18.04 | 1.408 |
 | C(EN) mean | fF | 1.859 | 14.51 | 0.128 |
 | C(EN) rise | fF | 1.859 | 16.63 | 0.112 |
 | C(EN) fall | fF | 1.859 | 12.39 | 0.150 |
@@ -90,7 +90,7 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | EN disable cell_rise, Y 0->Z | 668.1 | 594.8 .. 1676 | 126.1 | 61.51 .. 362.3 | 173.3 | 94.63 .. 559.4 | 0.728 |
 | EN disable cell_fall, Y 1->Z | 362.3 | 289 .. 1207 | -8.362 | -485.2 .. 19.97 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 116.4 | 116.2 .. 142.8 | 57.14 | 37.76 .. 261.8 | 173.3 | 94.63 .. 559.4 | 0.330 |
+| EN disable rise_transition, Y 0->Z | 116.4 | 116.2 .. 142.7 | 57.14 | 37.76 .. 261.8 | 173.3 | 94.63 .. 559.4 | 0.330 |
 | EN disable fall_transition, Y 1->Z | 200.7 | 200.6 .. 517.8 | 92.62 | 6.46 .. 1289 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
