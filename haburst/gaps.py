@@ -102,10 +102,11 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
                                  f"{f.kit * sc:.4g} {f.unit}{src})",
                         met=ratio <= limit))
     row = block_row()
-    return out + ([row] if row else []) + bridge_rows() + cost_rows()
+    return out + ([row] if row else []) + bridge_rows() + cost_rows() + charlib_rows()
 
 
 COST_JSON = tech.ROOT / "reports" / "ci_cost.json"
+CHARLIB_AB = tech.ROOT / "reports" / "charlib_ab.json"   # haburst.costab
 COST_LIMIT_MIN = 60.0           # the mission's hour of CI on 2 cores
 
 
@@ -136,6 +137,31 @@ def cost_rows(path: Path | str | None = None) -> list[dict]:
     return [row | dict(target=f"<= {limit:g} min", met=proj <= limit,
                        measured=f"{proj:.1f} min; dominant: "
                                 f"{', '.join(names) or 'not named'}")]
+
+
+def charlib_rows(path: Path | str | None = None) -> list[dict]:
+    """The characterizer's cost against the one before issue 16, measured side by side
+    on one machine (haburst.costab, reports/charlib_ab.json): unmet above 1/6 of the
+    base's core-seconds per cell and corner, or when the file is missing or unreadable."""
+    import json
+    path = Path(path or CHARLIB_AB)
+    row = dict(cell="", corner="", file=f"reports/{path.name}", met=False,
+               what="characterizer: core-seconds per cell and corner, against 6aaea3b's",
+               target="<= 1/6 (issue 16; python3 -m haburst.costab)")
+    try:
+        d = json.loads(path.read_text())
+        new, old = float(d["head"]["per_cell_corner"]), float(d["base"]["per_cell_corner"])
+        target = float(d["target"])
+        if not (new > 0 and old > 0 and 0 < target <= 1 / 6):
+            raise ValueError(f"figures {new}, {old}, target {target}")
+    except FileNotFoundError:
+        return [row | dict(measured="not run: no side-by-side measurement")]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        return [row | dict(measured=f"unreadable ({type(e).__name__}: {e})")]
+    ratio = new / old
+    return [row | dict(met=ratio <= target,
+                       measured=f"{new:.1f} core-s at {d['head']['commit']} against {old:.1f} "
+                                f"at {d['base']['commit']}: 1/{1 / ratio:.2f}")]
 
 
 def mission_rows(world=None, parts=None) -> list[dict]:

@@ -1,7 +1,7 @@
 """The characterizer's time-step error: its Liberty against the accuracy reference.
 
     python3 -m haburst.steperr [CELL ...] [--corner typ|slow|fast|all] [--jobs N]
-                               [--write docs/step_error.md]
+                               [--ref-dir DIR] [--write FILE.md]
     python3 -m haburst.steperr --compare A.lib REF.lib [CELL ...]
 
 The characterizer (haburst.charlib) lets ngspice control its step (docs/
@@ -130,6 +130,9 @@ def main(argv=None) -> int:
     ap.add_argument("--compare", nargs=2, type=Path, metavar=("LIB", "REF"))
     ap.add_argument("--lib-dir", type=Path, default=tech.BUILD / "lib",
                     help="the characterizer's Liberty (default build/lib)")
+    ap.add_argument("--ref-dir", type=Path,
+                    help="a reference already run (charlib --reference --out DIR): compare "
+                         "with it instead of running one")
     ap.add_argument("--write", type=Path, help="write the error table (markdown) here")
     a = ap.parse_args(argv)
     from haburst import cells, charlib
@@ -138,11 +141,12 @@ def main(argv=None) -> int:
         pairs = [("?", *a.compare)]
     else:
         corners = list(tech.CORNERS) if a.corner == "all" else [a.corner]
-        ref_dir = tech.BUILD / "lib_ref"
-        args = names + ["--out", str(ref_dir), "--jobs", str(a.jobs), "--reference",
-                        "--no-check"]
-        for c in corners:
-            charlib.main(args + ["--corner", c])
+        ref_dir = a.ref_dir or tech.BUILD / "lib_ref"
+        if not a.ref_dir:
+            args = names + ["--out", str(ref_dir), "--jobs", str(a.jobs), "--reference",
+                            "--no-check"]
+            for c in corners:
+                charlib.main(args + ["--corner", c])
         pairs = [(c, charlib.lib_path(a.lib_dir, c), charlib.lib_path(ref_dir, c))
                  for c in corners]
     lines = list(HEAD)

@@ -221,3 +221,29 @@ def test_cost_row_reaches_gaps(monkeypatch):
         in gaps.render()
     monkeypatch.setattr(gaps, "COST_JSON", CASES / "ci_cost_under.json")
     assert "CI cost" not in gaps.render()
+
+
+# ---- the characterizer against 6aaea3b, side by side (haburst.costab) ------------------
+@pytest.mark.parametrize("case, met, says", [
+    ("charlib_ab_past.json", False, "20.0 core-s at abc1234 against 120.0 at 6aaea3b: 1/5.99"),
+    ("charlib_ab_inside.json", True, "1/6.01"),
+    ("charlib_ab_loose_target.json", False, "unreadable"),    # a target looser than 1/6
+    ("charlib_ab_garbled.json", False, "unreadable"),
+    ("no_such_charlib_ab.json", False, "not run"),
+])
+def test_charlib_cost_row(case, met, says):
+    """Just past 1/6 of the base's core-seconds per cell and corner (issue 16's target)
+    is a row, just inside is not; a file that cannot be read, or that states a looser
+    target, is never a pass."""
+    (row,) = gaps.charlib_rows(CASES / case)
+    assert row["met"] is met and says in row["measured"], row
+    assert "1/6" in row["target"]
+
+
+def test_charlib_cost_row_reaches_gaps(monkeypatch):
+    monkeypatch.setattr(gaps, "figures", lambda *a, **k: [])
+    monkeypatch.setattr(gaps, "CHARLIB_AB", CASES / "charlib_ab_past.json")
+    assert "| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6" \
+        in gaps.render()
+    monkeypatch.setattr(gaps, "CHARLIB_AB", CASES / "charlib_ab_inside.json")
+    assert "characterizer: core-seconds" not in gaps.render()
