@@ -52,18 +52,15 @@ a whole table with ``alter`` (no reset), so a run costs one model load.
 from __future__ import annotations
 
 import argparse
-import hashlib
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from haburst import cells, cost, tech
+from haburst import cells, cost, spicerun, tech
 from haburst.spec import Arc, CellSpec, KitPeer
 
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (fraction of VDD)
@@ -100,7 +97,7 @@ REF_DIV = 8000                       # the accuracy reference (--reference): the
                                      # to window / 8000, 4x finer than the forced step of
                                      # the characterizer before (window / 2000)
 LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"   # the leakage decks: operating points
-LEAK_REF_OPTS = "gmin=1e-18 abstol=1e-18 reltol=1e-8"   # ... their reference
+LEAK_REF_OPTS = "gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500"   # ... their reference
 KLU_MIN = 1000                       # element lines from which a netlist is solved with KLU
 RAMP_SEGMENTS = 10                   # breakpoints along every input ramp
 SETTLE_V = 1e-4                      # settled: every driven output within 0.1 mV of its rail
@@ -676,46 +673,19 @@ def _terms_job(dut: Dut, corner: str) -> dict:
 # running
 # --------------------------------------------------------------------------
 def run_dir(cell: str, corner: str, job: str) -> Path:
-    d = tech.BUILD / "charlib" / cell / corner / job
-    d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.kit() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
-    return d
-
-
-def run_key(deck: str, folder: Path) -> str:
-    """What a run's result depends on: the deck, every file it includes (the netlist),
-    the .spiceinit beside it and the kit it names."""
-    h = hashlib.sha256(deck.encode())
-    for inc in re.findall(r'^\.include\s+"([^"]+)"', deck, re.M):
-        h.update(inc.encode() + Path(inc).read_bytes())
-    h.update((folder / ".spiceinit").read_bytes() + str(tech.pdk_root()).encode())
-    return h.hexdigest()
+    """A run's own folder (spicerun copies the kit's .spiceinit beside its deck)."""
+    return tech.BUILD / "charlib" / cell / corner / job
 
 
 def ngspice(deck: str, folder: Path) -> list[list[str]]:
-    """Run a deck in batch in its own folder; return the RES lines' fields.  A deck
-    whose input (run_key) has been run before in this build is not run again: its
-    output is taken from build/charlib/runs/KEY.out (work done once: the reports, GAPS
-    and the tests ask for the same kit benches several times)."""
-    (folder / "deck.sp").write_text(deck)
-    done = tech.BUILD / "charlib" / "runs" / f"{run_key(deck, folder)}.out"
-    if done.is_file():
-        out, rc = done.read_text(), 0
-    else:
-        env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK="ihp-sg13g2",
-                   OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        out, rc = p.stdout + "\n" + p.stderr, p.returncode
-    (folder / "ngspice.out").write_text(out)
-    res = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("RES ")]
-    if rc != 0 or not res:
-        raise RuntimeError(f"ngspice failed in {folder} (rc {rc})")
-    if not done.is_file():
-        done.parent.mkdir(parents=True, exist_ok=True)
-        tmp = done.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(out)
-        tmp.replace(done)
+    """Run a deck in batch in its own folder (haburst.spicerun); return the RES lines'
+    fields.  A deck whose inputs (the deck, the netlist it includes, the kit's models and
+    .spiceinit) were run before in that folder is read back, not run again (work done
+    once: the reports, GAPS and the tests ask for the same kit benches several times)."""
+    r = spicerun.run(deck, folder, reuse=True)
+    res = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("RES ")]
+    if r.returncode != 0 or not res:
+        raise RuntimeError(f"ngspice failed in {folder} (rc {r.returncode})")
     return res
 
 

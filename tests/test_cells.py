@@ -5,6 +5,8 @@ runs first).
 """
 from __future__ import annotations
 
+import json
+
 import pytest
 
 from haburst import abut, dc, drc, em, lefcheck, lvs, sim, tech, xor
@@ -216,12 +218,15 @@ def test_sim_catches_swapped_inputs(cell, tmp_path):
 # ---- switch cells: DC test after extraction, EM check ------------------------------
 SWITCH = [c for c in CELLS if spec(c).is_switch]
 EM_CELLS = [c for c in CELLS if spec(c).em]
+# reuse=True: each ngspice run of the DC test is made once per deck and netlist content
+# (haburst.spicerun) and read back by whichever test asks for it again: the legs' width
+# order reads test_dc_after_extraction's runs, the cut gate's check its schematic run
 
 
 @pytest.mark.parametrize("cell", SWITCH)
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_dc_after_extraction(cell, corner):
-    errs, figs = dc.run(cell, corner)
+    errs, figs = dc.run(cell, corner, reuse=True)
     assert errs == [], errs
     assert set(figs) == {s.name for s in spec(cell).switches}
 
@@ -230,7 +235,7 @@ def test_dc_after_extraction(cell, corner):
 def test_dc_legs_fall_with_width(corner):
     fams = dc.families(SWITCH)
     for fam in fams.values():
-        figs = {c: dc.measure(c, views(c)["pex.spice"], corner) for c in fam}
+        figs = {c: dc.measure(c, views(c)["pex.spice"], corner, reuse=True) for c in fam}
         assert dc.falls_with_width(figs, fam) == []
 
 
@@ -262,8 +267,67 @@ def test_dc_catches_cut_code_gate(cell, tmp_path):
     """A leg whose code gate finger lost its poly contact, extracted again, fails."""
     from haburst import magic
     net = magic.extract_gds(damaged(cell, "gate_cut.gds"), cell, tmp_path)
-    errs, _ = dc.run(cell, "typ", net)
+    errs, _ = dc.run(cell, "typ", net, reuse=True)
     assert any(" r20:" in e for e in errs), errs
+
+
+# ---- the DC test against its accuracy reference -----------------------------------
+def test_dc_within_tolerance_of_reference():
+    """Every figure of the DC test at typ (every switch cell, extracted and schematic)
+    within its stated tolerance (dc.TOLERANCE) of the same decks at the reference's
+    numerics (dc.REF_OPTS: reltol 10x tighter, converged without stepping).  The other
+    corners' table is in docs/switches.md."""
+    out = {}
+    for numerics, ref in (("method", False), ("reference", True)):
+        figs = {}
+        for c in SWITCH:
+            sch: dict = {}
+            _, ext = dc.run(c, "typ", reference=ref, reuse=True, schematic=sch)
+            figs[c] = {"extracted": ext, "schematic": sch}
+        out[numerics] = {"numerics": numerics, "figures": {"typ": figs}}
+    figs, errs = dc.accuracy(out["method"], out["reference"])
+    assert errs == [], errs
+    assert len(figs) == 3 * sum(2 * len(spec(c).switches) for c in SWITCH)
+
+
+def _dc_runs():
+    f = {"r20": 100.0, "r150": 110.0, "ioff": 2e-12}
+    figs = {"typ": {"hb_x": {"extracted": {"S": dict(f)}, "schematic": {"S": dict(f)}}}}
+    return ({"numerics": "method", "figures": figs},
+            {"numerics": "reference", "figures": json.loads(json.dumps(figs))})
+
+
+@pytest.mark.parametrize("fig", ["r20", "r150", "ioff"])
+@pytest.mark.parametrize("factor,ok", [(1.01, False), (0.99, True)])
+def test_dc_reference_tolerance_bites(fig, factor, ok):
+    """A figure 1.01x its stated tolerance from the reference fails, naming it; 0.99x
+    passes; either side."""
+    for sign in (1, -1):
+        m, ref = _dc_runs()
+        r = ref["figures"]["typ"]["hb_x"]["schematic"]["S"][fig]
+        m["figures"]["typ"]["hb_x"]["schematic"]["S"][fig] = \
+            r * (1 + sign * factor * dc.TOLERANCE[fig][1])
+        _, errs = dc.accuracy(m, ref)
+        assert (errs == []) == ok, errs
+        if not ok:
+            assert len(errs) == 1 and f"hb_x/schematic/S/{fig}:" in errs[0]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "extra", "numerics"])
+def test_dc_reference_missing_or_garbled_fails(damage):
+    m, ref = _dc_runs()
+    sw = m["figures"]["typ"]["hb_x"]["extracted"]["S"]
+    if damage == "missing":
+        del sw["ioff"]
+    elif damage == "garbled":
+        sw["r20"] = "100 ohm"
+    elif damage == "nan":
+        sw["r150"] = float("nan")
+    elif damage == "extra":
+        m["figures"]["slow"] = m["figures"]["typ"]
+    elif damage == "numerics":
+        m = ref
+    assert dc.accuracy(m, ref)[1], damage
 
 
 @pytest.mark.parametrize("cell", EM_CELLS)

@@ -2,7 +2,7 @@
 signed off in the kit's DRC and both LVS, their straps continuous, their LEF; the bridge
 bench on the extracted row against the committed figures (reports/switch_row.json); and
 the damaged rows (a leg's data gate cut, a leg's code gate cut) failing the sweep, naming
-their code."""
+their code.  Reads build/rows/ (made by `make rowviews`, which `make test` runs first)."""
 from __future__ import annotations
 
 import json
@@ -21,8 +21,13 @@ JOBS = int(os.environ.get("HB_JOBS", "2"))
 
 @pytest.fixture(scope="module", params=ROWS)
 def built(request):
+    """The row's views as the build made them (make rowviews, which make test runs
+    first): not built and extracted again here unless one is missing."""
     name = request.param
-    return name, row.build(name)
+    v = row.views(name)
+    if not all(v[k].is_file() for k in ("gds", "flat.gds", "lef", "spice", "pex.spice")):
+        v = row.build(name)
+    return name, v
 
 
 def test_every_row_is_described():
@@ -101,11 +106,14 @@ def test_row_lef(built):
 
 
 # ---- the bridge bench on the extracted row ---------------------------------------
+# reuse=True: a run the build (make sweep) or an earlier session already made with the
+# same deck on the same netlist, kit and ngspice is read back (haburst.spicerun), not
+# run again
 @pytest.fixture(scope="module")
 def sweep(built):
     name, v = built
     return bridge.run(v["pex.spice"], name, bridge.DEFAULT_CORNERS, bridge.KINDS, JOBS,
-                      list(bridge.DEFAULT_CORNERS) + list(bridge.PAUSE_EXTRA))
+                      list(bridge.DEFAULT_CORNERS) + list(bridge.PAUSE_EXTRA), reuse=True)
 
 
 def test_sweep_matches_committed_figures(sweep):
@@ -135,6 +143,27 @@ def test_sweep_covers_the_corners_and_codes(sweep):
     assert "drift" in sweep and sweep["drift"]["temps_c"][0] == -40 and sweep["drift"]["temps_c"][-1] == 125
 
 
+def test_sweep_ops_within_tolerance_of_reference(built, sweep):
+    """The sweep's operating points (the pause at every corner, the DC sweep at tt 25 C
+    and the drift) each within its stated tolerance (bridge.TOLERANCE) of the accuracy
+    reference: the same decks at reltol 1e-7 with ngspice's default solver, converged
+    without stepping.  (The transient's reference, a 4x finer step, costs about 25
+    core-minutes a corner: its table is in docs/switch_row.md.)"""
+    name, v = built
+    pz = list(bridge.DEFAULT_CORNERS) + list(bridge.PAUSE_EXTRA)
+    what = ["dc", "pause", "drift"]
+    ref = bridge.run(v["pex.spice"], name, ["tt25"], what, JOBS, pz, reference=True,
+                     reuse=True)
+    fresh = {k: sweep[k] for k in ("row", "netlist", "subckt", "numerics", "drift",
+                                   "drift_dc_best")}
+    fresh.update(corners=["tt25"], what=what, dc={"tt25": sweep["dc"]["tt25"]},
+                 pause=sweep["pause"])
+    fresh["failures"] = bridge.failures(fresh)
+    figs, errs = bridge.accuracy(fresh, ref)
+    assert errs == [], errs
+    assert {f.path.split("/")[0] for f in figs} == {"dc", "pause", "drift", "drift_dc_best"}
+
+
 def test_every_unmet_figure_is_a_gaps_row(sweep):
     """The judged figures not met by the fresh run are exactly GAPS's rows for the row."""
     fresh = {r["what"] for r in bridge.gap_rows(sweep)}
@@ -159,7 +188,7 @@ def test_damaged_rows_fail_the_sweep_naming_the_code(name):
     nets = row.damaged(name)
     assert set(nets) == set(spec.damage)
     for kind, (inst, gate) in spec.damage.items():
-        res = bridge.run(nets[kind], name, ["tt25"], ["dc"], 1)
+        res = bridge.run(nets[kind], name, ["tt25"], ["dc"], 1, reuse=True)
         k = _code_of(spec, inst)
         flat = [e for e in res["failures"] if f": code {k}: step" in e and "does not rise" in e]
         assert flat, (kind, res["failures"])

@@ -34,6 +34,7 @@ xdut n_pause n_pause_b n_vdd n_vss n_c1 n_c10 n_c11 n_c12 n_c13 n_c14 n_c15 n_c1
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-15 gmin=1e-15
+option klu
 alter vg1 dc = 1.08
 alter vg2 dc = 0
 alter vd1 dc = 0

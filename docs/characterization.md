@@ -151,7 +151,12 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   window x1 / x2 / x4. The input-pin energies subtract the same way per edge, from
   every held source not at 0 V.
 * **Reference.** `python3 -m haburst.charlib --reference` runs the same decks at a step
-  forced to window / 8000 (`REF_DIV`: 4x finer than the forced step before), and
+  forced to window / 8000 (`REF_DIV`: 4x finer than the forced step before), the
+  leakage decks' operating points at `gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500`
+  (`LEAK_REF_OPTS`, against `gmin=1e-15 abstol=1e-16 reltol=1e-6`; tighter settings did
+  not converge on our extracted pre-drivers within a minute, and these do not on the kit's
+  einvn_2 and einvn_4 CDL at typ; where they converge, every state of every cell and kit
+  peer at every corner lies within 9e-6 of the production figure), and
   `python3 -m haburst.steperr` compares every numeric entry of the two Liberty files:
   within 0.5 % of the reference, or 0.5 ps for a time, or 2e-5 pJ for an energy,
   whichever is larger (the issue's limit). The error table is below

@@ -127,6 +127,53 @@ for every input state) is checked on the extracted netlist by `haburst.sim`: a
 conducting switch within 2x its R_on, an off one above 10^4 x.  A leg whose code gate
 finger lost its poly contact, extracted again, fails the DC test.
 
+### Numerics, cost and the accuracy reference
+
+Each (cell, corner, netlist) is one ngspice start with one operating point per figure
+(`op` after `alter`; 6 points for a leg, 12 for the keepers), options
+`gmin=1e-15 abstol=1e-16 reltol=1e-6` (`dc.OPTS`), ngspice's default solver.
+
+Cost, measured with `taskset -c 4,5 /usr/bin/time python3 -m haburst.dc` (every switch
+cell at typ, slow and fast: 36 ngspice starts): 7.0 core-seconds at 6aaea3b at the start
+of this work; later, in pairs of runs minutes apart under another load on the machine,
+6aaea3b's haburst (`git archive 6aaea3b`) 9.2 and 9.1, 3353b4c with this change 9.5 and
+9.5 (the same decks; added: the content key and the ledger line of each start).  Each start is about 0.2 s, mostly loading the
+kit's model library and OSDI models (hb_swup's extracted netlist 0.75 s).  The job is
+that cheap already: its numerics stay as they were; what this change adds is its
+reference and, for the tests, work done once: each run keeps its result keyed by the
+content of its deck, netlist, kit and ngspice (`haburst.spicerun`), and the tests read it
+back (`reuse=True`) instead of running the same deck again (the legs' width order reads
+`test_dc_after_extraction`'s runs, the cut code gate's check its schematic run).  The
+build's `make dc` always runs; each ngspice start is a line of the cost ledger
+(`haburst.cost.record_job("dc", cell, corner, "extracted" | "schematic", ...)`).
+
+The accuracy reference is the same decks at `gmin=1e-15 abstol=1e-16 reltol=1e-7`
+(`dc.REF_OPTS`), every point converged by Newton from its start, without gmin or source
+stepping (a reference run that needs stepping is refused).  Tighter does not converge
+everywhere: abstol 1e-17 needs source stepping on 4 of the 36 runs, and with abstol 1e-18
+a leg's off current came out of source stepping 1.1e-4 away from its own mirror switch's.
+Stated tolerances (`dc.TOLERANCE`): R_on within 0.01 % of the reference (the README
+prints 4 digits; the band is 0.98x..1.30x), the off current within 0.1 % (band 0.5x..2x).
+`dc.accuracy` fails on a figure past its tolerance, a missing or garbled one, and a
+reference compared with itself; `tests/test_cells.py` holds each case and checks typ
+against its reference on every `make test`.
+
+```sh
+python3 -m haburst.dc --reference --json build/dc/reference.json
+python3 -m haburst.dc --json build/dc/method.json --accuracy build/dc/reference.json
+```
+
+Error table (typ, slow and fast, every switch cell, extracted and schematic: 252 figures;
+3353b4c with this change):
+
+| figure | tolerance | largest error | of the tolerance |
+| --- | ---: | ---: | ---: |
+| R_on, 20 mV | 0.01 % | 0 (every figure equal in the 6 digits ngspice echoes) | 0.00 |
+| R_on, 150 mV | 0.01 % | 0 | 0.00 |
+| off current | 0.1 % | 0 | 0.00 |
+
+The 6 echoed digits resolve 1e-5 of a figure, 10x finer than the tightest tolerance.
+
 ## EM check (haburst.em)
 
 Each switch description names the current its bridge nets carry (`CellSpec.em`): 3 mA
