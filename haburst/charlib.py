@@ -90,8 +90,8 @@ TMAX_ABS = 40e-12                    # 40 ps: while a slow input ramps into a he
                                      # the supply current is a short-circuit current that
                                      # no charge shows to the step control (the x8
                                      # pre-driver at typ, 2.5 ns into 1.44 pF: fall_power
-                                     # 0.83 % from the reference at window / 100, 0.32 %
-                                     # with this cap; docs/characterization.md)
+                                     # 0.83 % from the reference at window / 100, 0.20 %
+                                     # with this cap and RAMP_PIECE; docs/characterization.md)
 PRINT_DIV = 2000                     # ngspice's tstep (sets its first step) = window / 2000
 REF_DIV = 8000                       # the accuracy reference (--reference): the step forced
                                      # to window / 8000, 4x finer than the forced step of
@@ -99,7 +99,11 @@ REF_DIV = 8000                       # the accuracy reference (--reference): the
 LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"   # the leakage decks: operating points
 LEAK_REF_OPTS = "gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500"   # ... their reference
 KLU_MIN = 1000                       # element lines from which a netlist is solved with KLU
-RAMP_SEGMENTS = 10                   # breakpoints along every input ramp
+RAMP_SEGMENTS = 10                   # every input ramp as equal PWL pieces: at least 10,
+RAMP_PIECE = 60e-12                  # and none longer than 60 ps (the x8 pre-driver at
+                                     # fast, A rising in 1.07 ns into 0.19 pF: fall_power
+                                     # 0.53 % from the reference with 10 pieces of 107 ps
+                                     # under the 40 ps cap, 0.43 % with 18 of 60 ps)
 SETTLE_V = 1e-4                      # settled: every driven output within 0.1 mV of its rail
 SETTLE_TRIES = 4                     # the window doubles at most SETTLE_TRIES - 1 times
 REFERENCE = False                    # the fine reference instead of the controlled step
@@ -214,21 +218,26 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
+def ramp_pieces(r: float) -> int:
+    """The equal pieces a ramp lasting r (s) is written as."""
+    return max(RAMP_SEGMENTS, math.ceil(r / RAMP_PIECE - 1e-9))
+
+
 def _ramp(v0: float, v1: float, t0: float, slew_ns: float):
     """The linear rail-to-rail ramp from t0, lasting r = slew / 0.6, as PWL points: its
-    RAMP_SEGMENTS equal pieces are breakpoints, so that ngspice steps through the ramp
-    at least that finely (the short-circuit current a slow input ramp drives has no
-    charge of its own for the step control to see, and its energy is integrated over
-    the simulator's points)."""
+    equal pieces (ramp_pieces) are breakpoints, so that ngspice steps through the ramp
+    at least that finely (the short-circuit current an input ramp drives has no charge
+    of its own for the step control to see, and its energy is integrated over the
+    simulator's points)."""
     r = slew_ns * 1e-9 / SLEW_SPAN
-    n = RAMP_SEGMENTS
+    n = ramp_pieces(r)
     return [(0.0, v0)] + [(t0 + r * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)], r
 
 
 def _ramp_at(var: str, v0: float, v1: float, r: float) -> tuple[list[str], str]:
     """The same ramp from the time in the vector `var` (a second edge whose time the
     window sets): (let lines, PWL text with $& references)."""
-    n = RAMP_SEGMENTS
+    n = ramp_pieces(r)
     lets = [f"let {var}_{k} = {var} + {r * k / n:.6g}" for k in range(1, n + 1)]
     pts = [f"$&{var} {v0:.6g}"] + [f"$&{var}_{k} {v0 + (v1 - v0) * k / n:.6g}"
                                    for k in range(1, n + 1)]

@@ -124,12 +124,14 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   slow input ramps into a heavy load the supply current is a short-circuit current that
   no charge shows to the step control; on hb_tinv_8 at typ, A rising in 2.5 ns into
   1.44 pF, `fall_power` was 0.83 % above the reference with the window / 100 cap alone,
-  0.32 % with 40 ps). A disable table, whose pin current
+  0.20 % with 40 ps and the ramp's pieces below). A disable table, whose pin current
   falls in 20 to 400 ps while little charge moves, runs at `reltol=1e-5` (`DIS_OPTS`;
-  7 transients a table). Every input ramp is written as 10 equal PWL pieces
-  (`RAMP_SEGMENTS`): their corners are breakpoints, so the step resolves the ramp, and
-  with it the short-circuit current a slow input drives, which has no charge of its own
-  for the step control to see. A netlist of 1000 element lines or more (`KLU_MIN`: the
+  7 transients a table). Every input ramp is written as equal PWL pieces, at least 10
+  (`RAMP_SEGMENTS`) and none longer than 60 ps (`RAMP_PIECE`): their corners are
+  breakpoints, so the step resolves the ramp, and with it the short-circuit current the
+  input drives, which has no charge of its own for the step control to see (hb_tinv_8 at
+  fast, A rising in 1.07 ns into 0.19 pF: `fall_power` 0.53 % above the reference with 10
+  pieces of 107 ps, 0.43 % with 18 of 60 ps). A netlist of 1000 element lines or more (`KLU_MIN`: the
   extracted switch strips) is solved with KLU (the same figures to the last printed
   digit on hb_swup, a third less time), and each deck `save`s only the vectors its
   measurements read.
