@@ -165,6 +165,113 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   ("Step error"); `tests/test_steperr.py` re-simulates a fixed set of table points at
   the reference step in every CI run.
 
+## Step error
+
+Every numeric entry of every cell at every corner (build/lib, `python3 -m haburst.charlib
+--corner all` at bb8038c) against the reference (`python3 -m haburst.charlib --reference
+--corner C --out /tmp/lib_ref_all`, the same code), by `python3 -m haburst.steperr
+--ref-dir /tmp/lib_ref_all`: the worst entry of each type per cell and corner, its error
+and that error as a fraction of its limit (0.5 %, or 0.5 ps for a time, or 2e-5 pJ for an
+energy, the larger; leakage and capacitance 0.5 %). Every entry is within its limit; the
+largest is 0.87 of it (hb_tinv_8 at fast, `fall_power` at slew 0.6408 ns and 0.187 pF).
+The reference at typ took 1684 s on 2 cores (`--jobs 2`, other work on the machine); it
+is not run in CI: `tests/test_steperr.py` re-simulates a fixed set of points
+(the corners and the middle of the first pre-driver's grid at slow, both edges) at the
+reference step on every run.
+
+| cell | corner | entry type | value | reference | error | of the limit | worst entry |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| hb_swbase | typ | capacitance | 0.0151926 | 0.0151956 | 0.020 % | 0.04 | `pin(D2)#0/rise_capacitance_range` |
+| hb_swbase | typ | energy | 8.8622e-05 | 8.86312e-05 | 0.010 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swbase | typ | leakage | 278.216 | 278.216 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swkeep | typ | capacitance | 0.00171254 | 0.00171216 | 0.022 % | 0.04 | `pin(PAUSE)#0/rise_capacitance_range` |
+| hb_swkeep | typ | energy | 0.00143063 | 0.00143071 | 0.006 % | 0.00 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | typ | leakage | 32.6932 | 32.6932 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p0 | typ | capacitance | 0.0115141 | 0.0115123 | 0.016 % | 0.03 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p0 | typ | energy | -2.90528e-05 | -2.90544e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | typ | leakage | 58.788 | 58.788 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p4 | typ | capacitance | 0.0119063 | 0.0119089 | 0.022 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p4 | typ | energy | 2.70461e-05 | 2.70479e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | typ | leakage | 87.4417 | 87.4417 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_2p0 | typ | capacitance | 0.0124995 | 0.0125006 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | typ | energy | -3.94779e-05 | -3.948e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | typ | leakage | 131.297 | 131.297 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swup | typ | capacitance | 0.186053 | 0.186049 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance_range` |
+| hb_swup | typ | energy | 0.000649038 | 0.000649094 | 0.009 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | typ | leakage | 744.265 | 744.265 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | typ | capacitance | 0.00487049 | 0.0048704 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_2 | typ | energy | 0.00356778 | 0.00356517 | 0.073 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | typ | leakage | 167.671 | 167.671 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | typ | time | 0.140172 | 0.139741 | 0.308 % | 0.62 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | typ | capacitance | 0.009716 | 0.00971575 | 0.003 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_4 | typ | energy | 0.000751922 | 0.000746724 | 0.696 % | 0.26 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | typ | leakage | 302.652 | 302.652 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_4 | typ | time | 0.367976 | 0.367305 | 0.183 % | 0.37 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | typ | capacitance | 0.0181272 | 0.0181269 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_8 | typ | energy | 0.00171899 | 0.00170742 | 0.678 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_8 | typ | leakage | 572.611 | 572.611 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_8 | typ | time | 0.141602 | 0.141233 | 0.261 % | 0.52 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | slow | capacitance | 0.0144285 | 0.0144309 | 0.017 % | 0.03 | `pin(D1)#0/rise_capacitance_range` |
+| hb_swbase | slow | energy | -7.58304e-05 | -7.58346e-05 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swbase | slow | leakage | 305.973 | 305.973 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swkeep | slow | capacitance | 0.00164111 | 0.00164451 | 0.207 % | 0.41 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | slow | energy | -0.00109882 | -0.00109875 | 0.006 % | 0.00 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | slow | leakage | 145.932 | 145.932 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p0 | slow | capacitance | 0.0115469 | 0.0115511 | 0.036 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | slow | energy | -2.49981e-05 | -2.49994e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | slow | leakage | 53.9614 | 53.9614 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p4 | slow | capacitance | 0.0119603 | 0.0119625 | 0.018 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p4 | slow | energy | 2.34755e-05 | 2.34774e-05 | 0.008 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | slow | leakage | 83.1279 | 83.1279 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_2p0 | slow | capacitance | 0.0125754 | 0.0125761 | 0.006 % | 0.01 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | slow | energy | 3.34423e-05 | 3.34441e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | slow | leakage | 131.658 | 131.658 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swup | slow | capacitance | 0.175759 | 0.175756 | 0.002 % | 0.00 | `pin(G2)#0/fall_capacitance` |
+| hb_swup | slow | energy | 0.000525726 | 0.000525767 | 0.008 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | slow | leakage | 4889.55 | 4889.55 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | slow | capacitance | 0.00814001 | 0.00814039 | 0.005 % | 0.01 | `pin(A)#0/fall_capacitance_range` |
+| hb_tinv_2 | slow | energy | 0.00108353 | 0.00108219 | 0.124 % | 0.07 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | slow | leakage | 714.976 | 714.976 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | slow | time | 0.275323 | 0.274733 | 0.215 % | 0.43 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | slow | capacitance | 0.00985676 | 0.00985639 | 0.004 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_4 | slow | energy | 0.00203959 | 0.00203698 | 0.128 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | slow | leakage | 1284.02 | 1284.02 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_4 | slow | time | 0.102893 | 0.102621 | 0.265 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | slow | capacitance | 0.0184779 | 0.0184775 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_8 | slow | energy | 0.00426751 | 0.00426217 | 0.125 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_8 | slow | leakage | 2422.09 | 2422.09 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_8 | slow | time | 0.116541 | 0.116155 | 0.332 % | 0.66 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | fast | capacitance | 0.0160371 | 0.0160402 | 0.019 % | 0.04 | `pin(D1)#0/rise_capacitance_range` |
+| hb_swbase | fast | energy | 0.000102836 | 0.000102842 | 0.006 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swbase | fast | leakage | 1263.62 | 1263.62 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swkeep | fast | capacitance | 0.00177985 | 0.00178569 | 0.327 % | 0.65 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | fast | energy | -0.00183103 | -0.00183093 | 0.005 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | fast | leakage | 58.8861 | 58.8861 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p0 | fast | capacitance | 0.0114868 | 0.0114892 | 0.021 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | fast | energy | 3.33629e-05 | 3.33648e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | fast | leakage | 276.352 | 276.352 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p4 | fast | capacitance | 0.0118752 | 0.0118779 | 0.023 % | 0.05 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p4 | fast | energy | 3.08088e-05 | 3.08109e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | fast | leakage | 412.697 | 412.697 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_2p0 | fast | capacitance | 0.0124559 | 0.012457 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | fast | energy | -4.59774e-05 | -4.59798e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | fast | leakage | 618.735 | 618.735 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swup | fast | capacitance | 0.197471 | 0.197468 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance_range` |
+| hb_swup | fast | energy | -0.000785362 | -0.000785404 | 0.005 % | 0.00 | `pin(G1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swup | fast | leakage | 1662.11 | 1662.11 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | fast | capacitance | 0.00466698 | 0.0046669 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_2 | fast | energy | 0.00335706 | 0.003351 | 0.181 % | 0.30 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | fast | leakage | 425.165 | 425.165 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | fast | time | 0.210549 | 0.210022 | 0.251 % | 0.50 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | fast | capacitance | 0.0092478 | 0.00924765 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_4 | fast | energy | 0.00340247 | 0.00339191 | 0.311 % | 0.53 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | fast | leakage | 791.445 | 791.445 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_4 | fast | time | 0.240634 | 0.240132 | 0.209 % | 0.42 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | capacitance | 0.0170989 | 0.0170988 | 0.001 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
+| hb_tinv_8 | fast | energy | 0.00404729 | 0.00402986 | 0.433 % | 0.87 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_8 | fast | leakage | 1524.01 | 1524.01 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_8 | fast | time | 0.118239 | 0.117915 | 0.275 % | 0.55 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+
 ## Conventions
 
 | quantity | convention |

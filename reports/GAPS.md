@@ -1,6 +1,6 @@
 # GAPS: targets not met
 
-Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 60 of 90 figures unmet.
+Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 61 of 91 figures unmet.
 
 | what | target | measured |
 | --- | --- | --- |
@@ -64,6 +64,7 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_swrow extracted, pause tt125 | below 1e-12 A | current through 100 ohm -5.31e-10 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt25 | below 1e-12 A | current through 100 ohm -5.07e-12 A is not below 1e-12 A |
 | CI cost: projection to the mission's library on 2 cores | <= 60 min (reports/ci_cost.json, the cost step) | not run: no cost projection |
+| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | not run: no side-by-side measurement |
 
 ## Parts the mission names, not built
 
