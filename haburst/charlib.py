@@ -218,26 +218,28 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def ramp_pieces(r: float) -> int:
-    """The equal pieces a ramp lasting r (s) is written as."""
-    return max(RAMP_SEGMENTS, math.ceil(r / RAMP_PIECE - 1e-9))
+def ramp_pieces(r: float, fine: bool = True) -> int:
+    """The equal pieces a ramp lasting r (s) is written as; fine: none longer than
+    RAMP_PIECE (the decks whose energies carry a short-circuit current)."""
+    return max(RAMP_SEGMENTS, math.ceil(r / RAMP_PIECE - 1e-9)) if fine else RAMP_SEGMENTS
 
 
-def _ramp(v0: float, v1: float, t0: float, slew_ns: float):
+def _ramp(v0: float, v1: float, t0: float, slew_ns: float, fine: bool = True):
     """The linear rail-to-rail ramp from t0, lasting r = slew / 0.6, as PWL points: its
     equal pieces (ramp_pieces) are breakpoints, so that ngspice steps through the ramp
     at least that finely (the short-circuit current an input ramp drives has no charge
     of its own for the step control to see, and its energy is integrated over the
     simulator's points)."""
     r = slew_ns * 1e-9 / SLEW_SPAN
-    n = ramp_pieces(r)
+    n = ramp_pieces(r, fine)
     return [(0.0, v0)] + [(t0 + r * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)], r
 
 
-def _ramp_at(var: str, v0: float, v1: float, r: float) -> tuple[list[str], str]:
+def _ramp_at(var: str, v0: float, v1: float, r: float,
+             fine: bool = True) -> tuple[list[str], str]:
     """The same ramp from the time in the vector `var` (a second edge whose time the
     window sets): (let lines, PWL text with $& references)."""
-    n = ramp_pieces(r)
+    n = ramp_pieces(r, fine)
     lets = [f"let {var}_{k} = {var} + {r * k / n:.6g}" for k in range(1, n + 1)]
     pts = [f"$&{var} {v0:.6g}"] + [f"$&{var}_{k} {v0 + (v1 - v0) * k / n:.6g}"
                                    for k in range(1, n + 1)]
@@ -317,13 +319,14 @@ def _meas_block(tag: str, lines: list[str], names: list[str],
     return out
 
 
-def _tran(end: str) -> list[str]:
+def _tran(end: str, fine: bool = True) -> list[str]:
     """A transient from 0 to the vector `end` (s): ngspice's controlled step, capped at
     end / TMAX_DIV and at TMAX_ABS; with REFERENCE, the step forced to end / REF_DIV."""
     if REFERENCE:
         return [f"let tstep_ = {end} / {REF_DIV}", f"tran $&tstep_ $&{end}"]
     return [f"let tstep_ = {end} / {PRINT_DIV}",
-            f"let tmax_ = min({end} / {TMAX_DIV}, {TMAX_ABS:g})",
+            f"let tmax_ = min({end} / {TMAX_DIV}, {TMAX_ABS:g})" if fine else
+            f"let tmax_ = {end} / {TMAX_DIV}",
             f"tran $&tstep_ $&{end} 0 $&tmax_"]
 
 
@@ -340,7 +343,7 @@ def _static_ops(pin: str, levels: list[tuple[float, str]], srcs: list[str]) -> l
 
 
 def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
-             end: str = "tw") -> list[str]:
+             end: str = "tw", fine: bool = True) -> list[str]:
     """One transient whose window, the vector tw, starts at `window` (s) and doubles,
     up to SETTLE_TRIES runs, until every check holds.  stim: lines run before each run
     (they may use $&tw and derive vectors from it); end: the vector the run stops at;
@@ -354,7 +357,7 @@ def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
     out = ["setplot const"] + [f"let {n} = -1e30" for n in names]
     out += [f"let tw = {window:.6g}", "let try_ = 0", "let settled = 0",
             f"dowhile try_ lt {SETTLE_TRIES}"]
-    out += ["  " + ln for ln in stim + _tran(end) + [m for m, _ in checks]]
+    out += ["  " + ln for ln in stim + _tran(end, fine) + [m for m, _ in checks]]
     out += ["  let settled = " + (" and ".join(f"({c})" for c in conds) if conds else "1"),
             "  if settled", "    break", "  end", "  let try_ = try_ + 1",
             f"  if try_ lt {SETTLE_TRIES}", "    let tw = tw * 2", "  end", "end"]
@@ -470,9 +473,13 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         # V0: where the cell holds its output against the pull; then held there
         body += [f"alter @v{pin}[pwl] = [ 0 {v0:.6g} 1 {v0:.6g} ]", "op", f"let vy0 = v({y})",
                  "set vhold = $&vy0", f"alter vhold_{y} dc = $&vy0", f"alter rhold_{y} 1m"]
+    # a combinational table's energies carry the short-circuit current: its step and
+    # ramp resolved finely (TMAX_ABS, RAMP_PIECE); an enable or disable table has no
+    # energy, its times are resolved by the step control alone
+    fine = arc.kind == "combinational"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            pts, r = _ramp(v0, v1, T0, s)
+            pts, r = _ramp(v0, v1, T0, s, fine)
             tstop = _tstop(r, 0.0) if dis else _tstop(r, c, 0.0, scale)
             stim = [f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]"]
             if not dis or pull:
@@ -486,7 +493,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                           ("let twe = tw * 0.9999", ""),
                           (f"meas tran iend find {cur} at=$&twe",
                            "" if pull else f"abs(iend) lt {DIS_END:g} * abs(i0)")]
-                body += _settled(tstop, stim, checks)
+                body += _settled(tstop, stim, checks, fine=fine)
                 lines = [f"let ih = i0 * {DIS_HALF:g}",
                          f"let ia = i0 * {DIS_HI:g}",
                          f"let ib = i0 * {DIS_LO:g}",
@@ -502,7 +509,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                 checks = [("let twe = tw * 0.9999", ""),
                           (f"meas tran yend find v({y}) at=$&twe",
                            f"abs(yend - {rail:.6g}) lt {SETTLE_V:g}")]
-                body += _settled(tstop, stim, checks)
+                body += _settled(tstop, stim, checks, fine=fine)
                 a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
                 lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}={nth}",
                          f"meas tran t trig v({y}) val={a_:.6g} {edge}={nth} "
@@ -596,13 +603,16 @@ def deck_pins(dut: Dut, corner: str) -> str:
             body += _static_ops(p.lower(), [(a, "sa"), (b, "sb")],
                                 [src.lower() for src, _, _ in _drawing(held)])
         for s, cl, tag in points:
-            pts1, r = _ramp(a, b, T0, s)
+            # the capacitance points finely resolved (TMAX_ABS, RAMP_PIECE); the pin
+            # energies (no output moves between 0 and 1) by the step control alone
+            fine = kind == "cap"
+            pts1, r = _ramp(a, b, T0, s, fine)
             # two edges: the first at T0, the second at tw, the window's end at
             # tw2 = 2 tw - T0; settled: every output the cell drives after each edge
             # within SETTLE_V of its rail
             stim = [f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]"
                     for q, v in side.items() for lv in [dut.level(q, v * vdd, vdd)]]
-            back, pts2 = _ramp_at("tw", b, a, r)
+            back, pts2 = _ramp_at("tw", b, a, r, fine)
             stim += back + [f"let tw2 = 2 * tw - {T0:.6g}",
                             f"alter @v{p.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]",
                             *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs]]
@@ -614,7 +624,7 @@ def deck_pins(dut: Dut, corner: str) -> str:
                         name = f"y{n}_{o.name.lower()}"
                         checks.append((f"meas tran {name} find v({o.name.lower()}) at=$&{at}",
                                        f"abs({name} - {int(val) * vdd:.6g}) lt {SETTLE_V:g}"))
-            body += _settled(_tstop(r, cl), stim, checks, end="tw2")
+            body += _settled(_tstop(r, cl), stim, checks, end="tw2", fine=fine)
             lines = ["meas tran q1 integ i(v" + p.lower() + ") from=0 to=$&tw",
                      "meas tran q2 integ i(v" + p.lower() + ") from=$&tw to=$&tw2"]
             names = ["q1", "q2"]
@@ -649,13 +659,13 @@ def deck_terms(dut: Dut, corner: str) -> str:
     body = []
     for k, t in enumerate(spec.terminals):
         a, b = spec.terminal_swing(t, vdd)
-        pts1, r = _ramp(a, b, T0, MID_SLEW)
+        pts1, r = _ramp(a, b, T0, MID_SLEW, False)
         # two edges, the second at tw; the terminal is held by its source, every
         # switch open: nothing to settle but the charges, one window
-        back, pts2 = _ramp_at("tw", b, a, r)
+        back, pts2 = _ramp_at("tw", b, a, r, False)
         stim = back + [f"let tw2 = 2 * tw - {T0:.6g}",
                        f"alter @v{t.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]"]
-        body += _settled(_tstop(r, 0.0), stim, [], end="tw2")
+        body += _settled(_tstop(r, 0.0), stim, [], end="tw2", fine=False)
         lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to=$&tw",
                  f"meas tran q2 integ i(v{t.lower()}) from=$&tw to=$&tw2"]
         body += _meas_block(str(k), lines, ["q1", "q2"])

@@ -135,6 +135,13 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   extracted switch strips) is solved with KLU (the same figures to the last printed
   digit on hb_swup, a third less time), and each deck `save`s only the vectors its
   measurements read.
+* **Where.** The 40 ps cap and the ramp's pieces of at most 60 ps apply where an energy
+  carries a short-circuit current: the combinational tables, and the pins deck's
+  capacitance points (the keeper's PAUSE fall capacitance at fast read 0.78 % off the
+  reference without them). The enable and disable tables (no energy) and the pins deck's
+  pin-energy points (the output does not move between 0 and 1) are written with 10
+  pieces per ramp and capped at window / 100 only; the step error table below holds them
+  all.
 * **Window.** It starts at the formula above and doubles, up to 4 runs
   (`SETTLE_TRIES`), until every output the cell drives is within 0.1 mV of its rail at
   the window's end (`SETTLE_V`; a disable table: until the pin current is under 2 % of
