@@ -174,17 +174,17 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 
 ## Step error
 
-Every numeric entry of every cell at every corner (build/lib, `python3 -m haburst.charlib
---corner all` at bb8038c) against the reference (`python3 -m haburst.charlib --reference
---corner C --out /tmp/lib_ref_all`, the same code), by `python3 -m haburst.steperr
---ref-dir /tmp/lib_ref_all`: the worst entry of each type per cell and corner, its error
-and that error as a fraction of its limit (0.5 %, or 0.5 ps for a time, or 2e-5 pJ for an
-energy, the larger; leakage and capacitance 0.5 %). Every entry is within its limit; the
-largest is 0.87 of it (hb_tinv_8 at fast, `fall_power` at slew 0.6408 ns and 0.187 pF).
-The reference at typ took 1684 s on 2 cores (`--jobs 2`, other work on the machine); it
-is not run in CI: `tests/test_steperr.py` re-simulates a fixed set of points
-(the corners and the middle of the first pre-driver's grid at slow, both edges) at the
-reference step on every run.
+Every numeric entry of every cell at every corner (`python3 -m haburst.charlib --corner
+all` at 8848119) against the reference (`python3 -m haburst.charlib --reference --corner C
+--out /tmp/lib_ref_all`, the same decks at the forced step), by `python3 -m
+haburst.steperr --ref-dir /tmp/lib_ref_all`: the worst entry of each type per cell and
+corner, its error, and that error as a fraction of its limit (0.5 %, or 0.5 ps for a
+time, or 2e-5 pJ for an energy, the larger; leakage and capacitance 0.5 %). Every entry
+is within its limit; the largest is 0.87 of it (hb_tinv_8 at fast, `fall_power` at slew
+0.6408 ns and 0.187 pF). The reference at typ took 1684 s on 2 cores (`--jobs 2`, other
+work on the machine); it is not run in CI: `tests/test_steperr.py` re-simulates a fixed
+set of points (the corners and the middle of the first pre-driver's grid at slow, both
+edges) at the reference step on every run.
 
 | cell | corner | entry type | value | reference | error | of the limit | worst entry |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -192,7 +192,7 @@ reference step on every run.
 | hb_swbase | typ | energy | 8.8622e-05 | 8.86312e-05 | 0.010 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swbase | typ | leakage | 278.216 | 278.216 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swkeep | typ | capacitance | 0.00171254 | 0.00171216 | 0.022 % | 0.04 | `pin(PAUSE)#0/rise_capacitance_range` |
-| hb_swkeep | typ | energy | 0.00143063 | 0.00143071 | 0.006 % | 0.00 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | typ | energy | -0.00143109 | -0.00143074 | 0.024 % | 0.02 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | typ | leakage | 32.6932 | 32.6932 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p0 | typ | capacitance | 0.0115141 | 0.0115123 | 0.016 % | 0.03 | `pin(OUTN)#0/rise_capacitance` |
 | hb_swleg_1p0 | typ | energy | -2.90528e-05 | -2.90544e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
@@ -213,16 +213,16 @@ reference step on every run.
 | hb_tinv_4 | typ | capacitance | 0.009716 | 0.00971575 | 0.003 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_4 | typ | energy | 0.000751922 | 0.000746724 | 0.696 % | 0.26 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | typ | leakage | 302.652 | 302.652 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | typ | time | 0.367976 | 0.367305 | 0.183 % | 0.37 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | typ | time | 0.140253 | 0.139925 | 0.234 % | 0.47 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
 | hb_tinv_8 | typ | capacitance | 0.0181272 | 0.0181269 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_8 | typ | energy | 0.00171899 | 0.00170742 | 0.678 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | typ | leakage | 572.611 | 572.611 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | typ | time | 0.141602 | 0.141233 | 0.261 % | 0.52 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | typ | time | 0.417366 | 0.416263 | 0.265 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
 | hb_swbase | slow | capacitance | 0.0144285 | 0.0144309 | 0.017 % | 0.03 | `pin(D1)#0/rise_capacitance_range` |
 | hb_swbase | slow | energy | -7.58304e-05 | -7.58346e-05 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | slow | leakage | 305.973 | 305.973 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swkeep | slow | capacitance | 0.00164111 | 0.00164451 | 0.207 % | 0.41 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | slow | energy | -0.00109882 | -0.00109875 | 0.006 % | 0.00 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | slow | energy | 0.00109899 | 0.00109871 | 0.025 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | slow | leakage | 145.932 | 145.932 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p0 | slow | capacitance | 0.0115469 | 0.0115511 | 0.036 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
 | hb_swleg_1p0 | slow | energy | -2.49981e-05 | -2.49994e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
@@ -243,16 +243,16 @@ reference step on every run.
 | hb_tinv_4 | slow | capacitance | 0.00985676 | 0.00985639 | 0.004 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_4 | slow | energy | 0.00203959 | 0.00203698 | 0.128 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | slow | leakage | 1284.02 | 1284.02 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | slow | time | 0.102893 | 0.102621 | 0.265 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | slow | time | 0.0653113 | 0.065087 | 0.345 % | 0.45 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
 | hb_tinv_8 | slow | capacitance | 0.0184779 | 0.0184775 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_8 | slow | energy | 0.00426751 | 0.00426217 | 0.125 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | slow | leakage | 2422.09 | 2422.09 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | slow | time | 0.116541 | 0.116155 | 0.332 % | 0.66 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | slow | time | 0.118265 | 0.117831 | 0.368 % | 0.74 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
 | hb_swbase | fast | capacitance | 0.0160371 | 0.0160402 | 0.019 % | 0.04 | `pin(D1)#0/rise_capacitance_range` |
 | hb_swbase | fast | energy | 0.000102836 | 0.000102842 | 0.006 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swbase | fast | leakage | 1263.62 | 1263.62 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swkeep | fast | capacitance | 0.00177985 | 0.00178569 | 0.327 % | 0.65 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | fast | energy | -0.00183103 | -0.00183093 | 0.005 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | fast | energy | -0.00183067 | -0.00183092 | 0.014 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | fast | leakage | 58.8861 | 58.8861 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p0 | fast | capacitance | 0.0114868 | 0.0114892 | 0.021 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
 | hb_swleg_1p0 | fast | energy | 3.33629e-05 | 3.33648e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
@@ -273,11 +273,11 @@ reference step on every run.
 | hb_tinv_4 | fast | capacitance | 0.0092478 | 0.00924765 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_4 | fast | energy | 0.00340247 | 0.00339191 | 0.311 % | 0.53 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | fast | leakage | 791.445 | 791.445 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | fast | time | 0.240634 | 0.240132 | 0.209 % | 0.42 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | fast | time | 1.20055 | 1.19778 | 0.231 % | 0.46 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
 | hb_tinv_8 | fast | capacitance | 0.0170989 | 0.0170988 | 0.001 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
 | hb_tinv_8 | fast | energy | 0.00404729 | 0.00402986 | 0.433 % | 0.87 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | fast | leakage | 1524.01 | 1524.01 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | fast | time | 0.118239 | 0.117915 | 0.275 % | 0.55 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | time | 0.121622 | 0.121264 | 0.295 % | 0.59 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
 
 ## Conventions
 
