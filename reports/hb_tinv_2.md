@@ -20,7 +20,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | A->Y cell_fall | ps | 355.6 | 379 | 0.938 |
 | A->Y rise_transition | ps | 593.3 | 538 | 1.103 |
 | A->Y fall_transition | ps | 369.7 | 373 | 0.991 |
-| EN enable, Y Z->1 | ps | 577.1 | 467.3 | 1.235 |
+| EN enable, Y Z->1 | ps | 577.2 | 467.3 | 1.235 |
 | EN enable, Y Z->0 | ps | 498.2 | — | — |
 | EN disable, Y 0->Z | ps | 211.1 | 100.8 | 2.094 |
 | EN disable, Y 1->Z | ps | 145.1 | — | — |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 211.1 | 141.8 .. 689.4 | 70.75 | 29.78 .. 185.9 | 100.8 | 50.31 .. 279.1 | 0.702 |
+| EN disable cell_rise, Y 0->Z | 211.1 | 141.8 .. 689.4 | 70.75 | 29.78 .. 185.6 | 100.8 | 50.31 .. 279.1 | 0.702 |
 | EN disable cell_fall, Y 1->Z | 145.1 | 76.45 .. 486 | -25.7 | -513 .. 9.025 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 27.48 | 27.38 .. 61.09 | 30.92 | 14.56 .. 168.7 | 100.8 | 50.31 .. 279.1 | 0.307 |
-| EN disable fall_transition, Y 1->Z | 51.8 | 42.53 .. 271 | 84.47 | 15.74 .. 1211 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 27.48 | 27.38 .. 61.1 | 30.92 | 14.56 .. 169 | 100.8 | 50.31 .. 279.1 | 0.307 |
+| EN disable fall_transition, Y 1->Z | 51.8 | 42.53 .. 271.3 | 84.47 | 15.74 .. 1211 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -88,9 +88,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956.1 | 90.7 | 37.91 .. 262.7 | 138.8 | 74.64 .. 416.7 | 0.654 |
+| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956 | 90.7 | 37.91 .. 262.5 | 138.8 | 74.64 .. 416.7 | 0.654 |
 | EN disable cell_fall, Y 1->Z | 175.9 | 103.4 .. 641.8 | -35.95 | -702.4 .. 13.92 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 39.71 | 39.64 .. 82.05 | 36.85 | 20.55 .. 214.4 | 138.8 | 74.64 .. 416.7 | 0.265 |
+| EN disable rise_transition, Y 0->Z | 39.71 | 39.64 .. 82.06 | 36.85 | 20.55 .. 214.8 | 138.8 | 74.64 .. 416.7 | 0.265 |
 | EN disable fall_transition, Y 1->Z | 70.23 | 67.52 .. 360.4 | 85.83 | 18.58 .. 1179 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 162.2 | 98.44 .. 490.1 | 56.24 | 25.8 .. 137.6 | 75.67 | 37.94 .. 207.7 | 0.743 |
+| EN disable cell_rise, Y 0->Z | 162.2 | 98.44 .. 490.1 | 56.24 | 25.8 .. 137.5 | 75.67 | 37.94 .. 207.7 | 0.743 |
 | EN disable cell_fall, Y 1->Z | 118.2 | 59.06 .. 372.6 | -12.09 | -301.1 .. 8.11 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 21.95 | 21.24 .. 45.44 | 27.03 | 9.241 .. 139.4 | 75.67 | 37.94 .. 207.7 | 0.357 |
+| EN disable rise_transition, Y 0->Z | 21.95 | 21.24 .. 45.43 | 27.03 | 9.241 .. 139.7 | 75.67 | 37.94 .. 207.7 | 0.357 |
 | EN disable fall_transition, Y 1->Z | 43.77 | 28.69 .. 214.1 | 88.36 | 13.94 .. 1293 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.

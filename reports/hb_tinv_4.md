@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.6 | 76.73 | 35.81 .. 189.7 | 102.2 | 51.36 .. 286.2 | 0.751 |
+| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.7 | 76.73 | 35.81 .. 189.5 | 102.2 | 51.36 .. 286.2 | 0.751 |
 | EN disable cell_fall, Y 1->Z | 192.3 | 122.7 .. 675.2 | -13.41 | -401.2 .. 16.69 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 50.89 | 50.87 .. 79.74 | 40.04 | 12.85 .. 172.4 | 102.2 | 51.36 .. 286.2 | 0.392 |
-| EN disable fall_transition, Y 1->Z | 70.53 | 70.52 .. 331.1 | 86.22 | 10.6 .. 1263 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 50.89 | 50.87 .. 79.61 | 40.04 | 12.85 .. 172.8 | 102.2 | 51.36 .. 286.2 | 0.392 |
+| EN disable fall_transition, Y 1->Z | 70.53 | 70.52 .. 331.4 | 86.22 | 10.6 .. 1263 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -88,9 +88,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.7 | 139 | 75.59 .. 399.7 | 0.679 |
-| EN disable cell_fall, Y 1->Z | 236.8 | 163.9 .. 878.1 | -24.19 | -576.7 .. 17.61 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 64.52 | 64.47 .. 102.9 | 49.11 | 23.78 .. 217.5 | 139 | 75.59 .. 399.7 | 0.353 |
+| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.4 | 139 | 75.59 .. 399.7 | 0.679 |
+| EN disable cell_fall, Y 1->Z | 236.8 | 163.9 .. 878 | -24.19 | -576.7 .. 17.61 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 64.52 | 64.47 .. 102.8 | 49.11 | 23.78 .. 217.9 | 139 | 75.59 .. 399.7 | 0.353 |
 | EN disable fall_transition, Y 1->Z | 109.1 | 109.1 .. 424.3 | 87.45 | 11.92 .. 1234 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 223.6 | 158.5 .. 659.7 | 64.19 | 29.9 .. 152 | 79.23 | 39.22 .. 220.5 | 0.810 |
+| EN disable cell_rise, Y 0->Z | 223.6 | 158.5 .. 659.6 | 64.19 | 29.9 .. 152.1 | 79.23 | 39.22 .. 220.5 | 0.810 |
 | EN disable cell_fall, Y 1->Z | 160.1 | 94.81 .. 512.8 | -0.5997 | -214.4 .. 16.26 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 34.96 | 34.9 .. 62.86 | 30.04 | 7.474 .. 141.2 | 79.23 | 39.22 .. 220.5 | 0.379 |
+| EN disable rise_transition, Y 0->Z | 34.96 | 34.9 .. 63.01 | 30.04 | 7.474 .. 141.2 | 79.23 | 39.22 .. 220.5 | 0.379 |
 | EN disable fall_transition, Y 1->Z | 51.74 | 48.06 .. 259.3 | 89.66 | 8.979 .. 1339 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.

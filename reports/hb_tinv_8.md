@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.11 .. 277.4 | 131.4 | 64.41 .. 396.6 | 0.830 |
+| EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.11 .. 277.3 | 131.4 | 64.41 .. 396.6 | 0.830 |
 | EN disable cell_fall, Y 1->Z | 285.1 | 215.2 .. 949.1 | 1.998 | -328.6 .. 18.43 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 94.21 | 94.21 .. 121.9 | 42.58 | 19.07 .. 207.1 | 131.4 | 64.41 .. 396.6 | 0.324 |
-| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 416.5 | 88.86 | 4.202 .. 1303 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 94.21 | 94.21 .. 121.9 | 42.58 | 19.07 .. 206.8 | 131.4 | 64.41 .. 396.6 | 0.324 |
+| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 417.4 | 88.86 | 4.202 .. 1303 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -88,10 +88,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 668.1 | 594.8 .. 1676 | 126.1 | 61.51 .. 362.4 | 173.3 | 94.63 .. 559.4 | 0.728 |
+| EN disable cell_rise, Y 0->Z | 668.1 | 594.8 .. 1676 | 126.1 | 61.51 .. 362.3 | 173.3 | 94.63 .. 559.4 | 0.728 |
 | EN disable cell_fall, Y 1->Z | 362.3 | 289 .. 1207 | -8.362 | -485.2 .. 19.97 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 116.4 | 116.2 .. 142.5 | 57.14 | 37.76 .. 261.6 | 173.3 | 94.63 .. 559.4 | 0.330 |
-| EN disable fall_transition, Y 1->Z | 200.7 | 200.6 .. 517.5 | 92.62 | 6.46 .. 1289 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 116.4 | 116.2 .. 142.8 | 57.14 | 37.76 .. 261.8 | 173.3 | 94.63 .. 559.4 | 0.330 |
+| EN disable fall_transition, Y 1->Z | 200.7 | 200.6 .. 517.8 | 92.62 | 6.46 .. 1289 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 343.9 | 278.8 .. 932.5 | 95.23 | 43.51 .. 222.6 | 105.3 | 49.89 .. 306.4 | 0.905 |
+| EN disable cell_rise, Y 0->Z | 343.9 | 278.8 .. 932.4 | 95.23 | 43.51 .. 222.6 | 105.3 | 49.89 .. 306.4 | 0.905 |
 | EN disable cell_fall, Y 1->Z | 231 | 165.8 .. 725.2 | 14.8 | -159.2 .. 20.93 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 60.99 | 60.99 .. 104 | 29.46 | 10.87 .. 167.1 | 105.3 | 49.89 .. 306.4 | 0.280 |
+| EN disable rise_transition, Y 0->Z | 60.99 | 60.99 .. 104 | 29.46 | 10.87 .. 167.4 | 105.3 | 49.89 .. 306.4 | 0.280 |
 | EN disable fall_transition, Y 1->Z | 88.38 | 88.33 .. 328.2 | 90.48 | 2.748 .. 1366 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
