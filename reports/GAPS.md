@@ -64,7 +64,7 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_swrow extracted, pause tt125 | below 1e-12 A | current through 100 ohm -5.31e-10 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt25 | below 1e-12 A | current through 100 ohm -5.07e-12 A is not below 1e-12 A |
 | CI cost: projection to the mission's library on 2 cores | <= 60 min (reports/ci_cost.json, the cost step) | not run: no cost projection |
-| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | not run: no side-by-side measurement |
+| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | 19.0 core-s at 8848119 against 78.7 at 6aaea3b: 1/4.14 |
 
 ## Parts the mission names, not built
 
