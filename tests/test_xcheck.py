@@ -517,3 +517,370 @@ def test_enable_crossings_are_on_the_driven_edge():
     assert xcheck.crossing(t, v, 0.2, True, 0.0) < 30e-12          # the bump, if first
     with pytest.raises(xcheck.XcheckError):
         xcheck.last_crossing(t, v, 1.5, True)
+
+
+# --------------------------------------------------------------------------
+# the bench's own parts on synthetic waveforms (no ngspice): the settling check, the
+# static subtraction, the released window, the wrdata reader, the doubling slot and the
+# cost ledger
+# --------------------------------------------------------------------------
+from haburst import xcheck_bench as bench, xcheck_measure as meas, xcheck_run as xrun  # noqa: E402
+
+SYN_CELL = LOGIC[0]
+VDD = tech.CORNERS["typ"]["vdd"]
+SLOT = 4e-9
+DT = 2e-12
+Q_EDGE = 1e-14          # C: the dynamic charge each edge draws from VDD (synthetic)
+
+
+def comb_probe():
+    """The first combinational probe of the first logic cell, alone (copy 0)."""
+    spec = cells.spec(SYN_CELL)
+    p = next(q for q in bench.plan(spec) if q.kind == "comb")
+    return spec, p
+
+
+def pulse(x, t0, q, width=50e-12):
+    """A current pulse of charge q centred at t0 (Gaussian)."""
+    import math
+    return q / (width * math.sqrt(2 * math.pi)) * math.exp(-0.5 * ((x - t0) / width) ** 2)
+
+
+def synthetic(p, i_st, y_tau=0.1e-9):
+    """Waveforms of a comb probe of an inverting cell over two slots: the pin up in slot
+    0 and down in slot 1, the output lagging to the opposite rail with y_tau; VDD's
+    current is the static current of the state the pin is in (i_st[0] before the
+    first edge and after the second, i_st[1] between; the point on an edge takes their
+    mean, so the trapezoid gives each its exact share) with a pulse drawing Q_EDGE after
+    each edge (ngspice's sign: negative while VDD delivers).  Returns (w, meta,
+    statics)."""
+    import math
+    ns, je = int(round(SLOT / DT)), int(round(bench.T_EV / DT))
+    t, vin, y, i = [], [], [], []
+    lag = 1 - math.exp(-DT / y_tau)
+    yv = VDD
+    for k in range(2 * ns + 1):
+        s, j = divmod(k, ns)
+        if s == 2:
+            s, j = 1, ns
+        x = k * DT
+        u = j * DT
+        f = min(max((u - bench.T_EV) / p.ramp, 0.0), 1.0)
+        t.append(x)
+        vin.append(VDD * (f if s == 0 else 1 - f))
+        if j > je:
+            yv += ((0.0 if s == 0 else VDD) - yv) * lag
+        y.append(yv)
+        before, after = (i_st[0], i_st[1]) if s == 0 else (i_st[1], i_st[0])
+        st = before if j < je else after if j > je else (before + after) / 2
+        i.append(st - pulse(u, bench.T_EV + 0.2e-9, Q_EDGE))
+    w = {"time": t, "v(p0_a)": vin, "v(p0_y)": y, "i(vs0)": i}
+    meta = dict(slot=SLOT, static_of={(0, 0): 1, (0, 1): 2})
+    return w, meta, {"i(vs1)": i_st[0], "i(vs2)": i_st[1]}
+
+
+@pytest.mark.parametrize("i_st", [(-1e-7, -4e-7), (-4e-7, -1e-7)])
+def test_static_subtraction_before_and_after(i_st):
+    """Unequal static currents before and after each edge, in both orders: each slot's
+    energy is the pulse's alone, V x Q_EDGE, only if the current of the state before
+    the edge is taken until the edge and the other one after it (swapped, the slot reads
+    V x (I1 - I0) x (slot - 2 T_EV) off, 1.3e-3 pJ here)."""
+    spec, p = comb_probe()
+    w, meta, st = synthetic(p, i_st)
+    want = VDD * Q_EDGE * 1e12
+    swap = VDD * abs(i_st[1] - i_st[0]) * (SLOT - 2 * bench.T_EV) * 1e12
+    assert swap > 1000 * 1e-7
+    for n in (0, 1):
+        e = meas.slot_energy(spec, 0, p, w, st, meta, n, VDD)
+        assert e == pytest.approx(want, abs=1e-7), (n, e, want)
+    # the same through excess_energy directly, and its two static currents swapped
+    t, drawn = w["time"], [(w["i(vs0)"], VDD)]
+    e = meas.excess_energy(t, drawn, 0.0, SLOT, bench.T_EV, [i_st[0]], [i_st[1]])
+    assert e == pytest.approx(want, abs=1e-7)
+    wrong = meas.excess_energy(t, drawn, 0.0, SLOT, bench.T_EV, [i_st[1]], [i_st[0]])
+    assert abs(wrong - want) > 0.5 * swap
+    # and the arc's figures: the rising output's slot less the load's charge x VDD
+    sim = meas.measure(spec, "typ", [p], w, st, meta)
+    e = sim.energy[(p.pin, p.out, *p.info["point"])]
+    assert e["fall_power"] == pytest.approx(want, abs=1e-7)
+    y = w["v(p0_y)"]
+    assert e["rise_power"] == pytest.approx(want - p.load * (y[-1] - y[len(y) // 2]) * VDD, abs=1e-7)
+
+
+def test_released_edge_uses_the_convention_window():
+    """An edge after which every output is released: its energy is taken over the
+    convention's window (REL_K x ramp + REL_T + REL_KL x load after the ramp starts),
+    not the slot; a driven edge over its whole slot."""
+    spec = cells.spec(SYN_CELL)
+    rel = [q for q in bench.plan(spec) if q.kind == "pin_power" and q.released(spec, 1)]
+    assert rel, "a three-state cell has a pin-energy probe whose edge releases the output"
+    p = rel[0]
+    a, b = p.window(spec, 0, SLOT)
+    assert (a, b) == (0.0, pytest.approx(bench.T_EV + 1.2 * p.ramp + 1.5e-9 + 40e-9 * p.load))
+    c = next(q for q in bench.plan(spec) if q.kind == "comb")
+    assert c.window(spec, 0, SLOT) == (0.0, SLOT) and c.window(spec, 1, SLOT) == (SLOT, 2 * SLOT)
+
+
+def test_settle_check_fails_on_unsettled_waveforms():
+    """A settled synthetic probe passes; its output left 1 mV from the rail at a slot's
+    end, or VDD still drawing 1 nA beyond the static current over the last tenth, is
+    Unsettled (the bench then doubles the slot), naming the probe and the slot."""
+    spec, p = comb_probe()
+    w, meta, st = synthetic(p, (-1e-9, -2e-9))
+    meas.check_settled(spec, "typ", [p], w, st, meta)
+    slow, _, _ = synthetic(p, (-1e-9, -2e-9), y_tau=SLOT / 4)     # 1.2 V e^-3.6: 33 mV
+    with pytest.raises(bench.Unsettled, match=rf"{re.escape(p.key)}: {p.out} .* slot 0"):
+        meas.check_settled(spec, "typ", [p], slow, st, meta)
+    tail = dict(w, **{"i(vs0)": [i - (1e-9 if x % SLOT > 0.85 * SLOT else 0.0)
+                                 for x, i in zip(w["time"], w["i(vs0)"])]})
+    with pytest.raises(bench.Unsettled, match=r"nA beyond their static current"):
+        meas.check_settled(spec, "typ", [p], tail, st, meta)
+    # 1 mV off at the end of slot 1 only
+    y = list(w["v(p0_y)"])
+    y[-1] = VDD - 1e-3
+    with pytest.raises(bench.Unsettled, match=r"slot 1"):
+        meas.check_settled(spec, "typ", [p], dict(w, **{"v(p0_y)": y}), st, meta)
+
+
+def test_static_copy_must_match_the_transient_at_t0():
+    """The static copy of the state before the first edge must read the transient's own
+    operating point (t = 0): an op that is not the DC solution (150x, as ngspice's
+    fallback gave) fails the run."""
+    spec, p = comb_probe()
+    w, meta, st = synthetic(p, (-1e-9, -2e-9))
+    meas.check_statics(spec, "typ", [p], w, st, meta)
+    with pytest.raises(bench.XcheckError, match="static current"):
+        meas.check_statics(spec, "typ", [p], w, dict(st, **{"i(vs1)": -1.5e-7}), meta)
+
+
+def test_crossings_and_integrals_on_the_simulators_points():
+    """A crossing is read on the monotone cubic through the points (a smooth edge
+    sampled at 40 ps is read within 0.1 ps at its half; a straight line through them is
+    off by 1.5 ps); an integral ends on the simulator's points, so a current that rings from
+    point to point (the trapezoidal rule on a held pin) adds nothing to it."""
+    import math
+    tau = 100e-12
+    t = [k * 40e-12 for k in range(40)]
+    v = [1 - math.exp(-x / tau) for x in t]
+    exact = -tau * math.log(1 - 0.5)
+    assert abs(meas.crossing(t, v, 0.5, True, 0.0) - exact) < 0.1e-12
+    k = next(k for k, x in enumerate(v) if x >= 0.5)
+    linear = t[k - 1] + (t[k] - t[k - 1]) * (0.5 - v[k - 1]) / (v[k] - v[k - 1])
+    assert abs(linear - exact) > 1e-12
+    ring = [(-1) ** k * 1e-6 for k in range(len(t))]
+    assert abs(meas.integral(t, ring, 0.0, t[-1])) <= 1e-6 * 40e-12
+    for a, b in ((10e-12, 300e-12), (30e-12, 310e-12)):      # between points: snapped
+        assert abs(meas.integral(t, ring, a, b)) <= 1e-6 * 40e-12 / 2 + 1e-30
+
+
+WRDATA = "time v(p0_a) i(vs0)\n0 0 -1e-9\n1e-12 0.5 -2e-9\n2e-12 1.2 -1e-9\n"
+
+
+@pytest.mark.parametrize("name,text,err", [
+    ("missing", None, "missing"),
+    ("empty", "", "empty"),
+    ("header", "v(p0_a) i(vs0)\n0 0\n", "header"),
+    ("column", "time v(p0_a)\n0 0\n1e-12 0\n2e-12 0\n", "no column"),
+    ("short line", WRDATA.replace("1e-12 0.5 -2e-9", "1e-12 0.5"), "fields"),
+    ("long line", WRDATA.replace("1e-12 0.5 -2e-9", "1e-12 0.5 -2e-9 7"), "fields"),
+    ("not a number", WRDATA.replace("0.5", "0.5x"), "not a number"),
+    ("nan", WRDATA.replace("0.5", "nan"), "finite"),
+    ("time", WRDATA.replace("2e-12 1.2", "0.5e-12 1.2"), "time goes back"),
+    ("truncated", WRDATA.rsplit("2e-12", 1)[0], "short of"),
+])
+def test_wrdata_garbled_or_missing_fails(tmp_path, name, text, err):
+    vecs = ["v(p0_a)", "i(vs0)"]
+    path = tmp_path / "tran.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.XcheckError, match=err):
+        xrun.read_wrdata(path, vecs, 2e-12)
+    path.write_text(WRDATA)
+    w = xrun.read_wrdata(path, vecs, 2e-12)
+    assert w["i(vs0)"] == [-1e-9, -2e-9, -1e-9] and w["time"][-1] == 2e-12
+    # steps below the printed resolution: the points of one printed time become one
+    path.write_text(WRDATA.replace("2e-12 1.2 -1e-9\n", "1e-12 0.7 -4e-9\n2e-12 1.2 -1e-9\n"))
+    w = xrun.read_wrdata(path, vecs, 2e-12)
+    assert w["time"] == [0.0, 1e-12, 2e-12] and w["i(vs0)"] == pytest.approx([-1e-9, -3e-9, -1e-9])
+
+
+def _fake_bench(monkeypatch, tmp_path, unsettled: int, ledger):
+    """simulate() with ngspice, its files and the measurements replaced: the check is
+    Unsettled for the first `unsettled` starts; ledger: the fake haburst.cost's calls."""
+    import sys
+    import types
+    spec = cells.spec(SYN_CELL)
+    net = tmp_path / f"{SYN_CELL}.pex.spice"
+    net.write_text(f".subckt {SYN_CELL} " + " ".join(p.name for p in spec.pins) + "\n.ends\n")
+    slots = []
+    monkeypatch.setattr(xcheck, "run_folder", lambda *a: tmp_path)
+    monkeypatch.setattr(xcheck, "run", lambda files, folder, timeout: ("", 1.5, 2.0, None))
+    monkeypatch.setattr(xcheck, "read_op", lambda log, names: {})
+    monkeypatch.setattr(xcheck, "read_wrdata", lambda *a: {})
+    monkeypatch.setattr(xcheck, "check_statics", lambda *a: None)
+
+    def settled(spec, corner, probes, w, opv, meta, wd):
+        slots.append(meta["slot"])
+        if len(slots) <= unsettled:
+            raise bench.Unsettled("planted")
+    monkeypatch.setattr(xcheck, "check_settled", settled)
+    monkeypatch.setattr(xcheck, "measure", lambda spec, corner, *a: xcheck.Sim(spec.name, corner))
+    fake = types.ModuleType("haburst.cost")
+    fake.record_job = ledger
+    monkeypatch.setitem(sys.modules, "haburst.cost", fake)
+    return net, slots
+
+
+def test_slot_doubles_until_settled_then_fails(monkeypatch, tmp_path):
+    """An unsettled start runs again with the slot doubled; SETTLE_TRIES unsettled starts
+    fail loudly.  Each (cell, corner) run is one line of the cost ledger with the
+    ngspice starts' CPU and wall seconds summed, the failing run's too."""
+    calls = []
+    net, slots = _fake_bench(monkeypatch, tmp_path, 1, lambda *a: calls.append(a))
+    s = xcheck.simulate(SYN_CELL, "typ", netlist=net)
+    assert s.tries == 2 and len(slots) == 2 and slots[1] == pytest.approx(2 * slots[0])
+    assert s.cpu == pytest.approx(3.0) and s.seconds == pytest.approx(4.0)
+    assert calls == [("xcheck", SYN_CELL, "typ", "bench", 3.0, 4.0)]
+    calls.clear()
+    net, slots = _fake_bench(monkeypatch, tmp_path, xcheck.SETTLE_TRIES, lambda *a: calls.append(a))
+    with pytest.raises(xcheck.XcheckError, match="not settled|planted"):
+        xcheck.simulate(SYN_CELL, "slow", netlist=net)
+    assert len(slots) == xcheck.SETTLE_TRIES
+    assert slots == [pytest.approx(slots[0] * 2 ** k) for k in range(xcheck.SETTLE_TRIES)]
+    assert len(calls) == 1 and calls[0][4] == pytest.approx(1.5 * xcheck.SETTLE_TRIES)
+
+
+def test_a_failing_ledger_does_not_stop_xcheck(monkeypatch, tmp_path, capsys):
+    def broken(*a):
+        raise RuntimeError("ledger full")
+    net, _ = _fake_bench(monkeypatch, tmp_path, 0, broken)
+    assert xcheck.simulate(SYN_CELL, "typ", netlist=net).tries == 1
+    assert "record_job failed: ledger full" in capsys.readouterr().err
+
+
+def test_the_bench_shares_no_code_with_the_characterizer():
+    """xcheck and its modules import nothing from haburst.charlib."""
+    import ast
+    for mod in (xcheck, bench, meas, xrun):
+        tree = ast.parse(open(mod.__file__).read())
+        names = {a.name for n in ast.walk(tree) if isinstance(n, (ast.Import, ast.ImportFrom))
+                 for a in n.names} | {n.module or "" for n in ast.walk(tree)
+                                      if isinstance(n, ast.ImportFrom)}
+        assert not any("charlib" in x for x in names), (mod.__name__, names)
+
+
+def test_a_run_folder_is_held_by_one_run_at_a_time(tmp_path):
+    """Two runs of the same cell and corner (a build step and a test at once) take the
+    folder's lock in turn instead of writing over each other's files."""
+    import threading
+    import time
+    held = threading.Event()
+
+    def first():
+        with xrun.locked(tmp_path):
+            held.set()
+            time.sleep(0.3)
+    th = threading.Thread(target=first)
+    th.start()
+    held.wait()
+    t0 = time.monotonic()
+    with xrun.locked(tmp_path):
+        waited = time.monotonic() - t0
+    th.join()
+    assert waited > 0.2
+
+
+def test_a_stuck_ngspice_is_stopped(monkeypatch, tmp_path):
+    """ngspice 45 can stall at one time point (it did in the reference's disable copies
+    at a 0.5 ps step): a start past its time limit is killed and fails the run."""
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nsleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(xrun, "NGSPICE", str(fake))
+    (tmp_path / "hb_x" / "typ").mkdir(parents=True)
+    (tmp_path / "hb_x" / "typ" / ".spiceinit").write_text("")
+    with pytest.raises(bench.XcheckError, match="ran past 0.5 s"):
+        xrun.run({"bench.sp": "* nothing\n"}, tmp_path / "hb_x" / "typ", timeout=0.5)
+
+
+def test_a_start_run_before_is_taken_from_runs(monkeypatch, tmp_path):
+    """Work done once: a start whose files (and netlist, .spiceinit, kit models and
+    ngspice) were run and remembered before is not run again (the tests after the
+    build); a changed deck runs."""
+    count = tmp_path / "count"
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho run >> {count}\necho 'i(vs0) = 1e-9'\n"
+                    "printf 'time x\\n0 0\\n1 1\\n' > tran.txt\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(xrun, "NGSPICE", str(fake))
+    folder = tmp_path / "xcheck" / "hb_x" / "typ"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("")
+    files = {"bench.sp": "* a deck\n"}
+    log, cpu, wall, key = xrun.run(files, folder)
+    assert key and "i(vs0)" in log and count.read_text().count("run") == 1
+    xrun.remember(folder, key)
+    log2, cpu2, wall2, key2 = xrun.run(files, folder)
+    assert (key2, cpu2, wall2) == (None, 0.0, 0.0) and log2 == log
+    assert (folder / "tran.txt").read_text() == "time x\n0 0\n1 1\n"
+    assert count.read_text().count("run") == 1
+    xrun.run({"bench.sp": "* another deck\n"}, folder)
+    assert count.read_text().count("run") == 2
+
+
+def test_a_stalled_transient_is_stopped(monkeypatch, tmp_path):
+    """ngspice 45 can loop right after a breakpoint, printing the same time point over
+    and over without advancing or giving up: stopped within seconds, not at the time
+    limit; a progressing log is not taken for a stall."""
+    log = tmp_path / "log"
+    log.write_text("".join(f" Reference value :  {k * 1e-11:.5e}" for k in range(300)))
+    assert not xrun.stalled(log)
+    log.write_text(log.read_text() + " Reference value :  3.61001e-10" * 100)
+    assert xrun.stalled(log)
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nwhile true; do printf ' Reference value :  3.61001e-10'; "
+                    "sleep 0.002; done\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(xrun, "NGSPICE", str(fake))
+    folder = tmp_path / "xcheck" / "hb_x" / "typ"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("")
+    import time
+    t0 = time.monotonic()
+    with pytest.raises(bench.XcheckError, match="stalled"):
+        xrun.run({"bench.sp": "* stalls\n"}, folder, timeout=60)
+    assert time.monotonic() - t0 < 10
+
+
+def test_a_ringing_meter_current():
+    """The disable copies' meter current can ring from point to point (the 10 nF hold
+    under the trapezoidal rule; the reference's rang up to 8x its first value after the
+    crossings): ringing after the release leaves the figures and the end check alone
+    (read on the means of neighbouring points); ringing across the crossings is refused."""
+    spec = cells.spec(SYN_CELL)
+    p = next(q for q in bench.plan(spec) if q.kind == "disable")
+    t = [k * 1e-12 for k in range(2801)]
+    ramp_end = bench.T_EV + p.ramp
+    i0 = 1e-4 if p.level == 0 else -1e-4
+
+    def waves(ring_from):
+        cur = [i0 * (1.0 if x < ramp_end else max(0.0, 1 - (x - ramp_end) / 0.2e-9))
+               + (8 * i0 * (-1) ** k if x > ring_from else 0.0) for k, x in enumerate(t)]
+        vin = [VDD * (p.start + (1 - 2 * p.start) * min(max((x - bench.T_EV) / p.ramp, 0), 1))
+               for x in t]
+        return {"time": t, f"v({bench.node(0, p.pin)})": vin,
+                f"v({bench.node(0, p.out)})": [p.level * VDD * 0.9 + 0.05] * len(t),
+                "i(vm0)": cur}
+    got = []
+    for ring_from in (1e9, 1.5e-9):
+        w = waves(ring_from)
+        sim = meas.Sim(SYN_CELL, "typ")
+        meas._measure_tristate(sim, 0, p, w, t, w[f"v({bench.node(0, p.pin)})"], VDD)
+        got.append(sim.timing[next(iter(sim.timing))])
+    assert got[0] == got[1]
+    edge = p.info["edge"]
+    assert got[0][f"{edge}_transition"] == pytest.approx(0.12, abs=1e-4)
+    w = waves(ramp_end + 0.05e-9)
+    with pytest.raises(bench.XcheckError, match="rings"):
+        meas._measure_tristate(meas.Sim(SYN_CELL, "typ"), 0, p, w, t,
+                               w[f"v({bench.node(0, p.pin)})"], VDD)

@@ -7,13 +7,25 @@ tightly enough to catch a factor of 2, swapped rise/fall, a swapped sense and mi
 ```sh
 python3 -m haburst.xcheck                       # every cell, every corner, lib/
 python3 -m haburst.xcheck hb_tinv_8 --corner typ --lib-dir build/lib --summary
+python3 -m haburst.xcheck --step-error          # the bench against its own reference
 python3 -m pytest -q tests/test_xcheck.py       # committed lib/ passes, damaged copies fail
 ```
 
 It prints one line per compared figure (`cell corner entry lib=... sim=... ratio=lib/sim
 ok|FAIL`), then a count line, and exits 1 if any figure fails. An unknown cell, a missing
 netlist (`build/cells/NAME.pex.spice`: `make cells` or `python3 -m haburst.magic`) or a
-missing Liberty gives a one-line error. `--summary` adds the worst ratio per entry type.
+missing Liberty gives a one-line error. `--summary` adds each run's ngspice CPU seconds,
+starts and slot, and the worst ratio per entry type. `--step-error` runs the bench and
+its reference (below) and compares every figure; it reads no Liberty.
+
+Four modules, no import circle: `haburst/xcheck_bench.py` (the probes, the decks, the
+window and the step), `haburst/xcheck_run.py` (running ngspice in the run folder under
+its lock, watched for a stall and a time limit, its outputs kept by key; reading its
+files), `haburst/xcheck_measure.py` (crossings, delays, slews, charges, energies and the
+settling checks, pure functions of the waveforms) and `haburst/xcheck.py` (a cell and
+corner end to end, the comparison, the step error, the command line). Each (cell, corner) run is one line of the cost
+ledger (`haburst.cost.record_job("xcheck", cell, corner, "bench", cpu_s, wall_s)`: the
+ngspice starts' own CPU, from `os.wait4`, summed over its starts).
 
 ## What the bench shares with the characterizer, and what it does not
 
@@ -24,19 +36,22 @@ function, three_state, `arcs()`, `leakage_states()`, `level_inputs()`) and the
 conventions of `docs/characterization.md`. A fault in the netlist or in the models is
 in both; the bench checks the characterizer's decks, measurements and Liberty writing.
 
-Not shared: `haburst/xcheck.py` imports nothing from `haburst.charlib`. It writes
+Not shared: `haburst/xcheck*.py` import nothing from `haburst.charlib` (a test reads
+their imports), and run ngspice themselves (not through `haburst.spicerun`). It writes
 its own netlist and reads the Liberty with `haburst.libread` (liberty-parser). The
 measurement style differs on purpose:
 
 | | charlib | xcheck |
 | --- | --- | --- |
 | runs | one ngspice start per table (a cell, an arc, an edge), one DUT, `alter` loop over points | one ngspice start per cell and corner: one copy of the cell per measurement (a probe), each with its own VDD source, inputs, load or pull and hold; every probe in ONE transient, but the disable probes in a short one of their own (below) |
-| edges | one table edge per transient, from the DC state | a probe's pin rises, then falls one slot later (about 6.4 ns): both output edges from one pulse |
-| measuring | ngspice `meas` (`trig/targ`, `integ`, `find`) | `wrdata` of the simulator's own time points; crossings, delays, slews and charges measured in Python (linear interpolation, trapezoid) |
-| time step | print step tstop/2000 (about 1-4.5 ps) | max step 10 ps (hb_tinv_2 typ at 2 ps: every figure within 0.1 % of it); the disable copies in a short transient of their own at 2 ps (their pin current falls in 10-130 ps; at 10 ps its 80-20 % time read 2 ps long; 2 ps is within 0.1 ps of 1 ps) |
+| edges | one table edge per transient, from the DC state | a probe's pin rises, then falls one slot later: both output edges from one pulse |
+| window | a formula (1.2 x ramp + 1.5 ns + 40 ns/pF x load / the cell's load scale), doubled per point until the driven outputs are within 0.1 mV of their rails | its own slot, one for all probes: 0.2 ns + the longest ramp + 3 ns + 50 ns/pF x the largest load, the same for every cell (no load scale); checked on the waveforms (every driven output within 20 uV of its rail and every energy probe's supplies within 0.1 nA of their static current at each slot's end), doubled for the whole run if not ("Window and settling") |
+| measuring | ngspice `meas` (`trig/targ`, `integ`, `find`) | `wrdata` of the simulator's own time points; crossings, delays, slews, charges and energies measured in Python (crossings on the monotone cubic through the points, integrals by trapezoid between points) |
+| time step | ngspice's under its own charge control, caps and ramp pieces (docs/characterization.md, "Time step and window") | ngspice's, chgtol 1e-18, trtol 1, reltol 1e-3 (disable copies 1e-4), max slot/100 (disable window/400), a breakpoint 20 ps before every ramp, KLU for every transient; its reference at a forced 2.5 ps (disable 0.4 ps) with Sparse ("Time step and its reference") |
+| static currents (energies) | an `op` per state on its one DUT (`alter` of the pin, `_static_ops`) | a copy of the cell per input state an energy probe passes through, all in one `op` in a circuit of their own (`static.cir`, the transient's gmin); checked against each transient probe's own operating point at t = 0 |
 | enable crossings | `meas ... rise=LAST` (ngspice) | searched backwards from the end of the waveform (Python) |
-| disable hold | an `op` with the 10 kOhm pull, then an ideal source `alter`ed to that level behind the pin's 0 V meter, oriented so the current is positive; thresholds computed in ngspice | the 10 kOhm pull and a 10 nF load of its own (the transient's operating point sets the level, the load holds it: 0.5 mA for 2 ns moves it 0.1 mV) behind the meter; the meter current normalised in Python by its value 0.18 ns into the slot, before the pin moves |
-| leakage | one `op` per state (`alter`) | every state a copy of the cell, all in one `op` (currents by `print`) in a first circuit; the control block then `source`s the transient circuit, so the idle copies cost no time steps |
+| disable hold | an `op` with the 10 kOhm pull, then an ideal source `alter`ed to that level behind the pin's 0 V meter, oriented so the current is positive; thresholds computed in ngspice | the 10 kOhm pull and a 10 nF load of its own (the transient's operating point sets the level, the load holds it: 0.5 mA for 2 ns moves it 0.1 mV) behind the meter; the meter current read as the means of neighbouring points (the 10 nF keeps any disturbance ringing from point to point under the trapezoidal rule: the reference's read up to 8x its first value at the end) and normalised in Python by its value 0.18 ns into the slot, before the pin moves |
+| leakage | one `op` per state (`alter`) | every state a copy of the cell, all in one `op` (currents by `print`) in a first circuit; the control block then `source`s the static and the transient circuits, so the idle copies cost no time steps |
 | timing_sense | written from the description | seen: does the output move with or against the pin (combinational); did the output become driven after a rising or a falling edge of the pin (enable), released (disable) |
 
 ## What is compared
@@ -46,8 +61,7 @@ points chosen off the grid's edges and off the mid point (slew index 2, load ind
 that `recheck_arc` and the reports use: (slew index 1, load index 5) = (0.0966 ns,
 0.36 pF for drive 2, 0.72 pF for 4, 1.44 pF for 8), fast input into a heavy load, and
 (4, 2) = (0.6408 ns, 0.078 / 0.156 / 0.312 pF), slow input into a light load; the load
-index is the cell's own (`CellSpec.load_index`), and the slot grows with the load over
-the cell's load scale. The Liberty value is the bilinear look-up at the point (a grid
+index is the cell's own (`CellSpec.load_index`). The Liberty value is the bilinear look-up at the point (a grid
 point, so the grid value).
 
 | Liberty entry | simulated as |
@@ -56,9 +70,9 @@ point, so the grid value).
 | combinational `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | pin 50 % -> output 50 %; output 20-80 %; linear ramp lasting slew/0.6, external C on the output |
 | `three_state_enable` (same four tables) | output starts at the opposite rail (`.ic`), the enable pin moves, the function's inputs set for the level (`level_inputs`); delay and transition on the driven edge: the output's last crossings of 50, 20 and 80 % |
 | `three_state_disable` (same four) | the output held where the cell holds it against 10 kOhm to the opposite rail; the current into the cell's output pin (a 0 V meter): delay = enable pin 50 % -> that current at half its value before the edge, transition = it from 80 % to 20 %; the load is not in the circuit, so the Liberty's value is the same at every load |
-| output `internal_power` `rise_power` / `fall_power` | E(VDD) over the slot, minus C_load x VDD^2 for a rising output |
-| input pin `capacitance`, `rise_/fall_capacitance`, `rise_/fall_capacitance_range` (min and max each) | charge from the pin's source over each slot / VDD, in every state of the other inputs, slew 0.174 ns, load 0.0648 pF; mean, min, max; capacitance = mean of rise and fall |
-| input pin `internal_power` `rise_power` / `fall_power` at slew index 1 and 4 | E(VDD) per edge, load 0.001 pF, in the states where the pin toggles without the output moving between 0 and 1, starting where the output is driven; mean over states |
+| output `internal_power` `rise_power` / `fall_power` | E(VDD) over the slot less its static part (VDD's DC current in the state before the edge from the slot's start to the ramp's start, in the state after it for the rest of the slot: the static copies' `op`), and for a rising output less the charge that went into the load x VDD (C_load x its swing over the slot) |
+| input pin `capacitance`, `rise_/fall_capacitance`, `rise_/fall_capacitance_range` (min and max each) | charge from the pin's source over each slot / VDD (after an edge that releases every output: over the convention's window, below), in every state of the other inputs, slew 0.174 ns, load 0.0648 pF; mean, min, max; capacitance = mean of rise and fall |
+| input pin `internal_power` `rise_power` / `fall_power` at slew index 1 and 4 | E(VDD) per edge, less its static part as for the arcs (the state before the edge until its ramp starts, the state after it thereafter), each edge over its slot (after an edge that releases every output: over the convention's window), load 0.001 pF, in the states where the pin toggles without the output moving between 0 and 1, starting where the output is driven; mean over states |
 | every `leakage_power` (`when`) and `cell_leakage_power` | power delivered by all sources in DC (`gmin=1e-15 abstol=1e-16 reltol=1e-6`), a released output held at 0 and at 1; cell = mean over input states, a Hi-Z state the mean of its two levels |
 
 Per tri-state inverter and corner: 60 figures (3 senses; 3 arcs x 4 tables x 2 points;
@@ -82,12 +96,180 @@ state, `let p = -(...)`). The levels come from the description, as the input sta
 a leakage copy at `CellSpec.terminal_levels` (each bias pin at its level, a terminal
 where its switches put it in use), a transient copy at `CellSpec.pin_deck_levels` (no DC
 path whatever the gates do; a bias pin that no switch touches at its own level). The
-gate energy is the energy drawn from every source not at 0 V.  A terminal copy has every
+gate energy is the energy drawn from every source not at 0 V, less each one's static
+current (its static copies hold the same levels).  A terminal copy has every
 input at the level that opens its switches and the terminal on a PWL source of its own
 (`VT<k>`), ramped in one slot from its pin-deck level to where its switches hold their
 working voltage (`CellSpec.terminal_swing`) and back in the next; the charge of each ramp
 over the swing is that edge's capacitance (charlib: `deck_terms`, an `alter`ed source per
 terminal on one copy).
+
+## Window and settling
+
+The slot is this bench's own, one for all the transient probes of a cell and corner:
+`T_EV` (0.2 ns) + the longest ramp + `T_SET` (3 ns) + `K_SET` (50 ns/pF) x the largest
+load of a probe with an output (a switch cell has none: 4.27 ns), the same formula for
+every cell, without the characterizer's load scale: 22.3 / 40.3 / 76.3 ns for drive
+2 / 4 / 8.  A stronger cell's slot is longer than it needs; with the step controlled
+that costs at most 100 steps a slot (the maximum step is slot / 100).  After each run
+the waveforms are checked (`xcheck_measure.check_settled`); at the end of each slot:
+
+* every output the cell drives in the state after the slot's edge is within
+  `V_SETTLE` = 20 uV of its rail (the characterizer: 0.1 mV);
+* every energy probe's supplies drew, over the slot's last tenth, a mean current within
+  `I_SETTLE` = 0.1 nA of their static current (10 ns more at that current: 1.3e-6 pJ,
+  a fifteenth of the energy floor); the window's ends are the simulator's points, so
+  the trapezoidal rule's step-to-step ringing of a held pin's current does not count;
+* a disable probe's pin current is under 2 % of its first value (the convention).
+
+If any is not met the slot doubles and the run starts again, at most `SETTLE_TRIES` = 3
+starts; then the run fails, naming the probes, the slot and by how much.  No cell needs
+a second start: the driven outputs were within 20 uV after 6.1-9.2 ns (fast, typ) and
+12.9-13.1 ns (slow) from the slot's start, and within 1.4 uV at its end; the worst tail
+current was 2.5e-12 A (hb_tinv_2 slow, A->Y at (1, 5)) and 4.4e-12 A (hb_swkeep fast,
+PAUSE_B) against 1e-10 A.  `tests/test_xcheck.py` plants an output 33 mV and 1 mV off its rail and a 1 nA tail on synthetic waveforms
+(each caught, naming the slot) and runs the doubling on a fake ngspice.
+
+**An edge that releases every output does not settle.** After A rises with EN = 0 (or
+EN falls), the released stack's internal node relaxes by subthreshold current that falls
+as 1/t: on hb_tinv_2 slow VDD's current times the time since the edge stays at 1.1e-16 C
+from 1 to 9 ns, so the energy grows as the log of the window (8 % of the pin energy
+between 2 and 9 ns, 12 % more to 100 ns), and the input charge likewise (A's rise with
+EN = 0: -0.4 % from 2 to 4.5 ns at typ, -0.7 % more to 26 ns).  There is no settled
+value to check; those figures are the convention's window's: the energy and the charge
+over `REL_K` x ramp + `REL_T` + `REL_KL` x load = 1.2 x ramp + 1.5 ns + 40 ns/pF x load
+after the ramp starts (load 0.001 pF for the pin energy, 0.0648 pF for the capacitance:
+the characterizer's pins deck, whose window stays at its formula when no output is
+driven), and the settling check skips them.  What the convention does not fix is the
+time the output stays released before the next edge (the characterizer: its window,
+1.7-2.8 ns; this bench: its slot): the second edge's figure depends on it (below).
+
+Energies (`xcheck_measure.excess_energy`): the energy drawn from each supply over the
+window, less its static current in the state before the edge times the time until the
+ramp starts and its static current in the state after it times the rest of the window.
+The static currents are the supplies' currents of the static copies (`static.cir`: one
+copy per input state an energy probe passes through, outputs free with their loads, an
+`op` at the transient's gmin and `abstol=1e-14 reltol=1e-6`), checked against every
+energy probe's own current at t = 0 of the transient (its operating point, the state
+before its first edge) within 1 % or 2 pA.  An `op` that ngspice could only reach by its
+transient fallback ("source stepping failed") fails the run: at `abstol=1e-16` the
+static copies' op did that at hb_tinv_8 fast and read 150x their current.  Tests:
+unequal static currents before and after each edge, in both orders, on synthetic
+waveforms (swapped, the figure moves by 1.3e-3 pJ there).
+
+## Time step and its reference
+
+ngspice chooses the step by its truncation error on every charge: `option chgtol=1e-18
+trtol=1 reltol=1e-3` (`TRAN_OPTS`; the default chgtol, 1e-14 C, is above a gate's charge
+here, so the default control lets an edge go by in a few steps), maximum step slot / 100;
+the disable copies `reltol=1e-4`, maximum step their window / 400 (their pin current falls
+in 20-130 ps while the held output hardly moves).  Every transient is solved with KLU
+(Sparse spent 37 of hb_swup's 83 s factoring 14 copies of its R/C netlist; KLU 4.7 s).
+Crossings are read on the monotone cubic (PCHIP) through the simulator's points, not a
+straight line: a step the control lets grow along a smooth edge (40 ps at an 80 %
+crossing) read a 0.42 ns transition 1 ps long by linear interpolation; and an integral
+runs from the point nearest its start to the point nearest its end.  Every ramp has a
+point 20 ps before it at its start level (`PRE_EDGE`): a breakpoint, so that after a
+quiet slot (steps up to slot / 100) the step enters the ramp at 20 ps at most, and
+ngspice's first step after the ramp's own breakpoint is a tenth of the one before it.
+Without it the second edge of every probe started with a step of tens of ps: on hb_tinv_4
+fast A's fall charge with EN = 0 read 0.08 % low (0.83 of `STEP_TOL`; with it 0.02), the
+pin energies 0.12 of it (0.02), for 1.5 % more CPU.
+
+The reference (`python3 -m haburst.xcheck --step-error`; `simulate(..., reference=True)`,
+in `build/xcheck_ref/`) is the same bench with the same slot (the fast bench's), the
+step forced to 2.5 ps (`TMAX_REF`: 4x finer than this bench's former 10 ps) and the
+disable copies' to 0.4 ps (5x finer than their former 2 ps), its ramps without the
+`PRE_EDGE` points (a device of the step control: with them, at forced steps of 0.4 to
+2.5 ps, ngspice 45 looped right after a breakpoint in about one disable deck in six,
+printing the same time point for minutes; without them none of the nine did), solved
+by ngspice's default Sparse (so KLU is checked too).  Every ngspice start is watched:
+one whose progress line shows the same time point 100 times running is stopped
+(`STALL_REPEATS`; within about 30 s of the stall), and every start has a time limit
+(`TIMEOUT`: 30 min, the reference's 4 h; the bench's largest start takes 30 s), so a
+stuck start fails the run instead of holding CI.  Every figure of the bench, at every
+cell and corner, is compared with it; the limits (`STEP_TOL`) are a tenth of `TOL` or less:
+
+Made by `PDK_ROOT=/opt/pdk taskset -c 2,3 python3 -m haburst.xcheck --step-error --jobs 2`
+on 2026-12-17, the tree at `0459df6` with this bench's files (`haburst/xcheck*.py`, not
+yet committed at the time; the ngspice starts of the reference ran from 19:14 on
+`b1ac93c`..`ee2d848` with the same decks, kept under `build/xcheck*/runs` by their keys):
+every figure of all 9 cells at typ, slow and fast, 1110 figures, **0 beyond `STEP_TOL`**.
+Worst per class:
+
+| class | `STEP_TOL` (rel, abs) | `TOL` (rel, abs) | worst error, of `STEP_TOL` | its rel. error | its abs. error | where |
+| --- | --- | --- | ---: | ---: | ---: | --- |
+| delay | 0.3 %, 0.2 ps | 3 %, 2 ps | 0.08 | 0.023 % | 0.085 ps | hb_tinv_2 fast, enable `cell_rise` at (4, 2) |
+| transition | 0.3 %, 0.2 ps | 3 %, 2 ps | 0.32 | 0.14 % | 0.063 ps | hb_tinv_4 fast, disable `rise_transition` at (4, 2) |
+| arc energy | 1 %, 2e-6 pJ | 10 %, 2e-5 pJ | 0.65 | 0.65 % | 2.5e-6 pJ | hb_tinv_8 fast, A->Y `fall_power` at (4, 2) (0.00038 pJ: a slow input's short-circuit current) |
+| pin energy | 1 %, 2e-6 pJ | 10 %, 2e-5 pJ | 0.05 | 0.053 % | 1.2e-6 pJ | hb_tinv_2 slow, A `rise_power` at 0.6408 ns |
+| capacitance | 0.1 % | 1 % | 0.31 | 0.031 % | 4.6e-6 pF | hb_swbase typ, D1 rise with D2 = 1 |
+| leakage | equal | 3 % | 0 | 0 | 0 | the same `op` in both |
+
+The reference costs 5-35 core-seconds per switch-cell start but hb_swup's 645-678, and
+100-110 (hb_tinv_2), about 300 (hb_tinv_4) and 735-813 (hb_tinv_8) per start of a
+pre-driver: about 5000 core-seconds for all (Sparse, 2.5 ps over slots of up to 76 ns);
+it is not part of CI.  On a uniform forced step the reference reads the disable
+current's crossings on the means of neighbouring points: its 10 nF hold rang from point
+to point after a femtosecond step (up to 8x the first current, on hb_tinv_4 slow and fast
+and hb_tinv_8 fast), which the pairs' mean cancels; where nothing rings the two readings
+agree within 0.01 ps.  The bench reads the points (the pairs would read its larger steps
+0.3 ps late) and refuses a current whose crossings on the points and on the pairs differ
+by more than 2 ps (`DIS_RING`; they differ by 0.4 ps at most).
+
+Options tried on hb_tinv_2 typ against the reference (worst error as a fraction of
+`STEP_TOL`; CPU seconds of the whole run; linear crossings except the last three rows):
+
+| options (main transient; disable) | CPU s | transition | capacitance | energy |
+| --- | ---: | ---: | ---: | ---: |
+| forced 10 ps (the bench before) | 13.1 | - | - | - |
+| reltol 1e-4, trtol 1, chgtol 1e-18; 1e-5 | 14.4 | 0.23 | 0.05 | 0.03 |
+| reltol 1e-3, trtol 1; 1e-4 | 7.6 | 0.95 | 0.50 | 0.12 |
+| reltol 1e-3, trtol 7; 1e-4 | 5.4 | 5.56 (settling check failed: the step's ringing) | 1.51 | 0.56 |
+| reltol 1e-3, trtol 7, chgtol 1e-16 | 4.2 | 20.7 | 3.65 | 1.27 |
+| reltol 1e-3, trtol 1, KLU, PCHIP crossings; 1e-4 | 6.9 | 0.29 | 0.50 | 0.13 |
+| the same, maximum step slot / 50 | 6.8 | 0.29 | 0.99 | 0.13 |
+| the same, maximum step slot / 25 | 7.0 | 0.29 | 2.44 | 0.13 |
+
+`method=gear` read the arc energies 11 % low (its charge is not the trapezoid of the
+currents this bench integrates).
+
+## Run time
+
+Core-seconds (user + system of the whole command, ngspice included) per cell and
+corner, each run alone on one core (`taskset -c 2` or `-c 3`, the two in parallel, other
+work on the other cores), 2026-12-17:
+
+```sh
+PDK_ROOT=/opt/pdk /usr/bin/time -f "%U user %S sys" taskset -c 2 \
+    python3 -m haburst.xcheck CELL --corner CORNER --lib-dir lib --summary
+```
+
+before: the bench of `6aaea3b` (10 ps forced step, one window of the characterizer's
+formula); after: this bench (`build/xcheck/runs` emptied first, so every start ran).
+
+| cell | typ before / after | slow before / after | fast before / after | three corners before / after |
+| --- | ---: | ---: | ---: | ---: |
+| hb_swbase | 12.7 / 2.9 | 12.0 / 3.9 | 12.8 / 3.0 | 37.5 / 9.8 (0.26x) |
+| hb_swkeep | 3.3 / 1.9 | 3.0 / 1.5 | 3.0 / 1.5 | 9.3 / 5.0 (0.53x) |
+| hb_swleg_1p0 | 5.6 / 2.4 | 5.7 / 2.5 | 4.9 / 2.5 | 16.2 / 7.3 (0.45x) |
+| hb_swleg_1p4 | 5.9 / 2.4 | 5.9 / 2.5 | 6.1 / 2.6 | 17.9 / 7.5 (0.42x) |
+| hb_swleg_2p0 | 6.5 / 3.1 | 5.3 / 3.0 | 6.2 / 2.7 | 18.0 / 8.9 (0.49x) |
+| hb_swup | 178.9 / 22.2 | 171.7 / 21.2 | 176.8 / 20.2 | 527.4 / 63.5 (0.12x) |
+| hb_tinv_2 | 13.6 / 5.5 | 12.2 / 5.8 | 11.7 / 5.2 | 37.5 / 16.4 (0.44x) |
+| hb_tinv_4 | 23.6 / 7.1 | 24.6 / 7.2 | 24.5 / 7.3 | 72.7 / 21.7 (0.30x) |
+| hb_tinv_8 | 47.1 / 14.4 | 49.5 / 12.9 | 47.0 / 14.1 | 143.6 / 41.4 (0.29x) |
+| all 9 cells x 3 corners | | | | 880 / 182 (0.21x) |
+
+Of the after figures, ngspice itself is 0.7-2.3 s (the switch cells but hb_swup),
+19.5-21.1 s (hb_swup), 4.4-4.7 / 6.4-6.6 / 12.2-13.5 s (drive 2 / 4 / 8); the rest is
+Python (start, reading the Liberty with liberty-parser, the measurements), about 1 s a
+command.  Where it went: the step (hb_tinv_2: about 1840 time points at a forced 10 ps
+over 18 ns before, about 730 controlled over 45 ns now; its disable copies 1400 points
+at a forced 2 ps before, about 590 now), KLU (hb_swup's 14 copies of its R/C netlist: 83 s of analysis
+with Sparse, 23 s with KLU, same points), one op circuit more (the static copies,
+0.2-2 s).  A command that finds its starts in `build/xcheck/runs` (the tests after the
+build) spends only the Python.
 
 ## Tolerances
 
@@ -95,12 +277,12 @@ A figure passes if |lib - sim| <= max(rel x |sim|, abs).
 
 | class | rel | abs | why |
 | --- | --- | --- | --- |
-| delay | 3 % | 2 ps | measured <= 0.5 %; the smallest compared delay is 91.5 ps (hb_tinv_2 fast, disable `cell_fall` at (1, 5)), 45 x 2 ps, so x2, x0.5 and a sign flip fail everywhere; rise and fall differ by 30-50 % at (1, 5) |
-| transition | 3 % | 2 ps | measured <= 0.8 % (the 20-80 % crossings of a slow edge move most with the time step); the smallest compared transition is 21.3 ps (hb_tinv_2 fast, disable `rise_transition` at (1, 5): the cell's current falling 80-20 %), where 2 ps is 9 % |
-| arc internal power | 10 % | 0.00002 pJ | measured <= 0.4 % at most points, 8.3 % (0.0000087 pJ) at the smallest figure, 0.0001 pJ (drive 4, fast, fall, slow input into a light load, where the two windows differ); the rise figure is the small difference of E(VDD) and C x VDD^2, the fall figure as small as 0.0001 pJ, so the absolute part must stay well under that to see a factor 2 there |
-| pin internal power | 10 % | 0.00002 pJ | measured <= 6 % (window, below); the logic cells' figures are 0.002-0.025 pJ, the switch gates' down to 0.000005 pJ (below) |
-| capacitance (each of the 7 per pin) | 1 % | - | measured <= 0.2 %; EN's fall range is only 2.2-3.2 % wide (min and max nearly equal), so 5 % would let a min/max swap pass there |
-| leakage | 3 % | - | measured <= 1.3 % (op round-off, below); a halved or doubled value is 50-100 % off |
+| delay | 3 % | 2 ps | measured <= 0.1 %; the smallest compared delay is 91.5 ps (hb_tinv_2 fast, disable `cell_fall` at (1, 5)), 45 x 2 ps, so x2, x0.5 and a sign flip fail everywhere; rise and fall differ by 30-50 % at (1, 5) |
+| transition | 3 % | 2 ps | measured <= 0.3 %; the smallest compared transition is 21.3 ps (hb_tinv_2 fast, disable `rise_transition` at (1, 5): the cell's current falling 80-20 %), where 2 ps is 9 % |
+| arc internal power | 10 % | 0.00002 pJ | measured <= 0.3 % at the typ and slow points and the rise figures, 2.4-9 % (3.3e-6 to 1.4e-5 pJ) at the fall figure of a slow input into a light load at fast (below), the smallest compared energy (0.00009-0.0004 pJ); the rise figure is the small difference of E(VDD) and C x VDD^2, the fall figure as small as 0.00009 pJ, so the absolute part must stay well under that to see a factor 2 there |
+| pin internal power | 10 % | 0.00002 pJ | measured <= 6.2 % (the released interval, below); the logic cells' figures are 0.002-0.028 pJ, the switch gates' down to 0.00002 pJ (below) |
+| capacitance (each of the 7 per pin) | 1 % | - | measured <= 0.55 % (the released interval, below), elsewhere <= 0.2 %; EN's fall range is only 2.2-3.2 % wide (min and max nearly equal), so 5 % would let a min/max swap pass there |
+| leakage | 3 % | - | measured <= 0.2 %; a halved or doubled value is 50-100 % off |
 
 `tests/test_xcheck.py` checks the tolerances against every compared figure of the
 committed files: the Liberty value doubled, halved or negated fails, 0.5 % off passes;
@@ -109,10 +291,10 @@ and at one compared point at least, every rise table swapped with its fall table
 
 One kind of figure is below what the tolerances resolve: a switch cell's gate energy.
 An NMOS switch's channel charge goes to pins held at 0 V, so its gate energy is only the
-gate's coupling to VDD, rise = -fall: 0.00038 / 0.00047 / 0.00057 pJ per edge (slow / typ
-/ fast) for hb_swup's gates (measured on the earlier 72 um pair), 0.000005-0.00006 pJ for the base's and the legs'
-gates, 2e-9 to 6e-8 pJ for the keeper's NMOS gate PAUSE (VDD's leakage over the window:
-there the two benches differ by up to 2.6x, both far inside the floor); the keeper's
+gate's coupling to VDD, rise = -fall: 0.00065 pJ per edge at typ for hb_swup's gates,
+0.00002-0.00009 pJ for the base's and the legs' gates, 1e-13 to 8e-12 pJ for the keeper's
+NMOS gate PAUSE (nothing but round-off once the leakage is subtracted: the two benches
+differ in sign there, both far inside the floor); the keeper's
 PMOS gate PAUSE_B couples to the gate nets it holds at VDD, 0.0011-0.0018 pJ. With the
 pin-energy floor of 0.00002 pJ (the arc energies' floor; it was 0.0002 pJ before the
 switch cells, which left their base and leg gates unresolved) a factor 2 (and a half)
@@ -153,84 +335,92 @@ domain of `haburst.libcheck` (regenerated vs committed within 1 %).
 
 ## Measured agreement
 
-Committed `lib/` of 2026-12-17 (the disable arc by the cell's output current, the enable
-arc on the driven edge), all three corners: 1287 figures, 0 failed; 540 of them on the
-three tri-state cells. Worst ratio lib/sim per entry type over those cells, corners and
-both points:
+Against the characterizer as it stands (`PDK_ROOT=/opt/pdk taskset -c 2,3 python3 -m
+haburst.charlib --out /tmp/xlib --jobs 2` at `94cac71`: the new energy convention, every
+window settled; `python3 -m haburst.libcheck lib /tmp/xlib`: consistent with the
+committed `lib/`), then `python3 -m haburst.xcheck --lib-dir /tmp/xlib --summary`:
+**1287 figures, 0 failed** (27 senses equal; 1260 numbers), 540 of them on the three
+tri-state cells, 747 on the six switch cells.  Worst per entry type, as a fraction of
+its tolerance (1.00 would fail):
 
-| entry type | worst lib/sim | where |
-| --- | --- | --- |
-| combinational cell_rise | 1.0001 | hb_tinv_8 fast (1, 5) |
-| combinational cell_fall | 1.0001 | hb_tinv_8 fast (1, 5) |
-| combinational rise_transition | 0.9995 | hb_tinv_2 fast (4, 2) |
-| combinational fall_transition | 0.9992 | hb_tinv_2 fast (4, 2) |
-| three_state_enable cell_rise | 0.9997 | hb_tinv_8 slow (4, 2) |
-| three_state_enable cell_fall | 0.9996 | hb_tinv_2 fast (4, 2) |
-| three_state_enable rise_transition | 0.9994 | hb_tinv_8 fast (4, 2) |
-| three_state_enable fall_transition | 0.9989 | hb_tinv_8 fast (4, 2) |
-| three_state_disable cell_rise | 1.0002 | hb_tinv_8 slow (1, 5) |
-| three_state_disable cell_fall | 1.0001 | hb_tinv_8 slow (1, 5) |
-| three_state_disable rise_transition | 0.9975 | hb_tinv_2 typ (1, 5) |
-| three_state_disable fall_transition | 0.9983 | hb_tinv_2 fast (1, 5) |
-| output internal_power rise_power | 1.0014 | hb_tinv_4 slow (1, 5) |
-| output internal_power fall_power | 0.9167 | hb_tinv_4 fast (4, 2) (0.0001 pJ: the windows, above) |
-| pin internal_power rise_power | 0.9243 | hb_tinv_2 slow, A, slew 0.0966 |
-| pin internal_power fall_power | 1.0298 | hb_tinv_8 slow, A, slew 0.0966 |
-| capacitance | 0.9994 | hb_tinv_4 slow A |
-| rise_capacitance | 1.0012 | hb_tinv_2 typ A |
-| fall_capacitance | 0.9986 | hb_tinv_2 slow A |
-| rise_capacitance_range min / max | 1.0032 / 1.0001 | hb_tinv_2 typ A / hb_tinv_2 slow A |
-| fall_capacitance_range min / max | 0.9971 / 0.9990 | hb_tinv_2 slow A / hb_tinv_2 fast EN |
-| leakage_power | 1.0001 | hb_tinv_4 typ `!A&!EN&Y` |
-| cell_leakage_power | 1.0000 | hb_tinv_4 typ |
-| timing_sense | equal everywhere | |
+| entry type | worst, of its tolerance | lib / sim there | where |
+| --- | ---: | --- | --- |
+| cell_leakage_power | 0.00 | 83.1279 / 83.1298 | hb_swleg_1p4 slow cell_leakage_power |
+| combinational:cell_fall | 0.01 | 0.332192 / 0.33231 | hb_tinv_4 fast A->Y:combinational:cell_fall@0.6408ns,0.156pF |
+| combinational:cell_rise | 0.01 | 0.783804 / 0.783673 | hb_tinv_2 fast A->Y:combinational:cell_rise@0.0966ns,0.36pF |
+| combinational:fall_transition | 0.02 | 0.722577 / 0.722061 | hb_tinv_4 fast A->Y:combinational:fall_transition@0.0966ns,0.72pF |
+| combinational:internal_power:fall_power | 0.41 | 0.000100447 / 9.21495e-05 | hb_tinv_4 fast A->Y:combinational:internal_power:fall_power@0.6408ns,0.156pF |
+| combinational:internal_power:rise_power | 0.01 | 0.01664 / 0.0166225 | hb_tinv_2 fast A->Y:combinational:internal_power:rise_power@0.6408ns,0.078pF |
+| combinational:rise_transition | 0.06 | 0.418073 / 0.417312 | hb_tinv_2 typ A->Y:combinational:rise_transition@0.6408ns,0.078pF |
+| leakage_power | 0.07 | 1.42961 / 1.42677 | hb_swleg_2p0 fast leakage_power[!D1&!D2&!C] |
+| pin:capacitance | 0.11 | 0.0133478 / 0.0133622 | hb_tinv_4 slow A:capacitance |
+| pin:fall_capacitance | 0.21 | 0.013434 / 0.0134626 | hb_tinv_4 slow A:fall_capacitance |
+| pin:fall_capacitance_range:max | 0.07 | 0.035319 / 0.0353423 | hb_tinv_8 fast A:fall_capacitance_range:max |
+| pin:fall_capacitance_range:min | 0.55 | 0.0102013 / 0.0102576 | hb_tinv_4 slow A:fall_capacitance_range:min |
+| pin:internal_power:fall_power | 0.62 | 0.00771245 / 0.00725963 | hb_tinv_8 slow A:internal_power:fall_power@0.0966ns |
+| pin:internal_power:rise_power | 0.48 | 0.0263615 / 0.0276896 | hb_tinv_8 slow EN:internal_power:rise_power@0.0966ns |
+| pin:rise_capacitance | 0.08 | 0.0262095 / 0.02623 | hb_tinv_8 fast A:rise_capacitance |
+| pin:rise_capacitance_range:max | 0.12 | 0.0353202 / 0.0353613 | hb_tinv_8 fast A:rise_capacitance_range:max |
+| pin:rise_capacitance_range:min | 0.06 | 0.00199425 / 0.00199544 | hb_tinv_8 fast EN:rise_capacitance_range:min |
+| three_state_disable:cell_fall | 0.00 | 0.200245 / 0.200223 | hb_tinv_4 slow EN->Y:three_state_disable:cell_fall@0.0966ns,0.72pF |
+| three_state_disable:cell_rise | 0.00 | 0.311205 / 0.31118 | hb_tinv_8 fast EN->Y:three_state_disable:cell_rise@0.0966ns,1.44pF |
+| three_state_disable:fall_transition | 0.07 | 0.140253 / 0.139953 | hb_tinv_4 typ EN->Y:three_state_disable:fall_transition@0.6408ns,0.156pF |
+| three_state_disable:rise_transition | 0.10 | 0.116527 / 0.116176 | hb_tinv_8 slow EN->Y:three_state_disable:rise_transition@0.6408ns,0.312pF |
+| three_state_enable:cell_fall | 0.02 | 0.654559 / 0.654257 | hb_tinv_2 fast EN->Y:three_state_enable:cell_fall@0.0966ns,0.36pF |
+| three_state_enable:cell_rise | 0.02 | 0.8641 / 0.863585 | hb_tinv_4 fast EN->Y:three_state_enable:cell_rise@0.0966ns,0.72pF |
+| three_state_enable:fall_transition | 0.07 | 0.714196 / 0.712603 | hb_tinv_2 fast EN->Y:three_state_enable:fall_transition@0.0966ns,0.36pF |
+| three_state_enable:rise_transition | 0.04 | 2.47745 / 2.47438 | hb_tinv_2 slow EN->Y:three_state_enable:rise_transition@0.0966ns,0.36pF |
 
 The two disable benches hold the output differently (charlib: an ideal source at the
 operating point's level; this bench: the pull and 10 nF) and agree within 0.02 % on the
-delays and 0.25 % on the transitions.
-
-Run time (ngspice one thread each, the largest netlists started first), measured on
-2026-12-17 with 2 workers on a shared 8-core machine: per start 8.5-10.2 s (hb_tinv_2),
-15.8-19.8 s (hb_tinv_4), 31-33 s (hb_tinv_8); the disable copies' own 2 ps transient
-adds under a second. `python3 -m haburst.xcheck` (9 cells x 3 corners): 358 s wall,
-most of it hb_swup (144-167 s per start on that day's load and netlist).
-
-Switch cells (hb_swbase, hb_swkeep, hb_swleg_1p0/1p4/2p0, hb_swup; 621 figures at
-the three corners, 0 failed), worst lib/sim per entry type: leakage_power 1.0016
-(hb_swleg_1p4 fast `!D1&!D2&!C`, 2.8 pW), cell_leakage_power 1.0000, the capacitance
-figures 0.9985-1.0003 (hb_swkeep slow PAUSE_B's fall figures the worst), the gate
-energies 0.9997-1.0000 where resolved, the keeper's PAUSE 0.38-0.62 inside the floor
-(above).
-Per ngspice start: 47-48 s for hb_swup (two 72 um gates of 32 fingers each, the largest
-extracted netlist), 1-8 s for the others; the switch cells add about 65 core-seconds per
-corner (one start each), about 100 s to `python3 -m haburst.xcheck` on 2 workers.
+delays and 0.3 % on the transitions.  The switch cells' gate energies agree within
+0.03 % where resolved; the keeper's PAUSE is round-off inside the floor (above).
 
 ### Where the two differ, and why
 
-* Pin energy of A (A toggling with EN=0, Y released): after A rises, charge keeps
-  flowing from VDD for nanoseconds (the released stack's internal node relaxes through
-  sub-threshold current; at 125 C the tail is largest). The figure therefore depends on
-  how long it is integrated. On hb_tinv_2 slow, slew 0.0966 ns, this bench's own
-  waveform gives -0.00222 pJ integrated to 1.78 ns (charlib's window: 1.2 x ramp +
-  1.5 ns + 40 ns/pF x load; the Liberty has -0.00223) and -0.00237 pJ to 6.4 ns (this
-  bench's slot). That is the 6 % at slow (up to 3.5 % at typ, < 1 % at fast); the 10 %
-  tolerance covers it. If the convention is meant as "until settled", charlib's pin
-  window is too short at slow.
-* Leakage: ngspice's `op` on the extracted netlist is reproducible only to about 1 % in
-  a state whose current is a few tens of pA: the same `!A&!EN&!Y` state of hb_tinv_4 at
-  fast gives 61.58 pW as the only circuit (charlib's figure), 61.75 pW with `option klu`,
-  60.79 pW among the other copies of this bench. The rails' milliohm resistors
-  (17 S) next to pA currents leave round-off in a source's branch current. The states
-  with the larger currents agree to < 0.1 %.
-* Disable transitions with the transient's 10 ps maximum step read 2 ps (7 %) long at
-  hb_tinv_2 typ: the cell's output current falls 80-20 % in 21-130 ps, too fast for
-  10 ps steps to resolve; the disable copies therefore run in a transient of their own at
-  2 ps (within 0.1 ps of 1 ps).
+* **The edge after a released interval** (pin energy; the fall capacitance of A with
+  EN = 0).  A rising with EN = 0 releases Y's stack, whose internal node then relaxes
+  (log t, "Window and settling"); the next edge (A falling, or EN rising to drive Y
+  again) finds it where the interval left it.  The convention fixes the window of the
+  releasing edge but not how long the output stays released before the next edge:
+  the characterizer's second edge comes at the end of its first window (1.7-2.8 ns after
+  the first), this bench's one slot later (22-76 ns).  On hb_tinv_8 slow at 0.0966 ns,
+  A's `fall_power` is 0.00771 pJ in the Liberty and 0.00726 here (+6.2 %); EN's
+  `rise_power` 0.02636 and 0.02769 (-4.8 %).  The same bench with its slot cut to
+  1.73 ns (so the second edge comes when the characterizer's does) reads 0.00765 and
+  0.02636: the interval, not either bench.  A's fall capacitance with EN = 0 (the
+  `fall_capacitance_range` min) differs by the same cause, -0.5 % at slow.  These are
+  the largest differences of the comparison (0.62, 0.55 of the tolerance).
+* **A->Y `fall_power` of a slow input into a light load at fast** (0.00009-0.0004 pJ,
+  the smallest arc energies): the Liberty reads 2.4 / 9.0 / 3.6 % (3.3e-6 / 8.3e-6 /
+  1.4e-5 pJ) above this bench for drive 2 / 4 / 8, and 2.8 / 10 / 4.3 % above this
+  bench's reference (0.00013832 / 0.000091332 / 0.00038163 pJ): inside the
+  characterizer's own step limit (2e-5 pJ) and this bench's floor (2e-5 pJ), so no
+  figure fails; the cause (the characterizer's slow-input short-circuit current, which
+  it now resolves with ramps in 60 ps pieces) is not settled here.
+* **Leakage**: ngspice's `op` on the extracted netlist is reproducible only to about 1 %
+  in a state whose current is a few tens of pA (the rails' milliohm resistors next to
+  pA currents leave round-off in a source's branch current); measured here <= 0.2 %.
 
 ## Layout of the runs
 
-`build/xcheck/CELL/CORNER/`: `bench.sp` (leakage copies and the control block),
-`tran.cir` (every transient probe but the disable ones, one commented line each),
-`dis.cir` (the disable probes), `.spiceinit`, `bench.log` (ngspice's output with the
-printed op currents), `tran.txt` and `dis.txt` (wrdata). Nothing else
-under `build/` is touched.
+`build/xcheck/CELL/CORNER/`: `bench.sp` (the leakage copies and the control block),
+`static.cir` (the static copies), `tran.cir` (every transient probe but the disable
+ones, one commented line each), `dis.cir` (the disable probes), `.spiceinit`,
+`bench.log` (ngspice's output with the printed op currents), `tran.txt` and `dis.txt`
+(wrdata); the reference's in `build/xcheck_ref/CELL/CORNER/`.  Nothing else under
+`build/` is touched.  A wrdata file that is missing, empty, without its header or a
+column, with a line of the wrong width, a field that is not a finite number, a time
+that does not increase, or that stops short of the transient's end fails the run
+(`xcheck_run.read_wrdata`; `tests/test_xcheck.py` plants each).  A run holds its
+folder's lock (`.lock`, `flock`) from writing the decks to reading the waveforms: a
+second run of the same cell and corner (a build step and a test at once) waits for it
+instead of writing over its files.
+
+Work done once: a start's outputs (`bench.log`, `tran.txt`, `dis.txt`) are kept under
+`build/xcheck/runs/KEY/` once they have been read and their static currents checked,
+KEY the sha256 of its deck files, the netlist they include, the `.spiceinit`, the
+kit's model and OSDI files (name, size, time) and the ngspice binary.  The same start
+again (the test fixture after `make xcheck`, a second `--summary`) copies them instead
+of running ngspice, and its ledger line says 0 CPU seconds; the measurements and the
+comparison are always redone.  A changed deck, netlist or kit runs again.
