@@ -96,7 +96,11 @@ PRINT_DIV = 2000                     # ngspice's tstep (sets its first step) = w
 REF_DIV = 8000                       # the accuracy reference (--reference): the step forced
                                      # to window / 8000, 4x finer than the forced step of
                                      # the characterizer before (window / 2000)
-LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"   # the leakage decks: operating points
+LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=3e-6"   # the leakage decks: operating points
+                                     # (at reltol 1e-6 one Hi-Z state of the kit's einvn_4
+                                     # at typ converged only by ngspice's transient fallback,
+                                     # to -823 pW; at 3e-6 every state of every cell and
+                                     # kit peer converges, within 1.3e-4 of 1e-6 elsewhere)
 LEAK_REF_OPTS = "gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500"   # ... their reference
 KLU_MIN = 1000                       # element lines from which a netlist is solved with KLU
 RAMP_SEGMENTS = 10                   # every input ramp as equal PWL pieces: at least 10,
@@ -696,6 +700,9 @@ def run_dir(cell: str, corner: str, job: str) -> Path:
     return tech.BUILD / "charlib" / cell / corner / job
 
 
+FALLBACK = "source stepping failed"     # ngspice's last DC method failed: transient op next
+
+
 def ngspice(deck: str, folder: Path) -> list[list[str]]:
     """Run a deck in batch in its own folder (haburst.spicerun); return the RES lines'
     fields.  A deck whose inputs (the deck, the netlist it includes, the kit's models and
@@ -705,6 +712,11 @@ def ngspice(deck: str, folder: Path) -> list[list[str]]:
     res = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("RES ")]
     if r.returncode != 0 or not res:
         raise RuntimeError(f"ngspice failed in {folder} (rc {r.returncode})")
+    if FALLBACK in r.stdout + r.stderr:
+        # Newton, gmin and source stepping all failed and ngspice took its transient
+        # fallback for an operating point: a solution it found that way is not trusted
+        raise RuntimeError(f"{folder}: an operating point converged only by ngspice's "
+                           f"transient fallback ('{FALLBACK}')")
     return res
 
 

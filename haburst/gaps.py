@@ -91,6 +91,16 @@ def rows(lib_dir: Path | str = tech.ROOT / "lib") -> list[dict]:
                     if target == "input_cap" and f.pin not in fn_inputs:
                         continue
                     sc = 1e3 if f.unit in ("ps", "fF") else 1.0
+                    if not (f.ours > 0 and f.kit > 0):
+                        # a figure that is not positive was not measured (a leakage
+                        # state solved to a negative power): never a pass
+                        out.append(dict(cell=cell, corner=corner, file=lib,
+                                        what=f"{cell} {corner} {f.key}",
+                                        target=f"<= {_ratio(limit)} of {spec.peer.cell}",
+                                        measured=f"not measured: ours {f.ours * sc:.4g} "
+                                                 f"{f.unit}, kit {f.kit * sc:.4g} {f.unit}",
+                                        met=False))
+                        continue
                     ratio = f.ours / f.kit
                     src = ", bench" if f.kit_from_bench else ""
                     out.append(dict(

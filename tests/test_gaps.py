@@ -247,3 +247,20 @@ def test_charlib_cost_row_reaches_gaps(monkeypatch):
         in gaps.render()
     monkeypatch.setattr(gaps, "CHARLIB_AB", CASES / "charlib_ab_inside.json")
     assert "characterizer: core-seconds" not in gaps.render()
+
+
+@pytest.mark.parametrize("ours, kit, met", [(1e-10, -8.2e-10, False), (-1e-12, 3e-10, False),
+                                            (0.0, 3e-10, False), (0.99e-10, 3e-10, True),
+                                            (1.01e-10, 3e-10, False)])
+def test_a_figure_that_is_not_positive_is_never_met(monkeypatch, ours, kit, met):
+    """A Hi-Z state whose kit bench solved to a negative power made ours / kit negative,
+    below every limit: such a figure is a row, 'not measured'.  Positive figures are
+    judged by their ratio (1/3 of 3e-10 is 1e-10: 0.99e-10 is inside, 1.01e-10 past it)."""
+    from haburst.report import Fig
+    cell = next(c for c in gaps.cells.CELLS if gaps.cells.spec(c).targets.get("hiz_leakage"))
+    fig = Fig("leakage A&!EN&!Y", "leak_hiz", "pW", ours, kit, True)
+    monkeypatch.setattr(gaps, "figures", lambda c, k, d=None: [fig] if c == cell else [])
+    rows = [r for r in gaps.rows() if r["what"] == f"{cell} typ leakage A&!EN&!Y"]
+    assert len(rows) == 1 and rows[0]["met"] is met, rows
+    if ours <= 0 or kit <= 0:
+        assert rows[0]["measured"].startswith("not measured")

@@ -265,7 +265,13 @@ def test_leakage_bench_check_catches_a_wrong_netlist(cell, tmp_path):
     assert wide != text
     bad = tmp_path / "wide.spice"
     bad.write_text(wide)
-    res = libcheck.bench_check(cell, "typ", bad)
+    try:
+        res = libcheck.bench_check(cell, "typ", bad)
+    except RuntimeError as e:
+        # the widened x8 stacks: an operating point that only ngspice's transient
+        # fallback finds is refused (charlib.FALLBACK), so the check does not pass
+        assert "transient fallback" in str(e), e
+        return
     assert not all(ok for *_, ok in res), res
 
 

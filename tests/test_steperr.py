@@ -307,3 +307,23 @@ def test_leakage_within_its_reference(monkeypatch, kit):
     bad = {w: (fast[w], ref[w]) for w in ref
            if abs(fast[w] - ref[w]) > steperr.limit("leakage", ref[w])}
     assert not bad, bad
+
+
+def test_an_operating_point_from_the_transient_fallback_is_refused(tmp_path, monkeypatch):
+    """ngspice that reports its DC methods all failed (and so took its transient
+    fallback) fails the run, whatever RES lines it printed."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    for warn in (True, False):
+        (fake / "ngspice").write_text(
+            "#!/bin/sh\necho 'RES 0 p=1e-10'\n" +
+            ("echo 'Warning: source stepping failed' >&2\necho 'Note: Transient op started' >&2\n"
+             if warn else ""))
+        (fake / "ngspice").chmod(0o755)
+        monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+        folder = tmp_path / f"run{int(warn)}"
+        if warn:
+            with pytest.raises(RuntimeError, match="transient fallback"):
+                charlib.ngspice("* fake deck\n.end\n", folder)
+        else:
+            assert charlib.ngspice("* fake deck\n.end\n", folder) == [["0", "p=1e-10"]]

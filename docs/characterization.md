@@ -162,7 +162,7 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 * **Reference.** `python3 -m haburst.charlib --reference` runs the same decks at a step
   forced to window / 8000 (`REF_DIV`: 4x finer than the forced step before), the
   leakage decks' operating points at `gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500`
-  (`LEAK_REF_OPTS`, against `gmin=1e-15 abstol=1e-16 reltol=1e-6`; tighter settings did
+  (`LEAK_REF_OPTS`, against `gmin=1e-15 abstol=1e-16 reltol=3e-6`; tighter settings did
   not converge on our extracted pre-drivers within a minute, and these do not on the kit's
   einvn_2 and einvn_4 CDL at typ; where they converge, every state of every cell and kit
   peer at every corner lies within 9e-6 of the production figure), and
@@ -294,7 +294,7 @@ edges) at the reference step on every run.
 | `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the window (until Y has settled within 0.1 mV of its rail), less the leakage (VDD's DC current in the state before the edge until it starts, in the state after it for the rest of the window: operating points); `rise_power` = E(VDD) - VDD x Q_load (the load's share, C_load x VDD^2 once settled, which STA counts as switching power; Q_load read by a 0 V source in series with the load), `fall_power` = E(VDD). Negative values are real: the input's gate charge flows into VDD. |
 | pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge over its half of the window (from 1.2 x ramp + 1.5 ns, doubled until every driven output has settled), less the leakage (the DC currents of the states before and after the edge, as for the arcs). At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling): with the leakage subtracted by operating points, that current is counted as the edge's while the window lasts |
 | pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
-| leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16` |
+| leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16`, `reltol=3e-6` (`LEAK_OPTS`: at 1e-6 a Hi-Z state of the kit's einvn_4 at typ converged only through ngspice's transient fallback, to -823 pW, which GAPS then took for a met target; now every run in which ngspice reports `source stepping failed`, its last DC method, fails, and a figure that is not positive is a GAPS row, never a pass) |
 | leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own); `when` names Y's level too, as the kit's einvn_2 does |
 | leakage, Hi-Z states | (A,EN) = (0,0), (1,0), each with Y held at VSS and at VDD by an ideal source: four states (`!A&!EN&!Y`, `!A&!EN&Y`, `A&!EN&!Y`, `A&!EN&Y`) |
 | `cell_leakage_power` | mean over the four input states, each Hi-Z state the mean of its two Y levels |

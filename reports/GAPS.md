@@ -1,13 +1,13 @@
 # GAPS: targets not met
 
-Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 61 of 91 figures unmet.
+Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 62 of 91 figures unmet.
 
 | what | target | measured |
 | --- | --- | --- |
 | hb_tinv_2 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (46.11 pW) | 90.43 pW (0.654x kit 138.3 pW, bench) |
 | hb_tinv_2 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (32.54 pW) | 84.69 pW (0.867x kit 97.63 pW, bench) |
 | hb_tinv_2 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (41.95 pW) | 107.9 pW (0.857x kit 125.8 pW, bench) |
-| hb_tinv_2 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (26.82 pW) | 66.95 pW (0.832x kit 80.47 pW, bench) |
+| hb_tinv_2 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (26.82 pW) | 66.95 pW (0.832x kit 80.46 pW, bench) |
 | hb_tinv_2 typ leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (201.6 pW) | 209 pW (1.037x kit 201.6 pW) |
 | hb_tinv_2 typ leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (279.3 pW) | 286.7 pW (1.027x kit 279.3 pW) |
 | hb_tinv_2 typ C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.553 fF) | 6.755 fF (1.289x kit 5.243 fF, bench) |
@@ -27,6 +27,7 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_2 fast C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.636 fF) | 6.835 fF (1.287x kit 5.309 fF, bench) |
 | hb_tinv_4 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (87.91 pW) | 148.2 pW (0.562x kit 263.7 pW, bench) |
 | hb_tinv_4 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (60.6 pW) | 136.7 pW (0.752x kit 181.8 pW, bench) |
+| hb_tinv_4 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (79.82 pW) | 183 pW (0.764x kit 239.5 pW, bench) |
 | hb_tinv_4 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (49.35 pW) | 101.2 pW (0.684x kit 148 pW, bench) |
 | hb_tinv_4 typ C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.27 fF) | 13.67 fF (1.392x kit 9.819 fF, bench) |
 | hb_tinv_4 slow leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (988.5 pW) | 2577 pW (0.869x kit 2965 pW, bench) |

@@ -36,7 +36,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage !A&!EN&Y (kit: bench) | pW | 84.69 | 97.63 | 0.867 |
 | leakage !A&EN&Y | pW | 209 | 201.6 | 1.037 |
 | leakage A&!EN&!Y (kit: bench) | pW | 107.9 | 125.8 | 0.857 |
-| leakage A&!EN&Y (kit: bench) | pW | 66.95 | 80.47 | 0.832 |
+| leakage A&!EN&Y (kit: bench) | pW | 66.95 | 80.46 | 0.832 |
 | leakage A&EN&!Y | pW | 286.7 | 279.3 | 1.027 |
 | cell_leakage_power | pW | 167.7 | 240.4 | 0.697 |
 

@@ -35,7 +35,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage !A&!EN&!Y (kit: bench) | pW | 148.2 | 263.7 | 0.562 |
 | leakage !A&!EN&Y (kit: bench) | pW | 136.7 | 181.8 | 0.752 |
 | leakage !A&EN&Y | pW | 385.3 | 399.5 | 0.964 |
-| leakage A&!EN&!Y (kit: bench) | pW | 183 | -823.2 | -0.222 |
+| leakage A&!EN&!Y (kit: bench) | pW | 183 | 239.5 | 0.764 |
 | leakage A&!EN&Y (kit: bench) | pW | 101.2 | 148 | 0.684 |
 | leakage A&EN&!Y | pW | 540.8 | 555 | 0.974 |
 | cell_leakage_power | pW | 302.7 | 477.3 | 0.634 |
