@@ -147,7 +147,12 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   the window's end (`SETTLE_V`; a disable table: until the pin current is under 2 % of
   its first value); a point that has not settled then fails, naming the window. The
   pins deck applies the same to each of its two edges (the second edge starts at the
-  first half's end).
+  first half's end). An edge after which the cell drives no output (A toggling or EN
+  falling with the output released) has nothing to settle: its window is the formula's
+  first one, 1.2 x ramp + 1.5 ns + 40 ns/pF x load, and the figure is taken over it (the
+  released nodes' current falls off like 1/t, so a longer window reads more: 8 % more pin
+  energy at slow from 2 to 9 ns, measured by the independent bench, `docs/xcheck.md`,
+  which takes the same window for those edges).
 * **Energy.** The charge drawn from VDD over the window less its static part, and for a
   rising output less the charge that went into the load (read by a 0 V source in series
   with the load): the static part is VDD's DC current in the state before the edge
