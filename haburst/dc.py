@@ -220,11 +220,7 @@ def accuracy(fresh: dict, ref: dict) -> tuple[list[refcheck.Figure], list[str]]:
     {"extracted"|"schematic": {switch: {r20, r150, ioff}}}}}}) against the same run at
     the reference's numerics: (the figures, one line per figure beyond its tolerance,
     missing or garbled)."""
-    errs = []
-    for r, want in ((fresh, "method"), (ref, "reference")):
-        if not isinstance(r, dict) or r.get("numerics") != want:
-            got = r.get("numerics") if isinstance(r, dict) else type(r).__name__
-            errs.append(f"numerics: {got!r} where the {want}'s are expected")
+    errs = refcheck.numerics(fresh, ref)
     if errs:
         return [], errs
     return refcheck.check(fresh.get("figures"), ref.get("figures"), TOLERANCE,

@@ -33,6 +33,17 @@ class Figure:
         return self.err / self.limit if self.limit else (0.0 if self.err == 0 else math.inf)
 
 
+def numerics(fresh, ref) -> list[str]:
+    """A run of the method and one of the reference, as their "numerics" say; else
+    one line each."""
+    errs = []
+    for r, want in ((fresh, "method"), (ref, "reference")):
+        if not isinstance(r, dict) or r.get("numerics") != want:
+            got = r.get("numerics") if isinstance(r, dict) else type(r).__name__
+            errs.append(f"numerics: {got!r} where the {want}'s are expected")
+    return errs
+
+
 def limit(tol: tuple[float, float], ref: float) -> float:
     absolute, relative = tol
     return max(absolute, relative * abs(ref))
