@@ -38,7 +38,7 @@ T_EV = 0.2e-9                        # an event starts this long after its slot 
 T_SET = 3e-9                         # slot = T_EV + the longest ramp + T_SET
 K_SET = 50e-9 / 1e-12                # + K_SET x the largest load: 50 ns per pF of load,
                                      # the same for every cell (no drive scale): the
-                                     # weakest cell's (hb_tinv_2) settling at slow with a
+                                     # weakest pre-driver's (drive 2) settling at slow with a
                                      # margin; a stronger cell's slot is longer than it
                                      # needs, which costs little with a controlled step
 V_SETTLE = 20e-6                     # settled: at the end of each slot every output the
@@ -68,7 +68,7 @@ DIS_END = 0.02                       # ... their pin current under 2 % of its fi
 # The default chgtol (1e-14 C) is above a gate's charge here, so the default control
 # lets an edge go by in a few steps; 1e-18 C puts every charge of the cell under
 # control, and trtol 1 (default 7) takes the truncation error at its estimate.  The
-# matrix is solved by KLU (ngspice's default, Sparse, spends most of hb_swup's time
+# matrix is solved by KLU (ngspice's default, Sparse, spends most of the upper switch pair's time
 # factoring 14 copies of its R/C netlist).  Accuracy against the reference (the same
 # bench with the step forced 4x finer than this bench's former 10 ps, and Sparse):
 # docs/xcheck.md, "Time step and its reference".
@@ -87,7 +87,7 @@ PRE_EDGE = 20e-12                    # a breakpoint 20 ps before every ramp: aft
                                      # slot the step enters the ramp at 20 ps at most, and
                                      # ngspice's first step after the ramp's own breakpoint
                                      # is a tenth of that (without it, the second edge of
-                                     # hb_tinv_4 fast read A's fall charge 0.08 % low)
+                                     # the drive-4 pre-driver at fast read A's fall charge 0.08 % low)
 # the reference: the same bench with the step forced
 TMAX_REF = 2.5e-12                   # 4x finer than the former 10 ps
 DIS_TMAX_REF = 0.4e-12               # 5x finer than the disable copies' former 2 ps

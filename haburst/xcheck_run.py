@@ -164,7 +164,7 @@ def run(files: dict[str, str], folder: Path, timeout: float = TIMEOUT
     if "source stepping failed" in text:
         # Newton, gmin stepping and source stepping all failed on an operating point and
         # ngspice took the end of a transient instead ("optran"): the static copies'
-        # op at abstol 1e-16 did that at hb_tinv_8 fast and read 150x their current
+        # op at abstol 1e-16 did that for the drive-8 pre-driver at fast and read 150x their current
         raise XcheckError(f"an operating point did not converge in {folder} (ngspice fell "
                           f"back to a transient), see bench.log")
     return text, ru.ru_utime + ru.ru_stime, wall, key
