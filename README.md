@@ -38,7 +38,7 @@ Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns
 | cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
 | --- | --- | --- | --- | --- | --- | --- |
 | hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 499.5 / 475.3 (1.05x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.755 / 5.243 (1.29x) |
-| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 502.9 / 476.1 (1.06x) | 136.7 / 181.8 (0.75x) | 540.8 / 555 (0.97x) | 13.67 / 9.819 (1.39x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 502.9 / 476.1 (1.06x) | 183 / 239.5 (0.76x) | 540.8 / 555 (0.97x) | 13.67 / 9.819 (1.39x) |
 | hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 502.9 / 477.5 (1.05x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.02 / 18.83 (1.38x) |
 
 Switch cells at typ (no kit peer): R_on at Vgs = VDD and |Vds| 20 mV, off current at the |Vds| each switch holds in use (haburst.dc, extracted netlist); C and leakage from the Liberty; per cell and corner in reports/NAME.md.
@@ -171,3 +171,29 @@ python3 -m pytest -q tests/test_row.py tests/test_bridge.py   # sign-off, straps
 
 The bench's decks, as they run on the extracted row, are `tests/cases/hb_swrow_bench/`.
 The routed block holds the row as a hard macro (`python3 -m haburst.flow all`).
+
+## CI's cost: what shows it done
+
+The characterizer lets ngspice choose its step under a charge tolerance far below the
+cells' charges, caps it at window / 100 and 40 ps, runs every point until its outputs
+have settled within 0.1 mV of their rails, and subtracts the leakage from its energies
+by operating points (`docs/characterization.md`, "Time step and window"). Its accuracy
+reference is the same decks at a step forced 4x finer than the step it forced before.
+Every build step and every test records its core-seconds in a ledger, and `make test`
+ends with the report of its own run (`docs/cost.md`).
+
+```sh
+python3 -m haburst.charlib --reference --out build/lib_ref   # the reference (hours)
+python3 -m haburst.steperr --ref-dir build/lib_ref           # every entry of build/lib
+                                   # against it: within 0.5 %, 0.5 ps or 2e-5 pJ
+python3 -m pytest -q tests/test_steperr.py   # spot check at the reference step, the
+                                   # settling, the leakage's subtraction, the limits
+make test                          # ... ends with reports/ci_cost.md and .json
+make cost                          # the report of the run that ended last
+python3 -m haburst.costab          # this characterizer and 6aaea3b's side by side on
+                                   # two core pairs -> reports/charlib_ab.json
+python3 -m haburst.mission         # every part the mission names: built, or missing
+python3 -m pytest -q tests/test_gaps.py tests/test_cost.py tests/test_ids.py
+```
+
+<!-- issue 16 figures: written after the clean-clone run -->
