@@ -85,6 +85,8 @@ TRAN_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-4"
 DIS_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-5"   # a disable table: the current into the
                                      # held pin falls in 20-400 ps while no charge of the
                                      # circuit moves much (7 transients a table)
+EN_OPTS = TRAN_OPTS                  # an enable table: times only
+PIN_OPTS = TRAN_OPTS                 # the pins deck
 TMAX_DIV = 100                       # maximum step = window / TMAX_DIV, and at most
 TMAX_ABS = 40e-12                    # 40 ps: while a slow input ramps into a heavy load
                                      # the supply current is a short-circuit current that
@@ -528,7 +530,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                 body += _meas_block(f"{i} {j}", lines, names, keep=["yend", "settled", "tw"])
     save = [f"v({pin})", f"v({y})", f"i({iy})"] if dis else \
         [f"v({pin})", f"v({y})", f"i(v{pw})", f"i(vl_{y})"]
-    return "\n".join(net + _control(body, dut.opts(DIS_OPTS if dis else TRAN_OPTS), save)) + "\n"
+    return "\n".join(net + _control(body, dut.opts(DIS_OPTS if dis else EN_OPTS if enable else TRAN_OPTS), save)) + "\n"
 
 
 def _state_held(spec: CellSpec, env: dict[str, int], levels: dict[str, int],
@@ -646,7 +648,7 @@ def deck_pins(dut: Dut, corner: str) -> str:
     save = [f"i(v{p.lower()})" for p in spec.inputs] + \
         [f"v({o.name.lower()})" for o in spec.outputs] + \
         [f"i(v{src.lower()})" for src, _, _ in _drawing(held)]
-    return "\n".join(net + _control(body, dut.opts(TRAN_OPTS), save)) + "\n"
+    return "\n".join(net + _control(body, dut.opts(PIN_OPTS), save)) + "\n"
 
 
 def deck_terms(dut: Dut, corner: str) -> str:

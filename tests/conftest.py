@@ -27,6 +27,8 @@ _RANK = {"passed": 0, "skipped": 1, "failed": 2}
 
 
 def pytest_collection_finish(session):
+    if session.config.getoption("collectonly"):
+        return          # a collection alone (test_ids's) runs nothing: no session of a run
     os.environ.setdefault("HB_GOAL", "pytest")        # pytest outside make
     cost.run_id()
     files = sorted({item.nodeid.split("::")[0] for item in session.items})
@@ -36,7 +38,7 @@ def pytest_collection_finish(session):
 
 
 def pytest_sessionfinish(session, exitstatus):
-    if os.environ.get("HB_RUN"):
+    if os.environ.get("HB_RUN") and not session.config.getoption("collectonly"):
         cost.append(cost.LEDGER, dict(kind="session_end", run=os.environ["HB_RUN"],
                                       end=time.time(), exitstatus=int(exitstatus)))
 

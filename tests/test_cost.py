@@ -281,3 +281,17 @@ def test_record_job_refuses_a_missing_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("HB_COST_DIR", str(tmp_path))
     with pytest.raises(cost.CostError, match="cpu_s = nan"):
         cost.record_job("charlib", "c", "typ", "pins", float("nan"), 1.0)
+
+
+def test_a_collection_alone_writes_no_session(tmp_path):
+    """`pytest --collect-only` (test_ids runs one inside `make test`) runs no test: with
+    the run's HB_RUN inherited, its session line made CI's run show two sessions."""
+    env = dict(os.environ, HB_RUN="r-collect-only", HB_COST_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q",
+                        "tests/test_cost.py"], cwd=tech.ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-500:]
+    assert "test_a_collection_alone_writes_no_session" in p.stdout
+    led = tmp_path / cost.LEDGER
+    lines = led.read_text().splitlines() if led.exists() else []
+    assert not [ln for ln in lines if '"r-collect-only"' in ln]

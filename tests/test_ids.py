@@ -5,6 +5,7 @@ names, for each one that is gone, the test that now holds its check (a line: old
 then the new ID, tab-separated)."""
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 
@@ -22,8 +23,9 @@ def _read(path):
 
 
 def collected() -> set[str]:
+    env = {k: v for k, v in os.environ.items() if k not in ("HB_RUN", "HB_COST_STEP")}
     p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "tests"],
-                       cwd=tech.ROOT, capture_output=True, text=True)
+                       cwd=tech.ROOT, capture_output=True, text=True, env=env)
     ids = {ln.strip() for ln in p.stdout.splitlines() if "::" in ln}
     if p.returncode != 0 or not ids:
         raise AssertionError(f"pytest --collect-only failed (rc {p.returncode}): {p.stdout[-500:]}")
