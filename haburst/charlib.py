@@ -87,13 +87,10 @@ DIS_OPTS = "chgtol=1e-18 trtol=1 reltol=1e-5"   # a disable table: the current i
                                      # circuit moves much (7 transients a table)
 EN_OPTS = TRAN_OPTS                  # an enable table: times only
 PIN_OPTS = TRAN_OPTS                 # the pins deck
-TMAX_DIV = 100                       # maximum step = window / TMAX_DIV, and at most
-TMAX_ABS = 40e-12                    # 40 ps: while a slow input ramps into a heavy load
-                                     # the supply current is a short-circuit current that
-                                     # no charge shows to the step control (the x8
-                                     # pre-driver at typ, 2.5 ns into 1.44 pF: fall_power
-                                     # 0.83 % from the reference at window / 100, 0.20 %
-                                     # with this cap and RAMP_PIECE; docs/characterization.md)
+TMAX_DIV = 100                       # maximum step = window / TMAX_DIV (a further cap of
+                                     # 40 ps where a short-circuit current flows moved no
+                                     # entry against the reference once the ramps are cut
+                                     # in pieces, RAMP_PIECE, and cost a tenth more steps)
 PRINT_DIV = 2000                     # ngspice's tstep (sets its first step) = window / 2000
 REF_DIV = 8000                       # the accuracy reference (--reference): the step forced
                                      # to window / 8000, 4x finer than the forced step of
@@ -105,11 +102,12 @@ LEAK_OPTS = "gmin=1e-15 abstol=1e-16 reltol=3e-6"   # the leakage decks: operati
                                      # kit peer converges, within 1.3e-4 of 1e-6 elsewhere)
 LEAK_REF_OPTS = "gmin=1e-16 abstol=1e-16 reltol=1e-7 itl1=500"   # ... their reference
 KLU_MIN = 1000                       # element lines from which a netlist is solved with KLU
-RAMP_SEGMENTS = 10                   # every input ramp as equal PWL pieces: at least 10,
-RAMP_PIECE = 60e-12                  # and none longer than 60 ps (the x8 pre-driver at
+RAMP_SEGMENTS = 1                    # an input ramp as one PWL piece (its corners are
+                                     # breakpoints), except where fine:
+RAMP_PIECE = 60e-12                  # equal pieces of at most 60 ps (the x8 pre-driver at
                                      # fast, A rising in 1.07 ns into 0.19 pF: fall_power
-                                     # 0.53 % from the reference with 10 pieces of 107 ps
-                                     # under the 40 ps cap, 0.43 % with 18 of 60 ps)
+                                     # 0.53 % from the reference with 10 pieces of 107 ps,
+                                     # 0.43 % with 18 of 60 ps)
 SETTLE_V = 1e-4                      # settled: every driven output within 0.1 mV of its rail
 SETTLE_TRIES = 4                     # the window doubles at most SETTLE_TRIES - 1 times
 REFERENCE = False                    # the fine reference instead of the controlled step
@@ -225,8 +223,8 @@ def _pwl(points) -> str:
 
 
 def ramp_pieces(r: float, fine: bool = True) -> int:
-    """The equal pieces a ramp lasting r (s) is written as; fine: none longer than
-    RAMP_PIECE (the decks whose energies carry a short-circuit current)."""
+    """The equal pieces a ramp lasting r (s) is written as: RAMP_SEGMENTS; fine (the
+    decks whose energies carry a short-circuit current): none longer than RAMP_PIECE."""
     return max(RAMP_SEGMENTS, math.ceil(r / RAMP_PIECE - 1e-9)) if fine else RAMP_SEGMENTS
 
 
@@ -325,14 +323,12 @@ def _meas_block(tag: str, lines: list[str], names: list[str],
     return out
 
 
-def _tran(end: str, fine: bool = True) -> list[str]:
+def _tran(end: str) -> list[str]:
     """A transient from 0 to the vector `end` (s): ngspice's controlled step, capped at
-    end / TMAX_DIV and at TMAX_ABS; with REFERENCE, the step forced to end / REF_DIV."""
+    end / TMAX_DIV; with REFERENCE, the step forced to end / REF_DIV."""
     if REFERENCE:
         return [f"let tstep_ = {end} / {REF_DIV}", f"tran $&tstep_ $&{end}"]
-    return [f"let tstep_ = {end} / {PRINT_DIV}",
-            f"let tmax_ = min({end} / {TMAX_DIV}, {TMAX_ABS:g})" if fine else
-            f"let tmax_ = {end} / {TMAX_DIV}",
+    return [f"let tstep_ = {end} / {PRINT_DIV}", f"let tmax_ = {end} / {TMAX_DIV}",
             f"tran $&tstep_ $&{end} 0 $&tmax_"]
 
 
@@ -349,7 +345,7 @@ def _static_ops(pin: str, levels: list[tuple[float, str]], srcs: list[str]) -> l
 
 
 def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
-             end: str = "tw", fine: bool = True) -> list[str]:
+             end: str = "tw") -> list[str]:
     """One transient whose window, the vector tw, starts at `window` (s) and doubles,
     up to SETTLE_TRIES runs, until every check holds.  stim: lines run before each run
     (they may use $&tw and derive vectors from it); end: the vector the run stops at;
@@ -363,7 +359,7 @@ def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
     out = ["setplot const"] + [f"let {n} = -1e30" for n in names]
     out += [f"let tw = {window:.6g}", "let try_ = 0", "let settled = 0",
             f"dowhile try_ lt {SETTLE_TRIES}"]
-    out += ["  " + ln for ln in stim + _tran(end, fine) + [m for m, _ in checks]]
+    out += ["  " + ln for ln in stim + _tran(end) + [m for m, _ in checks]]
     out += ["  let settled = " + (" and ".join(f"({c})" for c in conds) if conds else "1"),
             "  if settled", "    break", "  end", "  let try_ = try_ + 1",
             f"  if try_ lt {SETTLE_TRIES}", "    let tw = tw * 2", "  end", "end"]
@@ -479,9 +475,9 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         # V0: where the cell holds its output against the pull; then held there
         body += [f"alter @v{pin}[pwl] = [ 0 {v0:.6g} 1 {v0:.6g} ]", "op", f"let vy0 = v({y})",
                  "set vhold = $&vy0", f"alter vhold_{y} dc = $&vy0", f"alter rhold_{y} 1m"]
-    # a combinational table's energies carry the short-circuit current: its step and
-    # ramp resolved finely (TMAX_ABS, RAMP_PIECE); an enable or disable table has no
-    # energy, its times are resolved by the step control alone
+    # a combinational table's energies carry the short-circuit current: its ramp in
+    # fine pieces (RAMP_PIECE); an enable or disable table has no energy, its times are
+    # resolved by the step control alone
     fine = arc.kind == "combinational"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
@@ -499,7 +495,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                           ("let twe = tw * 0.9999", ""),
                           (f"meas tran iend find {cur} at=$&twe",
                            "" if pull else f"abs(iend) lt {DIS_END:g} * abs(i0)")]
-                body += _settled(tstop, stim, checks, fine=fine)
+                body += _settled(tstop, stim, checks)
                 lines = [f"let ih = i0 * {DIS_HALF:g}",
                          f"let ia = i0 * {DIS_HI:g}",
                          f"let ib = i0 * {DIS_LO:g}",
@@ -515,7 +511,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                 checks = [("let twe = tw * 0.9999", ""),
                           (f"meas tran yend find v({y}) at=$&twe",
                            f"abs(yend - {rail:.6g}) lt {SETTLE_V:g}")]
-                body += _settled(tstop, stim, checks, fine=fine)
+                body += _settled(tstop, stim, checks)
                 a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
                 lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}={nth}",
                          f"meas tran t trig v({y}) val={a_:.6g} {edge}={nth} "
@@ -609,7 +605,7 @@ def deck_pins(dut: Dut, corner: str) -> str:
             body += _static_ops(p.lower(), [(a, "sa"), (b, "sb")],
                                 [src.lower() for src, _, _ in _drawing(held)])
         for s, cl, tag in points:
-            # the capacitance points finely resolved (TMAX_ABS, RAMP_PIECE); the pin
+            # the capacitance points' ramps in fine pieces (RAMP_PIECE); the pin
             # energies (no output moves between 0 and 1) by the step control alone
             fine = kind == "cap"
             pts1, r = _ramp(a, b, T0, s, fine)
@@ -630,7 +626,7 @@ def deck_pins(dut: Dut, corner: str) -> str:
                         name = f"y{n}_{o.name.lower()}"
                         checks.append((f"meas tran {name} find v({o.name.lower()}) at=$&{at}",
                                        f"abs({name} - {int(val) * vdd:.6g}) lt {SETTLE_V:g}"))
-            body += _settled(_tstop(r, cl), stim, checks, end="tw2", fine=fine)
+            body += _settled(_tstop(r, cl), stim, checks, end="tw2")
             lines = ["meas tran q1 integ i(v" + p.lower() + ") from=0 to=$&tw",
                      "meas tran q2 integ i(v" + p.lower() + ") from=$&tw to=$&tw2"]
             names = ["q1", "q2"]
@@ -671,7 +667,7 @@ def deck_terms(dut: Dut, corner: str) -> str:
         back, pts2 = _ramp_at("tw", b, a, r, False)
         stim = back + [f"let tw2 = 2 * tw - {T0:.6g}",
                        f"alter @v{t.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]"]
-        body += _settled(_tstop(r, 0.0), stim, [], end="tw2", fine=False)
+        body += _settled(_tstop(r, 0.0), stim, [], end="tw2")
         lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to=$&tw",
                  f"meas tran q2 integ i(v{t.lower()}) from=$&tw to=$&tw2"]
         body += _meas_block(str(k), lines, ["q1", "q2"])

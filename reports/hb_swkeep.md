@@ -26,14 +26,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 2497 |
 | K4 R_on at Vds 150 mV | ohm | 2987 |
 | K4 off current at Vds 1.2 V | nA | 0.005137 |
-| C(PAUSE) mean | fF | 1.712 |
+| C(PAUSE) mean | fF | 1.711 |
 | C(PAUSE) rise | fF | 1.712 |
-| C(PAUSE) fall | fF | 1.712 |
-| C(PAUSE_B) mean | fF | 1.584 |
+| C(PAUSE) fall | fF | 1.71 |
+| C(PAUSE_B) mean | fF | 1.583 |
 | C(PAUSE_B) rise | fF | 1.584 |
 | C(PAUSE_B) fall | fF | 1.583 |
-| C(G1) terminal, switches open | fF | 0.4007 |
-| C(G2) terminal, switches open | fF | 0.4007 |
+| C(G1) terminal, switches open | fF | 0.4006 |
+| C(G2) terminal, switches open | fF | 0.4006 |
 | C(D1) terminal, switches open | fF | 0.4849 |
 | C(D2) terminal, switches open | fF | 0.4849 |
 | leakage !PAUSE&!PAUSE_B | pW | 20.72 |
@@ -59,16 +59,16 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 4001 |
 | K4 R_on at Vds 150 mV | ohm | 5038 |
 | K4 off current at Vds 1.08 V | nA | 0.03452 |
-| C(PAUSE) mean | fF | 1.644 |
-| C(PAUSE) rise | fF | 1.645 |
-| C(PAUSE) fall | fF | 1.643 |
+| C(PAUSE) mean | fF | 1.645 |
+| C(PAUSE) rise | fF | 1.646 |
+| C(PAUSE) fall | fF | 1.644 |
 | C(PAUSE_B) mean | fF | 1.532 |
 | C(PAUSE_B) rise | fF | 1.532 |
 | C(PAUSE_B) fall | fF | 1.532 |
-| C(G1) terminal, switches open | fF | 0.4176 |
-| C(G2) terminal, switches open | fF | 0.4176 |
-| C(D1) terminal, switches open | fF | 0.5034 |
-| C(D2) terminal, switches open | fF | 0.5034 |
+| C(G1) terminal, switches open | fF | 0.4175 |
+| C(G2) terminal, switches open | fF | 0.4175 |
+| C(D1) terminal, switches open | fF | 0.5032 |
+| C(D2) terminal, switches open | fF | 0.5032 |
 | leakage !PAUSE&!PAUSE_B | pW | 77.09 |
 | leakage !PAUSE&PAUSE_B | pW | 287.1 |
 | leakage PAUSE&!PAUSE_B | pW | 4.765 |
@@ -98,10 +98,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(PAUSE_B) mean | fF | 1.641 |
 | C(PAUSE_B) rise | fF | 1.641 |
 | C(PAUSE_B) fall | fF | 1.641 |
-| C(G1) terminal, switches open | fF | 0.3877 |
-| C(G2) terminal, switches open | fF | 0.3877 |
-| C(D1) terminal, switches open | fF | 0.4715 |
-| C(D2) terminal, switches open | fF | 0.4715 |
+| C(G1) terminal, switches open | fF | 0.3876 |
+| C(G2) terminal, switches open | fF | 0.3876 |
+| C(D1) terminal, switches open | fF | 0.4714 |
+| C(D2) terminal, switches open | fF | 0.4714 |
 | leakage !PAUSE&!PAUSE_B | pW | 31.83 |
 | leakage !PAUSE&PAUSE_B | pW | 34.93 |
 | leakage PAUSE&!PAUSE_B | pW | 82.84 |

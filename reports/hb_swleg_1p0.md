@@ -90,7 +90,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) mean | fF | 2.494 |
 | C(D2) rise | fF | 2.517 |
 | C(D2) fall | fF | 2.472 |
-| C(C) mean | fF | 4.794 |
+| C(C) mean | fF | 4.793 |
 | C(C) rise | fF | 4.838 |
 | C(C) fall | fF | 4.749 |
 | C(OUTP) terminal, switches open | fF | 11.53 |

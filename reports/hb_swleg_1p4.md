@@ -59,7 +59,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) rise | fF | 2.942 |
 | C(D2) fall | fF | 2.885 |
 | C(C) mean | fF | 5.631 |
-| C(C) rise | fF | 5.689 |
+| C(C) rise | fF | 5.688 |
 | C(C) fall | fF | 5.574 |
 | C(OUTP) terminal, switches open | fF | 12 |
 | C(OUTN) terminal, switches open | fF | 11.96 |

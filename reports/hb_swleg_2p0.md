@@ -92,7 +92,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D2) fall | fF | 4.269 |
 | C(C) mean | fF | 8.432 |
 | C(C) rise | fF | 8.52 |
-| C(C) fall | fF | 8.345 |
+| C(C) fall | fF | 8.344 |
 | C(OUTP) terminal, switches open | fF | 12.49 |
 | C(OUTN) terminal, switches open | fF | 12.46 |
 | leakage !D1&!D2&!C | pW | 1.43 |

@@ -52,7 +52,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(G2) rise | fF | 175.8 |
 | C(G2) fall | fF | 175.8 |
 | C(OUTP) terminal, switches open | fF | 269.7 |
-| C(OUTN) terminal, switches open | fF | 269.6 |
+| C(OUTN) terminal, switches open | fF | 269.5 |
 | leakage !G1&!G2 | pW | 9707 |
 | leakage !G1&G2 | pW | 4890 |
 | leakage G1&!G2 | pW | 4890 |

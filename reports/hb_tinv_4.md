@@ -16,9 +16,9 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 502.9 | 476.1 | 1.056 |
+| A->Y cell_rise | ps | 503 | 476.1 | 1.057 |
 | A->Y cell_fall | ps | 358.3 | 378.7 | 0.946 |
-| A->Y rise_transition | ps | 597.8 | 538.7 | 1.110 |
+| A->Y rise_transition | ps | 598.2 | 538.7 | 1.110 |
 | A->Y fall_transition | ps | 373.8 | 372.7 | 1.003 |
 | EN enable, Y Z->1 | ps | 616.8 | 467.6 | 1.319 |
 | EN enable, Y Z->0 | ps | 591.1 | — | — |
@@ -27,7 +27,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(A) mean | fF | 13.67 | 7.962 | 1.716 |
 | C(A) rise | fF | 13.58 | 8.135 | 1.669 |
 | C(A) fall | fF | 13.76 | 7.788 | 1.766 |
-| C(A) mean (kit: bench) | fF | 13.67 | 9.819 | 1.392 |
+| C(A) mean (kit: bench) | fF | 13.67 | 9.818 | 1.392 |
 | C(EN) mean | fF | 1.924 | 9.063 | 0.212 |
 | C(EN) rise | fF | 1.924 | 10.4 | 0.185 |
 | C(EN) fall | fF | 1.924 | 7.73 | 0.249 |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.7 | 76.73 | 35.81 .. 189.5 | 102.2 | 51.36 .. 286.2 | 0.751 |
+| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.6 | 76.72 | 35.81 .. 189.7 | 102.2 | 51.36 .. 286.2 | 0.751 |
 | EN disable cell_fall, Y 1->Z | 192.3 | 122.7 .. 675.2 | -13.41 | -401.2 .. 16.69 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 50.89 | 50.87 .. 79.61 | 40.04 | 12.85 .. 172.8 | 102.2 | 51.36 .. 286.2 | 0.392 |
-| EN disable fall_transition, Y 1->Z | 70.53 | 70.52 .. 331.4 | 86.22 | 10.6 .. 1263 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 50.89 | 50.87 .. 79.8 | 40.07 | 12.85 .. 172.7 | 102.2 | 51.36 .. 286.2 | 0.392 |
+| EN disable fall_transition, Y 1->Z | 70.55 | 70.51 .. 331.5 | 86.23 | 10.6 .. 1263 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -58,18 +58,18 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 749.4 | 704.9 | 1.063 |
+| A->Y cell_rise | ps | 749.5 | 704.9 | 1.063 |
 | A->Y cell_fall | ps | 545.1 | 563.4 | 0.968 |
-| A->Y rise_transition | ps | 914.2 | 831.3 | 1.100 |
+| A->Y rise_transition | ps | 914.3 | 831.3 | 1.100 |
 | A->Y fall_transition | ps | 608.9 | 601 | 1.013 |
 | EN enable, Y Z->1 | ps | 926.7 | 702.5 | 1.319 |
-| EN enable, Y Z->0 | ps | 918.2 | — | — |
+| EN enable, Y Z->0 | ps | 918.1 | — | — |
 | EN disable, Y 0->Z | ps | 412.8 | 139 | 2.970 |
 | EN disable, Y 1->Z | ps | 236.8 | — | — |
 | C(A) mean | fF | 13.35 | 7.802 | 1.711 |
 | C(A) rise | fF | 13.26 | 8.112 | 1.635 |
 | C(A) fall | fF | 13.43 | 7.492 | 1.793 |
-| C(A) mean (kit: bench) | fF | 13.35 | 9.41 | 1.418 |
+| C(A) mean (kit: bench) | fF | 13.35 | 9.413 | 1.418 |
 | C(EN) mean | fF | 1.859 | 8.432 | 0.220 |
 | C(EN) rise | fF | 1.859 | 9.786 | 0.190 |
 | C(EN) fall | fF | 1.859 | 7.079 | 0.263 |
@@ -88,9 +88,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.4 | 139 | 75.59 .. 399.7 | 0.679 |
+| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.3 | 139 | 75.59 .. 399.7 | 0.679 |
 | EN disable cell_fall, Y 1->Z | 236.8 | 163.9 .. 878 | -24.19 | -576.7 .. 17.61 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 64.52 | 64.47 .. 102.8 | 49.11 | 23.78 .. 217.9 | 139 | 75.59 .. 399.7 | 0.353 |
+| EN disable rise_transition, Y 0->Z | 64.62 | 64.53 .. 102.8 | 49.16 | 23.78 .. 217.8 | 139 | 75.59 .. 399.7 | 0.354 |
 | EN disable fall_transition, Y 1->Z | 109.1 | 109.1 .. 424.3 | 87.45 | 11.92 .. 1234 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
@@ -102,7 +102,7 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 23.59 | 23.59 | 1.000 |
 | A->Y cell_rise | ps | 340.8 | 327.4 | 1.041 |
 | A->Y cell_fall | ps | 265.5 | 284.7 | 0.933 |
-| A->Y rise_transition | ps | 391.1 | 351.6 | 1.112 |
+| A->Y rise_transition | ps | 390.7 | 351.6 | 1.111 |
 | A->Y fall_transition | ps | 265.1 | 272.2 | 0.974 |
 | EN enable, Y Z->1 | ps | 419.8 | 312.8 | 1.342 |
 | EN enable, Y Z->0 | ps | 415.6 | — | — |
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 223.6 | 158.5 .. 659.6 | 64.19 | 29.9 .. 152.1 | 79.23 | 39.22 .. 220.5 | 0.810 |
-| EN disable cell_fall, Y 1->Z | 160.1 | 94.81 .. 512.8 | -0.5997 | -214.4 .. 16.26 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 34.96 | 34.9 .. 63.01 | 30.04 | 7.474 .. 141.2 | 79.23 | 39.22 .. 220.5 | 0.379 |
-| EN disable fall_transition, Y 1->Z | 51.74 | 48.06 .. 259.3 | 89.66 | 8.979 .. 1339 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 223.6 | 158.5 .. 659.6 | 64.19 | 29.9 .. 152 | 79.23 | 39.22 .. 220.5 | 0.810 |
+| EN disable cell_fall, Y 1->Z | 160.1 | 94.8 .. 512.8 | -0.6019 | -214.4 .. 16.26 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 34.96 | 34.9 .. 62.98 | 30.02 | 7.475 .. 141.5 | 79.23 | 39.22 .. 220.5 | 0.379 |
+| EN disable fall_transition, Y 1->Z | 51.76 | 48.06 .. 259.3 | 89.66 | 8.971 .. 1339 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
