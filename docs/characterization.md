@@ -120,28 +120,34 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 * **Step.** ngspice chooses it by its local truncation error on every charge, with
   `option chgtol=1e-18 trtol=1 reltol=1e-4` (`TRAN_OPTS`; the default chgtol, 1e-14 C,
   is above a gate's whole charge here, so the default control lets an edge go by in a
-  few steps), capped at window / 100 (`TMAX_DIV`) and at 40 ps (`TMAX_ABS`: while a
-  slow input ramps into a heavy load the supply current is a short-circuit current that
-  no charge shows to the step control; on hb_tinv_8 at typ, A rising in 2.5 ns into
-  1.44 pF, `fall_power` was 0.83 % above the reference with the window / 100 cap alone,
-  0.20 % with 40 ps and the ramp's pieces below). A disable table, whose pin current
+  few steps), capped at window / 100 (`TMAX_DIV`). A disable table, whose pin current
   falls in 20 to 400 ps while little charge moves, runs at `reltol=1e-5` (`DIS_OPTS`;
-  7 transients a table). Every input ramp is written as equal PWL pieces, at least 10
-  (`RAMP_SEGMENTS`) and none longer than 60 ps (`RAMP_PIECE`): their corners are
-  breakpoints, so the step resolves the ramp, and with it the short-circuit current the
-  input drives, which has no charge of its own for the step control to see (hb_tinv_8 at
-  fast, A rising in 1.07 ns into 0.19 pF: `fall_power` 0.53 % above the reference with 10
-  pieces of 107 ps, 0.43 % with 18 of 60 ps). A netlist of 1000 element lines or more (`KLU_MIN`: the
+  7 transients a table). Where an energy carries a short-circuit current (below), the
+  input ramp is written as equal PWL pieces of at most 60 ps (`RAMP_PIECE`): their
+  corners are breakpoints, so the step resolves the ramp, and with it the short-circuit
+  current the input drives, which has no charge of its own for the step control to see
+  (hb_tinv_8 at fast, A rising in 1.07 ns into 0.19 pF: `fall_power` 0.53 % above the
+  reference with 10 pieces of 107 ps, 0.43 % with 18 of 60 ps); elsewhere a ramp is one
+  piece (`RAMP_SEGMENTS`). A netlist of 1000 element lines or more (`KLU_MIN`: the
   extracted switch strips) is solved with KLU (the same figures to the last printed
   digit on hb_swup, a third less time), and each deck `save`s only the vectors its
   measurements read.
-* **Where.** The 40 ps cap and the ramp's pieces of at most 60 ps apply where an energy
-  carries a short-circuit current: the combinational tables, and the pins deck's
-  capacitance points (the keeper's PAUSE fall capacitance at fast read 0.78 % off the
-  reference without them). The enable and disable tables (no energy) and the pins deck's
-  pin-energy points (the output does not move between 0 and 1) are written with 10
-  pieces per ramp and capped at window / 100 only; the step error table below holds them
-  all.
+* **Where.** The ramp's pieces of at most 60 ps apply where an energy carries a
+  short-circuit current: the combinational tables, and the pins deck's capacitance
+  points. The enable and disable tables (no energy) and the pins deck's pin-energy
+  points (the output does not move between 0 and 1) are left to the step control; the
+  step error table below holds them all.
+* **What was tried and left.** Measured on every cell at every corner against the
+  reference below (ngspice's own counts, `rusage traniter tranpoints`, summed over the
+  decks): a further cap of 40 ps on the step where a short-circuit current flows (the
+  characterizer at 8848119) and each ramp elsewhere in 10 pieces cost 13 % more core-seconds and
+  moved no entry's worst error; `chgtol` 1e-17 saved 16 % of the iterations but put
+  hb_tinv_8's `fall_power` at fast at 2.3x its limit (1e-16: 4.0x); `reltol` 1e-3 for
+  the enable tables put their transitions at 3.4x; `reltol` 1e-3 for the pins deck put
+  the keeper's PAUSE capacitance at 6.6x; `reltol` 1e-3 with `trtol` 0.1 (the same
+  truncation tolerance, looser Newton) saved 3.5 % of the iterations; a larger first
+  step (`tstep` window / 200 or / 50) 1 %; ngspice's Gear method took a third more time;
+  KLU on the small netlists none.
 * **Window.** It starts at the formula above and doubles, up to 4 runs
   (`SETTLE_TRIES`), until every output the cell drives is within 0.1 mV of its rail at
   the window's end (`SETTLE_V`; a disable table: until the pin current is under 2 % of
@@ -180,109 +186,111 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 ## Step error
 
 Every numeric entry of every cell at every corner (`python3 -m haburst.charlib --corner
-all` at 8848119) against the reference (`python3 -m haburst.charlib --reference --corner C
---out /tmp/lib_ref_all`, the same decks at the forced step), by `python3 -m
+all` at d9464f5) against the reference (`python3 -m haburst.charlib --reference --corner C
+--out /tmp/lib_ref_all`, the decks at the forced step; those files were written on
+2026-12-17, typ at 17:22 and slow and fast at 19:24 UTC, by the `--reference` mode of the
+characterizer of that time, and not re-run since), by `python3 -m
 haburst.steperr --ref-dir /tmp/lib_ref_all`: the worst entry of each type per cell and
 corner, its error, and that error as a fraction of its limit (0.5 %, or 0.5 ps for a
 time, or 2e-5 pJ for an energy, the larger; leakage and capacitance 0.5 %). Every entry
-is within its limit; the largest is 0.87 of it (hb_tinv_8 at fast, `fall_power` at slew
-0.6408 ns and 0.187 pF). The reference at typ took 1684 s on 2 cores (`--jobs 2`, other
+is within its limit; the largest is 0.87 of it (hb_tinv_8 at fast, `fall_power`).
+The reference at typ took 1684 s on 2 cores (`--jobs 2`, other
 work on the machine); it is not run in CI: `tests/test_steperr.py` re-simulates a fixed
 set of points (the corners and the middle of the first pre-driver's grid at slow, both
 edges) at the reference step on every run.
 
 | cell | corner | entry type | value | reference | error | of the limit | worst entry |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| hb_swbase | typ | capacitance | 0.0151926 | 0.0151956 | 0.020 % | 0.04 | `pin(D2)#0/rise_capacitance_range` |
-| hb_swbase | typ | energy | 8.8622e-05 | 8.86312e-05 | 0.010 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swbase | typ | capacitance | 0.0151893 | 0.0151956 | 0.041 % | 0.08 | `pin(D2)#0/rise_capacitance_range` |
+| hb_swbase | typ | energy | -8.91169e-05 | -8.9122e-05 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | typ | leakage | 278.216 | 278.216 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | typ | capacitance | 0.00171254 | 0.00171216 | 0.022 % | 0.04 | `pin(PAUSE)#0/rise_capacitance_range` |
-| hb_swkeep | typ | energy | -0.00143109 | -0.00143074 | 0.024 % | 0.02 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | typ | capacitance | 0.00170836 | 0.00171164 | 0.192 % | 0.38 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | typ | energy | -0.00143171 | -0.00143074 | 0.068 % | 0.05 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | typ | leakage | 32.6932 | 32.6932 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p0 | typ | capacitance | 0.0115141 | 0.0115123 | 0.016 % | 0.03 | `pin(OUTN)#0/rise_capacitance` |
-| hb_swleg_1p0 | typ | energy | -2.90528e-05 | -2.90544e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | typ | capacitance | 0.011508 | 0.0115118 | 0.033 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | typ | energy | 2.90525e-05 | 2.90543e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | typ | leakage | 58.788 | 58.788 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p4 | typ | capacitance | 0.0119063 | 0.0119089 | 0.022 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p4 | typ | energy | 2.70461e-05 | 2.70479e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | typ | capacitance | 0.0119118 | 0.0119092 | 0.022 % | 0.04 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p4 | typ | energy | 3.1428e-05 | 3.14303e-05 | 0.007 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | typ | leakage | 87.4417 | 87.4417 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_2p0 | typ | capacitance | 0.0124995 | 0.0125006 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_2p0 | typ | energy | -3.94779e-05 | -3.948e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | typ | capacitance | 0.0125014 | 0.0125009 | 0.004 % | 0.01 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_2p0 | typ | energy | -3.94776e-05 | -3.948e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | typ | leakage | 131.297 | 131.297 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swup | typ | capacitance | 0.186053 | 0.186049 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance_range` |
-| hb_swup | typ | energy | 0.000649038 | 0.000649094 | 0.009 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | typ | energy | -0.000649059 | -0.000649094 | 0.005 % | 0.00 | `pin(G1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swup | typ | leakage | 744.265 | 744.265 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | typ | capacitance | 0.00487049 | 0.0048704 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_2 | typ | energy | 0.00356778 | 0.00356517 | 0.073 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | typ | capacitance | 0.00192404 | 0.00192407 | 0.002 % | 0.00 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_2 | typ | energy | 0.00356789 | 0.00356517 | 0.076 % | 0.14 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | typ | leakage | 167.671 | 167.671 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_tinv_2 | typ | time | 0.140172 | 0.139741 | 0.308 % | 0.62 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | typ | capacitance | 0.009716 | 0.00971575 | 0.003 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_4 | typ | energy | 0.000751922 | 0.000746724 | 0.696 % | 0.26 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | typ | capacitance | 0.00192393 | 0.00192408 | 0.008 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_4 | typ | energy | -0.000556135 | -0.000561318 | 0.923 % | 0.26 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | typ | leakage | 302.652 | 302.652 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | typ | time | 0.140253 | 0.139925 | 0.234 % | 0.47 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | typ | time | 0.217299 | 0.216663 | 0.294 % | 0.59 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
 | hb_tinv_8 | typ | capacitance | 0.0181272 | 0.0181269 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_8 | typ | energy | 0.00171899 | 0.00170742 | 0.678 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_8 | typ | energy | 0.00171903 | 0.00170742 | 0.680 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | typ | leakage | 572.611 | 572.611 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | typ | time | 0.417366 | 0.416263 | 0.265 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_swbase | slow | capacitance | 0.0144285 | 0.0144309 | 0.017 % | 0.03 | `pin(D1)#0/rise_capacitance_range` |
-| hb_swbase | slow | energy | -7.58304e-05 | -7.58346e-05 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_tinv_8 | typ | time | 0.16909 | 0.168588 | 0.298 % | 0.60 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | slow | capacitance | 0.0442603 | 0.0442347 | 0.058 % | 0.12 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swbase | slow | energy | 7.5388e-05 | 7.53922e-05 | 0.006 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swbase | slow | leakage | 305.973 | 305.973 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | slow | capacitance | 0.00164111 | 0.00164451 | 0.207 % | 0.41 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | slow | energy | 0.00109899 | 0.00109871 | 0.025 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | slow | capacitance | 0.00164669 | 0.00164502 | 0.102 % | 0.20 | `pin(PAUSE)#0/rise_capacitance_range` |
+| hb_swkeep | slow | energy | -0.00109957 | -0.00109875 | 0.075 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | slow | leakage | 145.932 | 145.932 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p0 | slow | capacitance | 0.0115469 | 0.0115511 | 0.036 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p0 | slow | energy | -2.49981e-05 | -2.49994e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | slow | capacitance | 0.011547 | 0.0115511 | 0.035 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | slow | energy | 2.49971e-05 | 2.49993e-05 | 0.009 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | slow | leakage | 53.9614 | 53.9614 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p4 | slow | capacitance | 0.0119603 | 0.0119625 | 0.018 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p4 | slow | energy | 2.34755e-05 | 2.34774e-05 | 0.008 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | slow | capacitance | 0.0119663 | 0.0119634 | 0.024 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p4 | slow | energy | 2.34757e-05 | 2.34774e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | slow | leakage | 83.1279 | 83.1279 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_2p0 | slow | capacitance | 0.0125754 | 0.0125761 | 0.006 % | 0.01 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_2p0 | slow | energy | 3.34423e-05 | 3.34441e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | slow | capacitance | 0.012575 | 0.0125761 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | slow | energy | -3.34421e-05 | -3.34442e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | slow | leakage | 131.658 | 131.658 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swup | slow | capacitance | 0.175759 | 0.175756 | 0.002 % | 0.00 | `pin(G2)#0/fall_capacitance` |
-| hb_swup | slow | energy | 0.000525726 | 0.000525767 | 0.008 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | slow | capacitance | 0.269657 | 0.269663 | 0.002 % | 0.00 | `pin(OUTP)#0/fall_capacitance` |
+| hb_swup | slow | energy | 0.000525723 | 0.000525767 | 0.008 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swup | slow | leakage | 4889.55 | 4889.55 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | slow | capacitance | 0.00814001 | 0.00814039 | 0.005 % | 0.01 | `pin(A)#0/fall_capacitance_range` |
-| hb_tinv_2 | slow | energy | 0.00108353 | 0.00108219 | 0.124 % | 0.07 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | slow | capacitance | 0.00185914 | 0.00185923 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_2 | slow | energy | 0.000451987 | 0.000450706 | 0.284 % | 0.06 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | slow | leakage | 714.976 | 714.976 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_tinv_2 | slow | time | 0.275323 | 0.274733 | 0.215 % | 0.43 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | slow | capacitance | 0.00985676 | 0.00985639 | 0.004 % | 0.01 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_4 | slow | energy | 0.00203959 | 0.00203698 | 0.128 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | slow | capacitance | 0.00185906 | 0.00185925 | 0.010 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_4 | slow | energy | -0.00441251 | -0.00441583 | 0.075 % | 0.15 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | slow | leakage | 1284.02 | 1284.02 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | slow | time | 0.0653113 | 0.065087 | 0.345 % | 0.45 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_8 | slow | capacitance | 0.0184779 | 0.0184775 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_8 | slow | energy | 0.00426751 | 0.00426217 | 0.125 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | slow | time | 0.170126 | 0.169673 | 0.267 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | slow | capacitance | 0.0018591 | 0.00185919 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_8 | slow | energy | 0.001757 | 0.00175192 | 0.290 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | slow | leakage | 2422.09 | 2422.09 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | slow | time | 0.118265 | 0.117831 | 0.368 % | 0.74 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
-| hb_swbase | fast | capacitance | 0.0160371 | 0.0160402 | 0.019 % | 0.04 | `pin(D1)#0/rise_capacitance_range` |
-| hb_swbase | fast | energy | 0.000102836 | 0.000102842 | 0.006 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_tinv_8 | slow | time | 0.116447 | 0.116064 | 0.330 % | 0.66 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | fast | capacitance | 0.0160339 | 0.0160402 | 0.039 % | 0.08 | `pin(D1)#0/rise_capacitance_range` |
+| hb_swbase | fast | energy | -0.000103376 | -0.000103382 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | fast | leakage | 1263.62 | 1263.62 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | fast | capacitance | 0.00177985 | 0.00178569 | 0.327 % | 0.65 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | fast | energy | -0.00183067 | -0.00183092 | 0.014 % | 0.01 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | fast | capacitance | 0.00178026 | 0.00178569 | 0.304 % | 0.61 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | fast | energy | -0.00183165 | -0.00183092 | 0.040 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | fast | leakage | 58.8861 | 58.8861 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p0 | fast | capacitance | 0.0114868 | 0.0114892 | 0.021 % | 0.04 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p0 | fast | energy | 3.33629e-05 | 3.33648e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | fast | capacitance | 0.0114856 | 0.0114892 | 0.031 % | 0.06 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | fast | energy | 3.33621e-05 | 3.33648e-05 | 0.008 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | fast | leakage | 276.352 | 276.352 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p4 | fast | capacitance | 0.0118752 | 0.0118779 | 0.023 % | 0.05 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p4 | fast | energy | 3.08088e-05 | 3.08109e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | fast | capacitance | 0.0118809 | 0.0118781 | 0.024 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p4 | fast | energy | 2.85123e-05 | 2.85146e-05 | 0.008 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | fast | leakage | 412.697 | 412.697 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_2p0 | fast | capacitance | 0.0124559 | 0.012457 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_2p0 | fast | energy | -4.59774e-05 | -4.59798e-05 | 0.005 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | fast | capacitance | 0.012455 | 0.012457 | 0.016 % | 0.03 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | fast | energy | -4.5977e-05 | -4.59798e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | fast | leakage | 618.735 | 618.735 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swup | fast | capacitance | 0.197471 | 0.197468 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance_range` |
-| hb_swup | fast | energy | -0.000785362 | -0.000785404 | 0.005 % | 0.00 | `pin(G1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swup | fast | capacitance | 0.197473 | 0.197468 | 0.003 % | 0.01 | `pin(G1)#0/fall_capacitance_range` |
+| hb_swup | fast | energy | 0.000785341 | 0.000785404 | 0.008 % | 0.00 | `pin(G1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swup | fast | leakage | 1662.11 | 1662.11 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | fast | capacitance | 0.00466698 | 0.0046669 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_2 | fast | energy | 0.00335706 | 0.003351 | 0.181 % | 0.30 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | fast | capacitance | 0.00199433 | 0.00199426 | 0.004 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_2 | fast | energy | 0.00335736 | 0.003351 | 0.190 % | 0.32 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | fast | leakage | 425.165 | 425.165 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_tinv_2 | fast | time | 0.210549 | 0.210022 | 0.251 % | 0.50 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | fast | capacitance | 0.0092478 | 0.00924765 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_4 | fast | energy | 0.00340247 | 0.00339191 | 0.311 % | 0.53 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | fast | capacitance | 0.00199414 | 0.0019942 | 0.003 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_4 | fast | energy | 0.00340254 | 0.00339191 | 0.313 % | 0.53 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | fast | leakage | 791.445 | 791.445 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | fast | time | 1.20055 | 1.19778 | 0.231 % | 0.46 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_8 | fast | capacitance | 0.0170989 | 0.0170988 | 0.001 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_8 | fast | energy | 0.00404729 | 0.00402986 | 0.433 % | 0.87 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | fast | time | 1.20048 | 1.19778 | 0.225 % | 0.45 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | capacitance | 0.00199414 | 0.00199418 | 0.002 % | 0.00 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_8 | fast | energy | -0.00242489 | -0.0024422 | 0.709 % | 0.87 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | fast | leakage | 1524.01 | 1524.01 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | fast | time | 0.121622 | 0.121264 | 0.295 % | 0.59 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | time | 0.104978 | 0.104659 | 0.305 % | 0.61 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
 
 ## Conventions
 
