@@ -183,6 +183,48 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   ("Step error"); `tests/test_steperr.py` re-simulates a fixed set of table points at
   the reference step in every CI run.
 
+## Preceding edge
+
+Every point of every timing and power table is measured on an edge that follows an
+opposite edge of the same pin, as the cell meets it in use (issue 17: from a DC start,
+the stack node p1 of hb_tinv_2 sat at 0.19 V, the state after a long idle; right after Y
+falls it is at 0.39 V). One transient per point holds the edges, each of the table's pin
+at the point's slew, on the point's load; every part of the transient lasts the point's
+window W (the formula of "Time step and window"; the parts' windows double together until
+every part has settled by its criterion). The measured edge starts one window after the
+edge before it: at tw for a two-part transient (window end tw, T0 = 0.05 ns the first
+ramp's start, the measured ramp from tw to tw + ramp, the run's end tw2 = 2 tw - T0).
+
+* **Combinational** (`cell_rise/fall`, transitions, `rise/fall_power`): the pin starts
+  (operating point) at the level the measured edge ends at; at T0 it moves the other
+  way (the preceding edge: the output moves opposite to the table's edge and must settle
+  within 0.1 mV of its rail by tw); at tw it moves back (the measured edge; the output
+  settled by tw2). Delay and transition from the crossings after tw; the energy is the
+  charge from VDD over [tw, tw2] less VDD's DC current in the state after the edge over
+  that part (the state before it lasts no time within the part), and for a rising output
+  less the load's charge over the part.
+* **`three_state_enable`** (Z -> L): the cell starts enabled with the function's inputs
+  set for the opposite level O, the output driven at O and held there by a bus keeper
+  (an ideal source at O behind 1 ohm, as the bridge's keepers hold D1, D2, G1, G2 in a
+  pause). At T0 the enable pin disables (the preceding edge); at tw the function's inputs
+  move to the values for L (same slew; the output, released, stays at O); at tw2 = 2 tw -
+  T0 the keeper lets go (in 1 ps) and the enable pin enables (the measured edge); the run
+  ends at tw3 = 3 tw - 2 T0 with the output within 0.1 mV of L. Delay and transitions on
+  the last crossings after tw2, as before.
+* **`three_state_disable`** (L -> Z): the cell starts disabled with the function's inputs
+  set for L and the output held at V0 by the ideal source (V0 from the operating point
+  with the cell enabled against the 10 kOhm pull, as before); at T0 the enable pin enables
+  (the preceding edge; the cell takes over the held pin's current, settled when it is
+  within 2 % of its DC value in the enabled state by tw); at tw it disables (the measured
+  edge). I0 is the current at tw; delay, transition and the end criterion as before,
+  after tw.
+* **Input-pin energies** (`internal_power` of an input pin) and the **input
+  capacitances**: three edges of the pin, a -> b at T0, b -> a at tw, a -> b at tw2
+  (a: the start level, where the output is driven); the b -> a figures from the second
+  part [tw, tw2], the a -> b figures from the third [tw2, tw3], each part's leakage
+  subtracted by the DC current of the state after its edge.
+* **Leakage**: operating points, unchanged.
+
 ## Step error
 
 Every numeric entry of every cell at every corner (`python3 -m haburst.charlib --corner
