@@ -23,14 +23,20 @@ How the bench differs from charlib (so that a bug they share is unlikely):
     measurement (a "probe"), each with its own VDD source, input sources, load or
     output hold, all simulated at once in ONE transient (charlib: one cell, one table
     point at a time, ``alter`` loops);
-  * a probe that needs both output edges gets both from one input pulse (the pin
-    moves, then moves back one slot later);
+  * the preceding edge (docs/characterization.md): every measured edge follows an
+    opposite edge of its pin; a probe that needs both output edges gets both from one
+    pin that moves three times (falls, rises, falls; an input probe a -> b -> a -> b),
+    the last two measured; an enable probe starts enabled at the opposite level with a
+    keeper of its own (a behavioural conductance that lets go as the measured edge
+    starts), disables, moves the function's inputs, enables; a disable probe starts
+    disabled, enables, disables;
   * its own window: a slot from its own formula (the same for every cell), checked on
-    the waveforms (at the end of each slot every driven output within V_SETTLE of its
+    the waveforms (at the end of each part every driven output within V_SETTLE of its
     rail, every energy probe's supplies within I_SETTLE of their static current over
     the slot's last tenth), doubled and run again if not, failing after SETTLE_TRIES
     starts; an edge that releases every output does not settle (its released node
-    relaxes as log t) and is measured over the convention's window instead;
+    relaxes as log t): it is measured over the convention's window, and the pin's next
+    edge comes one such window after it, as the convention times it;
   * ngspice controls its step (chgtol 1e-18, trtol 1, KLU); crossings are read on the
     monotone cubic through the simulator's points, integrals end on its points;
   * the waveforms are written with ``wrdata`` (simulator time points, no
@@ -41,14 +47,14 @@ How the bench differs from charlib (so that a bug they share is unlikely):
     convention subtracts come from further copies there, one per input state an
     energy probe passes through, in a second ``op`` (charlib: ``alter`` and an ``op``
     per state on its one DUT);
-  * three_state_disable: the output is pulled toward the opposite rail and held where the
-    cell holds it by a heavy load of its own (10 nF: the transient's operating point
-    sets the level; charlib: an operating point, then an ideal source at that level),
-    behind a 0 V meter (``VM<k>``); the meter's current is normalised in Python by its
-    own value just before the enable pin moves (charlib: the meter oriented so the
-    current is positive, thresholds computed in ngspice); an enable probe starts its
-    output at the opposite rail with ``.ic`` and its crossings are searched backwards
-    from the end of the waveform (charlib: ``meas ... rise=LAST``).
+  * three_state_disable: the output is held at the level where the cell holds it
+    against the 10 kOhm pull by a unity VCVS that copies a twin of the cell, enabled
+    against that pull in the same transient (charlib: an operating point, then an ideal
+    source altered to that level), behind a 0 V meter (``VM<k>``); the meter's current
+    is normalised in Python by its own value just before the measured edge (charlib:
+    the meter oriented so the current is positive, thresholds computed in ngspice); an
+    enable probe's crossings are searched backwards from the end of the waveform
+    (charlib: ``meas ... rise=LAST``).
   * a switch cell's copies hold every non-input pin: a pin at 0 V is the ground node
     itself, every other one has a source of its own (charlib: a source on every pin,
     altered per state); the levels are the description's (CellSpec.terminal_levels for
@@ -77,8 +83,8 @@ from pathlib import Path
 from haburst import cells, libread, tech
 from haburst.spec import CellSpec
 from haburst.xcheck_bench import (PIN_POWER_SLEWS, SETTLE_TRIES, TIMING_POINTS,  # noqa: F401
-                                  Unsettled, XcheckError, deck, netlist_path, plan,
-                                  slot_length)
+                                  Unsettled, XcheckError, deck, dis_length, netlist_path,
+                                  plan, slot_length)
 from haburst.xcheck_run import (TIMEOUT, TIMEOUT_REF, locked, read_op, read_wrdata,
                                 remember, run, run_folder)
 from haburst.xcheck_measure import (Sim, check_settled, check_statics, crossing,  # noqa: F401
@@ -125,12 +131,12 @@ def _record(cell: str, corner: str, job: str, cpu: float, wall: float) -> None:
 
 
 def simulate(cell: str, corner: str, netlist: Path | None = None, reference: bool = False,
-             slot: float | None = None) -> Sim:
-    """Every probe of the cell at the corner: one ngspice start, again with the slot
+             slot: float | None = None, dslot: float | None = None) -> Sim:
+    """Every probe of the cell at the corner: one ngspice start, again with the slots
     doubled while a probe has not settled (at most SETTLE_TRIES starts), in the run
     folder under its lock; a start run before with the same input is taken from
     runs/ (xcheck_run.run).  reference: the step forced (TMAX_REF), in build/xcheck_ref;
-    slot: start from this slot (the reference takes the fast bench's)."""
+    slot, dslot: start from these slots (the reference takes the fast bench's)."""
     spec = cells.spec(cell)
     netlist = Path(netlist) if netlist else netlist_path(cell)
     if not netlist.is_file():
@@ -141,16 +147,16 @@ def simulate(cell: str, corner: str, netlist: Path | None = None, reference: boo
     try:
         with locked(folder):
             return _settle(spec, corner, netlist, probes, slot or slot_length(probes),
-                           reference, folder, used)
+                           dslot or dis_length(probes), reference, folder, used)
     finally:
         if used["starts"]:
             _record(cell, corner, "reference" if reference else "bench", used["cpu"],
                     used["wall"])
 
 
-def _settle(spec, corner, netlist, probes, slot, reference, folder, used) -> Sim:
+def _settle(spec, corner, netlist, probes, slot, dslot, reference, folder, used) -> Sim:
     for tries in range(1, SETTLE_TRIES + 1):
-        files, meta = deck(spec, corner, netlist, probes, slot, reference)
+        files, meta = deck(spec, corner, netlist, probes, slot, reference, dslot)
         log, cpu, wall, key = run(files, folder, TIMEOUT_REF if reference else TIMEOUT)
         used["cpu"] += cpu
         used["wall"] += wall
@@ -158,7 +164,7 @@ def _settle(spec, corner, netlist, probes, slot, reference, folder, used) -> Sim
         used["kept"] += key is None
         opv = read_op(log, meta["op"] + meta["static"])
         w = read_wrdata(folder / "tran.txt", meta["tran"], meta["tstop"])
-        wd = read_wrdata(folder / "dis.txt", meta["dis"], meta["dslot"]) if meta["dis"] else {}
+        wd = read_wrdata(folder / "dis.txt", meta["dis"], meta["dstop"]) if meta["dis"] else {}
         check_statics(spec, corner, probes, w, opv, meta)
         if key:
             remember(folder, key)
@@ -169,9 +175,11 @@ def _settle(spec, corner, netlist, probes, slot, reference, folder, used) -> Sim
                 raise XcheckError(f"{ex} (after {tries} starts, the slot doubled each "
                                   f"time)") from None
             slot *= 2
+            dslot *= 2
             continue
         sim = measure(spec, corner, probes, w, opv, meta, wd)
         sim.seconds, sim.cpu, sim.tries, sim.kept = used["wall"], used["cpu"], tries, used["kept"]
+        sim.dslot = dslot
         return sim
     raise AssertionError("unreachable")
 
@@ -368,16 +376,25 @@ def entry_type(row: Row) -> str:
     return "pin:" + ":".join(parts[1:])
 
 
-def agreement(rows: list[Row]) -> dict[str, tuple[float, float, str]]:
-    """{entry type: (worst ratio lib/sim, worst relative deviation, where)} of numeric rows."""
-    out: dict[str, tuple[float, float, str]] = {}
+def of_tolerance(row: Row) -> float:
+    """|lib - sim| as a fraction of the row's tolerance (1.00 would fail)."""
+    rel, ab = TOL[row.kind]
+    lim = max(rel * abs(row.sim), ab)
+    err = abs(row.lib - row.sim)
+    return err / lim if lim else (0.0 if err == 0 else math.inf)
+
+
+def agreement(rows: list[Row]) -> dict[str, tuple[float, float, Row]]:
+    """{entry type: (worst fraction of its tolerance, lib/sim there, its row)} of the
+    numeric rows."""
+    out: dict[str, tuple[float, float, Row]] = {}
     for r in rows:
         if isinstance(r.lib, str):
             continue
-        dev = abs(r.ratio - 1) if r.sim else math.inf
+        frac = of_tolerance(r)
         k = entry_type(r)
-        if k not in out or dev > out[k][1]:
-            out[k] = (r.ratio, dev, f"{r.cell} {r.corner} {r.entry}")
+        if k not in out or frac > out[k][0]:
+            out[k] = (frac, r.ratio, r)
     return out
 
 
@@ -386,8 +403,8 @@ def _step_error_main(names, corners, jobs) -> int:
     fast = simulate_all(names, corners, jobs)
     tasks = list(fast)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as ex:
-        ref = dict(zip(tasks, ex.map(lambda a: simulate(*a, reference=True,
-                                                         slot=fast[a].slot), tasks)))
+        ref = dict(zip(tasks, ex.map(lambda a: simulate(*a, reference=True, slot=fast[a].slot,
+                                                         dslot=fast[a].dslot), tasks)))
     worst: dict[str, tuple] = {}
     n = bad = 0
     for t in tasks:
@@ -445,8 +462,9 @@ def main(argv=None) -> int:
         for (cell, k), s in sims.items():
             print(f"run {cell} {k}: {s.cpu:.1f} CPU-s, {s.seconds:.1f} s, {s.tries} start(s), "
                   f"slot {s.slot * 1e9:.4g} ns")
-        for k, (ratio, dev, where) in sorted(agreement(rows).items()):
-            print(f"worst {k}: lib/sim {ratio:.4f} ({where})")
+        for k, (frac, ratio, r) in sorted(agreement(rows).items()):
+            print(f"worst {k}: {frac:.2f} of its tolerance, lib/sim {ratio:.4f} "
+                  f"({r.lib:.6g} / {r.sim:.6g}, {r.cell} {r.corner} {r.entry})")
     print(f"xcheck: {len(rows)} figures, {len(bad)} failed, {len(sims)} cells x corners, "
           f"{sum(s.tries for s in sims.values())} ngspice starts "
           f"({sum(s.kept for s in sims.values())} of them kept from an earlier run), "

@@ -11,8 +11,8 @@ from dataclasses import dataclass, field
 
 from haburst import tech
 from haburst.spec import CellSpec
-from haburst.xcheck_bench import (DIS_END, I_SETTLE, SLEW_HI, SLEW_LO, T_EV, TAIL, V_SETTLE,
-                                  Probe, Unsettled, XcheckError, node, supplies)
+from haburst.xcheck_bench import (DIS_END, I_SETTLE, R_PULL, SLEW_HI, SLEW_LO, T_EV, TAIL,
+                                  V_SETTLE, Probe, Unsettled, XcheckError, node, supplies)
 
 DIS_HALF, DIS_HI, DIS_LO = 0.5, 0.8, 0.2   # disable: its pin current, delay to half, 80-20 %
 DIS_RING = 2e-12         # s: a crossing on the points and on their pairs' means further apart
@@ -151,12 +151,15 @@ def rail_miss(v_end: float, vdd: float) -> float:
 # --------------------------------------------------------------------------
 def check_settled(spec: CellSpec, corner: str, probes: list[Probe], w: dict, statics: dict,
                   meta: dict, wd: dict | None = None) -> None:
-    """Raise Unsettled naming every probe that has not settled by the end of a slot:
-    an output the cell drives (in the state after the slot's edge) more than V_SETTLE
-    from its rail, or an energy probe whose supplies' mean current over the slot's last
-    TAIL is more than I_SETTLE from their static current (an edge that releases every
-    output excepted: it does not settle); a disable probe whose pin current is still
-    DIS_END of its first value at the end of its window."""
+    """Raise Unsettled naming every probe that has not settled by the end of a slot (each
+    part of a probe, the preceding edges' too): an output the cell drives (in the state
+    after the slot's edge) more than V_SETTLE from its rail, an output the keeper holds
+    more than V_SETTLE from the keeper's level, or an energy probe whose supplies' mean
+    current over the slot's last TAIL is more than I_SETTLE from their static current
+    (an edge that releases every output excepted: it does not settle); a disable
+    probe whose pin current is not within DIS_END of the enabled cell's DC current (its
+    twin's pull current) at the end of the enabling slot, or still DIS_END of its value
+    before the measured edge at the end of the run."""
     vdd = tech.CORNERS[corner]["vdd"]
     slot = meta["slot"]
     t = w["time"]
@@ -165,30 +168,61 @@ def check_settled(spec: CellSpec, corner: str, probes: list[Probe], w: dict, sta
         if p.kind == "leak":
             continue
         if p.kind == "disable":
-            td, cur = pairs(wd["time"], wd[f"i(vm{k})"])
-            i0 = value_at(td, cur, 0.9 * T_EV)
-            if i0 and abs(cur[-1] / i0) > DIS_END:
-                bad.append(f"{p.key}: pin current {cur[-1] / i0:.3g} of its first value")
+            bad += _disable_settled(k, p, wd, meta, vdd)
             continue
         for n in range(max(1, p.edges)):
-            b = (n + 1) * slot
+            b = p.window(spec, n, slot)[1]
             env = p.state(n + 1 if p.edges else 0)
             for o in spec.outputs:
+                y = value_at(t, w[f"v({node(k, o.name)})"], b)
                 if spec.value(o, env) == "z":
+                    if p.keep is not None and o.name == p.out and n < p.keep:
+                        miss = abs(y - (1 - p.level) * vdd)
+                        if miss > V_SETTLE:
+                            bad.append(f"{p.key}: {o.name} {miss * 1e6:.3g} uV from the "
+                                       f"keeper's level at the end of part {n}")
                     continue
-                miss = rail_miss(value_at(t, w[f"v({node(k, o.name)})"], b), vdd)
+                miss = rail_miss(y, vdd)
                 if miss > V_SETTLE:
                     bad.append(f"{p.key}: {o.name} {miss * 1e6:.3g} uV from its rail "
-                               f"at the end of slot {n}")
+                               f"at the end of part {n}")
             if p.energy and not p.released(spec, n + 1):
                 i = tail_current(spec, k, p, w, statics, meta, n, vdd)
                 if abs(i) > I_SETTLE:
                     bad.append(f"{p.key}: its supplies {i * 1e9:.3g} nA beyond their static "
-                               f"current over the last {TAIL:g} of slot {n}")
+                               f"current over the last {TAIL:g} of part {n}")
     if bad:
         raise Unsettled(f"{spec.name} {corner}: not settled in a slot of "
-                        f"{slot * 1e9:.4g} ns: " + "; ".join(bad[:4]) +
+                        f"{slot * 1e9:.4g} ns (disable: {meta['dslot'] * 1e9:.4g} ns): " +
+                        "; ".join(bad[:4]) +
                         (f" (and {len(bad) - 4} more)" if len(bad) > 4 else ""))
+
+
+def twin_current(p: Probe, v0: float, vdd: float) -> float:
+    """A: the current out of the enabled cell's pin into its twin's pull, from the
+    twin's output level v0 (the DC current a disable probe's held pin must reach)."""
+    return (v0 - (vdd if p.level == 0 else 0.0)) / R_PULL
+
+
+def _disable_settled(k: int, p: Probe, wd: dict, meta: dict, vdd: float) -> list[str]:
+    """A disable probe's settling: the enabling slot and the measured one (above)."""
+    dslot = meta["dslot"]
+    m = p.measured[0]
+    td, cur = pairs(wd["time"], wd[f"i(vm{k})"])
+    bad = []
+    # the preceding edge: the cell has taken over the held pin's current by the end of
+    # its slot
+    i_dc = twin_current(p, value_at(wd["time"], wd[f"v({node(meta['twin_of'][k], p.out)})"],
+                                    m * dslot), vdd)
+    i_on = value_at(td, cur, m * dslot)
+    if abs(i_on - i_dc) > DIS_END * abs(i_dc):
+        bad.append(f"{p.key}: pin current {i_on / i_dc:.4g} of the enabled cell's DC current "
+                   f"at the end of part {m - 1}")
+    i0 = value_at(td, cur, m * dslot + 0.9 * T_EV)
+    if i0 and abs(cur[-1] / i0) > DIS_END:
+        bad.append(f"{p.key}: pin current {cur[-1] / i0:.3g} of its value before the edge "
+                   f"at the end of part {m}")
+    return bad
 
 
 STATIC_REL, STATIC_ABS = 0.01, 2e-12    # static op vs the transient's own at t = 0
@@ -217,17 +251,17 @@ def _drawn(spec, k, p, w, vdd):
 
 def _statics(spec, p, statics, meta, k, n, vdd) -> list[float]:
     """The supplies' static currents of probe k in its state after n edges."""
-    j = meta["static_of"][(k, n % 2)]
+    j = meta["static_of"][(k, n)]
     return [statics[vec] for vec, _ in supplies(spec, j, p, vdd)]
 
 
 def tail_current(spec, k, p, w, statics, meta, n, vdd) -> float:
     """A: the mean current the supplies of probe k drew beyond their static currents
-    over the last TAIL of slot n (the energy over VDD: sum of V x I over the supplies'
-    levels, divided by the largest level)."""
+    over the last TAIL of the bench's slot at the end of part n (the energy over VDD:
+    sum of V x I over the supplies' levels, divided by the largest level)."""
     t = w["time"]
     slot = meta["slot"]
-    b = (n + 1) * slot
+    b = p.window(spec, n, slot)[1]
     a = b - TAIL * slot
     after = _statics(spec, p, statics, meta, k, n + 1, vdd)
     drawn = _drawn(spec, k, p, w, vdd)
@@ -253,6 +287,7 @@ class Sim:
     seconds: float = 0.0          # wall seconds of the run(s)
     cpu: float = 0.0              # ngspice's CPU seconds (user + system)
     slot: float = 0.0             # s, the slot that settled
+    dslot: float = 0.0            # s, the disable copies' slot that settled
     tries: int = 1                # ngspice starts (the slot doubled tries - 1 times)
     kept: int = 0                 # ... of them taken from runs/ (run before, same input)
 
@@ -293,20 +328,26 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
         try:
             if p.kind == "disable":
                 _measure_tristate(sim, k, p, wd, wd["time"], wd[f"v({node(k, p.pin)})"], vdd,
+                                  p.ramps(spec, meta["dslot"])[p.measured[0]],
                                   on_pairs=meta.get("reference", False))
                 continue
             vin = w[f"v({node(k, p.pin)})"]
             if p.kind == "comb":
                 _measure_comb(sim, spec, k, p, w, opv, meta, t, vin, vdd, slot)
             elif p.kind == "enable":
-                _measure_tristate(sim, k, p, w, t, vin, vdd)
+                _measure_tristate(sim, k, p, w, t, vin, vdd, p.ramps(spec, slot)[p.measured[0]])
             elif p.kind == "cap":
+                # the charge the pin's source delivers on a rising edge (its current is
+                # negative then) and takes back on a falling one, over each measured slot
                 i = w[f"i(vi{k}_{p.pin.lower()})"]
-                q1 = -integral(t, i, *p.window(spec, 0, slot))   # delivered, pin rising
-                q2 = integral(t, i, *p.window(spec, 1, slot))    # taken back, pin falling
+                q = {}
+                for n in p.measured:
+                    up = p.pin_up(n)
+                    q["rise" if up else "fall"] = \
+                        (-1 if up else 1) * integral(t, i, *p.window(spec, n, slot))
                 d = sim.caps.setdefault(p.pin, dict(rise=[], fall=[], states=[]))
-                d["rise"].append(q1 / vdd * 1e12)
-                d["fall"].append(q2 / vdd * 1e12)
+                d["rise"].append(q["rise"] / vdd * 1e12)
+                d["fall"].append(q["fall"] / vdd * 1e12)
                 d["states"].append(CellSpec.when(p.info["state"]))
             elif p.kind == "term_cap":
                 a, b = spec.terminal_swing(p.pin, vdd)
@@ -318,10 +359,11 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
             elif p.kind == "pin_power":
                 # energy drawn from the supplies (VDD; a switch cell: every held source)
                 # per edge, less its static part
-                e = [slot_energy(spec, k, p, w, opv, meta, n, vdd) for n in (0, 1)]
-                rise, fall = (e[0], e[1]) if p.start == 0 else (e[1], e[0])
+                e = {("rise" if p.pin_up(n) else "fall"): slot_energy(spec, k, p, w, opv, meta,
+                                                                      n, vdd)
+                     for n in p.measured}
                 acc = pin_acc.setdefault((p.pin, p.info["slew_index"]), [])
-                acc.append((rise, fall))
+                acc.append((e["rise"], e["fall"]))
         except XcheckError as ex:
             raise XcheckError(f"{spec.name} {corner} {p.key}: {ex}") from None
     for key, acc in pin_acc.items():
@@ -331,11 +373,12 @@ def measure(spec: CellSpec, corner: str, probes: list[Probe], w: dict, opv: dict
 
 
 def slot_energy(spec, k, p, w, statics, meta, n, vdd) -> float:
-    """pJ: the energy probe k drew from its supplies over slot n, less the static part
+    """pJ: the energy probe k drew from its supplies over part n, less the static part
     (its state before the edge until the ramp starts, the state after it thereafter);
     after an edge that releases every output, over the convention's window only."""
     a, b = p.window(spec, n, meta["slot"])
-    return excess_energy(w["time"], _drawn(spec, k, p, w, vdd), a, b, a + T_EV,
+    return excess_energy(w["time"], _drawn(spec, k, p, w, vdd), a, b,
+                         max(a, p.ramps(spec, meta["slot"])[n]),
                          _statics(spec, p, statics, meta, k, n, vdd),
                          _statics(spec, p, statics, meta, k, n + 1, vdd))
 
@@ -347,12 +390,12 @@ def _measure_comb(sim, spec, k, p, w, statics, meta, t, vin, vdd, slot):
     tab = sim.timing.setdefault((arc.kind, arc.pin, arc.out, i, j), {})
     en = sim.energy.setdefault((arc.pin, arc.out, i, j), {})
     senses = []
-    for n in (0, 1):
-        a, b = n * slot, (n + 1) * slot
-        pin_up = (p.start == 0) == (n == 0)
+    for n in p.measured:
+        a, b = p.window(spec, n, slot)
+        pin_up = p.pin_up(n)
         y0, y1 = value_at(t, y, a + 0.5 * T_EV), value_at(t, y, b)
         if abs(y1 - y0) < 0.9 * vdd:
-            raise XcheckError(f"output moved {y0:.3g} -> {y1:.3g} V in slot {n}")
+            raise XcheckError(f"output moved {y0:.3g} -> {y1:.3g} V in part {n}")
         out_up = y1 > y0
         senses.append("positive_unate" if out_up == pin_up else "negative_unate")
         edge = "rise" if out_up else "fall"
@@ -373,8 +416,10 @@ def _measure_comb(sim, spec, k, p, w, statics, meta, t, vin, vdd, slot):
     sim.sense[(arc.kind, arc.pin, arc.out)] = senses[0]
 
 
-def _measure_tristate(sim, k, p, w, t, vin, vdd, on_pairs: bool = False):
-    """on_pairs (the reference): the disable current's crossings on the means of
+def _measure_tristate(sim, k, p, w, t, vin, vdd, r, on_pairs: bool = False):
+    """The measured edge of an enable or disable probe (its part p.measured[0]), whose
+    ramp starts at r.
+    on_pairs (the reference): the disable current's crossings on the means of
     neighbouring points.  At the reference's uniform forced step they cancel the
     trapezoidal rule's point-to-point ringing exactly and read the crossings within
     0.01 ps of the points where nothing rings; at the bench's controlled step they
@@ -384,14 +429,16 @@ def _measure_tristate(sim, k, p, w, t, vin, vdd, on_pairs: bool = False):
     i, j = p.info["point"]
     edge = p.info["edge"]
     tab = sim.timing.setdefault((arc.kind, arc.pin, arc.out, i, j), {})
-    pin_up = p.start == 0
-    t_in = crossing(t, vin, vdd / 2, pin_up, 0.0)
+    m = p.measured[0]
+    a = r - T_EV
+    pin_up = p.pin_up(m)
+    t_in = crossing(t, vin, vdd / 2, pin_up, a)
     if p.kind == "enable":
         y = w[f"v({node(k, p.out)})"]
         up = p.level == 1
-        y0 = value_at(t, y, 0.5 * T_EV)
+        y0 = value_at(t, y, r - 0.5 * T_EV)
         if abs(y0 - (1 - p.level) * vdd) > 0.05 * vdd:
-            raise XcheckError(f"output starts at {y0:.3g} V, not the opposite rail")
+            raise XcheckError(f"output at {y0:.3g} V before the enable, not the opposite rail")
         if abs(y[-1] - p.level * vdd) > 0.02 * vdd:
             raise XcheckError(f"output not driven to {p.level} ({y[-1]:.3g} V)")
         # the driven edge: the output settles at the rail, so the last passage of each
@@ -405,14 +452,14 @@ def _measure_tristate(sim, k, p, w, t, vin, vdd, on_pairs: bool = False):
         # observed: the edge of the pin after which the output is driven
         sim.sense[(arc.kind, arc.pin, arc.out)] = "positive_unate" if pin_up else "negative_unate"
     else:
-        # the output held off the rail it leaves; the current into the cell's pin, made
-        # positive by the sign it has before the pin moves
-        y0 = value_at(t, w[f"v({node(k, p.out)})"], 0.9 * T_EV)
+        # the output held off the rail it leaves; the current out of the cell's pin,
+        # made positive by the sign it has before the pin moves
+        y0 = value_at(t, w[f"v({node(k, p.out)})"], r - 0.1 * T_EV)
         # the driver against the 10 kOhm pull: a clear logic level, not a rail
         if abs(y0 - p.level * vdd) > 0.4 * vdd:
             raise XcheckError(f"output not driven at {p.level} before release ({y0:.3g} V)")
         cur = w[f"i(vm{k})"]
-        i0 = value_at(t, cur, 0.9 * T_EV)
+        i0 = value_at(t, cur, r - 0.1 * T_EV)
         if abs(i0) < 1e-6:
             raise XcheckError(f"the cell carries {i0:.3g} A into its held output before release")
         # the crossings on the simulator's points (the monotone cubic); the same on the
@@ -425,8 +472,8 @@ def _measure_tristate(sim, k, p, w, t, vin, vdd, on_pairs: bool = False):
             raise XcheckError(f"output current still {cp[-1] / i0:.3g} of its first value at the end")
         at = {}
         for lv in (DIS_HI, DIS_HALF, DIS_LO):
-            x = crossing(t, [c / i0 for c in cur], lv, False, 0.0)
-            xp = crossing(tp, [c / i0 for c in cp], lv, False, 0.0)
+            x = crossing(t, [c / i0 for c in cur], lv, False, a)
+            xp = crossing(tp, [c / i0 for c in cp], lv, False, a)
             if on_pairs:
                 x = xp
             elif abs(x - xp) > DIS_RING:

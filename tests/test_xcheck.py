@@ -547,10 +547,10 @@ def pulse(x, t0, q, width=50e-12):
 
 
 def synthetic(p, i_st, y_tau=0.1e-9):
-    """Waveforms of a comb probe of an inverting cell over two slots: the pin up in slot
-    0 and down in slot 1, the output lagging to the opposite rail with y_tau; VDD's
-    current is the static current of the state the pin is in (i_st[0] before the
-    first edge and after the second, i_st[1] between; the point on an edge takes their
+    """Waveforms of a comb probe of an inverting cell over its slots: the pin follows
+    p.seq (a ramp at T_EV into each slot), the output lagging to the opposite rail with
+    y_tau; VDD's current is the static current of the state the pin is in (i_st[0] in
+    the probe's first state, i_st[1] in the other; the point on an edge takes their
     mean, so the trapezoid gives each its exact share) with a pulse drawing Q_EDGE after
     each edge (ngspice's sign: negative while VDD delivers).  Returns (w, meta,
     statics)."""
@@ -558,24 +558,25 @@ def synthetic(p, i_st, y_tau=0.1e-9):
     ns, je = int(round(SLOT / DT)), int(round(bench.T_EV / DT))
     t, vin, y, i = [], [], [], []
     lag = 1 - math.exp(-DT / y_tau)
-    yv = VDD
-    for k in range(2 * ns + 1):
+    lv = [e[p.pin] for e in p.seq]
+    yv = (1 - lv[0]) * VDD
+    for k in range(p.edges * ns + 1):
         s, j = divmod(k, ns)
-        if s == 2:
-            s, j = 1, ns
+        if s == p.edges:
+            s, j = p.edges - 1, ns
         x = k * DT
         u = j * DT
         f = min(max((u - bench.T_EV) / p.ramp, 0.0), 1.0)
         t.append(x)
-        vin.append(VDD * (f if s == 0 else 1 - f))
+        vin.append(VDD * (lv[s] + (lv[s + 1] - lv[s]) * f))
         if j > je:
-            yv += ((0.0 if s == 0 else VDD) - yv) * lag
+            yv += ((1 - lv[s + 1]) * VDD - yv) * lag
         y.append(yv)
-        before, after = (i_st[0], i_st[1]) if s == 0 else (i_st[1], i_st[0])
+        before, after = (i_st[0], i_st[1]) if s % 2 == 0 else (i_st[1], i_st[0])
         st = before if j < je else after if j > je else (before + after) / 2
         i.append(st - pulse(u, bench.T_EV + 0.2e-9, Q_EDGE))
     w = {"time": t, "v(p0_a)": vin, "v(p0_y)": y, "i(vs0)": i}
-    meta = dict(slot=SLOT, static_of={(0, 0): 1, (0, 1): 2})
+    meta = dict(slot=SLOT, dslot=SLOT, static_of={(0, n): 1 + n % 2 for n in range(p.edges + 1)})
     return w, meta, {"i(vs1)": i_st[0], "i(vs2)": i_st[1]}
 
 
@@ -590,7 +591,7 @@ def test_static_subtraction_before_and_after(i_st):
     want = VDD * Q_EDGE * 1e12
     swap = VDD * abs(i_st[1] - i_st[0]) * (SLOT - 2 * bench.T_EV) * 1e12
     assert swap > 1000 * 1e-7
-    for n in (0, 1):
+    for n in range(p.edges):
         e = meas.slot_energy(spec, 0, p, w, st, meta, n, VDD)
         assert e == pytest.approx(want, abs=1e-7), (n, e, want)
     # the same through excess_energy directly, and its two static currents swapped
@@ -599,26 +600,124 @@ def test_static_subtraction_before_and_after(i_st):
     assert e == pytest.approx(want, abs=1e-7)
     wrong = meas.excess_energy(t, drawn, 0.0, SLOT, bench.T_EV, [i_st[1]], [i_st[0]])
     assert abs(wrong - want) > 0.5 * swap
-    # and the arc's figures: the rising output's slot less the load's charge x VDD
+    # and the arc's figures, from the measured slots: the rising output's slot less the
+    # load's charge x VDD
     sim = meas.measure(spec, "typ", [p], w, st, meta)
     e = sim.energy[(p.pin, p.out, *p.info["point"])]
     assert e["fall_power"] == pytest.approx(want, abs=1e-7)
     y = w["v(p0_y)"]
-    assert e["rise_power"] == pytest.approx(want - p.load * (y[-1] - y[len(y) // 2]) * VDD, abs=1e-7)
+    up = next(n for n in p.measured if not p.pin_up(n))      # the output rises
+    a, b = (meas.value_at(w["time"], y, x * SLOT) for x in (up, up + 1))
+    assert b - a > 0.99 * VDD
+    assert e["rise_power"] == pytest.approx(want - p.load * (b - a) * VDD, abs=1e-7)
 
 
 def test_released_edge_uses_the_convention_window():
     """An edge after which every output is released: its energy is taken over the
     convention's window (REL_K x ramp + REL_T + REL_KL x load after the ramp starts),
-    not the slot; a driven edge over its whole slot."""
+    not the slot, and the pin's next edge starts one such window after it (the
+    convention's timing: the released nodes relax as log t, so the next edge's figure
+    depends on it); the parts tile the run.  A driven edge: over its whole slot."""
     spec = cells.spec(SYN_CELL)
     rel = [q for q in bench.plan(spec) if q.kind == "pin_power" and q.released(spec, 1)]
     assert rel, "a three-state cell has a pin-energy probe whose edge releases the output"
     p = rel[0]
-    a, b = p.window(spec, 0, SLOT)
-    assert (a, b) == (0.0, pytest.approx(bench.T_EV + 1.2 * p.ramp + 1.5e-9 + 40e-9 * p.load))
+    w = bench.T_EV + 1.2 * p.ramp + 1.5e-9 + 40e-9 * p.load
+    assert p.window(spec, 0, SLOT) == (0.0, pytest.approx(w))
+    at = p.ramps(spec, SLOT)
+    for n in range(p.edges):
+        a, b = p.window(spec, n, SLOT)
+        if p.released(spec, n + 1):
+            assert b == pytest.approx(at[n] + w - bench.T_EV)
+            if n + 1 < p.edges:
+                assert at[n + 1] == pytest.approx(at[n] + w - bench.T_EV)
+                assert p.window(spec, n + 1, SLOT)[0] == pytest.approx(at[n + 1])
+        else:
+            assert b == pytest.approx(a + SLOT)
+    # an input probe whose driven and released parts alternate (EN: released, driven,
+    # released) tiles too
+    en = next(q for q in bench.plan(spec) if q.kind == "pin_power" and q.pin != p.pin)
+    ws = [en.window(spec, n, SLOT) for n in range(en.edges)]
+    assert all(x[1] == pytest.approx(y[0]) for x, y in zip(ws, ws[1:]))
+    assert [en.released(spec, n + 1) for n in range(en.edges)] == [True, False, True]
     c = next(q for q in bench.plan(spec) if q.kind == "comb")
     assert c.window(spec, 0, SLOT) == (0.0, SLOT) and c.window(spec, 1, SLOT) == (SLOT, 2 * SLOT)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_measured_edge_follows_an_opposite_edge(name):
+    """The preceding edge (docs/characterization.md): every measured edge of a timing
+    or power probe is an edge of its pin, alone in its slot, after an edge of the same
+    pin the other way in an earlier slot.  Enable: enabled at the opposite level, the
+    pin disables, the function's inputs move to the level's (the output released), then
+    the pin enables; disable: released, the pin enables, then disables.  Combinational,
+    capacitance and pin-energy probes measure both edges of a pin that moves three
+    times (a -> b, b -> a, a -> b; a: where the outputs are driven)."""
+    spec = cells.spec(name)
+    probes = [q for q in bench.plan(spec) if q.kind not in ("leak", "term_cap")]
+    assert probes
+    for q in probes:
+        assert q.measured, q.key
+        for n in q.measured:
+            moved = {x for x in spec.inputs if q.seq[n][x] != q.seq[n + 1][x]}
+            assert moved == {q.pin}, (q.key, n, moved)
+            before = [m for m in range(n) if q.seq[m][q.pin] != q.seq[m + 1][q.pin]]
+            assert before and q.pin_up(before[-1]) != q.pin_up(n), (q.key, n)
+        if q.kind in ("comb", "cap", "pin_power"):
+            assert q.measured == (1, 2) and q.edges == 3
+            assert {q.pin_up(n) for n in q.measured} == {True, False}
+        if q.kind in ("cap", "pin_power") and spec.outputs:
+            start = q.seq[0]
+            if all(spec.value(o, start) == "z" for o in spec.outputs):
+                assert all(spec.value(o, e) == "z" for o in spec.outputs for e in q.seq), q.key
+        out = spec.pin(q.out) if q.out else None
+        if q.kind == "enable":
+            m = q.measured[0]
+            assert spec.value(out, q.seq[0]) == str(1 - q.level)         # driven at O
+            assert all(spec.value(out, q.seq[k]) == "z" for k in range(1, m + 1))
+            assert spec.value(out, q.seq[m + 1]) == str(q.level)         # enabled at L
+            assert q.keep == m
+        if q.kind == "disable":
+            assert [spec.value(out, e) for e in q.seq] == ["z", str(q.level), "z"], q.key
+
+
+def test_the_keeper_and_the_twin_in_the_decks():
+    """The enable probes' keeper holds the output at the opposite level until the
+    measured edge's ramp starts and lets go in T_LETGO; no output starts from an .ic.
+    Each disable probe's held output follows (a unity VCVS) its twin, the cell enabled
+    in the state before the measured edge against the pull to the opposite rail; the
+    probe itself has no pull and no load."""
+    spec = cells.spec(SYN_CELL)
+    probes = bench.plan(spec)
+    slot = bench.slot_length(probes)
+    files, meta = bench.deck(spec, "typ", bench.netlist_path(SYN_CELL), probes, slot)
+    assert ".ic" not in files["tran.cir"]
+    tran, dis = files["tran.cir"].splitlines(), files["dis.cir"].splitlines()
+    for k, q in enumerate(probes):
+        n = bench.node(k, q.out) if q.out else None
+        if q.kind == "enable":
+            # the released parts last the convention's window (the arc's, with the
+            # cell's load scale), the measured edge one window after the inputs moved
+            at = q.ramps(spec, slot)
+            w = 1.2 * q.ramp + 1.5e-9 + 40e-9 * q.load / (spec.load_index[-1] / tech.LOAD_INDEX[-1])
+            assert at == pytest.approx([bench.T_EV, bench.T_EV + w, bench.T_EV + 2 * w])
+            t0 = at[q.keep]
+            vk = next(ln for ln in tran if ln.startswith(f"VK{k} "))
+            pts = [float(x) for x in vk.split("PWL(")[1].rstrip(")").split()]
+            assert pts[-4:] == pytest.approx([t0, bench.G_KEEP, t0 + bench.T_LETGO, 0.0])
+            bk = next(ln for ln in tran if ln.startswith(f"BK{k} "))
+            assert f"V({n})-{(1 - q.level) * VDD:.6g}" in bk and f"V({n}_keep)" in bk
+            vi = next(ln for ln in tran if ln.startswith(f"VI{k}_{q.pin.lower()} "))
+            assert float(vi.split("PWL(")[1].split()[-2]) == pytest.approx(t0 + q.ramp)
+        if q.kind == "disable":
+            j = meta["twin_of"][k]
+            assert f"EH{k} {n} 0 {bench.node(j, q.out)} 0 1" in dis
+            assert not any(ln.startswith((f"RP{k} ", f"CL{k}_")) for ln in dis)
+            rail = bench.node(j, "vdd") if q.level == 0 else "0"
+            assert f"RP{j} {bench.node(j, q.out)} {rail} {bench.R_PULL:g}" in dis
+            on = q.state(q.measured[0])
+            for x in spec.inputs:
+                assert f"VI{j}_{x.lower()} {bench.node(j, x)} 0 {on[x] * VDD:.6g}" in dis
 
 
 def test_settle_check_fails_on_unsettled_waveforms():
@@ -629,16 +728,22 @@ def test_settle_check_fails_on_unsettled_waveforms():
     w, meta, st = synthetic(p, (-1e-9, -2e-9))
     meas.check_settled(spec, "typ", [p], w, st, meta)
     slow, _, _ = synthetic(p, (-1e-9, -2e-9), y_tau=SLOT / 4)     # 1.2 V e^-3.6: 33 mV
-    with pytest.raises(bench.Unsettled, match=rf"{re.escape(p.key)}: {p.out} .* slot 0"):
+    with pytest.raises(bench.Unsettled, match=rf"{re.escape(p.key)}: {p.out} .* part 0"):
         meas.check_settled(spec, "typ", [p], slow, st, meta)
     tail = dict(w, **{"i(vs0)": [i - (1e-9 if x % SLOT > 0.85 * SLOT else 0.0)
                                  for x, i in zip(w["time"], w["i(vs0)"])]})
     with pytest.raises(bench.Unsettled, match=r"nA beyond their static current"):
         meas.check_settled(spec, "typ", [p], tail, st, meta)
-    # 1 mV off at the end of slot 1 only
+    # 1 mV off at the end of the last slot only
     y = list(w["v(p0_y)"])
-    y[-1] = VDD - 1e-3
-    with pytest.raises(bench.Unsettled, match=r"slot 1"):
+    y[-1] = VDD - 1e-3 if y[-1] > VDD / 2 else 1e-3
+    with pytest.raises(bench.Unsettled, match=rf"part {p.edges - 1}"):
+        meas.check_settled(spec, "typ", [p], dict(w, **{"v(p0_y)": y}), st, meta)
+    # the preceding edge's slot is checked too: 1 mV off at the end of slot 0
+    y = list(w["v(p0_y)"])
+    k0 = min(range(len(y)), key=lambda k: abs(w["time"][k] - SLOT))
+    y[k0] += -1e-3 if y[k0] > VDD / 2 else 1e-3
+    with pytest.raises(bench.Unsettled, match=r"part 0"):
         meas.check_settled(spec, "typ", [p], dict(w, **{"v(p0_y)": y}), st, meta)
 
 
@@ -852,35 +957,75 @@ def test_a_stalled_transient_is_stopped(monkeypatch, tmp_path):
     assert time.monotonic() - t0 < 10
 
 
+def _disable_waves(p, dslot, ring_from=1.0, settled=1.0):
+    """A disable probe's waveforms over its two slots: the pin enables in slot 0 and the
+    cell's pin current reaches `settled` x the twin's pull current when the ramp ends;
+    the pin disables in slot 1 and the current falls linearly to 0 over 0.2 ns after the
+    ramp ends; from ring_from on, 8 x that current alternates in sign from point to
+    point (the trapezoidal rule's ringing)."""
+    t = [k * 1e-12 for k in range(int(round(2 * dslot / 1e-12)) + 1)]
+    v0 = 0.1 if p.level == 0 else VDD - 0.1
+    i_dc = meas.twin_current(p, v0, VDD)
+    end0, end1 = bench.T_EV + p.ramp, dslot + bench.T_EV + p.ramp
+
+    def cur_at(x):
+        if x < dslot:
+            return settled * i_dc * min(max((x - bench.T_EV) / p.ramp, 0.0), 1.0)
+        return i_dc * (1.0 if x < end1 else max(0.0, 1 - (x - end1) / 0.2e-9))
+    cur = [cur_at(x) + (8 * i_dc * (-1) ** k if x > ring_from else 0.0) for k, x in enumerate(t)]
+    lv = [e[p.pin] for e in p.seq]
+
+    def vin_at(x):
+        s = min(int(x // dslot), 1)
+        f = min(max((x - s * dslot - bench.T_EV) / p.ramp, 0.0), 1.0)
+        return VDD * (lv[s] + (lv[s + 1] - lv[s]) * f)
+    twin = 99
+    w = {"time": t, f"v({bench.node(0, p.pin)})": [vin_at(x) for x in t],
+         f"v({bench.node(0, p.out)})": [v0] * len(t), f"v({bench.node(twin, p.out)})": [v0] * len(t),
+         "i(vm0)": cur}
+    return w, dict(slot=4 * dslot, dslot=dslot, twin_of={0: twin})
+
+
 def test_a_ringing_meter_current():
-    """The disable copies' meter current can ring from point to point (the 10 nF hold
-    under the trapezoidal rule; the reference's rang up to 8x its first value after the
-    crossings): ringing after the release leaves the figures and the end check alone
-    (read on the means of neighbouring points); ringing across the crossings is refused."""
+    """The disable copies' meter current can ring from point to point (the
+    trapezoidal rule on a held node; the reference's 10 nF hold rang up to 8x its first
+    value after the crossings): ringing after the release leaves the figures and the end
+    check alone (read on the means of neighbouring points); ringing across the crossings
+    is refused.  The measured edge is the second (slot 1), after the enabling one."""
     spec = cells.spec(SYN_CELL)
     p = next(q for q in bench.plan(spec) if q.kind == "disable")
-    t = [k * 1e-12 for k in range(2801)]
-    ramp_end = bench.T_EV + p.ramp
-    i0 = 1e-4 if p.level == 0 else -1e-4
-
-    def waves(ring_from):
-        cur = [i0 * (1.0 if x < ramp_end else max(0.0, 1 - (x - ramp_end) / 0.2e-9))
-               + (8 * i0 * (-1) ** k if x > ring_from else 0.0) for k, x in enumerate(t)]
-        vin = [VDD * (p.start + (1 - 2 * p.start) * min(max((x - bench.T_EV) / p.ramp, 0), 1))
-               for x in t]
-        return {"time": t, f"v({bench.node(0, p.pin)})": vin,
-                f"v({bench.node(0, p.out)})": [p.level * VDD * 0.9 + 0.05] * len(t),
-                "i(vm0)": cur}
+    assert p.measured == (1,)
+    dslot = 1.6e-9
     got = []
-    for ring_from in (1e9, 1.5e-9):
-        w = waves(ring_from)
+    for ring_from in (1.0, dslot + 1.3e-9):
+        w, meta = _disable_waves(p, dslot, ring_from)
+        assert meas._disable_settled(0, p, w, meta, VDD) == []
         sim = meas.Sim(SYN_CELL, "typ")
-        meas._measure_tristate(sim, 0, p, w, t, w[f"v({bench.node(0, p.pin)})"], VDD)
+        meas._measure_tristate(sim, 0, p, w, w["time"], w[f"v({bench.node(0, p.pin)})"], VDD, dslot)
         got.append(sim.timing[next(iter(sim.timing))])
     assert got[0] == got[1]
     edge = p.info["edge"]
     assert got[0][f"{edge}_transition"] == pytest.approx(0.12, abs=1e-4)
-    w = waves(ramp_end + 0.05e-9)
+    # the delay from the measured edge's pin crossing, not the enabling one's
+    assert got[0][f"cell_{edge}"] == pytest.approx((p.ramp / 2 + 0.1e-9) * 1e9, abs=1e-4)
+    w, _ = _disable_waves(p, dslot, dslot + bench.T_EV + p.ramp + 0.05e-9)
     with pytest.raises(bench.XcheckError, match="rings"):
-        meas._measure_tristate(meas.Sim(SYN_CELL, "typ"), 0, p, w, t,
-                               w[f"v({bench.node(0, p.pin)})"], VDD)
+        meas._measure_tristate(meas.Sim(SYN_CELL, "typ"), 0, p, w, w["time"],
+                               w[f"v({bench.node(0, p.pin)})"], VDD, dslot)
+
+
+def test_disable_preceding_enable_must_settle():
+    """A disable probe's enabling slot: the cell's pin current within 2 % of the
+    enabled cell's DC current (its twin's pull current) at the slot's end, else
+    Unsettled; and under 2 % of its value before the measured edge at the run's end."""
+    spec = cells.spec(SYN_CELL)
+    p = next(q for q in bench.plan(spec) if q.kind == "disable")
+    dslot = 1.6e-9
+    w, meta = _disable_waves(p, dslot)
+    assert meas._disable_settled(0, p, w, meta, VDD) == []
+    w, meta = _disable_waves(p, dslot, settled=0.9)
+    bad = meas._disable_settled(0, p, w, meta, VDD)
+    assert len(bad) == 1 and "DC current at the end of part 0" in bad[0]
+    w, meta = _disable_waves(p, 0.5e-9)        # the current still falling at the end
+    assert any("before the edge at the end of part 1" in b for b in meas._disable_settled(
+        0, p, w, meta, VDD))
