@@ -398,24 +398,48 @@ def table_stimulus(spec: CellSpec, arc: Arc, edge: str) -> tuple[dict[str, int],
     return {k: v for k, v in env.items() if k != arc.pin}, start
 
 
+def enable_inputs(spec: CellSpec, arc: Arc, edge: str) -> tuple[dict[str, int], dict[str, int]]:
+    """An enable table's function inputs (besides its pin): (for the opposite level O,
+    where the output starts, for the level L it is driven to), the pin enabled."""
+    side, start = table_stimulus(spec, arc, edge)
+    level = int(edge == "rise")
+    fixed = dict(arc.side)
+    fixed[arc.pin] = 1 - start
+    env = spec.level_inputs(arc.out, fixed, 1 - level)
+    return {k: v for k, v in env.items() if k != arc.pin}, side
+
+
 def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=None,
                pull: bool = False) -> str:
     """7x7 table deck for one arc and one output edge (a disable table: 7x1, below).
 
-    combinational: delay between the first 50 % crossings, transition 20-80 % (first
-    crossings).  three_state_enable: the output starts at the opposite rail (.ic); delay
-    and transition on the driven edge: the output's LAST crossings of 50 %, 20 % and 80 %
-    in the edge's direction.  The output ends settled at the driven rail (checked), so
-    these lie on the edge that takes it there; a feed-through bump during the enable
-    ramp that crosses a threshold and falls back is not taken for the edge.
-    three_state_disable: the output is pulled to the opposite rail by R_PULL and an
-    operating point gives V0, where the cell holds it; the output is then held at V0 by an
-    ideal source (the load is not in the circuit: the table is one point per slew,
-    written at every load); a 0 V source in series with the pin reads the current I the
-    cell carries into it, oriented so that I > 0 (the cell sinks it for 0->Z, sources it
-    for 1->Z); I0 = I before the pin moves; delay = enable pin 50 % -> I falls through
-    DIS_HALF x I0; transition = I from DIS_HI x I0 to DIS_LO x I0 (first crossings); I
-    must end under DIS_END x I0.  Its stop time has no load term.
+    Every point is measured on an edge that follows an opposite edge of the same pin
+    (docs/characterization.md, "Preceding edge"): each part of a point's transient lasts
+    its window (tw - 0 for the first, whose ramp starts at T0; tw - T0 for each later
+    one, whose ramp starts at the part's start), the parts' windows doubled together
+    until each part has settled.
+
+    combinational: the pin starts at the level the measured edge ends at, moves the other
+    way at T0 and back at tw; delay between the first 50 % crossings after tw, transition
+    20-80 % (first crossings after tw); energy over [tw, tw2].  three_state_enable: the
+    cell starts enabled, its function's inputs set for the opposite level O, the output
+    driven at O and held there by a keeper (an ideal source at O behind 1 ohm); the pin
+    disables at T0, the function's inputs move to the values for the driven level at tw,
+    and at tw2 the keeper lets go (in 1 ps) and the pin enables; delay and transition on
+    the driven edge: the output's LAST crossings of 50 %, 20 % and 80 % in the edge's
+    direction.  The output ends settled at the driven rail (checked), so these lie on
+    the edge that takes it there; a feed-through bump during the enable ramp that crosses
+    a threshold and falls back is not taken for the edge.  three_state_disable: the
+    output is pulled to the opposite rail by R_PULL and an operating point with the cell
+    enabled gives V0, where the cell holds it, and the current it carries then; the output
+    is then held at V0 by an ideal source (the load is not in the circuit: the table is
+    one point per slew, written at every load); a 0 V source in series with the pin reads
+    the current I the cell carries into it, oriented so that I > 0 (the cell sinks it
+    for 0->Z, sources it for 1->Z).  The cell starts disabled; the pin enables at T0 (I
+    must come within DIS_END of its operating-point value by tw) and disables at tw; I0 =
+    I at tw; delay = pin 50 % -> I falls through DIS_HALF x I0; transition = I from
+    DIS_HI x I0 to DIS_LO x I0 (first crossings after tw); I must end under DIS_END x
+    I0.  Its stop time has no load term.
 
     pull (disable only, a check of the convention, not the Liberty): the output on its
     load with a weak pull (R_PULL) to the opposite rail instead of the holding source,
@@ -429,16 +453,31 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
     pw, gd = _supplies(dut.spec)
     side, start = table_stimulus(dut.spec, arc, edge)
     pin, y = arc.pin.lower(), arc.out.lower()
-    net = _header(dut, f"{arc.tag} {edge}", corner) + _sources(dut, vdd, side, arc.pin)
     dis = arc.kind == "three_state_disable"
     enable = arc.kind == "three_state_enable"
+    rail = vdd if edge == "rise" else 0.0          # where the measured edge takes the output
+    opp = vdd - rail
+    moving = [arc.pin]
     if enable:
-        net.append(f".ic v({y})={0.0 if edge == 'rise' else vdd}")
+        side_o, side_l = enable_inputs(dut.spec, arc, edge)
+        moving += [k for k in side_l if side_l[k] != side_o[k]]
+        dc_side = side_o
+    else:
+        dc_side = side
+    net = _header(dut, f"{arc.tag} {edge}", corner)
+    for p in dut.spec.inputs:
+        n = p.lower()
+        net.append(f"V{n} {n} 0 pwl(0 0 1 0)" if p in moving else
+                   f"V{n} {n} 0 {dut.level(p, dc_side[p] * vdd, vdd):.6g}")
+    # the output's level before the first edge as the operating points' first guess
+    # (their solution is the cell's own; without the hint each took ~140 Newton
+    # iterations, a sixth of a table's)
+    if enable:
+        # the keeper: an ideal source at O behind 1 ohm while vkeep is 1 (until tw2)
+        net += [f".nodeset v({y})={opp:.6g}", "vkeep kctl 0 pwl(0 1 1 1)",
+                f"bkeep_{y} {y} 0 i = v(kctl) * (v({y}) - {opp:.6g})"]
     elif arc.kind == "combinational":
-        # the output's level before the edge as the operating points' first guess (their
-        # solution is the cell's own; without the hint each took ~140 Newton iterations,
-        # a sixth of a table's)
-        net.append(f".nodeset v({y})={0.0 if edge == 'rise' else vdd}")
+        net.append(f".nodeset v({y})={rail:.6g}")
     iy = f"vout_{y}"                   # the output pin's series 0 V source (disable)
     if dis:
         # the cell's output pin on a node of its own, joined to the held node by iy
@@ -455,78 +494,115 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         n = o.name.lower()
         if dis and not pull and n == y:
             continue
-        if n == y and not dis:
+        if n == y and arc.kind == "combinational":
             # the load behind a 0 V meter: the charge it takes (the load's share of the
             # energy drawn from VDD)
             net += [f"vl_{n} {n} {n}_load 0", f"CL_{n} {n}_load 0 1f"]
         else:
             net.append(f"CL_{n} {n} 0 1f")
+    # the measured edge of the pin: v0 -> v1; the preceding one v1 -> v0 (an enable
+    # table's pin: disable then enable, starting enabled)
     v0, v1 = (0.0, vdd) if start == 0 else (vdd, 0.0)
     v0, v1 = dut.level(arc.pin, v0, vdd), dut.level(arc.pin, v1, vdd)
     pin_edge = "rise" if v1 > v0 else "fall"
-    nth = "LAST" if enable else "1"     # which output crossing counts
-    rail = vdd if edge == "rise" else 0.0
     body = []
     if arc.kind == "combinational":
-        # VDD's static current (the leakage) before and after the edge, from operating
-        # points at the pin's two levels (a transient's current at one time point rings)
-        body += _static_ops(pin, [(v0, "sa"), (v1, "sb")], [pw])
-    if dis and not pull:
-        # V0: where the cell holds its output against the pull; then held there
+        # VDD's static current (the leakage) after the measured edge, from an operating
+        # point at the pin's end level (a transient's current at one time point rings)
+        body += _static_ops(pin, [(v1, "sb")], [pw])
+    if dis:
+        # with the cell enabled: V0 (against the pull) and the pin current I_dc there;
+        # then (unless pull) the output held at V0
         body += [f"alter @v{pin}[pwl] = [ 0 {v0:.6g} 1 {v0:.6g} ]", "op", f"let vy0 = v({y})",
-                 "set vhold = $&vy0", f"alter vhold_{y} dc = $&vy0", f"alter rhold_{y} 1m"]
+                 f"let idc_ = i({iy})", "set idc = $&idc_"]
+        if not pull:
+            body += ["set vhold = $&vy0", f"alter vhold_{y} dc = $&vy0", f"alter rhold_{y} 1m"]
     # a combinational table's energies carry the short-circuit current: its ramp in
     # fine pieces (RAMP_PIECE); an enable or disable table has no energy, its times are
     # resolved by the step control alone
     fine = arc.kind == "combinational"
+    parts = 3 if enable else 2
+    end = f"tw{parts}"
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            pts, r = _ramp(v0, v1, T0, s, fine)
+            pts, r = _ramp(v1, v0, T0, s, fine)          # the preceding edge from T0
             tstop = _tstop(r, 0.0) if dis else _tstop(r, c, 0.0, scale)
-            stim = [f"alter @v{pin}[pwl] = [ {_pwl(pts)} ]"]
+            stim = [f"let tw2 = 2 * tw - {T0:.6g}", f"let tw3 = 3 * tw - {2 * T0:.6g}"]
+            at = "tw2" if enable else "tw"               # the measured edge's start
+            lets, back = _ramp_at(at, v0, v1, r, fine)
+            if enable:
+                stim += lets + [f"alter @v{pin}[pwl] = [ {_pwl(pts)} {back} ]",
+                                        "let twk = tw2 + 1e-12",
+                                        "alter @vkeep[pwl] = [ 0 1 $&tw2 1 $&twk 0 ]"]
+                for q in moving[1:]:
+                    a_ = dut.level(q, side_o[q] * vdd, vdd)
+                    b_ = dut.level(q, side_l[q] * vdd, vdd)
+                    lq, mv = _ramp_at("tw", a_, b_, r, fine)
+                    stim += lq + [f"alter @v{q.lower()}[pwl] = [ 0 {a_:.6g} {mv} ]"]
+            else:
+                stim += lets + [f"alter @v{pin}[pwl] = [ {_pwl(pts)} {back} ]"]
             if not dis or pull:
                 stim.append(f"alter cl_{y} {c * 1e-12:.6g}")
-            trig = f"trig v({pin}) val={h:.6g} {pin_edge}=1"
+            trig = f"trig v({pin}) val={h:.6g} {pin_edge}=1 td=$&{at}"
             if dis:
                 cur = f"i({iy})"
-                # settled: the cell's current into its held pin under DIS_END of its
-                # value before the edge (no check with the pull: disable_vs_pull)
-                checks = [(f"meas tran i0 find {cur} at={T0:.6g}", ""),
-                          ("let twe = tw * 0.9999", ""),
-                          (f"meas tran iend find {cur} at=$&twe",
+                # settled: the current within DIS_END of its operating-point value
+                # before the measured edge (with the pull too: the output has reached
+                # where the cell holds it on its load), and under DIS_END of it at the
+                # end (no check with the pull: disable_vs_pull)
+                checks = [("let twe = tw * 0.9999", ""),
+                          (f"meas tran i0 find {cur} at=$&twe",
+                           f"abs(i0 - $idc) lt {DIS_END:g} * abs($idc)"),
+                          ("let tw2e = tw2 * 0.9999", ""),
+                          (f"meas tran iend find {cur} at=$&tw2e",
                            "" if pull else f"abs(iend) lt {DIS_END:g} * abs(i0)")]
-                body += _settled(tstop, stim, checks)
+                body += _settled(tstop, stim, checks, end=end)
                 lines = [f"let ih = i0 * {DIS_HALF:g}",
                          f"let ia = i0 * {DIS_HI:g}",
                          f"let ib = i0 * {DIS_LO:g}",
-                         f"meas tran d {trig} targ {cur} val=$&ih fall=1",
-                         f"meas tran t trig {cur} val=$&ia fall=1 targ {cur} val=$&ib fall=1"]
+                         f"meas tran d {trig} targ {cur} val=$&ih fall=1 td=$&tw",
+                         f"meas tran t trig {cur} val=$&ia fall=1 td=$&tw "
+                         f"targ {cur} val=$&ib fall=1 td=$&tw"]
                 if not pull:
                     lines.append("let vh = $vhold")
                 body += _meas_block(f"{i} {j}", lines,
                                     ["i0", "d", "t", "iend", "settled", "tw"] +
                                     ([] if pull else ["vh"]), keep=["i0", "iend", "settled", "tw"])
+                continue
+            # settled: the output within SETTLE_V of the rail each driven part takes it to
+            checks = [(f"let {e}e = {e} * 0.9999", "") for e in ("tw", "tw2", "tw3")[:parts]]
+            if arc.kind == "combinational":
+                checks.append((f"meas tran ypre find v({y}) at=$&twe",
+                               f"abs(ypre - {opp:.6g}) lt {SETTLE_V:g}"))
+            checks.append((f"meas tran yend find v({y}) at=$&{end}e",
+                           f"abs(yend - {rail:.6g}) lt {SETTLE_V:g}"))
+            body += _settled(tstop, stim, checks, end=end)
+            a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
+            if enable:
+                lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}=LAST",
+                         f"meas tran t trig v({y}) val={a_:.6g} {edge}=LAST "
+                         f"targ v({y}) val={b_:.6g} {edge}=LAST"]
+                names = ["d", "t", "yend", "settled", "tw"]
+                keep = ["yend", "settled", "tw"]
             else:
-                # settled: the output within SETTLE_V of the rail it goes to
-                checks = [("let twe = tw * 0.9999", ""),
-                          (f"meas tran yend find v({y}) at=$&twe",
-                           f"abs(yend - {rail:.6g}) lt {SETTLE_V:g}")]
-                body += _settled(tstop, stim, checks)
-                a_, b_ = (lo, hi) if edge == "rise" else (hi, lo)
-                lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}={nth}",
-                         f"meas tran t trig v({y}) val={a_:.6g} {edge}={nth} "
-                         f"targ v({y}) val={b_:.6g} {edge}={nth}",
+                lines = [f"meas tran d {trig} targ v({y}) val={h:.6g} {edge}=1 td=$&tw",
+                         f"meas tran t trig v({y}) val={a_:.6g} {edge}=1 td=$&tw "
+                         f"targ v({y}) val={b_:.6g} {edge}=1 td=$&tw",
                          # the charge from VDD and the charge into the load
-                         f"meas tran q integ i(v{pw}) from=0 to=$&tw",
-                         f"meas tran ql integ i(vl_{y}) from=0 to=$&tw"]
-                names = ["d", "t", "q", "ql", "yend", "settled", "tw"]
-                if arc.kind == "combinational":
-                    lines += [f"let ia = ${pw}_sa", f"let ib = ${pw}_sb"]
-                    names += ["ia", "ib"]
-                body += _meas_block(f"{i} {j}", lines, names, keep=["yend", "settled", "tw"])
-    save = [f"v({pin})", f"v({y})", f"i({iy})"] if dis else \
-        [f"v({pin})", f"v({y})", f"i(v{pw})", f"i(vl_{y})"]
-    return "\n".join(net + _control(body, dut.opts(DIS_OPTS if dis else EN_OPTS if enable else TRAN_OPTS), save)) + "\n"
+                         f"meas tran q integ i(v{pw}) from=$&tw to=$&tw2",
+                         f"meas tran ql integ i(vl_{y}) from=$&tw to=$&tw2",
+                         f"let ib = ${pw}_sb"]
+                names = ["d", "t", "q", "ql", "ib", "ypre", "yend", "settled", "tw", "tw2"]
+                keep = ["ypre", "yend", "settled", "tw", "tw2"]
+            body += _meas_block(f"{i} {j}", lines, names, keep=keep)
+    if dis:
+        save = [f"v({pin})", f"v({y})", f"i({iy})"]
+    elif enable:
+        save = [f"v({pin})", f"v({y})"]
+    else:
+        save = [f"v({pin})", f"v({y})", f"i(v{pw})", f"i(vl_{y})"]
+    opts = DIS_OPTS if dis else EN_OPTS if enable else TRAN_OPTS
+    return "\n".join(net + _control(body, dut.opts(opts), save)) + "\n"
 
 
 def _state_held(spec: CellSpec, env: dict[str, int], levels: dict[str, int],
@@ -609,38 +685,42 @@ def deck_pins(dut: Dut, corner: str) -> str:
             # energies (no output moves between 0 and 1) by the step control alone
             fine = kind == "cap"
             pts1, r = _ramp(a, b, T0, s, fine)
-            # two edges: the first at T0, the second at tw, the window's end at
-            # tw2 = 2 tw - T0; settled: every output the cell drives after each edge
-            # within SETTLE_V of its rail
+            # three edges (docs/characterization.md, "Preceding edge"): a -> b at T0
+            # (the preceding one), b -> a at tw, a -> b at tw2 = 2 tw - T0, the window's
+            # end at tw3 = 3 tw - 2 T0; settled: every output the cell drives after each
+            # edge within SETTLE_V of its rail at its part's end
             stim = [f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]"
                     for q, v in side.items() for lv in [dut.level(q, v * vdd, vdd)]]
+            stim += [f"let tw2 = 2 * tw - {T0:.6g}", f"let tw3 = 3 * tw - {2 * T0:.6g}"]
             back, pts2 = _ramp_at("tw", b, a, r, fine)
-            stim += back + [f"let tw2 = 2 * tw - {T0:.6g}",
-                            f"alter @v{p.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]",
-                            *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs]]
-            checks = [("let twe = tw * 0.9999", ""), ("let tw2e = tw2 * 0.9999", "")]
-            for n, (lvl, at) in enumerate(((1 - start, "twe"), (start, "tw2e"))):
+            fwd, pts3 = _ramp_at("tw2", a, b, r, fine)
+            stim += back + fwd + [
+                f"alter @v{p.lower()}[pwl] = [ {_pwl(pts1)} {pts2} {pts3} ]",
+                *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs]]
+            checks = [(f"let {e}e = {e} * 0.9999", "") for e in ("tw", "tw2", "tw3")]
+            for n, (lvl, at) in enumerate(((1 - start, "twe"), (start, "tw2e"),
+                                           (1 - start, "tw3e"))):
                 for o in spec.outputs:
                     val = spec.value(o, {**side, p: lvl})
                     if val in ("0", "1"):
                         name = f"y{n}_{o.name.lower()}"
                         checks.append((f"meas tran {name} find v({o.name.lower()}) at=$&{at}",
                                        f"abs({name} - {int(val) * vdd:.6g}) lt {SETTLE_V:g}"))
-            body += _settled(_tstop(r, cl), stim, checks, end="tw2")
-            lines = ["meas tran q1 integ i(v" + p.lower() + ") from=0 to=$&tw",
+            body += _settled(_tstop(r, cl), stim, checks, end="tw3")
+            # q1, e1: the a -> b edge (the third part); q2, e2: b -> a (the second)
+            lines = ["meas tran q1 integ i(v" + p.lower() + ") from=$&tw2 to=$&tw3",
                      "meas tran q2 integ i(v" + p.lower() + ") from=$&tw to=$&tw2"]
             names = ["q1", "q2"]
             for src, _, sfx in _drawing(held) if kind == "pwr" else []:
-                # the charge from each held source per edge, and its static current in
-                # the state before the first edge (sa, again after the second) and
-                # between them (sb): the leakage
+                # the charge from each held source per measured edge, and its static
+                # current in the state after that edge: sb after a -> b, sa after b -> a
                 i = f"i(v{src.lower()})"
-                lines += [f"meas tran e1{sfx} integ {i} from=0 to=$&tw",
+                lines += [f"meas tran e1{sfx} integ {i} from=$&tw2 to=$&tw3",
                           f"meas tran e2{sfx} integ {i} from=$&tw to=$&tw2",
                           f"let sa{sfx} = ${src.lower()}_sa", f"let sb{sfx} = ${src.lower()}_sb"]
                 names += [f"{m}{sfx}" for m in ("e1", "e2", "sa", "sb")]
-            body += _meas_block(tag, lines, names + ["settled", "tw", "tw2"],
-                                keep=["settled", "tw", "tw2"])
+            body += _meas_block(tag, lines, names + ["settled", "tw", "tw2", "tw3"],
+                                keep=["settled", "tw", "tw2", "tw3"])
     save = [f"i(v{p.lower()})" for p in spec.inputs] + \
         [f"v({o.name.lower()})" for o in spec.outputs] + \
         [f"i(v{src.lower()})" for src, _, _ in _drawing(held)]
@@ -772,8 +852,11 @@ def disable_vs_pull(cell: str, corner: str, slews=None, netlist: Path | None = N
     for e in EDGES:
         d = run_dir(cell, corner, f"pull_{arc.tag}_{e}")
         held = [_vals(f)[1]["d"] * 1e9 for f in ngspice(deck_table(dut, arc, e, corner, slews), d)]
-        flat = [_vals(f)[1]["d"] * 1e9 for f in
-                ngspice(deck_table(dut, arc, e, corner, slews, pull=True), d)]
+        pulled = [_vals(f)[1] for f in ngspice(deck_table(dut, arc, e, corner, slews, pull=True), d)]
+        if any(v["settled"] != 1 for v in pulled):
+            raise RuntimeError(f"{cell} {corner} pulled {arc.tag} {e}: the output had not reached "
+                               "where the cell holds it before the disable edge")
+        flat = [v["d"] * 1e9 for v in pulled]
         out[e] = (held, [flat[i * m:(i + 1) * m] for i in range(len(slews))])
     return out
 
@@ -790,12 +873,12 @@ def kit_tables(cell: str, corner: str, kind: str = "three_state_disable") -> dic
 
 
 def internal_energy(v: dict[str, float], vdd: float, edge: str) -> float:
-    """pJ: the energy drawn from VDD over the window (charge q, negative when drawn)
-    less the static part (VDD's current ia before the edge until T0, ib at the end of
-    the window after it: the leakage, which cell_leakage_power holds) and, for a rising
-    output, less the energy that went into the load (its charge ql x VDD: C_load x VDD^2
-    once the output has settled)."""
-    q = v["q"] - v["ia"] * T0 - v["ib"] * (v["tw"] - T0)
+    """pJ: the energy drawn from VDD over the measured edge's part of the window, [tw,
+    tw2] (charge q, negative when drawn), less the static part (VDD's DC current ib in
+    the state after the edge, over the part: the leakage, which cell_leakage_power
+    holds) and, for a rising output, less the energy that went into the load (its charge
+    ql x VDD: C_load x VDD^2 once the output has settled)."""
+    q = v["q"] - v["ib"] * (v["tw2"] - v["tw"])
     e = -q * vdd
     if edge == "rise":
         e -= v["ql"] * vdd
@@ -845,14 +928,13 @@ def _pins_job(dut: Dut, corner: str) -> dict:
     d = run_dir(dut.subckt, corner, "pins" if dut.subckt == dut.spec.name else "kit_pins")
 
     def drawn(v, edge):                                                  # pJ
-        """The energy drawn from the held sources over one edge's half of the window,
-        less each source's static current over it (the DC current of the start state
-        until the first edge, of the other state after it; of the start state again
-        over the second half): the leakage."""
+        """The energy drawn from the held sources over one measured edge's part of the
+        window (e1: a -> b over [tw2, tw3]; e2: b -> a over [tw, tw2]), less each
+        source's static current over it in the state after that edge: the leakage."""
         e = None
         for _, lv, sfx in src:
             if edge == "e1":
-                q = v[f"e1{sfx}"] - v[f"sa{sfx}"] * T0 - v[f"sb{sfx}"] * (v["tw"] - T0)
+                q = v[f"e1{sfx}"] - v[f"sb{sfx}"] * (v["tw3"] - v["tw2"])
             else:
                 q = v[f"e2{sfx}"] - v[f"sa{sfx}"] * (v["tw2"] - v["tw"])
             x = -q * lv * 1e12
@@ -1059,6 +1141,10 @@ def header_lines(corner: str, sources: str, switches: bool = False) -> list[str]
         f"   cornerMOSlv.lib {c['mos']}) from {sources}.",
         "   Delays 50%-50%; slews 20%-80% unscaled (slew_derate_from_library 1).",
         "   Load index = external load on the output (its own capacitance is in the tables).",
+        "   Every table point and pin energy is measured on an edge that follows an opposite",
+        "   edge of the same pin, at the same slew and load, one settled window earlier (an",
+        "   enable: disabled from the opposite level, held there by a keeper while the data",
+        "   inputs move; a disable: enabled first).",
         "   three_state_enable: delay and transition on the driven edge (the output's last",
         "   crossings of 20/50/80%).  three_state_disable: the output held at the level",
         f"   where the cell holds it against a {R_PULL / 1e3:g} kOhm pull to the opposite rail;"
@@ -1067,9 +1153,9 @@ def header_lines(corner: str, sources: str, switches: bool = False) -> list[str]
         f"   {DIS_HALF * 100:g}% of its value before the edge, transition = I from "
         f"{DIS_HI * 100:g}% to {DIS_LO * 100:g}%; neither",
         "   depends on the load.  Every transient runs until each driven output is within",
-        f"   {SETTLE_V * 1e3:g} mV of its rail; energies: drawn from the supplies over it, less the",
-        "   leakage (DC currents of the states before and after the edge) and, for a rising",
-        "   output, less the load's charge x VDD.  Leakage: every input state, a released",
+        f"   {SETTLE_V * 1e3:g} mV of its rail; energies: drawn from the supplies over the measured",
+        "   edge's window, less the leakage (DC current of the state after the edge) and,",
+        "   for a rising output, less the load's charge x VDD.  Leakage: every input state, a released",
         "   output held at 0 and",
         *tail,
         f"library ({name}) {{",

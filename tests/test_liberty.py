@@ -394,3 +394,112 @@ def test_report_sets_the_disable_bench_on_the_kit_cdl_beside_its_liberty(cell):
         r = next(r for r in rows if r["table"] == "cell_rise")
         assert r["kit"] and r["bench"] > 0 and r["kit_range"][0] > 0
         assert r["ours_range"][0] > 0
+
+
+# ---------------------------------------------------------------------------
+# the preceding edge (docs/characterization.md, "Preceding edge")
+# ---------------------------------------------------------------------------
+def _memory_stand_in(spec) -> str:
+    """A stand-in with the cell's ports and a memory of the input's last level: Y is the
+    inverse of the function's input behind 10 kOhm, and through a second 10 kOhm path
+    while the node m is above VDD/2; m follows the input through an RC of 1 s, so it
+    holds the level the input had before its last edge.  From a DC start m sits at the
+    input's start level; after a preceding edge, at the other one."""
+    a = next(a.pin for a in spec.arcs() if a.kind == "combinational").lower()
+    en = next((a.pin for a in spec.arcs() if a.kind != "combinational"), None)
+    y = spec.outputs[0].name.lower()
+    vdd = next(p.name for p in spec.pins if p.use == "power").lower()
+    vss = next(p.name for p in spec.pins if p.use == "ground").lower()
+    return "\n".join([
+        f".subckt {spec.name} {' '.join(spec.port_order)}",
+        f"b1 yi {vss} v = 0.5 * v({vdd}, {vss}) * "
+        f"(1 - tanh(40 * (v({a}, {vss}) - 0.5 * v({vdd}, {vss}))))",
+        f"r1 yi {y} 10k",
+        f"s1 {y} yi m {vss} swm",
+        f"rm {a} m 1e9", f"cm m {vss} 1e-9",
+        *([f"ren {en.lower()} {vss} 1e9"] if en else []),
+        ".model swm sw vt=0.6 vh=0.01 ron=10k roff=1e12",
+        ".ends", ""])
+
+
+def _own_delay(tmp_path, spec, net, preceding: bool) -> float:
+    """The test's own deck and measurement: A rises (Y falls) at the mid slew into the
+    cell's mid load, from a DC start or 5 ns after A fell; delay 50 % -> 50 % (s)."""
+    import shutil
+    a = next(x.pin for x in spec.arcs() if x.kind == "combinational").lower()
+    en = next((x.pin for x in spec.arcs() if x.kind != "combinational"), None)
+    y = spec.outputs[0].name.lower()
+    vdd = tech.CORNERS["typ"]["vdd"]
+    r = tech.SLEW_INDEX[2] * 1e-9 / 0.6
+    t1 = 5e-9 if preceding else 0.1e-9
+    wave = (f"0 {vdd} 0.1n {vdd} {0.1e-9 + r:.6g} 0 {t1:.6g} 0 {t1 + r:.6g} {vdd}"
+            if preceding else f"0 0 {t1:.6g} 0 {t1 + r:.6g} {vdd}")
+    src = {p.name: (f"pwl({wave})" if p.name.lower() == a else
+                    f"{vdd if (en and p.name == en) or p.use == 'power' else 0}")
+           for p in spec.pins if p.direction == "input" or p.use in ("power", "ground")}
+    deck = "\n".join([f"* own deck", f'.include "{net}"',
+                      *[f"v_{n.lower()} {n.lower()} 0 {v}" for n, v in src.items()],
+                      f"x1 {' '.join(p.lower() for p in spec.port_order)} {spec.name}",
+                      f"cl {y} 0 {spec.load_index[3]}p",
+                      f".tran 1p {t1 + 8e-9:.6g}",
+                      f".meas tran d trig v({a}) val={vdd / 2} rise=1 targ v({y}) val={vdd / 2} "
+                      f"fall=1 td={t1 - 0.05e-9:.6g}", ".end", ""])
+    d = tmp_path / ("pre" if preceding else "dc")
+    d.mkdir()
+    (d / "deck.sp").write_text(deck)
+    import subprocess
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
+    m = re.search(r"^d\s*=\s*([-+\d.eE]+)", p.stdout, re.M)
+    assert p.returncode == 0 and m, p.stdout[-800:] + p.stderr[-800:]
+    return float(m.group(1))
+
+
+def test_the_characterizer_reports_the_edge_after_a_preceding_one(tmp_path, monkeypatch):
+    """On a stand-in that remembers its input's last level, a DC start and a preceding
+    edge give different delays (the test's own decks), and the characterizer's table
+    holds the second."""
+    cell = LOGIC[0]
+    spec = cells.spec(cell)
+    net = tmp_path / "memory.spice"
+    net.write_text(_memory_stand_in(spec))
+    dc, pre = (_own_delay(tmp_path, spec, net, p) for p in (False, True))
+    assert pre < 0.8 * dc, (dc, pre)             # two paths after the edge, one from DC
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    arc = next(a for a in spec.arcs() if a.kind == "combinational")
+    edge = "rise" if arc.rise_up else "fall"     # the output's edge when the pin rises
+    tab = charlib._table_job(charlib.Dut(spec, net), arc, edge, "typ",
+                             [tech.SLEW_INDEX[2]], [spec.load_index[3]])
+    got = tab["d"][0][0] * 1e-9
+    assert got == pytest.approx(pre, rel=0.02), (got, pre, dc)
+    assert got != pytest.approx(dc, rel=0.1)
+
+
+def test_libdiff_counts_and_orders_the_moves(tmp_path):
+    """haburst.libdiff on the committed Liberty and a copy with one enable delay up 3 %
+    and another down 2 %: two moved, the most down and the most up each where planted,
+    and in the other order the signs change places; a figure under the floor is not
+    counted however many percent it moves."""
+    from haburst import libdiff
+    src = lib("typ").read_text()
+    cell = next(c for c in CELLS if any(a.kind == "three_state_enable" for a in cells.spec(c).arcs()))
+    at = src.index("values (", src.index("timing_type : three_state_enable;", src.index(f"cell ({cell})")))
+    row = src[at:].split("\n")[1]
+    vals = [float(x) for x in row.strip().strip(',\\ "').split(",")]
+    new = list(vals)
+    new[0], new[1] = vals[0] * 1.03, vals[1] * 0.98
+    edited = src.replace(row, row.replace(
+        ", ".join(f"{v:g}" for v in vals[:2]), ", ".join(f"{v:g}" for v in new[:2]), 1), 1)
+    assert edited != src
+    (tmp_path / "a").mkdir(), (tmp_path / "b").mkdir()
+    (tmp_path / "a" / lib("typ").name).write_text(edited)
+    (tmp_path / "b" / lib("typ").name).write_text(src)
+    r = libdiff.moved(tmp_path / "a" / lib("typ").name, tmp_path / "b" / lib("typ").name, CELLS)
+    hit = {k: v for k, v in r.items() if v["moved"]}
+    assert list(hit) == ["three_state_enable cell_rise"] or list(hit) == ["three_state_enable cell_fall"]
+    (h,) = hit.values()
+    assert h["moved"] == 2 and h["up"] == pytest.approx(3, abs=0.01) and h["down"] == pytest.approx(-2, abs=0.01)
+    r2 = libdiff.moved(tmp_path / "b" / lib("typ").name, tmp_path / "a" / lib("typ").name, CELLS)
+    (h2,) = (v for v in r2.values() if v["moved"])
+    assert h2["up"] == pytest.approx(100 * (1 / 0.98 - 1), abs=0.01)
+    assert h2["down"] == pytest.approx(100 * (1 / 1.03 - 1), abs=0.01)
+    assert libdiff.floor("input pin rise_power") == 2e-5 and libdiff.floor("x cell_rise") == 0.0005

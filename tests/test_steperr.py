@@ -109,11 +109,12 @@ def test_reference_forces_the_step_and_the_characterizer_does_not(monkeypatch):
     arc = next(a for a in spec.arcs() if a.kind == "combinational")
     dut = charlib.Dut(spec, charlib.extracted_netlist(LOGIC[0]))
     deck = charlib.deck_table(dut, arc, "rise", "typ", [tech.SLEW_INDEX[0]], [spec.load_index[0]])
-    assert f"let tstep_ = tw / {charlib.PRINT_DIV}" in deck
-    assert "tran $&tstep_ $&tw 0 $&tmax_" in deck and charlib.TRAN_OPTS in deck
+    # a table point's run ends at tw2: the preceding edge's part, then the measured one's
+    assert f"let tstep_ = tw2 / {charlib.PRINT_DIV}" in deck
+    assert "tran $&tstep_ $&tw2 0 $&tmax_" in deck and charlib.TRAN_OPTS in deck
     monkeypatch.setattr(charlib, "REFERENCE", True)
     ref = charlib.deck_table(dut, arc, "rise", "typ", [tech.SLEW_INDEX[0]], [spec.load_index[0]])
-    assert f"let tstep_ = tw / {charlib.REF_DIV}" in ref and "tran $&tstep_ $&tw\n" in ref
+    assert f"let tstep_ = tw2 / {charlib.REF_DIV}" in ref and "tran $&tstep_ $&tw2\n" in ref
     assert charlib.REF_DIV == 4 * 2000          # 4x finer than the forced step before
 
 
@@ -167,18 +168,21 @@ def test_a_point_settles_or_fails(tmp_path, monkeypatch, r_ohm, tries):
 # ---------------------------------------------------------------------------
 # the energy's static part
 # ---------------------------------------------------------------------------
-def test_static_part_before_and_after_the_edge_in_both_orders():
-    """ia (before the edge) counts until T0, ib (after) for the rest of the window: the
-    two orders of unequal currents give different energies, each the hand-computed one."""
-    v = dict(q=-2e-15, ql=1e-15, tw=10e-9)
+def test_static_part_is_the_state_after_the_edge_over_its_part():
+    """The measured edge's part is [tw, tw2] (docs/characterization.md, "Preceding
+    edge"); VDD's DC current in the state after the edge (ib) counts over all of it, the
+    state before the edge (ia) over none of it: unequal currents in both orders give
+    the hand-computed energies, and ia changes nothing."""
+    v = dict(q=-2e-15, ql=1e-15, tw=10e-9, tw2=19.95e-9)
     vdd = 1.2
     a = charlib.internal_energy({**v, "ia": -1e-9, "ib": -5e-9}, vdd, "rise")
     b = charlib.internal_energy({**v, "ia": -5e-9, "ib": -1e-9}, vdd, "rise")
-    want_a = -(-2e-15 + 1e-9 * charlib.T0 + 5e-9 * (10e-9 - charlib.T0)) * vdd - 1e-15 * vdd
-    want_b = -(-2e-15 + 5e-9 * charlib.T0 + 1e-9 * (10e-9 - charlib.T0)) * vdd - 1e-15 * vdd
+    want_a = -(-2e-15 + 5e-9 * (19.95e-9 - 10e-9)) * vdd - 1e-15 * vdd
+    want_b = -(-2e-15 + 1e-9 * (19.95e-9 - 10e-9)) * vdd - 1e-15 * vdd
     assert a == pytest.approx(want_a * 1e12, rel=1e-12)
     assert b == pytest.approx(want_b * 1e12, rel=1e-12)
     assert a != pytest.approx(b, rel=1e-3)
+    assert charlib.internal_energy({**v, "ia": 0.0, "ib": -5e-9}, vdd, "rise") == a
     # a falling output: no load share
     f = charlib.internal_energy({**v, "ia": -1e-9, "ib": -5e-9}, vdd, "fall")
     assert f == pytest.approx(a + 1e-15 * vdd * 1e12, rel=1e-12)

@@ -37,19 +37,19 @@ Figures at typ (typ_1p20V_25C), ours / kit peer (ratio); delays at slew 0.174 ns
 
 | cell | kit peer | area um^2 | delay ps (worst edge) | idle leakage pW | enabled leakage pW | C(in) fF |
 | --- | --- | --- | --- | --- | --- | --- |
-| hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 499.5 / 475.3 (1.05x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.755 / 5.243 (1.29x) |
-| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 503 / 476.1 (1.06x) | 183 / 239.5 (0.76x) | 540.8 / 555 (0.97x) | 13.67 / 9.818 (1.39x) |
-| hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 502.9 / 477.5 (1.05x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.02 / 18.83 (1.38x) |
+| hb_tinv_2 | sg13g2_einvn_2 | 16.33 / 16.33 (1.00x) | 499.7 / 475.3 (1.05x) | 84.69 / 97.63 (0.87x) | 209 / 201.6 (1.04x) | 6.812 / 5.29 (1.29x) |
+| hb_tinv_4 | sg13g2_einvn_4 | 23.59 / 23.59 (1.00x) | 502.9 / 476.1 (1.06x) | 183 / 239.5 (0.76x) | 540.8 / 555 (0.97x) | 13.76 / 9.891 (1.39x) |
+| hb_tinv_8 | sg13g2_einvn_8 | 39.92 / 39.92 (1.00x) | 502.9 / 477.5 (1.05x) | 240.7 / 283.5 (0.85x) | 1049 / 1066 (0.98x) | 26.14 / 18.92 (1.38x) |
 
 Switch cells at typ (no kit peer): R_on at Vgs = VDD and |Vds| 20 mV, off current at the |Vds| each switch holds in use (haburst.dc, extracted netlist); C and leakage from the Liberty; per cell and corner in reports/NAME.md.
 
 | cell | area um^2 | R_on ohm (20 mV) | off current nA | C(in) fF | worst leakage pW |
 | --- | --- | --- | --- | --- | --- |
-| hb_swbase | 38.1 | SW3 106.6, SW4 106.6 | SW3 0.07537, SW4 0.07537 | D1 15.2, D2 15.2 | 496.1 (`D1&D2`) |
-| hb_swkeep | 9.072 | K1 5817, K2 5817, K3 2497, K4 2497 | K1 0.01336, K2 0.01336, K3 0.005137, K4 0.005137 | PAUSE 1.711, PAUSE_B 1.583 | 44.66 (`PAUSE&PAUSE_B`) |
-| hb_swleg_1p0 | 14.52 | SWP 1446, SWN 1446 | SWP 0.003719, SWN 0.003719 | D1 2.365, D2 2.377, C 4.558 | 140.9 (`D1&D2&C`) |
-| hb_swleg_1p4 | 14.52 | SWP 1004, SWN 1004 | SWP 0.005627, SWN 0.005625 | D1 3.045, D2 3.057, C 5.919 | 209 (`D1&D2&C`) |
-| hb_swleg_2p0 | 14.52 | SWP 688.1, SWN 688.1 | SWP 0.008868, SWN 0.008868 | D1 4.069, D2 4.081, C 7.968 | 312.1 (`D1&D2&C`) |
+| hb_swbase | 38.1 | SW3 106.6, SW4 106.6 | SW3 0.07537, SW4 0.07537 | D1 15.19, D2 15.19 | 496.1 (`D1&D2`) |
+| hb_swkeep | 9.072 | K1 5817, K2 5817, K3 2497, K4 2497 | K1 0.01336, K2 0.01336, K3 0.005137, K4 0.005137 | PAUSE 1.712, PAUSE_B 1.583 | 44.66 (`PAUSE&PAUSE_B`) |
+| hb_swleg_1p0 | 14.52 | SWP 1446, SWN 1446 | SWP 0.003719, SWN 0.003719 | D1 2.342, D2 2.354, C 4.513 | 140.9 (`D1&D2&C`) |
+| hb_swleg_1p4 | 14.52 | SWP 1004, SWN 1004 | SWP 0.005627, SWN 0.005625 | D1 3.014, D2 3.026, C 5.856 | 209 (`D1&D2&C`) |
+| hb_swleg_2p0 | 14.52 | SWP 688.1, SWN 688.1 | SWP 0.008868, SWN 0.008868 | D1 4.025, D2 4.037, C 7.879 | 312.1 (`D1&D2&C`) |
 | hb_swup | 176 | SW1 8.153, SW2 8.158 | SW1 1.337, SW2 1.337 | G1 186.1, G2 186.1 | 1072 (`!G1&!G2`) |
 <!-- end of cell table -->
 

@@ -151,9 +151,9 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 * **Window.** It starts at the formula above and doubles, up to 4 runs
   (`SETTLE_TRIES`), until every output the cell drives is within 0.1 mV of its rail at
   the window's end (`SETTLE_V`; a disable table: until the pin current is under 2 % of
-  its first value); a point that has not settled then fails, naming the window. The
-  pins deck applies the same to each of its two edges (the second edge starts at the
-  first half's end). An edge after which the cell drives no output (A toggling or EN
+  its first value); a point that has not settled then fails, naming the window. Every
+  part of a run ("Preceding edge": two or three edges) is checked at its own end, the
+  parts' windows doubled together. An edge after which the cell drives no output (A toggling or EN
   falling with the output released) has nothing to settle: its window is the formula's
   first one, 1.2 x ramp + 1.5 ns + 40 ns/pF x load, and the figure is taken over it (the
   released nodes' current falls off like 1/t, so a longer window reads more: 8 % more pin
@@ -342,12 +342,12 @@ edges) at the reference step on every run.
 | slew (index and transition tables) | 20 %-80 % of VDD, not scaled: `slew_lower/upper_threshold_pct_* : 20/80`, `slew_derate_from_library : 1`, as the kit's sg13g2_stdcell Liberty |
 | input stimulus | linear rail-to-rail ramp lasting slew/0.6, so its measured 20-80 % time equals the index value |
 | load index | external capacitance on the output. Its own capacitance is in the netlist and so in the tables; an output pin has no `capacitance` attribute (STA would add it twice). The kit's einvn index instead includes Z's pin capacitance: the report reads the kit table at load + C(Z). |
-| `three_state_enable` | EN rises (positive_unate); A held (0: Y Hi-Z->1, `cell_rise`; 1: Y Hi-Z->0, `cell_fall`); Y starts at the opposite rail (`.ic`); delay EN 50 % -> Y 50 %, transitions 20-80 %, all on the driven edge: Y's LAST crossings of 50 %, 20 % and 80 % in the edge's direction (`meas ... rise=LAST`). Y ends settled at the driven rail (checked), so these lie on the edge that takes it there; a feed-through bump during the EN ramp that crosses 20 % (or 50 %) and falls back is not taken for the start of the edge. A bump that stays above 20 % until the driven edge would still be counted: none of our cells or the kit's einvn CDL shows one (below). |
+| `three_state_enable` | EN rises (positive_unate); A at the level for the driven one when EN rises (0: Y Hi-Z->1, `cell_rise`; 1: Y Hi-Z->0, `cell_fall`); Y at the opposite rail, held there by a keeper until the edge ("Preceding edge": enabled at that rail, disabled, A moved); delay EN 50 % -> Y 50 %, transitions 20-80 %, all on the driven edge: Y's LAST crossings of 50 %, 20 % and 80 % in the edge's direction (`meas ... rise=LAST`). Y ends settled at the driven rail (checked), so these lie on the edge that takes it there; a feed-through bump during the EN ramp that crosses 20 % (or 50 %) and falls back is not taken for the start of the edge. A bump that stays above 20 % until the driven edge would still be counted: none of our cells or the kit's einvn CDL shows one (below). |
 | `three_state_disable` | EN falls (negative_unate); `cell_rise` = Y 0->Z (A=1), `cell_fall` = Y 1->Z (A=0). An operating point with a weak 10 kOhm pull from Y to the opposite rail gives V0, where the cell holds Y (121.6 mV for hb_tinv_2 at typ, A=1; 1.143 V for hb_tinv_8, A=0); Y is then held at V0 by an ideal source (the load is not in the circuit), and a 0 V source in series with the cell's pin reads I, the current the cell carries into it (it sinks it for 0->Z, sources it for 1->Z); I0 = I before EN moves. Delay = EN 50 % -> I falls through 50 % of I0; `rise/fall_transition` = I from 80 % to 20 % of I0 (first crossings); I must end under 2 % of I0. Both are load-independent by construction (one transient per slew, the value written at every load; the kit's einvn tables are flat in load too) and positive for our cells, whose enable devices let go after EN's 50 % (EN -> ENB -> EN2). See "The disable convention" below. |
 | input capacitance | charge drawn from the input source over a full transition (ramp + settling), divided by VDD; slew 0.174 ns, load 0.0648 pF. A: with EN=1 (Y switching, Miller charge included) and EN=0; EN: with A=0 and A=1. `rise/fall_capacitance` = mean of the two states, `*_range` = (min, max), `capacitance` = mean of rise and fall. |
 | energy unit | pJ (1 V x 1 pF x 1 V, from the library units) |
-| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the window (until Y has settled within 0.1 mV of its rail), less the leakage (VDD's DC current in the state before the edge until it starts, in the state after it for the rest of the window: operating points); `rise_power` = E(VDD) - VDD x Q_load (the load's share, C_load x VDD^2 once settled, which STA counts as switching power; Q_load read by a 0 V source in series with the load), `fall_power` = E(VDD). Negative values are real: the input's gate charge flows into VDD. |
-| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge over its half of the window (from 1.2 x ramp + 1.5 ns, doubled until every driven output has settled), less the leakage (the DC currents of the states before and after the edge, as for the arcs). At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling): with the leakage subtracted by operating points, that current is counted as the edge's while the window lasts |
+| `internal_power` A->Y | E(VDD) = VDD x charge drawn from VDD over the measured edge's part of the window (from its start until Y has settled within 0.1 mV of its rail; "Preceding edge"), less the leakage (VDD's DC current in the state after the edge over that part: an operating point); `rise_power` = E(VDD) - VDD x Q_load (the load's share, C_load x VDD^2 once settled, which STA counts as switching power; Q_load read by a 0 V source in series with the load), `fall_power` = E(VDD). Negative values are real: the input's gate charge flows into VDD. |
+| pin power A | A toggling with EN=0 (Y Hi-Z, no output change), load 0.001 pF; E(VDD) per edge, vs input slew, each edge after a preceding opposite one and over its part of the window (from 1.2 x ramp + 1.5 ns, doubled until every driven output has settled), less the leakage (the DC current of the state after the edge, as for the arcs). At 125 C the released stack nodes keep drawing a little current from VDD for nanoseconds after the edge (subthreshold settling): with the leakage subtracted by operating points, that current is counted as the edge's while the window lasts |
 | pin power EN | EN 1->0->1 with A held (mean of A=0 and A=1): Y keeps its level (released, then driven to the same level), E(VDD) per edge |
 | leakage | DC operating point, power delivered by all sources (VDD, A, EN and, where present, the source holding Y), pW; `gmin=1e-15`, `abstol=1e-16`, `reltol=3e-6` (`LEAK_OPTS`: at 1e-6 a Hi-Z state of the kit's einvn_4 at typ converged only through ngspice's transient fallback, to -823 pW, which GAPS then took for a met target; now every run in which ngspice reports `source stepping failed`, its last DC method, fails, and a figure that is not positive is a GAPS row, never a pass) |
 | leakage, enabled states | (A,EN) = (0,1), (1,1); Y held at the level the cell drives (no current from that source but the cell's own); `when` names Y's level too, as the kit's einvn_2 does |

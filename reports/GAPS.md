@@ -10,62 +10,62 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_2 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (26.82 pW) | 66.95 pW (0.832x kit 80.46 pW, bench) |
 | hb_tinv_2 typ leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (201.6 pW) | 209 pW (1.037x kit 201.6 pW) |
 | hb_tinv_2 typ leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (279.3 pW) | 286.7 pW (1.027x kit 279.3 pW) |
-| hb_tinv_2 typ C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.554 fF) | 6.755 fF (1.288x kit 5.243 fF, bench) |
+| hb_tinv_2 typ C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.612 fF) | 6.812 fF (1.288x kit 5.29 fF, bench) |
 | hb_tinv_2 slow leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (504.8 pW) | 1362 pW (0.899x kit 1514 pW, bench) |
 | hb_tinv_2 slow leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (114.8 pW) | 221.2 pW (0.642x kit 344.5 pW, bench) |
 | hb_tinv_2 slow leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (253.2 pW) | 659.3 pW (0.868x kit 759.6 pW, bench) |
 | hb_tinv_2 slow leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (165.9 pW) | 374.2 pW (0.752x kit 497.6 pW, bench) |
 | hb_tinv_2 slow leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (355 pW) | 433.3 pW (1.221x kit 355 pW) |
 | hb_tinv_2 slow leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (1040 pW) | 1118 pW (1.075x kit 1040 pW) |
-| hb_tinv_2 slow C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.295 fF) | 6.591 fF (1.309x kit 5.036 fF, bench) |
+| hb_tinv_2 slow C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.35 fF) | 6.646 fF (1.308x kit 5.08 fF, bench) |
 | hb_tinv_2 fast leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (42.42 pW) | 82.1 pW (0.645x kit 127.2 pW, bench) |
 | hb_tinv_2 fast leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (72.7 pW) | 202.1 pW (0.927x kit 218.1 pW, bench) |
 | hb_tinv_2 fast leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (114.5 pW) | 318 pW (0.925x kit 343.6 pW, bench) |
 | hb_tinv_2 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (29.54 pW) | 70.78 pW (0.799x kit 88.62 pW, bench) |
 | hb_tinv_2 fast leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (581.5 pW) | 603.3 pW (1.037x kit 581.5 pW) |
 | hb_tinv_2 fast leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (739.2 pW) | 760.9 pW (1.029x kit 739.2 pW) |
-| hb_tinv_2 fast C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.636 fF) | 6.835 fF (1.287x kit 5.309 fF, bench) |
+| hb_tinv_2 fast C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.684 fF) | 6.869 fF (1.285x kit 5.347 fF, bench) |
 | hb_tinv_4 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (87.91 pW) | 148.2 pW (0.562x kit 263.7 pW, bench) |
 | hb_tinv_4 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (60.6 pW) | 136.7 pW (0.752x kit 181.8 pW, bench) |
 | hb_tinv_4 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (79.82 pW) | 183 pW (0.764x kit 239.5 pW, bench) |
 | hb_tinv_4 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (49.35 pW) | 101.2 pW (0.684x kit 148 pW, bench) |
-| hb_tinv_4 typ C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.27 fF) | 13.67 fF (1.392x kit 9.818 fF, bench) |
+| hb_tinv_4 typ C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.36 fF) | 13.76 fF (1.391x kit 9.891 fF, bench) |
 | hb_tinv_4 slow leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (988.5 pW) | 2577 pW (0.869x kit 2965 pW, bench) |
 | hb_tinv_4 slow leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (208.5 pW) | 296.6 pW (0.474x kit 625.5 pW, bench) |
 | hb_tinv_4 slow leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (485.3 pW) | 1173 pW (0.805x kit 1456 pW, bench) |
 | hb_tinv_4 slow leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (310.6 pW) | 602.3 pW (0.646x kit 931.8 pW, bench) |
 | hb_tinv_4 slow leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_4 (717.4 pW) | 720.7 pW (1.005x kit 717.4 pW) |
 | hb_tinv_4 slow leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_4 (2088 pW) | 2091 pW (1.002x kit 2088 pW) |
-| hb_tinv_4 slow C(A) mean | <= 1.25x of sg13g2_einvn_4 (11.77 fF) | 13.35 fF (1.418x kit 9.413 fF, bench) |
+| hb_tinv_4 slow C(A) mean | <= 1.25x of sg13g2_einvn_4 (11.86 fF) | 13.43 fF (1.416x kit 9.487 fF, bench) |
 | hb_tinv_4 fast leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (85.14 pW) | 105.3 pW (0.412x kit 255.4 pW, bench) |
 | hb_tinv_4 fast leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (145.1 pW) | 345.4 pW (0.793x kit 435.3 pW, bench) |
 | hb_tinv_4 fast leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (230.5 pW) | 577 pW (0.834x kit 691.5 pW, bench) |
 | hb_tinv_4 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (59.39 pW) | 82.68 pW (0.464x kit 178.2 pW, bench) |
-| hb_tinv_4 fast C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.44 fF) | 13.81 fF (1.387x kit 9.954 fF, bench) |
+| hb_tinv_4 fast C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.52 fF) | 13.87 fF (1.384x kit 10.02 fF, bench) |
 | hb_tinv_8 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (149.3 pW) | 263.6 pW (0.589x kit 448 pW, bench) |
 | hb_tinv_8 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (94.5 pW) | 240.7 pW (0.849x kit 283.5 pW, bench) |
 | hb_tinv_8 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (133.3 pW) | 333.4 pW (0.833x kit 400 pW, bench) |
 | hb_tinv_8 typ leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (72.18 pW) | 169.7 pW (0.784x kit 216.5 pW, bench) |
-| hb_tinv_8 typ C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.54 fF) | 26.02 fF (1.382x kit 18.83 fF, bench) |
+| hb_tinv_8 typ C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.66 fF) | 26.14 fF (1.381x kit 18.92 fF, bench) |
 | hb_tinv_8 slow leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (1819 pW) | 5009 pW (0.918x kit 5456 pW, bench) |
 | hb_tinv_8 slow leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (258.5 pW) | 447.2 pW (0.577x kit 775.5 pW, bench) |
 | hb_tinv_8 slow leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (812.3 pW) | 2200 pW (0.903x kit 2437 pW, bench) |
 | hb_tinv_8 slow leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (462.7 pW) | 1059 pW (0.763x kit 1388 pW, bench) |
-| hb_tinv_8 slow C(A) mean | <= 1.25x of sg13g2_einvn_8 (22.54 fF) | 25.4 fF (1.408x kit 18.03 fF, bench) |
+| hb_tinv_8 slow C(A) mean | <= 1.25x of sg13g2_einvn_8 (22.64 fF) | 25.49 fF (1.407x kit 18.11 fF, bench) |
 | hb_tinv_8 fast leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (118.8 pW) | 151.7 pW (0.426x kit 356.5 pW, bench) |
 | hb_tinv_8 fast leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (238.1 pW) | 631.9 pW (0.885x kit 714.3 pW, bench) |
 | hb_tinv_8 fast leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (410.7 pW) | 1095 pW (0.889x kit 1232 pW, bench) |
 | hb_tinv_8 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (67.32 pW) | 106.5 pW (0.527x kit 201.9 pW, bench) |
 | hb_tinv_8 fast leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_8 (2231 pW) | 2236 pW (1.002x kit 2231 pW) |
 | hb_tinv_8 fast leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_8 (2862 pW) | 2867 pW (1.002x kit 2862 pW) |
-| hb_tinv_8 fast C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.89 fF) | 26.29 fF (1.376x kit 19.11 fF, bench) |
+| hb_tinv_8 fast C(A) mean | <= 1.25x of sg13g2_einvn_8 (24.02 fF) | 26.39 fF (1.374x kit 19.21 fF, bench) |
 | hb_swrow extracted, pause ff-40 | below 1e-12 A | current through 100 ohm +1.52e-11 A is not below 1e-12 A |
 | hb_swrow extracted, pause ff125 | below 1e-12 A | current through 100 ohm -2.38e-09 A is not below 1e-12 A |
 | hb_swrow extracted, pause ss125 | below 1e-12 A | current through 100 ohm -4.94e-11 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt125 | below 1e-12 A | current through 100 ohm -5.31e-10 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt25 | below 1e-12 A | current through 100 ohm -5.07e-12 A is not below 1e-12 A |
 | CI cost: projection to the mission's library on 2 cores | <= 60 min (reports/ci_cost.json, the cost step) | not run: no cost projection |
-| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | 19.0 core-s at 8848119 against 78.7 at 6aaea3b: 1/4.14 |
+| characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | 13.0 core-s at d9464f5 against 70.1 at 6aaea3b: 1/5.37 |
 
 ## Parts the mission names, not built
 

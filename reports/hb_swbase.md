@@ -20,12 +20,12 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW4 R_on at Vds 20 mV | ohm | 106.6 |
 | SW4 R_on at Vds 150 mV | ohm | 124.2 |
 | SW4 off current at Vds 0.4 V | nA | 0.07537 |
-| C(D1) mean | fF | 15.2 |
-| C(D1) rise | fF | 15.19 |
-| C(D1) fall | fF | 15.2 |
-| C(D2) mean | fF | 15.2 |
+| C(D1) mean | fF | 15.19 |
+| C(D1) rise | fF | 15.2 |
+| C(D1) fall | fF | 15.19 |
+| C(D2) mean | fF | 15.19 |
 | C(D2) rise | fF | 15.19 |
-| C(D2) fall | fF | 15.2 |
+| C(D2) fall | fF | 15.19 |
 | C(OUTP) terminal, switches open | fF | 44.17 |
 | C(OUTN) terminal, switches open | fF | 44.15 |
 | leakage !D1&!D2 | pW | 60.3 |
@@ -50,7 +50,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | C(D1) fall | fF | 14.43 |
 | C(D2) mean | fF | 14.43 |
 | C(D2) rise | fF | 14.43 |
-| C(D2) fall | fF | 14.44 |
+| C(D2) fall | fF | 14.43 |
 | C(OUTP) terminal, switches open | fF | 44.25 |
 | C(OUTN) terminal, switches open | fF | 44.25 |
 | leakage !D1&!D2 | pW | 526.9 |
@@ -71,10 +71,10 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW4 R_on at Vds 150 mV | ohm | 94 |
 | SW4 off current at Vds 0.4 V | nA | 0.01598 |
 | C(D1) mean | fF | 16.04 |
-| C(D1) rise | fF | 16.04 |
+| C(D1) rise | fF | 16.03 |
 | C(D1) fall | fF | 16.04 |
 | C(D2) mean | fF | 16.04 |
-| C(D2) rise | fF | 16.04 |
+| C(D2) rise | fF | 16.03 |
 | C(D2) fall | fF | 16.04 |
 | C(OUTP) terminal, switches open | fF | 44.14 |
 | C(OUTN) terminal, switches open | fF | 44.13 |

@@ -26,12 +26,12 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 2497 |
 | K4 R_on at Vds 150 mV | ohm | 2987 |
 | K4 off current at Vds 1.2 V | nA | 0.005137 |
-| C(PAUSE) mean | fF | 1.711 |
+| C(PAUSE) mean | fF | 1.712 |
 | C(PAUSE) rise | fF | 1.712 |
-| C(PAUSE) fall | fF | 1.71 |
+| C(PAUSE) fall | fF | 1.711 |
 | C(PAUSE_B) mean | fF | 1.583 |
-| C(PAUSE_B) rise | fF | 1.584 |
-| C(PAUSE_B) fall | fF | 1.583 |
+| C(PAUSE_B) rise | fF | 1.583 |
+| C(PAUSE_B) fall | fF | 1.584 |
 | C(G1) terminal, switches open | fF | 0.4006 |
 | C(G2) terminal, switches open | fF | 0.4006 |
 | C(D1) terminal, switches open | fF | 0.4849 |
@@ -59,9 +59,9 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 4001 |
 | K4 R_on at Vds 150 mV | ohm | 5038 |
 | K4 off current at Vds 1.08 V | nA | 0.03452 |
-| C(PAUSE) mean | fF | 1.645 |
-| C(PAUSE) rise | fF | 1.646 |
-| C(PAUSE) fall | fF | 1.644 |
+| C(PAUSE) mean | fF | 1.643 |
+| C(PAUSE) rise | fF | 1.644 |
+| C(PAUSE) fall | fF | 1.641 |
 | C(PAUSE_B) mean | fF | 1.532 |
 | C(PAUSE_B) rise | fF | 1.532 |
 | C(PAUSE_B) fall | fF | 1.532 |
@@ -92,12 +92,12 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | K4 R_on at Vds 20 mV | ohm | 1892 |
 | K4 R_on at Vds 150 mV | ohm | 2142 |
 | K4 off current at Vds 1.32 V | nA | 0.002289 |
-| C(PAUSE) mean | fF | 1.785 |
+| C(PAUSE) mean | fF | 1.787 |
 | C(PAUSE) rise | fF | 1.787 |
-| C(PAUSE) fall | fF | 1.783 |
+| C(PAUSE) fall | fF | 1.787 |
 | C(PAUSE_B) mean | fF | 1.641 |
 | C(PAUSE_B) rise | fF | 1.641 |
-| C(PAUSE_B) fall | fF | 1.641 |
+| C(PAUSE_B) fall | fF | 1.64 |
 | C(G1) terminal, switches open | fF | 0.3876 |
 | C(G2) terminal, switches open | fF | 0.3876 |
 | C(D1) terminal, switches open | fF | 0.4714 |

@@ -20,14 +20,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1446 |
 | SWN R_on at Vds 150 mV | ohm | 1639 |
 | SWN off current at Vds 0.4 V | nA | 0.003719 |
-| C(D1) mean | fF | 2.365 |
-| C(D1) rise | fF | 2.387 |
+| C(D1) mean | fF | 2.342 |
+| C(D1) rise | fF | 2.342 |
 | C(D1) fall | fF | 2.342 |
-| C(D2) mean | fF | 2.377 |
-| C(D2) rise | fF | 2.399 |
+| C(D2) mean | fF | 2.354 |
+| C(D2) rise | fF | 2.354 |
 | C(D2) fall | fF | 2.354 |
-| C(C) mean | fF | 4.558 |
-| C(C) rise | fF | 4.604 |
+| C(C) mean | fF | 4.513 |
+| C(C) rise | fF | 4.512 |
 | C(C) fall | fF | 4.513 |
 | C(OUTP) terminal, switches open | fF | 11.55 |
 | C(OUTN) terminal, switches open | fF | 11.51 |
@@ -52,14 +52,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 2212 |
 | SWN R_on at Vds 150 mV | ohm | 2612 |
 | SWN off current at Vds 0.4 V | nA | 0.03447 |
-| C(D1) mean | fF | 2.261 |
-| C(D1) rise | fF | 2.282 |
+| C(D1) mean | fF | 2.24 |
+| C(D1) rise | fF | 2.24 |
 | C(D1) fall | fF | 2.24 |
-| C(D2) mean | fF | 2.273 |
-| C(D2) rise | fF | 2.294 |
+| C(D2) mean | fF | 2.252 |
+| C(D2) rise | fF | 2.252 |
 | C(D2) fall | fF | 2.252 |
-| C(C) mean | fF | 4.351 |
-| C(C) rise | fF | 4.392 |
+| C(C) mean | fF | 4.309 |
+| C(C) rise | fF | 4.309 |
 | C(C) fall | fF | 4.309 |
 | C(OUTP) terminal, switches open | fF | 11.59 |
 | C(OUTN) terminal, switches open | fF | 11.55 |
@@ -84,14 +84,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1142 |
 | SWN R_on at Vds 150 mV | ohm | 1245 |
 | SWN off current at Vds 0.4 V | nA | 0.0007946 |
-| C(D1) mean | fF | 2.482 |
-| C(D1) rise | fF | 2.505 |
+| C(D1) mean | fF | 2.46 |
+| C(D1) rise | fF | 2.46 |
 | C(D1) fall | fF | 2.46 |
-| C(D2) mean | fF | 2.494 |
-| C(D2) rise | fF | 2.517 |
+| C(D2) mean | fF | 2.472 |
+| C(D2) rise | fF | 2.472 |
 | C(D2) fall | fF | 2.472 |
-| C(C) mean | fF | 4.793 |
-| C(C) rise | fF | 4.838 |
+| C(C) mean | fF | 4.749 |
+| C(C) rise | fF | 4.75 |
 | C(C) fall | fF | 4.749 |
 | C(OUTP) terminal, switches open | fF | 11.53 |
 | C(OUTN) terminal, switches open | fF | 11.49 |

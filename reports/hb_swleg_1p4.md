@@ -20,14 +20,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1004 |
 | SWN R_on at Vds 150 mV | ohm | 1135 |
 | SWN off current at Vds 0.4 V | nA | 0.005625 |
-| C(D1) mean | fF | 3.045 |
-| C(D1) rise | fF | 3.077 |
+| C(D1) mean | fF | 3.014 |
+| C(D1) rise | fF | 3.014 |
 | C(D1) fall | fF | 3.014 |
-| C(D2) mean | fF | 3.057 |
-| C(D2) rise | fF | 3.089 |
+| C(D2) mean | fF | 3.026 |
+| C(D2) rise | fF | 3.026 |
 | C(D2) fall | fF | 3.026 |
-| C(C) mean | fF | 5.919 |
-| C(C) rise | fF | 5.982 |
+| C(C) mean | fF | 5.856 |
+| C(C) rise | fF | 5.857 |
 | C(C) fall | fF | 5.856 |
 | C(OUTP) terminal, switches open | fF | 11.95 |
 | C(OUTN) terminal, switches open | fF | 11.91 |
@@ -52,14 +52,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1524 |
 | SWN R_on at Vds 150 mV | ohm | 1794 |
 | SWN off current at Vds 0.4 V | nA | 0.05305 |
-| C(D1) mean | fF | 2.901 |
-| C(D1) rise | fF | 2.93 |
+| C(D1) mean | fF | 2.873 |
+| C(D1) rise | fF | 2.873 |
 | C(D1) fall | fF | 2.873 |
-| C(D2) mean | fF | 2.913 |
-| C(D2) rise | fF | 2.942 |
+| C(D2) mean | fF | 2.885 |
+| C(D2) rise | fF | 2.885 |
 | C(D2) fall | fF | 2.885 |
-| C(C) mean | fF | 5.631 |
-| C(C) rise | fF | 5.688 |
+| C(C) mean | fF | 5.574 |
+| C(C) rise | fF | 5.574 |
 | C(C) fall | fF | 5.574 |
 | C(OUTP) terminal, switches open | fF | 12 |
 | C(OUTN) terminal, switches open | fF | 11.96 |
@@ -84,14 +84,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 798.4 |
 | SWN R_on at Vds 150 mV | ohm | 868.4 |
 | SWN off current at Vds 0.4 V | nA | 0.001163 |
-| C(D1) mean | fF | 3.209 |
-| C(D1) rise | fF | 3.24 |
+| C(D1) mean | fF | 3.178 |
+| C(D1) rise | fF | 3.178 |
 | C(D1) fall | fF | 3.178 |
-| C(D2) mean | fF | 3.221 |
-| C(D2) rise | fF | 3.252 |
+| C(D2) mean | fF | 3.19 |
+| C(D2) rise | fF | 3.19 |
 | C(D2) fall | fF | 3.19 |
-| C(C) mean | fF | 6.246 |
-| C(C) rise | fF | 6.308 |
+| C(C) mean | fF | 6.185 |
+| C(C) rise | fF | 6.186 |
 | C(C) fall | fF | 6.184 |
 | C(OUTP) terminal, switches open | fF | 11.91 |
 | C(OUTN) terminal, switches open | fF | 11.88 |

@@ -20,14 +20,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 688.1 |
 | SWN R_on at Vds 150 mV | ohm | 774.8 |
 | SWN off current at Vds 0.4 V | nA | 0.008868 |
-| C(D1) mean | fF | 4.069 |
-| C(D1) rise | fF | 4.113 |
+| C(D1) mean | fF | 4.025 |
+| C(D1) rise | fF | 4.025 |
 | C(D1) fall | fF | 4.025 |
-| C(D2) mean | fF | 4.081 |
-| C(D2) rise | fF | 4.125 |
+| C(D2) mean | fF | 4.037 |
+| C(D2) rise | fF | 4.037 |
 | C(D2) fall | fF | 4.037 |
-| C(C) mean | fF | 7.968 |
-| C(C) rise | fF | 8.057 |
+| C(C) mean | fF | 7.879 |
+| C(C) rise | fF | 7.88 |
 | C(C) fall | fF | 7.879 |
 | C(OUTP) terminal, switches open | fF | 12.53 |
 | C(OUTN) terminal, switches open | fF | 12.5 |
@@ -52,14 +52,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 1036 |
 | SWN R_on at Vds 150 mV | ohm | 1215 |
 | SWN off current at Vds 0.4 V | nA | 0.0845 |
-| C(D1) mean | fF | 3.865 |
-| C(D1) rise | fF | 3.905 |
+| C(D1) mean | fF | 3.825 |
+| C(D1) rise | fF | 3.825 |
 | C(D1) fall | fF | 3.825 |
-| C(D2) mean | fF | 3.877 |
-| C(D2) rise | fF | 3.917 |
+| C(D2) mean | fF | 3.837 |
+| C(D2) rise | fF | 3.837 |
 | C(D2) fall | fF | 3.837 |
-| C(C) mean | fF | 7.56 |
-| C(C) rise | fF | 7.64 |
+| C(C) mean | fF | 7.48 |
+| C(C) rise | fF | 7.48 |
 | C(C) fall | fF | 7.48 |
 | C(OUTP) terminal, switches open | fF | 12.61 |
 | C(OUTN) terminal, switches open | fF | 12.58 |
@@ -84,14 +84,14 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SWN R_on at Vds 20 mV | ohm | 551.8 |
 | SWN R_on at Vds 150 mV | ohm | 598.3 |
 | SWN off current at Vds 0.4 V | nA | 0.001783 |
-| C(D1) mean | fF | 4.301 |
-| C(D1) rise | fF | 4.345 |
+| C(D1) mean | fF | 4.258 |
+| C(D1) rise | fF | 4.258 |
 | C(D1) fall | fF | 4.257 |
-| C(D2) mean | fF | 4.313 |
-| C(D2) rise | fF | 4.357 |
+| C(D2) mean | fF | 4.27 |
+| C(D2) rise | fF | 4.27 |
 | C(D2) fall | fF | 4.269 |
-| C(C) mean | fF | 8.432 |
-| C(C) rise | fF | 8.52 |
+| C(C) mean | fF | 8.345 |
+| C(C) rise | fF | 8.346 |
 | C(C) fall | fF | 8.344 |
 | C(OUTP) terminal, switches open | fF | 12.49 |
 | C(OUTN) terminal, switches open | fF | 12.46 |

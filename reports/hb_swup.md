@@ -22,7 +22,7 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | SW2 off current at Vds 0.4 V | nA | 1.337 |
 | C(G1) mean | fF | 186.1 |
 | C(G1) rise | fF | 186.1 |
-| C(G1) fall | fF | 186.1 |
+| C(G1) fall | fF | 186 |
 | C(G2) mean | fF | 186.1 |
 | C(G2) rise | fF | 186.1 |
 | C(G2) fall | fF | 186.1 |

@@ -16,22 +16,22 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 16.33 | 16.33 | 1.000 |
-| A->Y cell_rise | ps | 499.5 | 475.3 | 1.051 |
+| A->Y cell_rise | ps | 499.7 | 475.3 | 1.051 |
 | A->Y cell_fall | ps | 355.7 | 379 | 0.938 |
-| A->Y rise_transition | ps | 593.8 | 538 | 1.104 |
+| A->Y rise_transition | ps | 593.2 | 538 | 1.103 |
 | A->Y fall_transition | ps | 369.7 | 373 | 0.991 |
-| EN enable, Y Z->1 | ps | 577.1 | 467.3 | 1.235 |
-| EN enable, Y Z->0 | ps | 498.2 | — | — |
+| EN enable, Y Z->1 | ps | 573.9 | 467.3 | 1.228 |
+| EN enable, Y Z->0 | ps | 493.2 | — | — |
 | EN disable, Y 0->Z | ps | 211.1 | 100.8 | 2.094 |
 | EN disable, Y 1->Z | ps | 145.1 | — | — |
-| C(A) mean | fF | 6.755 | 4.082 | 1.655 |
-| C(A) rise | fF | 6.697 | 4.171 | 1.606 |
+| C(A) mean | fF | 6.812 | 4.082 | 1.669 |
+| C(A) rise | fF | 6.811 | 4.171 | 1.633 |
 | C(A) fall | fF | 6.813 | 3.993 | 1.706 |
-| C(A) mean (kit: bench) | fF | 6.755 | 5.243 | 1.288 |
+| C(A) mean (kit: bench) | fF | 6.812 | 5.29 | 1.288 |
 | C(EN) mean | fF | 1.924 | 4.86 | 0.396 |
 | C(EN) rise | fF | 1.924 | 5.563 | 0.346 |
 | C(EN) fall | fF | 1.924 | 4.157 | 0.463 |
-| C(EN) mean (kit: bench) | fF | 1.924 | 5.103 | 0.377 |
+| C(EN) mean (kit: bench) | fF | 1.924 | 5.04 | 0.382 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 90.43 | 138.3 | 0.654 |
 | leakage !A&!EN&Y (kit: bench) | pW | 84.69 | 97.63 | 0.867 |
 | leakage !A&EN&Y | pW | 209 | 201.6 | 1.037 |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 211.1 | 141.8 .. 689.4 | 70.74 | 29.78 .. 185.8 | 100.8 | 50.31 .. 279.1 | 0.702 |
-| EN disable cell_fall, Y 1->Z | 145.1 | 76.45 .. 486 | -25.7 | -513 .. 9.024 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 27.52 | 27.43 .. 61.16 | 30.95 | 14.56 .. 168.9 | 100.8 | 50.31 .. 279.1 | 0.307 |
-| EN disable fall_transition, Y 1->Z | 51.8 | 42.54 .. 271.5 | 84.48 | 15.74 .. 1211 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 211.1 | 141.8 .. 689.4 | 70.74 | 29.78 .. 185.6 | 100.8 | 50.31 .. 279.1 | 0.702 |
+| EN disable cell_fall, Y 1->Z | 145.1 | 76.45 .. 486 | -25.7 | -513 .. 9.028 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 27.5 | 27.43 .. 61.17 | 30.94 | 14.56 .. 169 | 100.8 | 50.31 .. 279.1 | 0.307 |
+| EN disable fall_transition, Y 1->Z | 51.82 | 42.53 .. 271 | 84.48 | 15.74 .. 1211 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -60,20 +60,20 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 16.33 | 16.33 | 1.000 |
 | A->Y cell_rise | ps | 745.5 | 704.4 | 1.058 |
 | A->Y cell_fall | ps | 542.4 | 563.9 | 0.962 |
-| A->Y rise_transition | ps | 908.9 | 830.7 | 1.094 |
-| A->Y fall_transition | ps | 603.9 | 603.4 | 1.001 |
-| EN enable, Y Z->1 | ps | 865.5 | 702.6 | 1.232 |
-| EN enable, Y Z->0 | ps | 773.1 | — | — |
+| A->Y rise_transition | ps | 910.2 | 830.7 | 1.096 |
+| A->Y fall_transition | ps | 604.4 | 603.4 | 1.002 |
+| EN enable, Y Z->1 | ps | 861.8 | 702.6 | 1.227 |
+| EN enable, Y Z->0 | ps | 765.8 | — | — |
 | EN disable, Y 0->Z | ps | 285.4 | 138.8 | 2.056 |
 | EN disable, Y 1->Z | ps | 175.9 | — | — |
-| C(A) mean | fF | 6.591 | 4.012 | 1.643 |
-| C(A) rise | fF | 6.533 | 4.172 | 1.566 |
+| C(A) mean | fF | 6.646 | 4.012 | 1.657 |
+| C(A) rise | fF | 6.643 | 4.172 | 1.592 |
 | C(A) fall | fF | 6.649 | 3.852 | 1.726 |
-| C(A) mean (kit: bench) | fF | 6.591 | 5.036 | 1.309 |
+| C(A) mean (kit: bench) | fF | 6.646 | 5.08 | 1.308 |
 | C(EN) mean | fF | 1.859 | 4.525 | 0.411 |
 | C(EN) rise | fF | 1.859 | 5.238 | 0.355 |
 | C(EN) fall | fF | 1.859 | 3.812 | 0.488 |
-| C(EN) mean (kit: bench) | fF | 1.859 | 4.782 | 0.389 |
+| C(EN) mean (kit: bench) | fF | 1.859 | 4.747 | 0.392 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 1362 | 1514 | 0.899 |
 | leakage !A&!EN&Y (kit: bench) | pW | 221.2 | 344.5 | 0.642 |
 | leakage !A&EN&Y | pW | 433.3 | 355 | 1.221 |
@@ -88,10 +88,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956.1 | 90.71 | 37.91 .. 262.6 | 138.8 | 74.64 .. 416.7 | 0.654 |
+| EN disable cell_rise, Y 0->Z | 285.4 | 213.1 .. 956 | 90.71 | 37.91 .. 262.7 | 138.8 | 74.64 .. 416.7 | 0.654 |
 | EN disable cell_fall, Y 1->Z | 175.9 | 103.4 .. 641.8 | -35.95 | -702.4 .. 13.91 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 39.73 | 39.65 .. 82.03 | 36.84 | 20.55 .. 214.4 | 138.8 | 74.64 .. 416.7 | 0.265 |
-| EN disable fall_transition, Y 1->Z | 70.22 | 67.53 .. 360.8 | 85.83 | 18.58 .. 1179 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 39.71 | 39.66 .. 82.04 | 36.85 | 20.55 .. 214.6 | 138.8 | 74.64 .. 416.7 | 0.266 |
+| EN disable fall_transition, Y 1->Z | 70.2 | 67.52 .. 360.9 | 85.84 | 18.58 .. 1180 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -104,18 +104,18 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | A->Y cell_fall | ps | 262.9 | 284.8 | 0.923 |
 | A->Y rise_transition | ps | 386.6 | 351 | 1.101 |
 | A->Y fall_transition | ps | 261.6 | 272.5 | 0.960 |
-| EN enable, Y Z->1 | ps | 388.1 | 312.4 | 1.242 |
-| EN enable, Y Z->0 | ps | 350.4 | — | — |
+| EN enable, Y Z->1 | ps | 385.4 | 312.4 | 1.234 |
+| EN enable, Y Z->0 | ps | 346.9 | — | — |
 | EN disable, Y 0->Z | ps | 162.2 | 75.67 | 2.144 |
 | EN disable, Y 1->Z | ps | 118.2 | — | — |
-| C(A) mean | fF | 6.835 | 4.272 | 1.600 |
-| C(A) rise | fF | 6.801 | 4.355 | 1.562 |
+| C(A) mean | fF | 6.869 | 4.272 | 1.608 |
+| C(A) rise | fF | 6.87 | 4.355 | 1.577 |
 | C(A) fall | fF | 6.868 | 4.189 | 1.640 |
-| C(A) mean (kit: bench) | fF | 6.835 | 5.309 | 1.287 |
-| C(EN) mean | fF | 1.994 | 5.255 | 0.380 |
+| C(A) mean (kit: bench) | fF | 6.869 | 5.347 | 1.285 |
+| C(EN) mean | fF | 1.994 | 5.255 | 0.379 |
 | C(EN) rise | fF | 1.994 | 5.891 | 0.339 |
 | C(EN) fall | fF | 1.994 | 4.619 | 0.432 |
-| C(EN) mean (kit: bench) | fF | 1.994 | 5.501 | 0.363 |
+| C(EN) mean (kit: bench) | fF | 1.994 | 5.371 | 0.371 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 82.1 | 127.2 | 0.645 |
 | leakage !A&!EN&Y (kit: bench) | pW | 202.1 | 218.1 | 0.927 |
 | leakage !A&EN&Y | pW | 603.3 | 581.5 | 1.037 |
@@ -131,8 +131,8 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 | table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | EN disable cell_rise, Y 0->Z | 162.2 | 98.44 .. 490.1 | 56.24 | 25.8 .. 137.5 | 75.67 | 37.94 .. 207.7 | 0.743 |
-| EN disable cell_fall, Y 1->Z | 118.2 | 59.06 .. 372.6 | -12.09 | -301.1 .. 8.11 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 21.95 | 21.24 .. 45.38 | 27.03 | 9.241 .. 139.6 | 75.67 | 37.94 .. 207.7 | 0.357 |
-| EN disable fall_transition, Y 1->Z | 43.77 | 28.69 .. 214.1 | 88.37 | 13.94 .. 1293 | — | — | — |
+| EN disable cell_fall, Y 1->Z | 118.2 | 59.06 .. 372.6 | -12.1 | -301.1 .. 8.111 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 21.95 | 21.24 .. 45.44 | 27.03 | 9.242 .. 139.5 | 75.67 | 37.94 .. 207.7 | 0.357 |
+| EN disable fall_transition, Y 1->Z | 43.77 | 28.69 .. 214.1 | 88.36 | 13.94 .. 1293 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.

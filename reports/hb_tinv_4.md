@@ -16,22 +16,22 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 503 | 476.1 | 1.057 |
+| A->Y cell_rise | ps | 502.9 | 476.1 | 1.056 |
 | A->Y cell_fall | ps | 358.3 | 378.7 | 0.946 |
-| A->Y rise_transition | ps | 598.2 | 538.7 | 1.110 |
+| A->Y rise_transition | ps | 598.6 | 538.7 | 1.111 |
 | A->Y fall_transition | ps | 373.8 | 372.7 | 1.003 |
-| EN enable, Y Z->1 | ps | 616.8 | 467.6 | 1.319 |
-| EN enable, Y Z->0 | ps | 591.1 | — | — |
+| EN enable, Y Z->1 | ps | 612.1 | 467.6 | 1.309 |
+| EN enable, Y Z->0 | ps | 581.8 | — | — |
 | EN disable, Y 0->Z | ps | 296.9 | 102.2 | 2.906 |
 | EN disable, Y 1->Z | ps | 192.3 | — | — |
-| C(A) mean | fF | 13.67 | 7.962 | 1.716 |
-| C(A) rise | fF | 13.58 | 8.135 | 1.669 |
+| C(A) mean | fF | 13.76 | 7.962 | 1.728 |
+| C(A) rise | fF | 13.76 | 8.135 | 1.691 |
 | C(A) fall | fF | 13.76 | 7.788 | 1.766 |
-| C(A) mean (kit: bench) | fF | 13.67 | 9.818 | 1.392 |
+| C(A) mean (kit: bench) | fF | 13.76 | 9.891 | 1.391 |
 | C(EN) mean | fF | 1.924 | 9.063 | 0.212 |
 | C(EN) rise | fF | 1.924 | 10.4 | 0.185 |
 | C(EN) fall | fF | 1.924 | 7.73 | 0.249 |
-| C(EN) mean (kit: bench) | fF | 1.924 | 9.458 | 0.203 |
+| C(EN) mean (kit: bench) | fF | 1.924 | 9.338 | 0.206 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 148.2 | 263.7 | 0.562 |
 | leakage !A&!EN&Y (kit: bench) | pW | 136.7 | 181.8 | 0.752 |
 | leakage !A&EN&Y | pW | 385.3 | 399.5 | 0.964 |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.6 | 76.72 | 35.81 .. 189.7 | 102.2 | 51.36 .. 286.2 | 0.751 |
+| EN disable cell_rise, Y 0->Z | 296.9 | 227.4 .. 921.6 | 76.72 | 35.81 .. 189.4 | 102.2 | 51.36 .. 286.2 | 0.751 |
 | EN disable cell_fall, Y 1->Z | 192.3 | 122.7 .. 675.2 | -13.41 | -401.2 .. 16.69 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 50.89 | 50.87 .. 79.8 | 40.07 | 12.85 .. 172.7 | 102.2 | 51.36 .. 286.2 | 0.392 |
-| EN disable fall_transition, Y 1->Z | 70.55 | 70.51 .. 331.5 | 86.23 | 10.6 .. 1263 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 50.93 | 50.86 .. 79.8 | 40.07 | 12.85 .. 172.5 | 102.2 | 51.36 .. 286.2 | 0.392 |
+| EN disable fall_transition, Y 1->Z | 70.54 | 70.53 .. 332 | 86.23 | 10.6 .. 1263 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -58,22 +58,22 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 23.59 | 23.59 | 1.000 |
-| A->Y cell_rise | ps | 749.5 | 704.9 | 1.063 |
-| A->Y cell_fall | ps | 545.1 | 563.4 | 0.968 |
-| A->Y rise_transition | ps | 914.3 | 831.3 | 1.100 |
+| A->Y cell_rise | ps | 749.6 | 704.9 | 1.063 |
+| A->Y cell_fall | ps | 545.1 | 563.4 | 0.967 |
+| A->Y rise_transition | ps | 914.2 | 831.3 | 1.100 |
 | A->Y fall_transition | ps | 608.9 | 601 | 1.013 |
-| EN enable, Y Z->1 | ps | 926.7 | 702.5 | 1.319 |
-| EN enable, Y Z->0 | ps | 918.1 | — | — |
+| EN enable, Y Z->1 | ps | 922 | 702.5 | 1.312 |
+| EN enable, Y Z->0 | ps | 904.2 | — | — |
 | EN disable, Y 0->Z | ps | 412.8 | 139 | 2.970 |
 | EN disable, Y 1->Z | ps | 236.8 | — | — |
-| C(A) mean | fF | 13.35 | 7.802 | 1.711 |
-| C(A) rise | fF | 13.26 | 8.112 | 1.635 |
+| C(A) mean | fF | 13.43 | 7.802 | 1.721 |
+| C(A) rise | fF | 13.43 | 8.112 | 1.655 |
 | C(A) fall | fF | 13.43 | 7.492 | 1.793 |
-| C(A) mean (kit: bench) | fF | 13.35 | 9.413 | 1.418 |
+| C(A) mean (kit: bench) | fF | 13.43 | 9.487 | 1.416 |
 | C(EN) mean | fF | 1.859 | 8.432 | 0.220 |
 | C(EN) rise | fF | 1.859 | 9.786 | 0.190 |
 | C(EN) fall | fF | 1.859 | 7.079 | 0.263 |
-| C(EN) mean (kit: bench) | fF | 1.859 | 8.849 | 0.210 |
+| C(EN) mean (kit: bench) | fF | 1.859 | 8.78 | 0.212 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 2577 | 2965 | 0.869 |
 | leakage !A&!EN&Y (kit: bench) | pW | 296.6 | 625.5 | 0.474 |
 | leakage !A&EN&Y | pW | 720.7 | 717.4 | 1.005 |
@@ -88,10 +88,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.3 | 139 | 75.59 .. 399.7 | 0.679 |
+| EN disable cell_rise, Y 0->Z | 412.8 | 340.1 .. 1248 | 94.37 | 42.21 .. 251.4 | 139 | 75.59 .. 399.7 | 0.679 |
 | EN disable cell_fall, Y 1->Z | 236.8 | 163.9 .. 878 | -24.19 | -576.7 .. 17.61 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 64.62 | 64.53 .. 102.8 | 49.16 | 23.78 .. 217.8 | 139 | 75.59 .. 399.7 | 0.354 |
-| EN disable fall_transition, Y 1->Z | 109.1 | 109.1 .. 424.3 | 87.45 | 11.92 .. 1234 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 64.61 | 64.51 .. 102.9 | 49.16 | 23.78 .. 217.5 | 139 | 75.59 .. 399.7 | 0.354 |
+| EN disable fall_transition, Y 1->Z | 109.1 | 109.1 .. 424.5 | 87.47 | 11.91 .. 1236 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -103,19 +103,19 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | A->Y cell_rise | ps | 340.8 | 327.4 | 1.041 |
 | A->Y cell_fall | ps | 265.5 | 284.7 | 0.933 |
 | A->Y rise_transition | ps | 390.7 | 351.6 | 1.111 |
-| A->Y fall_transition | ps | 265.1 | 272.2 | 0.974 |
-| EN enable, Y Z->1 | ps | 419.8 | 312.8 | 1.342 |
-| EN enable, Y Z->0 | ps | 415.6 | — | — |
+| A->Y fall_transition | ps | 265 | 272.2 | 0.974 |
+| EN enable, Y Z->1 | ps | 416.6 | 312.8 | 1.332 |
+| EN enable, Y Z->0 | ps | 409.8 | — | — |
 | EN disable, Y 0->Z | ps | 223.6 | 79.23 | 2.822 |
 | EN disable, Y 1->Z | ps | 160.1 | — | — |
-| C(A) mean | fF | 13.81 | 8.342 | 1.655 |
-| C(A) rise | fF | 13.75 | 8.504 | 1.617 |
+| C(A) mean | fF | 13.87 | 8.342 | 1.663 |
+| C(A) rise | fF | 13.87 | 8.504 | 1.631 |
 | C(A) fall | fF | 13.87 | 8.18 | 1.695 |
-| C(A) mean (kit: bench) | fF | 13.81 | 9.954 | 1.387 |
+| C(A) mean (kit: bench) | fF | 13.87 | 10.02 | 1.384 |
 | C(EN) mean | fF | 1.994 | 9.805 | 0.203 |
 | C(EN) rise | fF | 1.994 | 11 | 0.181 |
 | C(EN) fall | fF | 1.994 | 8.608 | 0.232 |
-| C(EN) mean (kit: bench) | fF | 1.994 | 10.22 | 0.195 |
+| C(EN) mean (kit: bench) | fF | 1.994 | 9.968 | 0.200 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 105.3 | 255.4 | 0.412 |
 | leakage !A&!EN&Y (kit: bench) | pW | 345.4 | 435.3 | 0.793 |
 | leakage !A&EN&Y | pW | 1148 | 1155 | 0.994 |
@@ -131,8 +131,8 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 | table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | EN disable cell_rise, Y 0->Z | 223.6 | 158.5 .. 659.6 | 64.19 | 29.9 .. 152 | 79.23 | 39.22 .. 220.5 | 0.810 |
-| EN disable cell_fall, Y 1->Z | 160.1 | 94.8 .. 512.8 | -0.6019 | -214.4 .. 16.26 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 34.96 | 34.9 .. 62.98 | 30.02 | 7.475 .. 141.5 | 79.23 | 39.22 .. 220.5 | 0.379 |
-| EN disable fall_transition, Y 1->Z | 51.76 | 48.06 .. 259.3 | 89.66 | 8.971 .. 1339 | — | — | — |
+| EN disable cell_fall, Y 1->Z | 160.1 | 94.8 .. 512.8 | -0.6015 | -214.4 .. 16.26 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 34.95 | 34.89 .. 62.99 | 30.01 | 7.472 .. 141.6 | 79.23 | 39.22 .. 220.5 | 0.379 |
+| EN disable fall_transition, Y 1->Z | 51.76 | 48.05 .. 259.3 | 89.66 | 8.97 .. 1339 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.

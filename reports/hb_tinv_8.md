@@ -18,20 +18,20 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 502.9 | 477.5 | 1.053 |
 | A->Y cell_fall | ps | 358.2 | 380.2 | 0.942 |
-| A->Y rise_transition | ps | 600.6 | 540.9 | 1.110 |
+| A->Y rise_transition | ps | 601 | 540.9 | 1.111 |
 | A->Y fall_transition | ps | 375.5 | 375.4 | 1.000 |
-| EN enable, Y Z->1 | ps | 689 | 470.5 | 1.464 |
-| EN enable, Y Z->0 | ps | 768.9 | — | — |
+| EN enable, Y Z->1 | ps | 681.2 | 470.5 | 1.448 |
+| EN enable, Y Z->0 | ps | 750.9 | — | — |
 | EN disable, Y 0->Z | ps | 468.4 | 131.4 | 3.565 |
 | EN disable, Y 1->Z | ps | 285.1 | — | — |
-| C(A) mean | fF | 26.02 | 15.75 | 1.652 |
-| C(A) rise | fF | 25.9 | 16.1 | 1.609 |
+| C(A) mean | fF | 26.14 | 15.75 | 1.660 |
+| C(A) rise | fF | 26.15 | 16.1 | 1.624 |
 | C(A) fall | fF | 26.13 | 15.4 | 1.697 |
-| C(A) mean (kit: bench) | fF | 26.02 | 18.83 | 1.382 |
+| C(A) mean (kit: bench) | fF | 26.14 | 18.92 | 1.381 |
 | C(EN) mean | fF | 1.924 | 15.55 | 0.124 |
 | C(EN) rise | fF | 1.924 | 17.64 | 0.109 |
 | C(EN) fall | fF | 1.924 | 13.46 | 0.143 |
-| C(EN) mean (kit: bench) | fF | 1.924 | 14.93 | 0.129 |
+| C(EN) mean (kit: bench) | fF | 1.924 | 14.69 | 0.131 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 263.6 | 448 | 0.589 |
 | leakage !A&!EN&Y (kit: bench) | pW | 240.7 | 283.5 | 0.849 |
 | leakage !A&EN&Y | pW | 737.9 | 755.5 | 0.977 |
@@ -46,10 +46,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.1 .. 277.3 | 131.4 | 64.41 .. 396.6 | 0.830 |
+| EN disable cell_rise, Y 0->Z | 468.4 | 398.6 .. 1276 | 109 | 53.1 .. 277.4 | 131.4 | 64.41 .. 396.6 | 0.830 |
 | EN disable cell_fall, Y 1->Z | 285.1 | 215.2 .. 949.1 | 1.998 | -328.6 .. 18.43 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 94.22 | 94.21 .. 121.9 | 42.59 | 19.07 .. 206.9 | 131.4 | 64.41 .. 396.6 | 0.324 |
-| EN disable fall_transition, Y 1->Z | 129.4 | 129.3 .. 416.7 | 88.83 | 4.2 .. 1303 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 94.21 | 94.2 .. 121.8 | 42.59 | 19.07 .. 207.1 | 131.4 | 64.41 .. 396.6 | 0.324 |
+| EN disable fall_transition, Y 1->Z | 129.3 | 129.3 .. 416.6 | 88.85 | 4.207 .. 1303 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -59,21 +59,21 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | --- | --- | ---: | ---: | ---: |
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 748.1 | 706.6 | 1.059 |
-| A->Y cell_fall | ps | 543.3 | 564.7 | 0.962 |
-| A->Y rise_transition | ps | 916.7 | 833.5 | 1.100 |
-| A->Y fall_transition | ps | 610.4 | 606.2 | 1.007 |
-| EN enable, Y Z->1 | ps | 1044 | 705.5 | 1.480 |
-| EN enable, Y Z->0 | ps | 1202 | — | — |
-| EN disable, Y 0->Z | ps | 668.2 | 173.3 | 3.856 |
+| A->Y cell_fall | ps | 543.2 | 564.7 | 0.962 |
+| A->Y rise_transition | ps | 917.3 | 833.5 | 1.101 |
+| A->Y fall_transition | ps | 610.3 | 606.2 | 1.007 |
+| EN enable, Y Z->1 | ps | 1036 | 705.5 | 1.469 |
+| EN enable, Y Z->0 | ps | 1175 | — | — |
+| EN disable, Y 0->Z | ps | 668.1 | 173.3 | 3.855 |
 | EN disable, Y 1->Z | ps | 362.3 | — | — |
-| C(A) mean | fF | 25.4 | 15.43 | 1.646 |
-| C(A) rise | fF | 25.31 | 16.05 | 1.577 |
+| C(A) mean | fF | 25.49 | 15.43 | 1.652 |
+| C(A) rise | fF | 25.49 | 16.05 | 1.588 |
 | C(A) fall | fF | 25.49 | 14.81 | 1.721 |
-| C(A) mean (kit: bench) | fF | 25.4 | 18.03 | 1.408 |
+| C(A) mean (kit: bench) | fF | 25.49 | 18.11 | 1.407 |
 | C(EN) mean | fF | 1.859 | 14.51 | 0.128 |
 | C(EN) rise | fF | 1.859 | 16.63 | 0.112 |
 | C(EN) fall | fF | 1.859 | 12.39 | 0.150 |
-| C(EN) mean (kit: bench) | fF | 1.859 | 13.91 | 0.134 |
+| C(EN) mean (kit: bench) | fF | 1.859 | 13.77 | 0.135 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 5009 | 5456 | 0.918 |
 | leakage !A&!EN&Y (kit: bench) | pW | 447.2 | 775.5 | 0.577 |
 | leakage !A&EN&Y | pW | 1296 | 1300 | 0.997 |
@@ -88,10 +88,10 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 668.2 | 594.8 .. 1676 | 126.1 | 61.52 .. 362 | 173.3 | 94.63 .. 559.4 | 0.728 |
-| EN disable cell_fall, Y 1->Z | 362.3 | 289 .. 1207 | -8.362 | -485.1 .. 19.97 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 116.4 | 116.4 .. 142.8 | 57.16 | 37.76 .. 262 | 173.3 | 94.63 .. 559.4 | 0.330 |
-| EN disable fall_transition, Y 1->Z | 200.8 | 200.6 .. 518.4 | 92.65 | 6.471 .. 1289 | — | — | — |
+| EN disable cell_rise, Y 0->Z | 668.1 | 594.8 .. 1676 | 126.1 | 61.52 .. 362.2 | 173.3 | 94.63 .. 559.4 | 0.728 |
+| EN disable cell_fall, Y 1->Z | 362.3 | 289 .. 1207 | -8.362 | -485.2 .. 19.97 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 116.4 | 116.4 .. 142.7 | 57.16 | 37.76 .. 261.6 | 173.3 | 94.63 .. 559.4 | 0.330 |
+| EN disable fall_transition, Y 1->Z | 200.9 | 200.6 .. 517.6 | 92.65 | 6.472 .. 1290 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
 
@@ -102,20 +102,20 @@ Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell le
 | area | um^2 | 39.92 | 39.92 | 1.000 |
 | A->Y cell_rise | ps | 341.4 | 329 | 1.038 |
 | A->Y cell_fall | ps | 266.2 | 286.2 | 0.930 |
-| A->Y rise_transition | ps | 393.1 | 354 | 1.111 |
-| A->Y fall_transition | ps | 267.3 | 274.6 | 0.973 |
-| EN enable, Y Z->1 | ps | 471.2 | 315.5 | 1.493 |
-| EN enable, Y Z->0 | ps | 533.4 | — | — |
+| A->Y rise_transition | ps | 392.9 | 354 | 1.110 |
+| A->Y fall_transition | ps | 267.1 | 274.6 | 0.973 |
+| EN enable, Y Z->1 | ps | 466.4 | 315.5 | 1.478 |
+| EN enable, Y Z->0 | ps | 522.6 | — | — |
 | EN disable, Y 0->Z | ps | 343.9 | 105.3 | 3.267 |
 | EN disable, Y 1->Z | ps | 231 | — | — |
-| C(A) mean | fF | 26.29 | 16.5 | 1.593 |
-| C(A) rise | fF | 26.21 | 16.83 | 1.557 |
+| C(A) mean | fF | 26.39 | 16.5 | 1.599 |
+| C(A) rise | fF | 26.4 | 16.83 | 1.569 |
 | C(A) fall | fF | 26.38 | 16.18 | 1.630 |
-| C(A) mean (kit: bench) | fF | 26.29 | 19.11 | 1.376 |
+| C(A) mean (kit: bench) | fF | 26.39 | 19.21 | 1.374 |
 | C(EN) mean | fF | 1.994 | 16.76 | 0.119 |
 | C(EN) rise | fF | 1.994 | 18.59 | 0.107 |
 | C(EN) fall | fF | 1.994 | 14.93 | 0.134 |
-| C(EN) mean (kit: bench) | fF | 1.994 | 16.23 | 0.123 |
+| C(EN) mean (kit: bench) | fF | 1.994 | 15.75 | 0.127 |
 | leakage !A&!EN&!Y (kit: bench) | pW | 151.7 | 356.5 | 0.426 |
 | leakage !A&!EN&Y (kit: bench) | pW | 631.9 | 714.3 | 0.885 |
 | leakage !A&EN&Y | pW | 2236 | 2231 | 1.002 |
@@ -130,9 +130,9 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 
 | table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| EN disable cell_rise, Y 0->Z | 343.9 | 278.8 .. 932.4 | 95.23 | 43.51 .. 222.5 | 105.3 | 49.89 .. 306.4 | 0.905 |
+| EN disable cell_rise, Y 0->Z | 343.9 | 278.7 .. 932.4 | 95.23 | 43.51 .. 222.8 | 105.3 | 49.89 .. 306.4 | 0.905 |
 | EN disable cell_fall, Y 1->Z | 231 | 165.8 .. 725.2 | 14.8 | -159.2 .. 20.93 | — | — | — |
-| EN disable rise_transition, Y 0->Z | 61.04 | 60.99 .. 104 | 29.45 | 10.87 .. 167.1 | 105.3 | 49.89 .. 306.4 | 0.280 |
-| EN disable fall_transition, Y 1->Z | 88.38 | 88.38 .. 328.2 | 90.49 | 2.748 .. 1366 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 61.04 | 61.01 .. 104 | 29.47 | 10.87 .. 167.6 | 105.3 | 49.89 .. 306.4 | 0.280 |
+| EN disable fall_transition, Y 1->Z | 88.39 | 88.35 .. 328.2 | 90.48 | 2.744 .. 1366 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
