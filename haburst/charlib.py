@@ -290,7 +290,7 @@ def _drawing(held: dict[str, float]) -> list[tuple[str, float, str]]:
 def _header(dut: Dut, job: str, corner: str, held: dict[str, float] | None = None) -> list[str]:
     """Models, netlist, and an ideal source on every held pin (default: the rails at
     their levels)."""
-    c = tech.CORNERS[corner]
+    c = tech.corner(corner)         # a Liberty corner, or a leakage-only one (deck_leak)
     held = _rails(dut.spec, c["vdd"]) if held is None else held
     return [
         f"* haburst charlib {dut.subckt} {corner} {job}",
@@ -542,8 +542,9 @@ def _state_held(spec: CellSpec, env: dict[str, int], levels: dict[str, int],
 def deck_leak(dut: Dut, corner: str) -> str:
     """DC leakage in every leakage state of the cell: every non-input pin held by an
     ideal source at its level (outputs at their level; a switch cell's terminals at
-    spec.terminal_levels, its bias pins at theirs); power delivered by all sources."""
-    vdd = tech.CORNERS[corner]["vdd"]
+    spec.terminal_levels, its bias pins at theirs); power delivered by all sources.
+    corner: of tech.CORNERS or tech.LEAK_CORNERS (operating points only)."""
+    vdd = tech.corner(corner)["vdd"]
     spec = dut.spec
     rails = _rails(spec, vdd)
     states = spec.leakage_states()
@@ -778,14 +779,20 @@ def disable_vs_pull(cell: str, corner: str, slews=None, netlist: Path | None = N
     return out
 
 
-def kit_tables(cell: str, corner: str, kind: str = "three_state_disable") -> dict:
+def kit_tables(cell: str, corner: str, kind: str = "three_state_disable",
+               slews=None, loads=None, pin: str | None = None) -> dict:
     """{edge: {"d": delays, "t": transitions}} (ns, 7x7, our load index) of the cell's
     arc of `kind`, from the same table decks run on its kit peer's CDL (our pin names,
-    the kit pin's sense: our EN is the kit's !TE_B)."""
+    the kit pin's sense: our EN is the kit's !TE_B); slews, loads: a sub-grid (the mid
+    point, where the kit ships no Liberty at the corner), in run folders of its own;
+    pin: the arc's input pin (default: the first arc of the kind)."""
     spec = cells.spec(cell)
     dut = Dut(spec, kit_netlist(spec.peer.cell), spec.peer.cell, spec.peer)
-    arc = next(a for a in spec.arcs() if a.kind == kind)
-    return {e: {k: v for k, v in _table_job(dut, arc, e, corner).items() if k in ("d", "t")}
+    arc = next(a for a in spec.arcs() if a.kind == kind and pin in (None, a.pin))
+    sub = slews is not None or loads is not None
+    return {e: {k: v for k, v in _table_job(dut, arc, e, corner, slews, loads,
+                                            job=f"points_{arc.tag}_{e}" if sub else None
+                                            ).items() if k in ("d", "t")}
             for e in EDGES}
 
 

@@ -95,7 +95,7 @@ TEST_LAWS = [
     ("tests/test_cells.py::test_dc_after_extraction", "switch", "switch cells x 3 corners"),
     ("tests/test_cells.py", "cells", "DRC, LVS, LEF, XOR, sim per cell and damaged copy"),
     ("tests/test_consistency.py::test_committed_liberty", "cells_corners", "cells x corners"),
-    ("tests/test_consistency.py", "cells", "one arc per cell re-simulated at typ and slow"),
+    ("tests/test_consistency.py", "cells", "one arc per cell re-simulated at typ, slow and typ 125 C"),
     ("tests/test_flow.py::test_block_flow_signoff_clean", "block", "ORFS, DRC, LVS, STA"),
     ("tests/test_flow.py", "fixed", "parsers and the block's text"),
     ("tests/test_liberty.py::test_leakage_bench", "corners", "kit peers at each corner"),

@@ -14,7 +14,8 @@ A description's `targets` name ratios to the kit peer (haburst.cells.tinv.TARGET
   enabled_leakage  each driven leakage state <= x the kit's (its Liberty);
   hiz_leakage      each released (Hi-Z) state, output held at 0 and at 1, <= x the kit's
                    from the same leakage bench on its CDL;
-at every corner.  reports/GAPS.md has one row per unmet figure: what, target, measured.  The
+at every corner.  At a corner the kit ships no Liberty for (typ 125 C) every kit figure
+comes from the decks on its CDL (report.figures), its area from its LEF.  reports/GAPS.md has one row per unmet figure: what, target, measured.  The
 cells' figures depend only on the committed Liberty, the kit Liberty and the kit's CDL.
 
 A switch cell has no kit peer and no targets, so it adds no figure; but while any switch
@@ -253,6 +254,17 @@ def bridge_rows() -> list[dict]:
                  **r) for r in bridge.gap_rows(res)]
 
 
+def _no_kit_note() -> str:
+    """The corners the kit ships no Liberty for, and where their kit figures come from."""
+    libs = [c["lib"] for c in tech.CORNERS.values() if not c["kit"]]
+    if not libs:
+        return ""
+    return (f"At {', '.join(libs)}, where the kit ships no Liberty, every kit figure (delay, "
+            "leakage, input capacitance) comes from those decks on the kit peer's CDL "
+            "(\"bench\" in the measured column; libcheck.bench_reference checks the leakage "
+            "bench there) and no kit Liberty is read. ")
+
+
 def render(lib_dir: Path | str = tech.ROOT / "lib", world=None, parts=None) -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
@@ -266,7 +278,7 @@ def render(lib_dir: Path | str = tech.ROOT / "lib", world=None, parts=None) -> s
            "Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit "
            "peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the "
            "input capacitance (which our convention reads differently) the kit's figure comes "
-           "from the same decks run on the kit peer's CDL. Targets (each cell's description, "
+           "from the same decks run on the kit peer's CDL. " + _no_kit_note() + "Targets (each cell's description, "
            f"ratios to its kit peer, at every corner; area at typ): {tgt}. "
            f"{len(unmet)} of {len(r)} figures unmet.",
            "",

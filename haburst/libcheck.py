@@ -15,6 +15,10 @@ of the table value.
 bench_check(): the leakage bench (charlib.deck_leak) on each cell's kit peer's CDL must
 give every leakage state the kit's own Liberty lists within 10 % at a corner; the same
 bench gives the kit's states its Liberty omits (Hi-Z), for reports/NAME.md and GAPS.md.
+bench_reference(): where the kit ships no Liberty (typ 125 C), the same bench against
+figures measured there before (BENCH_REFERENCE, within 1 %) and above every state the
+kit's Liberty lists at the kit corners that bound it below (no hotter, no higher VDD, no
+faster process); the bench then supplies every kit leakage figure at that corner.
 
 --recheck takes the cells with a combinational arc and --bench the cells with a kit peer
 (a switch cell has neither; haburst.xcheck checks its Liberty entries).
@@ -140,13 +144,16 @@ def corner_of(lib) -> str:
 def bench_check(cell: str, corner: str, netlist: Path | str | None = None,
                 sim: dict | None = None, rel: float = BENCH_REL):
     """[(kit when, bench pW, kit Liberty pW, ok)] for every leakage state of the cell that
-    the kit peer's Liberty lists (the einvn cells list their enabled states only).
+    the kit peer's Liberty lists (the einvn cells list their enabled states only).  At a
+    corner the kit ships no Liberty for there is none to read: libread.NoKitLiberty
+    (bench_reference checks the bench there).
 
     sim: the bench's result on the kit netlist if already run (charlib.kit_leakage)."""
     from haburst import charlib
     from haburst.cells import spec as cell_spec
     from haburst.spec import CellSpec
     spec = cell_spec(cell)
+    libread.kit_lib(corner)                 # NoKitLiberty before any simulation
     if sim is None:
         sim = charlib.kit_leakage(cell, corner, Path(netlist) if netlist else None)
     kit = libread.kit_cell(corner, spec.peer.cell)
@@ -163,6 +170,70 @@ def bench_check(cell: str, corner: str, netlist: Path | str | None = None,
                 break
     if not out:
         raise LookupError(f"{spec.peer.cell}: its Liberty lists none of {sorted(sim)}")
+    return out
+
+
+# The leakage bench on a kit peer's CDL at a corner the kit ships no Liberty for, against
+# figures measured there before (issue 17: "Measured here on the kit's einvn_2 CDL, its
+# released states at tt 125 C"), by our when; within REF_REL.
+BENCH_REFERENCE = {
+    ("sg13g2_einvn_2", "typ125"): {"!A&!EN&!Y": 8683.0, "!A&!EN&Y": 2769.0,
+                                   "A&!EN&!Y": 4539.0, "A&!EN&Y": 4441.0},
+}
+REF_REL = 0.01
+PROCESS_ORDER = {"mos_ss": 0, "mos_tt": 1, "mos_ff": 2}
+
+
+def bounding_corners(corner: str) -> list[str]:
+    """The kit corners (with a kit Liberty) whose leakage lies below this corner's in
+    every state: no hotter, no higher VDD, no faster process, and not the corner itself
+    (typ 125 C: typ 25 C and slow 125 C; ff 1.32 V 125 C: all three)."""
+    c = tech.corner(corner)
+    out = []
+    for k, x in tech.CORNERS.items():
+        if k == corner or not x["kit"]:
+            continue
+        if x["temp"] <= c["temp"] and x["vdd"] <= c["vdd"] and \
+                PROCESS_ORDER[x["mos"]] <= PROCESS_ORDER[c["mos"]]:
+            out.append(k)
+    return out
+
+
+def bench_reference(cell: str, corner: str, sim: dict | None = None) -> list[tuple]:
+    """The leakage bench on the kit peer's CDL at a corner without a kit Liberty
+    (tech.CORNERS[corner]["kit"] false, or a leakage-only corner): [(what, bench pW,
+    reference pW, relation, ok)]:
+      * "=": each state of BENCH_REFERENCE for the peer and corner, within REF_REL;
+      * ">": each state the kit's Liberty lists at every bounding corner
+        (bounding_corners: no hotter, no higher VDD, no faster process) lies below the
+        bench's figure for that state here.
+    A peer with neither raises LookupError (nothing to check is a failure)."""
+    from haburst import charlib
+    from haburst.cells import spec as cell_spec
+    from haburst.spec import CellSpec
+    spec = cell_spec(cell)
+    c = tech.corner(corner)
+    if corner in tech.CORNERS and c["kit"]:
+        raise ValueError(f"{corner}: the kit ships a Liberty here; use bench_check")
+    if sim is None:
+        sim = charlib.kit_leakage(cell, corner)
+    out = []
+    for w, ref in BENCH_REFERENCE.get((spec.peer.cell, corner), {}).items():
+        out.append((f"{w} (issue 17)", sim[w], ref, "=", abs(sim[w] - ref) <= REF_REL * ref))
+    for k in bounding_corners(corner):
+        kit = libread.kit_cell(k, spec.peer.cell)
+        for env, levels in spec.leakage_states():
+            w = CellSpec.when(env, levels)
+            driven = all(spec.value(spec.pin(o), env) != "z" for o in levels)
+            for kw in [w] + ([CellSpec.when(env)] if driven else []):
+                lib = libread.leakage(kit, spec.peer.kit_when(kw))
+                if lib is not None:
+                    out.append((f"{w} above the kit's {tech.CORNERS[k]['lib']}", sim[w], lib,
+                                ">", sim[w] > lib))
+                    break
+    if not out:
+        raise LookupError(f"{spec.peer.cell} at {corner}: no reference and no bounding "
+                          "kit corner for the leakage bench")
     return out
 
 
@@ -183,6 +254,13 @@ def main(argv=None) -> int:
     if a.bench:
         for cell in (c for c in names if cells.spec(c).peer):
             for corner in tech.CORNERS:
+                if not tech.CORNERS[corner]["kit"]:
+                    # no kit Liberty here: the bench against its reference and bounds
+                    for what, sim, ref, rel, ok in bench_reference(cell, corner):
+                        print(f"{corner} leakage {cells.spec(cell).peer.cell} {what}: bench "
+                              f"{sim:.4g} pW {rel} {ref:.4g} pW: {'ok' if ok else 'FAILED'}")
+                        bad += not ok
+                    continue
                 for when, sim, lib, ok in bench_check(cell, corner):
                     print(f"{corner} leakage {cells.spec(cell).peer.cell} {when}: bench {sim:.4g} pW, "
                           f"Liberty {lib:.4g} pW: {'ok' if ok else 'OUT OF TOLERANCE'}")

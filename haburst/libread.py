@@ -176,8 +176,23 @@ def arc(cell_group, out_pin: str, related: str, ttype: str):
     return _timing(cell_group.get_group("pin", out_pin), related, ttype)
 
 
+class NoKitLiberty(LookupError):
+    """A step asked for the kit's Liberty at a corner where the kit ships none."""
+
+
 def kit_lib(corner: str) -> Path:
-    return tech.stdcell() / "lib" / f"sg13g2_stdcell_{tech.CORNERS[corner]['lib']}.lib"
+    """The kit's Liberty at a corner of tech.CORNERS.  At a corner the kit ships no
+    Liberty for (tech.CORNERS[corner]["kit"] false: typ 125 C) there is nothing to read:
+    a one-line NoKitLiberty, never a silent fallback (the kit peer's figures there come
+    from the project's decks on its CDL: charlib.kit_leakage, kit_pins, kit_tables)."""
+    c = tech.CORNERS[corner]
+    path = tech.stdcell() / "lib" / f"sg13g2_stdcell_{c['lib']}.lib"
+    if not c["kit"]:
+        raise NoKitLiberty(f"the kit ships no Liberty at {corner} ({c['lib']}): {path} is not "
+                           "read; its peers' figures there come from the decks on their CDL")
+    if not path.is_file():
+        raise NoKitLiberty(f"no kit Liberty at {corner}: {path} does not exist")
+    return path
 
 
 def kit_cell(corner: str, cell: str):

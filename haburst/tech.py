@@ -88,12 +88,34 @@ NW_E = 0.24    # NW.e   NWell enclosure of an NWell tie
 # contacted gate pitch: Cont + 2 * Cnt.f + L
 PITCH_C = CNT_A + 2 * CNT_F + GAT_A      # 0.51
 
-# --- corners: kit Liberty names, model sections of cornerMOSlv.lib ---------
+# --- corners: Liberty names, model sections of cornerMOSlv.lib -------------
+# kit: the kit ships sg13g2_stdcell_LIB.lib at this corner (libs.ref/sg13g2_stdcell/lib).
+# It ships none at typ 125 C (the mission adds it): there every kit peer figure (delays,
+# leakage, input capacitance) comes from the project's decks run on the kit peer's CDL,
+# and reading a kit Liberty there is an error (haburst.libread.kit_lib).
 CORNERS = {
-    "typ": dict(lib="typ_1p20V_25C", mos="mos_tt", vdd=1.20, temp=25.0),
-    "slow": dict(lib="slow_1p08V_125C", mos="mos_ss", vdd=1.08, temp=125.0),
-    "fast": dict(lib="fast_1p32V_m40C", mos="mos_ff", vdd=1.32, temp=-40.0),
+    "typ": dict(lib="typ_1p20V_25C", mos="mos_tt", vdd=1.20, temp=25.0, kit=True),
+    "slow": dict(lib="slow_1p08V_125C", mos="mos_ss", vdd=1.08, temp=125.0, kit=True),
+    "fast": dict(lib="fast_1p32V_m40C", mos="mos_ff", vdd=1.32, temp=-40.0, kit=True),
+    "typ125": dict(lib="typ_1p20V_125C", mos="mos_tt", vdd=1.20, temp=125.0, kit=False),
 }
+
+# Leakage-only corners: operating points only (the leakage deck on our extracted netlists
+# and on the kit peers' CDL), given by state in each cell's report; no Liberty, no table.
+# ff 1.32 V 125 C: hot and fast, where leakage is worst and no kit corner looks (issue 17).
+LEAK_CORNERS = {
+    "ff125": dict(lib="ff_1p32V_125C", mos="mos_ff", vdd=1.32, temp=125.0, kit=False),
+}
+
+
+def corner(name: str) -> dict:
+    """A Liberty corner (CORNERS) or a leakage-only corner (LEAK_CORNERS)."""
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in LEAK_CORNERS:
+        return LEAK_CORNERS[name]
+    raise KeyError(f"corner {name!r} is in neither tech.CORNERS nor tech.LEAK_CORNERS")
+
 
 # Table indices taken from the kit's sg13g2_einvn_2 (ns, pF).
 SLEW_INDEX = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)

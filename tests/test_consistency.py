@@ -21,7 +21,7 @@ def test_committed_liberty_matches_regenerated(corner):
 
 
 @pytest.mark.parametrize("cell", [c for c in cells.CELLS if cells.spec(c).arcs()])
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "typ125"])
 def test_arc_on_extracted_netlist(cell, corner):
     """The first combinational arc re-simulated on the extracted R/C netlist, at the
     characterizer's reference step (not the step the build used: no repeat of its

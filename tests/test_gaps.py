@@ -96,13 +96,15 @@ def test_gaps_lists_exactly_the_parts_not_built():
 
 def test_the_built_parts_today():
     """What the rules find built in this tree (the switch cells, pre-drivers, their row,
-    the views but the datasheet, the kit's 1.2 V corners) and the issue's unbuilt parts."""
+    the views but the datasheet, the kit's 1.2 V corners and typ 125 C) and the issue's
+    unbuilt parts."""
     why = {p.what: w for p, w in mission.judge(mission.PARTS, World.here())}
     for w in ("cell: pre-driver x8", "cell: keeper", "cell: thermometer leg",
-              "row: switch row", "view: LEF", "view: CDL", "corner: typ_1p20V_25C"):
+              "row: switch row", "view: LEF", "view: CDL", "corner: typ_1p20V_25C",
+              "corner: typ_1p20V_125C"):
         assert why[w] == "", (w, why[w])
     for w in ("cell: comparator", "row: slice", "block: calibration controller",
-              "view: datasheet", "corner: typ_1p50V_25C", "corner: typ_1p20V_125C"):
+              "view: datasheet", "corner: typ_1p50V_25C"):
         assert why[w], w
 
 

@@ -15,6 +15,11 @@ from haburst.charlib import lib_name
 from haburst.spec import CellSpec
 
 CORNERS = list(tech.CORNERS)
+# the corners the kit ships a Liberty for, and those it does not (typ 125 C): there every
+# kit figure comes from the decks on the kit peer's CDL
+KIT_CORNERS = [c for c in CORNERS if tech.CORNERS[c]["kit"]]
+NOKIT_CORNERS = [c for c in CORNERS if not tech.CORNERS[c]["kit"]]
+LEAK_CORNERS = list(tech.LEAK_CORNERS)
 CELLS = cells.CELLS
 # the cells with a timing arc (the arc checks), with a kit peer (the leakage bench), and
 # the switch cells (no output, no arc, no peer)
@@ -146,15 +151,18 @@ def test_read_check_catches_a_missing_state(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_follows_kit(corner):
+    """The thresholds of the kit's Liberty at the corner; where the kit ships none
+    (typ 125 C), those of every kit Liberty it ships (the same in each)."""
     ours = libread.load(lib(corner))
-    kit_head = libread.kit_lib(corner).read_text()[:6000]
-    for a in ("input_threshold_pct_rise", "input_threshold_pct_fall",
-              "output_threshold_pct_rise", "output_threshold_pct_fall",
-              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-              "slew_derate_from_library"):
-        kv = float(re.search(rf"\b{a}\s*:\s*([\d.]+)", kit_head).group(1))
-        assert float(ours.get_attribute(a)) == kv, a
+    for k in ([corner] if corner in KIT_CORNERS else KIT_CORNERS):
+        kit_head = libread.kit_lib(k).read_text()[:6000]
+        for a in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                  "output_threshold_pct_rise", "output_threshold_pct_fall",
+                  "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                  "slew_derate_from_library"):
+            kv = float(re.search(rf"\b{a}\s*:\s*([\d.]+)", kit_head).group(1))
+            assert float(ours.get_attribute(a)) == kv, (k, a)
     c = tech.CORNERS[corner]
     assert str(ours.args[0]) == f"hb_{c['lib']}"
     assert float(ours.get_attribute("nom_voltage")) == c["vdd"]
@@ -247,11 +255,100 @@ def test_read_checks_catch_a_broken_liberty(tmp_path):
 
 
 @pytest.mark.parametrize("cell", PEERED)
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 def test_leakage_bench_reproduces_kit_liberty(cell, corner):
-    """The leakage bench on the kit peer's CDL gives every state its Liberty lists."""
+    """The leakage bench on the kit peer's CDL gives every state its Liberty lists (at
+    every corner the kit ships a Liberty for; the others: the next test)."""
     res = libcheck.bench_check(cell, corner)
     assert len(res) >= 2 and all(ok for *_, ok in res), res
+
+
+@pytest.mark.parametrize("cell", PEERED)
+@pytest.mark.parametrize("corner", NOKIT_CORNERS + LEAK_CORNERS)
+def test_leakage_bench_where_the_kit_ships_no_liberty(cell, corner):
+    """Where the kit ships no Liberty (typ 125 C, and the leakage-only ff 1.32 V 125 C)
+    the bench on the kit peer's CDL lies above every state the kit's Liberty lists at the
+    kit corners that bound it below, and reproduces the figures measured there before
+    (issue 17: sg13g2_einvn_2 at tt 125 C) within 1 %; bench_check refuses the corner."""
+    res = libcheck.bench_reference(cell, corner)
+    assert len(res) >= 2 and all(ok for *_, ok in res), res
+    assert {r[3] for r in res} >= {">"}
+    ref = libcheck.BENCH_REFERENCE.get((cells.spec(cell).peer.cell, corner))
+    if ref:
+        assert sorted(r[0] for r in res if r[3] == "=") == sorted(f"{w} (issue 17)" for w in ref)
+    if corner in NOKIT_CORNERS:
+        with pytest.raises(libread.NoKitLiberty):
+            libcheck.bench_check(cell, corner)
+
+
+def test_issue17_reference_is_held():
+    """The issue's measurement on the kit's einvn_2 CDL at tt 125 C (A, Z = 00, 01, 10,
+    11) is a reference of the typ 125 C corner."""
+    assert "typ125" in NOKIT_CORNERS
+    peer = next(cells.spec(c).peer.cell for c in PEERED
+                if cells.spec(c).peer.cell == "sg13g2_einvn_2")
+    assert libcheck.BENCH_REFERENCE[(peer, "typ125")] == {
+        "!A&!EN&!Y": 8683.0, "!A&!EN&Y": 2769.0, "A&!EN&!Y": 4539.0, "A&!EN&Y": 4441.0}
+
+
+def test_bench_reference_catches_a_wrong_bench():
+    """A bench 2 % off the issue's figure, or at the kit's own typ 25 C figure, fails."""
+    cell = next(c for c in PEERED if cells.spec(c).peer.cell == "sg13g2_einvn_2")
+    sim = dict(charlib.kit_leakage(cell, "typ125"))
+    assert all(ok for *_, ok in libcheck.bench_reference(cell, "typ125", sim=sim))
+    off = dict(sim, **{"!A&!EN&!Y": sim["!A&!EN&!Y"] * 1.02})
+    assert not all(ok for *_, ok in libcheck.bench_reference(cell, "typ125", sim=off))
+    cold = charlib.kit_leakage(cell, "typ")          # the bench at 25 C: below the bounds
+    assert not all(ok for w, *_, rel, ok in libcheck.bench_reference(cell, "typ125", sim=cold)
+                   if rel == ">")
+
+
+# --------------------------------------------------------------------------
+# a corner the kit ships no Liberty for: nothing reads one, every kit figure is the bench's
+# --------------------------------------------------------------------------
+def test_kit_corner_flags_match_the_kit():
+    """tech.CORNERS says which corners the kit ships a Liberty for: exactly the files
+    that exist (a corner marked without one could otherwise hide a kit figure)."""
+    d = tech.stdcell() / "lib"
+    for corner, c in tech.CORNERS.items():
+        assert (d / f"sg13g2_stdcell_{c['lib']}.lib").is_file() == c["kit"], corner
+    assert NOKIT_CORNERS == ["typ125"]
+
+
+@pytest.mark.parametrize("corner", NOKIT_CORNERS)
+def test_reading_a_kit_liberty_that_does_not_exist_fails_in_one_line(corner):
+    with pytest.raises(libread.NoKitLiberty) as e:
+        libread.kit_lib(corner)
+    assert "\n" not in str(e.value) and tech.CORNERS[corner]["lib"] in str(e.value)
+    with pytest.raises(libread.NoKitLiberty):
+        libread.kit_cell(corner, cells.spec(PEERED[0]).peer.cell)
+
+
+@pytest.mark.parametrize("corner", NOKIT_CORNERS)
+def test_kit_figures_come_from_the_bench_where_the_kit_ships_no_liberty(corner):
+    """report.figures, report.disable_rows and gaps.rows at the corner read no kit
+    Liberty (libread.kit_lib would raise NoKitLiberty); every kit figure but the area is
+    the bench's (charlib.kit_leakage, kit_pins, kit_tables on the kit's CDL), and each
+    GAPS row of the corner names the bench."""
+    for cell in PEERED:
+        spec = cells.spec(cell)
+        figs = report.figures(cell, corner)
+        assert figs and all(f.kit is not None for f in figs)
+        assert [f.key for f in figs if not f.kit_from_bench] == ["area"]
+        assert figs[0].kit == pytest.approx(report.kit_area(spec.peer.cell))
+        leak = charlib.kit_leakage(cell, corner)
+        for f in figs:
+            if f.kind in ("leak_enabled", "leak_hiz"):
+                assert f.kit == leak[f.key.split(" ", 1)[1]], f.key
+        a = next(a for a in spec.arcs() if a.kind == "combinational")
+        mid = report.kit_mid(cell, corner, "combinational", a.pin)
+        d = {f.key: f.kit for f in figs}
+        assert d[f"{a.pin}->{a.out} cell_fall"] == mid["fall"]["d"]
+        rows = report.disable_rows(cell, corner)
+        assert rows and all(r["kit"] is None and r["kit_range"] is None and r["bench"]
+                            for r in rows)
+    rows = [r for r in gaps.rows() if r["corner"] == corner]
+    assert rows and all("bench" in r["measured"] for r in rows if r["what"].split()[-1] != "area")
 
 
 @pytest.mark.parametrize("cell", PEERED)
@@ -387,10 +484,65 @@ def test_report_sets_the_disable_bench_on_the_kit_cdl_beside_its_liberty(cell):
     kit = cells.spec(cell).peer.cell
     heads = [ln for ln in text.splitlines() if ln.startswith("Disable arc, our disable deck on")]
     assert len(heads) == len(CORNERS) and all(kit in h for h in heads)
-    for corner in CORNERS:
+    for corner in NOKIT_CORNERS:
+        # no kit Liberty there: the bench alone, and the report says so
+        rows = report.disable_rows(cell, corner)
+        assert {r["table"] for r in rows} == set(DIS_TABLES)
+        assert all(r["kit"] is None and r["kit_range"] is None and r["bench_range"]
+                   for r in rows)
+        assert sum("the kit ships no Liberty at this corner" in h for h in heads) == 1
+    for corner in KIT_CORNERS:
         rows = report.disable_rows(cell, corner)
         assert {r["table"] for r in rows} == set(DIS_TABLES)
         # the kit's Liberty lists the 0->Z delay: both figures there, and in the text
         r = next(r for r in rows if r["table"] == "cell_rise")
         assert r["kit"] and r["bench"] > 0 and r["kit_range"][0] > 0
         assert r["ours_range"][0] > 0
+
+
+# --------------------------------------------------------------------------
+# every corner in every committed Liberty set, GAPS and report; the leakage-only corner
+# --------------------------------------------------------------------------
+def test_committed_liberty_set_is_every_corner():
+    """lib/ holds one Liberty per corner of tech.CORNERS (typ 125 C among them), nothing
+    else; GAPS has figures of every corner."""
+    assert "typ125" in CORNERS and tech.CORNERS["typ125"]["lib"] == "typ_1p20V_125C"
+    have = sorted(p.name for p in (tech.ROOT / "lib").glob("hb_*.lib"))
+    assert have == sorted(lib(c).name for c in CORNERS)
+    md = (tech.ROOT / "reports" / "GAPS.md").read_text()
+    got = {r["corner"] for r in gaps.rows() if r["corner"]}
+    assert got == set(CORNERS)
+    for c in NOKIT_CORNERS:
+        assert f"At {tech.CORNERS[c]['lib']}, where the kit ships no Liberty" in md
+
+
+def test_leak_corners_are_not_liberty_corners():
+    assert LEAK_CORNERS == ["ff125"]
+    c = tech.LEAK_CORNERS["ff125"]
+    assert (c["mos"], c["vdd"], c["temp"]) == ("mos_ff", 1.32, 125.0)
+    assert not set(LEAK_CORNERS) & set(CORNERS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_has_every_corner_and_the_ff125_leakage(cell):
+    """Each committed report has a section per Liberty corner and per leakage-only corner,
+    the latter with every leakage state (ours, and the kit peer's where it has one)."""
+    assert report.missing_sections(cell, report.report_path(cell).read_text()) == []
+
+
+@pytest.mark.parametrize("how", ["section", "row", "kit column"])
+def test_a_report_lacking_the_ff125_leakage_fails(how):
+    cell = PEERED[0]
+    text = report.report_path(cell).read_text()
+    head = report.heading("ff125") + "\n"
+    a, rest = text.split(head, 1)
+    if how == "section":
+        bad = a + (rest.split("\n## ", 1)[1] if "\n## " in rest else "")
+    elif how == "row":
+        w = CellSpec.when(*cells.spec(cell).leakage_states()[0])
+        bad = a + head + "\n".join(ln for ln in rest.splitlines() if not ln.startswith(f"| {w} |"))
+    else:
+        bad = a + head + "\n".join(ln.rsplit(" |", 2)[0] + " |" if ln.startswith("| ") else ln
+                                   for ln in rest.splitlines())
+    assert bad != text
+    assert report.missing_sections(cell, bad)

@@ -1,6 +1,6 @@
 # GAPS: targets not met
 
-Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 62 of 91 figures unmet.
+Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each kit peer's Liberty; for the Hi-Z leakage states (which the kit's Liberty omits) and the input capacitance (which our convention reads differently) the kit's figure comes from the same decks run on the kit peer's CDL. At typ_1p20V_125C, where the kit ships no Liberty, every kit figure (delay, leakage, input capacitance) comes from those decks on the kit peer's CDL ("bench" in the measured column; libcheck.bench_reference checks the leakage bench there) and no kit Liberty is read. Targets (each cell's description, ratios to its kit peer, at every corner; area at typ): hb_tinv_2, hb_tinv_4, hb_tinv_8: hiz_leakage <= 1/3, enabled_leakage <= 1.00x, delay <= 1.10x, area <= 1.00x, input_cap <= 1.25x. 86 of 118 figures unmet.
 
 | what | target | measured |
 | --- | --- | --- |
@@ -25,6 +25,14 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_2 fast leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (581.5 pW) | 603.3 pW (1.037x kit 581.5 pW) |
 | hb_tinv_2 fast leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (739.2 pW) | 760.9 pW (1.029x kit 739.2 pW) |
 | hb_tinv_2 fast C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.636 fF) | 6.835 fF (1.287x kit 5.309 fF, bench) |
+| hb_tinv_2 typ125 leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (2894 pW) | 6262 pW (0.721x kit 8683 pW, bench) |
+| hb_tinv_2 typ125 leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (922.9 pW) | 2058 pW (0.743x kit 2769 pW, bench) |
+| hb_tinv_2 typ125 leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_2 (1513 pW) | 3649 pW (0.804x kit 4539 pW, bench) |
+| hb_tinv_2 typ125 leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_2 (1480 pW) | 3729 pW (0.840x kit 4441 pW, bench) |
+| hb_tinv_2 typ125 leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_2 (3514 pW) | 4219 pW (1.201x kit 3514 pW, bench) |
+| hb_tinv_2 typ125 leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_2 (7855 pW) | 8558 pW (1.089x kit 7855 pW, bench) |
+| hb_tinv_2 typ125 A->Y cell_rise | <= 1.10x of sg13g2_einvn_2 (500 ps) | 503.7 ps (1.108x kit 454.6 ps, bench) |
+| hb_tinv_2 typ125 C(A) mean | <= 1.25x of sg13g2_einvn_2 (6.674 fF) | 6.886 fF (1.290x kit 5.339 fF, bench) |
 | hb_tinv_4 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (87.91 pW) | 148.2 pW (0.562x kit 263.7 pW, bench) |
 | hb_tinv_4 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (60.6 pW) | 136.7 pW (0.752x kit 181.8 pW, bench) |
 | hb_tinv_4 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (79.82 pW) | 183 pW (0.764x kit 239.5 pW, bench) |
@@ -42,6 +50,14 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_4 fast leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (230.5 pW) | 577 pW (0.834x kit 691.5 pW, bench) |
 | hb_tinv_4 fast leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (59.39 pW) | 82.68 pW (0.464x kit 178.2 pW, bench) |
 | hb_tinv_4 fast C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.44 fF) | 13.81 fF (1.387x kit 9.954 fF, bench) |
+| hb_tinv_4 typ125 leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (5568 pW) | 1.115e+04 pW (0.667x kit 1.671e+04 pW, bench) |
+| hb_tinv_4 typ125 leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (1625 pW) | 2740 pW (0.562x kit 4876 pW, bench) |
+| hb_tinv_4 typ125 leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_4 (2806 pW) | 5921 pW (0.703x kit 8418 pW, bench) |
+| hb_tinv_4 typ125 leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_4 (2740 pW) | 6082 pW (0.740x kit 8221 pW, bench) |
+| hb_tinv_4 typ125 leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_4 (7017 pW) | 7062 pW (1.006x kit 7017 pW, bench) |
+| hb_tinv_4 typ125 leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_4 (1.57e+04 pW) | 1.574e+04 pW (1.002x kit 1.57e+04 pW, bench) |
+| hb_tinv_4 typ125 A->Y cell_rise | <= 1.10x of sg13g2_einvn_4 (498.9 ps) | 507 ps (1.118x kit 453.6 ps, bench) |
+| hb_tinv_4 typ125 C(A) mean | <= 1.25x of sg13g2_einvn_4 (12.51 fF) | 13.93 fF (1.392x kit 10.01 fF, bench) |
 | hb_tinv_8 typ leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (149.3 pW) | 263.6 pW (0.589x kit 448 pW, bench) |
 | hb_tinv_8 typ leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (94.5 pW) | 240.7 pW (0.849x kit 283.5 pW, bench) |
 | hb_tinv_8 typ leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (133.3 pW) | 333.4 pW (0.833x kit 400 pW, bench) |
@@ -59,6 +75,14 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_tinv_8 fast leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_8 (2231 pW) | 2236 pW (1.002x kit 2231 pW) |
 | hb_tinv_8 fast leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_8 (2862 pW) | 2867 pW (1.002x kit 2862 pW) |
 | hb_tinv_8 fast C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.89 fF) | 26.29 fF (1.376x kit 19.11 fF, bench) |
+| hb_tinv_8 typ125 leakage !A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (9965 pW) | 2.092e+04 pW (0.700x kit 2.99e+04 pW, bench) |
+| hb_tinv_8 typ125 leakage !A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (2079 pW) | 4103 pW (0.658x kit 6236 pW, bench) |
+| hb_tinv_8 typ125 leakage A&!EN&!Y | <= 1/3 of sg13g2_einvn_8 (4441 pW) | 1.047e+04 pW (0.786x kit 1.332e+04 pW, bench) |
+| hb_tinv_8 typ125 leakage A&!EN&Y | <= 1/3 of sg13g2_einvn_8 (4309 pW) | 1.079e+04 pW (0.835x kit 1.293e+04 pW, bench) |
+| hb_tinv_8 typ125 leakage !A&EN&Y | <= 1.00x of sg13g2_einvn_8 (1.269e+04 pW) | 1.275e+04 pW (1.005x kit 1.269e+04 pW, bench) |
+| hb_tinv_8 typ125 leakage A&EN&!Y | <= 1.00x of sg13g2_einvn_8 (3.006e+04 pW) | 3.01e+04 pW (1.001x kit 3.006e+04 pW, bench) |
+| hb_tinv_8 typ125 A->Y cell_rise | <= 1.10x of sg13g2_einvn_8 (498.3 ps) | 506.5 ps (1.118x kit 453 ps, bench) |
+| hb_tinv_8 typ125 C(A) mean | <= 1.25x of sg13g2_einvn_8 (23.97 fF) | 26.5 fF (1.382x kit 19.18 fF, bench) |
 | hb_swrow extracted, pause ff-40 | below 1e-12 A | current through 100 ohm +1.52e-11 A is not below 1e-12 A |
 | hb_swrow extracted, pause ff125 | below 1e-12 A | current through 100 ohm -2.38e-09 A is not below 1e-12 A |
 | hb_swrow extracted, pause ss125 | below 1e-12 A | current through 100 ohm -4.94e-11 A is not below 1e-12 A |
@@ -69,7 +93,7 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 
 ## Parts the mission names, not built
 
-From the one list `haburst/mission.py`: each cell, row, block, view, corner and damage kind the mission names, judged built by its rule (the target column; docs/gaps.md). 18 of 35 parts not built.
+From the one list `haburst/mission.py`: each cell, row, block, view, corner and damage kind the mission names, judged built by its rule (the target column; docs/gaps.md). 17 of 35 parts not built.
 
 | what | target | measured |
 | --- | --- | --- |
@@ -88,6 +112,5 @@ From the one list `haburst/mission.py`: each cell, row, block, view, corner and 
 | corner: typ_1p50V_25C | in tech.CORNERS, lib/hb_typ_1p50V_25C.lib holding every cell | not in tech.CORNERS |
 | corner: slow_1p35V_125C | in tech.CORNERS, lib/hb_slow_1p35V_125C.lib holding every cell | not in tech.CORNERS |
 | corner: fast_1p65V_m40C | in tech.CORNERS, lib/hb_fast_1p65V_m40C.lib holding every cell | not in tech.CORNERS |
-| corner: typ_1p20V_125C | in tech.CORNERS, lib/hb_typ_1p20V_125C.lib holding every cell | not in tech.CORNERS |
 | damage kind: LVS: a device's W or L just past the deck's tolerance | haburst.damage writes `size_past_tolerance` copies and a test applies them | haburst.damage.make_all writes no such copy |
 | damage kind: LVS: two ports swapped in the .SUBCKT line | haburst.damage writes `subckt_ports_swapped` copies and a test applies them | haburst.damage.make_all writes no such copy |

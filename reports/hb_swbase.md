@@ -83,3 +83,40 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage D1&!D2 | pW | 1264 |
 | leakage D1&D2 | pW | 2514 |
 | cell_leakage_power | pW | 1264 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swbase |
+| --- | --- | ---: |
+| area | um^2 | 38.1 |
+| SW3 R_on at Vds 20 mV | ohm | 127.8 |
+| SW3 R_on at Vds 150 mV | ohm | 145.9 |
+| SW3 off current at Vds 0.4 V | nA | 5.598 |
+| SW4 R_on at Vds 20 mV | ohm | 127.8 |
+| SW4 R_on at Vds 150 mV | ohm | 145.9 |
+| SW4 off current at Vds 0.4 V | nA | 5.598 |
+| C(D1) mean | fF | 15.18 |
+| C(D1) rise | fF | 15.18 |
+| C(D1) fall | fF | 15.18 |
+| C(D2) mean | fF | 15.18 |
+| C(D2) rise | fF | 15.18 |
+| C(D2) fall | fF | 15.18 |
+| C(OUTP) terminal, switches open | fF | 44.22 |
+| C(OUTN) terminal, switches open | fF | 44.2 |
+| leakage !D1&!D2 | pW | 4478 |
+| leakage !D1&D2 | pW | 2646 |
+| leakage D1&!D2 | pW | 2645 |
+| leakage D1&D2 | pW | 812.7 |
+| cell_leakage_power | pW | 2646 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swbase.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swbase |
+| --- | --- | ---: |
+| !D1&!D2 | pW | 19170 |
+| !D1&D2 | pW | 12942 |
+| D1&!D2 | pW | 12942 |
+| D1&D2 | pW | 6714 |
+| cell_leakage_power | pW | 12942 |

@@ -107,3 +107,48 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage PAUSE&!PAUSE_B | pW | 82.84 |
 | leakage PAUSE&PAUSE_B | pW | 85.95 |
 | cell_leakage_power | pW | 58.89 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swkeep |
+| --- | --- | ---: |
+| area | um^2 | 9.072 |
+| K1 R_on at Vds 20 mV | ohm | 6378 |
+| K1 R_on at Vds 150 mV | ohm | 7085 |
+| K1 off current at Vds 1.2 V | nA | 0.7541 |
+| K2 R_on at Vds 20 mV | ohm | 6378 |
+| K2 R_on at Vds 150 mV | ohm | 7085 |
+| K2 off current at Vds 1.2 V | nA | 0.7541 |
+| K3 R_on at Vds 20 mV | ohm | 3041 |
+| K3 R_on at Vds 150 mV | ohm | 3538 |
+| K3 off current at Vds 1.2 V | nA | 0.378 |
+| K4 R_on at Vds 20 mV | ohm | 3041 |
+| K4 R_on at Vds 150 mV | ohm | 3538 |
+| K4 off current at Vds 1.2 V | nA | 0.378 |
+| C(PAUSE) mean | fF | 1.712 |
+| C(PAUSE) rise | fF | 1.713 |
+| C(PAUSE) fall | fF | 1.711 |
+| C(PAUSE_B) mean | fF | 1.587 |
+| C(PAUSE_B) rise | fF | 1.587 |
+| C(PAUSE_B) fall | fF | 1.587 |
+| C(G1) terminal, switches open | fF | 0.4054 |
+| C(G2) terminal, switches open | fF | 0.4054 |
+| C(D1) terminal, switches open | fF | 0.4912 |
+| C(D2) terminal, switches open | fF | 0.4912 |
+| leakage !PAUSE&!PAUSE_B | pW | 921.1 |
+| leakage !PAUSE&PAUSE_B | pW | 2717 |
+| leakage PAUSE&!PAUSE_B | pW | 35.13 |
+| leakage PAUSE&PAUSE_B | pW | 1831 |
+| cell_leakage_power | pW | 1376 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swkeep.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swkeep |
+| --- | --- | ---: |
+| !PAUSE&!PAUSE_B | pW | 5499 |
+| !PAUSE&PAUSE_B | pW | 19656 |
+| PAUSE&!PAUSE_B | pW | 239.1 |
+| PAUSE&PAUSE_B | pW | 14396 |
+| cell_leakage_power | pW | 9948 |

@@ -104,3 +104,51 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage D1&D2&!C | pW | 28.38 |
 | leakage D1&D2&C | pW | 716.4 |
 | cell_leakage_power | pW | 276.4 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swleg_1p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1749 |
+| SWP R_on at Vds 150 mV | ohm | 1948 |
+| SWP off current at Vds 0.4 V | nA | 0.288 |
+| SWN R_on at Vds 20 mV | ohm | 1749 |
+| SWN R_on at Vds 150 mV | ohm | 1948 |
+| SWN off current at Vds 0.4 V | nA | 0.288 |
+| C(D1) mean | fF | 2.372 |
+| C(D1) rise | fF | 2.385 |
+| C(D1) fall | fF | 2.358 |
+| C(D2) mean | fF | 2.384 |
+| C(D2) rise | fF | 2.397 |
+| C(D2) fall | fF | 2.37 |
+| C(C) mean | fF | 4.572 |
+| C(C) rise | fF | 4.598 |
+| C(C) fall | fF | 4.546 |
+| C(OUTP) terminal, switches open | fF | 11.57 |
+| C(OUTN) terminal, switches open | fF | 11.53 |
+| leakage !D1&!D2&!C | pW | 230.4 |
+| leakage !D1&!D2&C | pW | 750.4 |
+| leakage !D1&D2&!C | pW | 435.7 |
+| leakage !D1&D2&C | pW | 490.6 |
+| leakage D1&!D2&!C | pW | 435.7 |
+| leakage D1&!D2&C | pW | 490.6 |
+| leakage D1&D2&!C | pW | 641 |
+| leakage D1&D2&C | pW | 230.8 |
+| cell_leakage_power | pW | 463.1 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swleg_1p0.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swleg_1p0 |
+| --- | --- | ---: |
+| !D1&!D2&!C | pW | 982 |
+| !D1&!D2&C | pW | 3646 |
+| !D1&D2&!C | pW | 1870 |
+| !D1&D2&C | pW | 2777 |
+| D1&!D2&!C | pW | 1870 |
+| D1&!D2&C | pW | 2777 |
+| D1&D2&!C | pW | 2757 |
+| D1&D2&C | pW | 1909 |
+| cell_leakage_power | pW | 2323 |

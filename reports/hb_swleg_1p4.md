@@ -104,3 +104,51 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage D1&D2&!C | pW | 43.23 |
 | leakage D1&D2&C | pW | 1069 |
 | cell_leakage_power | pW | 412.7 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swleg_1p4 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 1215 |
+| SWP R_on at Vds 150 mV | ohm | 1350 |
+| SWP off current at Vds 0.4 V | nA | 0.4293 |
+| SWN R_on at Vds 20 mV | ohm | 1215 |
+| SWN R_on at Vds 150 mV | ohm | 1350 |
+| SWN off current at Vds 0.4 V | nA | 0.4293 |
+| C(D1) mean | fF | 3.055 |
+| C(D1) rise | fF | 3.073 |
+| C(D1) fall | fF | 3.037 |
+| C(D2) mean | fF | 3.067 |
+| C(D2) rise | fF | 3.085 |
+| C(D2) fall | fF | 3.049 |
+| C(C) mean | fF | 5.938 |
+| C(C) rise | fF | 5.974 |
+| C(C) fall | fF | 5.902 |
+| C(OUTP) terminal, switches open | fF | 11.97 |
+| C(OUTN) terminal, switches open | fF | 11.94 |
+| leakage !D1&!D2&!C | pW | 343.4 |
+| leakage !D1&!D2&C | pW | 1126 |
+| leakage !D1&D2&!C | pW | 653.9 |
+| leakage !D1&D2&C | pW | 734.2 |
+| leakage D1&!D2&!C | pW | 653.9 |
+| leakage D1&!D2&C | pW | 734.2 |
+| leakage D1&D2&!C | pW | 964.4 |
+| leakage D1&D2&C | pW | 342 |
+| cell_leakage_power | pW | 694.1 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swleg_1p4.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swleg_1p4 |
+| --- | --- | ---: |
+| !D1&!D2&!C | pW | 1426 |
+| !D1&!D2&C | pW | 5363 |
+| !D1&D2&!C | pW | 2735 |
+| !D1&D2&C | pW | 4100 |
+| D1&!D2&!C | pW | 2735 |
+| D1&!D2&C | pW | 4100 |
+| D1&D2&!C | pW | 4044 |
+| D1&D2&C | pW | 2836 |
+| cell_leakage_power | pW | 3417 |

@@ -104,3 +104,51 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage D1&D2&!C | pW | 65.95 |
 | leakage D1&D2&C | pW | 1602 |
 | cell_leakage_power | pW | 618.7 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swleg_2p0 |
+| --- | --- | ---: |
+| area | um^2 | 14.52 |
+| SWP R_on at Vds 20 mV | ohm | 832.6 |
+| SWP R_on at Vds 150 mV | ohm | 923.1 |
+| SWP off current at Vds 0.4 V | nA | 0.6654 |
+| SWN R_on at Vds 20 mV | ohm | 832.6 |
+| SWN R_on at Vds 150 mV | ohm | 923.2 |
+| SWN off current at Vds 0.4 V | nA | 0.6654 |
+| C(D1) mean | fF | 4.082 |
+| C(D1) rise | fF | 4.107 |
+| C(D1) fall | fF | 4.057 |
+| C(D2) mean | fF | 4.094 |
+| C(D2) rise | fF | 4.119 |
+| C(D2) fall | fF | 4.069 |
+| C(C) mean | fF | 7.995 |
+| C(C) rise | fF | 8.045 |
+| C(C) fall | fF | 7.945 |
+| C(OUTP) terminal, switches open | fF | 12.57 |
+| C(OUTN) terminal, switches open | fF | 12.54 |
+| leakage !D1&!D2&!C | pW | 532.3 |
+| leakage !D1&!D2&C | pW | 1745 |
+| leakage !D1&D2&!C | pW | 1018 |
+| leakage !D1&D2&C | pW | 1128 |
+| leakage D1&!D2&!C | pW | 1018 |
+| leakage D1&!D2&C | pW | 1128 |
+| leakage D1&D2&!C | pW | 1503 |
+| leakage D1&D2&C | pW | 510.7 |
+| cell_leakage_power | pW | 1073 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swleg_2p0.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swleg_2p0 |
+| --- | --- | ---: |
+| !D1&!D2&!C | pW | 2166 |
+| !D1&!D2&C | pW | 8143 |
+| !D1&D2&!C | pW | 4170 |
+| !D1&D2&C | pW | 6192 |
+| D1&!D2&!C | pW | 4170 |
+| D1&!D2&C | pW | 6192 |
+| D1&D2&!C | pW | 6173 |
+| D1&D2&C | pW | 4241 |
+| cell_leakage_power | pW | 5181 |

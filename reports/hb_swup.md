@@ -83,3 +83,40 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 | leakage G1&!G2 | pW | 1662 |
 | leakage G1&G2 | pW | 3112 |
 | cell_leakage_power | pW | 1662 |
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+| figure | unit | hb_swup |
+| --- | --- | ---: |
+| area | um^2 | 176 |
+| SW1 R_on at Vds 20 mV | ohm | 9.606 |
+| SW1 R_on at Vds 150 mV | ohm | 10.7 |
+| SW1 off current at Vds 0.4 V | nA | 95.07 |
+| SW2 R_on at Vds 20 mV | ohm | 9.611 |
+| SW2 R_on at Vds 150 mV | ohm | 10.7 |
+| SW2 off current at Vds 0.4 V | nA | 95.07 |
+| C(G1) mean | fF | 185.7 |
+| C(G1) rise | fF | 185.8 |
+| C(G1) fall | fF | 185.7 |
+| C(G2) mean | fF | 185.8 |
+| C(G2) rise | fF | 185.8 |
+| C(G2) fall | fF | 185.7 |
+| C(OUTP) terminal, switches open | fF | 269.3 |
+| C(OUTN) terminal, switches open | fF | 269.2 |
+| leakage !G1&!G2 | pW | 7.608e+04 |
+| leakage !G1&G2 | pW | 3.838e+04 |
+| leakage G1&!G2 | pW | 3.838e+04 |
+| leakage G1&G2 | pW | 676.6 |
+| cell_leakage_power | pW | 3.838e+04 |
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_swup.pex.spice); a switch cell has no kit peer. No kit Liberty looks here.
+
+| leakage state | unit | hb_swup |
+| --- | --- | ---: |
+| !G1&!G2 | pW | 305949 |
+| !G1&G2 | pW | 156750 |
+| G1&!G2 | pW | 156750 |
+| G1&G2 | pW | 7551 |
+| cell_leakage_power | pW | 156750 |

@@ -6,10 +6,11 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.1296 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.1296 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
-* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_2 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
+* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_2 CDL: leakage states its Liberty omits, every kit figure at a corner where the kit ships no Liberty (typ 125 C), and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * Disable arcs: ours follow our convention (docs/characterization.md: the output held where the cell holds it against a 10 kOhm pull to the opposite rail; delay = enable pin 50 % to the current the cell carries into it at half its value before the edge, transition = that current from 80 % to 20 %; neither depends on the load). The kit's Liberty states no convention and lists only some enable/disable tables, so the disable rows of the first table compare loosely; the disable table under it runs our disable deck on the kit's sg13g2_einvn_2 CDL beside the kit's Liberty (its transitions repeat its delays), at the mid point and over the whole table.
 * cell_leakage_power: ours is the mean over input states (a released output's two levels averaged); the kit's is the mean of the states it lists.
 * Ratio = ours / kit. Targets and the figures not met: reports/GAPS.md.
+* After the Liberty corners: the leakage by state at each leakage-only corner (ff 1.32 V 125 C), ours and the kit's from the same leakage deck.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
 
@@ -136,3 +137,61 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tabl
 | EN disable fall_transition, Y 1->Z | 43.77 | 28.69 .. 214.1 | 88.37 | 13.94 .. 1293 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+The kit ships no Liberty at typ_1p20V_125C (none in libs.ref/sg13g2_stdcell/lib): every kit figure at this corner is from the project's decks run on the kit's sg13g2_einvn_2 CDL ('kit: bench': delays, transitions, enable and disable at the mid point by the table decks, input capacitances by the pins deck, every leakage state by the leakage deck; cell_leakage_power by our convention), its area from the kit's LEF. The CDL has no layout parasitics, which the kit's Liberty at its own corners includes.
+
+| figure | unit | hb_tinv_2 | sg13g2_einvn_2 | ratio |
+| --- | --- | ---: | ---: | ---: |
+| area | um^2 | 16.33 | 16.33 | 1.000 |
+| A->Y cell_rise (kit: bench) | ps | 503.7 | 454.6 | 1.108 |
+| A->Y cell_fall (kit: bench) | ps | 375 | 366.3 | 1.024 |
+| A->Y rise_transition (kit: bench) | ps | 620.8 | 552 | 1.125 |
+| A->Y fall_transition (kit: bench) | ps | 413 | 401.7 | 1.028 |
+| EN enable, Y Z->1 (kit: bench) | ps | 585.2 | 448.2 | 1.306 |
+| EN enable, Y Z->0 (kit: bench) | ps | 520.7 | 391.1 | 1.332 |
+| EN disable, Y 0->Z (kit: bench) | ps | 209.4 | 68.31 | 3.066 |
+| EN disable, Y 1->Z (kit: bench) | ps | 146.2 | -12.96 | — |
+| C(A) rise (kit: bench) | fF | 6.818 | 5.282 | 1.291 |
+| C(A) fall (kit: bench) | fF | 6.954 | 5.396 | 1.289 |
+| C(A) mean (kit: bench) | fF | 6.886 | 5.339 | 1.290 |
+| C(EN) rise (kit: bench) | fF | 1.923 | 5.133 | 0.375 |
+| C(EN) fall (kit: bench) | fF | 1.923 | 5.088 | 0.378 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 5.11 | 0.376 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 6262 | 8683 | 0.721 |
+| leakage !A&!EN&Y (kit: bench) | pW | 2058 | 2769 | 0.743 |
+| leakage !A&EN&Y (kit: bench) | pW | 4219 | 3514 | 1.201 |
+| leakage A&!EN&!Y (kit: bench) | pW | 3649 | 4539 | 0.804 |
+| leakage A&!EN&Y (kit: bench) | pW | 3729 | 4441 | 0.840 |
+| leakage A&EN&!Y (kit: bench) | pW | 8558 | 7855 | 1.089 |
+| cell_leakage_power (kit: bench) | pW | 5156 | 5396 | 0.956 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&!EN&!Y (issue 17)` 8683 pW vs 8683 pW (1.0000, within 1 %); `!A&!EN&Y (issue 17)` 2769 pW vs 2769 pW (0.9998, within 1 %); `A&!EN&!Y (issue 17)` 4539 pW vs 4539 pW (0.9999, within 1 %); `A&!EN&Y (issue 17)` 4441 pW vs 4441 pW (0.9999, within 1 %); `!A&EN&Y above the kit's typ_1p20V_25C` 3514 pW above 201.6 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 7855 pW above 279.3 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 3514 pW above 355 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 7855 pW above 1040 pW (yes)
+
+Disable arc, our disable deck on the kit's sg13g2_einvn_2 CDL (`charlib.kit_tables`) beside the kit's Liberty and ours; ps, mid point (slew 0.174 ns, load 0.1296 pF) and min .. max over the 7x7 table (the kit ships no Liberty at this corner: its Liberty columns are empty):
+
+| table | hb_tinv_2 mid | hb_tinv_2 range | sg13g2_einvn_2 bench mid | sg13g2_einvn_2 bench range | sg13g2_einvn_2 Liberty mid | sg13g2_einvn_2 Liberty range | bench / kit Liberty (mid) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| EN disable cell_rise, Y 0->Z | 209.4 | 145.8 .. 620.3 | 68.31 | 31.53 .. 166 | — | — | — |
+| EN disable cell_fall, Y 1->Z | 146.2 | 82.87 .. 457.8 | -12.96 | -341.9 .. 11.33 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 30.11 | 29.97 .. 66.9 | 32.79 | 14.53 .. 183.2 | — | — | — |
+| EN disable fall_transition, Y 1->Z | 57.96 | 48.28 .. 281.3 | 93.27 | 14.48 .. 1337 | — | — | — |
+
+Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_tinv_2.pex.spice) beside the kit's sg13g2_einvn_2 from the same deck on its CDL ('kit: bench'). No kit Liberty looks here.
+
+| leakage state | unit | hb_tinv_2 | sg13g2_einvn_2 (kit: bench) | ratio |
+| --- | --- | ---: | ---: | ---: |
+| !A&!EN&!Y | pW | 33005 | 52419 | 0.630 |
+| !A&!EN&Y | pW | 13312 | 17264 | 0.771 |
+| !A&EN&Y | pW | 24650 | 18417 | 1.338 |
+| A&!EN&!Y | pW | 21314 | 27814 | 0.766 |
+| A&!EN&Y | pW | 21964 | 25922 | 0.847 |
+| A&EN&!Y | pW | 55395 | 49181 | 1.126 |
+| cell_leakage_power | pW | 31211 | 32327 | 0.965 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 1.842e+04 pW above 201.6 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 4.918e+04 pW above 279.3 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 1.842e+04 pW above 355 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 4.918e+04 pW above 1040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 1.842e+04 pW above 581.5 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 4.918e+04 pW above 739.2 pW (yes)

@@ -6,10 +6,11 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.2592 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.2592 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
-* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_4 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
+* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_4 CDL: leakage states its Liberty omits, every kit figure at a corner where the kit ships no Liberty (typ 125 C), and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * Disable arcs: ours follow our convention (docs/characterization.md: the output held where the cell holds it against a 10 kOhm pull to the opposite rail; delay = enable pin 50 % to the current the cell carries into it at half its value before the edge, transition = that current from 80 % to 20 %; neither depends on the load). The kit's Liberty states no convention and lists only some enable/disable tables, so the disable rows of the first table compare loosely; the disable table under it runs our disable deck on the kit's sg13g2_einvn_4 CDL beside the kit's Liberty (its transitions repeat its delays), at the mid point and over the whole table.
 * cell_leakage_power: ours is the mean over input states (a released output's two levels averaged); the kit's is the mean of the states it lists.
 * Ratio = ours / kit. Targets and the figures not met: reports/GAPS.md.
+* After the Liberty corners: the leakage by state at each leakage-only corner (ff 1.32 V 125 C), ours and the kit's from the same leakage deck.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
 
@@ -136,3 +137,61 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tabl
 | EN disable fall_transition, Y 1->Z | 51.76 | 48.06 .. 259.3 | 89.66 | 8.971 .. 1339 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+The kit ships no Liberty at typ_1p20V_125C (none in libs.ref/sg13g2_stdcell/lib): every kit figure at this corner is from the project's decks run on the kit's sg13g2_einvn_4 CDL ('kit: bench': delays, transitions, enable and disable at the mid point by the table decks, input capacitances by the pins deck, every leakage state by the leakage deck; cell_leakage_power by our convention), its area from the kit's LEF. The CDL has no layout parasitics, which the kit's Liberty at its own corners includes.
+
+| figure | unit | hb_tinv_4 | sg13g2_einvn_4 | ratio |
+| --- | --- | ---: | ---: | ---: |
+| area | um^2 | 23.59 | 23.59 | 1.000 |
+| A->Y cell_rise (kit: bench) | ps | 507 | 453.6 | 1.118 |
+| A->Y cell_fall (kit: bench) | ps | 377.4 | 365.5 | 1.033 |
+| A->Y rise_transition (kit: bench) | ps | 625.3 | 551.4 | 1.134 |
+| A->Y fall_transition (kit: bench) | ps | 416.9 | 401.3 | 1.039 |
+| EN enable, Y Z->1 (kit: bench) | ps | 627 | 446.8 | 1.403 |
+| EN enable, Y Z->0 (kit: bench) | ps | 614.8 | 391.5 | 1.571 |
+| EN disable, Y 0->Z (kit: bench) | ps | 298.7 | 74.31 | 4.020 |
+| EN disable, Y 1->Z (kit: bench) | ps | 198 | 0.3273 | 604.934 |
+| C(A) rise (kit: bench) | fF | 13.83 | 9.926 | 1.393 |
+| C(A) fall (kit: bench) | fF | 14.03 | 10.09 | 1.391 |
+| C(A) mean (kit: bench) | fF | 13.93 | 10.01 | 1.392 |
+| C(EN) rise (kit: bench) | fF | 1.923 | 9.519 | 0.202 |
+| C(EN) fall (kit: bench) | fF | 1.923 | 9.434 | 0.204 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 9.477 | 0.203 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 1.115e+04 | 1.671e+04 | 0.667 |
+| leakage !A&!EN&Y (kit: bench) | pW | 2740 | 4876 | 0.562 |
+| leakage !A&EN&Y (kit: bench) | pW | 7062 | 7017 | 1.006 |
+| leakage A&!EN&!Y (kit: bench) | pW | 5921 | 8418 | 0.703 |
+| leakage A&!EN&Y (kit: bench) | pW | 6082 | 8221 | 0.740 |
+| leakage A&EN&!Y (kit: bench) | pW | 1.574e+04 | 1.57e+04 | 1.002 |
+| cell_leakage_power (kit: bench) | pW | 8937 | 1.046e+04 | 0.855 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 7017 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 1.57e+04 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 7017 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 1.57e+04 pW above 2088 pW (yes)
+
+Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tables`) beside the kit's Liberty and ours; ps, mid point (slew 0.174 ns, load 0.2592 pF) and min .. max over the 7x7 table (the kit ships no Liberty at this corner: its Liberty columns are empty):
+
+| table | hb_tinv_4 mid | hb_tinv_4 range | sg13g2_einvn_4 bench mid | sg13g2_einvn_4 bench range | sg13g2_einvn_4 Liberty mid | sg13g2_einvn_4 Liberty range | bench / kit Liberty (mid) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| EN disable cell_rise, Y 0->Z | 298.7 | 234.9 .. 835.8 | 74.31 | 36.37 .. 169 | — | — | — |
+| EN disable cell_fall, Y 1->Z | 198 | 134.1 .. 636.8 | 0.3273 | -219.4 .. 16.9 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 50.47 | 50.41 .. 89.24 | 38.35 | 13.7 .. 186.2 | — | — | — |
+| EN disable fall_transition, Y 1->Z | 80.49 | 80.47 .. 340.8 | 95.45 | 8.958 .. 1394 | — | — | — |
+
+Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_tinv_4.pex.spice) beside the kit's sg13g2_einvn_4 from the same deck on its CDL ('kit: bench'). No kit Liberty looks here.
+
+| leakage state | unit | hb_tinv_4 | sg13g2_einvn_4 (kit: bench) | ratio |
+| --- | --- | ---: | ---: | ---: |
+| !A&!EN&!Y | pW | 56061 | 99252 | 0.565 |
+| !A&!EN&Y | pW | 16674 | 28938 | 0.576 |
+| !A&EN&Y | pW | 39351 | 36182 | 1.088 |
+| A&!EN&!Y | pW | 32680 | 50051 | 0.653 |
+| A&!EN&Y | pW | 33979 | 46256 | 0.735 |
+| A&EN&!Y | pW | 100841 | 97723 | 1.032 |
+| cell_leakage_power | pW | 52472 | 61538 | 0.853 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 3.618e+04 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 9.772e+04 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 3.618e+04 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 9.772e+04 pW above 2088 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 3.618e+04 pW above 1155 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 9.772e+04 pW above 1470 pW (yes)

@@ -6,10 +6,11 @@ Written by `python3 -m haburst.report` from the committed Liberty (`lib/hb_*.lib
 
 * Delays at the mid table point: input slew 0.174 ns (20-80 %), external load 0.5184 pF (index_2[3], the kit peer's external mid load). The kit's load index includes its output's own capacitance, so its table is read at 0.5184 pF + C(out).
 * Pins: our A = the kit's A, our EN = the kit's !TE_B, our Y = the kit's Z ('!': the kit pin has the opposite sense).
-* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_8 CDL: leakage states its Liberty omits, and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
+* Leakage by state; a released output is held at 0 and at 1, so its level is part of the state. Rows marked 'kit: bench' take the kit's figure from the project's own decks run on the kit's sg13g2_einvn_8 CDL: leakage states its Liberty omits, every kit figure at a corner where the kit ships no Liberty (typ 125 C), and the input capacitance in our convention (the same pins deck reads the kit's circuit about 1.28x above the capacitance its Liberty lists; the C rows without 'bench' set our Liberty beside the kit's Liberty). The line under each table checks the leakage bench against the states the kit's Liberty lists (within 10 %).
 * Disable arcs: ours follow our convention (docs/characterization.md: the output held where the cell holds it against a 10 kOhm pull to the opposite rail; delay = enable pin 50 % to the current the cell carries into it at half its value before the edge, transition = that current from 80 % to 20 %; neither depends on the load). The kit's Liberty states no convention and lists only some enable/disable tables, so the disable rows of the first table compare loosely; the disable table under it runs our disable deck on the kit's sg13g2_einvn_8 CDL beside the kit's Liberty (its transitions repeat its delays), at the mid point and over the whole table.
 * cell_leakage_power: ours is the mean over input states (a released output's two levels averaged); the kit's is the mean of the states it lists.
 * Ratio = ours / kit. Targets and the figures not met: reports/GAPS.md.
+* After the Liberty corners: the leakage by state at each leakage-only corner (ff 1.32 V 125 C), ours and the kit's from the same leakage deck.
 
 ## typ: typ_1p20V_25C (mos_tt, 1.2 V, 25 C)
 
@@ -136,3 +137,61 @@ Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tabl
 | EN disable fall_transition, Y 1->Z | 88.38 | 88.38 .. 328.2 | 90.49 | 2.748 .. 1366 | — | — | — |
 
 Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## typ125: typ_1p20V_125C (mos_tt, 1.2 V, 125 C)
+
+The kit ships no Liberty at typ_1p20V_125C (none in libs.ref/sg13g2_stdcell/lib): every kit figure at this corner is from the project's decks run on the kit's sg13g2_einvn_8 CDL ('kit: bench': delays, transitions, enable and disable at the mid point by the table decks, input capacitances by the pins deck, every leakage state by the leakage deck; cell_leakage_power by our convention), its area from the kit's LEF. The CDL has no layout parasitics, which the kit's Liberty at its own corners includes.
+
+| figure | unit | hb_tinv_8 | sg13g2_einvn_8 | ratio |
+| --- | --- | ---: | ---: | ---: |
+| area | um^2 | 39.92 | 39.92 | 1.000 |
+| A->Y cell_rise (kit: bench) | ps | 506.5 | 453 | 1.118 |
+| A->Y cell_fall (kit: bench) | ps | 377 | 364.6 | 1.034 |
+| A->Y rise_transition (kit: bench) | ps | 627.5 | 551 | 1.139 |
+| A->Y fall_transition (kit: bench) | ps | 418.4 | 401.2 | 1.043 |
+| EN enable, Y Z->1 (kit: bench) | ps | 702.8 | 446 | 1.576 |
+| EN enable, Y Z->0 (kit: bench) | ps | 794.8 | 418.6 | 1.898 |
+| EN disable, Y 0->Z (kit: bench) | ps | 477.2 | 105.9 | 4.507 |
+| EN disable, Y 1->Z (kit: bench) | ps | 300.6 | 16.8 | 17.890 |
+| C(A) rise (kit: bench) | fF | 26.41 | 19.1 | 1.383 |
+| C(A) fall (kit: bench) | fF | 26.59 | 19.25 | 1.381 |
+| C(A) mean (kit: bench) | fF | 26.5 | 19.18 | 1.382 |
+| C(EN) rise (kit: bench) | fF | 1.923 | 15.06 | 0.128 |
+| C(EN) fall (kit: bench) | fF | 1.923 | 14.89 | 0.129 |
+| C(EN) mean (kit: bench) | fF | 1.923 | 14.98 | 0.128 |
+| leakage !A&!EN&!Y (kit: bench) | pW | 2.092e+04 | 2.99e+04 | 0.700 |
+| leakage !A&!EN&Y (kit: bench) | pW | 4103 | 6236 | 0.658 |
+| leakage !A&EN&Y (kit: bench) | pW | 1.275e+04 | 1.269e+04 | 1.005 |
+| leakage A&!EN&!Y (kit: bench) | pW | 1.047e+04 | 1.332e+04 | 0.786 |
+| leakage A&!EN&Y (kit: bench) | pW | 1.079e+04 | 1.293e+04 | 0.835 |
+| leakage A&EN&!Y (kit: bench) | pW | 3.01e+04 | 3.006e+04 | 1.001 |
+| cell_leakage_power (kit: bench) | pW | 1.65e+04 | 1.848e+04 | 0.892 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 1.269e+04 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 3.006e+04 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 1.269e+04 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 3.006e+04 pW above 4040 pW (yes)
+
+Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tables`) beside the kit's Liberty and ours; ps, mid point (slew 0.174 ns, load 0.5184 pF) and min .. max over the 7x7 table (the kit ships no Liberty at this corner: its Liberty columns are empty):
+
+| table | hb_tinv_8 mid | hb_tinv_8 range | sg13g2_einvn_8 bench mid | sg13g2_einvn_8 bench range | sg13g2_einvn_8 Liberty mid | sg13g2_einvn_8 Liberty range | bench / kit Liberty (mid) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| EN disable cell_rise, Y 0->Z | 477.2 | 413.2 .. 1180 | 105.9 | 53.84 .. 251.4 | — | — | — |
+| EN disable cell_fall, Y 1->Z | 300.6 | 236.6 .. 903.7 | 16.8 | -139.5 .. 22.38 | — | — | — |
+| EN disable rise_transition, Y 0->Z | 92.71 | 92.67 .. 129.8 | 42.61 | 20.89 .. 218.4 | — | — | — |
+| EN disable fall_transition, Y 1->Z | 147.6 | 147.6 .. 433.5 | 98.81 | 4.648 .. 1436 | — | — | — |
+
+Bench figures at or below zero (EN disable cell_fall, Y 1->Z): the kit's cell lets go of its output before its enable pin reaches 50 % (the kit's CDL drives that enable device from the pin itself, with no inverter between). The kit's Liberty lists no such table.
+
+## ff125: ff_1p32V_125C (mos_ff, 1.32 V, 125 C, leakage only)
+
+Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's leakage deck (docs/characterization.md) at this corner on our extracted netlist (build/cells/hb_tinv_8.pex.spice) beside the kit's sg13g2_einvn_8 from the same deck on its CDL ('kit: bench'). No kit Liberty looks here.
+
+| leakage state | unit | hb_tinv_8 | sg13g2_einvn_8 (kit: bench) | ratio |
+| --- | --- | ---: | ---: | ---: |
+| !A&!EN&!Y | pW | 102172 | 176280 | 0.580 |
+| !A&!EN&Y | pW | 23399 | 35647 | 0.656 |
+| !A&EN&Y | pW | 68754 | 65527 | 1.049 |
+| A&!EN&!Y | pW | 55411 | 77887 | 0.711 |
+| A&!EN&Y | pW | 58009 | 70288 | 0.825 |
+| A&EN&!Y | pW | 191732 | 188622 | 1.016 |
+| cell_leakage_power | pW | 94995 | 108550 | 0.875 |
+
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 6.553e+04 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 1.886e+05 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 6.553e+04 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 1.886e+05 pW above 4040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 6.553e+04 pW above 2231 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 1.886e+05 pW above 2862 pW (yes)
