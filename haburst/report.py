@@ -408,10 +408,10 @@ def _bench_line(cell: str, corner: str, bench: dict) -> str:
                           f"{'within' if ok else 'OUTSIDE'} 10 %)" for w, b, lib, ok in chk))
     chk = libcheck.bench_reference(cell, corner, sim=bench)
     return ("Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): " +
-            "; ".join(f"`{w}` {b:.4g} pW " + (
-                f"vs {ref:.4g} pW ({b / ref:.4f}, {'within' if ok else 'OUTSIDE'} "
+            "; ".join(f"`{w}` {_pw(b)} pW " + (
+                f"vs {_pw(ref)} pW ({b / ref:.4f}, {'within' if ok else 'OUTSIDE'} "
                 f"{libcheck.REF_REL * 100:g} %)" if rel == "=" else
-                f"above {ref:.4g} pW ({'yes' if ok else 'NO'})")
+                f"above {_pw(ref)} pW ({'yes' if ok else 'NO'})")
                       for w, b, ref, rel, ok in chk))
 
 

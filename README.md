@@ -54,7 +54,8 @@ Switch cells at typ (no kit peer): R_on at Vgs = VDD and |Vds| 20 mV, off curren
 <!-- end of cell table -->
 
 Each cell has a datasheet-style comparison with its kit peer at every corner in
-`reports/NAME.md`; a switch cell's report gives its area, on-resistance and off current
+`reports/NAME.md`, and its leakage by state at ff 1.32 V 125 C (a leakage-only corner,
+`tech.LEAK_CORNERS`) beside the kit peer's from the same deck; a switch cell's report gives its area, on-resistance and off current
 at each corner, gate capacitances and leakage by state.  The bridge's switch cells
 (hb_swup, hb_swbase, the leg family hb_swleg_*, the keepers hb_swkeep) abut into the
 switch row on four Metal3-5 straps (Vs, OUTP, OUTN, GR): `docs/switches.md`; the row, its
@@ -109,9 +110,9 @@ git grep -n hb_tinv -- . ':!haburst/cells' ':!cdl' ':!tests/cases' ':!lef' ':!li
 | function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways; a switch cell's conduction table from each switch's resistance |
 | DC test of the switch cells | `haburst.dc` | on the R/C netlist and the schematic at typ, slow, fast: R_on at Vgs = VDD, \|Vds\| 20 and 150 mV, within 0.98x..1.30x of the schematic's; off current within 0.5x..2x; in the leg family R_on falls as the width grows |
 | EM | `haburst.em` | every bridge net's contacts, vias, Metal1 and Metal2 columns against the kit's current densities at the current its description names; each strap at 3 mA |
-| Liberty | `haburst.charlib`, `haburst.libcheck` | every cell in one file per corner; regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
+| Liberty | `haburst.charlib`, `haburst.libcheck` | every cell in one file per corner of `tech.CORNERS` (typ, slow, fast, typ 125 C: `lib/hb_typ_1p20V_125C.lib`; the kit ships no Liberty there, so every kit figure at that corner comes from the decks on the kit peer's CDL, `docs/characterization.md`); regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
 | independent check | `haburst.xcheck` | every Liberty entry type against a bench that shares no deck code with the characterizer (`docs/xcheck.md`) |
-| leakage bench | `haburst.libcheck --bench` | the bench on each kit peer's CDL gives its Liberty's leakage states within 10 %; it supplies the kit's Hi-Z leakage to the reports and GAPS |
+| leakage bench | `haburst.libcheck --bench` | the bench on each kit peer's CDL gives its Liberty's leakage states within 10 %; it supplies the kit's Hi-Z leakage to the reports and GAPS. At typ 125 C, where the kit ships no Liberty, it supplies every kit leakage figure and is held against issue 17's einvn_2 figures (1 %) and above the kit's Liberty at typ 25 C and slow 125 C (`libcheck.bench_reference`) |
 | Verilog | `haburst.verilog` | a model per cell from its function, specify delays read from the Liberty; Icarus against the truth table |
 | block | `haburst.flow` | ORFS (ihp-sg13g2, OR_SEED fixed) routes a block written from the cell and row lists: 2 instances of every logic cell between kit flops, and every row as a hard macro on the row grid (its gates from flops; the nets its keepers hold, D1 D2 G1 G2, through the strongest three-state cell of the list, released in a pause; Vs, GR, OUTP and OUTN on TopMetal1 straps to block pins, rated 5.6 mA by their TopVia1 cuts); kit DRC and LVS on the merged GDS (47 block pins); OpenSTA with SPEF through every pin of every haburst instance and every gate pin of the rows (`reports/block_sta.txt`) |
 

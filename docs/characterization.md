@@ -8,7 +8,7 @@ cells from the cell list and writes them all into one Liberty file per corner.
 ## Commands
 
 ```sh
-# every cell, all three corners (typ, slow, fast) into build/lib, 2 workers
+# every cell, every corner of tech.CORNERS (typ, slow, fast, typ125) into build/lib, 2 workers
 python3 -m haburst.charlib --jobs 2
 # some cells, one corner; --schematic: from X-form copies of cdl/NAME.cdl instead of
 # the extracted build/cells/NAME.pex.spice (area from build/cells/NAME.lef either way)
@@ -182,6 +182,64 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   whichever is larger (the issue's limit). The error table is below
   ("Step error"); `tests/test_steperr.py` re-simulates a fixed set of table points at
   the reference step in every CI run.
+
+## The typ 125 C corner and the leakage-only ff 125 C corner
+
+`tech.CORNERS` holds four Liberty corners: the kit's three 1.2 V corners and `typ125`
+(`typ_1p20V_125C`: `mos_tt`, 1.20 V, 125 C), which the mission adds: a typical process at
+125 C is where an idle link spends its hot hours, and the kit's corners stop at slow
+125 C. `lib/hb_typ_1p20V_125C.lib` holds every cell and passes the checks of the other
+corners: liberty-parser and OpenSTA read-checks, committed against regenerated, the arc
+re-simulation (`tests/test_consistency.py` at typ, slow and typ125) and the independent
+bench (`haburst.xcheck`, every corner of `tech.CORNERS`).
+
+The kit ships no Liberty at this corner (`libs.ref/sg13g2_stdcell/lib` has typ 1.2/1.5 V
+25 C, slow 1.08/1.35 V 125 C, fast 1.32/1.65 V -40 C). Each corner says whether it does
+(`kit` in `tech.CORNERS`; a test holds the flags against the kit's files), and
+`libread.kit_lib` refuses a corner without one in one line (`NoKitLiberty`): no step
+falls back to another corner's figures or compares against nothing. At typ125 every kit
+peer figure of the reports and GAPS comes from the project's decks on the kit peer's CDL
+(`report.figures`, rows marked "kit: bench"): delays, transitions, enable and disable at
+the mid point (`charlib.kit_tables` on a 1x1 sub-grid; the disable rows from the full
+disable table the report shows anyway), the input capacitances (`charlib.kit_pins`),
+every leakage state (`charlib.kit_leakage`) and `cell_leakage_power` by our convention (the
+mean over input states, a released output's two levels averaged); the area from the
+kit's LEF. The CDL has no layout parasitics, which the kit's Liberty includes at its own
+corners, so these delays compare our extracted cell with the kit's schematic.
+
+The leakage bench on the kit peers' CDL has no kit Liberty to be checked against at
+typ125; `libcheck.bench_reference` checks it instead against
+
+* the figures issue 17 gives for the kit's einvn_2 CDL at tt 125 C (released states,
+  (A, Z) = 00 / 01 / 10 / 11: 8683 / 2769 / 4539 / 4441 pW), within 1 %
+  (`libcheck.BENCH_REFERENCE`). `python3 -m haburst.libcheck --bench` at 3b9a7bd gives
+  8683 / 2769 / 4539 / 4441 pW (8682.86 / 2768.56 / 4538.65 / 4440.61 pW from
+  `charlib.kit_leakage`);
+* the kit's own Liberty at the kit corners that bound the corner below (no hotter, no
+  higher VDD, no faster process: typ 25 C and slow 125 C for typ125): every state it
+  lists there lies below the bench's figure here. This holds for einvn_4 and einvn_8 as
+  well, which have no reference figure at typ125: for them the bench at typ125 rests on
+  its agreement with the kit's Liberty at typ (same models and VDD) and slow (same
+  temperature), within 10 % in every listed state.
+
+**ff 1.32 V 125 C** (`tech.LEAK_CORNERS["ff125"]`: `mos_ff`, 1.32 V, 125 C) is a
+leakage-only corner: hot and fast, where leakage is worst and no kit corner looks. It has
+no Liberty and no table; each cell's report (`reports/NAME.md`, its last section) gives
+the leakage by state there, ours from the Liberty's leakage deck on the extracted netlist
+beside the kit peer's from the same deck on its CDL (the bench bounded below by the kit's
+Liberty at all three of its 1.2 V corners). `charlib._header` and `deck_leak` look a
+corner up in either table (`tech.corner`); no deck changed. The figures at 3b9a7bd
+(`python3 -m haburst.report`), hb_tinv_2 beside sg13g2_einvn_2, pW:
+
+| state | hb_tinv_2 | sg13g2_einvn_2 (bench) | ratio |
+| --- | ---: | ---: | ---: |
+| !A&!EN&!Y | 33005 | 52419 | 0.630 |
+| !A&!EN&Y | 13312 | 17264 | 0.771 |
+| !A&EN&Y | 24650 | 18417 | 1.338 |
+| A&!EN&!Y | 21314 | 27814 | 0.766 |
+| A&!EN&Y | 21964 | 25922 | 0.847 |
+| A&EN&!Y | 55395 | 49181 | 1.126 |
+| cell_leakage_power | 31211 | 32327 | 0.965 |
 
 ## Preceding edge
 

@@ -56,7 +56,8 @@ measurement style differs on purpose:
 
 ## What is compared
 
-For every cell of `haburst.cells.CELLS`, at every corner (typ, slow, fast), at two table
+For every cell of `haburst.cells.CELLS`, at every corner of `tech.CORNERS` (typ, slow,
+fast, typ125), at two table
 points chosen off the grid's edges and off the mid point (slew index 2, load index 3)
 that `recheck_arc` and the reports use: (slew index 1, load index 5) = (0.0966 ns,
 0.36 pF for drive 2, 0.72 pF for 4, 1.44 pF for 8), fast input into a heavy load, and

@@ -194,4 +194,4 @@ Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's l
 | A&EN&!Y | pW | 55395 | 49181 | 1.126 |
 | cell_leakage_power | pW | 31211 | 32327 | 0.965 |
 
-Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 1.842e+04 pW above 201.6 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 4.918e+04 pW above 279.3 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 1.842e+04 pW above 355 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 4.918e+04 pW above 1040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 1.842e+04 pW above 581.5 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 4.918e+04 pW above 739.2 pW (yes)
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 18417 pW above 201.6 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 49181 pW above 279.3 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 18417 pW above 355 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 49181 pW above 1040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 18417 pW above 581.5 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 49181 pW above 739.2 pW (yes)

@@ -167,7 +167,7 @@ The kit ships no Liberty at typ_1p20V_125C (none in libs.ref/sg13g2_stdcell/lib)
 | leakage A&EN&!Y (kit: bench) | pW | 1.574e+04 | 1.57e+04 | 1.002 |
 | cell_leakage_power (kit: bench) | pW | 8937 | 1.046e+04 | 0.855 |
 
-Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 7017 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 1.57e+04 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 7017 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 1.57e+04 pW above 2088 pW (yes)
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 7017 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 15701 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 7017 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 15701 pW above 2088 pW (yes)
 
 Disable arc, our disable deck on the kit's sg13g2_einvn_4 CDL (`charlib.kit_tables`) beside the kit's Liberty and ours; ps, mid point (slew 0.174 ns, load 0.2592 pF) and min .. max over the 7x7 table (the kit ships no Liberty at this corner: its Liberty columns are empty):
 
@@ -194,4 +194,4 @@ Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's l
 | A&EN&!Y | pW | 100841 | 97723 | 1.032 |
 | cell_leakage_power | pW | 52472 | 61538 | 0.853 |
 
-Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 3.618e+04 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 9.772e+04 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 3.618e+04 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 9.772e+04 pW above 2088 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 3.618e+04 pW above 1155 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 9.772e+04 pW above 1470 pW (yes)
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 36182 pW above 399.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 97723 pW above 555 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 36182 pW above 717.4 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 97723 pW above 2088 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 36182 pW above 1155 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 97723 pW above 1470 pW (yes)

@@ -167,7 +167,7 @@ The kit ships no Liberty at typ_1p20V_125C (none in libs.ref/sg13g2_stdcell/lib)
 | leakage A&EN&!Y (kit: bench) | pW | 3.01e+04 | 3.006e+04 | 1.001 |
 | cell_leakage_power (kit: bench) | pW | 1.65e+04 | 1.848e+04 | 0.892 |
 
-Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 1.269e+04 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 3.006e+04 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 1.269e+04 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 3.006e+04 pW above 4040 pW (yes)
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 12689 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 30058 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 12689 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 30058 pW above 4040 pW (yes)
 
 Disable arc, our disable deck on the kit's sg13g2_einvn_8 CDL (`charlib.kit_tables`) beside the kit's Liberty and ours; ps, mid point (slew 0.174 ns, load 0.5184 pF) and min .. max over the 7x7 table (the kit ships no Liberty at this corner: its Liberty columns are empty):
 
@@ -194,4 +194,4 @@ Not a Liberty corner (tech.LEAK_CORNERS): operating points only, the Liberty's l
 | A&EN&!Y | pW | 191732 | 188622 | 1.016 |
 | cell_leakage_power | pW | 94995 | 108550 | 0.875 |
 
-Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 6.553e+04 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 1.886e+05 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 6.553e+04 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 1.886e+05 pW above 4040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 6.553e+04 pW above 2231 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 1.886e+05 pW above 2862 pW (yes)
+Leakage bench on the kit's CDL, no kit Liberty here (libcheck.bench_reference): `!A&EN&Y above the kit's typ_1p20V_25C` 65527 pW above 755.5 pW (yes); `A&EN&!Y above the kit's typ_1p20V_25C` 188622 pW above 1066 pW (yes); `!A&EN&Y above the kit's slow_1p08V_125C` 65527 pW above 1300 pW (yes); `A&EN&!Y above the kit's slow_1p08V_125C` 188622 pW above 4040 pW (yes); `!A&EN&Y above the kit's fast_1p32V_m40C` 65527 pW above 2231 pW (yes); `A&EN&!Y above the kit's fast_1p32V_m40C` 188622 pW above 2862 pW (yes)
