@@ -32,7 +32,7 @@ a cell declaring `bidirectional shift-register bit`, `break-before-make pair`,
 `comparator`, `receiver`, `pre-emphasis leg`, `replica leg`, `tie cell`, `enable cell`,
 `spare cell`; the slice (one row holding the slice's roles, swept); the controller; a
 datasheet `docs/datasheets/CELL.md` per cell (`# CELL` and every corner named); the 1.5 V
-corners and typ 125 C; the LVS copies `size_past_tolerance` (one device's W or L just past
+corners (typ 125 C is built: `lib/hb_typ_1p20V_125C.lib`, issue 17); the LVS copies `size_past_tolerance` (one device's W or L just past
 the deck's tolerance) and `subckt_ports_swapped` (two ports swapped in the `.SUBCKT` line).
 
 `python3 -m haburst.mission` prints every part: built, or what is missing.
