@@ -188,10 +188,20 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 `tech.CORNERS` holds four Liberty corners: the kit's three 1.2 V corners and `typ125`
 (`typ_1p20V_125C`: `mos_tt`, 1.20 V, 125 C), which the mission adds: a typical process at
 125 C is where an idle link spends its hot hours, and the kit's corners stop at slow
-125 C. `lib/hb_typ_1p20V_125C.lib` holds every cell and passes the checks of the other
+125 C. `lib/hb_typ_1p20V_125C.lib` holds every cell and runs the checks of the other
 corners: liberty-parser and OpenSTA read-checks, committed against regenerated, the arc
 re-simulation (`tests/test_consistency.py` at typ, slow and typ125) and the independent
-bench (`haburst.xcheck`, every corner of `tech.CORNERS`).
+bench (`haburst.xcheck`, every corner of `tech.CORNERS`). All pass but one figure of the
+independent bench: `python3 -m haburst.xcheck --corner typ125 --jobs 2` at 3b9a7bd gives
+429 figures, 1 failed, hb_tinv_8 `A` `fall_capacitance_range` min 19.54 fF in the Liberty
+against 19.33 fF on the bench (1.08 %, its tolerance 1 %; 0.04 % at slow). That minimum is
+A falling with EN = 0, the output and the stack nodes released: at tt 125 C they drift
+within nanoseconds, and A's charge depends on how long they drifted before the edge. A
+deck of its own (A rising at 0.05 ns, falling after W, the charge of the fall over W, the
+extracted netlist at typ125) gives 19.55 / 19.53 / 19.46 / 19.35 fF for W = 2.5 / 6.7 /
+20 / 60 ns. The two benches' figure differs by the history each gives the edge, which the
+preceding-edge convention (below) fixes for both; the failure stands until then (no
+tolerance was changed).
 
 The kit ships no Liberty at this corner (`libs.ref/sg13g2_stdcell/lib` has typ 1.2/1.5 V
 25 C, slow 1.08/1.35 V 125 C, fast 1.32/1.65 V -40 C). Each corner says whether it does
