@@ -197,8 +197,9 @@ independent bench: `python3 -m haburst.xcheck --corner typ125 --jobs 2` at 3b9a7
 against 19.33 fF on the bench (1.08 %, its tolerance 1 %; 0.04 % at slow). That minimum is
 A falling with EN = 0, the output and the stack nodes released: at tt 125 C they drift
 within nanoseconds, and A's charge depends on how long they drifted before the edge. A
-deck of its own (A rising at 0.05 ns, falling after W, the charge of the fall over W, the
-extracted netlist at typ125) gives 19.55 / 19.53 / 19.46 / 19.35 fF for W = 2.5 / 6.7 /
+hand-written deck, not in the tree (`ngspice -b` on build/cells/hb_tinv_8.pex.spice at
+mos_tt, 125 C, EN = 0, Y on 64.8 fF; A rising at 0.05 ns in 0.29 ns, falling at W;
+`meas tran integ i(va)` over [W, 2W] / 1.2 V), gives 19.55 / 19.53 / 19.46 / 19.35 fF for W = 2.5 / 6.7 /
 20 / 60 ns. The two benches' figure differs by the history each gives the edge, which the
 preceding-edge convention (below) fixes for both; the failure stands until then (no
 tolerance was changed).
