@@ -8,7 +8,7 @@ cells from the cell list and writes them all into one Liberty file per corner.
 ## Commands
 
 ```sh
-# every cell, all three corners (typ, slow, fast) into build/lib, 2 workers
+# every cell, every corner of tech.CORNERS (typ, slow, fast, typ125) into build/lib, 2 workers
 python3 -m haburst.charlib --jobs 2
 # some cells, one corner; --schematic: from X-form copies of cdl/NAME.cdl instead of
 # the extracted build/cells/NAME.pex.spice (area from build/cells/NAME.lef either way)
@@ -183,6 +183,75 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
   ("Step error"); `tests/test_steperr.py` re-simulates a fixed set of table points at
   the reference step in every CI run.
 
+## The typ 125 C corner and the leakage-only ff 125 C corner
+
+`tech.CORNERS` holds four Liberty corners: the kit's three 1.2 V corners and `typ125`
+(`typ_1p20V_125C`: `mos_tt`, 1.20 V, 125 C), which the mission adds: a typical process at
+125 C is where an idle link spends its hot hours, and the kit's corners stop at slow
+125 C. `lib/hb_typ_1p20V_125C.lib` holds every cell and runs the checks of the other
+corners: liberty-parser and OpenSTA read-checks, committed against regenerated, the arc
+re-simulation (`tests/test_consistency.py` at typ, slow and typ125) and the independent
+bench (`haburst.xcheck`, every corner of `tech.CORNERS`). All pass but one figure of the
+independent bench: `python3 -m haburst.xcheck --corner typ125 --jobs 2` at 3b9a7bd gives
+429 figures, 1 failed, hb_tinv_8 `A` `fall_capacitance_range` min 19.54 fF in the Liberty
+against 19.33 fF on the bench (1.08 %, its tolerance 1 %; 0.04 % at slow). That minimum is
+A falling with EN = 0, the output and the stack nodes released: at tt 125 C they drift
+within nanoseconds, and A's charge depends on how long they drifted before the edge. A
+hand-written deck, not in the tree (`ngspice -b` on build/cells/hb_tinv_8.pex.spice at
+mos_tt, 125 C, EN = 0, Y on 64.8 fF; A rising at 0.05 ns in 0.29 ns, falling at W;
+`meas tran integ i(va)` over [W, 2W] / 1.2 V), gives 19.55 / 19.53 / 19.46 / 19.35 fF for W = 2.5 / 6.7 /
+20 / 60 ns. The two benches' figure differs by the history each gives the edge, which the
+preceding-edge convention (below) fixes for both; the failure stands until then (no
+tolerance was changed).
+
+The kit ships no Liberty at this corner (`libs.ref/sg13g2_stdcell/lib` has typ 1.2/1.5 V
+25 C, slow 1.08/1.35 V 125 C, fast 1.32/1.65 V -40 C). Each corner says whether it does
+(`kit` in `tech.CORNERS`; a test holds the flags against the kit's files), and
+`libread.kit_lib` refuses a corner without one in one line (`NoKitLiberty`): no step
+falls back to another corner's figures or compares against nothing. At typ125 every kit
+peer figure of the reports and GAPS comes from the project's decks on the kit peer's CDL
+(`report.figures`, rows marked "kit: bench"): delays, transitions, enable and disable at
+the mid point (`charlib.kit_tables` on a 1x1 sub-grid; the disable rows from the full
+disable table the report shows anyway), the input capacitances (`charlib.kit_pins`),
+every leakage state (`charlib.kit_leakage`) and `cell_leakage_power` by our convention (the
+mean over input states, a released output's two levels averaged); the area from the
+kit's LEF. The CDL has no layout parasitics, which the kit's Liberty includes at its own
+corners, so these delays compare our extracted cell with the kit's schematic.
+
+The leakage bench on the kit peers' CDL has no kit Liberty to be checked against at
+typ125; `libcheck.bench_reference` checks it instead against
+
+* the figures issue 17 gives for the kit's einvn_2 CDL at tt 125 C (released states,
+  (A, Z) = 00 / 01 / 10 / 11: 8683 / 2769 / 4539 / 4441 pW), within 1 %
+  (`libcheck.BENCH_REFERENCE`). `python3 -m haburst.libcheck --bench` at 3b9a7bd gives
+  8683 / 2769 / 4539 / 4441 pW (8682.86 / 2768.56 / 4538.65 / 4440.61 pW from
+  `charlib.kit_leakage`);
+* the kit's own Liberty at the kit corners that bound the corner below (no hotter, no
+  higher VDD, no faster process: typ 25 C and slow 125 C for typ125): every state it
+  lists there lies below the bench's figure here. This holds for einvn_4 and einvn_8 as
+  well, which have no reference figure at typ125: for them the bench at typ125 rests on
+  its agreement with the kit's Liberty at typ (same models and VDD) and slow (same
+  temperature), within 10 % in every listed state.
+
+**ff 1.32 V 125 C** (`tech.LEAK_CORNERS["ff125"]`: `mos_ff`, 1.32 V, 125 C) is a
+leakage-only corner: hot and fast, where leakage is worst and no kit corner looks. It has
+no Liberty and no table; each cell's report (`reports/NAME.md`, its last section) gives
+the leakage by state there, ours from the Liberty's leakage deck on the extracted netlist
+beside the kit peer's from the same deck on its CDL (the bench bounded below by the kit's
+Liberty at all three of its 1.2 V corners). `charlib._header` and `deck_leak` look a
+corner up in either table (`tech.corner`); no deck changed. The figures at 3b9a7bd
+(`python3 -m haburst.report`), hb_tinv_2 beside sg13g2_einvn_2, pW:
+
+| state | hb_tinv_2 | sg13g2_einvn_2 (bench) | ratio |
+| --- | ---: | ---: | ---: |
+| !A&!EN&!Y | 33005 | 52419 | 0.630 |
+| !A&!EN&Y | 13312 | 17264 | 0.771 |
+| !A&EN&Y | 24650 | 18417 | 1.338 |
+| A&!EN&!Y | 21314 | 27814 | 0.766 |
+| A&!EN&Y | 21964 | 25922 | 0.847 |
+| A&EN&!Y | 55395 | 49181 | 1.126 |
+| cell_leakage_power | 31211 | 32327 | 0.965 |
+
 ## Preceding edge
 
 Every point of every timing and power table is measured on an edge that follows an
@@ -224,6 +293,46 @@ ramp's start, the measured ramp from tw to tw + ramp, the run's end tw2 = 2 tw -
   part [tw, tw2], the a -> b figures from the third [tw2, tw3], each part's leakage
   subtracted by the DC current of the state after its edge.
 * **Leakage**: operating points, unchanged.
+
+What it moved: the Liberty of 2750418 (this convention) against that of b15a051 (each
+edge from a DC start), `python3 -m haburst.libdiff lib OLD` with OLD holding
+`git show b15a051:lib/...` of each corner; every entry type with a figure that moved by
+more than 1 % and more than the step-error floor of its kind (0.5 ps, 2e-5 pJ; a pin
+energy near zero moves by many percent without meaning). The combinational tables moved
+by at most 0.2 % (times) and 1.2 % (`fall_power`, 2 points at slow); the disable tables
+by at most 0.2 %. The enable edge is where the history shows: released, the cell's stack
+nodes keep the state the disable and the data inputs' move left them in, so the driven
+edge starts sooner (delays down to 6.4 %) and, at the fastest enable slews, ends slower
+(transitions up to 9 %). The input pins' energies and smallest capacitances move with the
+released nodes too, most at 125 C.
+
+| corner | entry type | figures | moved > 1 % | most down | most up |
+| --- | --- | ---: | ---: | ---: | ---: |
+| typ | input pin capacitance | 35 | 7 | -1.11 % | +0.84 % |
+| typ | input pin rise_capacitance | 35 | 11 | -2.20 % | +1.69 % |
+| typ | input pin rise_capacitance_range[0] | 21 | 12 | -4.39 % | +4.65 % |
+| typ | input pin rise_power | 147 | 14 | -12.28 % | +0.86 % |
+| typ | three_state_enable cell_fall | 147 | 108 | -6.43 % | +0.00 % |
+| typ | three_state_enable cell_rise | 147 | 73 | -5.95 % | +0.00 % |
+| typ | three_state_enable fall_transition | 147 | 17 | -0.07 % | +7.49 % |
+| typ | three_state_enable rise_transition | 147 | 21 | -0.12 % | +9.04 % |
+| slow | A->output fall_power | 147 | 2 | +0.00 % | +1.23 % |
+| slow | input pin capacitance | 35 | 4 | -1.06 % | +0.83 % |
+| slow | input pin rise_capacitance | 35 | 11 | -2.10 % | +1.68 % |
+| slow | input pin rise_capacitance_range[0] | 21 | 12 | -4.19 % | +4.45 % |
+| slow | input pin rise_power | 147 | 21 | +0.00 % | +27.35 % |
+| slow | three_state_enable cell_fall | 147 | 95 | -6.28 % | +0.00 % |
+| slow | three_state_enable cell_rise | 147 | 53 | -5.42 % | +0.05 % |
+| slow | three_state_enable fall_transition | 147 | 21 | +0.00 % | +5.89 % |
+| slow | three_state_enable rise_transition | 147 | 21 | -0.09 % | +8.31 % |
+| fast | input pin capacitance | 35 | 3 | -1.03 % | +0.50 % |
+| fast | input pin rise_capacitance | 35 | 10 | -2.04 % | +1.01 % |
+| fast | input pin rise_capacitance_range[0] | 21 | 12 | -4.08 % | +2.95 % |
+| fast | input pin rise_power | 147 | 17 | -1.81 % | +2.04 % |
+| fast | three_state_enable cell_fall | 147 | 108 | -5.77 % | +0.00 % |
+| fast | three_state_enable cell_rise | 147 | 75 | -5.59 % | +0.00 % |
+| fast | three_state_enable fall_transition | 147 | 14 | -0.11 % | +7.71 % |
+| fast | three_state_enable rise_transition | 147 | 23 | -0.16 % | +8.28 % |
 
 ## Step error
 
