@@ -110,7 +110,7 @@ git grep -n hb_tinv -- . ':!haburst/cells' ':!cdl' ':!tests/cases' ':!lef' ':!li
 | function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways; a switch cell's conduction table from each switch's resistance |
 | DC test of the switch cells | `haburst.dc` | on the R/C netlist and the schematic at typ, slow, fast: R_on at Vgs = VDD, \|Vds\| 20 and 150 mV, within 0.98x..1.30x of the schematic's; off current within 0.5x..2x; in the leg family R_on falls as the width grows |
 | EM | `haburst.em` | every bridge net's contacts, vias, Metal1 and Metal2 columns against the kit's current densities at the current its description names; each strap at 3 mA |
-| Liberty | `haburst.charlib`, `haburst.libcheck` | every cell in one file per corner of `tech.CORNERS` (typ, slow, fast, typ 125 C: `lib/hb_typ_1p20V_125C.lib`; the kit ships no Liberty there, so every kit figure at that corner comes from the decks on the kit peer's CDL, `docs/characterization.md`); regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
+| Liberty | `haburst.charlib`, `haburst.libcheck` | every table point and pin energy measured on an edge that follows an opposite edge of its pin (`docs/characterization.md`, "Preceding edge", with what it moved: `python3 -m haburst.libdiff NEW OLD`); every cell in one file per corner of `tech.CORNERS` (typ, slow, fast, typ 125 C: `lib/hb_typ_1p20V_125C.lib`; the kit ships no Liberty there, so every kit figure at that corner comes from the decks on the kit peer's CDL, `docs/characterization.md`); regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
 | independent check | `haburst.xcheck` | every Liberty entry type against a bench that shares no deck code with the characterizer (`docs/xcheck.md`) |
 | leakage bench | `haburst.libcheck --bench` | the bench on each kit peer's CDL gives its Liberty's leakage states within 10 %; it supplies the kit's Hi-Z leakage to the reports and GAPS. At typ 125 C, where the kit ships no Liberty, it supplies every kit leakage figure and is held against issue 17's einvn_2 figures (1 %) and above the kit's Liberty at typ 25 C and slow 125 C (`libcheck.bench_reference`) |
 | Verilog | `haburst.verilog` | a model per cell from its function, specify delays read from the Liberty; Icarus against the truth table |
@@ -176,7 +176,7 @@ The routed block holds the row as a hard macro (`python3 -m haburst.flow all`).
 ## CI's cost: what shows it done
 
 The characterizer lets ngspice choose its step under a charge tolerance far below the
-cells' charges, caps it at window / 100 and 40 ps, runs every point until its outputs
+cells' charges, caps it at window / 100, runs every point until its outputs
 have settled within 0.1 mV of their rails, and subtracts the leakage from its energies
 by operating points (`docs/characterization.md`, "Time step and window"). Its accuracy
 reference is the same decks at a step forced 4x finer than the step it forced before.
