@@ -85,6 +85,15 @@ STATIC_OPTS = "gmin=1e-12 abstol=1e-14 reltol=1e-6"   # the static currents: the
                                      # transient's gmin (a released output floats; at
                                      # abstol 1e-16 their op does not converge)
 TRAN_OPTS = "gmin=1e-12 abstol=1e-12 reltol=1e-3 chgtol=1e-18 trtol=1"
+TRAN_OPTS_APART = "gmin=1e-12 abstol=1e-12 reltol=5e-5 chgtol=1e-18 trtol=1"   # a
+                                     # transient whose probes' edges fall apart in time
+                                     # (a probe with a part of the convention's window:
+                                     # every logic cell): an edge with nothing else moving
+                                     # is resolved by the control alone, and at 1e-3 the
+                                     # drive-2 pre-driver at fast read an enable transition
+                                     # 2.3x and a slow input's fall energy 3.2x STEP_TOL
+                                     # from its reference (1e-4: 1.05x); the switch cells'
+                                     # edges all fall together, 1e-3 holds them (0.32)
 DIS_OPTS = "gmin=1e-12 abstol=1e-12 reltol=1e-4 chgtol=1e-18 trtol=1"   # the disable
                                      # copies (their pin current falls in 20-130 ps)
 SOLVER = "klu"                       # the bench's transients (the reference: Sparse)
@@ -573,8 +582,10 @@ def deck(spec: CellSpec, corner: str, netlist: Path, probes: list[Probe], slot: 
         ctl += ["source static.cir", f"option {STATIC_OPTS}", "op"]
         ctl += [f"print {v}" for v in static_vecs]
         files["static.cir"] = "\n".join(sta) + "\n"
+    apart = any(p.short(spec, n) for p in probes if p.kind not in ("leak", "disable")
+                for n in range(p.edges))
     ctl += ["source tran.cir",
-            f"option {TRAN_OPTS}{solver}",
+            f"option {TRAN_OPTS_APART if apart else TRAN_OPTS}{solver}",
             f"tran {min(tmax, tstop / TSTEP_DIV):.6g} {tstop:.9g} 0 {tmax:.6g}",
             "wrdata tran.txt " + " ".join(tran_vecs)]
     if dis_vecs:

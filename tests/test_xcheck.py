@@ -417,7 +417,8 @@ def test_switch_pin_power_doubled_is_caught(sims, tmp_path):
 def test_switch_rise_fall_swapped_is_caught(sims, tmp_path):
     """An input's rise_power and fall_power tables swapped; its rise and fall
     capacitances (values and ranges) swapped: caught wherever rise and fall differ by
-    more than the tolerance, and at one switch cell's input at least, each."""
+    more than the tolerance; the energies at one switch cell's input at least, the
+    capacitances too unless no switch input's rise and fall differ by that much."""
     seen_e = seen_c = False
     for name in SWITCH:
         ref = reference(sims, name)
@@ -443,7 +444,18 @@ def test_switch_rise_fall_swapped_is_caught(sims, tmp_path):
             want = expect(ref, entries, lambda r: ref[flip(r.entry)].lib)
             seen_c |= caught_as_expected(tmp_path, sims, name, text, want)
     assert seen_e, "no switch cell has gate energies the bench tells apart"
-    assert seen_c, "no switch cell has rise and fall capacitances the bench tells apart"
+    if not seen_c:
+        # Each swap above is caught wherever the two differ by more than the tolerance.
+        # After a preceding edge a gate's rise and fall charge are equal (the legs' were
+        # 2.2-2.4 % apart from a DC start, their series node left where the operating
+        # point put it): then no swap can be caught, and none changes a figure by more
+        # than the tolerance, at any corner
+        for name in SWITCH:
+            for corner in CORNERS:
+                for p, d in sims[(name, corner)].caps.items():
+                    for r, f in zip(d["rise"], d["fall"]):
+                        assert xcheck.within("cap", r, f) and xcheck.within("cap", f, r), \
+                            (name, corner, p, r, f)
 
 
 def test_switch_capacitance_range_min_for_max_is_caught(sims, tmp_path):
@@ -644,6 +656,17 @@ def test_released_edge_uses_the_convention_window():
     assert c.window(spec, 0, SLOT) == (0.0, SLOT) and c.window(spec, 1, SLOT) == (SLOT, 2 * SLOT)
 
 
+@pytest.mark.parametrize("name", SWITCH[:1])
+def test_a_switch_cell_transient_keeps_the_looser_control(name):
+    """A switch cell has no output, so no part of the convention's window: its probes'
+    edges all fall at the slots' starts, and its transient keeps TRAN_OPTS."""
+    spec = cells.spec(name)
+    probes = bench.plan(spec)
+    assert not any(q.short(spec, n) for q in probes for n in range(q.edges))
+    files, _ = bench.deck(spec, "typ", bench.netlist_path(name), probes, bench.slot_length(probes))
+    assert f"option {bench.TRAN_OPTS} {bench.SOLVER}" in files["bench.sp"]
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_every_measured_edge_follows_an_opposite_edge(name):
     """The preceding edge (docs/characterization.md): every measured edge of a timing
@@ -692,6 +715,8 @@ def test_the_keeper_and_the_twin_in_the_decks():
     slot = bench.slot_length(probes)
     files, meta = bench.deck(spec, "typ", bench.netlist_path(SYN_CELL), probes, slot)
     assert ".ic" not in files["tran.cir"]
+    # its edges fall apart in time (parts of the convention's window): the tighter control
+    assert f"option {bench.TRAN_OPTS_APART} {bench.SOLVER}" in files["bench.sp"]
     tran, dis = files["tran.cir"].splitlines(), files["dis.cir"].splitlines()
     for k, q in enumerate(probes):
         n = bench.node(k, q.out) if q.out else None
