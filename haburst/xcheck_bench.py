@@ -85,15 +85,17 @@ STATIC_OPTS = "gmin=1e-12 abstol=1e-14 reltol=1e-6"   # the static currents: the
                                      # transient's gmin (a released output floats; at
                                      # abstol 1e-16 their op does not converge)
 TRAN_OPTS = "gmin=1e-12 abstol=1e-12 reltol=1e-3 chgtol=1e-18 trtol=1"
-TRAN_OPTS_APART = "gmin=1e-12 abstol=1e-12 reltol=5e-5 chgtol=1e-18 trtol=1"   # a
+TRAN_OPTS_APART = "gmin=1e-12 abstol=1e-12 reltol=2e-5 chgtol=1e-18 trtol=1"   # a
                                      # transient whose probes' edges fall apart in time
                                      # (a probe with a part of the convention's window:
                                      # every logic cell): an edge with nothing else moving
-                                     # is resolved by the control alone, and at 1e-3 the
+                                     # is resolved by the control alone.  At 1e-3 the
                                      # drive-2 pre-driver at fast read an enable transition
                                      # 2.3x and a slow input's fall energy 3.2x STEP_TOL
-                                     # from its reference (1e-4: 1.05x); the switch cells'
-                                     # edges all fall together, 1e-3 holds them (0.32)
+                                     # from its reference; at 5e-5 the drive-4 one's slow-
+                                     # input fall energy at fast 1.38x, at 2e-5 0.73x
+                                     # (docs/xcheck.md); the switch cells' edges all fall
+                                     # together, 1e-3 holds them (0.32)
 DIS_OPTS = "gmin=1e-12 abstol=1e-12 reltol=1e-4 chgtol=1e-18 trtol=1"   # the disable
                                      # copies (their pin current falls in 20-130 ps)
 SOLVER = "klu"                       # the bench's transients (the reference: Sparse)
