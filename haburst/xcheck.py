@@ -94,12 +94,13 @@ from haburst.xcheck_measure import (Sim, check_settled, check_statics, crossing,
 # Each catches a factor of 2 and a rise/fall swap at the compared points; the measured
 # agreement with the Liberty and why each is what it is: docs/xcheck.md.
 TOL = {
-    "delay": (0.03, 0.002),          # ns; measured <= 0.5 %
-    "transition": (0.03, 0.002),     # ns; measured <= 0.8 %
+    "delay": (0.03, 0.002),          # ns; measured <= 0.17 %
+    "transition": (0.03, 0.002),     # ns; measured <= 0.45 %
     "energy": (0.10, 0.00002),       # pJ, internal_power of an arc
     "pin_energy": (0.10, 0.00002),   # pJ, internal_power of an input pin
-    "cap": (0.01, 0.0),              # pF; measured <= 0.2 % (EN's ranges are 2.2 % wide)
-    "leakage": (0.03, 0.0),          # pW; measured <= 1.3 % (op round-off)
+    "cap": (0.01, 0.0),              # pF; measured <= 0.48 % (the narrowest range wider
+                                     # than this, a leg's gate, is 2.3 % wide)
+    "leakage": (0.03, 0.0),          # pW; measured <= 0.2 % (op round-off up to 1 %)
 }
 # this bench's own step error: every figure of the bench within these of its reference
 # (the same bench at a forced step, TMAX_REF), a tenth of TOL or less
