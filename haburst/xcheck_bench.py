@@ -189,7 +189,7 @@ class Probe:
         main transient.  The next edge starts one window after it, as the convention
         times every edge after the one before it (docs/characterization.md, "Preceding
         edge"): the released nodes relax as log t, so the next edge's figure depends on
-        that time (hb_tinv_8 slow: A's rise energy with EN = 0 15 % apart after 2.6 and
+        that time (the x8 pre-driver at slow: A's rise energy with EN = 0 15 % apart after 2.6 and
         76 ns)."""
         return self.kind in ("cap", "pin_power", "enable") and self.released(spec, n + 1)
 

@@ -191,17 +191,20 @@ had to draw was missing from E(VDD).  Now (`haburst/charlib.py`):
 125 C. `lib/hb_typ_1p20V_125C.lib` holds every cell and runs the checks of the other
 corners: liberty-parser and OpenSTA read-checks, committed against regenerated, the arc
 re-simulation (`tests/test_consistency.py` at typ, slow and typ125) and the independent
-bench (`haburst.xcheck`, every corner of `tech.CORNERS`). All pass but one figure of the
-independent bench: `python3 -m haburst.xcheck --corner typ125 --jobs 2` at 3b9a7bd gives
-429 figures, 1 failed, hb_tinv_8 `A` `fall_capacitance_range` min 19.54 fF in the Liberty
-against 19.33 fF on the bench (1.08 %, its tolerance 1 %; 0.04 % at slow). That minimum is
-A falling with EN = 0, the output and the stack nodes released: at tt 125 C they drift
-within nanoseconds, and A's charge depends on how long they drifted before the edge. A
-hand-written deck, not in the tree (`ngspice -b` on build/cells/hb_tinv_8.pex.spice at
-mos_tt, 125 C, EN = 0, Y on 64.8 fF; A rising at 0.05 ns in 0.29 ns, falling at W;
-`meas tran integ i(va)` over [W, 2W] / 1.2 V), gives 19.55 / 19.53 / 19.46 / 19.35 fF for W = 2.5 / 6.7 /
-20 / 60 ns. The two benches' figure differs by the history each gives the edge, which the
-preceding-edge convention (below) fixes for both; the failure stands until then (no
+bench (`haburst.xcheck`, every corner of `tech.CORNERS`). All pass: `python3 -m
+haburst.xcheck` against lib/ at f91da0c (the preceding-edge convention on both sides)
+gives 1716 figures at the four corners, none failed (`docs/xcheck.md`, "Measured
+agreement"). Before the convention (the characterizer's edges from a DC start, the
+bench's from its own history), `python3 -m haburst.xcheck --corner typ125 --jobs 2` at
+3b9a7bd failed one figure: hb_tinv_8 `A` `fall_capacitance_range` min 19.54 fF in the
+Liberty against 19.33 fF on the bench (1.08 %, its tolerance 1 %; 0.04 % at slow). That
+minimum is A falling with EN = 0, the output and the stack nodes released: at tt 125 C
+they drift within nanoseconds, and A's charge depends on how long they drifted before the
+edge. A hand-written deck, not in the tree (`ngspice -b` on build/cells/hb_tinv_8.pex.spice
+at mos_tt, 125 C, EN = 0, Y on 64.8 fF; A rising at 0.05 ns in 0.29 ns, falling at W;
+`meas tran integ i(va)` over [W, 2W] / 1.2 V), gives 19.55 / 19.53 / 19.46 / 19.35 fF for
+W = 2.5 / 6.7 / 20 / 60 ns: the figure depends on the history each bench gives the edge,
+which the preceding-edge convention now fixes for both (0.019541 pF on both sides; no
 tolerance was changed).
 
 The kit ships no Liberty at this corner (`libs.ref/sg13g2_stdcell/lib` has typ 1.2/1.5 V
