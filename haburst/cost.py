@@ -542,8 +542,9 @@ def render(run: dict, today: dict, items: list[dict], v: dict) -> str:
         if src == "charlib":
             pairs = {(j["cell"], j["corner"]) for j in js}
             L += [f"Characterizer: {_g(sum(j['cpu_s'] for j in js) / len(pairs))} core-s per "
-                  f"cell and corner over {len(pairs)} (issue 16: {CHARLIB_BASE:g} at 6aaea3b; "
-                  f"a sixth is {_g(CHARLIB_BASE / 6)}).", ""]
+                  f"cell and corner over {len(pairs)} (issue 16 measured {CHARLIB_BASE:g} at "
+                  f"6aaea3b on a busier machine; its verdict is the side-by-side run of "
+                  f"`python3 -m haburst.costab`, reports/charlib_ab.json, in GAPS).", ""]
         L += ["Longest jobs: " + ", ".join(f"{j['cell']} {j['corner']} {j['job']} "
                                            f"{_g(j['cpu_s'])} core-s" for j in
                                            sorted(js, key=lambda j: -j["cpu_s"])[:5]), ""]
