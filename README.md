@@ -22,13 +22,14 @@ the registry and `charlib` has no tri-state or leakage support: the characterize
 project's own (`haburst/charlib.py`, ngspice in batch, read-checked with liberty-parser and
 OpenSTA).
 
-Measured on 2026-12-17 on a clean clone of b046548 (the switch row, and the characterizer's
-disable and enable conventions), with an empty HOME and nothing else running
-(`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
-47 min 55 s on 2 cores, 475 tests passed (the build before pytest 20 min, the characterizer
-most of it; pytest 28 min 46 s).  The commit before it (dbe75d1) took 56 min 38 s on 2 cores
-while other work shared the machine, 25 min 13 s on 8.  Halving the characterizer's cost,
-so that 25 cells stay under 60 minutes on 2 cores, is open (issue 8).
+Measured on 2026-12-18 on a clean clone of 552347f, with an empty HOME on 2 pinned cores
+while other work ran on the machine's other six (`git clone . /tmp/x && cd /tmp/x &&
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): `make test` 1536 s (25 min 36 s), 728
+tests passed; the build before pytest 414 s (the characterizer 391 s of it: 9 cells at 4
+corners, every table point after a preceding edge), pytest 1121 s. Every step's and test's
+core-seconds are in `reports/ci_cost.md` from that run (`make test` writes it; `make
+cost`). Its projection to the mission's library (25 cells, 7 corners, the slice and the
+controller block) is 104 min on 2 cores, over the hour: a row of `reports/GAPS.md`.
 
 ## Cells
 
@@ -197,4 +198,20 @@ python3 -m haburst.mission         # every part the mission names: built, or mis
 python3 -m pytest -q tests/test_gaps.py tests/test_cost.py tests/test_ids.py
 ```
 
-<!-- issue 16 figures: written after the clean-clone run -->
+What it shows, with the commands that made it:
+
+- The characterizer against the one before issue 16, side by side on disjoint core pairs
+  (`python3 -m haburst.costab --cores 0,1 6,7`, `reports/charlib_ab.json`): 13.0
+  core-seconds per cell and corner at d9464f5 against 70.1 at 6aaea3b, 1/5.37; issue 16
+  asks for 1/6: a row of `reports/GAPS.md`. (The issue's own figure for 6aaea3b, 167,
+  was measured while other work loaded the machine; the same code side by side gives
+  70.1.) With the conventions that came after (every edge after a preceding one, a fourth
+  corner), the CI run above takes 21.6 core-seconds per cell and corner.
+- The step error of d9464f5 against the forced-step reference: every entry of every cell at
+  every corner within its limit, the largest 0.87 of it (`docs/characterization.md`,
+  "Step error"); `tests/test_steperr.py` re-simulates fixed points at the reference step
+  in every CI run.
+- The projection: 104.3 min on 2 cores for the mission's library, dominated by the
+  characterizer (31.7 min) and the independent bench (23.1 min) (`reports/ci_cost.md`,
+  run of 552347f): over the hour, a row of `reports/GAPS.md`.
+

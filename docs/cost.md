@@ -142,5 +142,10 @@ jobs of each per-cell-and-corner step.
 
 ## Figures
 
-None yet: the figures come from the next CI run (`bash .ci/run` on a clean clone, 2
-cores), whose `reports/ci_cost.md` names its run, commit, cores and date.
+From the CI run of 552347f on a clean clone with an empty HOME on 2 pinned cores
+(2026-12-18, `reports/ci_cost.md` and `reports/ci_cost.json`, committed): `make test`
+1536 s, of which the characterizer 391 s (780 core-s, 21.6 per cell and corner over 9
+cells and 4 corners) and pytest 1121 s (1796 core-s; the independent bench 554, the
+abutment array's DRC and the cells' sign-off most of the rest). Projection to the
+mission's library: 104.3 min on 2 cores, over the 60 min limit; the characterizer (31.7
+min) and the independent bench (23.1 min) make half of it. Both grow as cells x corners.

@@ -88,7 +88,7 @@ Written by `python3 -m haburst.gaps` from the committed `lib/hb_*.lib` and each 
 | hb_swrow extracted, pause ss125 | below 1e-12 A | current through 100 ohm -4.94e-11 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt125 | below 1e-12 A | current through 100 ohm -5.31e-10 A is not below 1e-12 A |
 | hb_swrow extracted, pause tt25 | below 1e-12 A | current through 100 ohm -5.07e-12 A is not below 1e-12 A |
-| CI cost: projection to the mission's library on 2 cores | <= 60 min (reports/ci_cost.json, the cost step) | not run: no cost projection |
+| CI cost: projection to the mission's library on 2 cores | <= 60 min | 104.3 min; dominant: lib, tests/test_xcheck.py |
 | characterizer: core-seconds per cell and corner, against 6aaea3b's | <= 1/6 (issue 16; python3 -m haburst.costab) | 13.0 core-s at d9464f5 against 70.1 at 6aaea3b: 1/5.37 |
 
 ## Parts the mission names, not built
