@@ -92,7 +92,7 @@ PYTEST_STEP = "pytest"      # the pytest step: its tests apart, the rest (collec
 TEST_LAWS = [
     ("tests/test_cells.py::test_drc_abutment_clean", "abut", "the abutment array's DRC"),
     ("tests/test_cells.py::test_drc_m1_space_bound", "fixed", "two fixed shapes"),
-    ("tests/test_cells.py::test_dc_after_extraction", "switch", "switch cells x 3 corners"),
+    ("tests/test_cells.py::test_dc_after_extraction", "switch", "switch cells x the Liberty corners"),
     ("tests/test_cells.py", "cells", "DRC, LVS, LEF, XOR, sim per cell and damaged copy"),
     ("tests/test_consistency.py::test_committed_liberty", "cells_corners", "cells x corners"),
     ("tests/test_consistency.py", "cells", "one arc per cell re-simulated at typ, slow and typ 125 C"),

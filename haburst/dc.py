@@ -27,7 +27,8 @@ stepping) into their own folders and --json writes the figures.  --accuracy REF.
 compares this run's figures (extracted and schematic) with a reference run's, each
 within TOLERANCE, prints the error table (--table writes it) and exits 1 on any figure
 beyond it, missing or garbled.  The job is cheap (36 ngspice runs, about 7 core-seconds
-for every cell at three corners), so its numerics are those it always had.
+for every cell at the three kit corners; typ 125 C adds a quarter), so its numerics are
+those it always had.
 
 Each run is one ngspice start in build/dc/CELL/CORNER/ (haburst.spicerun: a line in the
 cost ledger per start; with reuse=True, as the tests ask, the kept result of the same
@@ -49,7 +50,7 @@ R_BAND = (0.98, 1.30)          # extracted / schematic on-resistance: the extrac
                                # contacts, vias and straps (from the middle of each net's contact columns, where the
                                # pins' labels sit) that the schematic leaves out
 IOFF_BAND = (0.5, 2.0)         # extracted / schematic off current
-CORNERS = ("typ", "slow", "fast")
+CORNERS = tuple(t.CORNERS)      # every Liberty corner (typ 125 C among them)
 OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-6"
 REF_OPTS = "gmin=1e-15 abstol=1e-16 reltol=1e-7"     # the accuracy reference: the tightest
                         # at which every point converges without stepping (abstol 1e-17

@@ -224,14 +224,14 @@ EM_CELLS = [c for c in CELLS if spec(c).em]
 
 
 @pytest.mark.parametrize("cell", SWITCH)
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("corner", dc.CORNERS)
 def test_dc_after_extraction(cell, corner):
     errs, figs = dc.run(cell, corner, reuse=True)
     assert errs == [], errs
     assert set(figs) == {s.name for s in spec(cell).switches}
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("corner", dc.CORNERS)
 def test_dc_legs_fall_with_width(corner):
     fams = dc.families(SWITCH)
     for fam in fams.values():

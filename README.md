@@ -109,7 +109,7 @@ git grep -n hb_tinv -- . ':!haburst/cells' ':!cdl' ':!tests/cases' ':!lef' ':!li
 | LEF | `haburst.lefcheck` | pin shapes on their labelled GDS Metal1, rails, sites, track crossings; committed = regenerated |
 | not a kit cell | `haburst.xor` | XOR of Activ, GatPoly, Metal1 against every kit cell, four orientations |
 | function after extraction | `haburst.sim` | ngspice on the R/C netlist at typ and slow against `tests/cases/NAME_truth.txt`, Hi-Z shown with a weak pull both ways; a switch cell's conduction table from each switch's resistance |
-| DC test of the switch cells | `haburst.dc` | on the R/C netlist and the schematic at typ, slow, fast: R_on at Vgs = VDD, \|Vds\| 20 and 150 mV, within 0.98x..1.30x of the schematic's; off current within 0.5x..2x; in the leg family R_on falls as the width grows |
+| DC test of the switch cells | `haburst.dc` | on the R/C netlist and the schematic at every Liberty corner (typ, slow, fast, typ 125 C): R_on at Vgs = VDD, \|Vds\| 20 and 150 mV, within 0.98x..1.30x of the schematic's; off current within 0.5x..2x; in the leg family R_on falls as the width grows |
 | EM | `haburst.em` | every bridge net's contacts, vias, Metal1 and Metal2 columns against the kit's current densities at the current its description names; each strap at 3 mA |
 | Liberty | `haburst.charlib`, `haburst.libcheck` | every table point and pin energy measured on an edge that follows an opposite edge of its pin (`docs/characterization.md`, "Preceding edge", with what it moved: `python3 -m haburst.libdiff NEW OLD`); every cell in one file per corner of `tech.CORNERS` (typ, slow, fast, typ 125 C: `lib/hb_typ_1p20V_125C.lib`; the kit ships no Liberty there, so every kit figure at that corner comes from the decks on the kit peer's CDL, `docs/characterization.md`); regenerated vs committed within 1 % or 0.5 ps; one arc per cell re-simulated on the extracted netlist within 5 % or 2 ps |
 | independent check | `haburst.xcheck` | every Liberty entry type against a bench that shares no deck code with the characterizer (`docs/xcheck.md`) |
