@@ -265,6 +265,20 @@ def _no_kit_note() -> str:
             "bench there) and no kit Liberty is read. ")
 
 
+FOUND_HEAD = "## Found in files a helper could not touch, not yet mended"
+
+
+def found_section() -> list[str]:
+    """haburst.found.FOUND, a row each."""
+    from haburst.found import FOUND
+    out = ["", FOUND_HEAD, "", f"From `haburst/found.py`: {len(FOUND)} entries.", "",
+           "| file | found | by |", "| --- | --- | --- |"]
+    out += [f"| {_cell(f['file'])} | {_cell(f['found'])} | {_cell(f['by'])} |" for f in FOUND]
+    if not FOUND:
+        out.append("| — | nothing open | — |")
+    return out
+
+
 def render(lib_dir: Path | str = tech.ROOT / "lib", world=None, parts=None) -> str:
     r = rows(lib_dir)
     unmet = [x for x in r if not x["met"]]
@@ -288,6 +302,7 @@ def render(lib_dir: Path | str = tech.ROOT / "lib", world=None, parts=None) -> s
     if not unmet:
         out.append("| — | all targets met | — |")
     out += mission_section(world, parts)
+    out += found_section()
     return "\n".join(out) + "\n"
 
 

@@ -266,3 +266,17 @@ def test_a_figure_that_is_not_positive_is_never_met(monkeypatch, ours, kit, met)
     assert len(rows) == 1 and rows[0]["met"] is met, rows
     if ours <= 0 or kit <= 0:
         assert rows[0]["measured"].startswith("not measured")
+
+
+def test_every_helper_finding_is_a_row_of_gaps():
+    """Each open entry of haburst/found.py is a row of the committed GAPS.md, and a GAPS
+    without the section or without one entry's row is caught."""
+    from haburst import found
+    text = (tech.ROOT / "reports" / "GAPS.md").read_text()
+    assert gaps.FOUND_HEAD in text
+    part = text.split(gaps.FOUND_HEAD, 1)[1]
+    for f in found.FOUND:
+        assert f"| {gaps._cell(f['file'])} | {gaps._cell(f['found'])} |" in part, f["file"]
+    first = found.FOUND[0]
+    dropped = "\n".join(ln for ln in part.splitlines() if not ln.startswith(f"| {gaps._cell(first['file'])} |"))
+    assert f"| {gaps._cell(first['file'])} | {gaps._cell(first['found'])} |" not in dropped

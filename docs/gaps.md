@@ -61,3 +61,9 @@ a dict with `step` or `name`). GAPS's figures table then has one row: unmet when
 projection exceeds the limit (the smaller of `limit_min` and the mission's 60 minutes),
 naming the dominant steps; unmet ("not run") when the file is missing, and when it cannot
 be read. A projection within the limit is a met figure (no row).
+
+## Found in files a helper could not touch
+
+A helper that finds a fault in a file outside its task reports it; until the file is
+mended, the finding is an entry of `haburst/found.py` and a row of GAPS.md's last section
+(`tests/test_gaps.py` holds each entry against the committed GAPS.md).
