@@ -10,12 +10,6 @@ FOUND: tuple[dict, ...] = (
                "typ 25 C Liberty (the kit ships none at typ 125 C) and the row's gate loads from "
                "our typ 25 C Liberty, although lib/hb_typ_1p20V_125C.lib now exists",
          by="the typ 125 C corner's helper, 2026-12-17"),
-    dict(file="docs/characterization.md (\"Step error\")",
-         found="the full table against the forced-step reference is of d9464f5 (before the "
-               "preceding-edge convention) at typ, slow and fast; no row for typ125 and none for "
-               "the current convention (tests/test_steperr.py's spot check at the reference step "
-               "covers fixed points at slow in every CI run)",
-         by="the typ 125 C corner's helper, 2026-12-17"),
     dict(file="haburst/report.py (_fmt)",
          found="leakage figures of 10^4 pW and more print with an exponent in the typ125 tables "
                "and in GAPS",

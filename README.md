@@ -207,8 +207,9 @@ What it shows, with the commands that made it:
   was measured while other work loaded the machine; the same code side by side gives
   70.1.) With the conventions that came after (every edge after a preceding one, a fourth
   corner), the CI run above takes 21.6 core-seconds per cell and corner.
-- The step error of d9464f5 against the forced-step reference: every entry of every cell at
-  every corner within its limit, the largest 0.87 of it (`docs/characterization.md`,
+- The step error against the forced-step reference: every entry of every cell at every
+  corner within its limit, the largest 0.89 of it for the committed Liberty (f27d2d9, four
+  corners, the preceding-edge convention) and 0.87 for d9464f5 (`docs/characterization.md`,
   "Step error"); `tests/test_steperr.py` re-simulates fixed points at the reference step
   in every CI run.
 - The projection: 104.3 min on 2 cores for the mission's library, dominated by the

@@ -339,112 +339,143 @@ released nodes too, most at 125 C.
 
 ## Step error
 
-Every numeric entry of every cell at every corner (`python3 -m haburst.charlib --corner
-all` at d9464f5) against the reference (`python3 -m haburst.charlib --reference --corner C
---out /tmp/lib_ref_all`, the decks at the forced step; those files were written on
-2026-12-17, typ at 17:22 and slow and fast at 19:24 UTC, by the `--reference` mode of the
-characterizer of that time, and not re-run since), by `python3 -m
-haburst.steperr --ref-dir /tmp/lib_ref_all`: the worst entry of each type per cell and
-corner, its error, and that error as a fraction of its limit (0.5 %, or 0.5 ps for a
-time, or 2e-5 pJ for an energy, the larger; leakage and capacitance 0.5 %). Every entry
-is within its limit; the largest is 0.87 of it (hb_tinv_8 at fast, `fall_power`).
-The reference at typ took 1684 s on 2 cores (`--jobs 2`, other
-work on the machine); it is not run in CI: `tests/test_steperr.py` re-simulates a fixed
-set of points (the corners and the middle of the first pre-driver's grid at slow, both
-edges) at the reference step on every run.
+Every numeric entry of every cell at every corner of the committed Liberty (lib/ as of
+f27d2d9: the preceding-edge convention, typ 125 C among the corners) against the
+reference (`python3 -m haburst.charlib --reference --corner C --out /tmp/lib_ref_pe
+--jobs 6` at f27d2d9 for each corner, the same decks at the forced step window / 8000;
+396, 481, 362 and 389 s on 6 cores for typ, slow, fast and typ125), by `python3 -m
+haburst.steperr --corner all --lib-dir lib --ref-dir /tmp/lib_ref_pe`: the worst entry of
+each type per cell and corner, its error, and that error as a fraction of its limit (0.5
+%, or 0.5 ps for a time, or 2e-5 pJ for an energy, the larger; leakage and capacitance
+0.5 %). Every entry is within its limit; the largest is 0.89 of it (hb_tinv_8 at fast,
+`fall_power`, and the keeper's PAUSE fall capacitance range at slow). The same check of
+d9464f5 (edges from a DC start, three corners) against the reference of that time gave
+0.87 at most. The reference is not run in CI: `tests/test_steperr.py` re-simulates a
+fixed set of points (the corners and the middle of the first pre-driver's grid at slow,
+both edges) at the reference step on every run.
 
 | cell | corner | entry type | value | reference | error | of the limit | worst entry |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| hb_swbase | typ | capacitance | 0.0151893 | 0.0151956 | 0.041 % | 0.08 | `pin(D2)#0/rise_capacitance_range` |
-| hb_swbase | typ | energy | -8.91169e-05 | -8.9122e-05 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swbase | typ | capacitance | 0.015186 | 0.0151957 | 0.064 % | 0.13 | `pin(D2)#0/rise_capacitance_range` |
+| hb_swbase | typ | energy | -8.91145e-05 | -8.91229e-05 | 0.009 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | typ | leakage | 278.216 | 278.216 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | typ | capacitance | 0.00170836 | 0.00171164 | 0.192 % | 0.38 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | typ | energy | -0.00143171 | -0.00143074 | 0.068 % | 0.05 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | typ | capacitance | 0.00171041 | 0.00171156 | 0.067 % | 0.13 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | typ | energy | 0.00142982 | 0.00143067 | 0.059 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | typ | leakage | 32.6932 | 32.6932 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p0 | typ | capacitance | 0.011508 | 0.0115118 | 0.033 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p0 | typ | energy | 2.90525e-05 | 2.90543e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | typ | energy | -2.3867e-05 | -2.38707e-05 | 0.016 % | 0.00 | `pin(D1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | typ | leakage | 58.788 | 58.788 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p4 | typ | capacitance | 0.0119118 | 0.0119092 | 0.022 % | 0.04 | `pin(OUTN)#0/rise_capacitance` |
-| hb_swleg_1p4 | typ | energy | 3.1428e-05 | 3.14303e-05 | 0.007 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | typ | energy | 2.50485e-05 | 2.50511e-05 | 0.010 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | typ | leakage | 87.4417 | 87.4417 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_2p0 | typ | capacitance | 0.0125014 | 0.0125009 | 0.004 % | 0.01 | `pin(OUTN)#0/rise_capacitance` |
-| hb_swleg_2p0 | typ | energy | -3.94776e-05 | -3.948e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | typ | capacitance | 0.00805619 | 0.00805664 | 0.006 % | 0.01 | `pin(C)#0/rise_capacitance_range` |
+| hb_swleg_2p0 | typ | energy | 3.94763e-05 | 3.94799e-05 | 0.009 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | typ | leakage | 131.297 | 131.297 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swup | typ | capacitance | 0.186053 | 0.186049 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance_range` |
-| hb_swup | typ | energy | -0.000649059 | -0.000649094 | 0.005 % | 0.00 | `pin(G1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swup | typ | capacitance | 0.186053 | 0.18606 | 0.004 % | 0.01 | `pin(G1)#0/rise_capacitance_range` |
+| hb_swup | typ | energy | -0.000649037 | -0.000649094 | 0.009 % | 0.00 | `pin(G1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swup | typ | leakage | 744.265 | 744.265 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | typ | capacitance | 0.00192404 | 0.00192407 | 0.002 % | 0.00 | `pin(EN)#0/fall_capacitance_range` |
-| hb_tinv_2 | typ | energy | 0.00356789 | 0.00356517 | 0.076 % | 0.14 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | typ | capacitance | 0.00192398 | 0.00192407 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_2 | typ | energy | -0.000209606 | -0.000212189 | 1.217 % | 0.13 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | typ | leakage | 167.671 | 167.671 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | typ | time | 0.140172 | 0.139741 | 0.308 % | 0.62 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | typ | capacitance | 0.00192393 | 0.00192408 | 0.008 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
-| hb_tinv_4 | typ | energy | -0.000556135 | -0.000561318 | 0.923 % | 0.26 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | typ | time | 0.140172 | 0.139738 | 0.311 % | 0.62 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | typ | capacitance | 0.00192419 | 0.00192407 | 0.006 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_4 | typ | energy | -0.000556268 | -0.000561343 | 0.904 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | typ | leakage | 302.652 | 302.652 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | typ | time | 0.217299 | 0.216663 | 0.294 % | 0.59 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_8 | typ | capacitance | 0.0181272 | 0.0181269 | 0.002 % | 0.00 | `pin(A)#0/rise_capacitance_range` |
-| hb_tinv_8 | typ | energy | 0.00171903 | 0.00170742 | 0.680 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | typ | time | 0.33199 | 0.33096 | 0.311 % | 0.62 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | typ | capacitance | 0.00192394 | 0.00192404 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_8 | typ | energy | 0.00171901 | 0.00170734 | 0.684 % | 0.58 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | typ | leakage | 572.611 | 572.611 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | typ | time | 0.16909 | 0.168588 | 0.298 % | 0.60 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_swbase | slow | capacitance | 0.0442603 | 0.0442347 | 0.058 % | 0.12 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swbase | slow | energy | 7.5388e-05 | 7.53922e-05 | 0.006 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_tinv_8 | typ | time | 0.128835 | 0.128336 | 0.389 % | 0.78 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | slow | capacitance | 0.0144418 | 0.014433 | 0.061 % | 0.12 | `pin(D2)#0/rise_capacitance_range` |
+| hb_swbase | slow | energy | -7.58235e-05 | -7.58345e-05 | 0.015 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | slow | leakage | 305.973 | 305.973 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | slow | capacitance | 0.00164669 | 0.00164502 | 0.102 % | 0.20 | `pin(PAUSE)#0/rise_capacitance_range` |
-| hb_swkeep | slow | energy | -0.00109957 | -0.00109875 | 0.075 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | slow | capacitance | 0.00163708 | 0.00164443 | 0.447 % | 0.89 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | slow | energy | -0.0010995 | -0.00109874 | 0.069 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | slow | leakage | 145.932 | 145.932 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p0 | slow | capacitance | 0.011547 | 0.0115511 | 0.035 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p0 | slow | energy | 2.49971e-05 | 2.49993e-05 | 0.009 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | slow | capacitance | 0.011547 | 0.0115509 | 0.034 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | slow | energy | -2.49966e-05 | -2.49996e-05 | 0.012 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | slow | leakage | 53.9614 | 53.9614 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_1p4 | slow | capacitance | 0.0119663 | 0.0119634 | 0.024 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
-| hb_swleg_1p4 | slow | energy | 2.34757e-05 | 2.34774e-05 | 0.007 % | 0.00 | `pin(D2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | slow | energy | 2.6921e-05 | 2.69239e-05 | 0.011 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | slow | leakage | 83.1279 | 83.1279 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swleg_2p0 | slow | capacitance | 0.012575 | 0.0125761 | 0.009 % | 0.02 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_2p0 | slow | energy | -3.34421e-05 | -3.34442e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | slow | energy | 3.34402e-05 | 3.34441e-05 | 0.012 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | slow | leakage | 131.658 | 131.658 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swup | slow | capacitance | 0.269657 | 0.269663 | 0.002 % | 0.00 | `pin(OUTP)#0/fall_capacitance` |
-| hb_swup | slow | energy | 0.000525723 | 0.000525767 | 0.008 % | 0.00 | `pin(G2)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | slow | capacitance | 0.17576 | 0.175756 | 0.002 % | 0.00 | `pin(G1)#0/fall_capacitance` |
+| hb_swup | slow | energy | 0.000525696 | 0.000525767 | 0.014 % | 0.00 | `pin(G1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swup | slow | leakage | 4889.55 | 4889.55 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | slow | capacitance | 0.00185914 | 0.00185923 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
-| hb_tinv_2 | slow | energy | 0.000451987 | 0.000450706 | 0.284 % | 0.06 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | slow | capacitance | 0.00185933 | 0.00185925 | 0.004 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_2 | slow | energy | 0.000452153 | 0.000450698 | 0.323 % | 0.07 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | slow | leakage | 714.976 | 714.976 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | slow | time | 0.275323 | 0.274733 | 0.215 % | 0.43 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | slow | capacitance | 0.00185906 | 0.00185925 | 0.010 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
-| hb_tinv_4 | slow | energy | -0.00441251 | -0.00441583 | 0.075 % | 0.15 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | slow | time | 2.48037 | 2.47445 | 0.239 % | 0.48 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | slow | capacitance | 0.00185912 | 0.00185923 | 0.006 % | 0.01 | `pin(EN)#0/rise_capacitance` |
+| hb_tinv_4 | slow | energy | -0.00441248 | -0.00441588 | 0.077 % | 0.15 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | slow | leakage | 1284.02 | 1284.02 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | slow | time | 0.170126 | 0.169673 | 0.267 % | 0.53 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_8 | slow | capacitance | 0.0018591 | 0.00185919 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
-| hb_tinv_8 | slow | energy | 0.001757 | 0.00175192 | 0.290 % | 0.25 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | slow | time | 0.0774698 | 0.077193 | 0.359 % | 0.55 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | slow | capacitance | 0.00185908 | 0.00185919 | 0.006 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_8 | slow | energy | 0.0017569 | 0.00175202 | 0.279 % | 0.24 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | slow | leakage | 2422.09 | 2422.09 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | slow | time | 0.116447 | 0.116064 | 0.330 % | 0.66 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
-| hb_swbase | fast | capacitance | 0.0160339 | 0.0160402 | 0.039 % | 0.08 | `pin(D1)#0/rise_capacitance_range` |
-| hb_swbase | fast | energy | -0.000103376 | -0.000103382 | 0.006 % | 0.00 | `pin(D2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_tinv_8 | slow | time | 0.118256 | 0.117835 | 0.357 % | 0.71 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_disable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | fast | capacitance | 0.0160327 | 0.0160424 | 0.060 % | 0.12 | `pin(D2)#0/rise_capacitance_range` |
+| hb_swbase | fast | energy | -0.000102829 | -0.000102843 | 0.014 % | 0.00 | `pin(D1)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swbase | fast | leakage | 1263.62 | 1263.62 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swkeep | fast | capacitance | 0.00178026 | 0.00178569 | 0.304 % | 0.61 | `pin(PAUSE)#0/fall_capacitance_range` |
-| hb_swkeep | fast | energy | -0.00183165 | -0.00183092 | 0.040 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | fast | capacitance | 0.00178826 | 0.00178618 | 0.116 % | 0.23 | `pin(PAUSE)#0/rise_capacitance_range` |
+| hb_swkeep | fast | energy | 0.00183172 | 0.00183091 | 0.044 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swkeep | fast | leakage | 58.8861 | 58.8861 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p0 | fast | capacitance | 0.0114856 | 0.0114892 | 0.031 % | 0.06 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_1p0 | fast | energy | 3.33621e-05 | 3.33648e-05 | 0.008 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | fast | capacitance | 0.0114856 | 0.0114894 | 0.033 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | fast | energy | 3.33613e-05 | 3.33646e-05 | 0.010 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p0 | fast | leakage | 276.352 | 276.352 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_1p4 | fast | capacitance | 0.0118809 | 0.0118781 | 0.024 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
-| hb_swleg_1p4 | fast | energy | 2.85123e-05 | 2.85146e-05 | 0.008 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | fast | capacitance | 0.0118809 | 0.011878 | 0.024 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p4 | fast | energy | 3.62362e-05 | 3.62398e-05 | 0.010 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
 | hb_swleg_1p4 | fast | leakage | 412.697 | 412.697 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_swleg_2p0 | fast | capacitance | 0.012455 | 0.012457 | 0.016 % | 0.03 | `pin(OUTN)#0/fall_capacitance` |
-| hb_swleg_2p0 | fast | energy | -4.5977e-05 | -4.59798e-05 | 0.006 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | fast | capacitance | 0.012455 | 0.0124569 | 0.015 % | 0.03 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_2p0 | fast | energy | -4.59753e-05 | -4.59799e-05 | 0.010 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swleg_2p0 | fast | leakage | 618.735 | 618.735 | 0.000 % | 0.00 | `cell_leakage_power` |
 | hb_swup | fast | capacitance | 0.197473 | 0.197468 | 0.003 % | 0.01 | `pin(G1)#0/fall_capacitance_range` |
-| hb_swup | fast | energy | 0.000785341 | 0.000785404 | 0.008 % | 0.00 | `pin(G1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | fast | energy | -0.000785295 | -0.000785404 | 0.014 % | 0.01 | `pin(G2)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
 | hb_swup | fast | leakage | 1662.11 | 1662.11 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | fast | capacitance | 0.00199433 | 0.00199426 | 0.004 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
-| hb_tinv_2 | fast | energy | 0.00335736 | 0.003351 | 0.190 % | 0.32 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | fast | capacitance | 0.00199414 | 0.00199427 | 0.007 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_2 | fast | energy | 0.00335733 | 0.00335106 | 0.187 % | 0.31 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_2 | fast | leakage | 425.165 | 425.165 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_2 | fast | time | 0.210549 | 0.210022 | 0.251 % | 0.50 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_4 | fast | capacitance | 0.00199414 | 0.0019942 | 0.003 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
-| hb_tinv_4 | fast | energy | 0.00340254 | 0.00339191 | 0.313 % | 0.53 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | fast | time | 1.74912 | 1.74437 | 0.272 % | 0.54 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | fast | capacitance | 0.00199409 | 0.00199419 | 0.005 % | 0.01 | `pin(EN)#0/fall_capacitance_range` |
+| hb_tinv_4 | fast | energy | 0.000100832 | 9.11888e-05 | 10.575 % | 0.48 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_4 | fast | leakage | 791.445 | 791.445 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_4 | fast | time | 1.20048 | 1.19778 | 0.225 % | 0.45 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
-| hb_tinv_8 | fast | capacitance | 0.00199414 | 0.00199418 | 0.002 % | 0.00 | `pin(EN)#0/fall_capacitance_range` |
-| hb_tinv_8 | fast | energy | -0.00242489 | -0.0024422 | 0.709 % | 0.87 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | fast | time | 1.20073 | 1.19778 | 0.246 % | 0.49 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | capacitance | 0.00199411 | 0.00199422 | 0.006 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_8 | fast | energy | 0.000399097 | 0.000381334 | 4.658 % | 0.89 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
 | hb_tinv_8 | fast | leakage | 1524.01 | 1524.01 | 0.000 % | 0.00 | `cell_leakage_power` |
-| hb_tinv_8 | fast | time | 0.104978 | 0.104659 | 0.305 % | 0.61 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | fast | time | 0.118838 | 0.11847 | 0.311 % | 0.62 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/fall_transition(hb_delay_7x7)#0/values` |
+| hb_swbase | typ125 | capacitance | 0.0151656 | 0.0151755 | 0.065 % | 0.13 | `pin(D1)#0/rise_capacitance_range` |
+| hb_swbase | typ125 | energy | 8.86219e-05 | 8.86319e-05 | 0.011 % | 0.00 | `pin(D1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swbase | typ125 | leakage | 2645.5 | 2645.5 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swkeep | typ125 | capacitance | 0.00170549 | 0.00171091 | 0.317 % | 0.63 | `pin(PAUSE)#0/fall_capacitance_range` |
+| hb_swkeep | typ125 | energy | -0.00143603 | -0.00143518 | 0.059 % | 0.04 | `pin(PAUSE_B)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swkeep | typ125 | leakage | 1376.17 | 1376.17 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p0 | typ125 | capacitance | 0.0115266 | 0.0115304 | 0.033 % | 0.07 | `pin(OUTN)#0/fall_capacitance` |
+| hb_swleg_1p0 | typ125 | energy | -2.90512e-05 | -2.90545e-05 | 0.011 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p0 | typ125 | leakage | 463.144 | 463.144 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_1p4 | typ125 | capacitance | 0.011943 | 0.0119402 | 0.023 % | 0.05 | `pin(OUTN)#0/rise_capacitance` |
+| hb_swleg_1p4 | typ125 | energy | 3.14268e-05 | 3.14303e-05 | 0.011 % | 0.00 | `pin(C)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swleg_1p4 | typ125 | leakage | 694.07 | 694.07 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swleg_2p0 | typ125 | capacitance | 0.012576 | 0.0125782 | 0.017 % | 0.03 | `pin(OUTP)#0/rise_capacitance` |
+| hb_swleg_2p0 | typ125 | energy | -3.94767e-05 | -3.94802e-05 | 0.009 % | 0.00 | `pin(C)#0/internal_power()#0/rise_power(hb_energy_7x1)#0/values` |
+| hb_swleg_2p0 | typ125 | leakage | 1072.6 | 1072.6 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_swup | typ125 | capacitance | 0.185755 | 0.18576 | 0.003 % | 0.01 | `pin(G2)#0/rise_capacitance` |
+| hb_swup | typ125 | energy | 0.000649014 | 0.000649096 | 0.013 % | 0.00 | `pin(G1)#0/internal_power()#0/fall_power(hb_energy_7x1)#0/values` |
+| hb_swup | typ125 | leakage | 38378.2 | 38378.2 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | typ125 | capacitance | 0.00192328 | 0.00192313 | 0.008 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_2 | typ125 | energy | -0.0014715 | -0.00147833 | 0.462 % | 0.34 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_2 | typ125 | leakage | 5156.37 | 5156.37 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_2 | typ125 | time | 0.102948 | 0.102618 | 0.322 % | 0.64 | `pin(Y)#0/timing()[related_pin=A,timing_type=combinational]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_4 | typ125 | capacitance | 0.00192301 | 0.00192311 | 0.005 % | 0.01 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_4 | typ125 | energy | 0.00406649 | 0.00405941 | 0.174 % | 0.35 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_4 | typ125 | leakage | 8936.53 | 8936.53 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_4 | typ125 | time | 0.124037 | 0.12356 | 0.386 % | 0.77 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
+| hb_tinv_8 | typ125 | capacitance | 0.00192285 | 0.00192307 | 0.011 % | 0.02 | `pin(EN)#0/rise_capacitance_range` |
+| hb_tinv_8 | typ125 | energy | 0.00197606 | 0.00196368 | 0.630 % | 0.62 | `pin(Y)#0/internal_power()[related_pin=A]#0/fall_power(hb_energy_7x7)#0/values` |
+| hb_tinv_8 | typ125 | leakage | 16496.8 | 16496.8 | 0.000 % | 0.00 | `cell_leakage_power` |
+| hb_tinv_8 | typ125 | time | 0.104919 | 0.104545 | 0.358 % | 0.72 | `pin(Y)#0/timing()[related_pin=EN,timing_type=three_state_enable]#0/rise_transition(hb_delay_7x7)#0/values` |
 
 ## Conventions
 

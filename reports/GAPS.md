@@ -117,11 +117,10 @@ From the one list `haburst/mission.py`: each cell, row, block, view, corner and 
 
 ## Found in files a helper could not touch, not yet mended
 
-From `haburst/found.py`: 4 entries.
+From `haburst/found.py`: 3 entries.
 
 | file | found | by |
 | --- | --- | --- |
 | haburst/bridge_bench.py | the tt125 sweep corner (the pause) takes the gate drivers' edges from the kit's typ 25 C Liberty (the kit ships none at typ 125 C) and the row's gate loads from our typ 25 C Liberty, although lib/hb_typ_1p20V_125C.lib now exists | the typ 125 C corner's helper, 2026-12-17 |
-| docs/characterization.md ("Step error") | the full table against the forced-step reference is of d9464f5 (before the preceding-edge convention) at typ, slow and fast; no row for typ125 and none for the current convention (tests/test_steperr.py's spot check at the reference step covers fixed points at slow in every CI run) | the typ 125 C corner's helper, 2026-12-17 |
 | haburst/report.py (_fmt) | leakage figures of 10^4 pW and more print with an exponent in the typ125 tables and in GAPS | the typ 125 C corner's helper, 2026-12-17 |
 | haburst/report.py, haburst/gaps.py | the kit peer's cell_leakage_power at typ125 is our convention's (the mean over the input states, from the bench), the kit's Liberty elsewhere the mean of the states it lists: the typ125 ratio is not the same quantity as at the other corners | the typ 125 C corner's helper, 2026-12-17 |
