@@ -366,16 +366,25 @@ def _settled(window: float, stim: list[str], checks: list[tuple[str, str]],
     return out
 
 
-def _sources(dut: Dut, vdd: float, dc: dict[str, int], moving: str | None) -> list[str]:
-    """A source per input: DC levels, the moving one as a PWL altered per point."""
+def _sources(dut: Dut, vdd: float, dc: dict[str, int], moving=()) -> list[str]:
+    """A source per input: DC levels, the moving ones as PWLs altered per point."""
     out = []
     for p in dut.spec.inputs:
         n = p.lower()
-        if p == moving:
+        if p in moving:
             out.append(f"V{n} {n} 0 pwl(0 0 1 0)")
         else:
             out.append(f"V{n} {n} 0 {dut.level(p, dc[p] * vdd, vdd):.6g}")
     return out
+
+
+def _parts(n: int) -> tuple[list[str], list[tuple[str, str]]]:
+    """A run of n parts ("Preceding edge"): the lets of the later parts' ends (tw2 = 2 tw
+    - T0, tw3 = 3 tw - 2 T0, from the window tw), and the settling checks' times, each
+    part's end just before it (twe, tw2e, ...)."""
+    ends = ["tw"] + [f"tw{k}" for k in range(2, n + 1)]
+    lets = [f"let tw{k} = {k} * tw - {(k - 1) * T0:.6g}" for k in range(2, n + 1)]
+    return lets, [(f"let {e}e = {e} * 0.9999", "") for e in ends]
 
 
 def table_stimulus(spec: CellSpec, arc: Arc, edge: str) -> tuple[dict[str, int], int]:
@@ -464,11 +473,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         dc_side = side_o
     else:
         dc_side = side
-    net = _header(dut, f"{arc.tag} {edge}", corner)
-    for p in dut.spec.inputs:
-        n = p.lower()
-        net.append(f"V{n} {n} 0 pwl(0 0 1 0)" if p in moving else
-                   f"V{n} {n} 0 {dut.level(p, dc_side[p] * vdd, vdd):.6g}")
+    net = _header(dut, f"{arc.tag} {edge}", corner) + _sources(dut, vdd, dc_side, moving)
     # the output's level before the first edge as the operating points' first guess
     # (their solution is the cell's own; without the hint each took ~140 Newton
     # iterations, a sixth of a table's)
@@ -527,7 +532,8 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
         for j, c in enumerate(loads):
             pts, r = _ramp(v1, v0, T0, s, fine)          # the preceding edge from T0
             tstop = _tstop(r, 0.0) if dis else _tstop(r, c, 0.0, scale)
-            stim = [f"let tw2 = 2 * tw - {T0:.6g}", f"let tw3 = 3 * tw - {2 * T0:.6g}"]
+            ends, part_checks = _parts(parts)
+            stim = list(ends)
             at = "tw2" if enable else "tw"               # the measured edge's start
             lets, back = _ramp_at(at, v0, v1, r, fine)
             if enable:
@@ -550,10 +556,9 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                 # before the measured edge (with the pull too: the output has reached
                 # where the cell holds it on its load), and under DIS_END of it at the
                 # end (no check with the pull: disable_vs_pull)
-                checks = [("let twe = tw * 0.9999", ""),
+                checks = part_checks + [
                           (f"meas tran i0 find {cur} at=$&twe",
                            f"abs(i0 - $idc) lt {DIS_END:g} * abs($idc)"),
-                          ("let tw2e = tw2 * 0.9999", ""),
                           (f"meas tran iend find {cur} at=$&tw2e",
                            "" if pull else f"abs(iend) lt {DIS_END:g} * abs(i0)")]
                 body += _settled(tstop, stim, checks, end=end)
@@ -570,7 +575,7 @@ def deck_table(dut: Dut, arc: Arc, edge: str, corner: str, slews=None, loads=Non
                                     ([] if pull else ["vh"]), keep=["i0", "iend", "settled", "tw"])
                 continue
             # settled: the output within SETTLE_V of the rail each driven part takes it to
-            checks = [(f"let {e}e = {e} * 0.9999", "") for e in ("tw", "tw2", "tw3")[:parts]]
+            checks = list(part_checks)
             if arc.kind == "combinational":
                 checks.append((f"meas tran ypre find v({y}) at=$&twe",
                                f"abs(ypre - {opp:.6g}) lt {SETTLE_V:g}"))
@@ -625,7 +630,7 @@ def deck_leak(dut: Dut, corner: str) -> str:
     rails = _rails(spec, vdd)
     states = spec.leakage_states()
     moving = spec.terminals if spec.is_switch else [o.name for o in spec.outputs]
-    net = _header(dut, "leak", corner, rails) + _sources(dut, vdd, states[0][0], None)
+    net = _header(dut, "leak", corner, rails) + _sources(dut, vdd, states[0][0])
     net += [f"V{n.lower()} {n.lower()} 0 0" for n in moving]
     body = []
     for k, (env, levels) in enumerate(states):
@@ -692,13 +697,13 @@ def deck_pins(dut: Dut, corner: str) -> str:
             # edge within SETTLE_V of its rail at its part's end
             stim = [f"alter @v{q.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]"
                     for q, v in side.items() for lv in [dut.level(q, v * vdd, vdd)]]
-            stim += [f"let tw2 = 2 * tw - {T0:.6g}", f"let tw3 = 3 * tw - {2 * T0:.6g}"]
+            ends, checks = _parts(3)
+            stim += ends
             back, pts2 = _ramp_at("tw", b, a, r, fine)
             fwd, pts3 = _ramp_at("tw2", a, b, r, fine)
             stim += back + fwd + [
                 f"alter @v{p.lower()}[pwl] = [ {_pwl(pts1)} {pts2} {pts3} ]",
                 *[f"alter cl_{o.name.lower()} {cl * 1e-12:.6g}" for o in spec.outputs]]
-            checks = [(f"let {e}e = {e} * 0.9999", "") for e in ("tw", "tw2", "tw3")]
             for n, (lvl, at) in enumerate(((1 - start, "twe"), (start, "tw2e"),
                                            (1 - start, "tw3e"))):
                 for o in spec.outputs:
@@ -746,8 +751,7 @@ def deck_terms(dut: Dut, corner: str) -> str:
         # two edges, the second at tw; the terminal is held by its source, every
         # switch open: nothing to settle but the charges, one window
         back, pts2 = _ramp_at("tw", b, a, r, False)
-        stim = back + [f"let tw2 = 2 * tw - {T0:.6g}",
-                       f"alter @v{t.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]"]
+        stim = back + _parts(2)[0] + [f"alter @v{t.lower()}[pwl] = [ {_pwl(pts1)} {pts2} ]"]
         body += _settled(_tstop(r, 0.0), stim, [], end="tw2")
         lines = [f"meas tran q1 integ i(v{t.lower()}) from=0 to=$&tw",
                  f"meas tran q2 integ i(v{t.lower()}) from=$&tw to=$&tw2"]
