@@ -174,6 +174,19 @@ python3 -m pytest -q tests/test_row.py tests/test_bridge.py   # sign-off, straps
 The bench's decks, as they run on the extracted row, are `tests/cases/hb_swrow_bench/`.
 The routed block holds the row as a hard macro (`python3 -m haburst.flow all`).
 
+## The preceding edge and typ 125 C: what shows them done
+
+```sh
+python3 -m pytest -q tests/test_liberty.py -k "preceding or negative or every_corner or ff125"
+                                   # a DC start and a preceding edge differ, the table holds
+                                   # the second; no negative transition or disable delay at any
+                                   # corner; lib/ holds typ_1p20V_125C; every report its ff125 leakage
+python3 -m haburst.xcheck --corner typ125   # the independent bench at the new corner
+python3 -m pytest -q tests/test_cells.py -k dc_after   # the switch cells' DC test, every corner
+python3 -m haburst.libdiff build/lib OLD    # what the convention moved (OLD: a Liberty set
+                                   # from before it, e.g. `git show b15a051:lib/...`)
+```
+
 ## CI's cost: what shows it done
 
 The characterizer lets ngspice choose its step under a charge tolerance far below the
